@@ -1,0 +1,38 @@
+# armoredring
+PYTHON ?= python3
+CONFIG := signoff/armoredring.toml
+CORNER ?= tt_025C_1v80
+CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+export OMP_NUM_THREADS := 1
+
+.PHONY: all deps test loop ring bench signoff sizing plots crossings clean
+
+all: test
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner, for example: make bench BENCH=divider CORNER=ss_125C_1v71
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+ring:
+	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+signoff:
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
+
+sizing:
+	$(PYTHON) sizing/gmid.py
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,292 @@
+"""Whole loop on transistors, locked at 1000 MHz from a preset band and vctrl."""
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from armoredring import measure, spicedata  # noqa: E402
+
+TARGET_HZ = 1.0e9
+REF_HZ = 50.0e6
+DIVIDE = 20
+TRIM_CODE = 16
+WINDOW = (0.6, 1.25)
+BANDS = range(16)
+STEP = 20e-12
+STOP = 2.6e-6
+LOOP_ENABLE = 60e-9
+PHASE_ERROR = 1.0e-9
+MEASURE_SPAN = 1.0e-6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {
+            "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        }
+    except KeyError as missing:
+        raise BenchError(f"signoff did not set {missing}") from None
+
+
+def run_ngspice(env, name, text, strict=True):
+    deck = env["dir"] / f"{name}.sp"
+    log = env["dir"] / f"{name}.log"
+    deck.write_text(text)
+    result = subprocess.run(
+        ["ngspice", "-b", "-o", str(log), str(deck)],
+        cwd=env["dir"],
+        env={**os.environ, "OMP_NUM_THREADS": "1"},
+    )
+    output = log.read_text(errors="replace") if log.exists() else ""
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+    for line in output.splitlines() if strict else ():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+            raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
+    return output
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def code_sources(prefix, value, width, vdd):
+    return "\n".join(
+        f"V{prefix}{index} {prefix}{index} 0 {vdd * bit:g}"
+        for index, bit in enumerate(bits(value, width))
+    )
+
+
+# ring characterisation
+
+def ring_deck(env, points):
+    """The whole top with the loop disabled and vctrl forced, at each (band, vctrl)."""
+    vdd = env["vdd"]
+    lines = [
+        "oscillator reach for the loop bench",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice' / 'pll.spice'}",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Vpwr_en pwr_en 0 {vdd}",
+        "Vloop_en loop_en 0 0",
+        "Vpreset preset 0 0",
+        "Vpsel0 psel0 0 0",
+        "Vpsel1 psel1 0 0",
+        "Vref ref 0 0",
+        "Vrst rst 0 0",
+        "Vctrl vctrl 0 0.925",
+        code_sources("b", 0, 4, vdd),
+        code_sources("n", DIVIDE, 5, vdd),
+        code_sources("t", TRIM_CODE, 5, vdd),
+        "Cclk_pin clk vss 50f",
+        "xpll vdd vss ref pwr_en loop_en preset psel0 psel1 b0 b1 b2 b3 n0 n1 n2 n3 n4",
+        "+ t0 t1 t2 t3 t4 rst clk fb vctrl pll",
+        f".ic v(xpll.op)={vdd - 0.2:g} v(xpll.on)={vdd - 0.5:g}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, (band, vctrl) in enumerate(points):
+        for bit_index, bit in enumerate(bits(band, 4)):
+            lines.append(f"alter Vb{bit_index} dc = {vdd * bit:g}")
+        lines += [
+            f"alter Vctrl dc = {vctrl:g}",
+            f"tran {STEP:g} 70n 0 {STEP:g}",
+            f"meas tran first when v(clk)={vdd / 2:g} rise=12",
+            f"meas tran last when v(clk)={vdd / 2:g} rise=32",
+            "let period = (last - first) / 20",
+            f"echo reach {index} $&period",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_reach(env, points):
+    # a band that does not oscillate fails its measure, which reads as nan here
+    output = run_ngspice(env, "reach", ring_deck(env, points), strict=False)
+    periods = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "reach":
+            try:
+                periods[int(fields[1])] = float(fields[2])
+            except ValueError:
+                continue
+    frequencies = []
+    for index in range(len(points)):
+        period = periods.get(index)
+        frequencies.append(1.0 / period if period and period > 0 else float("nan"))
+    return np.array(frequencies)
+
+
+def choose_band(env):
+    """Band whose 1000 MHz point lies nearest mid-window, and the vctrl for it."""
+    levels = (WINDOW[0], 0.5 * (WINDOW[0] + WINDOW[1]), WINDOW[1])
+    points = [(band, level) for band in BANDS for level in levels]
+    table = ring_reach(env, points).reshape(len(BANDS), len(levels))
+    middle = 0.5 * (WINDOW[0] + WINDOW[1])
+    best = None
+    for band in BANDS:
+        curve = table[band]
+        if not np.all(np.isfinite(curve)) or not np.all(np.diff(curve) > 0):
+            continue
+        if not curve[0] <= TARGET_HZ <= curve[-1]:
+            continue
+        vctrl = float(np.interp(TARGET_HZ, curve, levels))
+        if best is None or abs(vctrl - middle) < abs(best[1] - middle):
+            best = (band, vctrl)
+    if best is None:
+        raise BenchError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz inside the window: {table / 1e6}")
+    band, vctrl = best
+
+    # two secant steps in the chosen band
+    previous = (levels[1], table[band][1])
+    for _ in range(2):
+        frequency = ring_reach(env, [(band, vctrl)])[0]
+        if not np.isfinite(frequency):
+            raise BenchError(f"band {band} stopped oscillating at vctrl {vctrl:.4f} V")
+        slope = (frequency - previous[1]) / (vctrl - previous[0]) if vctrl != previous[0] else 0.0
+        previous = (vctrl, frequency)
+        if slope <= 0:
+            break
+        vctrl = float(np.clip(vctrl + (TARGET_HZ - frequency) / slope, *WINDOW))
+    return band, vctrl, table, levels
+
+
+# closed loop
+
+def loop_deck(env, band, vctrl, reference_delay, stop, name):
+    vdd = env["vdd"]
+    if reference_delay is None:
+        reference = "Vref_source ref_source 0 0"
+    else:
+        reference = (
+            f"Vref_source ref_source 0 PULSE(0 {vdd:g} {reference_delay:.6e} 100p 100p "
+            f"{0.5 / REF_HZ - 100e-12:.6e} {1 / REF_HZ:.6e})"
+        )
+    return "\n".join([
+        f"closed loop at {TARGET_HZ / 1e6:.0f} MHz, N = {DIVIDE}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'spice' / 'pll.spice'}",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "Vpwr_en pwr_en 0 {vdd}",
+        f"Vloop_en loop_en_source 0 PWL(0 0 {LOOP_ENABLE:g} 0 {LOOP_ENABLE + 100e-12:g} {vdd:g})",
+        "Rloop_en loop_en_source loop_en 200",
+        "Vpreset preset 0 0",
+        "Vpsel0 psel0 0 0",
+        "Vpsel1 psel1 0 0",
+        code_sources("b", band, 4, vdd),
+        code_sources("n", DIVIDE, 5, vdd),
+        code_sources("t", TRIM_CODE, 5, vdd),
+        f"Vrst rst_source 0 PWL(0 {vdd:g} 2n {vdd:g} 2.1n 0)",
+        "Rrst rst_source rst 200",
+        reference,
+        "Rref ref_source ref 200",
+        "Cclk_pin clk vss 50f",
+        "xpll vdd vss ref pwr_en loop_en preset psel0 psel1 b0 b1 b2 b3 n0 n1 n2 n3 n4",
+        "+ t0 t1 t2 t3 t4 rst clk fb vctrl pll",
+        f".ic v(vctrl)={vctrl:.5f} v(xpll.op)={vdd - 0.2:g} v(xpll.on)={vdd - 0.5:g}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+        f"wrdata {name}.dat v(ref) v(fb) v(clk) v(vctrl) i(vdd)",
+        "let steps = length(time)",
+        "echo steps $&steps",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_loop(env, name, output):
+    names = ["ref", "fb", "clk", "vctrl", "supply"]
+    data = spicedata.read_wrdata(env["dir"] / f"{name}.dat", names)
+    steps = None
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "steps":
+            steps = int(float(fields[1]))
+    if steps is None:
+        raise BenchError(f"{name}: ngspice printed no step count")
+    return data, steps
+
+
+def main():
+    env = environment()
+    started = time.monotonic()
+    vdd = env["vdd"]
+
+    band, vctrl, table, levels = choose_band(env)
+    with open(env["dir"] / "reach.csv", "w") as handle:
+        handle.write("band," + ",".join(f"f_{level:g}V_mhz" for level in levels) + "\n")
+        for index, row in enumerate(table):
+            handle.write(f"{index}," + ",".join(f"{value / 1e6:.3f}" for value in row) + "\n")
+
+    # free run to find the feedback edges, then place the reference 1 ns ahead of one
+    output = run_ngspice(env, "freerun", loop_deck(env, band, vctrl, None, 110e-9, "freerun"))
+    data, _ = read_loop(env, "freerun", output)
+    fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, "rising")
+    later = fb_edges[fb_edges > LOOP_ENABLE + 10e-9]
+    if len(later) == 0:
+        raise BenchError("the divider gave no feedback edge in the free run")
+    reference_delay = later[0] - PHASE_ERROR - 50e-12
+
+    output = run_ngspice(env, "locked", loop_deck(env, band, vctrl, reference_delay, STOP, "locked"))
+    data, steps = read_loop(env, "locked", output)
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rising")
+    fb_edges = measure.crossings(t, data["fb"], vdd / 2, "rising")
+    clk_edges = measure.crossings(t, data["clk"], vdd / 2, "rising")
+    start, stop = STOP - MEASURE_SPAN, STOP
+
+    wander = measure.phase_error_ps(ref_edges, fb_edges, start, stop)
+    error_ppm = measure.frequency_error_ppm(clk_edges, TARGET_HZ, start, stop)
+    power = measure.average_power_mw(t, data["supply"], vdd, start, stop)
+    history = measure.phase_error_ps(ref_edges, fb_edges, 0.0, stop)
+
+    with open(env["dir"] / "phase.csv", "w") as handle:
+        handle.write("t_us,fb_minus_ref_ps\n")
+        for edge, error in zip(history.times, history.error_ps):
+            handle.write(f"{edge * 1e6:.5f},{error:.3f}\n")
+    vctrl_trace = env["dir"] / "vctrl.csv"
+    stride = max(1, len(t) // 4000)
+    np.savetxt(vctrl_trace, np.column_stack([t[::stride] * 1e6, data["vctrl"][::stride]]),
+               delimiter=",", header="t_us,vctrl_v", comments="", fmt="%.6g")
+
+    print(f"band = {band}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"initial_phase_ps = {history.error_ps[0]:.1f}")
+    print(f"phase_wander_ps = {wander.peak_to_peak_ps:.3f}")
+    print(f"static_phase_ps = {wander.mean_ps:.3f}")
+    print(f"freq_error_ppm = {error_ppm:.3f}")
+    print(f"power_mw = {power:.4f}")
+    print(f"vctrl_final_v = {float(np.mean(data['vctrl'][t > start])):.4f}")
+    print(f"steps = {steps}")
+    print(f"# {env['corner']}: {time.monotonic() - started:.0f} s of wall time on one thread")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
