@@ -19,8 +19,8 @@ TRIM_CODE = 16
 WINDOW = (0.6, 1.25)
 BANDS = range(16)
 STEP = 20e-12
-STOP = 2.6e-6
-LOOP_ENABLE = 60e-9
+STOP = 2.0e-6
+LOOP_ENABLE = 40e-9
 PHASE_ERROR = 1.0e-9
 MEASURE_SPAN = 1.0e-6
 
@@ -49,6 +49,7 @@ def run_ngspice(env, name, text, strict=True):
     result = subprocess.run(
         ["ngspice", "-b", "-o", str(log), str(deck)],
         cwd=env["dir"],
+        stdout=subprocess.DEVNULL,
         env={**os.environ, "OMP_NUM_THREADS": "1"},
     )
     output = log.read_text(errors="replace") if log.exists() else ""
@@ -75,30 +76,31 @@ def code_sources(prefix, value, width, vdd):
 # ring characterisation
 
 def ring_deck(env, points):
-    """The whole top with the loop disabled and vctrl forced, at each (band, vctrl)."""
+    """Bias, converter, ring, buffer and divider, with vctrl forced, at each (band, vctrl)."""
     vdd = env["vdd"]
     lines = [
         "oscillator reach for the loop bench",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {ROOT / 'spice' / 'pll.spice'}",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "Vpwr_en pwr_en 0 {vdd}",
-        "Vloop_en loop_en 0 0",
-        "Vpreset preset 0 0",
         "Vpsel0 psel0 0 0",
         "Vpsel1 psel1 0 0",
-        "Vref ref 0 0",
         "Vrst rst 0 0",
         "Vctrl vctrl 0 0.925",
         code_sources("b", 0, 4, vdd),
         code_sources("n", DIVIDE, 5, vdd),
-        code_sources("t", TRIM_CODE, 5, vdd),
-        "Cclk_pin clk vss 50f",
-        "xpll vdd vss ref pwr_en loop_en preset psel0 psel1 b0 b1 b2 b3 n0 n1 n2 n3 n4",
-        "+ t0 t1 t2 t3 t4 rst clk fb vctrl pll",
-        f".ic v(xpll.op)={vdd - 0.2:g} v(xpll.on)={vdd - 0.5:g}",
+        "xbias vdd vss pwr_en psel0 psel1 ibias_v2i ibias_buf iref vref bias",
+        "Xiref_load iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4",
+        "xv2i vdd vss vctrl ibias_v2i vtm vtx v2i",
+        "xring vdd vss vtm vtx b0 b1 b2 b3 op on ring",
+        "xoutbuf vdd vss op on ibias_buf clk outbuf",
+        "xdivider vdd vss clk n0 n1 n2 n3 n4 rst fb divider",
+        "Cclk_pin clk vss 56f",
+        "Cfb_load fb vss 10f",
+        f".ic v(op)={vdd - 0.2:g} v(on)={vdd - 0.5:g}",
+        ".options klu",
         ".control",
         "set num_threads=1",
     ]
@@ -107,10 +109,10 @@ def ring_deck(env, points):
             lines.append(f"alter Vb{bit_index} dc = {vdd * bit:g}")
         lines += [
             f"alter Vctrl dc = {vctrl:g}",
-            f"tran {STEP:g} 70n 0 {STEP:g}",
-            f"meas tran first when v(clk)={vdd / 2:g} rise=12",
-            f"meas tran last when v(clk)={vdd / 2:g} rise=32",
-            "let period = (last - first) / 20",
+            f"tran {STEP:g} 45n 0 {STEP:g}",
+            f"meas tran first when v(clk)={vdd / 2:g} rise=6",
+            f"meas tran last when v(clk)={vdd / 2:g} rise=16",
+            "let period = (last - first) / 10",
             f"echo reach {index} $&period",
             "destroy all",
         ]
@@ -137,37 +139,47 @@ def ring_reach(env, points):
 
 
 def choose_band(env):
-    """Band whose 1000 MHz point lies nearest mid-window, and the vctrl for it."""
-    levels = (WINDOW[0], 0.5 * (WINDOW[0] + WINDOW[1]), WINDOW[1])
-    points = [(band, level) for band in BANDS for level in levels]
-    table = ring_reach(env, points).reshape(len(BANDS), len(levels))
-    middle = 0.5 * (WINDOW[0] + WINDOW[1])
-    best = None
-    for band in BANDS:
-        curve = table[band]
-        if not np.all(np.isfinite(curve)) or not np.all(np.diff(curve) > 0):
-            continue
-        if not curve[0] <= TARGET_HZ <= curve[-1]:
-            continue
-        vctrl = float(np.interp(TARGET_HZ, curve, levels))
-        if best is None or abs(vctrl - middle) < abs(best[1] - middle):
-            best = (band, vctrl)
-    if best is None:
-        raise BenchError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz inside the window: {table / 1e6}")
-    band, vctrl = best
+    """Band whose mid-window frequency lies nearest 1000 MHz, and the vctrl for it.
 
-    # two secant steps in the chosen band
-    previous = (levels[1], table[band][1])
-    for _ in range(2):
+    Frequency falls with the band code, so a bisection over the codes at
+    mid-window finds the band; two secant steps then find vctrl.
+    """
+    middle = 0.5 * (WINDOW[0] + WINDOW[1])
+    measured = {}
+
+    def at_middle(band):
+        if band not in measured:
+            measured[band] = ring_reach(env, [(band, middle)])[0]
+        return measured[band]
+
+    low, high = 0, len(BANDS) - 1
+    while high - low > 1:
+        probe = (low + high) // 2
+        frequency = at_middle(probe)
+        if np.isfinite(frequency) and frequency >= TARGET_HZ:
+            low = probe
+        else:
+            high = probe
+    candidates = [band for band in (low, high) if np.isfinite(at_middle(band))]
+    if not candidates:
+        raise BenchError(f"bands {low} and {high} do not oscillate at {middle} V")
+    band = min(candidates, key=lambda code: abs(np.log(at_middle(code) / TARGET_HZ)))
+
+    # secant on vctrl, seeded by a point 0.1 V away
+    points = [(middle, at_middle(band))]
+    vctrl = middle + (0.1 if points[0][1] < TARGET_HZ else -0.1)
+    for _ in range(3):
         frequency = ring_reach(env, [(band, vctrl)])[0]
         if not np.isfinite(frequency):
             raise BenchError(f"band {band} stopped oscillating at vctrl {vctrl:.4f} V")
-        slope = (frequency - previous[1]) / (vctrl - previous[0]) if vctrl != previous[0] else 0.0
-        previous = (vctrl, frequency)
-        if slope <= 0:
+        points.append((vctrl, frequency))
+        (v_a, f_a), (v_b, f_b) = points[-2], points[-1]
+        if abs(f_b / TARGET_HZ - 1) < 5e-4 or f_b == f_a:
             break
-        vctrl = float(np.clip(vctrl + (TARGET_HZ - frequency) / slope, *WINDOW))
-    return band, vctrl, table, levels
+        vctrl = float(np.clip(v_b + (TARGET_HZ - f_b) * (v_b - v_a) / (f_b - f_a), *WINDOW))
+    vctrl, frequency = points[-1]
+    table = sorted(measured.items())
+    return band, vctrl, frequency, table, points
 
 
 # closed loop
@@ -205,9 +217,10 @@ def loop_deck(env, band, vctrl, reference_delay, stop, name):
         "xpll vdd vss ref pwr_en loop_en preset psel0 psel1 b0 b1 b2 b3 n0 n1 n2 n3 n4",
         "+ t0 t1 t2 t3 t4 rst clk fb vctrl pll",
         f".ic v(vctrl)={vctrl:.5f} v(xpll.op)={vdd - 0.2:g} v(xpll.on)={vdd - 0.5:g}",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
+        "set numdgt=15",
         f"tran {STEP:g} {stop:g} 0 {STEP:g}",
         f"wrdata {name}.dat v(ref) v(fb) v(clk) v(vctrl) i(vdd)",
         "let steps = length(time)",
@@ -235,14 +248,16 @@ def main():
     started = time.monotonic()
     vdd = env["vdd"]
 
-    band, vctrl, table, levels = choose_band(env)
+    band, vctrl, frequency, table, points = choose_band(env)
     with open(env["dir"] / "reach.csv", "w") as handle:
-        handle.write("band," + ",".join(f"f_{level:g}V_mhz" for level in levels) + "\n")
-        for index, row in enumerate(table):
-            handle.write(f"{index}," + ",".join(f"{value / 1e6:.3f}" for value in row) + "\n")
+        handle.write("band,vctrl_v,f_mhz\n")
+        for code, value in table:
+            handle.write(f"{code},{0.5 * (WINDOW[0] + WINDOW[1]):.3f},{value / 1e6:.3f}\n")
+        for level, value in points[1:]:
+            handle.write(f"{band},{level:.4f},{value / 1e6:.3f}\n")
 
     # free run to find the feedback edges, then place the reference 1 ns ahead of one
-    output = run_ngspice(env, "freerun", loop_deck(env, band, vctrl, None, 110e-9, "freerun"))
+    output = run_ngspice(env, "freerun", loop_deck(env, band, vctrl, None, LOOP_ENABLE + 45e-9, "freerun"))
     data, _ = read_loop(env, "freerun", output)
     fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, "rising")
     later = fb_edges[fb_edges > LOOP_ENABLE + 10e-9]
@@ -274,6 +289,7 @@ def main():
 
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"preset_frequency_mhz = {frequency / 1e6:.2f}")
     print(f"initial_phase_ps = {history.error_ps[0]:.1f}")
     print(f"phase_wander_ps = {wander.peak_to_peak_ps:.3f}")
     print(f"static_phase_ps = {wander.mean_ps:.3f}")

@@ -1,0 +1,1 @@
+"""armoredring support code."""

@@ -1,0 +1,97 @@
+divider count at 1.2 GHz for N = 10, 15 and 20, fb delay, power at 1 GHz
+.param fclk=1.2e9 code=10
+.param tedge=60p
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
+
+* supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdrv vdrv 0 {vdd}
+
+* clock source: pulse into a kit inverter pair, clk pin also loaded by the tile's 50 fF
+Vsrc src 0 pulse(0 {vdd} 0.3n {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+Xs1n s1 src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xs1p s1 src vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xs2n clk s1 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xs2p clk s1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Cpin clk 0 50f
+
+* code and reset
+Vn0 n0 0 {vdd*b0}
+Vn1 n1 0 {vdd*b1}
+Vn2 n2 0 {vdd*b2}
+Vn3 n3 0 {vdd*b3}
+Vn4 n4 0 {vdd*b4}
+* release away from a clk edge, 2.7 periods after the first one
+Vrst rst 0 pwl(0 {vdd} {0.3n+2.7/fclk} {vdd} {0.3n+2.7/fclk+100p} 0)
+
+Xdut vdd vss clk n0 n1 n2 n3 n4 rst fb divider
+* detector fb input
+Cfb fb 0 10f
+
+.control
+set num_threads=1
+let errmax = 0
+let widthmin = 2
+
+* count: two fb periods from the first fb edge after reset, with room for a
+* divider that counts up to two edges too many
+foreach n 10 15 20
+  alterparam code = $n
+  alterparam fclk = 1.2e9
+  reset
+  let period = 1/1.2e9
+  let tstop = 0.3e-9 + (9 + 2 * $n) * period
+  tran 2p $&tstop 0 8p
+  let half = mean(v(vdd))/2
+  meas tran t1 when v(fb)=$&half rise=1
+  meas tran t2 when v(fb)=$&half rise=2
+  meas tran t3 when v(fb)=$&half rise=3
+  let c12 = floor((t2 - t1)/period + 0.5)
+  let c23 = floor((t3 - t2)/period + 0.5)
+  let e12 = abs(c12 - $n)
+  let e23 = abs(c23 - $n)
+  let e = (e12 + e23 + abs(e12 - e23)) / 2
+  let errmax = (errmax + e + abs(errmax - e)) / 2
+  echo "count_n$n = $&c23"
+  echo "count_first_n$n = $&c12"
+
+  * fb high for one period
+  meas tran tf2 when v(fb)=$&half fall=2
+  let width = (tf2 - t2)/period
+  echo "fb_width_periods_n$n = $&width"
+  let widthmin = (widthmin + width - abs(widthmin - width)) / 2
+end
+echo "count_error_max = $&errmax"
+echo "fb_width_min_periods = $&widthmin"
+
+* fb delay and power at 1 GHz, N = 20
+alterparam code = 20
+alterparam fclk = 1e9
+reset
+let period = 1e-9
+let tstop = 0.3e-9 + 26 * period
+tran 2p $&tstop 0 8p
+let half = mean(v(vdd))/2
+meas tran t2 when v(fb)=$&half rise=1
+meas tran t3 when v(fb)=$&half rise=2
+let tlaunch = t2 - 0.95 * period
+meas tran fbdel trig v(clk) val=$&half rise=1 td=$&tlaunch targ v(fb) val=$&half rise=1 td=$&tlaunch
+let fb_delay_ps = fbdel * 1e12
+echo "fb_delay_ps = $&fb_delay_ps"
+meas tran fbhigh max v(fb) from=$&t2 to=$&t3
+meas tran fblow min v(fb) from=$&t2 to=$&t3
+let fb_high_v = fbhigh
+let fb_low_v = fblow
+echo "fb_high_v = $&fb_high_v"
+echo "fb_low_v = $&fb_low_v"
+let trelease = 0.3e-9 + 2.7 * period
+meas tran fbreset max v(fb) from=0 to=$&trelease
+let fb_reset_max_v = fbreset
+echo "fb_reset_max_v = $&fb_reset_max_v"
+meas tran idd avg i(vdd) from=$&t2 to=$&t3
+let power_mw = -idd * mean(v(vdd)) * 1e3
+echo "power_mw = $&power_mw"
+.endc
+.end

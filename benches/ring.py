@@ -1,0 +1,292 @@
+#!/usr/bin/env python3
+"""Ring bench: band edges, mid-window supply sensitivity and Kvco of the oscillator with its converter."""
+
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from armoredring import measure, ringfigures  # noqa: E402
+
+BANDS = range(16)
+VCTRL = [round(0.6 + 0.05 * k, 3) for k in range(14)]
+MID = 0.925
+SUPPLY_STEP = 0.01
+STEPS_PER_CYCLE = 50
+
+# Kvco in 50 mV slices over the whole window in these bands, the edges alone elsewhere.
+# The full grid in all 16 bands took over 8 minutes a corner on one idle core.
+KVCO_BANDS = (0, 5, 10, 15)
+
+# Every point is its own short transient from its own operating point, because the
+# converter's tail-gate nodes take about 10 ns to settle after a vctrl step. A few ring
+# nodes are preset near the limit cycle, so the ring settles within two periods.
+SETTLE = 3
+WINDOW = 3
+SUPPLY_WINDOW = 8
+
+# Expected frequencies, only for the time step and run length: band 0 top at tt, each
+# process's speed and share of the top left at the window's low end, and 1/f growth
+# per bank code (tt_025C_1v80 sweeps). A point whose guess was off by more than the
+# margins below is run once more with its measured frequency.
+TOP_GUESS = 1.51e9
+SPEED = {"ss": 0.70, "tt": 1.0, "ff": 1.53}
+BOTTOM_SHARE = {"ss": 0.81, "tt": 0.77, "ff": 0.71}
+BANK_UNIT = 0.195
+FAST_MARGIN = 1.12
+SLOW_MARGIN = 1.15
+
+# bank and tuning together at typical: the range, the corner spread of 1/RC and an
+# allowance for wiring and models
+RANGE = (500e6, 1000e6)
+CORNER_SPREAD = 1.85
+SPAN_MARGIN = 1.22
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    band: int
+    tag: str
+    vctrl: float
+    supply: float
+    window: int
+    guess: float
+
+    @property
+    def name(self):
+        return f"b{self.band:02d}_{self.tag}"
+
+    def timing(self):
+        """Time step and stop time."""
+        return 1 / (STEPS_PER_CYCLE * FAST_MARGIN * self.guess), (SETTLE + self.window) * SLOW_MARGIN / self.guess
+
+
+def expected(band, vctrl):
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    speed, bottom = SPEED.get(process, 1.0), BOTTOM_SHARE.get(process, 0.75)
+    share = bottom + (1 - bottom) * (vctrl - VCTRL[0]) / (VCTRL[-1] - VCTRL[0])
+    return speed * TOP_GUESS * share / (1 + BANK_UNIT * band)
+
+
+def plan(bands, sample):
+    """Points in run order. A mismatch sample needs the mid-window supply runs alone."""
+    points = []
+    for band in bands:
+        if not sample:
+            grid = VCTRL if band in KVCO_BANDS else (VCTRL[0], VCTRL[-1])
+            points += [Point(band, f"v{v:.3f}", v, 1.0, WINDOW, expected(band, v)) for v in grid]
+        for tag, supply in (("mid", 1.0), ("plus", 1 + SUPPLY_STEP), ("minus", 1 - SUPPLY_STEP)):
+            points.append(Point(band, tag, MID, supply, SUPPLY_WINDOW, expected(band, MID)))
+    return points
+
+
+def deck(points, vdd, header, netlist, folder, suffix):
+    lines = [
+        "ring bench",
+        f".include {header}",
+        f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        "Vctrl vctrl 0 0.6",
+        "Vb0 b0 0 0",
+        "Vb1 b1 0 0",
+        "Vb2 b2 0 0",
+        "Vb3 b3 0 0",
+        "Ven en 0 {vdd}",
+        "Xbias vdd 0 en 0 0 ibias_v2i ibias_buf iref vref bias",
+        "Xv2i vdd 0 vctrl ibias_v2i vtm vtx v2i",
+        "Xring vdd 0 vtm vtx b0 b1 b2 b3 op on ring",
+        "Xbuf vdd 0 op on ibias_buf clk outbuf",
+        "Cclk clk 0 50f",
+        # the pump's iref diode and the filter on vref
+        "XMiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+        "Cvref vref 0 2p",
+        # a snapshot near the limit cycle
+        ".ic v(xring.n1p)={vdd-0.45} v(xring.n1n)={vdd-0.15} v(xring.n2p)={vdd-0.3}"
+        " v(xring.n2n)={vdd-0.3} v(op)={vdd-0.15} v(on)={vdd-0.45}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+    ]
+    band_now = None
+    for point in points:
+        if point.band != band_now:
+            for k in range(4):
+                lines.append(f"alter Vb{k} dc={vdd * ((point.band >> k) & 1):.6g}")
+            band_now = point.band
+        step, stop = point.timing()
+        lines += [
+            f"alter Vctrl dc={point.vctrl:.6g}",
+            f"alter Vdd dc={vdd * point.supply:.6g}",
+            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            "let diff = v(op) - v(on)",
+            f"wrdata {folder}/{point.name}{suffix}.txt diff v(op)",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(points, vdd, header, netlist, folder, suffix):
+    path = folder / f"ring_sweep{suffix}.sp"
+    path.write_text(deck(points, vdd, header, netlist, folder, suffix))
+    log = folder / f"ring_sweep{suffix}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed, see {log}")
+
+
+class Retry(Exception):
+    def __init__(self, message, guess):
+        super().__init__(message)
+        self.guess = guess
+
+
+def point_frequency(folder, point, suffix):
+    path = folder / f"{point.name}{suffix}.txt"
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise BenchError(f"{path}: unexpected shape {data.shape}")
+    t, diff, output = data[:, 0], data[:, 1], data[:, 3]
+    step, stop = point.timing()
+    edges = measure.crossings(t, diff, 0.0, "rising")
+    settled = edges[edges >= SETTLE / (SETTLE + point.window) * stop]
+
+    # a guess that was off: rerun with the frequency that the whole trace shows
+    if settled.size < 3:
+        guess = measure.frequency(edges) if edges.size >= 2 else point.guess / 2
+        raise Retry(f"{path}: {settled.size} edges after settling", guess)
+    f = measure.frequency(settled)
+    if 1 / (f * step) < STEPS_PER_CYCLE * 0.999:
+        raise Retry(f"{path}: {1 / (f * step):.1f} steps a cycle, fewer than {STEPS_PER_CYCLE}", f)
+    swing = np.ptp(output[t >= settled[0]])
+    return f, swing
+
+
+def sweep(points, vdd, header, netlist, folder):
+    """Frequency of every point, with one more run for points whose guess was off."""
+    simulate(points, vdd, header, netlist, folder, "")
+    found, swing, again = {}, {}, []
+    for point in points:
+        try:
+            found[point.band, point.tag], swing[point.band, point.tag] = point_frequency(folder, point, "")
+        except Retry as retry:
+            print(f"# {retry}, run again", flush=True)
+            again.append(replace(point, guess=retry.guess))
+    if again:
+        simulate(again, vdd, header, netlist, folder, "_again")
+        for point in again:
+            try:
+                found[point.band, point.tag], swing[point.band, point.tag] = point_frequency(folder, point, "_again")
+            except Retry as retry:
+                raise BenchError(f"{retry} on the second run, no steady oscillation") from None
+    return found, swing
+
+
+def supply_figures(found, bands):
+    nominal = np.array([found[b, "mid"] for b in bands])
+    plus = np.array([found[b, "plus"] for b in bands])
+    minus = np.array([found[b, "minus"] for b in bands])
+    return nominal, plus, minus, ringfigures.supply_sensitivity(plus, minus, nominal, SUPPLY_STEP)
+
+
+def figures(found, bands):
+    low = np.array([found[b, f"v{VCTRL[0]:.3f}"] for b in bands])
+    high = np.array([found[b, f"v{VCTRL[-1]:.3f}"] for b in bands])
+    nominal, _, _, sensitivity = supply_figures(found, bands)
+    out = {
+        "fmin_mhz": min(low.min(), high.min(), nominal.min()) / 1e6,
+        "fmax_mhz": max(low.max(), high.max(), nominal.max()) / 1e6,
+    }
+    if len(bands) > 1:
+        out["overlap_min_pct"] = ringfigures.overlap_pct(low, high).min()
+        out["step_max_pct"] = ringfigures.step_pct(nominal).max()
+    out["tuning_min_pct"] = ringfigures.tuning_pct(low, high).min()
+    out["supply_sens_max"] = ringfigures.worst_magnitude(sensitivity)
+    out["span_needed"] = ringfigures.span_needed(*RANGE, CORNER_SPREAD, SPAN_MARGIN)
+    out["span_available"] = ringfigures.span_available(high[0], low[-1])
+
+    swept = [b for b in bands if b in KVCO_BANDS]
+    ratios = []
+    for b in swept:
+        curve = np.array([found[b, f"v{v:.3f}"] for v in VCTRL])
+        ratios.append(ringfigures.kvco_ratio(VCTRL, curve))
+        slope = ringfigures.kvco(VCTRL, curve)
+        for index, tag in ((0, "lo"), (len(VCTRL) // 2 - 1, "mid"), (len(VCTRL) - 2, "hi")):
+            out[f"kvco_b{b:02d}_{tag}_mhz_per_v"] = slope[index] / 1e6
+        out[f"kvco_b{b:02d}_mid_rel_per_v"] = slope[len(VCTRL) // 2 - 1] / found[b, "mid"]
+    if ratios:
+        out["kvco_ratio_max"] = max(ratios)
+    return out, swept
+
+
+def write_tables(folder, found, bands, sample):
+    nominal, plus, minus, sensitivity = supply_figures(found, bands)
+    with open(folder / "ring_supply.csv", "w") as csv:
+        csv.write("band,f_nominal_hz,f_plus_hz,f_minus_hz,sens_pct_per_pct\n")
+        for row in zip(bands, nominal, plus, minus, sensitivity):
+            csv.write("{},{:.6e},{:.6e},{:.6e},{:.4f}\n".format(*row))
+    if sample:
+        return
+    with open(folder / "ring_tuning.csv", "w") as csv:
+        csv.write("band,vctrl_v,f_hz\n")
+        for band in bands:
+            rows = [(float(tag[1:]), f) for (b, tag), f in found.items() if b == band and tag.startswith("v")]
+            rows.append((MID, found[band, "mid"]))
+            for vctrl, f in sorted(rows):
+                csv.write(f"{band},{vctrl:.3f},{f:.6e}\n")
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"ring bench: {missing} is not set", file=sys.stderr)
+        return 2
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    bands = [int(b) for b in os.environ.get("RING_BANDS", "").split(",") if b] or list(BANDS)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        found, swing = sweep(plan(bands, sample), vdd, header, netlist, folder)
+        write_tables(folder, found, bands, sample)
+        if sample:
+            print(f"# mismatch sample {os.environ['SIGNOFF_SEED']}: mid-window supply runs alone")
+            results = {"supply_sens_max": ringfigures.worst_magnitude(supply_figures(found, bands)[3])}
+        else:
+            low, high = f"v{VCTRL[0]:.3f}", f"v{VCTRL[-1]:.3f}"
+            for band in bands:
+                print(f"# band {band}: {found[band, low] / 1e6:.1f} to {found[band, high] / 1e6:.1f} MHz, "
+                      f"{found[band, 'mid'] / 1e6:.1f} MHz at {MID} V; op swing {swing[band, low]:.3f} "
+                      f"and {swing[band, high]:.3f} V at the window ends")
+            results, swept = figures(found, bands)
+            results["swing_min_v"] = min(value for (_, tag), value in swing.items() if tag.startswith("v"))
+            print(f"# kvco in 50 mV slices over bands {', '.join(str(b) for b in swept) or 'none'}")
+    except (BenchError, measure.MeasureError, ringfigures.FigureError, OSError, ValueError) as error:
+        print(f"ring bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        if not math.isfinite(value):
+            print(f"ring bench: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

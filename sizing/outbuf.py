@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Sizes of the output buffer (spice/outbuf.spice) from the gm/ID tables and the kit's resistor model."""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gmid  # noqa: E402
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+CORNERS = ("tt", "ss", "ff")
+VDD = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
+
+# bias pin and tail mirrors
+IBIAS = 20e-6
+UNIT = (2.0, 1.0)
+
+# stages: tail current, pair width, load and shift resistance targets
+STAGES = [
+    {"name": "stage 1", "current": 100e-6, "pair_w": 2.0, "swing": 0.40, "shift": 0.33, "res_w": 0.35},
+    {"name": "stage 2", "current": 300e-6, "pair_w": 6.0, "swing": 0.60, "shift": 0.327, "res_w": 0.69},
+    {"name": "stage 3", "current": 800e-6, "pair_w": 12.0, "swing": 0.88, "shift": 0.0, "res_w": 0.69},
+]
+
+# ring side
+RING_CM_LOW = 0.45
+RING_SWING_LOW = 0.25
+INPUT_CAP_MAX = 10e-15
+
+# coupling and self-bias: the driver's (wn, wp) and the replica's scale
+DRIVER = (8.0, 28.0)
+REPLICA_SCALE = 19
+COUPLING_LOSS = 0.10
+HIGHPASS_MAX = 10e6
+MIM_CAP_PER_UM2 = 2e-15
+MILLER = 0.3
+
+# res_high_po: head and body from the kit's model, nominal corner
+HEAD_SHEET = 345.8312
+BODY_SHEET = 325.0
+
+
+def effective_width(w):
+    return w - 0.001 - 0.0672 * max(0.69 - w, 0.0)
+
+
+def length_for(r, w):
+    weff = effective_width(w)
+    head = HEAD_SHEET / (weff + 0.1558)
+    return round((r - head) * weff / BODY_SHEET - 0.247, 2)
+
+
+def pair_point(corner, width, current):
+    """gm/ID and gate-source voltage of one pair device carrying half the tail current."""
+    density = current / 2 / width
+    table = gmid.load(NFET, 0.15, corner)
+    index = int(abs(table["id_w"] - density).argmin())
+    return float(table["gm_id"][index]), float(table["vgs"][index]), float(table["cgg_w"][index])
+
+
+def main():
+    print("tail mirrors (unit w = %.1f um, l = %.1f um)" % UNIT)
+    for stage in STAGES:
+        print("  %s: %.0f uA, %d units" % (stage["name"], stage["current"] * 1e6, round(stage["current"] / IBIAS)))
+
+    print("resistors")
+    for stage in STAGES:
+        load = stage["swing"] / stage["current"]
+        line = "  %s: load %.0f ohm, w = %.2f, l = %.2f" % (
+            stage["name"], load, stage["res_w"], length_for(load, stage["res_w"]))
+        if stage["shift"]:
+            shift = stage["shift"] / stage["current"]
+            line += "; shift %.0f ohm, l = %.2f" % (shift, length_for(shift, stage["res_w"]))
+        print(line)
+
+    # headroom: a pair's tail must stay above its own drain's low level
+    print("headroom and gain")
+    for corner in CORNERS:
+        vdd = VDD[corner]
+        high = vdd - RING_CM_LOW + RING_SWING_LOW / 2
+        for stage in STAGES:
+            gm_id, vgs, cgg = pair_point(corner, stage["pair_w"], stage["current"])
+            tail = high - vgs
+            low = vdd - stage["shift"] - stage["swing"]
+            gain = gm_id * stage["current"] / 2 * stage["swing"] / stage["current"]
+            print("  %s %s: gm/ID %.1f, vgs %.2f V, tail %.2f V, drain low %.2f V, gain %.1f" % (
+                corner, stage["name"], gm_id, vgs, tail, low, gain))
+            high = vdd - stage["shift"]
+
+    # input capacitance of the first pair, Miller included
+    gm_id, vgs, cgg = pair_point("tt", STAGES[0]["pair_w"], STAGES[0]["current"])
+    gain = gm_id * STAGES[0]["current"] / 2 * STAGES[0]["swing"] / STAGES[0]["current"]
+    input_cap = STAGES[0]["pair_w"] * cgg * (1 + 0.3 * gain)
+    print("input capacitance about %.1f fF a side (limit %.0f fF)" % (input_cap * 1e15, INPUT_CAP_MAX * 1e15))
+
+    # coupling capacitor, bias resistor and replica
+    wn, wp = DRIVER
+    gate = wn * gmid.lookup(NFET, 0.15, "tt", 10)["cgg_w"] + wp * gmid.lookup(PFET, 0.15, "tt", 10)["cgg_w"]
+    coupling = gate * (1 - COUPLING_LOSS) / COUPLING_LOSS
+    side = math.ceil(math.sqrt(coupling / MIM_CAP_PER_UM2))
+    bias = 1 / (2 * math.pi * HIGHPASS_MAX * (side * side * MIM_CAP_PER_UM2 + gate))
+    print("driver gate %.1f fF, coupling MIM %d x %d um (%.0f fF)" % (
+        gate * 1e15, side, side, side * side * MIM_CAP_PER_UM2 * 1e15))
+    print("self-bias resistor at least %.0f kohm, w = 0.35, l = %.0f" % (bias / 1e3, length_for(bias, 0.35)))
+    print("replica inverter: wn = %.2f, wp = %.2f" % (max(wn / REPLICA_SCALE, 0.42), wp / REPLICA_SCALE))
+    # the driver's drain swings against its gate, so the other output is balanced
+    # against the coupling cap in series with the gate and its Miller part
+    balance = 1 / (1 / (side * side * MIM_CAP_PER_UM2) + 1 / (gate * (1 + MILLER)))
+    edge = math.ceil(math.sqrt(balance / MIM_CAP_PER_UM2))
+    print("balancing MIM on the other output %d x %d um (%.0f fF wanted)" % (edge, edge, balance * 1e15))
+
+
+if __name__ == "__main__":
+    main()

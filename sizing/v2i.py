@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Converter sizes: current split law, degeneration and reference resistors, mirror devices."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gmid  # noqa: E402
+
+# window and the ring's current split (main share of the tail current)
+VLOW, VHIGH = 0.6, 1.25
+VMID = 0.5 * (VLOW + VHIGH)
+SPLIT_LOW, SPLIT_HIGH = 0.62, 0.82
+
+# currents
+IBIAS = 20e-6
+UNIT = 5e-6                  # one sink unit
+TOTAL = 180e-6               # vtm plus vtx diode current
+RING_TOTAL = 2.88e-3         # three stages, 5.2 mW from 1.8 V
+PAIR = 60e-6                 # both sides of the degenerated pair
+LINEAR_SHARE = 0.61          # fraction of one side's current steered at the window's ends
+
+# res_high_po, w = 0.35 um
+SHEET = 325.0
+HEAD = 345.8
+WIDTH = 0.35
+
+
+def res_length(ohms, width=WIDTH):
+    head = HEAD / (width + 0.1558)
+    return (ohms - head) * width / SHEET - 0.247
+
+
+def main():
+    half = PAIR / 2
+    steer = LINEAR_SHARE * half
+    span = (SPLIT_HIGH - SPLIT_LOW) * TOTAL
+    print(f"steered current at the window ends: +-{steer * 1e6:.1f} uA, split span wants +-{span / 2 * 1e6:.1f} uA")
+
+    # pair devices: lvt near weak inversion, so 1/gm stays small beside Rs
+    gm_id = 17.5
+    w_pair = gmid.width_for("nfet_01v8_lvt", 0.5, "tt", gm_id, half)
+    gm = gm_id * half
+    print(f"pair lvt L=0.5: W {w_pair:.1f} um at {half * 1e6:.0f} uA, 1/gm {1 / gm / 1e3:.1f} kOhm")
+    vth_ff = gmid.lookup("nfet_01v8_lvt", 0.5, "ff", gm_id)["vth"]
+    print(f"lvt threshold at ff_n40C: {vth_ff:.3f} V")
+
+    # degeneration: the full window swing steers +-steer
+    r_eff = (VHIGH - VLOW) / 2 / steer
+    r_s = r_eff - 2 / gm
+    print(f"Rs {r_s / 1e3:.1f} kOhm, l = {res_length(r_s):.1f} um")
+
+    # Reference: 10 uA through res_high_po above an lvt diode of the pair's size. The
+    # diode's vgs falls with temperature while I*R rises at ss_125C, so the level
+    # moves less than I*R alone. The table's vgs at 10 uA reads about 10 mV under the
+    # simulated diode's, hence the offset.
+    vgs = {corner: gmid.lookup("nfet_01v8_lvt", 0.5, corner, 20)["vgs"] for corner in ("tt", "ss", "ff")}
+    r_ref = (VMID + 0.01 - vgs["tt"]) / (2 * UNIT)
+    print(f"reference diode vgs tt {vgs['tt']:.3f}, ss {vgs['ss']:.3f}, ff {vgs['ff']:.3f} V")
+    print(f"Rref {r_ref / 1e3:.1f} kOhm, l = {res_length(r_ref):.1f} um")
+
+    # fixed cross current puts the middle of the window at the middle of the split
+    cross_mid = (1 - 0.5 * (SPLIT_LOW + SPLIT_HIGH)) * TOTAL
+    fixed = cross_mid - half
+    print(f"fixed cross current {fixed * 1e6:.1f} uA, {fixed / UNIT:.1f} units")
+
+    # sinks at gm/ID 18 keep vdsat under 0.1 V for the low source at the window bottom
+    w_sink = gmid.width_for("nfet_01v8", 1.0, "tt", 18, UNIT)
+    print(f"sink unit L=1: W {w_sink:.1f} um for {UNIT * 1e6:.0f} uA")
+
+    # diodes: same length as the 32 um tails, scaled by the current ratio
+    ratio = RING_TOTAL / 3 / TOTAL
+    print(f"tail to diode ratio {ratio:.2f}, diode W {32 / ratio:.1f} um at L = 1")
+
+    # PMOS diode of the cross current, wide for headroom above the pair
+    w_px = gmid.width_for("pfet_01v8", 0.5, "tt", 12, cross_mid)
+    print(f"cross PMOS L=0.5: W {w_px:.1f} um at {cross_mid * 1e6:.0f} uA")
+
+
+if __name__ == "__main__":
+    main()

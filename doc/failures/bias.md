@@ -1,0 +1,16 @@
+# bias: design failures
+
+## Level reference with no temperature compensation
+The first level reference put 17 string units of PTAT current on top of a 2/1 NMOS diode. That diode runs close to its zero-temperature-coefficient point, so the sum rose by 1.1 mV/K (1.19 V at 25 C, 1.31 V at 125 C, tt). We moved the diode into weak inversion (32/1) and cut the PTAT part to 8 units. The node v0 now stays between 0.783 and 0.800 V from -40 to 125 C at tt, ss and ff (sizing/bias.py level sweep), and the string taps are ratios of it.
+
+## Buffer output stage out of headroom at the 1.25 V level
+pfet_01v8 needs about 1.2 V of source-gate voltage at these currents. With a PMOS common-source output stage its gate sat at 0.58 V, below the lvt pair's source at 1.25 V input, so the pair went into triode and vref stopped 56 mV short of the tap (tt, psel 10). Flipping to an NMOS output stage with the pair still loaded by a PMOS mirror made a second stable state: vref at the supply, with the feedback transistor in triode because its drain sits at vdd minus a PMOS gate drop. The first stage is now a folded cascode, which keeps the pair's drains near vdd - 0.25 V, and the offset is under 1.1 mV at every code at tt and ss_125C_1v71.
+
+## Start-up pull-up failed the model check at ss
+The weak start-up pull-up was drawn at 0.42/20 um. At ss the kit's bin for that size gives a negative Pclm and ngspice aborts the operating point. The pull-up is 0.42/8 um now, which still gives under 2 uA against the 20/1 sense device.
+
+## Settling through an over-resistive preset switch
+Our first testbench stood in for the preset switch with a minimum transmission gate of about 2.2 kOhm at ss_125C_1v71. vctrl then took 1.34 us to come within 5 mV after a 0.60 to 1.25 V step, because vctrl sits at the divider point between the switch and the 14 kOhm filter resistor while C1 charges. The testbench now drives the lpf cell itself, whose switch is under 1 kOhm, and the same step settles in 0.36 us.
+
+## Buffer ringing at ff_n40C_1v89 behind the lpf switch
+With the lpf cell's low-resistance switch the buffer sees C2 almost directly. With a 2 pF Miller capacitor, vctrl kept ringing by about 28 mV peak to peak after a step to 1.25 V at ff_n40C_1v89 and the bench's settling figure read 6.9 us. A short step run (x1 and lpf alone) gave, for 4, 5.4 and 8 pF, settling to 5 mV in 0.57, 0.78 and 0.94 us at ff_n40C and 0.89, 1.24 and 1.49 us at ss_125C, because a larger capacitor slows the first stage's slew. We use 4 pF. A ripple of about 2 mV peak to peak still remains at ff_n40C, so the phase margin there is thin.

@@ -1,0 +1,49 @@
+# Ring and converter: design failures
+
+Each entry gives what went wrong, why, and what we changed.
+
+## Ring latched instead of oscillating
+
+The first development deck closed the ring as op to inp and on to inn. Three non-inverting differential stages in a loop have positive DC feedback, so the ring settled into one state with the outputs stuck at the rails of their swing. The first stage now takes op on its inn input and on on its inp input.
+
+## Ring starting before its tails were biased
+
+A transient with `uic` started the converter's diodes at 0 V. Their 1 pF of tail gates charged from 40 uA for tens of nanoseconds, and the ring read as latched. Benches start from the operating point with a few ring nodes preset by `.ic` instead.
+
+## Frequency lagging a vctrl staircase
+
+A staircase of vctrl steps read a frequency that crept for about 10 ns after each step. Part of it was the converter's cross-current PMOS diode (see below), the rest is the ring's amplitude settling, which feeds back into the tail gates through their drain overlap. The bench settles three slow periods per step, and the lag it leaves is nearly the same at every step, so Kvco slices are barely affected.
+
+## Reference side of the converter pair in triode
+
+With a 4/1 PMOS diode (six fingers) carrying the cross current, its node sat at 0.56 V, only 0.22 V above the pair's source, so the reference-side lvt device left saturation and the cross current responded slowly. The diode is now 5/0.5 with six fingers, which brings the node to 0.69 V at 1.8 V.
+
+## Bench run time
+
+A staircase of vctrl steps in one transient per band read frequencies that lagged the control voltage, because the converter's tail-gate nodes (about 0.6 pF each) take some 10 ns to settle. The bench therefore runs every point from its own operating point, with the ring's nodes preset near the limit cycle so that it settles within two periods. Each point costs an operating point with gmin stepping (about 0.4 s) and some 400 to 700 time steps of about 3 ms, and the full 14-point grid in all 16 bands took about 8 minutes a corner on an idle core and 22 minutes on the shared machine.
+
+The bench now sweeps the whole grid only in bands 0, 5, 10 and 15, which carry the Kvco figure, and runs the window ends and mid-window (with its plus and minus 1 % supply runs) in every band. Its frequency guesses per process are taken from the earlier sweeps, with 12 % margin on the time step and 15 % on the run length in place of a fixed 1.75 times, and a point whose guess was off is run once more from its measured frequency. A mismatch sample runs the mid-window points alone. The bank midpoints are biased by res_high_po instead of small inverters, which removed 48 transistors from the ring.
+
+## Mismatch samples in parallel
+
+`signoff sim` runs the mismatch samples of the supply-sensitivity row side by side, six ngspice processes at once. While designing we pass `--samples 0`.
+
+## Kvco compressed at the bottom of the window
+
+At 0.6 V the vctrl-side source of the converter pair sits below 0.1 V, and its 4 um current sinks left saturation, so less current was steered there and Kvco in the lowest 50 mV slice was 0.67 of the mid-window value. The sinks are now 8 um per 5 uA, the pair is 16 um wide and runs at 30 uA a side, and the degeneration resistor is shorter to keep the same steering.
+
+## Mid-window level moved 0.24 V at ss_125C
+
+The converter's reference was 10 uA from the constant-gm bias through res_high_po. At ss_125C both the resistor and the bias current are high, so the level rose from 0.98 V to 1.22 V, the split was off-centre, and the top band could not reach 1000 MHz at 1.25 V. The resistor now sits on an lvt diode of the pair's size, whose vgs falls with temperature. The level reads 0.94 V at tt_025C_1v80 and moves about 0.09 V at ss_125C_1v71.
+
+## MIM share of the output capacitance under two thirds
+
+A fit of 1/f against bank code gave 260 fF a side in band 0, of which only 151 fF was MIM (0.58). The pairs were narrowed to 9 um and 8 um and the fixed MIM grown to 6.45 um square (174 fF a side). The ring current was raised to 2.9 mA and the loads shortened to keep the top band's frequency.
+
+## Lowest band only just under 500 MHz at ff_n40C
+
+With a 41 fF bank unit the first code step was 14 % and band 15 reached 498.7 MHz at 0.6 V at ff_n40C_1v89, 0.3 % inside the limit, because the converter also steers more current at the fast corner (tuning 38 % there against 28 % at tt). The unit is now 52 fF a side, which makes the first step about 17 % at tt and brings band 15 at ff_n40C_1v89 to 420 MHz.
+
+## Output swing under 0.25 V at the top of the window (open)
+
+At 1.25 V the cross-coupled pair carries only about a fifth of the tail current, the stages no longer switch fully, and the single-ended swing falls to 0.16 to 0.18 V peak to peak at tt_025C_1v80 and ff_n40C_1v89 (0.30 V at 0.6 V). A longer load or a higher floor on the cross current would restore it, at the cost of top-band frequency at ss_125C_1v71; this is not done yet.
