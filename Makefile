@@ -5,9 +5,13 @@ CORNER ?= tt_025C_1v80
 CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 export OMP_NUM_THREADS := 1
 
-.PHONY: all deps test loop ring bench signoff sizing plots crossings clean
+.PHONY: all build deps test loop ring bench signoff sizing plots clean
 
-all: test
+all: build test
+
+# nothing here compiles; the build reads every sizing table back
+build:
+	$(PYTHON) sizing/gmid.py --check
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

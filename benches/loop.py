@@ -20,7 +20,8 @@ WINDOW = (0.6, 1.25)
 BANDS = range(16)
 STEP = 20e-12
 STOP = 2.0e-6
-LOOP_ENABLE = 40e-9
+SETTLE_BEFORE_STEP = 60e-9
+FREE_RUN = 90e-9
 PHASE_ERROR = 1.0e-9
 MEASURE_SPAN = 1.0e-6
 
@@ -184,11 +185,15 @@ def choose_band(env):
 
 # closed loop
 
-def loop_deck(env, band, vctrl, reference_delay, stop, name):
+def loop_deck(env, band, vctrl, start, stop, name):
+    """The whole top; start is None for the free run, else (loop enable, first reference edge)."""
     vdd = env["vdd"]
-    if reference_delay is None:
+    if start is None:
+        enable = "Vloop_en loop_en_source 0 0"
         reference = "Vref_source ref_source 0 0"
     else:
+        enable_time, reference_delay = start
+        enable = f"Vloop_en loop_en_source 0 PWL(0 0 {enable_time:.6e} 0 {enable_time + 100e-12:.6e} {vdd:g})"
         reference = (
             f"Vref_source ref_source 0 PULSE(0 {vdd:g} {reference_delay:.6e} 100p 100p "
             f"{0.5 / REF_HZ - 100e-12:.6e} {1 / REF_HZ:.6e})"
@@ -201,7 +206,7 @@ def loop_deck(env, band, vctrl, reference_delay, stop, name):
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "Vpwr_en pwr_en 0 {vdd}",
-        f"Vloop_en loop_en_source 0 PWL(0 0 {LOOP_ENABLE:g} 0 {LOOP_ENABLE + 100e-12:g} {vdd:g})",
+        enable,
         "Rloop_en loop_en_source loop_en 200",
         "Vpreset preset 0 0",
         "Vpsel0 psel0 0 0",
@@ -256,16 +261,21 @@ def main():
         for level, value in points[1:]:
             handle.write(f"{band},{level:.4f},{value / 1e6:.3f}\n")
 
-    # free run to find the feedback edges, then place the reference 1 ns ahead of one
-    output = run_ngspice(env, "freerun", loop_deck(env, band, vctrl, None, LOOP_ENABLE + 45e-9, "freerun"))
+    # free run with the loop off to find the feedback edges; the loop is then enabled just
+    # after one feedback edge and the reference placed 1 ns ahead of the next, so the first
+    # event that the detector sees is the reference edge
+    output = run_ngspice(env, "freerun", loop_deck(env, band, vctrl, None, FREE_RUN, "freerun"))
     data, _ = read_loop(env, "freerun", output)
     fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, "rising")
-    later = fb_edges[fb_edges > LOOP_ENABLE + 10e-9]
-    if len(later) == 0:
-        raise BenchError("the divider gave no feedback edge in the free run")
-    reference_delay = later[0] - PHASE_ERROR - 50e-12
+    later = np.flatnonzero(fb_edges > SETTLE_BEFORE_STEP)
+    if len(later) == 0 or later[0] == 0:
+        raise BenchError("the divider gave no pair of feedback edges in the free run")
+    enable_time = fb_edges[later[0] - 1] + 1e-9
+    reference_delay = fb_edges[later[0]] - PHASE_ERROR - 50e-12
+    if reference_delay - enable_time < 5e-9:
+        raise BenchError(f"feedback edges {fb_edges[later[0] - 1]:.4g} and {fb_edges[later[0]]:.4g} s are too close")
 
-    output = run_ngspice(env, "locked", loop_deck(env, band, vctrl, reference_delay, STOP, "locked"))
+    output = run_ngspice(env, "locked", loop_deck(env, band, vctrl, (enable_time, reference_delay), STOP, "locked"))
     data, steps = read_loop(env, "locked", output)
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rising")
@@ -276,7 +286,7 @@ def main():
     wander = measure.phase_error_ps(ref_edges, fb_edges, start, stop)
     error_ppm = measure.frequency_error_ppm(clk_edges, TARGET_HZ, start, stop)
     power = measure.average_power_mw(t, data["supply"], vdd, start, stop)
-    history = measure.phase_error_ps(ref_edges, fb_edges, 0.0, stop)
+    history = measure.phase_error_ps(ref_edges, fb_edges, ref_edges[0], stop)
 
     with open(env["dir"] / "phase.csv", "w") as handle:
         handle.write("t_us,fb_minus_ref_ps\n")

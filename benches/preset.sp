@@ -1,21 +1,13 @@
 preset bench: vctrl held on vref by the preset switch while ref and fb run with the loop disabled
-* One transient per preset level and fb frequency. The preset switch closes on a filter
-* charged 0.3 V away from the level, then the trim code steps from 0 to 31 with a short
-* window each.
 
 .param pselzero = 0
 .param pselone = 0
 .param vstart = 1.225
 .param fbperiod = 19.4175n
 .param tpreset = 100n
-.param tsettle = 1.6u
-.param window = 60n
+.param tsettle = 1.3u
+.param window = 40n
 .param tcode = {tpreset + tsettle}
-.csparam tpreset = {tpreset}
-.csparam tsettle = {tsettle}
-.csparam window = {window}
-.csparam tcode = {tcode}
-.csparam vsupply = {vdd}
 
 vsup vdd 0 dc {vdd}
 
@@ -82,107 +74,129 @@ Cw_vctrl vctrl 0 10f
 
 .control
 set num_threads=1
-let ncode = 32
-let skip = 20n
-let worst_all = 0
-let settle_all = 0
+set worst_all = 0
+set settle_all = 0
 
 * levels 00, 01 and 10, each started 0.3 V inside the window
+* Results pass between runs in shell variables, because every tran makes a new plot.
 foreach level 00 01 10
   if $level = 00
-    let p0 = 0
-    let p1 = 0
-    let vs = 1.225
+    alterparam pselzero = 0
+    alterparam pselone = 0
+    alterparam vstart = 1.225
   end
   if $level = 01
-    let p0 = 1
-    let p1 = 0
-    let vs = 0.9
+    alterparam pselzero = 1
+    alterparam pselone = 0
+    alterparam vstart = 0.9
   end
   if $level = 10
-    let p0 = 0
-    let p1 = 1
-    let vs = 0.95
+    alterparam pselzero = 0
+    alterparam pselone = 1
+    alterparam vstart = 0.95
   end
-  alterparam pselzero = $&p0
-  alterparam pselone = $&p1
-  alterparam vstart = $&vs
-  let worst_level = 0
-  let worst_switching = 0
-  let ileak_level = 0
-  let settle_level = 0
-  let c1_level = 0
+  set settle_time = 1.3e-6
+  alterparam tsettle = $settle_time
+  set worst_level = 0
+  set worst_tap = 0
+  set worst_change = 0
+  set ileak_level = 0
 
 * fb 3 % and 12 % above the reference
   foreach period 19.4175n 17.8571n
     alterparam fbperiod = $period
     reset
-    let tend = tcode + ncode * window
-    tran 20p $&tend 0 200p
+* times repeat tpreset and window from the parameters above
+    let tcode = 100n + $settle_time
+    let window = 40n
+    let skip = 20n
+    let tend = tcode + 32 * window
+    tran 100p $&tend 0 1n
+    let tlastcode = tend - window + skip
+    meas tran vref_level avg v(vref) from=$&tlastcode to=$&tend
+    meas tran iswitch avg i(vswitch) from=$&tlastcode to=$&tend
+    let ileak = abs(iswitch)
+    if ileak > $ileak_level
+      set ileak_level = "$&ileak"
+    end
 
-* settling from the preset edge
-    let err = abs(v(vctrl) - v(vref))
-    let tfrom = tpreset
+* settling from the preset edge to the final level, and C1 after 4 RC
+    let tfrom = 100n
     let tto = tcode
-    meas tran err_end find err at=$&tto
-    let settle = tsettle * 1e6
-    if err_end < 5m
-      meas tran tlast when err=5m cross=last from=$&tfrom to=$&tto
-      let settle = (tlast - tpreset) * 1e6
-    end
-    if settle > settle_level
-      let settle_level = settle
-    end
-    meas tran vzero find v(xlpf.zero) at=$&tto
-    meas tran vref_code0 find v(vref) at=$&tto
-    if abs(vzero - vref_code0) > c1_level
-      let c1_level = abs(vzero - vref_code0)
+    let t4rc = tfrom + 1.2u
+    if $settle_time > 1e-6
+      let drift = abs(v(vctrl) - vref_level)
+      meas tran drift_end find drift at=$&tto
+      meas tran vzero find v(xlpf.zero) at=$&t4rc
+      let c1_error_mv = abs(vzero - vref_level) * 1e3
+* a filter still settling at the first code reads as the whole window, which fails
+      let settle = $settle_time * 1e6
+      if drift_end < 5m
+        meas tran tlast when drift=5m cross=last from=$&tfrom to=$&tto
+        let settle = (tlast - tfrom) * 1e6
+      end
+      set settle_level = "$&settle"
+      set c1_error = "$&c1_error_mv"
+* The 12 % run starts with the filter on the level that this one settled to, so it
+* needs only a short settling before the codes.
+      set settle_time = 2e-7
+      alterparam vstart = $&vref_level
+      alterparam tsettle = $settle_time
     end
 
 * each code over its window, less the first reference cycle
+    let err = abs(v(vctrl) - v(vref))
+    let tap = abs(v(vctrl) - v(xbias.bin))
+    let worst_run = $worst_level
+    let change_run = $worst_change
+    let tap_run = $worst_tap
     let k = 0
-    while k < ncode
+    while k < 32
       let t1 = tcode + k * window
       let t2 = t1 + skip
       let t3 = t1 + window
       meas tran ek max err from=$&t2 to=$&t3
-      meas tran es max err from=$&t1 to=$&t3
-      meas tran ik avg i(vswitch) from=$&t2 to=$&t3
-      if ek > worst_level
-        let worst_level = ek
+      meas tran ec max err from=$&t1 to=$&t3
+      meas tran tk max tap from=$&t2 to=$&t3
+      if ek > worst_run
+        let worst_run = ek
       end
-      if es > worst_switching
-        let worst_switching = es
+      if ec > change_run
+        let change_run = ec
       end
-      if abs(ik) > ileak_level
-        let ileak_level = abs(ik)
+      if tk > tap_run
+        let tap_run = tk
       end
       let k = k + 1
     end
-    let tlastcode = tend - skip
-    meas tran vref_level avg v(vref) from=$&tlastcode to=$&tend
+    set worst_level = "$&worst_run"
+    set worst_change = "$&change_run"
+    set worst_tap = "$&tap_run"
+    set vref_level = "$&vref_level"
+    destroy
   end
 
-  let preset_error_mv = worst_level * 1e3
-  let switching_error_mv = worst_switching * 1e3
-  let switch_current_na = ileak_level * 1e9
-  let c1_error_mv = c1_level * 1e3
-  echo vref_{$level} = $&vref_level
-  echo settling_{$level}_us = $&settle_level
+  let preset_error_mv = $worst_level * 1e3
+  let tap_error_mv = $worst_tap * 1e3
+  let change_error_mv = $worst_change * 1e3
+  let switch_current_na = $ileak_level * 1e9
+  echo vref_{$level} = $vref_level
   echo preset_error_{$level}_mv = $&preset_error_mv
-  echo code_change_error_{$level}_mv = $&switching_error_mv
+  echo tap_error_{$level}_mv = $&tap_error_mv
+  echo code_change_error_{$level}_mv = $&change_error_mv
   echo switch_current_{$level}_na = $&switch_current_na
-  echo c1_error_{$level}_mv = $&c1_error_mv
-  if worst_level > worst_all
-    let worst_all = worst_level
+  echo settling_{$level}_us = $settle_level
+  echo c1_error_{$level}_mv = $c1_error
+  if $worst_level > $worst_all
+    set worst_all = $worst_level
   end
-  if settle_level > settle_all
-    let settle_all = settle_level
+  if $settle_level > $settle_all
+    set settle_all = $settle_level
   end
 end
 
-let preset_error_mv_max = worst_all * 1e3
+let preset_error_mv_max = $worst_all * 1e3
 echo preset_error_mv_max = $&preset_error_mv_max
-echo settling_us = $&settle_all
+echo settling_us = $settle_all
 .endc
 .end

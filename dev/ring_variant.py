@@ -30,7 +30,7 @@ def main():
     corner = source.name
     env = dict(os.environ, SIGNOFF_HEADER=str(source / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                SIGNOFF_DIR=str(folder), SIGNOFF_VDD=corner.split("_")[2].replace("v", "."),
-               SIGNOFF_PROCESS=corner[:2], SIGNOFF_CORNER=corner, RING_BANDS=bands, SIGNOFF_SEED="")
+               SIGNOFF_PROCESS=corner[:2], SIGNOFF_CORNER=corner, RING_BANDS=bands, SIGNOFF_SEED=os.environ.get("SIGNOFF_SEED", ""))
     done = subprocess.run([sys.executable, str(ROOT / "benches/ring.py")], env=env, cwd=ROOT)
     sys.exit(done.returncode)
 

@@ -104,3 +104,37 @@ Second review
      - Severity
      - Fix or reason for none
      - Covered by
+   * - R2.1
+     - A stale band table (taken cold, used warm) makes a retune miss, and a full
+       calibration of 16 bands at two presets takes over 40 us against the 15 us relock limit.
+     - blocks relock
+     - After a miss, vctrl is held at mid-window and the bands are bisected in four counts,
+       keeping the stored Kvco. The relock case gets a table from the other temperature end.
+       The rule is recorded under Control sequence rules.
+     - Not built yet (logic and model).
+   * - R2.2
+     - A per-window count within 2 of 65 accepts an oscillator 2 % low that slips a cycle
+       every microsecond, so lock is declared and held while the tile runs off frequency.
+     - blocks lock detection
+     - Lock from a running fb minus reference count that is never cleared, declared once it
+       stays constant for the settling time. Logic bench case with the oscillator 2 % off.
+     - Not built yet (logic).
+   * - R2.3
+     - Calibration counts the top band, near 1.65 GHz at slow transistors with fast passives,
+       where the divider is only required to work to 1.2 GHz, so a low count could select a
+       band far above 1 GHz.
+     - risks relock
+     - The divider divides correctly to 1.90 GHz at ss_125C_1v71 and 1.95 GHz at ss and -40 C
+       (it has no kit passives, so the passive corner does not move it), and the buffer keeps
+       46 % duty at 1.6 GHz at ss_125C_1v71. Calibration also walks up from the slowest band
+       and stops once a band's low end passes 1 GHz.
+     - Divider maximum-frequency search (dev/divider_fmax.py, schematic), output-buffer bench
+       at 1.6 GHz. The calibration rule is not built yet (logic).
+   * - R2.4
+     - The clock pin sees more than 1 GHz during presets, band searches and calibration
+       (1.11 GHz at mid-window of a band spanning 976 to 1249 MHz, over 1.6 GHz in the top
+       band at ff_n40C), so a running tile can fail.
+     - risks the tile
+     - A glitch-free gate after the divider tap, closed before any preset or band change and
+       opened once lock is declared. The clock stops during a retune.
+     - Not built yet (gate and logic).

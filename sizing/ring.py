@@ -17,7 +17,7 @@ import gmid  # noqa: E402
 VDD = 1.8
 RING_POWER = 5.2e-3
 STAGES = 3
-SWING = 0.37                  # single-ended, peak to peak, at mid-window
+SWING = 0.41                  # single-ended, peak to peak, at mid-window
 SWITCHED_SHARE = 0.8          # share of the tail current that reaches one load at the peaks
 
 # res_high_po, w = 5.73 um
@@ -51,9 +51,10 @@ def devices():
     load = SWING / (SWITCHED_SHARE * stage)
     print(f"stage current {stage * 1e6:.0f} uA, load {load:.0f} ohm, l = {res_length(load):.2f} um")
 
-    # Pairs at low gm/ID: narrow devices keep the outputs' non-MIM capacitance under a
-    # third, and the cross-coupled pair makes up the gain.
-    for name, share, gm_id in (("main", 0.72, 8.5), ("cross", 0.38, 10.5)):
+    # The main pair carries the gain at the top of the window, where the cross pair is
+    # nearly off; at gm/ID 8.5 the swing there fell to 0.16 V. The cross pair stays
+    # narrow to keep the outputs' non-MIM capacitance down.
+    for name, share, gm_id in (("main", 0.72, 11.7), ("cross", 0.38, 10.5)):
         half = share * stage / 2
         w = gmid.width_for("nfet_01v8", 0.15, "tt", gm_id, half)
         print(f"{name} pair L=0.15: W {w:.1f} um at {half * 1e6:.0f} uA, gain {gm_id * half * load:.2f}")

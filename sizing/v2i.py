@@ -10,6 +10,10 @@ import gmid  # noqa: E402
 # window and the ring's current split (main share of the tail current)
 VLOW, VHIGH = 0.6, 1.25
 VMID = 0.5 * (VLOW + VHIGH)
+
+# The steering is centred below mid-window, so it compresses toward the top of the
+# window, where the ring's own gain rises as the cross pair turns off.
+VCENTRE = 0.75
 SPLIT_LOW, SPLIT_HIGH = 0.62, 0.82
 
 # currents
@@ -19,6 +23,7 @@ TOTAL = 180e-6               # vtm plus vtx diode current
 RING_TOTAL = 2.88e-3         # three stages, 5.2 mW from 1.8 V
 PAIR = 60e-6                 # both sides of the degenerated pair
 LINEAR_SHARE = 0.61          # fraction of one side's current steered at the window's ends
+CROSS_FLOOR = 30e-6          # fixed cross current
 
 # res_high_po, w = 0.35 um
 SHEET = 325.0
@@ -37,8 +42,9 @@ def main():
     span = (SPLIT_HIGH - SPLIT_LOW) * TOTAL
     print(f"steered current at the window ends: +-{steer * 1e6:.1f} uA, split span wants +-{span / 2 * 1e6:.1f} uA")
 
-    # pair devices: lvt near weak inversion, so 1/gm stays small beside Rs
-    gm_id = 17.5
+    # Pair devices: lvt in weak inversion, so 1/gm stays small beside Rs and the
+    # vctrl side keeps its sink saturated at 0.6 V.
+    gm_id = 21
     w_pair = gmid.width_for("nfet_01v8_lvt", 0.5, "tt", gm_id, half)
     gm = gm_id * half
     print(f"pair lvt L=0.5: W {w_pair:.1f} um at {half * 1e6:.0f} uA, 1/gm {1 / gm / 1e3:.1f} kOhm")
@@ -54,15 +60,17 @@ def main():
     # diode's vgs falls with temperature while I*R rises at ss_125C, so the level
     # moves less than I*R alone. The table's vgs at 10 uA reads about 10 mV under the
     # simulated diode's, hence the offset.
-    vgs = {corner: gmid.lookup("nfet_01v8_lvt", 0.5, corner, 20)["vgs"] for corner in ("tt", "ss", "ff")}
-    r_ref = (VMID + 0.01 - vgs["tt"]) / (2 * UNIT)
+    vgs = {corner: gmid.lookup("nfet_01v8_lvt", 0.5, corner, 21)["vgs"] for corner in ("tt", "ss", "ff")}
+    r_ref = (VCENTRE + 0.01 - vgs["tt"]) / (2 * UNIT)
     print(f"reference diode vgs tt {vgs['tt']:.3f}, ss {vgs['ss']:.3f}, ff {vgs['ff']:.3f} V")
     print(f"Rref {r_ref / 1e3:.1f} kOhm, l = {res_length(r_ref):.1f} um")
 
-    # fixed cross current puts the middle of the window at the middle of the split
+    # The split law alone asks for about 20 uA of fixed cross current. We hold 30 uA,
+    # because the ring's frequency rises ever faster as its cross current falls, and
+    # the floor keeps Kvco within 1.25 times in the slow bands.
     cross_mid = (1 - 0.5 * (SPLIT_LOW + SPLIT_HIGH)) * TOTAL
-    fixed = cross_mid - half
-    print(f"fixed cross current {fixed * 1e6:.1f} uA, {fixed / UNIT:.1f} units")
+    print(f"fixed cross current from the split law {(cross_mid - half) * 1e6:.1f} uA; "
+          f"held at {CROSS_FLOOR * 1e6:.0f} uA, {CROSS_FLOOR / UNIT:.0f} units")
 
     # sinks at gm/ID 18 keep vdsat under 0.1 V for the low source at the window bottom
     w_sink = gmid.width_for("nfet_01v8", 1.0, "tt", 18, UNIT)

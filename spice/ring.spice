@@ -10,13 +10,13 @@ Xs3 vdd vss vtm vtx b0 b1 b2 b3 n2p n2n op on ring_stage
 
 .subckt ring_stage vdd vss vtm vtx b0 b1 b2 b3 inp inn op on
 
-* loads, about 480 ohm with the head
-XRp vdd op vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRn vdd on vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+* loads, about 530 ohm with the head
+XRp vdd op vss sky130_fd_pr__res_high_po w=5.73 l=8.0
+XRn vdd on vss sky130_fd_pr__res_high_po w=5.73 l=8.0
 
 * main pair and cross-coupled pair
-XMa on inp sm vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; gm/ID near 8.5, narrow to keep non-MIM load under a third
-XMb op inn sm vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMa on inp sm vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58  ; gm/ID near 11, gain for 0.25 V swing at the window top
+XMb op inn sm vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMc on op sx vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gm/ID near 10 at the window bottom
 XMd op on sx vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -25,7 +25,7 @@ XMtm sm vtm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58
 XMtx sx vtx vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fixed load, 87 fF across the outputs (174 fF a side differentially)
-XCf op on sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45  ; with the bank off, two thirds of the output load
+XCf op on sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45  ; with the bank off, 0.66 to 0.68 of the output load by the delay fit
 
 * bank, binary, 52 fF a side per unit; the first step is 20 % of band 0
 Xk0 vdd vss b0 op on ring_bit_1

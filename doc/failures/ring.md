@@ -38,12 +38,22 @@ The converter's reference was 10 uA from the constant-gm bias through res_high_p
 
 ## MIM share of the output capacitance under two thirds
 
-A fit of 1/f against bank code gave 260 fF a side in band 0, of which only 151 fF was MIM (0.58). The pairs were narrowed to 9 um and 8 um and the fixed MIM grown to 6.45 um square (174 fF a side). The ring current was raised to 2.9 mA and the loads shortened to keep the top band's frequency.
+A fit of 1/f against bank code gave 260 fF a side in band 0, of which only 151 fF was MIM (0.58). The pairs were narrowed to 9 um and 8 um and the fixed MIM grown to 6.45 um square (174 fF a side). The ring current was raised to 2.9 mA and the loads shortened to keep the top band's frequency. After the main pair was widened for swing (below), the same fit over all 16 bands (ring bench on the schematic at tt_025C_1v80) gives 261 fF a side at mid-window and a share of 0.68 at 0.6 V falling to 0.66 at 1.25 V, just under two thirds at the top of the window. Growing the fixed MIM enough to restore it would take the top band under 1000 MHz at ss_125C_1v71, so we left it there. The supply sensitivity that the share protects reads 0.04 to 0.06 %/% in the same bench.
 
 ## Lowest band only just under 500 MHz at ff_n40C
 
 With a 41 fF bank unit the first code step was 14 % and band 15 reached 498.7 MHz at 0.6 V at ff_n40C_1v89, 0.3 % inside the limit, because the converter also steers more current at the fast corner (tuning 38 % there against 28 % at tt). The unit is now 52 fF a side, which makes the first step about 17 % at tt and brings band 15 at ff_n40C_1v89 to 420 MHz.
 
-## Output swing under 0.25 V at the top of the window (open)
+## Output swing under 0.25 V at the top of the window
 
-At 1.25 V the cross-coupled pair carries only about a fifth of the tail current, the stages no longer switch fully, and the single-ended swing falls to 0.16 to 0.18 V peak to peak at tt_025C_1v80 and ff_n40C_1v89 (0.30 V at 0.6 V). A longer load or a higher floor on the cross current would restore it, at the cost of top-band frequency at ss_125C_1v71; this is not done yet.
+At 1.25 V the cross-coupled pair carries only about a fifth of the tail current, so the stage gain rests on the main pair alone. At gm/ID 8.5 (9 um) that gain was low, the stages no longer switched fully, and the single-ended swing fell to 0.16 to 0.18 V peak to peak at tt_025C_1v80 and ff_n40C_1v89 (0.30 V at 0.6 V). The main pair is now 18 um (gm/ID near 11.7) and the loads 8 um long (about 530 ohm). The higher gain also raised the top of every band by about 7 %, widened the tuning at ss_125C_1v71 from 23 % to about 29 %, and lowered the supply sensitivity there from 0.18 to about 0.04 %/%.
+
+## Kvco rising across the window after the swing fix
+
+With the wider main pair the ring's frequency rises ever faster as its cross current falls, so Kvco climbed steadily across the window, from 477 to 671 MHz/V in band 0 at tt_025C_1v80 (1.41 times). A DC sweep of the converter showed that its lowest 50 mV slice also steered only 0.81 of the mid-window current, because the vctrl-side lvt device needs most of the 0.6 V and leaves its sink little headroom. Three changes in the converter brought the ratio back:
+
+- The pair devices and the reference diode are 48 um wide, so their vgs is lower and the vctrl-side sink stays saturated at 0.6 V.
+- The reference resistor is 30 um long, which centres the steering near 0.75 V, so it compresses toward the top of the window.
+- The fixed cross current is 30 uA instead of 20 uA, which keeps the ring off the steep part of its curve in the slow bands.
+
+Short runs of bands 0 and 15 then read 1.15 and 1.23 times at tt_025C_1v80. A larger tail current in the pair (40 uA a side) made the bottom slice worse and was dropped.

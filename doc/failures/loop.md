@@ -1,0 +1,13 @@
+# Closed loop: failures met while integrating
+
+## Loop run over its time limit at reltol 1e-4
+
+The first transistor loop run at tt_025C_1v80 was stopped by its 40 minute limit before the 2.6 us transient ended. The configuration set reltol=1e-4 for every simulation, and a 20 ns piece of the same deck showed why: 2265 time points (595 rejected) against 1100 (61 rejected) at ngspice's default of 1e-3, for the same oscillator period within 0.03 %. The global option is gone, so each bench sets its own tolerances (the ripple bench will need 1e-5). The loop deck also uses KLU, which cut the analysis time of that piece by about a fifth, and runs 2.0 us, with the measuring window starting about 0.9 us after the first reference edge.
+
+## Band search too slow with the whole top
+
+Characterising all sixteen bands at three levels with the whole top (pump, detector and filter idle) took about 25 s a point on the shared machine, so the band table alone would have taken twenty minutes. Each ngspice run also spends about 25 s expanding the kit's subcircuits before it starts. The loop bench now bisects the band codes at mid-window with only bias, converter, ring, buffer and divider, and finds vctrl by a secant in the chosen band, which takes six to eight points.
+
+## Bisection read a slow band as silent
+
+The band search measured twelve periods in a 30 ns run, which a band under 670 MHz cannot fill, so band 7 (571 MHz) read as not oscillating. The search treats a silent band as a slow one, which happened to be right, but a fast band that failed to start would have been taken for a slow one. The runs are now 45 ns long with ten periods measured from the sixth rising edge, enough down to about 360 MHz.
