@@ -15,7 +15,10 @@ from armoredring import measure, spicedata  # noqa: E402
 TARGET_HZ = 1.0e9
 REF_HZ = 50.0e6
 DIVIDE = 20
-TRIM_CODE = 16
+LOOP_R = 14e3
+BANDWIDTH = 2.0e6
+ICP_CODE0 = 27.4e-6
+ICP_SPAN = 3.037
 WINDOW = (0.6, 1.25)
 BANDS = range(16)
 STEP = 20e-12
@@ -179,13 +182,28 @@ def choose_band(env):
             break
         vctrl = float(np.clip(v_b + (TARGET_HZ - f_b) * (v_b - v_a) / (f_b - f_a), *WINDOW))
     vctrl, frequency = points[-1]
+    (v_a, f_a), (v_b, f_b) = points[0], points[1]
+    kvco = (f_b - f_a) / (v_b - v_a)
+    if not kvco > 0:
+        raise BenchError(f"band {band} has no positive gain near {middle} V")
     table = sorted(measured.items())
-    return band, vctrl, frequency, table, points
+    return band, vctrl, frequency, kvco, table, points
+
+
+def trim_code(kvco):
+    """Pump trim for a 2 MHz crossover, 0.93 Icp R Kvco / (2 pi N), from the measured gain.
+
+    The pump steps geometrically from 27.4 uA at code 0 to 3.037 times that at code 31
+    (charge-pump bench at tt_025C_1v80).
+    """
+    current = BANDWIDTH * 2 * np.pi * DIVIDE / (0.93 * LOOP_R * kvco)
+    code = int(round(31 * np.log(current / ICP_CODE0) / np.log(ICP_SPAN)))
+    return min(max(code, 0), 31), current
 
 
 # closed loop
 
-def loop_deck(env, band, vctrl, start, stop, name):
+def loop_deck(env, band, vctrl, trim, start, stop, name):
     """The whole top; start is None for the free run, else (loop enable, first reference edge)."""
     vdd = env["vdd"]
     if start is None:
@@ -213,7 +231,7 @@ def loop_deck(env, band, vctrl, start, stop, name):
         "Vpsel1 psel1 0 0",
         code_sources("b", band, 4, vdd),
         code_sources("n", DIVIDE, 5, vdd),
-        code_sources("t", TRIM_CODE, 5, vdd),
+        code_sources("t", trim, 5, vdd),
         f"Vrst rst_source 0 PWL(0 {vdd:g} 2n {vdd:g} 2.1n 0)",
         "Rrst rst_source rst 200",
         reference,
@@ -253,7 +271,8 @@ def main():
     started = time.monotonic()
     vdd = env["vdd"]
 
-    band, vctrl, frequency, table, points = choose_band(env)
+    band, vctrl, frequency, kvco, table, points = choose_band(env)
+    trim, current = trim_code(kvco)
     with open(env["dir"] / "reach.csv", "w") as handle:
         handle.write("band,vctrl_v,f_mhz\n")
         for code, value in table:
@@ -264,7 +283,7 @@ def main():
     # free run with the loop off to find the feedback edges; the loop is then enabled just
     # after one feedback edge and the reference placed 1 ns ahead of the next, so the first
     # event that the detector sees is the reference edge
-    output = run_ngspice(env, "freerun", loop_deck(env, band, vctrl, None, FREE_RUN, "freerun"))
+    output = run_ngspice(env, "freerun", loop_deck(env, band, vctrl, trim, None, FREE_RUN, "freerun"))
     data, _ = read_loop(env, "freerun", output)
     fb_edges = measure.crossings(data["time"], data["fb"], vdd / 2, "rising")
     later = np.flatnonzero(fb_edges > SETTLE_BEFORE_STEP)
@@ -275,7 +294,7 @@ def main():
     if reference_delay - enable_time < 5e-9:
         raise BenchError(f"feedback edges {fb_edges[later[0] - 1]:.4g} and {fb_edges[later[0]]:.4g} s are too close")
 
-    output = run_ngspice(env, "locked", loop_deck(env, band, vctrl, (enable_time, reference_delay), STOP, "locked"))
+    output = run_ngspice(env, "locked", loop_deck(env, band, vctrl, trim, (enable_time, reference_delay), STOP, "locked"))
     data, steps = read_loop(env, "locked", output)
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rising")
@@ -300,6 +319,9 @@ def main():
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
     print(f"preset_frequency_mhz = {frequency / 1e6:.2f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"trim_code = {trim}")
+    print(f"icp_target_ua = {current * 1e6:.1f}")
     print(f"initial_phase_ps = {history.error_ps[0]:.1f}")
     print(f"phase_wander_ps = {wander.peak_to_peak_ps:.3f}")
     print(f"static_phase_ps = {wander.mean_ps:.3f}")

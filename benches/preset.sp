@@ -76,6 +76,7 @@ Cw_vctrl vctrl 0 10f
 set num_threads=1
 set worst_all = 0
 set settle_all = 0
+set tap_all = 0
 
 * levels 00, 01 and 10, each started 0.3 V inside the window
 * Results pass between runs in shell variables, because every tran makes a new plot.
@@ -193,10 +194,15 @@ foreach level 00 01 10
   if $settle_level > $settle_all
     set settle_all = $settle_level
   end
+  if $worst_tap > $tap_all
+    set tap_all = $worst_tap
+  end
 end
 
 let preset_error_mv_max = $worst_all * 1e3
 echo preset_error_mv_max = $&preset_error_mv_max
 echo settling_us = $settle_all
+let tap_error_mv_max = $tap_all * 1e3
+echo tap_error_mv_max = $&tap_error_mv_max
 .endc
 .end

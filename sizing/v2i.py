@@ -13,7 +13,7 @@ VMID = 0.5 * (VLOW + VHIGH)
 
 # The steering is centred below mid-window, so it compresses toward the top of the
 # window, where the ring's own gain rises as the cross pair turns off.
-VCENTRE = 0.75
+VCENTRE = 0.77
 SPLIT_LOW, SPLIT_HIGH = 0.62, 0.82
 
 # currents
@@ -58,11 +58,12 @@ def main():
 
     # Reference: 10 uA through res_high_po above an lvt diode of the pair's size. The
     # diode's vgs falls with temperature while I*R rises at ss_125C, so the level
-    # moves less than I*R alone. The table's vgs at 10 uA reads about 10 mV under the
-    # simulated diode's, hence the offset.
-    vgs = {corner: gmid.lookup("nfet_01v8_lvt", 0.5, corner, 21)["vgs"] for corner in ("tt", "ss", "ff")}
-    r_ref = (VCENTRE + 0.01 - vgs["tt"]) / (2 * UNIT)
-    print(f"reference diode vgs tt {vgs['tt']:.3f}, ss {vgs['ss']:.3f}, ff {vgs['ff']:.3f} V")
+    # moves less than I*R alone. At 10 uA the 48 um diode sits deeper in weak inversion
+    # than the table reaches; its operating point reads 35 mV under the table's vgs at
+    # gm/ID 21, hence the offset.
+    vgs = gmid.lookup("nfet_01v8_lvt", 0.5, "tt", 21)["vgs"] - 0.035
+    r_ref = (VCENTRE - vgs) / (2 * UNIT)
+    print(f"reference diode vgs {vgs:.3f} V at tt")
     print(f"Rref {r_ref / 1e3:.1f} kOhm, l = {res_length(r_ref):.1f} um")
 
     # The split law alone asks for about 20 uA of fixed cross current. We hold 30 uA,

@@ -13,9 +13,9 @@ XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 p
 XMpr vr pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMpt vtm pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 180 uA, sum of the two diodes
 
-* Mid-window level: 10 uA through res_high_po on top of an lvt diode. It does not move
+* Steering centre: 10 uA through res_high_po on top of an lvt diode. It does not move
 * with vdd, and the diode's fall with temperature offsets the rise of I*R at ss_125C.
-XRr vr vq vss sky130_fd_pr__res_high_po w=0.35 l=30  ; centre below mid-window, so the steering compresses at the top where the ring's gain rises
+XRr vr vq vss sky130_fd_pr__res_high_po w=0.35 l=30  ; 0.77 V at tt, below mid-window, so the steering compresses at the top where the ring's gain rises
 XMq vq vq vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * degenerated lvt pair; the vctrl side drains straight to vdd to keep headroom at 1.25 V

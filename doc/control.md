@@ -20,4 +20,4 @@ Lock is judged from a running difference between the fb count and the reference 
 
 ## Clock gate
 
-The output buffer drives the divider and the tile's clock pin. During a preset, a band search or a calibration the output frequency can be well above 1000 MHz (near 1.11 GHz at mid-window in a band that spans 976 to 1249 MHz, and above 1.6 GHz in the top band at ff_n40C_1v89). The tile's clock is therefore taken through a glitch-free gate after the divider tap. The gate is closed before any preset or band change and opened only once lock is declared, so the clock stops during a retune. The gate is not built yet.
+The output buffer drives the divider and the tile's clock pin. During a preset, a band search or a calibration the output frequency can be well above 1000 MHz (band 2 spans 809 to 1135 MHz at tt_025C_1v80, and band 0 reaches 2.19 GHz at ff_n40C_1v89 in the ring bench on the schematic). The tile's clock is therefore taken through a glitch-free gate after the divider tap. The gate is closed before any preset or band change and opened only once lock is declared, so the clock stops during a retune. The gate is not built yet.

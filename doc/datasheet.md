@@ -45,7 +45,7 @@ The loop is type II and third order, with R = 14 kOhm, C1 = 21 pF and C2 = 1.6 p
 | fb | out | divided clock, for the controller's frequency count |
 | vctrl | analog | control voltage, for observation |
 
-The controller that drives these ports is described in the control sequence rules (doc/control.md) and is not built yet.
+The controller that drives these ports follows the Control sequence rules, which sit beside this datasheet, and is not built yet.
 
 ## What changed from 0.6 um at 3 V
 
@@ -67,4 +67,4 @@ Random jitter and phase noise will come from the phase-domain model, from simula
 
 ## Results
 
-RESULTS_TABLE
+The table of every row, with the worst figure over the corners and the run that made it, opens the README. It is generated from a sign-off run by doc/results.py. The block figures quoted above come from `signoff sim` runs of each block's bench on the schematic at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89.

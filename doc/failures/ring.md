@@ -22,7 +22,7 @@ With a 4/1 PMOS diode (six fingers) carrying the cross current, its node sat at 
 
 A staircase of vctrl steps in one transient per band read frequencies that lagged the control voltage, because the converter's tail-gate nodes (about 0.6 pF each) take some 10 ns to settle. The bench therefore runs every point from its own operating point, with the ring's nodes preset near the limit cycle so that it settles within two periods. Each point costs an operating point with gmin stepping (about 0.4 s) and some 400 to 700 time steps of about 3 ms, and the full 14-point grid in all 16 bands took about 8 minutes a corner on an idle core and 22 minutes on the shared machine.
 
-The bench now sweeps the whole grid only in bands 0, 5, 10 and 15, which carry the Kvco figure, and runs the window ends and mid-window (with its plus and minus 1 % supply runs) in every band. Its frequency guesses per process are taken from the earlier sweeps, with 12 % margin on the time step and 15 % on the run length in place of a fixed 1.75 times, and a point whose guess was off is run once more from its measured frequency. A mismatch sample runs the mid-window points alone. The bank midpoints are biased by res_high_po instead of small inverters, which removed 48 transistors from the ring.
+The bench now sweeps the whole grid only in bands 0, 5, 10 and 15, which carry the Kvco figure, and runs the window ends and mid-window (with its plus and minus 1 % supply runs) in every band. Its frequency guesses per process are taken from the earlier sweeps, with 12 % margin on the time step and 15 % on the run length in place of a fixed 1.75 times, and a point whose guess was off is run once more from its measured frequency. A mismatch sample runs the mid-window points alone. With two runs side by side on the shared machine a corner took 331 to 369 s (ring bench on the schematic, 128 points, no point run twice). The bank midpoints are biased by res_high_po instead of small inverters, which removed 48 transistors from the ring.
 
 ## Mismatch samples in parallel
 
@@ -53,7 +53,15 @@ At 1.25 V the cross-coupled pair carries only about a fifth of the tail current,
 With the wider main pair the ring's frequency rises ever faster as its cross current falls, so Kvco climbed steadily across the window, from 477 to 671 MHz/V in band 0 at tt_025C_1v80 (1.41 times). A DC sweep of the converter showed that its lowest 50 mV slice also steered only 0.81 of the mid-window current, because the vctrl-side lvt device needs most of the 0.6 V and leaves its sink little headroom. Three changes in the converter brought the ratio back:
 
 - The pair devices and the reference diode are 48 um wide, so their vgs is lower and the vctrl-side sink stays saturated at 0.6 V.
-- The reference resistor is 30 um long, which centres the steering near 0.75 V, so it compresses toward the top of the window.
+- The reference resistor is 30 um long, which centres the steering near 0.77 V (0.80 V at ss_125C_1v71), so it compresses toward the top of the window.
 - The fixed cross current is 30 uA instead of 20 uA, which keeps the ring off the steep part of its curve in the slow bands.
 
 Short runs of bands 0 and 15 then read 1.15 and 1.23 times at tt_025C_1v80. A larger tail current in the pair (40 uA a side) made the bottom slice worse and was dropped.
+
+## Kvco linearity at the slow and fast corners (open)
+
+The full sweeps after the converter change (ring bench on the schematic) give a largest Kvco ratio of 1.23 at tt_025C_1v80, 1.255 at ss_125C_1v71 (band 5, rising toward the top of the window) and 1.30 at ff_n40C_1v89 (band 0, whose top slices fall from 1108 to 854 MHz/V as the steering compresses). A higher steering centre helps ff_n40C_1v89 (1.26 in a short run with a 34 um reference resistor) but makes the slow bands rise faster at the other two corners, so no single centre meets 1.25 at all three. Kvco at mid-window is now 0.49 to 0.56 of f per volt at tt_025C_1v80 (0.40 to 0.46 at ss_125C_1v71, 0.60 to 0.67 at ff_n40C_1v89), above the 0.38 that the loop was planned for, because the tuning at ss_125C_1v71 needs it.
+
+## Output swing at the top of the window at ff_n40C_1v89 (open)
+
+The single-ended swing at 1.25 V reads 0.275 V or more at tt_025C_1v80 and 0.387 V or more at ss_125C_1v71, but reads 0.238 to 0.256 V at ff_n40C_1v89 (least in band 4, ring bench on the schematic), just under the 0.25 V that the output buffer was designed for.
