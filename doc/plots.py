@@ -13,11 +13,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
 
 
+BUILD = ROOT / "build"
+
+
 def run_folder(bench):
     """The newest run of a bench at the corner, from signoff sim or signoff run."""
     candidates = [
-        ROOT / "build" / "signoff" / f"armoredring.sim.{bench}" / "spec" / bench / CORNER,
-        ROOT / "build" / "signoff" / "armoredring" / "spec" / bench / CORNER,
+        BUILD / "signoff" / f"armoredring.sim.{bench}" / "spec" / bench / CORNER,
+        BUILD / "signoff" / "armoredring" / "spec" / bench / CORNER,
     ]
     found = [folder for folder in candidates if folder.is_dir()]
     if not found:
@@ -77,10 +80,13 @@ def lock_transient(output):
 
 
 def main():
+    global BUILD
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default=str(ROOT / "doc" / "plots"))
+    parser.add_argument("--build", default=str(BUILD), help="the build folder that holds the runs")
     parser.add_argument("plots", nargs="*", default=["tuning", "lock"])
     arguments = parser.parse_args()
+    BUILD = pathlib.Path(arguments.build)
     output = pathlib.Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
     makers = {"tuning": tuning_curves, "lock": lock_transient}

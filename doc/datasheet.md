@@ -57,6 +57,16 @@ The paper's ring was tuned around one frequency. Ours must cover 500 to 1000 MHz
 
 The paper's main point carries over unchanged. Supply and substrate noise move the oscillator through junction capacitances (section V.A), so at least two thirds of each output's capacitance is MIM in every band, and each bank bit is a MIM pair across the outputs with its switch in the middle, where the switch's junctions see only the common-mode voltage.
 
+## Plots
+
+Both plots come from the CI run of commit e81dfa0 (signoff run on a clean clone) at tt_025C_1v80, on the schematic, and are redrawn by doc/plots.py.
+
+![Tuning curves of the sixteen bands, ring bench, schematic, tt_025C_1v80](plots/tuning_curves.png)
+
+![Lock transient at 1000 MHz with N = 20 from a 1 ns phase error, loop bench on transistors, schematic, tt_025C_1v80](plots/lock_transient.png)
+
+In that run the loop locked at every corner from a 1 ns phase error. Over the last microsecond of the 2 us run the reference-to-feedback phase moved 1.2 ps peak to peak at tt_025C_1v80 and 0.35 ps at ff_n40C_1v89, with a static offset of 14 to 15 ps from the pump's net charge per cycle. At ss_125C_1v71 it was still settling (31 ps peak to peak), which misses the 20 ps of the corners row and is listed as pending. The supply power of the locked loop at tt_025C_1v80 was 9.45 mW.
+
 ## Aggressor bench
 
 The specification asks for a recorded aggressor bench: ten tapered sky130_fd_sc_hd inverters, each driving 2 pF through a 1 nH package, beside the open-loop ring and buffer (Heydari, Analysis of DLL Jitter Due to Substrate Noise). It is not built yet and stands in the pending list.
