@@ -39,7 +39,8 @@ First review
      - risks bandwidth rows
      - Pump reference is a V/R current whose resistor matches the filter's, Kvco is
        measured at calibration, 5-bit geometric trim in 4 % steps over 3 to 1.
-     - Charge-pump bench (trim steps and span). Model bandwidth rows not built yet.
+     - Charge-pump bench (trim steps and span at every corner and at -40 and 125 C). The
+       loop bench sets the trim from the measured Kvco. Model bandwidth rows not built yet.
    * - DR4
      - fb sampled by ref shows only the beat, so fast and slow look alike, and in lock the
        count is noise.
@@ -53,7 +54,8 @@ First review
      - risks relock at every corner
      - pfd and cp get en (flops held in reset, currents to the dump node), vref is
        buffered, 4 RC of settling before counting.
-     - Detector bench (en low holds up and dn low). Preset-hold bench not built yet.
+     - Detector bench (en low holds up and dn low) and the preset-hold bench (bias, pfd, cp
+       and lpf, fb 3 % and 12 % off, all 32 trim codes, three levels, every corner).
    * - DR6
      - cal_fail judged at the preset point is wrong at some corner, so an unreachable
        target is accepted and the sequencer hangs.
@@ -90,7 +92,9 @@ First review
      - CI was budgeted at 45 minutes against the 30 aimed at.
      - minor
      - 2.5 us of loop, started first, sweeps as make targets.
-     - CI log (wall time per step), loop bench step count.
+     - CI log (wall time per step) and the loop bench's step count. The clean-clone CI run
+       took 54 minutes on 8 cores, over the 30 aimed at, because the transistor loop itself
+       takes 40 to 45 minutes a corner; this stands in the pending list.
 
 Second review
 -------------

@@ -11,3 +11,7 @@ Characterising all sixteen bands at three levels with the whole top (pump, detec
 ## Bisection read a slow band as silent
 
 The band search measured twelve periods in a 30 ns run, which a band under 670 MHz cannot fill, so band 7 (571 MHz) read as not oscillating. The search treats a silent band as a slow one, which happened to be right, but a fast band that failed to start would have been taken for a slow one. The runs are now 45 ns long with ten periods measured from the sixth rising edge, enough down to about 360 MHz.
+
+## vctrl pulled to 0.44 V before the first reference edge
+
+In the first full run at tt_025C_1v80 the loop was enabled at 40 ns, and a feedback edge arrived 1.5 ns later, 20 ns before the first reference edge. The detector held dn for those 20 ns, the pump pulled vctrl from 0.99 to 0.44 V, and the loop then needed the whole run to pull the 5 ns phase error back (140 ps of wander over the last microsecond). The bench now enables the loop 1 ns after a feedback edge that it found in a free run with the loop off, and places the first reference edge 1 ns ahead of the next feedback edge, so the first event that the detector sees is the reference edge. The initial error then reads 998 to 1000 ps at every corner.
