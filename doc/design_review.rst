@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit work. Each finding below
-names the case that failed on paper, how bad it was, what the plan does about it, and the
-bench or run that covers it. "Not built yet" means the part that carries the fix does not
+Two readings of the plan found the faults below, the first before any circuit and the
+second during the first circuit work. Each finding names the case that failed on paper,
+how bad it was, what the plan does about it, and the bench or run that covers it. "Not built yet" means the part that carries the fix does not
 exist, and the case stands in ``signoff/pending`` until it does.
 
 First review
