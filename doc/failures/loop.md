@@ -15,3 +15,7 @@ The band search measured twelve periods in a 30 ns run, which a band under 670 M
 ## vctrl pulled to 0.44 V before the first reference edge
 
 In the first full run at tt_025C_1v80 the loop was enabled at 40 ns, and a feedback edge arrived 1.5 ns later, 20 ns before the first reference edge. The detector held dn for those 20 ns, the pump pulled vctrl from 0.99 to 0.44 V, and the loop then needed the whole run to pull the 5 ns phase error back (140 ps of wander over the last microsecond). The bench now enables the loop 1 ns after a feedback edge that it found in a free run with the loop off, and places the first reference edge 1 ns ahead of the next feedback edge, so the first event that the detector sees is the reference edge. The initial error then reads 998 to 1000 ps at every corner.
+
+## Swap order
+
+The behavioural loop in dev/loop_behavioural.sp locked from a 1 ns phase error with 0.25 ps of wander and -0.27 ppm over its last microsecond (crossover 1.98 MHz, phase margin 60.2 degrees by the same values). Only the detector was swapped in alone (600 ns, within 16 ps of the behavioural step response). The other blocks went into the transistor loop together, because each transistor loop run takes most of an hour, so a fault in the whole loop would not have been traced to one block by a swap. None appeared.
