@@ -113,9 +113,9 @@ def ring_deck(env, points):
             lines.append(f"alter Vb{bit_index} dc = {vdd * bit:g}")
         lines += [
             f"alter Vctrl dc = {vctrl:g}",
-            f"tran {STEP:g} 45n 0 {STEP:g}",
-            f"meas tran first when v(clk)={vdd / 2:g} rise=6",
-            f"meas tran last when v(clk)={vdd / 2:g} rise=16",
+            f"tran {STEP:g} 60n 0 {STEP:g}",
+            f"meas tran first when v(clk)={vdd / 2:g} rise=1 td=30n",
+            f"meas tran last when v(clk)={vdd / 2:g} rise=11 td=30n",
             "let period = (last - first) / 10",
             f"echo reach {index} $&period",
             "destroy all",

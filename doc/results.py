@@ -46,7 +46,7 @@ def worst(row, values):
     return min(values, key=lambda item: item[1])
 
 
-def table(run, label):
+def read_values(run):
     values = {}
     with open(run / "values.csv") as handle:
         for record in csv.DictReader(handle):
@@ -55,6 +55,14 @@ def table(run, label):
             except ValueError:
                 continue
             values.setdefault(record["row"], []).append((record["where"], number, record["netlist"]))
+    return values
+
+
+def table(runs, label):
+    """A later run's rows replace an earlier run's."""
+    values = {}
+    for run in runs:
+        values.update(read_values(run))
     rows = rows_of(ROOT / "signoff" / "armoredring.toml")
     pending = pending_keys()
     lines = [
@@ -67,6 +75,8 @@ def table(run, label):
         name = row["name"]
         kind = "stretch" if row.get("stretch") else ("pending" if name in pending else "binding")
         measured = values.get(name)
+        if measured and "corners" in row:
+            measured = [item for item in measured if item[0].split()[0] in row["corners"]]
         if not measured:
             lines.append(f"| {name} | {limit_text(row)} | not measured | {row.get('unit', '')} | | | {kind} |")
             continue
@@ -81,14 +91,15 @@ def table(run, label):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "armoredring" / "spec"),
-                        help="the spec folder of a signoff run")
+    parser.add_argument("--run", action="append",
+                        help="the spec folder of a signoff run; repeat it, and a later run's rows win")
     parser.add_argument("--label", default=None, help="how the run is named in the table")
     arguments = parser.parse_args()
-    run = pathlib.Path(arguments.run)
-    if not (run / "values.csv").is_file():
-        sys.exit(f"{run / 'values.csv'} is missing: run signoff first")
-    stamp = datetime.datetime.fromtimestamp((run / "values.csv").stat().st_mtime, datetime.timezone.utc)
+    runs = [pathlib.Path(run) for run in arguments.run or [ROOT / "build" / "signoff" / "armoredring" / "spec"]]
+    for run in runs:
+        if not (run / "values.csv").is_file():
+            sys.exit(f"{run / 'values.csv'} is missing: run signoff first")
+    stamp = datetime.datetime.fromtimestamp((runs[0] / "values.csv").stat().st_mtime, datetime.timezone.utc)
     label = arguments.label or f"the signoff run of {stamp:%Y-%m-%d %H:%M} UTC"
     readme = ROOT / "README.md"
     text = readme.read_text()
@@ -96,7 +107,7 @@ def main():
         sys.exit("README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table(run, label) + "\n" + END + tail)
+    readme.write_text(head + BEGIN + "\n" + table(runs, label) + "\n" + END + tail)
 
 
 if __name__ == "__main__":

@@ -59,13 +59,13 @@ The paper's main point carries over unchanged. Supply and substrate noise move t
 
 ## Plots
 
-Both plots come from the CI run of commit e81dfa0 (signoff run on a clean clone) at tt_025C_1v80, on the schematic, and are redrawn by doc/plots.py.
+The tuning curves come from the CI run of commit e81dfa0 (signoff run on a clean clone) and the lock transient from the loop bench run of the final bench (`signoff sim ... loop` at the three corners), both at tt_025C_1v80 on the schematic, redrawn by doc/plots.py.
 
 ![Tuning curves of the sixteen bands, ring bench, schematic, tt_025C_1v80](plots/tuning_curves.png)
 
 ![Lock transient at 1000 MHz with N = 20 from a 1 ns phase error, loop bench on transistors, schematic, tt_025C_1v80](plots/lock_transient.png)
 
-In that run the loop locked at every corner from a 1 ns phase error. Over the last microsecond of the 2 us run the reference-to-feedback phase moved 1.2 ps peak to peak at tt_025C_1v80 and 0.35 ps at ff_n40C_1v89, with a static offset of 14 to 15 ps from the pump's net charge per cycle. At ss_125C_1v71 it was still settling (31 ps peak to peak), which misses the 20 ps of the corners row and is listed as pending. The supply power of the locked loop at tt_025C_1v80 was 9.45 mW.
+In that loop run the loop locked at every corner from a 1 ns phase error. Over the last microsecond of the 2 us run the reference-to-feedback phase moved 0.82 ps peak to peak at tt_025C_1v80, 4.07 ps at ss_125C_1v71 and 0.62 ps at ff_n40C_1v89, with a static offset of 14 to 18 ps from the pump's net charge per cycle, and the output frequency was within 4.4 ppm of 1000 MHz. The supply power of the locked loop at tt_025C_1v80 was 9.45 mW.
 
 ## Aggressor bench
 

@@ -19,3 +19,7 @@ In the first full run at tt_025C_1v80 the loop was enabled at 40 ns, and a feedb
 ## Swap order
 
 The behavioural loop in dev/loop_behavioural.sp locked from a 1 ns phase error with 0.25 ps of wander and -0.27 ppm over its last microsecond (crossover 1.98 MHz, phase margin 60.2 degrees by the same values). Only the detector was swapped in alone (600 ns, within 16 ps of the behavioural step response). The other blocks went into the transistor loop together, because each transistor loop run takes most of an hour, so a fault in the whole loop would not have been traced to one block by a swap. None appeared.
+
+## Preset read high by an unsettled oscillator
+
+In the clean-clone CI run the loop at ss_125C_1v71 was still settling over its last microsecond (31.3 ps peak to peak against 20). The band search had measured each point from the sixth rising edge of a 45 ns run, before the converter's tail gates had settled, so it read the oscillator fast and set vctrl 26 mV below the lock point (16 mV at tt_025C_1v80). The loop then had to move C1 by that much, and the tail relaxes with R*C1, about 0.39 us at ss_125C_1v71. The search now measures ten periods after 30 ns of a 60 ns run. The preset error fell to 12 mV at ss_125C_1v71 and 7 mV at tt_025C_1v80, and the wander to 4.07 and 0.82 ps.
