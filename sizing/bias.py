@@ -5,9 +5,11 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gmid  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "build", "dev", "bias")
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
 
 CORNERS = {
     "tt_025C_1v80": ("tt", "nom", "typical", 25, 1.80),
@@ -40,9 +42,9 @@ def header(corner):
              ".param process_mc_factor=1 mismatch_factor=1"]
     for name in (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}",
                  "models_global", "models_fet", "models_resistors", "models_capacitors"):
-        lines.append(f".include {KIT}/continuous/{name}.spice")
-    lines += [f".include {KIT}/corners/{process}.spice",
-              f".include {KIT}/rescap/res_{rescap}__cap_{rescap}.spice",
+        lines.append(f".include {gmid.kit_combined()}/continuous/{name}.spice")
+    lines += [f".include {gmid.kit_combined()}/corners/{process}.spice",
+              f".include {gmid.kit_combined()}/rescap/res_{rescap}__cap_{rescap}.spice",
               f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines)
 

@@ -7,9 +7,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gmid  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "dev" / "divider" / "sizing"
-LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 
 UNIT_N = 0.5
 RATIOS = [1.5, 2.0, 2.5, 3.0]
@@ -25,7 +27,7 @@ def mos(name, d, g, s, kind, w):
 
 def fo4_deck(corner):
     process, temp, vdd = CORNERS[corner]
-    lines = [f"divider sizing fo4 {corner}", f".lib {LIB} {process}",
+    lines = [f"divider sizing fo4 {corner}", f".lib {gmid.kit_library()} {process}",
              f".temp {temp}", f".param vdd={vdd} wn={UNIT_N} ratio=2",
              ".subckt cell a y vdd vss",
              mos("n", "y", "a", "vss", "n", "wn"),

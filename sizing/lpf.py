@@ -7,9 +7,11 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gmid  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "dev" / "lpf" / "sizing"
-LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 
 R_TARGET = 14e3
 C1_TARGET = 21e-12
@@ -56,7 +58,7 @@ def chain(start, end):
 
 def resistor_units():
     deck = f"""lpf resistor check
-.lib {LIB} tt
+.lib {gmid.kit_library()} tt
 .temp 27
 {chain("a", "0")}
 itest 0 a 1u
@@ -84,7 +86,7 @@ def mim_squares(target):
 
 
 def switch_sweep(corner, temp, vdd):
-    lines = [f"lpf switch sweep {corner}", f".lib {LIB} {corner}", f".temp {temp}",
+    lines = [f"lpf switch sweep {corner}", f".lib {gmid.kit_library()} {corner}", f".temp {temp}",
              ".param wn=4", ".param vlevel=0.925",
              f"vsupply vdd 0 {vdd}", f"vgate gate 0 {vdd}", "vgateb gateb 0 0",
              "vref vref 0 {vlevel}", "itest 0 vctrl 10u",

@@ -6,9 +6,11 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import gmid  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "dev" / "pfd" / "sizing"
-LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 
 CORNERS = [("tt", 27, 1.80), ("ss", 125, 1.71), ("ff", -40, 1.89)]
 # crossings of the ranges, for the output pair only
@@ -55,7 +57,7 @@ def trial_cells():
 
 
 def deck(corner, temp, vdd, chains=True):
-    lines = [f"pfd sizing {corner}", f".lib {LIB} {corner}", f".temp {temp}",
+    lines = [f"pfd sizing {corner}", f".lib {gmid.kit_library()} {corner}", f".temp {temp}",
              f".include {ROOT / 'spice' / 'pfd.spice'}", *trial_cells(),
              f"vsupply vdd 0 {vdd}",
              f"vref refsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)",
