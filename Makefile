@@ -5,7 +5,7 @@ CORNER ?= tt_025C_1v80
 CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build deps test loop ring bench signoff sizing plots clean
+.PHONY: all build deps test loop model logic ring bench signoff sizing plots clean
 
 all: build test
 
@@ -29,14 +29,23 @@ loop:
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic
+
 signoff:
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 sizing:
 	$(PYTHON) sizing/gmid.py
 
+# the commit whose runs the plots are drawn from, named in their titles
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --commit $(RUN_COMMIT)
 
 clean:
 	rm -rf build

@@ -142,3 +142,60 @@ Second review
      - A glitch-free gate after the divider tap, closed before any preset or band change and
        opened once lock is declared. The clock stops during a retune.
      - Not built yet (gate and logic).
+
+Review of the first closed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R3.1
+     - Band 0 at the top of the window reached 1045 MHz at ss_125C_1v71 on the schematic,
+       and 12 fF more on each stage output (a modest extraction) takes it to 1003 MHz, so
+       the drawn ring would end N = 20 in cal_fail at the slow corner.
+     - misses range once extracted
+     - The ring is re-sized before it is drawn (lower load resistance, more tail current,
+       MIM share kept at two thirds or more) so that band 0 reaches at least 1.25 GHz at
+       ss_125C_1v71 on the schematic.
+     - Ring bench row on that reach at every corner. Range rows on the extracted ring come
+       with the layout.
+   * - R3.2
+     - The loop bench set vctrl by ``.ic`` at a lock point found by a secant search, so every
+       lock run started frequency-locked. The design's own preset (mid-window at ss_125C_1v71
+       in band 0) starts 7.8 % low.
+     - hides a lock miss
+     - Every lock run that settles starts as a retune does: band from the reach table, a
+       preset level through the bias's vref and the filter's preset switch, release, then
+       the loop enabled between feedback edges with a phase error, run until the phase
+       envelope has decayed.
+     - Model bench settling run at every corner (N = 20 and N = 10) and the loop bench's
+       whole transistor loop at typical.
+   * - R3.3
+     - At ss and -40 C the converter's vctrl-side sink sat in triode at 0.6 V, and band 0's
+       gain varied 1.52 times across the window, which erodes the low end of the bandwidth.
+     - misses Kvco linearity at a crossing
+     - More headroom for the converter's input and sinks, steering re-centred.
+     - Ring bench rows at the crossings (ss at -40 C, ff at 125 C and 1.71 V).
+   * - R3.4
+     - The reference-spur bench fixed Kvco, trim and vctrl at planning values and left the
+       converter off vctrl, while the loop locks elsewhere (band 2, trim 10 at typical, near
+       1.13 V at ss_125C_1v71, where the up source has least headroom).
+     - wrong figure
+     - The spur bench measures the band, Kvco, lock voltage and trim code at its corner as
+       the loop would set them, with the converter on vctrl.
+     - Spur rows at every corner and with mismatch.
+   * - R3.5
+     - The whole transistor loop takes 40 to 45 minutes a corner, over the 30 minutes a
+       corner that the specification allows, and CI took 54 minutes.
+     - CI time
+     - At every corner the specification's two runs stand in (settling run with the
+       oscillator and divider behavioural, ten whole-transistor cycles started in lock); the
+       whole transistor loop runs at typical alone, started first.
+     - lock_corners, lock_cycles and step_model_agreement rows on the model bench;
+       lock_typical rows on the loop bench.

@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
+RUN = ""
 
 
 BUILD = ROOT / "build"
@@ -52,7 +53,7 @@ def tuning_curves(output):
     axes.axhline(1000, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"Tuning curves by band, schematic, ring bench at {CORNER}", fontsize=9)
+    axes.set_title(f"Tuning curves by band, schematic, ring bench at {CORNER}{RUN}", fontsize=9)
     axes.legend(title="band", fontsize=6, ncol=4, title_fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -73,23 +74,46 @@ def lock_transient(output):
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (us)")
     lower.grid(alpha=0.3)
-    upper.set_title(f"Lock at 1000 MHz, N = 20, transistors (schematic), loop bench at {CORNER}", fontsize=9)
+    upper.set_title(f"Lock at 1000 MHz, N = 20, transistors (schematic), loop bench at {CORNER}{RUN}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output / "lock_transient.png")
     plt.close(figure)
 
 
+def phase_noise(output):
+    folder = run_folder("model")
+    path = folder / "phase_noise.csv"
+    rows = read_rows(path)
+    sources = [name for name in rows[0] if name != "offset_hz"]
+    offsets = [float(row["offset_hz"]) for row in rows]
+    figure, axes = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+    for source in sources:
+        width = 1.6 if source == "total" else 0.9
+        axes.semilogx(offsets, [float(row[source]) for row in rows], linewidth=width, label=source)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Output phase noise by source at 1000 MHz, model estimate, model bench at {CORNER}{RUN}",
+                   fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output / "phase_noise.png")
+    plt.close(figure)
+
+
 def main():
-    global BUILD
+    global BUILD, RUN
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default=str(ROOT / "doc" / "plots"))
     parser.add_argument("--build", default=str(BUILD), help="the build folder that holds the runs")
-    parser.add_argument("plots", nargs="*", default=["tuning", "lock"])
+    parser.add_argument("--commit", required=True, help="the commit whose run made the plots, named in each title")
+    parser.add_argument("plots", nargs="*", default=["tuning", "lock", "noise"])
     arguments = parser.parse_args()
     BUILD = pathlib.Path(arguments.build)
+    RUN = f", commit {arguments.commit}"
     output = pathlib.Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
-    makers = {"tuning": tuning_curves, "lock": lock_transient}
+    makers = {"tuning": tuning_curves, "lock": lock_transient, "noise": phase_noise}
     for name in arguments.plots:
         makers[name](output)
 

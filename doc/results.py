@@ -46,6 +46,27 @@ def worst(row, values):
     return min(values, key=lambda item: item[1])
 
 
+# figures that are not a plain simulation of the netlist named in values.csv
+RUNS = {
+    "model.bw_min_mhz": ("model", "model bench, model"),
+    "model.bw_max_mhz": ("model", "model bench, model"),
+    "model.pm_min_deg": ("model", "model bench, model"),
+    "model.rj_rms_ps": ("model estimate", "model bench, model"),
+    "model.relock_max_us": ("model", "model bench, logic around the model"),
+    "model.settle_wander_ps": ("{netlist} and behavioural", "model bench, settling run"),
+    "model.settle_error_ppm": ("{netlist} and behavioural", "model bench, settling run"),
+    "model.cycle_count_error": ("{netlist}", "model bench, ten transistor cycles"),
+    "model.correction_ratio": ("{netlist} against model", "model bench, ten transistor cycles"),
+    "model.step_error_pct": ("model against settling run", "model bench"),
+    "loop.step_error_pct": ("model against {netlist}", "loop bench, whole transistor loop"),
+}
+
+
+def source_and_run(row, netlist):
+    source, run = RUNS.get(row["figure"], ("{netlist}", f"{row['figure'].split('.')[0]} bench"))
+    return source.format(netlist=netlist), run
+
+
 def read_values(run):
     values = {}
     with open(run / "values.csv") as handle:
@@ -66,10 +87,10 @@ def table(runs, label):
     rows = rows_of(ROOT / "signoff" / "armoredring.toml")
     pending = pending_keys()
     lines = [
-        f"Figures from {label}, schematic unless the source column says otherwise.",
+        f"Figures from {label}. The source column says whether a figure comes from the model, the schematic or an extracted layout, and the run column which bench and run made it.",
         "",
-        "| row | limit | worst | unit | where | source | status |",
-        "|---|---|---|---|---|---|---|",
+        "| row | limit | worst | unit | where | source | run | status |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         name = row["name"]
@@ -78,13 +99,14 @@ def table(runs, label):
         if measured and "corners" in row:
             measured = [item for item in measured if item[0].split()[0] in row["corners"]]
         if not measured:
-            lines.append(f"| {name} | {limit_text(row)} | not measured | {row.get('unit', '')} | | | {kind} |")
+            lines.append(f"| {name} | {limit_text(row)} | not measured | {row.get('unit', '')} | | | | {kind} |")
             continue
         where, value, netlist = worst(row, measured)
         held = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
         status = ("met" if held else "missed") + ("" if kind == "binding" else f", {kind}")
+        source, bench = source_and_run(row, netlist)
         lines.append(
-            f"| {name} | {limit_text(row)} | {value:.4g} | {row.get('unit', '')} | {where} | {netlist} | {status} |"
+            f"| {name} | {limit_text(row)} | {value:.4g} | {row.get('unit', '')} | {where} | {source} | {bench} | {status} |"
         )
     return "\n".join(lines)
 
