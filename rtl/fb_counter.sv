@@ -1,0 +1,50 @@
+// Feedback edge counter, Gray-coded in the fb domain
+
+module fb_counter #(
+    parameter int WIDTH = 10
+) (
+    input  logic             fb,
+    input  logic             ref_clk,
+    input  logic             rst_n,
+    output logic [WIDTH-1:0] count
+);
+
+    logic [WIDTH-1:0] binary;
+    logic [WIDTH-1:0] gray;
+    logic [WIDTH-1:0] sample;
+    logic [WIDTH-1:0] sample_sync;
+
+    // fb domain
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n) begin
+            binary <= '0;
+            gray   <= '0;
+        end else begin
+            binary <= binary + 1'b1;
+            gray   <= (binary + 1'b1) ^ ((binary + 1'b1) >> 1);
+        end
+    end
+
+    // In lock fb's edge sits on the rising reference edge, so we sample on the
+    // falling one, half a period away, to keep the sign of a small error.
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sample      <= '0;
+            sample_sync <= '0;
+        end else begin
+            sample      <= gray;
+            sample_sync <= sample;
+        end
+    end
+
+    function automatic logic [WIDTH-1:0] gray_to_binary(input logic [WIDTH-1:0] code);
+        logic [WIDTH-1:0] value;
+        value[WIDTH-1] = code[WIDTH-1];
+        for (int i = WIDTH - 2; i >= 0; i--)
+            value[i] = value[i+1] ^ code[i];
+        return value;
+    endfunction
+
+    assign count = gray_to_binary(sample_sync);
+
+endmodule

@@ -1,0 +1,64 @@
+// Register block on a synchronous bus
+
+module pll_regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [2:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+
+    output logic        enable,
+    output logic [4:0]  n_target,
+    output logic        n_write,
+    output logic        recal,
+
+    input  logic        locked,
+    input  logic        cal_fail,
+    input  logic        busy,
+    input  logic        gate_en,
+    input  logic [3:0]  band,
+    input  logic [1:0]  psel,
+    input  logic [4:0]  icp,
+    input  logic [4:0]  n,
+    input  logic [8:0]  count_value
+);
+
+    localparam logic [2:0] CONTROL = 3'd0, DIVIDE = 3'd1, STATUS = 3'd2,
+                           SETTING = 3'd3, COUNT = 3'd4;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable   <= 1'b1;
+            n_target <= 5'd20;
+            n_write  <= 1'b0;
+            recal    <= 1'b0;
+        end else begin
+            n_write <= 1'b0;
+            recal   <= 1'b0;
+            if (we && addr == CONTROL) begin
+                enable <= wdata[0];
+                recal  <= wdata[1];
+            end
+            if (we && addr == DIVIDE) begin
+                n_target <= wdata[4:0];
+                n_write  <= 1'b1;
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rdata <= '0;
+        else
+            case (addr)
+                CONTROL: rdata <= {15'd0, enable};
+                DIVIDE:  rdata <= {11'd0, n_target};
+                STATUS:  rdata <= {12'd0, gate_en, busy, cal_fail, locked};
+                SETTING: rdata <= {3'd0, n, 1'b0, icp, psel, band};
+                COUNT:   rdata <= {7'd0, count_value};
+                default: rdata <= '0;
+            endcase
+    end
+
+endmodule

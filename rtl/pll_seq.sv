@@ -1,0 +1,410 @@
+// Start-up, calibration and retune sequencer
+//
+// After power-up we calibrate every band from the slowest upward at both ends of
+// the control window, then retune to the N in the register. A retune chooses the
+// band and preset from the table, presets vctrl, checks the frequency with one
+// count and closes the loop between fb edges. A failed check or a lock time-out
+// bisects the bands at mid-window with four counts and keeps the stored gain.
+
+module pll_seq #(
+    parameter int STARTUP = 64,
+    parameter int PRESET  = 60,
+    parameter int TIMEOUT = 320
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    // requests
+    input  logic       enable,
+    input  logic [4:0] n_target,
+    input  logic       n_write,
+    input  logic       recal,
+
+    // counts and table
+    output logic       count_start,
+    output logic [6:0] count_window,
+    input  logic       count_done,
+    input  logic [8:0] count_value,
+    output logic       store_low,
+    output logic       store_high,
+    output logic [3:0] store_band,
+    output logic [3:0] query_band,
+    input  logic [8:0] query_low,
+    input  logic [8:0] query_high,
+    output logic       choose_start,
+    output logic [8:0] choose_target,
+    output logic [3:0] fastest_band,
+    input  logic       choose_done,
+    input  logic       choose_found,
+    input  logic [3:0] choose_band,
+    input  logic [1:0] choose_psel,
+
+    // trim
+    output logic       trim_start,
+    output logic [4:0] trim_n,
+    output logic [8:0] trim_span,
+    input  logic       trim_done,
+    input  logic [4:0] trim_code,
+
+    // lock
+    input  logic       locked,
+
+    // analog controls
+    output logic [3:0] band,
+    output logic [4:0] icp,
+    output logic       loop_en,
+    output logic       preset,
+    output logic [1:0] psel,
+    output logic [4:0] n,
+    output logic       div_rst,
+    output logic       pwr_en,
+    output logic       gate_en,
+
+    // status
+    output logic       cal_fail,
+    output logic       busy
+);
+
+    localparam logic [1:0] PSEL_MID = 2'd0, PSEL_LOW = 2'd1, PSEL_HIGH = 2'd2;
+    localparam logic [6:0] LONG_WINDOW = 7'd80, SHORT_WINDOW = 7'd40;
+    localparam logic [4:0] COUNT_DIVIDE = 5'd10;
+    localparam logic [8:0] TOP_COUNT = 9'd160;
+    localparam int GUARD = 4;
+
+    typedef enum logic [3:0] {
+        OFF, POWER, CAL_SETTLE, CAL_COUNT, IDLE, CHOOSE, GATE, SETTLE, CHECK,
+        BISECT_SETTLE, BISECT_COUNT, TRIM, RELEASE, LOOP
+    } state_t;
+
+    state_t      state;
+    logic [8:0]  timer;
+    logic        waiting;
+    logic        high_end;
+    logic [3:0]  cal_band;
+    logic [8:0]  low_count;
+    logic        table_valid;
+    logic        pending_n;
+    logic        pending_cal;
+    logic [4:0]  goal;
+    logic [3:0]  next_band;
+    logic [1:0]  next_psel;
+    logic [3:0]  probe_code;
+    logic [3:0]  probe_bit;
+    logic        bisected;
+    logic        hold;
+
+    logic        goal_valid;
+    logic [11:0] check_level;
+    logic [11:0] check_estimate;
+    logic        check_pass;
+    logic        probe_fast;
+
+    assign goal_valid    = n_target >= 5'd10 && n_target <= 5'd20;
+    assign choose_target = {1'b0, goal, 3'b000};
+    assign query_band    = band;
+    assign trim_n        = goal;
+    assign trim_span     = query_high > query_low ? query_high - query_low : 9'd0;
+
+    // The check shifts the band's stored reach by the offset that the count shows
+    // at the preset level and passes if the target still lies inside it.
+    always_comb begin
+        case (psel)
+            PSEL_LOW:  check_level = {3'b0, query_low};
+            PSEL_HIGH: check_level = {3'b0, query_high};
+            default:   check_level = ({3'b0, query_low} + {3'b0, query_high}) >> 1;
+        endcase
+        check_estimate = {4'b0, goal, 3'b000} + check_level - {2'b0, count_value, 1'b0};
+        check_pass = $signed(check_estimate) >= $signed({3'b0, query_low})
+                  && $signed(check_estimate) <= $signed({3'b0, query_high});
+    end
+
+    // A probe band is taken as fast enough when its mid-window count reaches 15/16 of
+    // the target, which centres the target in the band that the bisection ends on.
+    assign probe_fast = {count_value, 2'b00} >= 11'(15 * goal);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= OFF;
+            timer        <= '0;
+            waiting      <= 1'b0;
+            high_end     <= 1'b0;
+            cal_band     <= 4'd15;
+            low_count    <= '0;
+            table_valid  <= 1'b0;
+            pending_n    <= 1'b0;
+            pending_cal  <= 1'b0;
+            goal         <= 5'd20;
+            next_band    <= 4'd15;
+            next_psel    <= PSEL_MID;
+            probe_code   <= '0;
+            probe_bit    <= '0;
+            bisected     <= 1'b0;
+            hold         <= 1'b0;
+            fastest_band <= 4'd0;
+            store_band   <= 4'd15;
+            count_start  <= 1'b0;
+            count_window <= LONG_WINDOW;
+            store_low    <= 1'b0;
+            store_high   <= 1'b0;
+            choose_start <= 1'b0;
+            trim_start   <= 1'b0;
+            band         <= 4'd15;
+            icp          <= 5'd16;
+            loop_en      <= 1'b0;
+            preset       <= 1'b0;
+            psel         <= PSEL_MID;
+            n            <= COUNT_DIVIDE;
+            div_rst      <= 1'b1;
+            pwr_en       <= 1'b0;
+            gate_en      <= 1'b0;
+            cal_fail     <= 1'b0;
+            busy         <= 1'b0;
+        end else begin
+            count_start  <= 1'b0;
+            store_low    <= 1'b0;
+            store_high   <= 1'b0;
+            choose_start <= 1'b0;
+            trim_start   <= 1'b0;
+            if (timer != 0)
+                timer <= timer - 1'b1;
+            if (trim_done)
+                icp <= trim_code;
+
+            if (!enable) begin
+                state   <= OFF;
+                loop_en <= 1'b0;
+                preset  <= 1'b0;
+                div_rst <= 1'b1;
+                pwr_en  <= 1'b0;
+                gate_en <= 1'b0;
+                busy    <= 1'b0;
+            end else begin
+                case (state)
+                    OFF: begin
+                        pwr_en <= 1'b1;
+                        busy   <= 1'b1;
+                        timer  <= 9'(STARTUP);
+                        state  <= POWER;
+                    end
+
+                    POWER:
+                        if (timer == 0)
+                            start_calibration();
+
+                    // calibration, band by band from the slowest
+                    CAL_SETTLE:
+                        if (timer == 0) begin
+                            count_window <= LONG_WINDOW;
+                            count_start  <= 1'b1;
+                            state        <= CAL_COUNT;
+                        end
+                    CAL_COUNT:
+                        if (count_done) begin
+                            store_band <= cal_band;
+                            if (!high_end) begin
+                                store_low <= 1'b1;
+                                low_count <= count_value;
+                                high_end  <= 1'b1;
+                                psel      <= PSEL_HIGH;
+                                timer     <= 9'(PRESET);
+                                state     <= CAL_SETTLE;
+                            end else begin
+                                store_high <= 1'b1;
+                                high_end   <= 1'b0;
+                                if (low_count > TOP_COUNT || cal_band == 4'd0) begin
+                                    fastest_band <= cal_band;
+                                    table_valid  <= 1'b1;
+                                    pending_n    <= 1'b1;
+                                    state        <= IDLE;
+                                end else begin
+                                    cal_band <= cal_band - 4'd1;
+                                    band     <= cal_band - 4'd1;
+                                    psel     <= PSEL_LOW;
+                                    timer    <= 9'(PRESET);
+                                    state    <= CAL_SETTLE;
+                                end
+                            end
+                        end
+
+                    // retune
+                    CHOOSE: begin
+                        if (!locked)
+                            gate_en <= 1'b0;
+                        if (choose_done) begin
+                            if (choose_found) begin
+                                next_band <= choose_band;
+                                next_psel <= choose_psel;
+                                gate_en   <= 1'b0;
+                                state     <= GATE;
+                            end else begin
+                                cal_fail <= 1'b1;
+                                resume();
+                            end
+                        end
+                    end
+                    GATE: begin
+                        band       <= next_band;
+                        psel       <= next_psel;
+                        preset     <= 1'b1;
+                        loop_en    <= 1'b0;
+                        n          <= COUNT_DIVIDE;
+                        bisected   <= 1'b0;
+                        hold       <= 1'b0;
+                        trim_start <= 1'b1;
+                        waiting    <= 1'b0;
+                        timer      <= 9'(PRESET);
+                        state      <= SETTLE;
+                    end
+                    SETTLE:
+                        if (timer == 0) begin
+                            count_window <= SHORT_WINDOW;
+                            count_start  <= 1'b1;
+                            state        <= CHECK;
+                        end
+                    CHECK:
+                        if (count_done) begin
+                            if (check_pass)
+                                state <= RELEASE;
+                            else
+                                state <= BISECT_SETTLE;
+                        end
+
+                    // bisection at mid-window
+                    BISECT_SETTLE: begin
+                        if (!waiting) begin
+                            gate_en    <= 1'b0;
+                            loop_en    <= 1'b0;
+                            preset     <= 1'b1;
+                            psel       <= PSEL_MID;
+                            n          <= COUNT_DIVIDE;
+                            bisected   <= 1'b1;
+                            probe_code <= 4'd0;
+                            probe_bit  <= 4'd8;
+                            waiting    <= 1'b1;
+                            timer      <= 9'(PRESET);
+                        end else if (timer == 0) begin
+                            band    <= probe_code | probe_bit;
+                            waiting <= 1'b0;
+                            timer   <= 9'(GUARD);
+                            state   <= BISECT_COUNT;
+                        end
+                    end
+                    BISECT_COUNT:
+                        if (timer == 1 && !waiting) begin
+                            count_window <= SHORT_WINDOW;
+                            count_start  <= 1'b1;
+                            waiting      <= 1'b1;
+                        end else if (count_done) begin
+                            waiting <= 1'b0;
+                            if (probe_bit == 4'd1) begin
+                                band       <= probe_fast ? band : probe_code;
+                                trim_start <= 1'b1;
+                                state      <= TRIM;
+                            end else begin
+                                band      <= (probe_fast ? band : probe_code) | (probe_bit >> 1);
+                                probe_code <= probe_fast ? band : probe_code;
+                                probe_bit <= probe_bit >> 1;
+                                timer     <= 9'(GUARD);
+                            end
+                        end
+                    TRIM:
+                        if (trim_done)
+                            state <= RELEASE;
+
+                    // The divider restarts with the loop, so the first fb edge
+                    // follows the next reference edge by about one period.
+                    RELEASE:
+                        if (!div_rst) begin
+                            n       <= goal;
+                            div_rst <= 1'b1;
+                        end else begin
+                            div_rst <= 1'b0;
+                            preset  <= 1'b0;
+                            loop_en <= 1'b1;
+                            timer   <= 9'(TIMEOUT);
+                            state   <= LOOP;
+                        end
+
+                    LOOP: begin
+                        gate_en <= locked && !pending_cal;
+                        if (locked || hold) begin
+                            busy  <= 1'b0;
+                            timer <= 9'(TIMEOUT);
+                        end
+                        if (pending_cal) begin
+                            if (!gate_en)
+                                start_calibration();
+                        end else if (pending_n)
+                            start_retune();
+                        else if (!locked && !hold && timer == 0) begin
+                            if (bisected) begin
+                                cal_fail <= 1'b1;
+                                hold     <= 1'b1;
+                                busy     <= 1'b0;
+                            end else begin
+                                waiting <= 1'b0;
+                                state   <= BISECT_SETTLE;
+                            end
+                        end
+                    end
+
+                    IDLE:
+                        if (pending_cal)
+                            start_calibration();
+                        else if (pending_n)
+                            start_retune();
+                        else
+                            busy <= 1'b0;
+
+                    default: state <= OFF;
+                endcase
+            end
+
+            // a write in the cycle that takes the last one is kept
+            if (n_write)
+                pending_n <= 1'b1;
+            if (recal)
+                pending_cal <= 1'b1;
+        end
+    end
+
+    task automatic start_calibration();
+        gate_en     <= 1'b0;
+        loop_en     <= 1'b0;
+        preset      <= 1'b1;
+        psel        <= PSEL_LOW;
+        n           <= COUNT_DIVIDE;
+        div_rst     <= 1'b0;
+        cal_band    <= 4'd15;
+        band        <= 4'd15;
+        high_end    <= 1'b0;
+        table_valid <= 1'b0;
+        pending_cal <= 1'b0;
+        busy        <= 1'b1;
+        timer       <= 9'(PRESET);
+        state       <= CAL_SETTLE;
+    endtask
+
+    // Out-of-range N fails here without touching the loop.
+    task automatic start_retune();
+        pending_n <= 1'b0;
+        busy      <= 1'b1;
+        cal_fail  <= 1'b0;
+        if (!goal_valid || !table_valid) begin
+            cal_fail <= 1'b1;
+            resume();
+        end else begin
+            goal         <= n_target;
+            choose_start <= 1'b1;
+            state        <= CHOOSE;
+        end
+    endtask
+
+    task automatic resume();
+        if (loop_en)
+            state <= LOOP;
+        else
+            state <= IDLE;
+    endtask
+
+endmodule
