@@ -1,7 +1,14 @@
 """Phase-domain model of the armoredring loop: gain, margin, noise and a time-domain loop."""
 
+import argparse
 import bisect
+import csv
 import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, signal
 
 from armoredring.params import ParamsError, load
 
@@ -399,3 +406,397 @@ class Loop:
         self.frequency_hz = (self._phase - phase_start) / period
         self.frequency_error_ppm = self._ppm()
         return edges
+
+
+def loop_step(params, n, phase_s, cycles, table="corner"):
+    """Error of each fb rising edge against its nearest reference edge, for a loop released
+    at its lock voltage with fb late by phase_s (time-domain model)."""
+    point = operating_point(params, n, table)
+    loop = Loop(params, n=n, band=point["band"], trim=point["trim"], vctrl=point["v_lock"],
+                phase_s=phase_s, table=table)
+    period = loop.period_s
+    errors = []
+    for _ in range(cycles):
+        for t, level in loop.cycle():
+            if level:
+                errors.append(t if t < period / 2 else t - period)
+    return np.array(errors)
+
+
+# noise floors not simulated
+# Each is a white floor in dBc/Hz at the named block's output. They are stated, not measured,
+# and stand until a bench measures them.
+
+# A 50 MHz crystal reference reaches the tile through a CMOS clock tree. The crystal alone is
+# near -155 dBc/Hz; the tree's last buffers set the floor, which we take at -145.
+REFERENCE_FLOOR_DBC_HZ = -145.0
+
+# fb comes from a static flop retimed by the output clock; -150 dBc/Hz at 50 MHz is the
+# noisy end of what CMOS dividers of this size show, so the figure errs high.
+DIVIDER_FLOOR_DBC_HZ = -150.0
+
+# The output buffer and clock gate at 1 GHz with edges near 100 ps. A CMOS buffer's floor lies
+# near -150 to -160 dBc/Hz; we take -150. The buffer is inside the loop, since it drives the divider.
+BUFFER_FLOOR_DBC_HZ = -150.0
+
+BOLTZMANN = 1.380649e-23
+JITTER_BAND_HZ = (10e3, 25e6)
+SOURCES = ("ring", "pump", "resistor", "reference", "divider", "buffer")
+
+
+# operating point
+
+def kvco_at(entry, vctrl):
+    """Local tuning gain (Hz/V) at vctrl, from the table's second-order differences."""
+    v = np.asarray(entry["vctrl_v"], dtype=float)
+    f = np.asarray(entry["f_hz"], dtype=float)
+    return float(np.interp(vctrl, v, np.gradient(f, v)))
+
+
+def kvco_window(params, entry):
+    """Least and largest local gain at the table points inside the control window."""
+    low_v, high_v = params["window_v"]
+    v = np.asarray(entry["vctrl_v"], dtype=float)
+    gain = np.gradient(np.asarray(entry["f_hz"], dtype=float), v)
+    inside = gain[(v >= low_v - 1e-9) & (v <= high_v + 1e-9)]
+    return float(inside.min()), float(inside.max())
+
+
+def pump_current(params, trim):
+    pump = params["pump"]
+    return 0.5 * (pump["icp_up_a"][trim] + pump["icp_down_a"][trim])
+
+
+def operating_point(params, n, table="corner"):
+    """Band, trim and preset from the controller's table, lock voltage and gain from the corner's."""
+    choice = choose(params, n, table)
+    if choice is None:
+        raise ModelError(f"{params['corner']}: N = {n} has no band (cal_fail)")
+    band, trim, psel, v_target = choice
+
+    entry = params["bands"][band]
+    f0 = n * params["ref_hz"]
+    v_lock = TuningCurve(entry).vctrl_for(f0)
+    low_v, high_v = params["window_v"]
+    if v_lock is None or not low_v <= v_lock <= high_v:
+        raise ModelError(f"{params['corner']}: N = {n} can't lock inside the window in band {band}")
+
+    used = sum(low_v - 1e-9 <= v <= high_v + 1e-9 for v in entry["vctrl_v"])
+    if used < 7:
+        raise ParamsError(f"bands[{band}] is used at N = {n} but has {used} points in the window")
+
+    return {
+        "n": n, "band": band, "trim": trim, "psel": psel, "v_target": v_target,
+        "v_preset": params["preset_levels_v"][psel], "v_lock": v_lock, "f0_hz": f0,
+        "kvco_hz_v": kvco_at(entry, v_lock), "kvco_window_hz_v": kvco_window(params, entry),
+        "icp_a": pump_current(params, trim),
+    }
+
+
+# loop transfer
+
+def _filter_values(params):
+    lpf = params["filter"]
+    c2 = lpf["c2_f"] + lpf["vctrl_load_f"]
+    total = lpf["c1_f"] + c2
+    return lpf["r_ohm"], lpf["c1_f"], c2, total
+
+
+def filter_impedance(params, f_hz):
+    """vctrl over pump current: R and C1 in series, shunted by C2 and the converter's load."""
+    r, c1, c2, _ = _filter_values(params)
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    return 1.0 / (s * c2 + 1.0 / (r + 1.0 / (s * c1)))
+
+
+def open_loop(params, n, icp_a, kvco_hz_v, f_hz):
+    """G = Icp/(2 pi) * Z * 2 pi Kvco / s / N, in fb radians per reference radian."""
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    return icp_a * filter_impedance(params, f_hz) * 2 * np.pi * kvco_hz_v / (2 * np.pi * s * n)
+
+
+def sampled_open_loop(params, n, icp_a, kvco_hz_v, f_hz):
+    """Open loop with the detector's sampling, taken exactly in z.
+
+    Each reference edge gives a charge Icp * error / (2 pi f_ref), taken as an impulse.
+    Its effect on the oscillator phase is the inverse transform of Z/s,
+    (t + (R C1 - tau_p)(1 - exp(-t/tau_p))) / (C1 + C2), sampled at the reference edges.
+    """
+    r, c1, c2, total = _filter_values(params)
+    period = 1.0 / params["ref_hz"]
+    tau_z = r * c1
+    tau_p = r * c1 * c2 / total
+    pole = math.exp(-period / tau_p) if tau_p > 0 else 0.0
+
+    z = np.exp(2j * np.pi * np.asarray(f_hz, dtype=float) * period)
+    sampled = period * z / (z - 1) ** 2 + (tau_z - tau_p) * (z / (z - 1) - z / (z - pole))
+    return icp_a * kvco_hz_v * period / (n * total) * sampled
+
+
+def _crossing(gain, f_low, f_high):
+    def excess(log_f):
+        return math.log(abs(gain(10.0 ** log_f)))
+
+    log_f = optimize.brentq(excess, math.log10(f_low), math.log10(f_high), xtol=1e-10)
+    f_c = 10.0 ** log_f
+    margin = 180.0 + math.degrees(np.angle(gain(f_c)))
+    return f_c, margin
+
+
+def crossover(params, n, icp_a, kvco_hz_v):
+    """Unity-gain frequency (Hz) and phase margin (deg) of the continuous-time loop."""
+    return _crossing(lambda f: open_loop(params, n, icp_a, kvco_hz_v, f), 1.0, 1e12)
+
+
+def sampled_crossover(params, n, icp_a, kvco_hz_v):
+    """Unity-gain frequency and phase margin with the detector's sampling, below f_ref / 2."""
+    nyquist = 0.5 * params["ref_hz"]
+    return _crossing(lambda f: sampled_open_loop(params, n, icp_a, kvco_hz_v, f),
+                     1.0, nyquist * (1 - 1e-9))
+
+
+def transfers(params, n, icp_a, kvco_hz_v, f_hz):
+    """Error transfer 1/(1+G) and closed loop G/(1+G)."""
+    gain = open_loop(params, n, icp_a, kvco_hz_v, f_hz)
+    return 1.0 / (1.0 + gain), gain / (1.0 + gain)
+
+
+def step_response(params, n, icp_a, kvco_hz_v, t_s):
+    """Phase error after a reference phase step, in units of the step, continuous-time."""
+    r, c1, c2, total = _filter_values(params)
+    tau_z = r * c1
+    tau_p = r * c1 * c2 / total
+    k = icp_a * kvco_hz_v / (n * total)
+    # E(s)/s = s (1 + s tau_p) / (s^2 (1 + s tau_p) + K (1 + s tau_z))
+    numerator = [tau_p, 1.0, 0.0]
+    denominator = [tau_p, 1.0, k * tau_z, k]
+    _, response = signal.impulse((numerator, denominator), T=np.asarray(t_s, dtype=float))
+    return response
+
+
+def sampled_step_response(params, n, icp_a, kvco_hz_v, cycles):
+    """Phase error at successive reference edges after a phase step, in units of the step.
+
+    Small-signal and exact for narrow pump pulses: the loop of sampled_open_loop run in time.
+    """
+    r, c1, c2, total = _filter_values(params)
+    period = 1.0 / params["ref_hz"]
+    tau_z = r * c1
+    tau_p = r * c1 * c2 / total
+    t = np.arange(cycles) * period
+    decay = -np.expm1(-t / tau_p) if tau_p > 0 else (t > 0).astype(float)
+    kick = icp_a * kvco_hz_v * period / (n * total) * (t + (tau_z - tau_p) * decay)
+
+    error = np.zeros(cycles)
+    for k in range(cycles):
+        error[k] = 1.0 - np.dot(error[:k], kick[k:0:-1])
+    return error
+
+
+# phase noise
+
+def _free_ring(params, f0_hz, f_hz):
+    """Free-running ring phase noise, single-sided S_phi in rad^2/Hz (Hajimiri and Lee).
+
+    One node gives S_phi = (isf_rms^2 S_white + isf_dc^2 S_flicker(f)) / (qmax^2 (2 pi f)^2),
+    with S single-sided as .noise gives it, so L(f) = S_phi / 2. isf_dc is the cycle mean of the
+    impulse sensitivity and isf_rms its rms, both per unit of qmax. nodes adds uncorrelated
+    equivalent nodes. Measured at the N = 20 lock point, it is carried to f0 as (f0 / f_meas)^2:
+    bands differ in load capacitance, so qmax goes as 1/f0 at the same swing and device noise.
+    """
+    ring = params["ring_noise"]
+    f = np.asarray(f_hz, dtype=float)
+    current = ring["isf_rms"] ** 2 * ring["white_a2_hz"] + ring["isf_dc"] ** 2 * ring["flicker_a2"] / f
+    s_phi = ring["nodes"] * current / (ring["qmax_c"] ** 2 * (2 * np.pi * f) ** 2)
+    return s_phi * (f0_hz / ring["f0_hz"]) ** 2
+
+
+def pump_on_share(params):
+    """Share of the reference period that the pump's sources spend on at lock.
+
+    Both are on for the detector's reset pulse; mismatch keeps one on longer by the same
+    fraction of it, which we count as if both were on.
+    """
+    on_time = params["pfd"]["reset_pulse_s"] * (1 + params["pump"]["mismatch_pct"] / 100)
+    return on_time * params["ref_hz"]
+
+
+def phase_noise(params, point, f_hz):
+    """Output phase noise by source, single-sided S_phi in rad^2/Hz (an estimate)."""
+    f = np.asarray(f_hz, dtype=float)
+    n, icp, kvco, f0 = point["n"], point["icp_a"], point["kvco_hz_v"], point["f0_hz"]
+    r, c1, c2, _ = _filter_values(params)
+    error, closed = transfers(params, n, icp, kvco, f)
+    error2, closed2 = np.abs(error) ** 2, np.abs(closed) ** 2
+    s = 2j * np.pi * f
+
+    pump = params["pump"]
+    pump_current_noise = pump_on_share(params) * (pump["noise_white_a2_hz"] + pump["noise_flicker_a2"] / f)
+    resistor_voltage = 4 * BOLTZMANN * (params["temp_c"] + 273.15) * r
+    to_vctrl = np.abs(c1 / (c1 + c2 + s * r * c1 * c2)) ** 2
+
+    def floor(dbc_hz):
+        return 2 * 10.0 ** (dbc_hz / 10)
+
+    return {
+        "ring": _free_ring(params, f0, f) * error2,
+        "pump": pump_current_noise * (2 * np.pi * n / icp) ** 2 * closed2,
+        "resistor": resistor_voltage * to_vctrl * (kvco / f) ** 2 * error2,
+        "reference": floor(REFERENCE_FLOOR_DBC_HZ) * n ** 2 * closed2,
+        "divider": floor(DIVIDER_FLOOR_DBC_HZ) * n ** 2 * closed2,
+        "buffer": floor(BUFFER_FLOOR_DBC_HZ) * error2,
+    }
+
+
+def dbc_hz(s_phi):
+    """Single-sideband L(f) in dBc/Hz from single-sided S_phi."""
+    return 10 * np.log10(np.asarray(s_phi) / 2)
+
+
+def jitter_estimate(params, point, band_hz=JITTER_BAND_HZ, points=2001):
+    """Integrated random jitter estimate (s rms) by source and in total over band_hz."""
+    f = np.logspace(math.log10(band_hz[0]), math.log10(band_hz[1]), points)
+    noise = phase_noise(params, point, f)
+    jitter = {}
+    for name, s_phi in noise.items():
+        variance = np.trapezoid(s_phi * f, np.log(f))
+        jitter[name] = math.sqrt(variance) / (2 * np.pi * point["f0_hz"])
+    jitter["total"] = math.sqrt(sum(value ** 2 for value in jitter.values()))
+    return jitter
+
+
+# supply ripple
+
+def ripple_cycle_jitter(params, f0_hz, ripple_v, fm_hz):
+    """Cycle-to-cycle jitter (s rms) of the open-loop ring under supply ripple of peak ripple_v.
+
+    Herzel and Razavi, section III, equation 7, with K_j = ring_supply_gain * f0 / vdd. The
+    frequency is averaged over each cycle, which scales the period swing by sinc(pi fm / f0).
+    """
+    gain_hz_v = params["ring_supply_gain"] * f0_hz / params["vdd_v"]
+    averaging = np.sinc(fm_hz / f0_hz)
+    return (ripple_v * gain_hz_v * abs(averaging) / f0_hz ** 2
+            * math.sqrt(1 - math.cos(2 * math.pi * fm_hz / f0_hz)))
+
+
+# figures
+
+def loop_rows(params):
+    """One row a value of N from 10 to 20 at this corner, with the corner's own table."""
+    rows = []
+    for n in range(N_MIN, N_MAX + 1):
+        point = operating_point(params, n)
+        icp = point["icp_a"]
+        f_c, margin = crossover(params, n, icp, point["kvco_hz_v"])
+        f_s, margin_s = sampled_crossover(params, n, icp, point["kvco_hz_v"])
+        window = [crossover(params, n, icp, k) for k in point["kvco_window_hz_v"]]
+        jitter = jitter_estimate(params, point)
+        rows.append({
+            **point, "crossover_hz": f_c, "margin_deg": margin,
+            "sampled_crossover_hz": f_s, "sampled_margin_deg": margin_s,
+            "window_crossover_hz": [w[0] for w in window], "window_margin_deg": [w[1] for w in window],
+            "jitter_s": jitter,
+        })
+    return rows
+
+
+def figures(params, rows=None):
+    """Loop figures over every N (model). rj_* are random-jitter estimates.
+
+    bw and pm hold the lock voltage and both ends of the band's local gain across the window,
+    because a loop keeps its trim while temperature moves its lock voltage after a retune.
+    The *_lock figures hold the lock voltage alone, and the sampled margin is printed beside.
+    """
+    rows = loop_rows(params) if rows is None else rows
+    lock_bw = [row["crossover_hz"] for row in rows]
+    all_bw = lock_bw + [f for row in rows for f in row["window_crossover_hz"]]
+    lock_pm = [row["margin_deg"] for row in rows]
+    all_pm = lock_pm + [m for row in rows for m in row["window_margin_deg"]]
+    worst = max(rows, key=lambda row: row["jitter_s"]["total"])
+    at_20 = next(row for row in rows if row["n"] == N_MAX)
+
+    result = {
+        "bw_min_mhz": min(all_bw) / 1e6,
+        "bw_max_mhz": max(all_bw) / 1e6,
+        "pm_min_deg": min(all_pm),
+        "bw_lock_min_mhz": min(lock_bw) / 1e6,
+        "bw_lock_max_mhz": max(lock_bw) / 1e6,
+        "pm_lock_min_deg": min(lock_pm),
+        "pm_sampled_min_deg": min(row["sampled_margin_deg"] for row in rows),
+        "rj_rms_ps": worst["jitter_s"]["total"] * 1e12,
+        "rj_worst_n": worst["n"],
+        "rj_n20_ps": at_20["jitter_s"]["total"] * 1e12,
+    }
+    for name in SOURCES:
+        result[f"rj_{name}_ps"] = worst["jitter_s"][name] * 1e12
+    return result
+
+
+def write_noise_csv(params, path, n, points=301):
+    """Output phase noise by source in dBc/Hz (an estimate) for one N, 1 kHz to 25 MHz."""
+    point = operating_point(params, n)
+    f = np.logspace(3, math.log10(JITTER_BAND_HZ[1]), points)
+    noise = phase_noise(params, point, f)
+    total = sum(noise.values())
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_hz"] + [f"{name}_dbc_hz" for name in SOURCES] + ["total_dbc_hz"])
+        columns = [dbc_hz(noise[name]) for name in SOURCES] + [dbc_hz(total)]
+        for i, offset in enumerate(f):
+            writer.writerow([f"{offset:.6g}"] + [f"{column[i]:.3f}" for column in columns])
+    return Path(path)
+
+
+# command line
+
+def _table(params, rows):
+    lines = [
+        f"model, {params['corner']}, {params['source']} ring, rj is an estimate",
+        f"{'N':>3} {'band':>4} {'trim':>4} {'preset V':>8} {'lock V':>7} {'Kvco MHz/V':>10} "
+        f"{'Icp uA':>7} {'fc MHz':>7} {'PM deg':>7} {'PM sampled':>10} {'rj estimate ps':>14}",
+    ]
+    for row in rows:
+        lines.append(
+            f"{row['n']:>3} {row['band']:>4} {row['trim']:>4} {row['v_preset']:>8.4f} "
+            f"{row['v_lock']:>7.4f} {row['kvco_hz_v'] / 1e6:>10.1f} {row['icp_a'] * 1e6:>7.2f} "
+            f"{row['crossover_hz'] / 1e6:>7.3f} {row['margin_deg']:>7.2f} "
+            f"{row['sampled_margin_deg']:>10.2f} {row['jitter_s']['total'] * 1e12:>14.3f}"
+        )
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m armoredring.model",
+                                     description="Loop figures of one corner (model).")
+    parser.add_argument("params", help="parameter file (JSON)")
+    parser.add_argument("--noise-csv", metavar="PATH",
+                        help="write phase noise by source for N = 20 here, and for the worst N beside it")
+    args = parser.parse_args(argv)
+
+    try:
+        params = load(args.params)
+        rows = loop_rows(params)
+        result = figures(params, rows)
+    except (ParamsError, ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for line in _table(params, rows):
+        print(line)
+    print("# rj_* are random-jitter estimates from simulated sensitivities and device noise")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+    if args.noise_csv:
+        path = Path(args.noise_csv)
+        written = [write_noise_csv(params, path, N_MAX)]
+        if result["rj_worst_n"] != N_MAX:
+            worst = path.with_name(f"{path.stem}_n{result['rj_worst_n']}{path.suffix}")
+            written.append(write_noise_csv(params, worst, result["rj_worst_n"]))
+        for item in written:
+            print(f"# phase noise estimate by source written to {item}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,424 @@
+import copy
+import csv
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from armoredring import model
+from armoredring.model import Loop, ModelError, choose
+from armoredring.params import load
+
+CASES = Path(__file__).parent / "cases"
+TYPICAL = CASES / "params_typical.json"
+WINDOW = [round(0.6 + 0.05 * i, 2) for i in range(14)]
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return load(TYPICAL)
+
+
+def linear_band(code, f_at_low, f_at_high):
+    slope = (f_at_high - f_at_low) / 0.65
+    return {"band": code, "vctrl_v": WINDOW, "f_hz": [f_at_low + slope * (v - 0.6) for v in WINDOW]}
+
+
+def with_bands(params, ranges):
+    """Copy of params whose bands 0..15 have the given window-end frequencies (slowest bands
+    filled in far below 500 MHz)."""
+    data = copy.deepcopy(params)
+    bands = [linear_band(code, low, high) for code, (low, high) in enumerate(ranges)]
+    for code in range(len(ranges), 16):
+        bands.append(linear_band(code, 100e6 / (code + 1), 150e6 / (code + 1)))
+    data["bands"] = bands
+    data["bands_other_temp"] = copy.deepcopy(bands)
+    return data
+
+
+def second_order(r=106e3, c1=21e-12, icp=0.33e-6, kvco=500e6, ref=50e6, n=20):
+    """A type II loop with C2 (almost) nil: flat pump table, linear tuning, equal up and down."""
+    f0 = n * ref
+    band = {"band": 0, "vctrl_v": WINDOW, "f_hz": [f0 + kvco * (v - 0.9) for v in WINDOW]}
+    return {
+        "corner": "synthetic", "vdd_v": 1.8, "temp_c": 25.0, "ref_hz": ref, "window_v": [0.6, 1.25],
+        "preset_levels_v": [0.925, 0.6, 1.25, 0.925],
+        "bands": [band] * 16, "bands_other_temp": [band] * 16,
+        "pump": {"icp_up_a": [icp] * 32, "icp_down_a": [icp] * 32, "mismatch_pct": 0.0,
+                 "noise_white_a2_hz": 1e-23, "noise_flicker_a2": 0.0},
+        "filter": {"r_ohm": r, "c1_f": c1, "c2_f": 0.0, "vctrl_load_f": 0.0},
+        "pfd": {"reset_pulse_s": 100e-12},
+    }
+
+
+# closed-form loops
+
+def test_type_two_crossover_and_margin_against_formula():
+    params = second_order()
+    r, c1, icp, kvco, n = 106e3, 21e-12, 0.33e-6, 500e6, 20
+    k = icp * kvco / (n * c1)
+    tau = r * c1
+    w_c = math.sqrt((k ** 2 * tau ** 2 + math.sqrt(k ** 4 * tau ** 4 + 4 * k ** 2)) / 2)
+
+    f_c, margin = model.crossover(params, n, icp, kvco)
+    assert f_c == pytest.approx(w_c / (2 * math.pi), rel=1e-7)
+    assert margin == pytest.approx(math.degrees(math.atan(w_c * tau)), abs=1e-6)
+
+
+def test_third_order_margin_is_zero_minus_pole(typical):
+    f_c, margin = model.crossover(typical, 20, 36e-6, 520e6)
+    lpf = typical["filter"]
+    c2 = lpf["c2_f"] + lpf["vctrl_load_f"]
+    tau_z = lpf["r_ohm"] * lpf["c1_f"]
+    tau_p = tau_z * c2 / (lpf["c1_f"] + c2)
+    w = 2 * math.pi * f_c
+    assert margin == pytest.approx(math.degrees(math.atan(w * tau_z) - math.atan(w * tau_p)), abs=1e-6)
+    assert abs(model.open_loop(typical, 20, 36e-6, 520e6, f_c)) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_crossover_follows_the_design_rule(typical):
+    # 0.93 Icp R Kvco / (2 pi N) for C1/C2 = 13, by hand; a factor of 2 in Icp or Kvco misses it
+    icp, kvco, n = 36.31e-6, 522e6, 20
+    f_c, margin = model.crossover(typical, n, icp, kvco)
+    assert f_c == pytest.approx(0.93 * icp * 14e3 * kvco / (2 * math.pi * n), rel=0.03)
+    assert 58 < margin < 61
+    double_icp, _ = model.crossover(typical, n, 2 * icp, kvco)
+    double_kvco, _ = model.crossover(typical, n, icp, 2 * kvco)
+    assert 1.8 < double_icp / f_c < 2.1
+    assert double_kvco == pytest.approx(double_icp, rel=1e-9)
+
+
+def test_sampled_loop_is_the_alias_sum(typical):
+    icp, kvco, n = 36e-6, 520e6, 20
+    ref = typical["ref_hz"]
+    k = np.arange(-100000, 100001)
+    for f in (0.3e6, 2e6, 11e6):
+        aliases = model.open_loop(typical, n, icp, kvco, f + k * ref).sum()
+        sampled = model.sampled_open_loop(typical, n, icp, kvco, f)
+        assert sampled == pytest.approx(aliases, rel=1e-4)
+
+
+def test_sampled_margin_tends_to_continuous(typical):
+    fast = copy.deepcopy(typical)
+    fast["ref_hz"] = 5e9
+    _, continuous = model.crossover(fast, 20, 36e-6, 520e6)
+    _, sampled = model.sampled_crossover(fast, 20, 36e-6, 520e6)
+    assert sampled == pytest.approx(continuous, abs=0.05)
+    _, sampled_50 = model.sampled_crossover(typical, 20, 36e-6, 520e6)
+    assert sampled_50 < continuous - 0.3
+
+
+def test_time_domain_step_against_closed_form():
+    # zeta 0.7 and a natural frequency of 100 kHz, 1/500 of the reference, so sampling moves
+    # the response by about half a percent of the step; a 50 ps step keeps the pump's
+    # proportional kick from shortening its own pulse
+    params = second_order()
+    params["filter"]["vctrl_load_f"] = 1e-15
+    r, c1, icp, kvco, n = 106e3, 21e-12, 0.33e-6, 500e6, 20
+    w_n = math.sqrt(icp * kvco / (n * c1))
+    zeta = r * c1 * w_n / 2
+    w_d = w_n * math.sqrt(1 - zeta ** 2)
+
+    loop = Loop(params, n=n, band=0, trim=0, vctrl=0.9, phase_s=50e-12)
+    errors = []
+    for _ in range(700):
+        for t, level in loop.cycle():
+            if level:
+                errors.append(t if t < loop.period_s / 2 else t - loop.period_s)
+    t = np.arange(700) * loop.period_s
+    closed = np.exp(-zeta * w_n * t) * (np.cos(w_d * t) - zeta / math.sqrt(1 - zeta ** 2) * np.sin(w_d * t))
+    assert zeta == pytest.approx(0.7, abs=0.01)
+    assert np.max(np.abs(np.array(errors[:700]) / 50e-12 - closed)) < 0.008
+
+
+def test_time_domain_step_against_sampled_loop(typical):
+    point = model.operating_point(typical, 20)
+    edges = model.loop_step(typical, 20, 100e-12, 300)[:300]
+    steady = edges[-1]
+    measured = (edges - steady) / (edges[0] - steady)
+    small_signal = model.sampled_step_response(typical, 20, point["icp_a"], point["kvco_hz_v"], 300)
+    assert np.max(np.abs(measured - small_signal)) < 0.01
+    assert -5e-12 < steady < -1e-12  # up 1 % stronger than down, so fb settles early
+
+
+# noise
+
+def test_ring_noise_is_hajimiri(typical):
+    ring = typical["ring_noise"]
+    by_hand = 10 * math.log10(6 * 0.3 ** 2 * 3e-23 / (2 * (30e-15) ** 2 * (2 * math.pi * 1e6) ** 2))
+    assert ring["nodes"] == 6 and ring["isf_rms"] == 0.3 and ring["qmax_c"] == 30e-15
+    s_phi = model._free_ring(typical, 1e9, np.array([1e6]))
+    flicker = 6 * 0.05 ** 2 * 3e-17 / 1e6 / (2 * (30e-15) ** 2 * (2 * math.pi * 1e6) ** 2)
+    assert model.dbc_hz(s_phi)[0] == pytest.approx(10 * math.log10(10 ** (by_hand / 10) + flicker), abs=0.01)
+    assert model.dbc_hz(model._free_ring(typical, 0.5e9, np.array([1e6])))[0] == pytest.approx(
+        model.dbc_hz(s_phi)[0] - 6.02, abs=0.01)
+
+
+def test_noise_sources_at_their_limits(typical):
+    point = model.operating_point(typical, 20)
+    n, icp, kvco = 20, point["icp_a"], point["kvco_hz_v"]
+    noise = model.phase_noise(typical, point, np.array([1e3, 25e6]))
+
+    # in band, pump and reference pass with N^2 and (2 pi N / Icp)^2
+    share = 300e-12 * 1.03 * 50e6
+    pump = share * (1.6e-23 + 1.6e-17 / 1e3) * (2 * math.pi * n / icp) ** 2
+    assert noise["pump"][0] == pytest.approx(pump, rel=1e-3)
+    assert noise["reference"][0] == pytest.approx(2 * 10 ** -14.5 * n ** 2, rel=1e-3)
+
+    # far out, the resistor's 4kTR moves the oscillator directly, with C2's roll-off
+    lpf = typical["filter"]
+    c2 = lpf["c2_f"] + lpf["vctrl_load_f"]
+    w = 2 * math.pi * 25e6
+    shunt = lpf["c1_f"] ** 2 / ((lpf["c1_f"] + c2) ** 2 + (w * 14e3 * lpf["c1_f"] * c2) ** 2)
+    resistor = 4 * 1.380649e-23 * 298.15 * 14e3 * shunt * (kvco / 25e6) ** 2
+    assert noise["resistor"][1] == pytest.approx(resistor, rel=0.02)
+    assert noise["buffer"][1] == pytest.approx(2e-15, rel=0.02)
+
+
+def test_jitter_of_a_known_spectrum(typical):
+    # white S_phi of 1e-12 rad^2/Hz everywhere gives sqrt(1e-12 * band) / (2 pi f0)
+    point = {"f0_hz": 1e9}
+    original = model.phase_noise
+    try:
+        model.phase_noise = lambda params, point, f: {"flat": np.full_like(f, 1e-12)}
+        jitter = model.jitter_estimate(typical, point)
+    finally:
+        model.phase_noise = original
+    assert jitter["total"] == pytest.approx(math.sqrt(1e-12 * (25e6 - 10e3)) / (2 * math.pi * 1e9), rel=1e-3)
+
+
+# figures
+
+def test_figures_on_typical(typical):
+    result = model.figures(typical)
+    assert 1.4 < result["bw_min_mhz"] <= result["bw_lock_min_mhz"]
+    assert result["bw_lock_max_mhz"] <= result["bw_max_mhz"] < 2.6
+    assert result["pm_min_deg"] <= result["pm_lock_min_deg"]
+    assert result["pm_sampled_min_deg"] < result["pm_lock_min_deg"]
+    assert 10 <= result["rj_worst_n"] <= 20
+    assert result["rj_rms_ps"] >= result["rj_n20_ps"]
+    sources = [result[f"rj_{name}_ps"] for name in model.SOURCES]
+    assert result["rj_rms_ps"] == pytest.approx(math.sqrt(sum(x * x for x in sources)), rel=1e-9)
+
+
+def test_figures_catch_a_doubled_pump(typical):
+    doubled = copy.deepcopy(typical)
+    doubled["pump"]["icp_up_a"] = [2 * x for x in typical["pump"]["icp_up_a"]]
+    doubled["pump"]["icp_down_a"] = [2 * x for x in typical["pump"]["icp_down_a"]]
+    base, moved = model.figures(typical), model.figures(doubled)
+    assert 1.8 < moved["bw_lock_max_mhz"] / base["bw_lock_max_mhz"] < 2.1
+    assert moved["bw_max_mhz"] > 2.6
+
+
+def test_figures_catch_a_ring_gain_the_trim_cannot_follow(typical):
+    # Kvco doubled about every lock point while calibration still reads the old window ends
+    steep = copy.deepcopy(typical)
+    for entry in steep["bands"]:
+        mid = np.interp(0.925, entry["vctrl_v"], entry["f_hz"])
+        entry["f_hz"] = [mid + 2 * (f - mid) for f in entry["f_hz"]]
+    base, moved = model.figures(typical), model.figures(steep)
+    assert moved["bw_lock_max_mhz"] > 1.5 * base["bw_lock_max_mhz"] or moved["bw_lock_min_mhz"] < 0.75 * base["bw_lock_min_mhz"]
+
+
+def test_noise_csv(tmp_path, typical):
+    path = model.write_noise_csv(typical, tmp_path / "noise.csv", 20)
+    with open(path) as handle:
+        rows = list(csv.reader(handle))
+    assert rows[0] == ["offset_hz"] + [f"{name}_dbc_hz" for name in model.SOURCES] + ["total_dbc_hz"]
+    values = np.array(rows[1:], dtype=float)
+    assert values.shape == (301, 8)
+    assert np.all(values[:, 7] >= values[:, 1:7].max(axis=1) - 1e-3)
+    assert values[0, 0] == pytest.approx(1e3) and values[-1, 0] == pytest.approx(25e6)
+
+
+def test_command_line(tmp_path, capsys):
+    assert model.main([str(TYPICAL), "--noise-csv", str(tmp_path / "pn.csv")]) == 0
+    out = capsys.readouterr().out
+    assert "rj estimate ps" in out and "rj_rms_ps = " in out and "pm_sampled_min_deg = " in out
+    assert (tmp_path / "pn.csv").exists()
+    assert model.main([str(tmp_path / "missing.json")]) == 1
+    assert model.main([str(CASES / "params_garbled.json")]) == 1
+
+
+def test_cal_fail_stops_the_figures(typical):
+    slow = with_bands(typical, [(500e6, 800e6)])
+    with pytest.raises(ModelError, match="N = 17 has no band"):
+        model.figures(slow)
+
+
+# controller choice
+
+def test_trim_code_by_hand():
+    # 2 pi 2 MHz 20 / (0.93 * 14 kOhm * 522 MHz/V) = 36.98 uA, 31 ln(1.3497) / ln(3.037) = 8.36
+    assert model.trim_code(20, 522e6) == 8
+    assert model.trim_code(10, 522e6) == 0
+    assert model.trim_code(20, 200e6) == 31
+    assert model.trim_code(20, 20e6) == 31
+    assert model.trim_code(10, 5e9) == 0
+
+
+def test_choose_takes_the_larger_margin_in_both_orders(typical):
+    # 1 GHz sits 10 % above one band's low end and 20 % below the other's high end
+    narrow, wide = (909e6, 1300e6), (800e6, 1200e6)
+    first = with_bands(typical, [(1100e6, 1500e6), narrow, wide])
+    second = with_bands(typical, [(1100e6, 1500e6), wide, narrow])
+    assert choose(first, 20)[0] == 2
+    assert choose(second, 20)[0] == 1
+
+
+def test_choose_preset_and_target(typical):
+    params = with_bands(typical, [(1100e6, 1500e6), (900e6, 1100e6), (700e6, 930e6)])
+    band, trim, psel, v_target = choose(params, 20)
+    assert band == 1
+    assert v_target == pytest.approx(0.6 + 0.65 * 0.5)
+    assert psel == 0
+    assert trim == model.trim_code(20, 200e6 / 0.65)
+
+    band, _, psel, v_target = choose(params, 18)
+    assert (band, psel) == (2, 2) and v_target == pytest.approx(0.6 + 0.65 * 200 / 230)
+    low = with_bands(typical, [(1100e6, 1500e6), (880e6, 1300e6)])
+    assert choose(low, 18)[2] == 1
+
+
+def test_choose_fails_outside(typical):
+    unreachable = with_bands(typical, [(1100e6, 1500e6), (500e6, 980e6)])
+    assert choose(unreachable, 20) is None
+    assert choose(unreachable, 19) is not None
+    for n in (9, 21, 0, -20, 20.0, True):
+        assert choose(typical, n) is None
+
+
+def test_calibration_stops_above_one_gigahertz(typical):
+    params = with_bands(typical, [(1400e6, 1900e6), (1050e6, 1400e6), (800e6, 1100e6)])
+    counted = [band for band, _, _ in model.calibration_table(params)]
+    assert counted == list(range(15, 0, -1))
+
+
+def test_choose_reads_the_other_table(typical):
+    stale = copy.deepcopy(typical)
+    stale["bands_other_temp"] = with_bands(typical, [(1100e6, 1500e6), (700e6, 1050e6)])["bands"]
+    assert choose(stale, 20, "other")[0] == 1
+    assert choose(stale, 20)[0] == 2
+    with pytest.raises(ModelError):
+        choose(stale, 20, "stale")
+
+
+# time-domain loop
+
+def locked_loop(params, n=20, phase_s=0.0):
+    point = model.operating_point(params, n)
+    return Loop(params, n=n, band=point["band"], trim=point["trim"], vctrl=point["v_lock"],
+                phase_s=phase_s)
+
+
+def run(loop, cycles):
+    edges = []
+    for k in range(cycles):
+        edges += [(k, t, level) for t, level in loop.cycle()]
+    return edges
+
+
+def test_locks_from_a_phase_step(typical):
+    loop = locked_loop(typical, phase_s=1e-9)
+    run(loop, 500)
+    assert abs(loop.phase_error_s + 3.0e-12) < 0.2e-12
+    assert abs(loop.frequency_error_ppm) < 1
+
+
+def test_locks_from_a_preset(typical):
+    band, trim, psel, _ = choose(typical, 20)
+    loop = Loop(typical, n=20, band=band, trim=trim, vctrl=0.7, phase_s=3e-9)
+    loop.loop_en, loop.preset, loop.psel = False, True, psel
+    run(loop, 60)
+    assert loop.vctrl_v == pytest.approx(typical["preset_levels_v"][psel], abs=2e-3)
+
+    loop.preset, loop.loop_en = False, True
+    run(loop, 750)
+    assert abs(loop.frequency_error_ppm) < 1
+    assert abs(loop.phase_error_s) < 5e-12
+    assert loop.vctrl_v == pytest.approx(model.operating_point(typical, 20)["v_lock"], abs=1e-3)
+
+
+def test_fb_edges_in_lock(typical):
+    loop = locked_loop(typical)
+    run(loop, 300)
+    edges = run(loop, 100)
+    rising = [(k, t) for k, t, level in edges if level]
+    falling = [(k, t) for k, t, level in edges if not level]
+    assert len(rising) == 100 and len(falling) == 100
+    assert loop.frequency_hz * loop.period_s == pytest.approx(20, abs=1e-6)
+    high = [(kf - kr) * loop.period_s + tf - tr for (kr, tr), (kf, tf) in zip(rising, falling[1:])]
+    assert np.allclose(high, 1e-9, rtol=1e-3)
+
+
+def test_change_of_n_waits_for_the_reload(typical):
+    loop = locked_loop(typical)
+    last = [t for _, t, level in run(loop, 300)[-2:] if level][-1] - loop.period_s
+    loop.n = 19
+    edges = run(loop, 3)
+    rising = [last] + [k * loop.period_s + t for k, t, level in edges if level]
+    assert rising[1] - rising[0] == pytest.approx(20e-9, rel=1e-3)
+    assert rising[2] - rising[1] == pytest.approx(19e-9, rel=2e-3)
+
+    point = model.operating_point(typical, 19)
+    loop.band, loop.trim = point["band"], point["trim"]
+    run(loop, 750)
+    assert abs(loop.frequency_error_ppm) < 1
+    assert loop.frequency_hz == pytest.approx(950e6, rel=1e-6)
+
+
+def test_loop_enable_and_preset(typical):
+    loop = Loop(typical, n=20, band=2, trim=8, vctrl=0.8, phase_s=5e-9)
+    loop.loop_en = False
+    edges = run(loop, 100)
+    assert loop.vctrl_v == pytest.approx(0.8, abs=1e-12)
+    assert loop.vzero_v == pytest.approx(0.8, abs=1e-12)
+    assert sum(level for _, _, level in edges) > 80
+    assert loop.frequency_hz == pytest.approx(model.TuningCurve(typical["bands"][2]).frequency(0.8))
+
+    loop.preset, loop.psel = True, 2
+    run(loop, 100)
+    assert loop.vctrl_v == pytest.approx(1.258, abs=1e-3)
+    assert loop.vzero_v == pytest.approx(1.258, abs=1e-3)
+
+
+def test_divider_reset(typical):
+    loop = locked_loop(typical)
+    run(loop, 10)
+    loop.div_rst, loop.loop_en = True, False
+    edges = run(loop, 5)
+    assert all(level == 0 for _, _, level in edges)
+    loop.div_rst = False
+    edges = run(loop, 2)
+    rising = [k * loop.period_s + t for k, t, level in edges if level]
+    assert rising[0] < 1.01 / loop.frequency_hz
+    assert rising[1] - rising[0] == pytest.approx(20 / loop.frequency_hz, rel=1e-6)
+
+
+def test_other_table_moves_the_oscillator(typical):
+    loop = Loop(typical, n=20, band=2, trim=8, vctrl=0.93, table="other")
+    loop.loop_en = False
+    run(loop, 2)
+    assert loop.frequency_hz == pytest.approx(0.94 * model.frequency_at(typical["bands"][2], 0.93), rel=1e-3)
+    loop.table = "corner"
+    run(loop, 2)
+    assert loop.frequency_hz == pytest.approx(model.frequency_at(typical["bands"][2], 0.93), rel=1e-6)
+
+
+def test_bad_inputs(typical):
+    loop = locked_loop(typical)
+    for name, value in (("band", 16), ("trim", -1), ("psel", 4), ("n", 1), ("table", "stale")):
+        saved = getattr(loop, name)
+        setattr(loop, name, value)
+        with pytest.raises(ModelError, match=name):
+            loop.cycle()
+        setattr(loop, name, saved)
+
+
+def test_cycle_is_fast(typical):
+    loop = locked_loop(typical, phase_s=100e-12)
+    start = time.perf_counter()
+    run(loop, 200)
+    assert (time.perf_counter() - start) / 200 < 1e-3
