@@ -15,6 +15,7 @@ from armoredring.params import ParamsError, load
 # controller constants
 N_MIN, N_MAX = 10, 20
 CONTROLLER_WINDOW_V = (0.6, 1.25)
+CONTROLLER_PRESET_V = (0.925, 0.6, 1.25, 0.925)
 CAL_STOP_HZ = 1000e6
 TRIM_BANDWIDTH_HZ = 2e6
 TRIM_GAIN = 0.93
@@ -105,7 +106,9 @@ def trim_code(n, kvco_hz_v):
 def choose(params, n, table="corner"):
     """Band, trim, psel and target voltage that the controller picks for N, or None (cal_fail).
 
-    Ties in band margin go to the slower band, which calibration counts first.
+    Ties in band margin go to the slower band, which calibration counts first. The preset is
+    chosen against the nominal levels, as the controller knows no others; the loop then
+    relaxes to the measured level of that code.
     """
     if isinstance(n, bool) or not isinstance(n, int) or not N_MIN <= n <= N_MAX:
         return None
@@ -125,7 +128,7 @@ def choose(params, n, table="corner"):
     _, band, f_low, f_high = best
 
     v_target = low_v + span_v * (f_target - f_low) / (f_high - f_low)
-    levels = params["preset_levels_v"]
+    levels = CONTROLLER_PRESET_V
     psel = min(range(len(levels)), key=lambda k: (abs(levels[k] - v_target), k))
     trim = trim_code(n, (f_high - f_low) / span_v)
     return band, trim, psel, v_target
@@ -214,7 +217,8 @@ class _Segment:
 class Loop:
     """Event-driven loop, one reference period a call.
 
-    Inputs (n, band, trim, psel, preset, loop_en, div_rst, table) are set between calls,
+    The first fb rising edge comes phase_s after the first reference edge (negative: before
+    it, with the detector already pulling down). Inputs (n, band, trim, psel, preset, loop_en, div_rst, table) are set between calls,
     as pll_ctrl drives them. The oscillator phase is counted in its own cycles, the
     divider reloads on the oscillator's rising edge and fb stays high one oscillator period.
     frequency_hz is the oscillator's mean over the last reference period, as a counter sees it,
@@ -346,6 +350,7 @@ class Loop:
             start = t
             end = period if self._reset_at is None else min(period, self._reset_at)
             base = segment.vctrl_integral(0.0)
+            area1 = 0.0
             event = None
 
             while t < end and event is None:
@@ -353,7 +358,7 @@ class Loop:
                 t0r, t1r = t - start, t1 - start
                 v_mid = segment.vctrl(0.5 * (t0r + t1r))
                 f_mid, slope = curve.local(v_mid)
-                area0 = segment.vctrl_integral(t0r) - base
+                area0 = area1
                 area1 = segment.vctrl_integral(t1r) - base
                 advance = f_mid * (t1r - t0r) + slope * (area1 - area0 - v_mid * (t1r - t0r))
 
@@ -413,7 +418,7 @@ def loop_step(params, n, phase_s, cycles, table="corner"):
     at its lock voltage with fb late by phase_s (time-domain model)."""
     point = operating_point(params, n, table)
     loop = Loop(params, n=n, band=point["band"], trim=point["trim"], vctrl=point["v_lock"],
-                phase_s=phase_s, table=table)
+                phase_s=phase_s)
     period = loop.period_s
     errors = []
     for _ in range(cycles):
@@ -512,7 +517,9 @@ def filter_impedance(params, f_hz):
 def open_loop(params, n, icp_a, kvco_hz_v, f_hz):
     """G = Icp/(2 pi) * Z * 2 pi Kvco / s / N, in fb radians per reference radian."""
     s = 2j * np.pi * np.asarray(f_hz, dtype=float)
-    return icp_a * filter_impedance(params, f_hz) * 2 * np.pi * kvco_hz_v / (2 * np.pi * s * n)
+    detector = icp_a / (2 * np.pi)
+    oscillator = 2 * np.pi * kvco_hz_v / s
+    return detector * filter_impedance(params, f_hz) * oscillator / n
 
 
 def sampled_open_loop(params, n, icp_a, kvco_hz_v, f_hz):
@@ -537,6 +544,8 @@ def _crossing(gain, f_low, f_high):
     def excess(log_f):
         return math.log(abs(gain(10.0 ** log_f)))
 
+    if excess(math.log10(f_high)) > 0:
+        raise ModelError(f"the loop gain stays above 1 up to {f_high:.4g} Hz")
     log_f = optimize.brentq(excess, math.log10(f_low), math.log10(f_high), xtol=1e-10)
     f_c = 10.0 ** log_f
     margin = 180.0 + math.degrees(np.angle(gain(f_c)))
@@ -612,10 +621,11 @@ def _free_ring(params, f0_hz, f_hz):
 
 
 def pump_on_share(params):
-    """Share of the reference period that the pump's sources spend on at lock.
+    """Share d of the reference period that the pump's sources spend on at lock.
 
-    Both are on for the detector's reset pulse; mismatch keeps one on longer by the same
-    fraction of it, which we count as if both were on.
+    Both are on for the detector's reset pulse, and mismatch keeps one on longer by the same
+    fraction of it, which we count as if both were on. Gating passes d of the white density
+    but d^2 of the flicker, which is the same through the whole pulse.
     """
     on_time = params["pfd"]["reset_pulse_s"] * (1 + params["pump"]["mismatch_pct"] / 100)
     return on_time * params["ref_hz"]
@@ -631,7 +641,8 @@ def phase_noise(params, point, f_hz):
     s = 2j * np.pi * f
 
     pump = params["pump"]
-    pump_current_noise = pump_on_share(params) * (pump["noise_white_a2_hz"] + pump["noise_flicker_a2"] / f)
+    share = pump_on_share(params)
+    pump_current_noise = share * pump["noise_white_a2_hz"] + share ** 2 * pump["noise_flicker_a2"] / f
     resistor_voltage = 4 * BOLTZMANN * (params["temp_c"] + 273.15) * r
     to_vctrl = np.abs(c1 / (c1 + c2 + s * r * c1 * c2)) ** 2
 
@@ -688,7 +699,10 @@ def loop_rows(params):
         point = operating_point(params, n)
         icp = point["icp_a"]
         f_c, margin = crossover(params, n, icp, point["kvco_hz_v"])
-        f_s, margin_s = sampled_crossover(params, n, icp, point["kvco_hz_v"])
+        try:
+            f_s, margin_s = sampled_crossover(params, n, icp, point["kvco_hz_v"])
+        except ModelError:
+            f_s, margin_s = math.nan, math.nan
         window = [crossover(params, n, icp, k) for k in point["kvco_window_hz_v"]]
         jitter = jitter_estimate(params, point)
         rows.append({
@@ -722,7 +736,7 @@ def figures(params, rows=None):
         "bw_lock_min_mhz": min(lock_bw) / 1e6,
         "bw_lock_max_mhz": max(lock_bw) / 1e6,
         "pm_lock_min_deg": min(lock_pm),
-        "pm_sampled_min_deg": min(row["sampled_margin_deg"] for row in rows),
+        "pm_sampled_min_deg": float(np.min([row["sampled_margin_deg"] for row in rows])),
         "rj_rms_ps": worst["jitter_s"]["total"] * 1e12,
         "rj_worst_n": worst["n"],
         "rj_n20_ps": at_20["jitter_s"]["total"] * 1e12,

@@ -163,7 +163,7 @@ def test_noise_sources_at_their_limits(typical):
 
     # in band, pump and reference pass with N^2 and (2 pi N / Icp)^2
     share = 300e-12 * 1.03 * 50e6
-    pump = share * (1.6e-23 + 1.6e-17 / 1e3) * (2 * math.pi * n / icp) ** 2
+    pump = (share * 1.6e-23 + share ** 2 * 1.6e-17 / 1e3) * (2 * math.pi * n / icp) ** 2
     assert noise["pump"][0] == pytest.approx(pump, rel=1e-3)
     assert noise["reference"][0] == pytest.approx(2 * 10 ** -14.5 * n ** 2, rel=1e-3)
 
@@ -189,6 +189,30 @@ def test_jitter_of_a_known_spectrum(typical):
     assert jitter["total"] == pytest.approx(math.sqrt(1e-12 * (25e6 - 10e3)) / (2 * math.pi * 1e9), rel=1e-3)
 
 
+def test_ripple_jitter_against_an_edge_train(typical):
+    # periods of a ring whose frequency swings by K_j * 20 mV at fm, edges solved numerically
+    f0, ripple = 1e9, 20e-3
+    swing = typical["ring_supply_gain"] * f0 / typical["vdd_v"] * ripple
+    assert model.ripple_cycle_jitter(typical, f0, ripple, 1e6) == pytest.approx(
+        swing * 2 * math.pi * 1e6 / (math.sqrt(2) * f0 ** 3), rel=1e-4)
+
+    for fm in (10e6, 100e6, 300e6):
+        w = 2 * math.pi * fm
+        differences = []
+        for theta in np.linspace(0, 2 * math.pi, 7, endpoint=False):
+            def cycles(t):
+                return f0 * t + swing / w * (np.sin(w * t + theta) - math.sin(theta))
+            edges = [0.0]
+            for k in range(1, 400):
+                t = edges[-1] + 1 / f0
+                for _ in range(5):
+                    t -= (cycles(t) - k) / (f0 + swing * math.cos(w * t + theta))
+                edges.append(t)
+            differences += list(np.diff(np.diff(edges)))
+        measured = math.sqrt(np.mean(np.square(differences)))
+        assert model.ripple_cycle_jitter(typical, f0, ripple, fm) == pytest.approx(measured, rel=0.01)
+
+
 # figures
 
 def test_figures_on_typical(typical):
@@ -201,6 +225,17 @@ def test_figures_on_typical(typical):
     assert result["rj_rms_ps"] >= result["rj_n20_ps"]
     sources = [result[f"rj_{name}_ps"] for name in model.SOURCES]
     assert result["rj_rms_ps"] == pytest.approx(math.sqrt(sum(x * x for x in sources)), rel=1e-9)
+
+
+def test_n20_row_by_hand(typical):
+    # band 2 at 0.93 V with 522 MHz/V, code 8: 27.4 uA * 3.037^(8/31) with down 1 % under up
+    row = next(row for row in model.loop_rows(typical) if row["n"] == 20)
+    icp = 27.4e-6 * 3.037 ** (8 / 31) * 0.995
+    assert (row["band"], row["trim"], row["psel"]) == (2, 8, 0)
+    assert row["v_lock"] == pytest.approx(0.93, abs=1e-3)
+    assert row["kvco_hz_v"] == pytest.approx(522e6, rel=0.005)
+    assert row["icp_a"] == pytest.approx(icp, rel=1e-4)
+    assert row["crossover_hz"] == pytest.approx(0.93 * icp * 14e3 * 522e6 / (2 * math.pi * 20), rel=0.01)
 
 
 def test_figures_catch_a_doubled_pump(typical):
@@ -280,6 +315,15 @@ def test_choose_preset_and_target(typical):
     assert (band, psel) == (2, 2) and v_target == pytest.approx(0.6 + 0.65 * 200 / 230)
     low = with_bands(typical, [(1100e6, 1500e6), (880e6, 1300e6)])
     assert choose(low, 18)[2] == 1
+
+
+def test_choose_presets_against_nominal_levels(typical):
+    # v_target 0.73 V is nearer the nominal low level, but nearer mid among these measured ones
+    params = with_bands(typical, [(1100e6, 1500e6), (800e6, 1300e6)])
+    params["preset_levels_v"] = [0.85, 0.55, 1.2, 0.85]
+    band, _, psel, v_target = choose(params, 18)
+    assert band == 1 and v_target == pytest.approx(0.73)
+    assert psel == 1
 
 
 def test_choose_fails_outside(typical):
