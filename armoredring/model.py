@@ -441,7 +441,8 @@ REFERENCE_FLOOR_DBC_HZ = -145.0
 DIVIDER_FLOOR_DBC_HZ = -150.0
 
 # The output buffer and clock gate at 1 GHz with edges near 100 ps. A CMOS buffer's floor lies
-# near -150 to -160 dBc/Hz; we take -150. The buffer is inside the loop, since it drives the divider.
+# near -150 to -160 dBc/Hz; we take -150. It is added at the output without the loop's shaping,
+# which holds for the gate and overstates the buffer, whose noise the divider also sees.
 BUFFER_FLOOR_DBC_HZ = -150.0
 
 BOLTZMANN = 1.380649e-23
@@ -576,10 +577,14 @@ def step_response(params, n, icp_a, kvco_hz_v, t_s):
     tau_z = r * c1
     tau_p = r * c1 * c2 / total
     k = icp_a * kvco_hz_v / (n * total)
-    # E(s)/s = s (1 + s tau_p) / (s^2 (1 + s tau_p) + K (1 + s tau_z))
-    numerator = [tau_p, 1.0, 0.0]
-    denominator = [tau_p, 1.0, k * tau_z, k]
-    _, response = signal.impulse((numerator, denominator), T=np.asarray(t_s, dtype=float))
+
+    # E(s)/s = s (1 + s tau_p) / (s^2 (1 + s tau_p) + K (1 + s tau_z)), taken in time units of
+    # 1/sqrt(K) because the coefficients in seconds are too far apart for scipy
+    unit = 1.0 / math.sqrt(k)
+    a, b = tau_p / unit, tau_z / unit
+    numerator = np.trim_zeros([a, 1.0, 0.0], "f")
+    denominator = np.trim_zeros([a, 1.0, b, 1.0], "f")
+    _, response = signal.impulse((numerator, denominator), T=np.asarray(t_s, dtype=float) / unit)
     return response
 
 
@@ -655,7 +660,7 @@ def phase_noise(params, point, f_hz):
         "resistor": resistor_voltage * to_vctrl * (kvco / f) ** 2 * error2,
         "reference": floor(REFERENCE_FLOOR_DBC_HZ) * n ** 2 * closed2,
         "divider": floor(DIVIDER_FLOOR_DBC_HZ) * n ** 2 * closed2,
-        "buffer": floor(BUFFER_FLOOR_DBC_HZ) * error2,
+        "buffer": floor(BUFFER_FLOOR_DBC_HZ) * np.ones_like(f),
     }
 
 

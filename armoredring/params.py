@@ -131,6 +131,11 @@ def validate(data):
 
     out["bands"] = _bands(data["bands"], "bands", window)
     out["other_temp_c"] = _number(data["other_temp_c"], "other_temp_c")
+    other_end = -40.0 if out["temp_c"] > 42.5 else 125.0
+    if out["other_temp_c"] != other_end:
+        raise ParamsError(
+            f"other_temp_c is {out['other_temp_c']} but the other end from {out['temp_c']} C is {other_end}"
+        )
     out["bands_other_temp"] = _bands(data["bands_other_temp"], "bands_other_temp", window)
     out["ring_supply_gain"] = _number(data["ring_supply_gain"], "ring_supply_gain")
     out["buffer_delay_s_per_v"] = _number(data["buffer_delay_s_per_v"], "buffer_delay_s_per_v")

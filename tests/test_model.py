@@ -67,6 +67,17 @@ def test_type_two_crossover_and_margin_against_formula():
     assert margin == pytest.approx(math.degrees(math.atan(w_c * tau)), abs=1e-6)
 
 
+def test_continuous_step_against_closed_form():
+    r, c1, icp, kvco, n = 106e3, 21e-12, 0.33e-6, 500e6, 20
+    w_n = math.sqrt(icp * kvco / (n * c1))
+    zeta = r * c1 * w_n / 2
+    w_d = w_n * math.sqrt(1 - zeta ** 2)
+    t = np.linspace(0, 20e-6, 400)
+    closed = np.exp(-zeta * w_n * t) * (np.cos(w_d * t) - zeta / math.sqrt(1 - zeta ** 2) * np.sin(w_d * t))
+    response = model.step_response(second_order(), n, icp, kvco, t)
+    assert np.max(np.abs(response - closed)) < 1e-9
+
+
 def test_third_order_margin_is_zero_minus_pole(typical):
     f_c, margin = model.crossover(typical, 20, 36e-6, 520e6)
     lpf = typical["filter"]
@@ -174,7 +185,7 @@ def test_noise_sources_at_their_limits(typical):
     shunt = lpf["c1_f"] ** 2 / ((lpf["c1_f"] + c2) ** 2 + (w * 14e3 * lpf["c1_f"] * c2) ** 2)
     resistor = 4 * 1.380649e-23 * 298.15 * 14e3 * shunt * (kvco / 25e6) ** 2
     assert noise["resistor"][1] == pytest.approx(resistor, rel=0.02)
-    assert noise["buffer"][1] == pytest.approx(2e-15, rel=0.02)
+    assert noise["buffer"][0] == noise["buffer"][1] == pytest.approx(2e-15)
 
 
 def test_jitter_of_a_known_spectrum(typical):

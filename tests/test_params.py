@@ -128,6 +128,14 @@ def test_bad_value(tmp_path, typical, keys, value, name):
         load(write(tmp_path / "p.json", typical))
 
 
+def test_other_temperature_is_the_far_end(tmp_path, typical):
+    typical["other_temp_c"] = -40.0
+    with pytest.raises(ParamsError, match="other_temp_c is -40.0"):
+        load(write(tmp_path / "cold.json", typical))
+    typical["temp_c"], typical["other_temp_c"] = 125.0, -40.0
+    assert load(write(tmp_path / "hot.json", typical))["other_temp_c"] == -40.0
+
+
 def test_non_finite_value(tmp_path):
     text = TYPICAL.read_text().replace('"temp_c": 25.0', '"temp_c": NaN', 1)
     (tmp_path / "p.json").write_text(text)
