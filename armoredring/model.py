@@ -25,7 +25,7 @@ TRIM_RATIO = 3.037
 TRIM_CODES = 32
 
 # The preset switch's on resistance is not in the parameter file. 500 Ohm is a
-# placeholder for the lpf's transmission gate; it is small against R, so R*C1 sets the settling.
+# placeholder for the lpf's transmission gate. It is small against R, so R*C1 sets the settling.
 PRESET_SWITCH_OHM = 500.0
 
 
@@ -433,15 +433,15 @@ def loop_step(params, n, phase_s, cycles, table="corner"):
 # and stand until a bench measures them.
 
 # A 50 MHz crystal reference reaches the tile through a CMOS clock tree. The crystal alone is
-# near -155 dBc/Hz; the tree's last buffers set the floor, which we take at -145.
+# near -155 dBc/Hz, and the tree's last buffers set the floor, which we take at -145.
 REFERENCE_FLOOR_DBC_HZ = -145.0
 
-# fb comes from a static flop retimed by the output clock; -150 dBc/Hz at 50 MHz is the
+# fb comes from a flop retimed by the output clock. We take -150 dBc/Hz at 50 MHz, the
 # noisy end of what CMOS dividers of this size show, so the figure errs high.
 DIVIDER_FLOOR_DBC_HZ = -150.0
 
 # The output buffer and clock gate at 1 GHz with edges near 100 ps. A CMOS buffer's floor lies
-# near -150 to -160 dBc/Hz; we take -150. It is added at the output without the loop's shaping,
+# near -150 to -160 dBc/Hz, and we take -150. It is added at the output without the loop's shaping,
 # which holds for the gate and overstates the buffer, whose noise the divider also sees.
 BUFFER_FLOOR_DBC_HZ = -150.0
 

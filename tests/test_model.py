@@ -90,7 +90,7 @@ def test_third_order_margin_is_zero_minus_pole(typical):
 
 
 def test_crossover_follows_the_design_rule(typical):
-    # 0.93 Icp R Kvco / (2 pi N) for C1/C2 = 13, by hand; a factor of 2 in Icp or Kvco misses it
+    # 0.93 Icp R Kvco / (2 pi N) for C1/C2 = 13, typed in, which a factor of 2 in Icp or Kvco misses
     icp, kvco, n = 36.31e-6, 522e6, 20
     f_c, margin = model.crossover(typical, n, icp, kvco)
     assert f_c == pytest.approx(0.93 * icp * 14e3 * kvco / (2 * math.pi * n), rel=0.03)
@@ -123,8 +123,8 @@ def test_sampled_margin_tends_to_continuous(typical):
 
 def test_time_domain_step_against_closed_form():
     # zeta 0.7 and a natural frequency of 100 kHz, 1/500 of the reference, so sampling moves
-    # the response by about half a percent of the step; a 50 ps step keeps the pump's
-    # proportional kick from shortening its own pulse
+    # the response by about half a percent of the step. A 50 ps step keeps the pump's
+    # proportional kick from shortening its own pulse.
     params = second_order()
     params["filter"]["vctrl_load_f"] = 1e-15
     r, c1, icp, kvco, n = 106e3, 21e-12, 0.33e-6, 500e6, 20
@@ -239,7 +239,7 @@ def test_figures_on_typical(typical):
 
 
 def test_n20_row_by_hand(typical):
-    # band 2 at 0.93 V with 522 MHz/V, code 8: 27.4 uA * 3.037^(8/31) with down 1 % under up
+    # band 2 at 0.93 V with 522 MHz/V, and code 8 gives 27.4 uA * 3.037^(8/31) with down 1 % under up
     row = next(row for row in model.loop_rows(typical) if row["n"] == 20)
     icp = 27.4e-6 * 3.037 ** (8 / 31) * 0.995
     assert (row["band"], row["trim"], row["psel"]) == (2, 8, 0)
