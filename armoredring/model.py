@@ -752,14 +752,15 @@ def figures(params, rows=None):
 
 
 def write_noise_csv(params, path, n, points=301):
-    """Output phase noise by source in dBc/Hz (an estimate) for one N, 1 kHz to 25 MHz."""
+    """Output phase noise estimate by source and in total, L(f) in dBc/Hz, for one N from
+    1 kHz to 25 MHz. Columns: offset_hz, one per source, total."""
     point = operating_point(params, n)
     f = np.logspace(3, math.log10(JITTER_BAND_HZ[1]), points)
     noise = phase_noise(params, point, f)
     total = sum(noise.values())
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["offset_hz"] + [f"{name}_dbc_hz" for name in SOURCES] + ["total_dbc_hz"])
+        writer.writerow(["offset_hz", *SOURCES, "total"])
         columns = [dbc_hz(noise[name]) for name in SOURCES] + [dbc_hz(total)]
         for i, offset in enumerate(f):
             writer.writerow([f"{offset:.6g}"] + [f"{column[i]:.3f}" for column in columns])

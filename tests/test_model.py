@@ -272,7 +272,7 @@ def test_noise_csv(tmp_path, typical):
     path = model.write_noise_csv(typical, tmp_path / "noise.csv", 20)
     with open(path) as handle:
         rows = list(csv.reader(handle))
-    assert rows[0] == ["offset_hz"] + [f"{name}_dbc_hz" for name in model.SOURCES] + ["total_dbc_hz"]
+    assert rows[0] == ["offset_hz", "ring", "pump", "resistor", "reference", "divider", "buffer", "total"]
     values = np.array(rows[1:], dtype=float)
     assert values.shape == (301, 8)
     assert np.all(values[:, 7] >= values[:, 1:7].max(axis=1) - 1e-3)
