@@ -208,7 +208,10 @@ async def relock(dut, plant, meter, goal, hold_us=3.0, limit_us=40.0):
     await bus_write(dut, DIVIDE, goal)
     meter.arm(goal)
     periods = int(limit_us * 1e6 / PERIOD_PS)
-    settled = await wait_for(dut, plant, lambda p: p.controls["locked"], periods)
+
+    # the old lock holds while the band is chosen
+    started = await wait_for(dut, plant, lambda p: not p.controls["loop_en"], periods)
+    settled = started and await wait_for(dut, plant, lambda p: p.controls["locked"], periods)
     if not settled:
         return math.inf
     await wait_for(dut, plant, lambda p: False, int(hold_us * 1e6 / PERIOD_PS))
@@ -274,18 +277,21 @@ def build(workdir):
         hdl_toplevel=TOPLEVEL,
         build_args=["-g2012"],
         timescale=("1ns", "1ps"),
+        always=True,
         build_dir=Path(workdir) / "sim_build",
         log_file=Path(workdir) / "build.log",
     )
     return runner
 
 
-def run(runner, workdir, module, extra_env):
+def run(runner, workdir, module, env, paths=()):
     from cocotb_tools.runner import get_results
 
+    # the runner passes its own sys.path to the simulator's Python
     workdir = Path(workdir)
-    env = {"PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
-           **extra_env}
+    for path in (str(ROOT), *map(str, paths)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
     try:
         xml = runner.test(test_module=module, hdl_toplevel=TOPLEVEL,
                           build_dir=workdir / "sim_build", test_dir=workdir,

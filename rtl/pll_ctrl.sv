@@ -58,7 +58,7 @@ module pll_ctrl (
     logic       trim_start, trim_done;
     logic [4:0] trim_n, trim_code;
     logic [8:0] trim_span;
-    logic       lost;
+    logic       lost, count_locked;
 
     fb_counter #(.WIDTH(COUNT_WIDTH)) counter (
         .fb      (fb),
@@ -170,8 +170,11 @@ module pll_ctrl (
         .rst_n    (reset_n),
         .enable   (loop_en),
         .fb_count (fb_count),
-        .locked   (locked),
+        .locked   (count_locked),
         .lost     (lost)
     );
+
+    // the detector's flag clears a cycle after the loop opens
+    assign locked = count_locked && loop_en;
 
 endmodule

@@ -55,7 +55,7 @@ module pll_regs (
                 CONTROL: rdata <= {15'd0, enable};
                 DIVIDE:  rdata <= {11'd0, n_target};
                 STATUS:  rdata <= {12'd0, gate_en, busy, cal_fail, locked};
-                SETTING: rdata <= {3'd0, n, 1'b0, icp, psel, band};
+                SETTING: rdata <= {n, icp, psel, band};
                 COUNT:   rdata <= {7'd0, count_value};
                 default: rdata <= '0;
             endcase
