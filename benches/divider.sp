@@ -1,4 +1,4 @@
-divider count at 1.2 GHz for N = 10, 15 and 20, fb delay, power at 1 GHz
+divider count at 1.2 and 1.8 GHz for N = 10, 15 and 20, fb delay, power at 1 GHz
 .param fclk=1.2e9 code=10
 .param tedge=60p
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
@@ -32,39 +32,49 @@ Cfb fb 0 10f
 
 .control
 set num_threads=1
-let errmax = 0
-let widthmin = 2
 
 * count: two fb periods from the first fb edge after reset, with room for a
 * divider that counts up to two edges too many
-foreach n 10 15 20
-  alterparam code = $n
-  alterparam fclk = 1.2e9
-  reset
-  let period = 1/1.2e9
-  let tstop = 0.3e-9 + (9 + 2 * $n) * period
-  tran 2p $&tstop 0 8p
-  let half = mean(v(vdd))/2
-  meas tran t1 when v(fb)=$&half rise=1
-  meas tran t2 when v(fb)=$&half rise=2
-  meas tran t3 when v(fb)=$&half rise=3
-  let c12 = floor((t2 - t1)/period + 0.5)
-  let c23 = floor((t3 - t2)/period + 0.5)
-  let e12 = abs(c12 - $n)
-  let e23 = abs(c23 - $n)
-  let e = (e12 + e23 + abs(e12 - e23)) / 2
-  let errmax = (errmax + e + abs(errmax - e)) / 2
-  echo "count_n$n = $&c23"
-  echo "count_first_n$n = $&c12"
+* The second rate covers calibration, which counts up to 1.48 GHz (top of band 3
+* at ff_n40C_1v89). 1.8 GHz leaves room for the band tops to rise by 20 %.
+set tag = ""
+foreach rate 1.2e9 1.8e9
+  let errmax = 0
+  let widthmin = 2
+  let period = 1 / $rate
+  foreach n 10 15 20
+    alterparam code = $n
+    alterparam fclk = $rate
+    reset
+    let tstop = 0.3e-9 + (9 + 2 * $n) * period
+    tran 2p $&tstop 0 8p
+    let half = mean(v(vdd))/2
+    meas tran t1 when v(fb)=$&half rise=1
+    meas tran t2 when v(fb)=$&half rise=2
+    meas tran t3 when v(fb)=$&half rise=3
+    let c12 = floor((t2 - t1)/period + 0.5)
+    let c23 = floor((t3 - t2)/period + 0.5)
+    let e12 = abs(c12 - $n)
+    let e23 = abs(c23 - $n)
+    let e = (e12 + e23 + abs(e12 - e23)) / 2
+    let errmax = (errmax + e + abs(errmax - e)) / 2
+    echo "count_n$n$tag = $&c23"
+    echo "count_first_n$n$tag = $&c12"
 
-  * fb high for one period
-  meas tran tf2 when v(fb)=$&half fall=2
-  let width = (tf2 - t2)/period
-  echo "fb_width_periods_n$n = $&width"
-  let widthmin = (widthmin + width - abs(widthmin - width)) / 2
+    * fb high for one period
+    meas tran tf2 when v(fb)=$&half fall=2
+    let width = (tf2 - t2)/period
+    let width_ps = (tf2 - t2) * 1e12
+    echo "fb_width_periods_n$n$tag = $&width"
+    echo "fb_width_ps_n$n$tag = $&width_ps"
+    let widthmin = (widthmin + width - abs(widthmin - width)) / 2
+  end
+  let widthmin_ps = widthmin * period * 1e12
+  echo "count_error_max$tag = $&errmax"
+  echo "fb_width_min_periods$tag = $&widthmin"
+  echo "fb_width_min_ps$tag = $&widthmin_ps"
+  set tag = _cal
 end
-echo "count_error_max = $&errmax"
-echo "fb_width_min_periods = $&widthmin"
 
 * fb delay and power at 1 GHz, N = 20
 alterparam code = 20
