@@ -15,9 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid  # noqa: E402
 
 VDD = 1.8
-RING_POWER = 5.2e-3
+RING_POWER = 8.0e-3           # 1.55 times the first ring, for band 0 at 1.25 GHz at ss_125C
 STAGES = 3
-SWING = 0.41                  # single-ended, peak to peak, at mid-window
+SWING = 0.44                  # single-ended, peak to peak, at mid-window
 SWITCHED_SHARE = 0.8          # share of the tail current that reaches one load at the peaks
 
 # res_high_po, w = 5.73 um
@@ -29,8 +29,9 @@ R_WIDTH = 5.73
 MIM_DENSITY = 2e-15
 MIM_GROW = 0.15
 
-FIXED_SIDE = 6.45              # fixed MIM across the outputs, square side in um
-UNIT_SIDE = 4.94              # bank unit, square side in um
+FIXED_SIDE = 7.5              # fixed MIM across the outputs, square side in um
+UNIT_SIDE = 5.7               # bank unit, square side in um
+SWITCH_PER_UNIT = 1.5         # bank switch width per unit, um
 
 # bank limits
 STEP_LIMIT = 0.22
@@ -54,22 +55,29 @@ def devices():
     # The main pair carries the gain at the top of the window, where the cross pair is
     # nearly off; at gm/ID 8.5 the swing there fell to 0.16 V. The cross pair stays
     # narrow to keep the outputs' non-MIM capacitance down.
-    for name, share, gm_id in (("main", 0.72, 11.7), ("cross", 0.38, 10.5)):
+    for name, share, gm_id in (("main", 0.72, 10.7), ("cross", 0.38, 10.1)):
         half = share * stage / 2
         w = gmid.width_for("nfet_01v8", 0.15, "tt", gm_id, half)
         print(f"{name} pair L=0.15: W {w:.1f} um at {half * 1e6:.0f} uA, gain {gm_id * half * load:.2f}")
 
-    # Tails at 1 um and gm/ID near 4.5: well under the 0.8 V that the pairs leave them,
+    # Tails at 1 um and gm/ID near 4.2: well under the 0.8 V that the pairs leave them,
     # and a small gate area keeps the converter's diode nodes fast. Their flicker current
     # does not depend on width in strong inversion.
     for name, top in (("main", 0.77), ("cross", 0.43)):
         current = top * stage
-        look = gmid.lookup("nfet_01v8", 1.0, "tt", 4.5)
+        look = gmid.lookup("nfet_01v8", 1.0, "tt", 4.2)
         print(f"{name} tail L=1: W {current / look['id_w']:.1f} um at {current * 1e6:.0f} uA, vgs {look['vgs']:.2f} V")
 
     fixed = 2 * mim(FIXED_SIDE, FIXED_SIDE)
     unit = mim(UNIT_SIDE, UNIT_SIDE)
     print(f"fixed MIM {fixed / 2e-15:.1f} fF across, {fixed * 1e15:.1f} fF a side; unit {unit * 1e15:.1f} fF a side")
+    print(f"bank switches {SWITCH_PER_UNIT:.1f}, {2 * SWITCH_PER_UNIT:.1f}, {4 * SWITCH_PER_UNIT:.1f}, "
+          f"{8 * SWITCH_PER_UNIT:.1f} um")
+
+    # Both tails are 48 um, near the main tail's figure; the converter's diodes carry
+    # 180 uA in all and are narrowed so the tails mirror them up to the ring current.
+    tail = 48.0
+    print(f"tail {tail:.0f} um per side, diode {tail * 3 * 180e-6 / (RING_POWER / VDD):.2f} um")
 
 
 def delay_table(folder):

@@ -13,17 +13,17 @@ VMID = 0.5 * (VLOW + VHIGH)
 
 # The steering is centred below mid-window, so it compresses toward the top of the
 # window, where the ring's own gain rises as the cross pair turns off.
-VCENTRE = 0.77
+VCENTRE = 0.75
 SPLIT_LOW, SPLIT_HIGH = 0.62, 0.82
 
 # currents
 IBIAS = 20e-6
 UNIT = 5e-6                  # one sink unit
 TOTAL = 180e-6               # vtm plus vtx diode current
-RING_TOTAL = 2.88e-3         # three stages, 5.2 mW from 1.8 V
-PAIR = 60e-6                 # both sides of the degenerated pair
-LINEAR_SHARE = 0.61          # fraction of one side's current steered at the window's ends
-CROSS_FLOOR = 30e-6          # fixed cross current
+RING_TOTAL = 4.46e-3         # three stages, 8.0 mW from 1.8 V
+PAIR = 70e-6                 # both sides of the degenerated pair
+LINEAR_SHARE = 0.60          # fraction of one side's current steered at the window's ends
+CROSS_FLOOR = 25e-6          # fixed cross current
 
 # res_high_po, w = 0.35 um
 SHEET = 325.0
@@ -42,13 +42,13 @@ def main():
     span = (SPLIT_HIGH - SPLIT_LOW) * TOTAL
     print(f"steered current at the window ends: +-{steer * 1e6:.1f} uA, split span wants +-{span / 2 * 1e6:.1f} uA")
 
-    # Pair devices: lvt in weak inversion, so 1/gm stays small beside Rs and the
-    # vctrl side keeps its sink saturated at 0.6 V.
-    gm_id = 21
-    w_pair = gmid.width_for("nfet_01v8_lvt", 0.5, "tt", gm_id, half)
+    # Pair devices: the shortest lvt, deep in weak inversion, so the vctrl side's vgs
+    # is least at 0.6 V and its sink keeps some 80 mV at ss and -40 C.
+    gm_id = 22.7
+    w_pair = gmid.width_for("nfet_01v8_lvt", 0.35, "tt", gm_id, half)
     gm = gm_id * half
-    print(f"pair lvt L=0.5: W {w_pair:.1f} um at {half * 1e6:.0f} uA, 1/gm {1 / gm / 1e3:.1f} kOhm")
-    vth_ff = gmid.lookup("nfet_01v8_lvt", 0.5, "ff", gm_id)["vth"]
+    print(f"pair lvt L=0.35: W {w_pair:.1f} um at {half * 1e6:.0f} uA, 1/gm {1 / gm / 1e3:.1f} kOhm")
+    vth_ff = gmid.lookup("nfet_01v8_lvt", 0.35, "ff", gm_id)["vth"]
     print(f"lvt threshold at ff_n40C: {vth_ff:.3f} V")
 
     # degeneration: the full window swing steers +-steer
@@ -61,7 +61,7 @@ def main():
     # moves less than I*R alone. At 10 uA the 48 um diode sits deeper in weak inversion
     # than the table reaches; its operating point reads 35 mV under the table's vgs at
     # gm/ID 21, hence the offset.
-    vgs = gmid.lookup("nfet_01v8_lvt", 0.5, "tt", 21)["vgs"] - 0.035
+    vgs = gmid.lookup("nfet_01v8_lvt", 0.35, "tt", gm_id)["vgs"] - 0.035
     r_ref = (VCENTRE - vgs) / (2 * UNIT)
     print(f"reference diode vgs {vgs:.3f} V at tt")
     print(f"Rref {r_ref / 1e3:.1f} kOhm, l = {res_length(r_ref):.1f} um")
@@ -73,13 +73,14 @@ def main():
     print(f"fixed cross current from the split law {(cross_mid - half) * 1e6:.1f} uA; "
           f"held at {CROSS_FLOOR * 1e6:.0f} uA, {CROSS_FLOOR / UNIT:.0f} units")
 
-    # sinks at gm/ID 18 keep vdsat under 0.1 V for the low source at the window bottom
-    w_sink = gmid.width_for("nfet_01v8", 1.0, "tt", 18, UNIT)
+    # Sinks near gm/ID 21 saturate at about 4 kT/q, which the low source at the
+    # window bottom still leaves them at ss and -40 C.
+    w_sink = gmid.width_for("nfet_01v8", 1.0, "tt", 20.6, UNIT)
     print(f"sink unit L=1: W {w_sink:.1f} um for {UNIT * 1e6:.0f} uA")
 
-    # diodes: same length as the 32 um tails, scaled by the current ratio
+    # diodes: same length as the 48 um tails, scaled by the current ratio
     ratio = RING_TOTAL / 3 / TOTAL
-    print(f"tail to diode ratio {ratio:.2f}, diode W {32 / ratio:.1f} um at L = 1")
+    print(f"tail to diode ratio {ratio:.2f}, diode W {48 / ratio:.2f} um at L = 1")
 
     # PMOS diode of the cross current, wide for headroom above the pair
     w_px = gmid.width_for("pfet_01v8", 0.5, "tt", 12, cross_mid)
