@@ -9,8 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))
+import gmid  # noqa: E402
+
 RUN = ROOT / "build" / "dev" / "divider" / "fmax"
-LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 
 CORNERS = {
     "tt_025C_1v80": ("tt", 25, 1.80),
@@ -46,7 +48,7 @@ def deck(corner, fclk):
                     f"let c23 = (t3 - t2) * {fclk}",
                     f'echo "result n={n} c12=$&c12 c23=$&c23"']
     return "\n".join([f"divider fmax {corner} {fclk:.4g}",
-                      f".lib {LIB} {process}", f".temp {temp}", f".param vdd={vdd}",
+                      f".lib {gmid.kit_library()} {process}", f".temp {temp}", f".param vdd={vdd}",
                       f".include {ROOT / 'spice' / 'divider.spice'}",
                       bench_body(), ".control", *control, ".endc", ".end", ""])
 
