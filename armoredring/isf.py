@@ -79,8 +79,8 @@ def kick_shifts(times, delays, kicks, settle, guard):
 
     The level after kick k is the mean delay of the edges from kicks[k] + settle
     to kicks[k+1] - guard (to the last edge after the final kick). The level
-    before the first kick comes from the edges in the guard-wide span that
-    precedes it, less a guard. Returns (shifts, spread): spread is the widest
+    before the first kick comes from the edges in a span of length settle that
+    ends a guard before it. Returns (shifts, spread): spread is the widest
     peak-to-peak of the delays inside any window, a measure of settling.
     """
     times = _series(times, "edge times", increasing=True)
@@ -240,6 +240,49 @@ def numerator(op, on, both, gamma_op, gamma_on, baseband, offsets=(0,)):
     mean = total.mean(axis=1)
     square = (total ** 2).mean(axis=1)
     return np.where(baseband[:, None], mean ** 2, square).sum(axis=0)
+
+
+def tuning_gains(steps, moves):
+    """Frequency per volt on each of two bias lines, from two nudges that move both.
+
+    steps holds the two frequency steps (Hz) and moves the two lines' voltage
+    steps in each nudge ([[a1, b1], [a2, b2]], V). Returns (Hz/V on a, Hz/V on b).
+    """
+    steps = _series(steps, "frequency steps")
+    moves = np.asarray(moves, dtype=float)
+    if steps.size != 2 or moves.shape != (2, 2):
+        raise IsfError(f"two steps and a 2 x 2 table of moves are needed, got {steps.size} and {moves.shape}")
+    if not np.all(np.isfinite(moves)):
+        raise IsfError("a voltage move is not finite")
+    if np.linalg.cond(moves) > 1e3:
+        raise IsfError("the two nudges move the lines too much alike to tell their gains apart")
+    gain_a, gain_b = np.linalg.solve(moves, steps)
+    return float(gain_a), float(gain_b)
+
+
+def fm_numerator(line_a, line_b, both, gain_a, gain_b, qmax):
+    """Phase-noise numerator, A^2/Hz, of generators that tune the ring through two bias lines.
+
+    line_a, line_b and both are each generator's squared voltage noise on
+    line a, on line b and on their sum (generator, frequency), with the cross
+    term giving the sign of b against a. gain_a and gain_b are the frequency
+    gains (Hz/V). The frequency noise S_f gives L = S_f / (2 f^2), which is
+    the numerator (2 pi qmax)^2 S_f in Hajimiri's relation.
+    """
+    line_a, line_b, both = (np.asarray(a, dtype=float) for a in (line_a, line_b, both))
+    if line_a.ndim != 2 or line_a.shape != line_b.shape or line_a.shape != both.shape:
+        raise IsfError(f"noise arrays must share one 2-D shape, got {line_a.shape}, {line_b.shape}, {both.shape}")
+    if not (np.all(np.isfinite(line_a)) and np.all(np.isfinite(line_b)) and np.all(np.isfinite(both))):
+        raise IsfError("a noise density is not finite")
+    if np.any(line_a < 0) or np.any(line_b < 0) or np.any(both < 0):
+        raise IsfError("a squared noise density is negative")
+    qmax = _positive(qmax, "qmax")
+    for name, value in (("gain_a", gain_a), ("gain_b", gain_b)):
+        if not math.isfinite(value):
+            raise IsfError(f"{name} is not finite")
+    sign = np.where(both - line_a - line_b < 0, -1.0, 1.0)
+    frequency_noise = (gain_a * np.sqrt(line_a) + sign * gain_b * np.sqrt(line_b)) ** 2
+    return (2 * math.pi * qmax) ** 2 * frequency_noise.sum(axis=0)
 
 
 # Hajimiri's relation

@@ -41,11 +41,13 @@ SWEEP = (1e4, 1e8, 10)
 FIT_BAND = (1e5, 1e7)
 FIT_RESIDUAL_MAX = 0.5
 
-# Check of the whole chain: a small current into the converter's input moves every tail
-# at once, and the frequency step it gives in a transient is compared with the step
-# that Gamma and the held stage's current change predict.
+# Nudges of the tail bias, each a short transient. A current into the converter's input
+# checks Gamma and the held stage against a simulated frequency step. Currents into vtm
+# and vtx give the ring's frequency gain on each line, which carries the converter's and
+# the bias's noise, because that noise moves every tail at once and at baseband.
 STEER_CURRENT = 0.2e-6
 STEER_AGREEMENT = (0.5, 2.0)
+TUNE_CURRENT = 1e-6
 
 NODES = 6
 BUDGET_HZ = 1e9
@@ -131,14 +133,15 @@ def bias(header, netlist, vdd, band, vctrl):
     return lines
 
 
-def oscillator(header, netlist, vdd, band, vctrl):
-    return bias(header, netlist, vdd, band, vctrl) + [
+def oscillator(header, netlist, vdd, band, vctrl, start=True):
+    lines = bias(header, netlist, vdd, band, vctrl) + [
         "Xring vdd 0 vtm vtx b0 b1 b2 b3 op on ring",
         "Xbuf vdd 0 op on ibias_buf clk outbuf",
         "Cclk clk 0 50f",
-        f".ic v(op)={vdd - 0.15:.4f} v(on)={vdd - 0.45:.4f}",
-        ".options method=trap",
     ]
+    if start:
+        lines += [f".ic v(op)={vdd - 0.15:.4f} v(on)={vdd - 0.45:.4f}", ".options method=trap"]
+    return lines
 
 
 def run(deck, folder, name):
@@ -154,28 +157,36 @@ def run(deck, folder, name):
     return text
 
 
-def probe_periods(header, netlist, folder, vdd, band, vctrl):
-    """Free-running period from a short run, to place the kicks, and the period with the converter nudged."""
+NUDGES = {"probe": {}, "steered": {"Isteer": STEER_CURRENT}, "main": {"Itm": TUNE_CURRENT},
+          "cross": {"Itx": TUNE_CURRENT}}
+
+
+def probe_runs(header, netlist, folder, vdd, band, vctrl):
+    """Period and mean tail-bias voltages, free-running and under each nudge."""
     lines = ["ring noise, period probe"] + oscillator(header, netlist, vdd, band, vctrl) + [
-        "Isteer 0 ibias_v2i dc 0",
+        "Isteer 0 ibias_v2i dc 0", "Itm 0 vtm dc 0", "Itx 0 vtx dc 0",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for name, current in (("probe", 0), ("steered", STEER_CURRENT)):
-        lines += [f"alter Isteer dc={current:.4e}",
-                  f"tran {PROBE_STEP:.4e} {PROBE_STOP:.4e} 0 {PROBE_STEP:.4e}",
+    for name, currents in NUDGES.items():
+        lines += [f"alter {source} dc={currents.get(source, 0):.4e}" for source in ("Isteer", "Itm", "Itx")]
+        lines += [f"tran {PROBE_STEP:.4e} {PROBE_STOP:.4e} 0 {PROBE_STEP:.4e}",
                   "let diff = v(op) - v(on)",
-                  f"wrdata {folder}/{name}.txt diff", "destroy all"]
+                  f"wrdata {folder}/{name}.txt diff v(vtm) v(vtx)", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     run("\n".join(lines) + "\n", folder, "probe")
-    periods = []
-    for name in ("probe", "steered"):
-        data = spicedata.read_wrdata(folder / f"{name}.txt", ["diff"], single_scale=True)
+
+    found = {}
+    for name in NUDGES:
+        data = spicedata.read_wrdata(folder / f"{name}.txt", ["diff", "v(vtm)", "v(vtx)"], single_scale=True)
         rising = waves.crossings(data["time"], data["diff"], 0.0, "rising")
         rising = rising[rising >= PROBE_SETTLED]
         if rising.size < 3:
             raise BenchError(f"{rising.size} rising edges after {PROBE_SETTLED * 1e9:.0f} ns in the {name} run; "
                              "no steady oscillation")
-        periods.append(1 / waves.frequency(rising))
-    return periods
+        whole = (data["time"] >= rising[0]) & (data["time"] <= rising[-1])
+        span = rising[-1] - rising[0]
+        means = [np.trapezoid(data[v][whole], data["time"][whole]) / span for v in ("v(vtm)", "v(vtx)")]
+        found[name] = (1 / waves.frequency(rising), *means)
+    return found
 
 
 def kick_plan(period):
@@ -392,8 +403,36 @@ def noise_runs(header, netlist, folder, vdd, vctrl, band, stage, points):
     return steer[:, 1] - steer[:, 0]
 
 
+def line_noise_runs(header, netlist, folder, vdd, vctrl, band):
+    """.noise of the tail-bias lines with the whole oscillator at its operating point."""
+    lines = ["ring noise, tail-bias lines"] + oscillator(header, netlist, vdd, band, vctrl, start=False) + [
+        "Vac ac_in 0 dc 0 ac 1", "Rac ac_in 0 1k",
+        "Eline_a line_a 0 vtm 0 1", "Eline_sum line_sum line_a vtx 0 1",
+        ".options sparse", ".control", "set num_threads=1", "set sqrnoise"]
+    start, stop, per_decade = SWEEP
+    for name, output in (("main", "v(vtm)"), ("cross", "v(vtx)"), ("sum", "v(line_sum)")):
+        lines += [f"noise {output} Vac dec {per_decade} {start:.3e} {stop:.3e} 1",
+                  "setplot previous", f"write {folder}/lines_{name}.raw", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    run("\n".join(lines) + "\n", folder, "lines")
+
+    arrays, names, frequency = {}, None, None
+    for name in ("main", "cross", "sum"):
+        vectors = read_raw(folder / f"lines_{name}.raw")
+        found = isf.leaf_generators(vectors)
+        if names is None:
+            names, frequency = sorted(n for n in found if shared(n)), vectors["frequency"]
+        arrays[name] = np.array([found[n] for n in names])
+    return frequency, names, arrays
+
+
+def shared(name):
+    """A generator outside the ring and the buffer, which moves every stage's tails at once."""
+    return not any(f".{cell}." in name for cell in ("xring", "xbuf", "xstage"))
+
+
 def device_noise(folder, gamma_at):
-    """Gamma-weighted numerator of every generator, split into own-stage and shared ones."""
+    """Gamma-weighted numerator of every generator at the held stage, split into own-stage and shared ones."""
     arrays, names, frequency = {}, None, None
     for output in ("iop", "ion", "isum"):
         stack = []
@@ -413,33 +452,26 @@ def device_noise(folder, gamma_at):
     phases = np.arange(BIAS_POINTS) / BIAS_POINTS
     gamma_op, gamma_on = gamma_at(phases), gamma_at(phases + 0.5)
     flicker = np.array([n.endswith("1overf") for n in names])
-    own = np.array([".xstage." in n for n in names])
+    own = np.array([not shared(n) for n in names])
 
-    # The tail bias reaches the ring through the tails' gates, whose load filters it far
-    # below f0, so its white noise counts at baseband alone.
-    baseband = flicker | ~own
-    shared_offsets = [k * BIAS_POINTS // NODES for k in range(NODES // 2)]
-
-    parts = {}
-    for label, chosen, offsets, copies in (("own", own, (0,), NODES // 2), ("shared", ~own, shared_offsets, 1)):
-        pick = [arrays[o][chosen] for o in ("iop", "ion", "isum")]
-        parts[label] = copies * isf.numerator(*pick, gamma_op, gamma_on, baseband[chosen], offsets)
-
-    # generators ranked at the two offsets, for the log
-    ranking = {}
-    for offset in OFFSETS:
-        column = int(np.argmin(np.abs(np.log(frequency / offset))))
-        single = []
-        for index, name in enumerate(names):
-            pick = [arrays[o][index:index + 1, :, column:column + 1] for o in ("iop", "ion", "isum")]
-            offsets = (0,) if own[index] else shared_offsets
-            copies = NODES // 2 if own[index] else 1
-            single.append((copies * isf.numerator(*pick, gamma_op, gamma_on, baseband[index:index + 1], offsets)[0],
-                           name))
-        ranking[offset] = sorted(single, reverse=True)[:5]
-
+    # A shared generator feeds all three stages, one stage delay apart, and the tails'
+    # gate load filters it far below f0, so it counts at baseband alone.
+    offsets = [k * BIAS_POINTS // NODES for k in range(NODES // 2)]
+    each = []
+    for index, name in enumerate(names):
+        pick = [arrays[o][index:index + 1] for o in ("iop", "ion", "isum")]
+        if own[index]:
+            each.append(NODES // 2 * isf.numerator(*pick, gamma_op, gamma_on, flicker[index:index + 1]))
+        else:
+            each.append(isf.numerator(*pick, gamma_op, gamma_on, [True], offsets))
     cycle_mean = arrays["iop"].sum(axis=0).mean(axis=0)
-    return frequency, parts, ranking, cycle_mean
+    return frequency, names, own, np.array(each), cycle_mean
+
+
+def ranked(frequency, names, each, offset, count=5):
+    column = int(np.argmin(np.abs(np.log(frequency / offset))))
+    order = np.argsort(each[:, column])[::-1][:count]
+    return [(each[i, column], names[i]) for i in order]
 
 
 # the whole measurement
@@ -467,7 +499,8 @@ def measure_noise(header, netlist, folder, vdd, band, vctrl):
     inputs = [net for net in stage[2].values() if net not in SHARED_NETS]
 
     # charge kicks
-    period, steered = probe_periods(header, netlist, folder, vdd, band, vctrl)
+    probes = probe_runs(header, netlist, folder, vdd, band, vctrl)
+    period = probes["probe"][0]
     traces, on_op, on_on, charge = kick_runs(header, netlist, folder, vdd, band, vctrl, period, inputs)
     kicked = sensitivity(traces, on_op, on_on, charge, period)
     kick_seconds = time.monotonic() - clock
@@ -477,12 +510,28 @@ def measure_noise(header, netlist, folder, vdd, band, vctrl):
     def gamma_at(phase):
         return isf.periodic_interp(kicked["phases"], kicked["gamma"], phase)
 
-    # device noise at the bias points
+    # own-stage noise at the bias points
     points = bias_points(traces["unkicked"], kicked["rising"], inputs, period)
     change = noise_runs(header, netlist, folder, vdd, vctrl, band, stage, points)
-    predicted, simulated = steer_check(change, gamma_at, qmax, period, steered)
-    frequency, parts, ranking, cycle_mean = device_noise(folder, gamma_at)
-    total = parts["own"] + parts["shared"]
+    predicted, simulated = steer_check(change, gamma_at, qmax, period, probes["steered"][0])
+    frequency, names, own, held, cycle_mean = device_noise(folder, gamma_at)
+
+    # shared noise through the tail-bias lines
+    base = probes["probe"]
+    steps = [1 / probes[name][0] - 1 / base[0] for name in ("main", "cross")]
+    moves = [[probes[name][1] - base[1], probes[name][2] - base[2]] for name in ("main", "cross")]
+    gain_main, gain_cross = isf.tuning_gains(steps, moves)
+    line_frequency, line_names, lines = line_noise_runs(header, netlist, folder, vdd, vctrl, band)
+    if not np.allclose(line_frequency, frequency):
+        raise BenchError("the two .noise sweeps differ")
+    through_lines = np.array([isf.fm_numerator(lines["main"][i:i + 1], lines["cross"][i:i + 1],
+                                               lines["sum"][i:i + 1], gain_main, gain_cross, qmax)
+                              for i in range(len(line_names))])
+
+    # weighted sum, white plus 1/f
+    each = np.concatenate((held[own], through_lines))
+    labels = [n for n, o in zip(names, own) if o] + [f"{n} (tail bias)" for n in line_names]
+    total = each.sum(axis=0)
     white, flicker, residual = isf.fit_white_flicker(frequency, total, *FIT_BAND)
     if residual > FIT_RESIDUAL_MAX:
         raise BenchError(f"white plus 1/f misses the weighted noise by {residual:.2f} of itself between "
@@ -514,6 +563,8 @@ def measure_noise(header, netlist, folder, vdd, band, vctrl):
         "settle_ps": kicked["settle_s"] * 1e12,
         "steer_predicted_hz": predicted,
         "steer_simulated_hz": simulated,
+        "gain_main_hz_per_v": gain_main,
+        "gain_cross_hz_per_v": gain_cross,
         "fit_residual": residual,
         "node_white_a2_hz": node_white,
         "node_flicker_a2": node_flicker,
@@ -521,10 +572,11 @@ def measure_noise(header, netlist, folder, vdd, band, vctrl):
     for offset in OFFSETS:
         column = int(np.argmin(np.abs(np.log(frequency / offset))))
         tag = offset_tag(offset)
-        checks[f"own_share_{tag}"] = parts["own"][column] / total[column]
+        checks[f"tail_bias_share_{tag}"] = through_lines[:, column].sum() / total[column]
+        checks[f"held_over_lines_{tag}"] = held[~own, column].sum() / through_lines[:, column].sum()
         checks[f"pn_{tag}_direct_dbc"] = 10 * math.log10(
             total[column] / (2 * qmax ** 2 * (2 * math.pi * frequency[column]) ** 2))
-        checks[f"ranking_{tag}"] = ranking[offset]
+        checks[f"ranking_{tag}"] = ranked(frequency, labels, each, offset)
     checks["kick_seconds"] = kick_seconds
     checks["total_seconds"] = time.monotonic() - clock
     return result, checks

@@ -7,6 +7,7 @@ from armoredring.isf import (
     IsfError,
     edge_delays,
     fit_white_flicker,
+    fm_numerator,
     isf_from_shifts,
     isf_stats,
     kick_phases,
@@ -15,6 +16,7 @@ from armoredring.isf import (
     numerator,
     periodic_interp,
     phase_noise_dbc,
+    tuning_gains,
 )
 
 PERIOD = 1e-9
@@ -265,6 +267,52 @@ def test_numerator_fails_on_mismatched_or_garbled_input():
         numerator(-op, on, both, GAMMA, MIRROR, [False])
     with pytest.raises(IsfError):
         numerator(op, on, both, GAMMA, MIRROR, [False, True])
+
+
+def test_tuning_gains_from_two_nudges_that_move_both_lines():
+    gains = np.array([2.0e9, -3.0e9])
+    moves = np.array([[1.0e-3, 0.2e-3], [-0.1e-3, 0.8e-3]])
+    assert tuning_gains(moves @ gains, moves) == pytest.approx(tuple(gains), rel=1e-12)
+    # the same nudges in the other order
+    assert tuning_gains((moves @ gains)[::-1], moves[::-1]) == pytest.approx(tuple(gains), rel=1e-12)
+
+
+def test_tuning_gains_fail_on_alike_or_missing_nudges():
+    with pytest.raises(IsfError):
+        tuning_gains([1e6, 2e6], [[1e-3, 1e-3], [2e-3, 2e-3]])
+    with pytest.raises(IsfError):
+        tuning_gains([1e6], [[1e-3, 0.0]])
+    with pytest.raises(IsfError):
+        tuning_gains([1e6, 2e6], [[1e-3, np.nan], [0.0, 1e-3]])
+
+
+def test_fm_numerator_of_one_line_gives_the_frequency_noise():
+    # 1e-14 V^2/Hz on a line with 1 GHz/V is 1e4 Hz^2/Hz, so L(1 MHz) = 1e4 / 2e12
+    qmax = 50e-15
+    got = fm_numerator([[1e-14]], [[0.0]], [[1e-14]], 1e9, -2e9, qmax)
+    assert got[0] == pytest.approx((2 * math.pi * qmax) ** 2 * 1e4, rel=1e-12)
+    level = phase_noise_dbc(1e6, qmax, 1.0, 0.0, 1, got[0], 0.0)
+    assert level == pytest.approx(10 * math.log10(1e4 / 2e12), abs=1e-9)
+
+
+def test_fm_numerator_takes_the_sign_from_the_cross_term():
+    qmax = 50e-15
+    scale = (2 * math.pi * qmax) ** 2
+    # both lines up together: gains of opposite sign cancel
+    together = fm_numerator([[1e-14]], [[1e-14]], [[4e-14]], 1e9, -1e9, qmax)
+    assert together[0] == pytest.approx(0.0, abs=1e-12 * scale * 1e4)
+    # one up, one down: they add
+    apart = fm_numerator([[1e-14]], [[1e-14]], [[0.0]], 1e9, -1e9, qmax)
+    assert apart[0] == pytest.approx(scale * 4e4, rel=1e-12)
+
+
+def test_fm_numerator_fails_on_garbled_input():
+    with pytest.raises(IsfError):
+        fm_numerator([[1e-14]], [[1e-14, 1e-14]], [[1e-14]], 1e9, 1e9, 50e-15)
+    with pytest.raises(IsfError):
+        fm_numerator([[-1e-14]], [[1e-14]], [[1e-14]], 1e9, 1e9, 50e-15)
+    with pytest.raises(IsfError):
+        fm_numerator([[1e-14]], [[1e-14]], [[1e-14]], math.nan, 1e9, 50e-15)
 
 
 # Hajimiri's relation
