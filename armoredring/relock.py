@@ -250,13 +250,19 @@ try:
                 results["cases"][name] = {"cold_lock": False}
                 task.cancel()
                 continue
-            plant.loop.table = running
+
+            # the oscillator moves to its running table at the first preset after calibration
+            def switch(p, table=running):
+                if p.controls["preset"]:
+                    p.loop.table = table
+                    p.watchers.remove(switch)
+
+            plant.watchers.append(switch)
             meter = RelockMeter(plant)
+            walk = every_pair()
             times = {}
-            walk = every_pair() if name == "corner" else [20, 10, 15, 20, 13, 18, 11]
             for previous, goal in zip(walk, walk[1:]):
-                if name == "corner" or previous != goal:
-                    times[f"{previous}->{goal}"] = await relock(dut, plant, meter, goal)
+                times[f"{previous}->{goal}"] = await relock(dut, plant, meter, goal)
             results["cases"][name] = {"cold_lock": True, "relock_us": times,
                                       "unknown_outputs": plant.unknown}
             task.cancel()
@@ -303,6 +309,9 @@ def run(runner, workdir, module, env, paths=()):
 
 
 def relock_max_us(params_path, workdir):
+    from armoredring.params import load
+
+    load(params_path)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     results_path = workdir / "relock.json"

@@ -1,0 +1,103 @@
+import itertools
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+from armoredring import relock
+from armoredring.params import ParamsError
+from armoredring.relock import PERIOD_PS, RelockMeter, every_pair
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+
+# walk through every change of N
+
+def test_walk_makes_every_change_once():
+    walk = every_pair()
+    changes = list(zip(walk, walk[1:]))
+    assert walk[0] == 20
+    assert len(changes) == 110
+    assert sorted(changes) == sorted(itertools.permutations(range(10, 21), 2))
+
+
+# relock meter on a scripted loop
+
+class ScriptedLoop:
+    def __init__(self):
+        self.n = 20
+        self.phase_error_s = 0.0
+        self.frequency_error_ppm = 0.0
+
+
+class ScriptedPlant:
+    def __init__(self):
+        self.period = 0
+        self.loop = ScriptedLoop()
+        self.controls = {"loop_en": 1}
+        self.watchers = []
+
+    def step(self, phase_s, ppm, n=20, loop_en=1):
+        self.period += 1
+        self.loop.phase_error_s, self.loop.frequency_error_ppm, self.loop.n = phase_s, ppm, n
+        self.controls = {"loop_en": loop_en}
+        for watch in self.watchers:
+            watch(self)
+
+
+# The write lands in period 0, and the state that the meter reads after period p is the
+# loop's at its end, so k bad periods after the write give a relock of k + 1 periods.
+def settle(plant, steps):
+    for phase_s, ppm, count in steps:
+        for _ in range(count):
+            plant.step(phase_s, ppm)
+
+
+def test_meter_counts_from_the_write_to_the_last_bad_period():
+    plant = ScriptedPlant()
+    meter = RelockMeter(plant)
+    meter.arm(20)
+    settle(plant, [(1e-9, 5000, 100), (5e-12, 10, 50), (-25e-12, 10, 1), (5e-12, 10, 200)])
+    # the late excursion in period 151 ends the relock there
+    assert meter.microseconds() == pytest.approx(152 * PERIOD_PS * 1e-6)
+
+
+def test_meter_reads_both_signs_and_both_limits():
+    for phase_s, ppm in ((-21e-12, 0.0), (21e-12, 0.0), (0.0, -101.0), (0.0, 101.0)):
+        plant = ScriptedPlant()
+        meter = RelockMeter(plant)
+        meter.arm(20)
+        settle(plant, [(phase_s, ppm, 40), (0.0, 0.0, 10)])
+        assert meter.microseconds() == pytest.approx(41 * 0.02)
+
+
+def test_meter_needs_the_new_divider_and_a_closed_loop():
+    plant = ScriptedPlant()
+    meter = RelockMeter(plant)
+    meter.arm(12)
+    settle(plant, [(0.0, 0.0, 30)])
+    assert meter.microseconds() == pytest.approx(31 * 0.02)
+    plant.step(0.0, 0.0, n=12, loop_en=0)
+    plant.step(0.0, 0.0, n=12)
+    assert meter.microseconds() == pytest.approx(32 * 0.02)
+
+
+# inputs that must fail before any simulation
+
+def test_relock_fails_on_a_missing_or_garbled_parameter_file(tmp_path):
+    with pytest.raises(ParamsError):
+        relock.relock_max_us(tmp_path / "absent.json", tmp_path / "run")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps({"corner": "tt_025C_1v80"}))
+    with pytest.raises(ParamsError):
+        relock.relock_max_us(garbled, tmp_path / "run")
+    assert relock.main([str(garbled), str(tmp_path / "run")]) == 1
+
+
+def test_logic_bench_fails_on_a_missing_parameter_file(tmp_path, monkeypatch):
+    import logic
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main([str(tmp_path / "absent.json")]) == 1
