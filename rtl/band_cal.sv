@@ -101,10 +101,14 @@ module band_cal #(
     logic [8:0]  factor_a, factor_b;
     logic [17:0] product;
 
-    assign scan_low   = low_table[index];
-    assign scan_high  = high_table[index];
-    assign query_low  = low_table[query_band];
-    assign query_high = high_table[query_band];
+    // one read port, shared by the scan and the sequencer's queries
+    logic [3:0] read_band;
+
+    assign read_band  = state == IDLE ? query_band : index;
+    assign scan_low   = low_table[read_band];
+    assign scan_high  = high_table[read_band];
+    assign query_low  = scan_low;
+    assign query_high = scan_high;
     assign product    = factor_a * factor_b;
 
     always_comb begin
