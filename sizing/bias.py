@@ -5,6 +5,8 @@ import re
 import subprocess
 import sys
 
+import numpy
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gmid  # noqa: E402
 
@@ -15,6 +17,14 @@ CORNERS = {
     "tt_025C_1v80": ("tt", "nom", "typical", 25, 1.80),
     "ss_125C_1v71": ("ss", "high", "high", 125, 1.71),
     "ff_n40C_1v89": ("ff", "low", "low", -40, 1.89),
+}
+
+# crossings: slow and cold, fast and hot at low supply, passives against transistors
+CROSSINGS = {
+    "ss_n40C_1v71": ("ss", "high", "high", -40, 1.71),
+    "ff_125C_1v71": ("ff", "low", "low", 125, 1.71),
+    "ss_res_low": ("ss", "low", "low", 125, 1.71),
+    "ff_res_high": ("ff", "high", "high", -40, 1.89),
 }
 
 # res_high_po: 325 ohm/sq body, one head of 345.8 ohm/sq over (weff + 0.156) um
@@ -36,7 +46,7 @@ def res_length(w, ohm):
 
 
 def header(corner):
-    process, res, rescap, temp, vdd = CORNERS[corner]
+    process, res, rescap, temp, vdd = {**CORNERS, **CROSSINGS}[corner]
     cap = {"nom": "nom"}.get(res, res)
     lines = [f"* {corner}", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
              ".param process_mc_factor=1 mismatch_factor=1"]
@@ -96,6 +106,142 @@ end
     return ngspice(f"level_{corner}", text)
 
 
+def iref_spread(subckt, process="tt"):
+    """iref and iref times the filter's resistor over vdd, over resistor corner, temperature and supply."""
+    results = {}
+    for res in ("low", "high"):
+        corner = f"{process}_res_{res}"
+        CROSSINGS[corner] = (process, res, res, 25, 1.8)
+        text = f"""bias iref spread
+{header(corner)}
+.include {subckt}
+vs vdd 0 dc 1.8
+x1 vdd 0 vdd 0 0 a b c vref bias
+va a 0 0.7
+vb b 0 0.7
+vc c 0 0.7
+vr rt 0 dc 1
+xrt1 rt rt1 0 sky130_fd_pr__res_high_po w=1.41 l=18.87
+xrt2 rt1 rt2 0 sky130_fd_pr__res_high_po w=1.41 l=18.87
+xrt3 rt2 0 0 sky130_fd_pr__res_high_po w=1.41 l=18.87
+.control
+set num_threads=1
+foreach t -40 125
+  foreach v 1.71 1.89
+    set temp = $t
+    alter vs dc = $v
+    op
+    let iref = i(vc)*1e6
+    let ratio = -i(vc)/i(vr)/$v
+    let tk = $t + 100
+    let mv = $v * 100
+    echo "iref_$&tk_$&mv = $&iref"
+    echo "ratio_$&tk_$&mv = $&ratio"
+  end
+end
+.endc
+.end
+"""
+        for key, value in ngspice(f"iref_{corner}", text).items():
+            results[f"{res}_{key}"] = value
+    return results
+
+
+# amplifier loops of the block: the device whose gate closes the loop, and that node
+LOOPS = {
+    "level": ("Xav1 dv r17 tv", "r17"),
+    "buffer": ("Xb1 f1 vref tb", "vref"),
+    "iref": ("Xai1 di si ti", "si"),
+}
+
+# psel1 psel0 for each preset level
+LEVELS = {"00": (0, 0), "01": (0, 1), "10": (1, 0)}
+
+
+def open_subckt(subckt, loop):
+    """The bias cell with one loop cut at its amplifier's input, both ends brought out."""
+    text = open(subckt).read()
+    device, node = LOOPS[loop]
+    head = ".subckt bias vdd vss en psel0 psel1 ibias_v2i ibias_buf iref vref"
+    if text.count(device) != 1 or text.count(head) != 1:
+        sys.exit(f"{subckt}: cannot find {device!r} to cut the {loop} loop")
+    cut = device.split()
+    cut[2] = "sense"
+    text = text.replace(device, " ".join(cut))
+    ports = head.split()[2:]
+    extra = [] if node in ports else [node]
+    text = text.replace(head, ".subckt bias_open " + " ".join(ports + ["sense"] + extra))
+    text = text.replace(".ends bias", ".ends bias_open")
+    return text, node in ports
+
+
+def loop_gain(corner, loop, level, subckt, lpf):
+    """Loop gain of one amplifier loop, filter on vref through its closed preset switch."""
+    text, on_port = open_subckt(subckt, loop)
+    os.makedirs(RUN, exist_ok=True)
+    cell = os.path.join(RUN, f"bias_open_{loop}.spice")
+    with open(cell, "w") as handle:
+        handle.write(text)
+    psel1, psel0 = LEVELS[level]
+    name = f"loop_{loop}_{level}_{corner}"
+    data = os.path.join(RUN, name + ".txt")
+    ret = "vref" if on_port else "ret"
+    pins = "vref sense" if on_port else "vref sense ret"
+    deck = f"""bias {loop} loop gain
+{header(corner)}
+.include {cell}
+.include {lpf}
+vs vdd 0 dc {{vdd}}
+vp0 p0 0 dc {{{psel0}*vdd}}
+vp1 p1 0 dc {{{psel1}*vdd}}
+x1 vdd 0 vdd p0 p1 a b c {pins} bias_open
+va a 0 0.7
+vb b 0 0.7
+vc c 0 0.7
+vpre pre 0 dc {{vdd}}
+xf vdd 0 vctrl pre vref lpf
+cw vctrl 0 60f
+* DC closes the loop through the inductor, the test signal enters through the capacitor
+lbreak {ret} sense 1e3
+cbreak sense inj 1e3
+vinj inj 0 dc 0 ac 1
+.control
+set num_threads=1
+op
+ac dec 50 1e3 2e9
+let loop = -v({ret})/v(sense)
+wrdata {data} real(loop) imag(loop)
+let points = length(loop)
+echo "points = $&points"
+.endc
+.end
+"""
+    if os.path.exists(data):
+        os.remove(data)
+    ngspice(name, deck)
+    return margins(numpy.loadtxt(data))
+
+
+def margins(table):
+    """Crossover, phase margin and gain margin from wrdata columns (f, re, f, im)."""
+    frequency = table[:, 0]
+    gain = table[:, 1] + 1j * table[:, 3]
+    magnitude = 20 * numpy.log10(numpy.abs(gain))
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(gain)))
+    below = numpy.nonzero(magnitude < 0)[0]
+    if magnitude[0] <= 0 or len(below) == 0:
+        raise ValueError("loop gain never crosses 0 dB in the swept range")
+    k = below[0]
+    share = magnitude[k - 1] / (magnitude[k - 1] - magnitude[k])
+    crossover = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share
+    phase_cross = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    late = phase <= -180
+    gain_margin = -magnitude[late][0] if late.any() else float("inf")
+    return {"dc_gain_db": magnitude[0], "crossover_mhz": crossover / 1e6,
+            "phase_margin": 180 + phase_cross, "gain_margin_db": gain_margin,
+            "late_peak_db": magnitude[k:].max()}
+
+
 if __name__ == "__main__":
     print(f"14 kOhm filter resistor, w=1.41: l = {res_length(1.41, 14000):.2f} um")
     print(f"string unit 4.62 kOhm, w=1.41: l = {res_length(1.41, 4620):.2f} um")
@@ -104,5 +250,13 @@ if __name__ == "__main__":
     print(f"iref: 7/15 of 1.8 V over 10 uA = {0.84 / 10e-6 / unit:.1f} units of {unit:.0f} ohm (18 used)")
     print(f"levels: 27 units, v0 on unit 17 wants {17 / 27 * 1.25:.4f} V")
     subckt = os.path.join(ROOT, "spice", "bias.spice")
+    lpf = os.path.join(ROOT, "spice", "lpf.spice")
     for corner in sys.argv[1:] or ["tt_025C_1v80"]:
         print(corner, level_sweep(corner, subckt))
+        for loop in LOOPS:
+            for level in LEVELS if loop != "iref" else ["00"]:
+                margin = loop_gain(corner, loop, level, subckt, lpf)
+                print(f"  {loop} loop, level {level}: {margin['dc_gain_db']:.1f} dB, "
+                      f"crossover {margin['crossover_mhz']:.2f} MHz, "
+                      f"phase margin {margin['phase_margin']:.1f} deg, "
+                      f"gain margin {margin['gain_margin_db']:.1f} dB")

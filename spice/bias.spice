@@ -59,7 +59,7 @@ Xai1 di si ti vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 Xai2 gi dv8 ti vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xai3 di di vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xai4 gi di vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xci gi vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+Xci gi vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; 3.2 pF to vdd, 57 degrees or more with the string's pole
 Xpi_pass si gi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xpi_out iref gi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 18 units of the filter's resistor segment, 83 kOhm for 10 uA from 0.84 V
@@ -102,7 +102,11 @@ Xav1 dv r17 tv vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 Xav2 gv v0 tv vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xav3 dv dv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xav4 gv dv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcv gv vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+* Miller capacitor with a nulling resistor across the pass device. A capacitor from gv
+* to vdd left the string's pole inside the loop (2 degrees of margin at ff_n40C_1v89).
+Xcv gv cvz sky130_fd_pr__cap_mim_m3_1 w=20 l=25  ; 1 pF, crossover 2.7 to 4.7 MHz
+Xrvz1 cvz rvz vss sky130_fd_pr__res_high_po w=1.41 l=18.87  ; two string units, above 1/gm of the pass device
+Xrvz2 rvz r27 vss sky130_fd_pr__res_high_po w=1.41 l=18.87
 Xpv_pass r27 gv vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xrs27 r27 r26 vss sky130_fd_pr__res_high_po w=1.41 l=18.87
 Xrs26 r26 r25 vss sky130_fd_pr__res_high_po w=1.41 l=18.87
@@ -222,6 +226,8 @@ Cw_tv tv vss 2f
 Cw_tb tb vss 2f
 Cw_bin bin vss 2f
 Cw_cz cz vss 2f
+Cw_cvz cvz vss 2f
+Cw_rvz rvz vss 2f
 Cw_p0b p0b vss 2f
 Cw_p1b p1b vss 2f
 Cw_sl sl vss 2f

@@ -13,4 +13,12 @@ The weak start-up pull-up was drawn at 0.42/20 um. At ss the kit's bin for that 
 Our first testbench stood in for the preset switch with a minimum transmission gate of about 2.2 kOhm at ss_125C_1v71. vctrl then took 1.34 us to come within 5 mV after a 0.60 to 1.25 V step, because vctrl sits at the divider point between the switch and the 14 kOhm filter resistor while C1 charges. The testbench now drives the lpf cell itself, whose switch is under 1 kOhm, and the same step settles in 0.36 us.
 
 ## Buffer ringing at ff_n40C_1v89 behind the lpf switch
-With the lpf cell's low-resistance switch the buffer sees C2 almost directly. With a 2 pF Miller capacitor, vctrl kept ringing by about 28 mV peak to peak after a step to 1.25 V at ff_n40C_1v89 and the bench's settling figure read 6.9 us. A short step run (x1 and lpf alone) gave, for 4, 5.4 and 8 pF, settling to 5 mV in 0.57, 0.78 and 0.94 us at ff_n40C and 0.89, 1.24 and 1.49 us at ss_125C, because a larger capacitor slows the first stage's slew. We use 4 pF. A ripple of about 2 mV peak to peak still remains at ff_n40C, so the phase margin there is thin.
+With the lpf cell's low-resistance switch the buffer sees C2 almost directly. With a 2 pF Miller capacitor, vctrl kept ringing by about 28 mV peak to peak after a step to 1.25 V at ff_n40C_1v89 and the bench's settling figure read 6.9 us. A short step run (x1 and lpf alone) gave, for 4, 5.4 and 8 pF, settling to 5 mV in 0.57, 0.78 and 0.94 us at ff_n40C and 0.89, 1.24 and 1.49 us at ss_125C, because a larger capacitor slows the first stage's slew. We use 4 pF. A ripple of about 2 mV peak to peak still remained at ff_n40C. It came from the level loop below, not from the buffer, whose own loop has 78 to 85 degrees of margin at ff_n40C_1v89 and at ff, 125 C and 1.71 V (`python3 sizing/bias.py CORNER`, loop gain with the filter on vref).
+
+## Level loop ringing at 26 MHz
+The level string's amplifier was compensated by 1 pF from its output (gv) to vdd. The pass device then adds a second gain stage after the dominant pole, and the 27-unit string with its taps and wire loads puts another pole near 20 MHz, so the loop crossed over at 15 to 28 MHz with 2 to 13 degrees of margin at the three corners and the two crossings (loop gain from `sizing/bias.py`). At ff_n40C_1v89 it rang at 26 MHz after each preset edge and never died out, and vctrl stood up to 8.55 mV from the tap at level 10 (preset bench, schematic), against the 5 mV of preset_tap_hold. vref itself stayed within 0.1 mV of vctrl, which is why preset_hold never saw it.
+
+We moved the same 1 pF across the pass device (gv to r27, Miller) with two string units (9.2 kOhm, above the pass device's 1/gm) in series to push the right-half-plane zero out. The loop now crosses over at 2.7 to 4.7 MHz with 75 to 84 degrees and at least 15 dB of gain margin at every corner and crossing, and the tap hold reads 0.67 mV at ff_n40C_1v89, 0.81 mV at tt and 1.21 mV at ss_125C_1v71 (`signoff sim signoff/armoredring.toml preset`, schematic). The capacitor directly across the pass device gave 63 to 73 degrees, and one unit in series gave 70 to 79.
+
+## iref loop with 31 degrees
+The iref amplifier has the same structure, with its 1 pF from gi to vdd and the 18-unit resistor as the pole after it. It had 31 to 39 degrees of margin (crossover 20 to 37 MHz), enough not to ring but not enough for a reference that the pump mirrors. Here we kept the capacitor to vdd, because gi also drives the iref output device and holding its gate to vdd keeps supply ripple out of the pump current, and grew it to 3.2 pF. That gives 57 to 64 degrees at crossovers of 9 to 19 MHz.
