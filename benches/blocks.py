@@ -1,0 +1,954 @@
+#!/usr/bin/env python3
+"""Block measurements at one corner, the parameters of the phase-domain model."""
+
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from armoredring import measure as waveform  # noqa: E402
+from armoredring import ringfigures, spicedata  # noqa: E402
+from benches import ring  # noqa: E402
+
+REF_HZ = 50e6
+WINDOW = (0.6, 1.25)
+MID = 0.925
+BANDS = range(16)
+DIVIDES = range(10, 21)
+LOCK_DIVIDE = 20
+CURVE_POINTS = 7
+TEMPERATURE_SPLIT = 42.5
+TEMPERATURE_ENDS = (-40.0, 125.0)
+
+# cycles measured a point, after the ring bench's three of settling
+CYCLES = 3
+SUPPLY_CYCLES = 8
+
+# ring supply gain and buffer delay
+SUPPLY_STEP = 0.01
+BUFFER_STEP = 0.02
+BUFFER_SETTLE = 60e-9
+BUFFER_PATTERN = (0, 1, 0, -1, 0, 1, 0, -1, 0)
+BUFFER_PLATEAU = 5e-9
+BUFFER_EDGE = 100e-12
+BUFFER_GUARD = 0.6e-9
+BUFFER_STEPS_PER_CYCLE = 100
+
+# lock point secant
+LOCK_TOLERANCE = 5e-4
+LOCK_TRIES = 4
+
+# pump noise: a decade-aligned run, fitted over the jitter integration band
+NOISE_RUN = (1e4, 1e8)
+NOISE_BAND = (1e4, 2.5e7)
+NOISE_LOAD = 1e3
+
+FILTER_BAND = (1e4, 1e8)
+CONVERTER_HZ = 2e6
+
+# detector drive, as the loop sees it
+EDGE = 60e-12
+SOURCE_OHM = 200
+PFD_STEP = 10e-12
+PFD_START = 2e-9
+PFD_CYCLES = 2
+
+# wire loads of the top on the oscillator's nets, and the detector's input on fb
+TOP_LOADS = {"ibias_v2i": 8e-15, "ibias_buf": 8e-15, "vtm": 5e-15, "vtx": 5e-15,
+             "op": 2e-15, "on": 2e-15, "clk": 6e-15}
+FB_LOAD = 10e-15
+
+
+class BlocksError(RuntimeError):
+    pass
+
+
+# fits and readings
+
+def secant(evaluate, known, start, target, tolerance, tries, bounds):
+    """x with evaluate(x) within tolerance (relative) of target.
+
+    known holds points already measured, (x, y), of which the last seeds the
+    secant together with the first evaluation at start. Returns (x, y, history).
+    """
+    history = [(float(x), float(y)) for x, y in known]
+    if not history:
+        raise BlocksError("the secant needs one known point")
+    if not target > 0:
+        raise BlocksError(f"secant target must be positive, got {target}")
+    x = float(start)
+    for _ in range(tries):
+        if not (bounds[0] <= x <= bounds[1]) or not math.isfinite(x):
+            raise BlocksError(f"secant left {bounds[0]} to {bounds[1]} at {x:.6g}")
+        y = float(evaluate(x))
+        if not math.isfinite(y):
+            raise BlocksError(f"secant evaluation at {x:.6g} is not finite")
+        history.append((x, y))
+        if abs(y / target - 1) <= tolerance:
+            return x, y, history
+        (x_a, y_a), (x_b, y_b) = history[-2], history[-1]
+        if y_b == y_a or x_b == x_a:
+            raise BlocksError(f"secant has no slope between {x_a:.6g} and {x_b:.6g}")
+        x = x_b + (target - y_b) * (x_b - x_a) / (y_b - y_a)
+    raise BlocksError(f"secant did not reach {target:.6g} within {tries} tries: {history}")
+
+
+def crossing_point(x, y, target):
+    """First x at which the tabulated y reaches target, linearly interpolated."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise BlocksError("a curve needs two or more matching points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise BlocksError("a curve holds a non-finite point")
+    if np.any(np.diff(x) <= 0):
+        raise BlocksError("a curve's abscissa must rise strictly")
+    above = y >= target
+    if above[0]:
+        if y[0] == target:
+            return float(x[0])
+        raise BlocksError(f"the curve starts above {target:.6g}")
+    index = np.flatnonzero(above)
+    if not index.size:
+        raise BlocksError(f"the curve never reaches {target:.6g}")
+    k = index[0]
+    return float(x[k - 1] + (target - y[k - 1]) * (x[k] - x[k - 1]) / (y[k] - y[k - 1]))
+
+
+def worst_mismatch(up, down):
+    """Largest |up - down| in percent of their mean, and the index where it falls."""
+    up, down = np.asarray(up, dtype=float), np.asarray(down, dtype=float)
+    if up.ndim != 1 or up.shape != down.shape or not up.size:
+        raise BlocksError("up and down currents must be matching non-empty lists")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise BlocksError("a pump current is not finite")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise BlocksError("a pump current is not positive: wrong sign or source off")
+    mismatch = 200 * np.abs(up - down) / (up + down)
+    index = int(np.argmax(mismatch))
+    return index, float(mismatch[index])
+
+
+def fit_white_flicker(frequency, density):
+    """White and flicker coefficients of S(f) = white + flicker / f.
+
+    The fit weights every point by its own density, so the flicker corner is
+    found as well as the floor.
+    """
+    f, s = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or f.size < 3:
+        raise BlocksError("a noise fit needs three or more matching points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))):
+        raise BlocksError("a noise density is not finite")
+    if np.any(f <= 0) or np.any(s <= 0):
+        raise BlocksError("noise frequencies and densities must be positive")
+    rows = np.column_stack([1 / s, 1 / (f * s)])
+    scale = np.linalg.norm(rows, axis=0)
+    solution, _ = optimize.nnls(rows / scale, np.ones_like(s))
+    white, flicker = solution / scale
+    if not white > 0:
+        raise BlocksError(f"noise does not fit white plus flicker: {white:.3g}, {flicker:.3g}")
+    error = np.abs((white + flicker / f) / s - 1).max()
+    if error > 0.25:
+        raise BlocksError(f"white plus flicker misses the density by {100 * error:.0f} %")
+    return float(white), float(flicker)
+
+
+def fit_filter(frequency, zero, current):
+    """R, C1 and C2 of the loop filter driven by 1 V on vctrl.
+
+    zero is the complex voltage on the node between R and C1, current the
+    complex current into vctrl. C1 and C2 come from I = s (C2 + C1 Vz), then R
+    from the charge that C1 takes through it, (1 - Vz) / R = s C1 Vz.
+    """
+    f = np.asarray(frequency, dtype=float)
+    zero, current = np.asarray(zero, dtype=complex), np.asarray(current, dtype=complex)
+    if f.ndim != 1 or f.shape != zero.shape or f.shape != current.shape or f.size < 3:
+        raise BlocksError("a filter fit needs three or more matching points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(zero)) and np.all(np.isfinite(current))):
+        raise BlocksError("a filter response is not finite")
+    if np.any(f <= 0):
+        raise BlocksError("filter frequencies must be positive")
+    s = 2j * np.pi * f
+    rows = np.column_stack([s, s * zero])
+    rows = np.vstack([rows.real, rows.imag])
+    (c2, c1), *_ = np.linalg.lstsq(rows, np.concatenate([current.real, current.imag]), rcond=None)
+    if not (c1 > 0 and c2 > 0):
+        raise BlocksError(f"filter capacitances are not positive: C1 {c1:.3g}, C2 {c2:.3g}")
+    drop = s * c1 * zero
+    resistance = float(np.real(np.vdot(drop, 1 - zero) / np.vdot(drop, drop)))
+    if not resistance > 0:
+        raise BlocksError(f"filter resistance is not positive: {resistance:.3g}")
+    model = s * (c2 + c1 / (1 + s * resistance * c1))
+    error = np.abs(model / current - 1).max()
+    if error > 0.05:
+        raise BlocksError(f"the RC model misses the filter's current by {100 * error:.1f} %")
+    return resistance, float(c1), float(c2)
+
+
+def pulses(t, v, level):
+    """Start and width of every complete high pulse of v about level."""
+    rising = waveform.crossings(t, v, level, "rising")
+    falling = waveform.crossings(t, v, level, "falling")
+    starts, widths = [], []
+    for start in rising:
+        later = falling[falling > start]
+        if later.size:
+            starts.append(start)
+            widths.append(later[0] - start)
+    return np.array(starts), np.array(widths)
+
+
+def reset_pulse(t, up, down, level, after):
+    """Mean width of the up and down pulses that start after the given time.
+
+    With aligned inputs both outputs pulse once a cycle for the detector's reset
+    time, so a missing or extra pulse on either side raises.
+    """
+    widths = {}
+    for name, v in (("up", up), ("down", down)):
+        starts, width = pulses(t, v, level)
+        widths[name] = width[starts > after]
+        if widths[name].size < 2:
+            raise BlocksError(f"{name} shows {widths[name].size} complete pulses after {after:.3g} s, need two")
+    if widths["up"].size != widths["down"].size:
+        raise BlocksError(f"{widths['up'].size} up pulses against {widths['down'].size} down pulses")
+    return float(np.mean(np.concatenate([widths["up"], widths["down"]]))), widths
+
+
+def edge_delay(reference, edges, period):
+    """Mean delay from each reference edge to the next edge, within one period."""
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if reference.size < 2 or edges.size < 2:
+        raise BlocksError("a delay needs two or more edges on each side")
+    if not period > 0:
+        raise BlocksError(f"period must be positive, got {period}")
+    delays = []
+    for edge in reference:
+        later = edges[edges > edge]
+        if later.size:
+            delays.append(later[0] - edge)
+    delays = np.array(delays)
+    if delays.size < 2 or np.any(delays > period * 1.05):
+        raise BlocksError("edges missing between the reference edges")
+    return float(np.mean(delays))
+
+
+def plateau_delays(reference, edges, plateaus, guard, period):
+    """Mean delay on every supply plateau, as (middle time, supply, delay) arrays.
+
+    plateaus holds (start, stop, supply); edges within guard of a step are left out.
+    """
+    reference, edges = np.asarray(reference, dtype=float), np.asarray(edges, dtype=float)
+    rows = []
+    for start, stop, supply in plateaus:
+        inside = reference[(reference >= start + guard) & (reference <= stop - period)]
+        if inside.size < 2:
+            raise BlocksError(f"{inside.size} reference edges on the plateau {start:.4g} to {stop:.4g} s")
+        following = edges[(edges > inside[0]) & (edges <= stop)]
+        rows.append((0.5 * (start + stop), supply, edge_delay(inside, following, period)))
+    return tuple(np.array(column) for column in zip(*rows))
+
+
+def delay_slope(supplies, delays, times, period):
+    """Delay change per volt of supply, fitted with a linear drift in time.
+
+    A delay that wrapped past a period against the first one is unwrapped, so
+    the pairing of edges stays the same at every supply.
+    """
+    supplies, delays, times = (np.asarray(x, dtype=float) for x in (supplies, delays, times))
+    if supplies.ndim != 1 or supplies.shape != delays.shape or supplies.shape != times.shape or supplies.size < 3:
+        raise BlocksError("a slope needs three or more matching points")
+    if not (np.all(np.isfinite(supplies)) and np.all(np.isfinite(delays)) and np.all(np.isfinite(times))):
+        raise BlocksError("a delay, time or supply is not finite")
+    if np.ptp(supplies) <= 0:
+        raise BlocksError("supplies must differ")
+    unwrapped = delays - period * np.round((delays - delays[0]) / period)
+    rows = np.column_stack([np.ones_like(supplies), supplies - supplies.mean(), times - times.mean()])
+    (_, slope, _), *_ = np.linalg.lstsq(rows, unwrapped, rcond=None)
+    return float(slope)
+
+
+def band_rows(found, bands, voltages):
+    """Tuning table rows in band order from {(band, vctrl): f}."""
+    rows = []
+    for band in bands:
+        points = sorted((v, f) for (b, v), f in found.items() if b == band)
+        if not points:
+            raise BlocksError(f"band {band} was not measured")
+        volts = [v for v, _ in points]
+        if any(v not in volts for v in voltages):
+            raise BlocksError(f"band {band} lacks a window end")
+        if any(not (f > 0 and math.isfinite(f)) for _, f in points):
+            raise BlocksError(f"band {band} holds a frequency that is not positive")
+        rows.append({"band": band, "vctrl_v": volts, "f_hz": [f for _, f in points]})
+    return rows
+
+
+def subcircuit_bodies(text):
+    """{name: sorted element lines} of every subcircuit, comments and spacing dropped."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split(";")[0].split(" $ ")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    bodies, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            bodies[current] = [" ".join(words[2:])]
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            bodies[current].append(" ".join(words))
+    return {name: sorted(body) for name, body in bodies.items()}
+
+
+def ring_source(netlist_text, schematic_text):
+    """'schematic' when every subcircuit of the ring's schematic is in the netlist unchanged."""
+    schematic = subcircuit_bodies(schematic_text)
+    if "ring" not in schematic:
+        raise BlocksError("the ring's schematic defines no ring subcircuit")
+    netlist = subcircuit_bodies(netlist_text)
+    if "ring" not in netlist:
+        raise BlocksError("the bench's netlist holds no ring")
+    same = all(netlist.get(name) == body for name, body in schematic.items())
+    return "schematic" if same else "extracted"
+
+
+# decks
+
+class Corner:
+    def __init__(self, env):
+        try:
+            self.folder = Path(env["SIGNOFF_DIR"]).resolve()
+            self.header = env["SIGNOFF_HEADER"]
+            self.netlist = env["SIGNOFF_NETLIST"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.name = env["SIGNOFF_CORNER"]
+        except KeyError as missing:
+            raise BlocksError(f"{missing} is not set") from None
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.other_temp = TEMPERATURE_ENDS[0] if self.temp > TEMPERATURE_SPLIT else TEMPERATURE_ENDS[1]
+        self.seconds = {}
+
+    def run(self, name, lines):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text("\n".join(lines) + "\n")
+        done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder,
+                              stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+        text = log.read_text(errors="replace") if log.exists() else ""
+        if done.returncode != 0:
+            raise BlocksError(f"ngspice failed on {deck}, see {log}")
+        for line in text.splitlines():
+            lowered = line.lower()
+            if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+                raise BlocksError(f"{log}: {line.strip()}")
+        return text
+
+    def start(self, title):
+        return [title, f".include {self.header}", f".include {self.netlist}", "Vdd vdd 0 {vdd}"]
+
+    def timed(self, piece, work, *args):
+        began = time.monotonic()
+        result = work(*args)
+        self.seconds[piece] = self.seconds.get(piece, 0.0) + time.monotonic() - began
+        return result
+
+
+def code_lines(prefix, value, width, vdd):
+    return [f"V{prefix}{k} {prefix}{k} 0 {vdd * ((value >> k) & 1):g}" for k in range(width)]
+
+
+def code_alters(prefix, value, width, vdd):
+    return [f"alter V{prefix}{k} dc = {vdd * ((value >> k) & 1):g}" for k in range(width)]
+
+
+def bias_loads():
+    """The bias's outputs into copies of their receivers' diodes."""
+    return [
+        "XMload_v2i ibias_v2i ibias_v2i 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        "XMload_buf ibias_buf ibias_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Cvref vref 0 2p",
+    ]
+
+
+# oscillator
+
+class Oscillator:
+    """The ring bench's sweep, with the top's wire loads and, at the lock point, the divider.
+
+    ring.sweep includes a header and a netlist by name, so the wire loads, the divider
+    and, for the other end of the temperature range, a later .temp go in wrapper files
+    of our own in their place. The divider's TSPC nodes make every operating point
+    need source stepping, and it took a table point from 1.2 to 4.6 s, so the tables
+    run with the buffer's clock-pin load alone and the lock point runs with the
+    divider. The notes give the frequency that the divider moves at the lock point.
+    """
+
+    def __init__(self, corner):
+        self.corner = corner
+        wires = [f"Cw_{net} {net} 0 {value:g}" for net, value in TOP_LOADS.items()]
+        divider = [*[f"Vdivide_n{k} n{k} 0 {corner.vdd * ((LOCK_DIVIDE >> k) & 1):g}" for k in range(5)],
+                   "Vdivide_rst rst 0 0",
+                   "Xdivider vdd 0 clk n0 n1 n2 n3 n4 rst fb divider",
+                   f"Cfb fb 0 {FB_LOAD:g}"]
+        self.netlists = {}
+        for name, lines in (("wires", wires), ("divider", wires + divider)):
+            path = corner.folder / f"oscillator_{name}.spice"
+            path.write_text("\n".join([f".include {corner.netlist}", *lines]) + "\n")
+            self.netlists[name] = str(path)
+        other = corner.folder / "header_other_temp.spice"
+        other.write_text(f".include {corner.header}\n.temp {corner.other_temp:g}\n")
+        self.headers = {"corner": corner.header, "other": str(other)}
+
+    def sweep(self, table, name, requests, guesses=None, load="wires"):
+        """{(band, vctrl, supply): f} for (band, vctrl, supply, cycles) requests."""
+        folder = self.corner.folder / name
+        folder.mkdir(exist_ok=True)
+        points, keys = [], {}
+        for band, vctrl, supply, cycles in requests:
+            guess = (guesses or {}).get((band, vctrl)) or ring.expected(band, vctrl)
+            tag = f"v{vctrl:.5f}_s{supply:.3f}"
+            points.append(ring.Point(band, tag, vctrl, supply, cycles, guess))
+            keys[band, tag] = (band, vctrl, supply)
+        try:
+            found, _ = ring.sweep(points, self.corner.vdd, self.headers[table], self.netlists[load], folder)
+        except (ring.BenchError, waveform.MeasureError, OSError, ValueError) as error:
+            raise BlocksError(f"oscillator sweep {name}: {error}") from None
+        return {keys[key]: f for key, f in found.items()}
+
+
+def window_ends(oscillator, table, name, guesses=None):
+    requests = [(band, v, 1.0, CYCLES) for band in BANDS for v in WINDOW]
+    found = oscillator.sweep(table, name, requests, guesses)
+    return {(band, v): f for (band, v, _), f in found.items()}
+
+
+def curve_voltages():
+    return [round(float(v), 6) for v in np.linspace(*WINDOW, CURVE_POINTS)]
+
+
+def add_curves(oscillator, table, name, found, bands, guesses=None):
+    inner = [v for v in curve_voltages() if v not in WINDOW]
+    requests = [(band, v, 1.0, CYCLES) for band in sorted(bands) for v in inner]
+    if not requests:
+        return found
+    measured = oscillator.sweep(table, name, requests, guesses)
+    found = dict(found)
+    found.update({(band, v): f for (band, v, _), f in measured.items()})
+    return found
+
+
+def bands_in_use(model, data, table):
+    picks = {}
+    for divide in DIVIDES:
+        picked = model.choose(data, divide, table=table)
+        if picked is not None:
+            picks[divide] = picked
+    return picks
+
+
+def lock_point(oscillator, row, target):
+    """vctrl for the target frequency in one band, by a secant from the tuning curve."""
+    vctrl, f = np.array(row["vctrl_v"]), np.array(row["f_hz"])
+    start = crossing_point(vctrl, f, target)
+    seed = int(np.argmin(np.abs(vctrl - start)))
+    counter = iter(range(LOCK_TRIES + 1))
+
+    def evaluate(v):
+        found = oscillator.sweep("corner", f"lock{next(counter)}", [(row["band"], v, 1.0, SUPPLY_CYCLES)],
+                                 {(row["band"], v): target}, "divider")
+        return found[row["band"], v, 1.0]
+
+    return secant(evaluate, [(vctrl[seed], f[seed])], start, target, LOCK_TOLERANCE, LOCK_TRIES, WINDOW)
+
+
+def supply_gain(oscillator, band, vctrl, target):
+    requests = [(band, vctrl, supply, SUPPLY_CYCLES) for supply in (1.0, 1 + SUPPLY_STEP, 1 - SUPPLY_STEP)]
+    found = oscillator.sweep("corner", "supply", requests, {(band, vctrl): target}, "divider")
+    nominal, plus, minus = (found[band, vctrl, s] for s in (1.0, 1 + SUPPLY_STEP, 1 - SUPPLY_STEP))
+    alone = oscillator.sweep("corner", "no_divider", requests[:1], {(band, vctrl): target})[band, vctrl, 1.0]
+    gain = float(ringfigures.supply_sensitivity(plus, minus, nominal, SUPPLY_STEP)[0])
+    return gain, (nominal / alone - 1) * 1e6
+
+
+# output buffer
+
+def buffer_delay(corner, band, vctrl, f_lock):
+    """Delay from the ring's differential crossing to clk, against the buffer's own supply.
+
+    The buffer's driver is AC-coupled and self-biased with a corner near 8 MHz, so
+    its delay drifts for about 60 ns after the ring starts. The buffer's supply is
+    therefore stepped through plateaus once that has settled, and the fit takes
+    out what drift is left. The steps are faster than the self-bias, as ripple is.
+    """
+    vdd = corner.vdd
+    period = 1 / f_lock
+    step = period / BUFFER_STEPS_PER_CYCLE
+    plateaus, points = [], [f"0 {vdd:.6g}"]
+    time_now = BUFFER_SETTLE
+    for level in BUFFER_PATTERN:
+        supply = vdd * (1 + level * BUFFER_STEP)
+        points += [f"{time_now + BUFFER_EDGE:.6e} {supply:.6g}", f"{time_now + BUFFER_PLATEAU:.6e} {supply:.6g}"]
+        plateaus.append((time_now, time_now + BUFFER_PLATEAU, supply))
+        time_now += BUFFER_PLATEAU
+    lines = corner.start("output buffer delay against its supply")
+    lines += [
+        f"Vbuffer vbuf 0 pwl({' '.join(points)})",
+        "Vctrl vctrl 0 " + f"{vctrl:.6g}",
+        "Ven en 0 {vdd}",
+        *code_lines("b", band, 4, vdd),
+        "Xbias vdd 0 en 0 0 ibias_v2i ibias_buf iref vref bias",
+        "XMiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+        "Cvref vref 0 2p",
+        "Xv2i vdd 0 vctrl ibias_v2i vtm vtx v2i",
+        "Xring vdd 0 vtm vtx b0 b1 b2 b3 op on ring",
+        "Xbuf vbuf 0 op on ibias_buf clk outbuf",
+        *[f"Vdivide_n{k} n{k} 0 {vdd * ((LOCK_DIVIDE >> k) & 1):g}" for k in range(5)],
+        "Vdivide_rst rst 0 0",
+        "Xdivider vbuf 0 clk n0 n1 n2 n3 n4 rst fb divider",
+        "Cpin clk 0 50f",
+        f"Cfb fb 0 {FB_LOAD:g}",
+        *[f"Cw_{net} {net} 0 {value:g}" for net, value in TOP_LOADS.items()],
+        ".ic v(xring.n1p)={vdd-0.45} v(xring.n1n)={vdd-0.15} v(xring.n2p)={vdd-0.3}"
+        " v(xring.n2n)={vdd-0.3} v(op)={vdd-0.15} v(on)={vdd-0.45}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {step:.4e} {time_now:.4e} {BUFFER_SETTLE - 2 * period:.4e} {step:.4e}",
+        "let diff = v(op) - v(on)",
+        "wrdata buffer.txt diff v(clk) v(vbuf)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    corner.run("buffer", lines)
+
+    data = spicedata.read_wrdata(corner.folder / "buffer.txt", ["diff", "clk", "vbuf"])
+    t = data["time"]
+    rising = waveform.crossings(t, data["diff"], 0.0, "rising")
+    clk = waveform.crossings(t, data["clk"] - data["vbuf"] / 2, 0.0, "rising")
+    times, supplies, delays = plateau_delays(rising, clk, plateaus, BUFFER_GUARD, period)
+    return delay_slope(supplies, delays, times, period), list(map(float, delays))
+
+
+# bias levels, pump, filter, converter and detector
+
+def preset_levels(corner):
+    vdd = corner.vdd
+    lines = corner.start("preset levels of the bias at every psel code")
+    lines += [
+        "Ven en 0 {vdd}",
+        "Vpsel0 psel0 0 0",
+        "Vpsel1 psel1 0 0",
+        "Vpreset preset 0 {vdd}",
+        "Xbias vdd 0 en psel0 psel1 ibias_v2i ibias_buf iref vref bias",
+        "XMiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+        *bias_loads()[:2],
+        "Xlpf vdd 0 vctrl preset vref lpf",
+        ".control",
+        "set num_threads=1",
+    ]
+    for code in range(4):
+        lines += [f"alter Vpsel0 dc = {vdd * (code & 1):g}",
+                  f"alter Vpsel1 dc = {vdd * (code >> 1):g}",
+                  "op",
+                  f"let level{code} = v(vctrl)",
+                  f"echo preset_level_{code} = $&level{code}"]
+    lines += [".endc", ".end"]
+    text = corner.run("levels", lines)
+    values = spicedata.values_from_text(text, [f"preset_level_{code}" for code in range(4)], "levels.log")
+    levels = [values[f"preset_level_{code}"] for code in range(4)]
+    if not all(0 < level < vdd for level in levels):
+        raise BlocksError(f"preset levels {levels} leave the supply")
+    return levels
+
+
+def pump_lines(corner, title, swept=False):
+    lines = corner.start(title)
+    lines += [
+        "Ven en 0 {vdd}",
+        "Xbias vdd 0 en 0 0 ibias_v2i ibias_buf iref vref bias",
+        *bias_loads(),
+        "Vup up 0 0",
+        "Vupb upb 0 {vdd}",
+        "Vdn dn 0 0",
+        "Vdnb dnb 0 {vdd}",
+        *(trim_lines(corner.vdd) if swept else code_lines("t", 0, 5, corner.vdd)),
+        "Xcp vdd 0 en iref up upb dn dnb t0 t1 t2 t3 t4 out cp",
+        "Vsense out held 0",
+    ]
+    return lines
+
+
+def trim_lines(vdd):
+    """Trim pins driven from the step number on Vcode, in Gray order.
+
+    One pin changes a step, which halves the sweep's time against binary order,
+    where every carry needed gmin stepping.
+    """
+    def bit(k):
+        return f"(floor((v(code) + 0.5) / {2 ** k}) - 2 * floor((v(code) + 0.5) / {2 ** (k + 1)}))"
+
+    lines = ["Vcode code 0 0"]
+    for k in range(5):
+        lines.append(f"Bt{k} t{k} 0 v = {vdd:g} * abs({bit(k)} - {bit(k + 1)})")
+    return lines
+
+
+def gray(step):
+    return step ^ (step >> 1)
+
+
+def switch_alters(vdd, up, down):
+    return [f"alter Vup dc = {vdd * up:g}", f"alter Vupb dc = {vdd * (1 - up):g}",
+            f"alter Vdn dc = {vdd * down:g}", f"alter Vdnb dc = {vdd * (1 - down):g}"]
+
+
+def pump_currents(corner, codes):
+    """Up and down current at every code, mid-window, and over the window at the given codes.
+
+    The trim pins follow one swept voltage, so a single DC sweep steps through all
+    32 codes from each solution to the next. Separate operating points at every
+    code took 0.6 s each because the bias needs source stepping from cold.
+    """
+    vdd = corner.vdd
+    lines = pump_lines(corner, "pump currents at every trim code", swept=True)
+    lines += ["Vhold held 0 " + f"{MID:g}", ".control", "set num_threads=1"]
+    for name, up, down in (("up", 1, 0), ("down", 0, 1)):
+        lines += switch_alters(vdd, up, down)
+        lines += ["dc Vcode 0 31 1", f"wrdata codes_{name}.txt i(vsense)", "destroy all"]
+    steps = {gray(step): step for step in range(32)}
+    for code in codes:
+        lines += [f"alter Vcode dc = {steps[code]}"]
+        for name, up, down in (("up", 1, 0), ("down", 0, 1)):
+            lines += switch_alters(vdd, up, down)
+            lines += [f"dc Vhold {WINDOW[0]:g} {WINDOW[1]:g} 0.05", f"wrdata window_{name}_{code}.txt i(vsense)",
+                      "destroy all"]
+    lines += [".endc", ".end"]
+    corner.run("pump", lines)
+    currents = {}
+    for name, sign in (("up", 1), ("down", -1)):
+        data = spicedata.read_wrdata(corner.folder / f"codes_{name}.txt", ["current"], scale="step")
+        if not np.array_equal(data["step"], np.arange(32)):
+            raise BlocksError(f"codes_{name}.txt does not hold steps 0 to 31")
+        by_code = {gray(step): float(sign * i) for step, i in enumerate(data["current"])}
+        currents[name] = [by_code[code] for code in range(32)]
+    up, down = currents["up"], currents["down"]
+    worst_mid = worst_mismatch(up, down)
+
+    worst = (None, None, -1.0)
+    for code in codes:
+        currents = {}
+        for name in ("up", "down"):
+            data = spicedata.read_wrdata(corner.folder / f"window_{name}_{code}.txt", ["current"], scale="vhold")
+            currents[name] = data["current"] if name == "up" else -data["current"]
+        index, pct = worst_mismatch(currents["up"], currents["down"])
+        if pct > worst[2]:
+            worst = (code, float(data["vhold"][index]), pct)
+    return up, down, worst, worst_mid
+
+
+def pump_noise(corner, code):
+    """Output current noise with both sources on and steered to vctrl.
+
+    The output is held by a noiseless resistor, and the noise voltage is turned back
+    into current through the impedance that an AC run sees at the same node.
+    """
+    vdd = corner.vdd
+    lines = pump_lines(corner, "pump output noise with both sources on")
+    lines += [
+        "Vhold hold 0 " + f"{MID:g}",
+        f"Rhold hold held {NOISE_LOAD:g} noisy=0",
+        "Iprobe 0 held dc 0 ac 1",
+        # noise finds its own operating point, which needs source stepping here
+        ".options itl1=500 gminsteps=50",
+        ".control",
+        "set num_threads=1",
+        *code_alters("t", code, 5, vdd),
+        *switch_alters(vdd, 1, 1),
+        "op",
+        "let iout = i(vsense)",
+        "echo pump_both_on_a = $&iout",
+        f"ac dec 10 {NOISE_RUN[0]:g} {NOISE_RUN[1]:g}",
+        "let zre = real(v(held))",
+        "let zim = imag(v(held))",
+        "wrdata impedance.txt zre zim",
+        "destroy all",
+        f"noise v(held) Iprobe dec 10 {NOISE_RUN[0]:g} {NOISE_RUN[1]:g}",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    corner.run("noise", lines)
+    z = spicedata.read_wrdata(corner.folder / "impedance.txt", ["zre", "zim"], scale="frequency")
+    v = spicedata.read_wrdata(corner.folder / "noise.txt", ["onoise"], scale="frequency")
+    if z["frequency"].size != v["frequency"].size or np.any(np.abs(z["frequency"] / v["frequency"] - 1) > 1e-6):
+        raise BlocksError("noise and impedance runs have different frequencies")
+    f = v["frequency"]
+    current = v["onoise"] ** 2 / (z["zre"] ** 2 + z["zim"] ** 2)
+    inside = (f >= NOISE_BAND[0] * 0.999) & (f <= NOISE_BAND[1])
+    return fit_white_flicker(f[inside], current[inside]), (f, current)
+
+
+def filter_values(corner):
+    lines = corner.start("loop filter impedance, driven on vctrl")
+    lines += [
+        "Vdrive vctrl 0 dc " + f"{MID:g}" + " ac 1",
+        "Vpreset preset 0 0",
+        "Vref vref 0 " + f"{MID:g}",
+        "Xlpf vdd 0 vctrl preset vref lpf",
+        ".control",
+        "set num_threads=1",
+        f"ac dec 10 {FILTER_BAND[0]:g} {FILTER_BAND[1]:g}",
+        "let zre = real(v(xlpf.zero))",
+        "let zim = imag(v(xlpf.zero))",
+        "let ire = -real(i(vdrive))",
+        "let iim = -imag(i(vdrive))",
+        "wrdata filter.txt zre zim ire iim",
+        ".endc",
+        ".end",
+    ]
+    corner.run("filter", lines)
+    data = spicedata.read_wrdata(corner.folder / "filter.txt", ["zre", "zim", "ire", "iim"], scale="frequency")
+    return fit_filter(data["frequency"], data["zre"] + 1j * data["zim"], data["ire"] + 1j * data["iim"])
+
+
+def converter_load(corner, band, vctrl):
+    """Capacitance that the converter puts on vctrl, from an AC run at the lock voltage."""
+    vdd = corner.vdd
+    lines = corner.start("converter input capacitance on vctrl")
+    lines += [
+        "Vctrl vctrl 0 dc " + f"{vctrl:.6g}" + " ac 1",
+        "Ven en 0 {vdd}",
+        *code_lines("b", band, 4, vdd),
+        "Xbias vdd 0 en 0 0 ibias_v2i ibias_buf iref vref bias",
+        "XMiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+        "Cvref vref 0 2p",
+        "Xv2i vdd 0 vctrl ibias_v2i vtm vtx v2i",
+        "Xring vdd 0 vtm vtx b0 b1 b2 b3 op on ring",
+        "Xbuf vdd 0 op on ibias_buf clk outbuf",
+        "Cpin clk 0 50f",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {CONVERTER_HZ:g} {CONVERTER_HZ:g}",
+        f"let cin = imag(i(vctrl)) / (-2 * 3.141592653589793 * {CONVERTER_HZ:g})",
+        "let gin = -real(i(vctrl))",
+        "echo vctrl_load_f = $&cin",
+        "echo vctrl_conductance_s = $&gin",
+        ".endc",
+        ".end",
+    ]
+    text = corner.run("converter", lines)
+    values = spicedata.values_from_text(text, ["vctrl_load_f", "vctrl_conductance_s"], "converter.log")
+    if not 0 < values["vctrl_load_f"] < 10e-12:
+        raise BlocksError(f"converter input capacitance {values['vctrl_load_f']:.3g} F is not plausible")
+    return values["vctrl_load_f"]
+
+
+def detector_pulse(corner, code):
+    """Reset pulse of the detector with ref and fb aligned, loaded by the pump."""
+    vdd = corner.vdd
+    period = 1 / REF_HZ
+    high = period / 2 - EDGE
+    stop = PFD_START + (PFD_CYCLES - 1) * period + 1e-9
+    lines = corner.start("detector reset pulse with aligned inputs")
+    lines += [
+        f"Vrefin refi 0 pulse(0 {{vdd}} {PFD_START:g} {EDGE:g} {EDGE:g} {high:g} {period:g})",
+        f"Vfbin fbi 0 pulse(0 {{vdd}} {PFD_START:g} {EDGE:g} {EDGE:g} {high:g} {period:g})",
+        f"Rref refi ref {SOURCE_OHM}",
+        f"Rfb fbi fb {SOURCE_OHM}",
+        "Venin eni 0 pulse(0 {vdd} 0.5n 100p 100p 1 2)",
+        f"Ren eni en {SOURCE_OHM}",
+        "Vbias_en bias_en 0 {vdd}",
+        "Xbias vdd 0 bias_en 0 0 ibias_v2i ibias_buf iref vref bias",
+        *bias_loads(),
+        *code_lines("t", code, 5, vdd),
+        "Xpfd vdd 0 en ref fb up upb dn dnb pfd",
+        "Xcp vdd 0 en iref up upb dn dnb t0 t1 t2 t3 t4 out cp",
+        "Vhold out 0 " + f"{MID:g}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {PFD_STEP / 5:g} {stop:g} 0 {PFD_STEP:g}",
+        "wrdata pfd.txt v(up) v(dn)",
+        ".endc",
+        ".end",
+    ]
+    corner.run("pfd", lines)
+    data = spicedata.read_wrdata(corner.folder / "pfd.txt", ["up", "dn"])
+    pulse, widths = reset_pulse(data["time"], data["up"], data["dn"], vdd / 2, PFD_START / 2)
+    return pulse, widths
+
+
+# the whole corner
+
+def load_ring_noise():
+    path = ROOT / "benches" / "ringnoise.py"
+    if not path.exists():
+        return None
+    spec = importlib.util.spec_from_file_location("ringnoise", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def measure(env, notes=None):
+    """The parameter file's contents at the corner that env names.
+
+    notes, if given, is filled with what was found on the way (bands in use,
+    lock point, worst cases, seconds a piece).
+    """
+    from armoredring import model
+
+    corner = Corner(env)
+    oscillator = Oscillator(corner)
+    data = {
+        "generator": f"benches/blocks.py, {corner.name}",
+        "corner": corner.name,
+        "source": ring_source(Path(corner.netlist).read_text(), (ROOT / "spice" / "ring.spice").read_text()),
+        "vdd_v": corner.vdd,
+        "temp_c": corner.temp,
+        "ref_hz": REF_HZ,
+        "window_v": list(WINDOW),
+        "other_temp_c": corner.other_temp,
+    }
+    data["generator"] += f", ring {data['source']}"
+
+    # tuning table at the corner
+    ends = corner.timed("bands", window_ends, oscillator, "corner", "ends")
+    data["bands"] = band_rows(ends, BANDS, WINDOW)
+    picks = bands_in_use(model, data, "corner")
+    if LOCK_DIVIDE not in picks:
+        raise BlocksError(f"no band holds N = {LOCK_DIVIDE} at {corner.name}")
+    used = {band for band, *_ in picks.values()}
+    found = corner.timed("bands", add_curves, oscillator, "corner", "curves", ends, used)
+    data["bands"] = band_rows(found, BANDS, WINDOW)
+
+    # the same at the other end of the temperature range
+    probe = corner.timed("other", oscillator.sweep, "other", "probe", [(0, MID, 1.0, CYCLES)])
+    scale = probe[0, MID, 1.0] / np.interp(MID, data["bands"][0]["vctrl_v"], data["bands"][0]["f_hz"])
+    guesses = {key: f * scale for key, f in found.items()}
+    other_ends = corner.timed("other", window_ends, oscillator, "other", "other_ends", guesses)
+    data["bands_other_temp"] = band_rows(other_ends, BANDS, WINDOW)
+    other_used = used | {band for band, *_ in bands_in_use(model, data, "other").values()}
+    other = corner.timed("other", add_curves, oscillator, "other", "other_curves", other_ends, other_used, guesses)
+    data["bands_other_temp"] = band_rows(other, BANDS, WINDOW)
+
+    # N = 20 lock point, supply gain and buffer delay there
+    band, trim, _, _ = picks[LOCK_DIVIDE]
+    target = LOCK_DIVIDE * REF_HZ
+    vlock, flock, history = corner.timed("lock", lock_point, oscillator, data["bands"][band], target)
+    data["ring_supply_gain"], divider_ppm = corner.timed("supply", supply_gain, oscillator, band, vlock, flock)
+    data["buffer_delay_s_per_v"], delays = corner.timed("buffer", buffer_delay, corner, band, vlock, flock)
+
+    # bias, pump, filter, converter and detector
+    data["preset_levels_v"] = corner.timed("levels", preset_levels, corner)
+    codes = sorted({pick[1] for pick in picks.values()})
+    up, down, worst, worst_mid = corner.timed("pump", pump_currents, corner, codes)
+    (white, flicker), _ = corner.timed("pump noise", pump_noise, corner, trim)
+    data["pump"] = {"icp_up_a": up, "icp_down_a": down, "mismatch_pct": worst[2],
+                    "noise_white_a2_hz": white, "noise_flicker_a2": flicker}
+    r, c1, c2 = corner.timed("filter", filter_values, corner)
+    load = corner.timed("converter", converter_load, corner, band, vlock)
+    data["filter"] = {"r_ohm": r, "c1_f": c1, "c2_f": c2, "vctrl_load_f": load}
+    pulse, widths = corner.timed("detector", detector_pulse, corner, trim)
+    data["pfd"] = {"reset_pulse_s": pulse}
+
+    noise = load_ring_noise()
+    if noise is not None:
+        data["ring_noise"] = corner.timed("ring noise", noise.measure, corner.header, corner.netlist,
+                                          corner.folder / "ringnoise", corner.vdd, band, vlock)
+
+    if notes is None:
+        return data
+    notes.update({
+        "bands_in_use": sorted(used),
+        "bands_in_use_other_temp": sorted(other_used),
+        "lock_band": band,
+        "lock_trim": trim,
+        "lock_vctrl_v": vlock,
+        "lock_f_hz": flock,
+        "lock_history": history,
+        "other_temp_scale": float(scale),
+        "divider_pull_ppm": divider_ppm,
+        "buffer_delays_s": delays,
+        "mismatch_worst": worst,
+        "mismatch_mid_worst": worst_mid,
+        "reset_widths_s": {name: list(map(float, values)) for name, values in widths.items()},
+        "seconds": corner.seconds,
+    })
+    return data
+
+
+def main():
+    from armoredring import params
+
+    began = time.monotonic()
+    try:
+        notes = {}
+        data = measure(os.environ, notes)
+        params.dump(data, Path(os.environ["SIGNOFF_DIR"]) / "params.json")
+    except (BlocksError, ring.BenchError, spicedata.SpiceDataError, waveform.MeasureError,
+            ringfigures.FigureError, OSError, ValueError, KeyError) as error:
+        print(f"blocks bench: {error}", file=sys.stderr)
+        return 1
+
+    for piece, seconds in notes["seconds"].items():
+        print(f"# {piece}: {seconds:.0f} s")
+    print(f"# bands in use: {notes['bands_in_use']} at the corner, {notes['bands_in_use_other_temp']} "
+          f"with the other temperature's table")
+    print(f"# lock at {notes['lock_f_hz'] / 1e6:.2f} MHz in band {notes['lock_band']}, trim {notes['lock_trim']}")
+    code, vctrl, _ = notes["mismatch_worst"]
+    print(f"# worst pump mismatch at code {code}, vctrl {vctrl:.2f} V")
+    lock_row = data["bands"][notes["lock_band"]]
+    slope = ringfigures.kvco(lock_row["vctrl_v"], lock_row["f_hz"])
+    figures = {
+        "lock_vctrl_v": notes["lock_vctrl_v"],
+        "lock_band": notes["lock_band"],
+        "lock_trim": notes["lock_trim"],
+        "kvco_lock_band_min_mhz_per_v": slope.min() / 1e6,
+        "kvco_lock_band_max_mhz_per_v": slope.max() / 1e6,
+        "band0_high_mhz": data["bands"][0]["f_hz"][-1] / 1e6,
+        "band15_low_mhz": data["bands"][15]["f_hz"][0] / 1e6,
+        "band0_high_other_temp_mhz": data["bands_other_temp"][0]["f_hz"][-1] / 1e6,
+        "ring_supply_gain": data["ring_supply_gain"],
+        "buffer_delay_ps_per_v": data["buffer_delay_s_per_v"] * 1e12,
+        "preset_low_v": data["preset_levels_v"][1],
+        "preset_mid_v": data["preset_levels_v"][0],
+        "preset_high_v": data["preset_levels_v"][2],
+        "icp_code16_ua": 0.5 * (data["pump"]["icp_up_a"][16] + data["pump"]["icp_down_a"][16]) * 1e6,
+        "pump_mismatch_pct": data["pump"]["mismatch_pct"],
+        "pump_noise_white_a2_hz": data["pump"]["noise_white_a2_hz"],
+        "pump_noise_flicker_a2": data["pump"]["noise_flicker_a2"],
+        "filter_r_kohm": data["filter"]["r_ohm"] / 1e3,
+        "filter_c1_pf": data["filter"]["c1_f"] * 1e12,
+        "filter_c2_pf": data["filter"]["c2_f"] * 1e12,
+        "vctrl_load_ff": data["filter"]["vctrl_load_f"] * 1e15,
+        "reset_pulse_ps": data["pfd"]["reset_pulse_s"] * 1e12,
+        "divider_pull_ppm": notes["divider_pull_ppm"],
+        "seconds": time.monotonic() - began,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
