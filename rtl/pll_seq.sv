@@ -9,7 +9,7 @@
 module pll_seq #(
     parameter int STARTUP = 64,
     parameter int PRESET  = 60,
-    parameter int TIMEOUT = 320
+    parameter int TIMEOUT = 256
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -96,6 +96,7 @@ module pll_seq #(
     logic        goal_valid;
     logic [11:0] check_level;
     logic [11:0] check_estimate;
+    logic [11:0] check_margin;
     logic        check_pass;
     logic        probe_fast;
 
@@ -105,8 +106,12 @@ module pll_seq #(
     assign trim_n        = goal;
     assign trim_span     = query_high > query_low ? query_high - query_low : 9'd0;
 
+    assign check_margin = {7'b0, trim_span[8:4]};
+
     // The check shifts the band's stored reach by the offset that the count shows
-    // at the preset level and passes if the target still lies inside it.
+    // at the preset level and passes if the target still lies inside it, a sixteenth
+    // of the span from either end. A target any closer is bisected at once, because a
+    // loop that rails instead would cost a lock time-out first.
     always_comb begin
         case (psel)
             PSEL_LOW:  check_level = {3'b0, query_low};
@@ -114,8 +119,8 @@ module pll_seq #(
             default:   check_level = ({3'b0, query_low} + {3'b0, query_high}) >> 1;
         endcase
         check_estimate = {4'b0, goal, 3'b000} + check_level - {2'b0, count_value, 1'b0};
-        check_pass = $signed(check_estimate) >= $signed({3'b0, query_low})
-                  && $signed(check_estimate) <= $signed({3'b0, query_high});
+        check_pass = $signed(check_estimate) >= $signed({3'b0, query_low} + check_margin)
+                  && $signed(check_estimate) + $signed(check_margin) <= $signed({3'b0, query_high});
     end
 
     // A probe band is taken as fast enough when its mid-window count reaches 15/16 of

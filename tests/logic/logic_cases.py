@@ -577,3 +577,37 @@ async def gain_spread(dut, case, tasks):
         for goal in (10, 13, 16, 20):
             await retune(dut, case, plant, meter, goal, params)
         tasks.pop().cancel()
+
+
+@logic_case
+async def lock_timeout(dut, case, tasks):
+    """No lock after the loop closes: the time-out bisects, and the relock still fits."""
+    params = typical()
+    plant = await start(dut, case, tasks, params)
+    if not await cold_lock(dut, case, plant):
+        return
+    plant.lock_rule.enabled = False
+    meter = RelockMeter(plant)
+    await bus_write(dut, DIVIDE, 17)
+    meter.arm(17)
+    await wait_for(dut, plant, lambda p: p.controls["loop_en"] == 0, periods(5))
+    await wait_for(dut, plant, lambda p: p.controls["loop_en"] == 1, periods(10))
+    released = plant.period
+
+    # fb 3 % off while the loop is closed, until the sequencer gives up on it
+    plant.fb_source = Train(1.03 * params["ref_hz"], plant.period + 1)
+    history = History()
+    plant.watchers.append(history)
+    timed_out = await wait_for(dut, plant, lambda p: p.controls["preset"], periods(10.0))
+    plant.fb_source = None
+    case.check(timed_out and abs(plant.period - released - 256) <= 4,
+               f"time-out {plant.period - released} periods after the loop closed")
+    locked = await wait_for(dut, plant, lambda p: p.controls["locked"], periods(20.0))
+    plant.lock_rule.enabled = True
+    await wait_for(dut, plant, lambda p: False, periods(3.0))
+    time_us = meter.microseconds()
+    case.figures["relock_max_us"] = round(time_us, 2)
+    c = plant.controls
+    case.check(locked and c["gate_en"] and not c["cal_fail"], "no lock after the bisection")
+    case.check(history.mid_probes >= 4, f"{history.mid_probes} mid-window probes after the time-out")
+    case.check(time_us <= RELOCK_LIMIT_US, f"relock through a time-out took {time_us:.2f} us")
