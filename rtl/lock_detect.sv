@@ -13,8 +13,7 @@ module lock_detect #(
     input  logic             rst_n,
     input  logic             enable,
     input  logic [WIDTH-1:0] fb_count,
-    output logic             locked,
-    output logic             lost
+    output logic             locked
 );
 
     logic [WIDTH-1:0] ref_count;
@@ -30,19 +29,16 @@ module lock_detect #(
             last_difference <= '0;
             still           <= '0;
             locked          <= 1'b0;
-            lost            <= 1'b0;
         end else begin
             ref_count       <= ref_count + 1'b1;
             last_difference <= difference;
-            lost            <= 1'b0;
             if (!enable) begin
                 still  <= '0;
                 locked <= 1'b0;
             end else if (difference != last_difference) begin
                 still  <= '0;
                 locked <= 1'b0;
-                lost   <= locked;
-            end else if (still == SETTLE - 1) begin
+            end else if (still == $bits(still)'(SETTLE - 1)) begin
                 locked <= 1'b1;
             end else begin
                 still <= still + 1'b1;

@@ -58,7 +58,7 @@ module pll_ctrl (
     logic       trim_start, trim_done;
     logic [4:0] trim_n, trim_code;
     logic [8:0] trim_span;
-    logic       lost, count_locked;
+    logic       count_locked;
 
     fb_counter #(.WIDTH(COUNT_WIDTH)) counter (
         .fb      (fb),
@@ -170,8 +170,7 @@ module pll_ctrl (
         .rst_n    (reset_n),
         .enable   (loop_en),
         .fb_count (fb_count),
-        .locked   (count_locked),
-        .lost     (lost)
+        .locked   (count_locked)
     );
 
     // the detector's flag clears a cycle after the loop opens
