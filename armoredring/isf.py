@@ -204,7 +204,7 @@ def leaf_generators(vectors):
     return {n: vectors[n] for n in names if n not in totals}
 
 
-def numerator(op, on, both, gamma_op, gamma_on, baseband, offsets=(0,)):
+def numerator(op, on, both, gamma_op, gamma_on, baseband):
     """Phase-noise numerator, sum over generators, in A^2/Hz at each frequency.
 
     op, on and both are the squared short-circuit transfers of each generator
@@ -214,9 +214,7 @@ def numerator(op, on, both, gamma_op, gamma_on, baseband, offsets=(0,)):
     Gamma at the bias points. A white generator counts mean(G^2) over the
     cycle, folding in its noise near the harmonics of f0. A baseband one
     (flicker, or noise that is filtered well below f0) counts (mean G)^2,
-    because only the cycle average turns baseband noise into phase. offsets
-    lists bias-point shifts for generators that feed several stages at once,
-    such as the tail bias, whose copies are summed before squaring.
+    because only the cycle average turns baseband noise into phase.
     """
     op, on, both = (np.asarray(a, dtype=float) for a in (op, on, both))
     if op.ndim != 3 or op.shape != on.shape or op.shape != both.shape:
@@ -236,9 +234,8 @@ def numerator(op, on, both, gamma_op, gamma_on, baseband, offsets=(0,)):
 
     sign = np.where(both - op - on < 0, -1.0, 1.0)
     g = np.sqrt(op) * gamma_op[None, :, None] + sign * np.sqrt(on) * gamma_on[None, :, None]
-    total = sum(np.roll(g, -int(offset), axis=1) for offset in offsets)
-    mean = total.mean(axis=1)
-    square = (total ** 2).mean(axis=1)
+    mean = g.mean(axis=1)
+    square = (g ** 2).mean(axis=1)
     return np.where(baseband[:, None], mean ** 2, square).sum(axis=0)
 
 

@@ -41,12 +41,12 @@ SWEEP = (1e4, 1e8, 10)
 FIT_BAND = (1e5, 1e7)
 FIT_RESIDUAL_MAX = 0.5
 
-# Nudges of the tail bias, each a short transient. A current into the converter's input
-# checks Gamma and the held stage against a simulated frequency step. Currents into vtm
-# and vtx give the ring's frequency gain on each line, which carries the converter's and
-# the bias's noise, because that noise moves every tail at once and at baseband.
+# Nudges of the tail bias, each a short transient. Small currents into the converter's
+# input, vtm and vtx check Gamma and the held stage against simulated frequency steps.
+# The vtm and vtx nudges also give the ring's frequency gain on each line, which carries
+# the converter's and the bias's noise, because that noise moves every tail at once.
 STEER_CURRENT = 0.2e-6
-STEER_AGREEMENT = (0.5, 2.0)
+NUDGE_AGREEMENT = (0.5, 2.0)
 TUNE_CURRENT = 1e-6
 
 NODES = 6
@@ -365,7 +365,7 @@ def noise_runs(header, netlist, folder, vdd, vctrl, band, stage, points):
             connections.append(f"h_{net}")
             held[net] = f"Vh_{net}"
     lines = ["ring noise, one stage held at the cycle's bias points"] + bias(header, netlist, vdd, band, vctrl) + [
-        "Isteer 0 ibias_v2i dc 0",
+        "Isteer 0 ibias_v2i dc 0", "Itm 0 vtm dc 0", "Itx 0 vtx dc 0",
         f"Xstage {' '.join(connections)} {name}",
         f"Vop hop 0 {points['op'][0]:.6f}",
         f"Von hon 0 {points['on'][0]:.6f}",
@@ -385,22 +385,23 @@ def noise_runs(header, netlist, folder, vdd, vctrl, band, stage, points):
     for index in range(BIAS_POINTS):
         lines += [f"alter Vop dc={points['op'][index]:.6f}", f"alter Von dc={points['on'][index]:.6f}"]
         lines += [f"alter {source} dc={points[net][index]:.6f}" for net, source in held.items()]
-        for level, current in enumerate((0, STEER_CURRENT)):
-            lines += [f"alter Isteer dc={current:.4e}", "op", "let held_op = i(Vsop)", "let held_on = i(Vson)",
-                      f"echo steer {index} {level} $&held_op $&held_on", "destroy all"]
-        lines.append("alter Isteer dc=0")
+        for nudge, currents in NUDGES.items():
+            lines += [f"alter {source} dc={currents.get(source, 0):.4e}" for source in ("Isteer", "Itm", "Itx")]
+            lines += ["op", "let held_op = i(Vsop)", "let held_on = i(Vson)",
+                      f"echo held {index} {nudge} $&held_op $&held_on", "destroy all"]
+        lines += [f"alter {source} dc=0" for source in ("Isteer", "Itm", "Itx")]
         for output in ("iop", "ion", "isum"):
             lines += [f"noise v({output}) Vh_{first} dec {per_decade} {start:.3e} {stop:.3e} 1",
                       "setplot previous", f"write {folder}/noise_{index:02d}_{output}.raw", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     log = run("\n".join(lines) + "\n", folder, "noise")
 
-    steer = np.full((BIAS_POINTS, 2, 2), np.nan)
-    for match in re.finditer(r"^steer (\d+) (\d) (\S+) (\S+)\s*$", log, re.MULTILINE):
-        steer[int(match[1]), int(match[2])] = float(match[3]), float(match[4])
-    if not np.all(np.isfinite(steer)):
+    held = {nudge: np.full((BIAS_POINTS, 2), np.nan) for nudge in NUDGES}
+    for match in re.finditer(r"^held (\d+) (\w+) (\S+) (\S+)\s*$", log, re.MULTILINE):
+        held[match[2]][int(match[1])] = float(match[3]), float(match[4])
+    if not all(np.all(np.isfinite(currents)) for currents in held.values()):
         raise BenchError("noise.log lacks a held-output current at some bias point")
-    return steer[:, 1] - steer[:, 0]
+    return {nudge: held[nudge] - held["probe"] for nudge in NUDGES if nudge != "probe"}
 
 
 def line_noise_runs(header, netlist, folder, vdd, vctrl, band):
@@ -432,7 +433,7 @@ def shared(name):
 
 
 def device_noise(folder, gamma_at):
-    """Gamma-weighted numerator of every generator at the held stage, split into own-stage and shared ones."""
+    """Gamma-weighted numerator of the held stage's own generators, and the cycle mean of the noise at op."""
     arrays, names, frequency = {}, None, None
     for output in ("iop", "ion", "isum"):
         stack = []
@@ -452,20 +453,17 @@ def device_noise(folder, gamma_at):
     phases = np.arange(BIAS_POINTS) / BIAS_POINTS
     gamma_op, gamma_on = gamma_at(phases), gamma_at(phases + 0.5)
     flicker = np.array([n.endswith("1overf") for n in names])
-    own = np.array([not shared(n) for n in names])
-
-    # A shared generator feeds all three stages, one stage delay apart, and the tails'
-    # gate load filters it far below f0, so it counts at baseband alone.
-    offsets = [k * BIAS_POINTS // NODES for k in range(NODES // 2)]
-    each = []
-    for index, name in enumerate(names):
-        pick = [arrays[o][index:index + 1] for o in ("iop", "ion", "isum")]
-        if own[index]:
-            each.append(NODES // 2 * isf.numerator(*pick, gamma_op, gamma_on, flicker[index:index + 1]))
-        else:
-            each.append(isf.numerator(*pick, gamma_op, gamma_on, [True], offsets))
     cycle_mean = arrays["iop"].sum(axis=0).mean(axis=0)
-    return frequency, names, own, np.array(each), cycle_mean
+
+    # .noise gives each transfer's size alone, so a generator whose transfer changes sign
+    # through the cycle would be misread at baseband. The tail bias does (it steers between
+    # the pairs), so it goes through the bias lines instead; the stage's own 1/f sources
+    # (tails, loads) keep their sign.
+    own = [index for index, name in enumerate(names) if not shared(name)]
+    each = [NODES // 2 * isf.numerator(*(arrays[o][index:index + 1] for o in ("iop", "ion", "isum")),
+                                       gamma_op, gamma_on, flicker[index:index + 1])
+            for index in own]
+    return frequency, [names[index] for index in own], np.array(each), cycle_mean
 
 
 def ranked(frequency, names, each, offset, count=5):
@@ -476,18 +474,22 @@ def ranked(frequency, names, each, offset, count=5):
 
 # the whole measurement
 
-def steer_check(change, gamma_at, qmax, period, steered):
-    """Frequency step from the converter nudge, as Gamma and the held stage predict it and as simulated."""
+def nudge_checks(changes, gamma_at, qmax, probes):
+    """Frequency step of each nudge as Gamma and the held stage predict it, over the simulated one."""
     phases = np.arange(BIAS_POINTS) / BIAS_POINTS
-    pushed = change[:, 0] * gamma_at(phases) + change[:, 1] * gamma_at(phases + 0.5)
+    ratios = {}
+    for nudge, change in changes.items():
+        pushed = change[:, 0] * gamma_at(phases) + change[:, 1] * gamma_at(phases + 0.5)
 
-    # all three stages see the same tail change
-    predicted = NODES // 2 * pushed.mean() / (2 * math.pi * qmax)
-    simulated = 1 / steered - 1 / period
-    if simulated == 0 or not STEER_AGREEMENT[0] <= predicted / simulated <= STEER_AGREEMENT[1]:
-        raise BenchError(f"Gamma and the held stage predict {predicted / 1e3:.1f} kHz for the converter nudge, "
-                         f"the transient gives {simulated / 1e3:.1f} kHz")
-    return predicted, simulated
+        # all three stages see the same tail change
+        predicted = NODES // 2 * pushed.mean() / (2 * math.pi * qmax)
+        simulated = 1 / probes[nudge][0] - 1 / probes["probe"][0]
+        ratios[nudge] = predicted / simulated if simulated else math.inf
+    for nudge, ratio in ratios.items():
+        if not NUDGE_AGREEMENT[0] <= ratio <= NUDGE_AGREEMENT[1]:
+            raise BenchError(f"Gamma and the held stage predict {ratio:.2f} times the frequency step "
+                             f"that the transient gives for the {nudge} nudge")
+    return ratios
 
 
 def measure_noise(header, netlist, folder, vdd, band, vctrl):
@@ -512,9 +514,9 @@ def measure_noise(header, netlist, folder, vdd, band, vctrl):
 
     # own-stage noise at the bias points
     points = bias_points(traces["unkicked"], kicked["rising"], inputs, period)
-    change = noise_runs(header, netlist, folder, vdd, vctrl, band, stage, points)
-    predicted, simulated = steer_check(change, gamma_at, qmax, period, probes["steered"][0])
-    frequency, names, own, held, cycle_mean = device_noise(folder, gamma_at)
+    changes = noise_runs(header, netlist, folder, vdd, vctrl, band, stage, points)
+    ratios = nudge_checks(changes, gamma_at, qmax, probes)
+    frequency, names, held, cycle_mean = device_noise(folder, gamma_at)
 
     # shared noise through the tail-bias lines
     base = probes["probe"]
@@ -529,8 +531,8 @@ def measure_noise(header, netlist, folder, vdd, band, vctrl):
                               for i in range(len(line_names))])
 
     # weighted sum, white plus 1/f
-    each = np.concatenate((held[own], through_lines))
-    labels = [n for n, o in zip(names, own) if o] + [f"{n} (tail bias)" for n in line_names]
+    each = np.concatenate((held, through_lines))
+    labels = names + [f"{n} (tail bias)" for n in line_names]
     total = each.sum(axis=0)
     white, flicker, residual = isf.fit_white_flicker(frequency, total, *FIT_BAND)
     if residual > FIT_RESIDUAL_MAX:
@@ -561,8 +563,9 @@ def measure_noise(header, netlist, folder, vdd, band, vctrl):
         "linearity": kicked["linearity"],
         "symmetry": kicked["symmetry"],
         "settle_ps": kicked["settle_s"] * 1e12,
-        "steer_predicted_hz": predicted,
-        "steer_simulated_hz": simulated,
+        "held_over_steered": ratios["steered"],
+        "held_over_main": ratios["main"],
+        "held_over_cross": ratios["cross"],
         "gain_main_hz_per_v": gain_main,
         "gain_cross_hz_per_v": gain_cross,
         "fit_residual": residual,
@@ -573,7 +576,6 @@ def measure_noise(header, netlist, folder, vdd, band, vctrl):
         column = int(np.argmin(np.abs(np.log(frequency / offset))))
         tag = offset_tag(offset)
         checks[f"tail_bias_share_{tag}"] = through_lines[:, column].sum() / total[column]
-        checks[f"held_over_lines_{tag}"] = held[~own, column].sum() / through_lines[:, column].sum()
         checks[f"pn_{tag}_direct_dbc"] = 10 * math.log10(
             total[column] / (2 * qmax ** 2 * (2 * math.pi * frequency[column]) ** 2))
         checks[f"ranking_{tag}"] = ranked(frequency, labels, each, offset)
@@ -583,7 +585,7 @@ def measure_noise(header, netlist, folder, vdd, band, vctrl):
 
 
 def offset_tag(offset):
-    return f"{offset / 1e3:.0f}k" if offset < 1e6 else f"{offset / 1e6:.0f}m"
+    return f"{offset / 1e3:.0f}khz" if offset < 1e6 else f"{offset / 1e6:.0f}mhz"
 
 
 def measure(header, netlist, folder, vdd, band, vctrl):
@@ -625,7 +627,7 @@ def main(argv=None):
 
     for offset in OFFSETS:
         for value, name in checks[f"ranking_{offset_tag(offset)}"]:
-            print(f"# at {offset_tag(offset)}Hz: {name} {value:.3e} A^2/Hz weighted")
+            print(f"# at {offset:.0e} Hz: {name} {value:.3e} A^2/Hz weighted")
     print("# phase noise is an estimate from kicked transients and .noise at the cycle's bias points")
     figures = dict(result)
     figures.update({k: v for k, v in checks.items() if not k.startswith("ranking")})

@@ -251,12 +251,6 @@ def test_the_cross_term_sets_the_sign_between_the_outputs():
     assert differential == pytest.approx(h2 * 4 * 0.3 ** 2 / 2, rel=1e-12)
 
 
-def test_coherent_copies_add_before_squaring():
-    h2 = 1e-22
-    single = numerator(*one(h2, 0.0, h2), GAMMA, MIRROR, [True])[0]
-    assert numerator(*one(h2, 0.0, h2), GAMMA, MIRROR, [True], offsets=(0, 4, 8))[0] == pytest.approx(9 * single)
-
-
 def test_numerator_fails_on_mismatched_or_garbled_input():
     op, on, both = one(1e-22, 0.0, 1e-22)
     with pytest.raises(IsfError):
