@@ -13,10 +13,10 @@ A retune takes these steps:
 1. It chooses, among the counted bands whose low and high counts hold 8N, the one with the largest margin min(8N / low, high / 8N). A tie goes to the slower band.
 2. It picks the preset nearest the target's voltage, taken as low when the target lies in the lowest quarter of the band's counts, high in the top quarter, and mid otherwise.
 3. It closes the clock gate, then sets the band and preset with the pump and detector disabled. The pump trim is computed during the 60-cycle preset.
-4. It takes one short count and shifts the band's stored reach by the offset that this count shows. The check passes when 8N still lies inside the shifted reach.
+4. It takes one short count and shifts the band's stored reach by the offset that this count shows. The check passes when 8N still lies inside the shifted reach, at least a sixteenth of the band's span from either end.
 5. It holds the divider in reset for one cycle with the new N loaded. The preset is then released and the loop enabled at the same edge, so the first fb edge follows the next reference edge by about one period.
 
-When the check fails, or when lock has not come 320 cycles (6.4 us) after the loop was closed, we bisect the bands at mid-window (psel 0) with four short counts. A probe band counts as fast enough when its count reaches 15/16 of the target, which leaves the target near the middle of the band that the bisection ends on. The stored gain of that band sets the trim, and the loop is closed as above. A second time-out after a bisection raises cal_fail and leaves the loop running as it is. A full calibration is only made at power-up or on a write of the recalibrate bit.
+When the check fails, or when lock has not come 256 cycles (5.12 us) after the loop was closed, we bisect the bands at mid-window (psel 0) with four short counts. A probe band counts as fast enough when its count reaches 15/16 of the target, which leaves the target near the middle of the band that the bisection ends on. The stored gain of that band sets the trim, and the loop is closed as above. A second time-out after a bisection raises cal_fail and leaves the loop running as it is. A full calibration is only made at power-up or on a write of the recalibrate bit.
 
 The pump trim is code = round(31 ln(Icp / 27.4 uA) / ln 3.037), clamped to 0 to 31, for Icp = 2 pi 2 MHz N / (0.93 x 14 kOhm x Kvco), with Kvco taken from the band's counts over 0.65 V. The RTL compares 256 times the count span with N times a 31-entry threshold table, in five successive-approximation steps.
 
