@@ -82,7 +82,6 @@ module pll_seq #(
     logic        high_end;
     logic [3:0]  cal_band;
     logic [8:0]  low_count;
-    logic        table_valid;
     logic        pending_n;
     logic        pending_cal;
     logic [4:0]  goal;
@@ -135,7 +134,6 @@ module pll_seq #(
             high_end     <= 1'b0;
             cal_band     <= 4'd15;
             low_count    <= '0;
-            table_valid  <= 1'b0;
             pending_n    <= 1'b0;
             pending_cal  <= 1'b0;
             goal         <= 5'd20;
@@ -218,7 +216,6 @@ module pll_seq #(
                                 high_end   <= 1'b0;
                                 if (low_count > TOP_COUNT || cal_band == 4'd0) begin
                                     fastest_band <= cal_band;
-                                    table_valid  <= 1'b1;
                                     pending_n    <= 1'b1;
                                     state        <= IDLE;
                                 end else begin
@@ -383,7 +380,6 @@ module pll_seq #(
         cal_band    <= 4'd15;
         band        <= 4'd15;
         high_end    <= 1'b0;
-        table_valid <= 1'b0;
         pending_cal <= 1'b0;
         busy        <= 1'b1;
         timer       <= 9'(PRESET);
@@ -395,7 +391,7 @@ module pll_seq #(
         pending_n <= 1'b0;
         busy      <= 1'b1;
         cal_fail  <= 1'b0;
-        if (!goal_valid || !table_valid) begin
+        if (!goal_valid) begin
             cal_fail <= 1'b1;
             resume();
         end else begin

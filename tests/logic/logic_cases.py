@@ -122,6 +122,11 @@ class LockRule:
 class History:
     """Bands visited and bisections made since the last clear."""
 
+    def calibration(self, length):
+        """The bands visited from the first visit of band 15 on."""
+        start = self.bands.index(15) if 15 in self.bands else len(self.bands)
+        return self.bands[start:start + length]
+
     def __init__(self):
         self.clear()
 
@@ -611,3 +616,42 @@ async def lock_timeout(dut, case, tasks):
     case.check(locked and c["gate_en"] and not c["cal_fail"], "no lock after the bisection")
     case.check(history.mid_probes >= 4, f"{history.mid_probes} mid-window probes after the time-out")
     case.check(time_us <= RELOCK_LIMIT_US, f"relock through a time-out took {time_us:.2f} us")
+
+
+@logic_case
+async def power_down_and_recalibrate(dut, case, tasks):
+    params = typical()
+    plant = await start(dut, case, tasks, params)
+    if not await cold_lock(dut, case, plant):
+        return
+    meter = RelockMeter(plant)
+    await retune(dut, case, plant, meter, 13, params)
+
+    # enable low: everything off, then a cold start at the N in the register
+    await bus_write(dut, CONTROL, 0)
+    await wait_for(dut, plant, lambda p: False, 3)
+    c = plant.controls
+    case.check(not (c["pwr_en"] or c["loop_en"] or c["preset"] or c["gate_en"] or c["locked"] or c["busy"])
+               and c["div_rst"], f"enable low leaves {c}")
+    await bus_write(dut, CONTROL, 1)
+    history = History()
+    plant.watchers.append(history)
+    await wait_for(dut, plant, lambda p: False, 3)
+    case.check(plant.controls["pwr_en"] and plant.controls["busy"], "enable high does not power up")
+    if await cold_lock(dut, case, plant):
+        counted = [b for b, _, _ in calibration_table(params)]
+        case.check(history.calibration(len(counted)) == counted, "no full calibration after power-up")
+        for problem in pick_problems(params, 13, "corner", plant.controls):
+            case.check(False, problem)
+
+    # recalibrate bit
+    history.clear()
+    await bus_write(dut, CONTROL, 3)
+    await wait_for(dut, plant, lambda p: False, 3)
+    case.check(plant.controls["busy"] and not plant.controls["gate_en"], "recalibrate does not start")
+    if await cold_lock(dut, case, plant):
+        counted = [b for b, _, _ in calibration_table(params)]
+        case.check(history.calibration(len(counted)) == counted, "recalibrate made no full calibration")
+        case.check(plant.controls["n"] == 13, f"locked at N = {plant.controls['n']} after recalibrating")
+    control = await bus_read(dut, CONTROL)
+    case.check(control == 1, f"control reads {control:#x}")
