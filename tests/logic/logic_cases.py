@@ -122,17 +122,17 @@ class LockRule:
 class History:
     """Bands visited and bisections made since the last clear."""
 
-    def calibration(self, length):
-        """The bands visited from the first visit of band 15 on."""
-        start = self.bands.index(15) if 15 in self.bands else len(self.bands)
-        return self.bands[start:start + length]
-
     def __init__(self):
         self.clear()
 
     def clear(self):
         self.bands = []
         self.mid_probes = 0
+
+    def calibration(self, length):
+        """The bands visited from the first visit of band 15 on."""
+        start = self.bands.index(15) if 15 in self.bands else len(self.bands)
+        return self.bands[start:start + length]
 
     def __call__(self, plant):
         c = plant.controls
