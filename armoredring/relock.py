@@ -344,6 +344,9 @@ def main(argv=None):
     except (RelockError, ValueError, OSError) as error:
         print(f"relock: {error}", file=sys.stderr)
         return 1
+    if not math.isfinite(value):
+        print("relock: a retune never locked", file=sys.stderr)
+        return 1
     print(f"relock_max_us = {value:.3f}")
     return 0
 
