@@ -1,0 +1,47 @@
+# Ring phase noise: method and failures
+
+## Method
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase noise is an estimate. We combine the impulse sensitivity function (ISF, Gamma) of one output, measured with charge kicks in a transient, with device noise from `.noise` at the bias points that the cycle visits, and add them up by Hajimiri and Lee's relation. `benches/ringnoise.py` does this for the oscillator as the ring bench builds it (bias, converter, ring with its bank, output buffer as load) at one band and control voltage. The model bench calls it at the N = 20 lock point of every corner, and the arithmetic lives in `armoredring/isf.py`.
+
+**Impulse sensitivity.** One transient carries 32 kicks of 2 fC into op, four periods apart, each at a different phase of its cycle (golden-ratio steps, so that any leading part of the train covers the cycle), followed by 8 kicks into on. A kick is a trapezoid of current 1.5 % of the period wide. The same deck runs once with the kicks at zero, so both runs share their breakpoints and stay identical up to the first kick. The zero crossings of op minus on give the edge delay of the kicked run against the unkicked one, and each kick's step is the change in the mean delay between the settled windows before and after it, two periods after the kick. Then Gamma = -2 pi dt / T * qmax / dq (an earlier edge is a phase advance). isf_rms and isf_dc come from the trapezoid rule over the sorted phases. The bench checks the result three ways:
+
+- the first 12 kicks are repeated at 4 fC, and Gamma must move by less than a tenth of its peak;
+- the kicks into on must match Gamma at op half a period later;
+- the edge delays inside every settled window must stay flat (settle_ps).
+
+**qmax.** qmax is the node capacitance times the peak-to-peak swing of v(op). The capacitance is the kick's charge over the step it leaves in v(op) against the unkicked run (moved by the phase that earlier kicks gained), median over the kicks. The load discharges the node a little during the kick, so this reads a few percent high. Note that the estimate depends only on Gamma / qmax, which the kicks measure directly, so the choice of qmax scales Gamma and qmax together and leaves the phase noise unchanged.
+
+**Noise of the stage itself.** One instance of the stage that drives op and on is fed from the same bias and converter, with its inputs and outputs held by sources at the voltages of 24 points through the cycle. `.noise` gives each generator's share of the short-circuit current at op, at on and at the two together, and the last one sets the sign of on against op. The current of each generator at the two outputs is weighted by Gamma at op and at on (Gamma at on is Gamma at op half a period later, which the on kicks check). A white generator counts the cycle mean of the square of that weighted sum, and a 1/f generator the square of its cycle mean, because only the cycle average turns baseband noise into phase. Three stages give three times this.
+
+**Noise of the tail bias.** The converter's and the bias's generators move all six tails at once through vtm and vtx, and the tails' gate load filters them far below f0. We take their noise on the two lines from `.noise` with the whole oscillator at its operating point (with the sign of vtx against vtm from the noise of the sum), and turn it into frequency noise with the ring's gain on each line. The gains come from two short transients with 1 uA into vtm and into vtx, which move both lines. This path counts at baseband only.
+
+**Checks on the chain.** The held stage and Gamma predict the frequency step of three nudges (0.2 uA into the converter's input, 1 uA into vtm, 1 uA into vtx), which short transients also simulate. The ratios are printed as held_over_steered, held_over_main and held_over_cross, and the bench fails outside 0.5 to 2. The sum of the generators in every `.noise` file must equal ngspice's total.
+
+**Fit and parameter file.** The weighted sum N(f) is fitted with W + F / f between 100 kHz and 10 MHz and folded into one output's figures, so that the model's form
+
+L(f) = nodes (isf_rms^2 white + isf_dc^2 flicker / f) / (2 qmax^2 (2 pi f)^2)
+
+with nodes = 6 gives the sum back: white_a2_hz = W / (6 isf_rms^2) and flicker_a2 = F / (6 isf_dc^2). Gamma of one output of a symmetric differential stage averages to nearly zero, so isf_dc is small and flicker_a2 is large. Only their product is used, and it carries the tails' 1/f noise, which reaches the phase by moving the frequency rather than through isf_dc of the node. The bench also prints the node's own noise (node_white_a2_hz and node_flicker_a2, the cycle mean at op) and the level read straight from N(f) at 100 kHz and 1 MHz (pn_100khz_direct_dbc, pn_1mhz_direct_dbc), which differ from the fit by up to about 1 dB.
+
+## Failures on the way
+
+### Last kick of the linearity run misread
+
+The double-size run stopped four periods after its last kick. The last window then ran into the final steps before the stop time, which ngspice takes coarsely, and one edge read 1.2 ps off, so that kick's Gamma moved by 18 % of the peak and the linearity check failed. Both kicked runs now run a period longer than their last window, and edges in the final period of a run are left out.
+
+### Interpolated Gamma read its rms low
+
+Integrating the square of the linear interpolant of 32 samples of a sine read the rms 0.3 % low, because the interpolant cuts the peaks. The trapezoid rule on the sampled Gamma squared is exact for a uniformly sampled sine, and the bench now uses it.
+
+### Tail bias read at half its weight through the held stage
+
+At first every generator was weighted through the held stage, including the converter's and the bias's. Their flicker dominated, but the result was 0.42 to 0.54 times (in power) what the bias lines give at tt_025C_1v80. `.noise` only reports the size of each transfer. The tail bias steers current between the main and cross-coupled pairs, so its current into op changes sign through the cycle, and the cycle mean of the sizes is wrong. The held stage itself is right: with signed operating-point currents it predicts the three nudges to within a few percent. The tail bias now goes through the measured line gains, and only the stage's own generators (loads, pairs, tails) go through the held stage, whose 1/f sources keep their sign through the cycle.
+
+### White plus 1/f fits loosely
+
+The tail bias's noise falls off above a few megahertz, where the tails' gate capacitance and the converter's diodes form a pole, so N(f) is not quite white plus 1/f. Between 100 kHz and 10 MHz the fit misses by 21 to 28 % of the value at its worst point. The bench fails only above 50 %, as a guard against garbled input, and prints the residual and the direct levels beside the fitted ones.
+
+### Ring over its phase-noise budget
+
+The estimate misses the ring's budget of -91 dBc/Hz at 1 MHz by about 14 dB at every corner run so far, and its 100 kHz budget of -60.5 dBc/Hz by about 7 to 11 dB. About 98 % of it comes from the tail bias: 1/f noise of the converter's diodes and reference sinks (XMdx, XMdm, XMsp) and of the bias core (XMmn1), which the tails copy at 16/3 each into all three stages at once. The ring's own devices give about 2 %. The fix belongs to the converter and the bias (longer mirror devices, whose 1/f current noise falls as 1/L^2 at a fixed current, a smaller mirror ratio, or source degeneration). A filter on vtm and vtx helps only above its pole, which must stay well above the 2 MHz loop bandwidth.
