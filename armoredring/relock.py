@@ -260,10 +260,12 @@ try:
             plant.watchers.append(switch)
             meter = RelockMeter(plant)
             walk = every_pair()
-            times = {}
+            times, picks = {}, {}
             for previous, goal in zip(walk, walk[1:]):
                 times[f"{previous}->{goal}"] = await relock(dut, plant, meter, goal)
-            results["cases"][name] = {"cold_lock": True, "relock_us": times,
+                c = plant.controls
+                picks.setdefault(str(goal), []).append([c["band"], c["icp"], c["psel"]])
+            results["cases"][name] = {"cold_lock": True, "relock_us": times, "picks": picks,
                                       "unknown_outputs": plant.unknown}
             task.cancel()
         Path(os.environ["ARMOREDRING_RESULTS"]).write_text(json.dumps(results, indent=1))
@@ -332,6 +334,18 @@ def relock_max_us(params_path, workdir):
             raise RelockError("pll_ctrl drove unknown outputs during the relock run")
         worst = max([worst, *case["relock_us"].values()])
     return worst
+
+
+def rtl_picks(workdir):
+    """Band, trim and psel that the RTL settled on for each N in the last relock run in workdir,
+    on the calibrated table, as {n: (band, trim, psel)}. Every retune to one N must agree."""
+    results = json.loads((Path(workdir) / "relock.json").read_text())
+    picks = {}
+    for goal, seen in results["cases"]["corner"]["picks"].items():
+        if any(pick != seen[0] for pick in seen):
+            raise RelockError(f"retunes to N = {goal} settled on different codes: {seen}")
+        picks[int(goal)] = tuple(seen[0])
+    return picks
 
 
 def main(argv=None):

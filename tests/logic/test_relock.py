@@ -101,3 +101,22 @@ def test_logic_bench_fails_on_a_missing_parameter_file(tmp_path, monkeypatch):
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main([str(tmp_path / "absent.json")]) == 1
+
+
+# codes the RTL settled on
+
+def write_picks(folder, picks):
+    (folder / "relock.json").write_text(json.dumps({"cases": {"corner": {"picks": picks}}}))
+
+
+def test_picks_read_back_by_n(tmp_path):
+    write_picks(tmp_path, {"10": [[8, 7, 0], [8, 7, 0]], "20": [[2, 8, 1]]})
+    assert relock.rtl_picks(tmp_path) == {10: (8, 7, 0), 20: (2, 8, 1)}
+
+
+def test_picks_that_disagree_fail(tmp_path):
+    write_picks(tmp_path, {"12": [[7, 8, 0], [7, 9, 0]]})
+    with pytest.raises(relock.RelockError):
+        relock.rtl_picks(tmp_path)
+    with pytest.raises(OSError):
+        relock.rtl_picks(tmp_path / "absent")
