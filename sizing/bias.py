@@ -133,10 +133,9 @@ foreach t -40 125
     op
     let iref = i(vc)*1e6
     let ratio = -i(vc)/i(vr)/$v
-    let tk = $t + 100
-    let mv = $v * 100
-    echo "iref_$&tk_$&mv = $&iref"
-    echo "ratio_$&tk_$&mv = $&ratio"
+    let key = ($t + 100) * 1000 + $v * 100
+    echo "iref_$&key = $&iref"
+    echo "ratio_$&key = $&ratio"
   end
 end
 .endc
@@ -247,12 +246,16 @@ if __name__ == "__main__":
     print(f"string unit 4.62 kOhm, w=1.41: l = {res_length(1.41, 4620):.2f} um")
     print(f"divider unit 40 kOhm, w=0.35: l = {res_length(0.35, 40000):.2f} um")
     unit = res_ohm(1.41, 18.87)
-    print(f"iref: 7/15 of 1.8 V over 10 uA = {0.84 / 10e-6 / unit:.1f} units of {unit:.0f} ohm (18 used)")
+    print(f"iref: 9/20 of 1.8 V over 18 units of {unit:.0f} ohm = {0.81 / (18 * unit) * 1e6:.2f} uA")
     print(f"levels: 27 units, v0 on unit 17 wants {17 / 27 * 1.25:.4f} V")
     subckt = os.path.join(ROOT, "spice", "bias.spice")
     lpf = os.path.join(ROOT, "spice", "lpf.spice")
     for corner in sys.argv[1:] or ["tt_025C_1v80"]:
         print(corner, level_sweep(corner, subckt))
+        spread = iref_spread(subckt, CORNERS.get(corner, CROSSINGS.get(corner))[0])
+        currents = [value for key, value in spread.items() if "_iref_" in key]
+        print(f"  iref from {min(currents):.2f} to {max(currents):.2f} uA over resistor corner, "
+              f"-40 to 125 C and 1.71 to 1.89 V")
         for loop in LOOPS:
             for level in LEVELS if loop != "iref" else ["00"]:
                 margin = loop_gain(corner, loop, level, subckt, lpf)

@@ -35,7 +35,9 @@ Xpd_vref vref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 Xmo_v2i ibias_v2i vp vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=2 ad=8.265 as=8.265 pd=57.58 ps=57.58
 Xmo_buf ibias_buf vp vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=2 ad=8.265 as=8.265 pd=57.58 ps=57.58
 
-* iref divider, 7/15 of vdd
+* iref divider, 9/20 of vdd
+* The fraction sits 3.6 % under Icp R's centre, so that iref stays inside 7.5 to
+* 12.5 uA at the resistor's low corner at 1.89 V and its high corner at 1.71 V.
 Xrd0 vdd dv1 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
 Xrd1 dv1 dv2 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
 Xrd2 dv2 dv3 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
@@ -50,19 +52,24 @@ Xrd10 dv10 dv11 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
 Xrd11 dv11 dv12 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
 Xrd12 dv12 dv13 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
 Xrd13 dv13 dv14 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
-Xrd14 dv14 dfoot vss sky130_fd_pr__res_high_po w=0.35 l=39.18
+Xrd14 dv14 dv15 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
+Xrd15 dv15 dv16 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
+Xrd16 dv16 dv17 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
+Xrd17 dv17 dv18 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
+Xrd18 dv18 dv19 vss sky130_fd_pr__res_high_po w=0.35 l=39.18
+Xrd19 dv19 dfoot vss sky130_fd_pr__res_high_po w=0.35 l=39.18
 Xmd_foot dfoot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * iref amplifier and V/R
 Xti_tail ti vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 4 uA
 Xai1 di si ti vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xai2 gi dv8 ti vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xai2 gi dv11 ti vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xai3 di di vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xai4 gi di vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xci gi vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; 3.2 pF to vdd, 57 degrees or more with the string's pole
 Xpi_pass si gi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xpi_out iref gi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 18 units of the filter's resistor segment, 83 kOhm for 10 uA from 0.84 V
+* 18 units of the filter's resistor segment, 83 kOhm for 9.75 uA from 0.81 V
 Xrr0 si ri1 vss sky130_fd_pr__res_high_po w=1.41 l=18.87
 Xrr1 ri1 ri2 vss sky130_fd_pr__res_high_po w=1.41 l=18.87
 Xrr2 ri2 ri3 vss sky130_fd_pr__res_high_po w=1.41 l=18.87
@@ -253,6 +260,11 @@ Cw_dv11 dv11 vss 2f
 Cw_dv12 dv12 vss 2f
 Cw_dv13 dv13 vss 2f
 Cw_dv14 dv14 vss 2f
+Cw_dv15 dv15 vss 2f
+Cw_dv16 dv16 vss 2f
+Cw_dv17 dv17 vss 2f
+Cw_dv18 dv18 vss 2f
+Cw_dv19 dv19 vss 2f
 Cw_rv1 rv1 vss 2f
 Cw_rv2 rv2 vss 2f
 Cw_rv3 rv3 vss 2f

@@ -22,3 +22,8 @@ We moved the same 1 pF across the pass device (gv to r27, Miller) with two strin
 
 ## iref loop with 31 degrees
 The iref amplifier has the same structure, with its 1 pF from gi to vdd and the 18-unit resistor as the pole after it. It had 31 to 39 degrees of margin (crossover 20 to 37 MHz), enough not to ring but not enough for a reference that the pump mirrors. Here we kept the capacitor to vdd, because gi also drives the iref output device and holding its gate to vdd keeps supply ripple out of the pump current, and grew it to 3.2 pF. That gives 57 to 64 degrees at crossovers of 9 to 19 MHz.
+
+## iref over the resistor corner
+iref is a fraction of vdd over 18 units of the filter's resistor, so iref times the filter's R over vdd stays put (0.0779 at every corner), while iref itself goes as vdd over the sheet resistance. With 7/15 of vdd it read 12.68 uA at ff_n40C_1v89 (low resistor corner at 1.89 V), over the 12.5 uA of bias_iref, and 8.04 uA at ss_125C_1v71. That spread of 1.58 to 1 fits inside 7.5 to 12.5 uA (1.67 to 1), so only the centre was wrong. Over the whole range (either resistor corner, -40 to 125 C, 1.71 to 1.89 V) the sizing script's spread ran from 7.98 to 12.79 uA, with the two sign-off corners at its ends.
+
+We moved the divider to 9/20 of vdd (20 units, tap 9 from the bottom), 3.6 % lower. The bias bench (schematic) now gives 12.22 uA at ff_n40C_1v89, 9.75 uA at tt and 7.75 uA at ss_125C_1v71, and the whole range runs from 7.69 to 12.33 uA. Icp R falls by the same 3.6 %: bias_iref_r reads 0.0751 (0.0700 to 0.0856), and the pump's current at every code is 3.6 % under the value it has from an ideal 10 uA. Taking 19 resistor units instead of 18 was the other choice we looked at. It lowers iref by 5.3 % and leaves ss_125C_1v71 at about 7.61 uA, too close to the lower limit.
