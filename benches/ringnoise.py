@@ -53,7 +53,6 @@ NODES = 6
 BUDGET_HZ = 1e9
 OFFSETS = (1e5, 1e6)
 
-
 SHARED_NETS = ("vdd", "vss", "vtm", "vtx", "b0", "b1", "b2", "b3", "op", "on")
 
 
@@ -77,7 +76,7 @@ def subcircuits(text):
         tokens = line.split()
         if tokens[0] == ".subckt":
             current = tokens[1]
-            found[current] = ([t for t in tokens[2:] if "=" not in t], [])
+            found[current] = ([t for t in tokens[2:] if "=" not in t and not t.endswith(":")], [])
         elif tokens[0] == ".ends":
             current = None
         elif current:
@@ -421,8 +420,13 @@ def line_noise_runs(header, netlist, folder, vdd, vctrl, band):
     for name in ("main", "cross", "sum"):
         vectors = read_raw(folder / f"lines_{name}.raw")
         found = isf.leaf_generators(vectors)
+        if not np.allclose(sum(found.values()), vectors["onoise_spectrum"], rtol=1e-3, atol=0):
+            raise BenchError(f"lines_{name}.raw: generators do not add up to the total")
         if names is None:
-            names, frequency = sorted(n for n in found if shared(n)), vectors["frequency"]
+            everything, frequency = sorted(found), vectors["frequency"]
+            names = [n for n in everything if shared(n)]
+        elif sorted(found) != everything:
+            raise BenchError(f"lines_{name}.raw lists other generators")
         arrays[name] = np.array([found[n] for n in names])
     return frequency, names, arrays
 
