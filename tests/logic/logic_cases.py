@@ -9,7 +9,6 @@ import random
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
 
 from armoredring.model import calibration_table, choose, trim_code
 from armoredring.params import load
@@ -384,7 +383,8 @@ async def unreachable_target(dut, case, tasks):
         case.check(calibrated, "still busy after cold start")
         c = plant.controls
         if reachable:
-            case.check(c["locked"] and not c["cal_fail"], f"top reach {reach / 1e6:.0f} MHz: N = 20 not locked")
+            case.check(c["locked"] and not c["cal_fail"],
+                       f"top reach {reach / 1e6:.0f} MHz: N = 20 not locked")
             tasks.pop().cancel()
             continue
         case.check(c["cal_fail"] and not c["loop_en"] and not c["gate_en"],
@@ -404,7 +404,8 @@ async def unreachable_target(dut, case, tasks):
         await wait_for(dut, plant, lambda p: p.controls["cal_fail"], periods(5.0))
         await wait_for(dut, plant, lambda p: False, periods(5.0))
         plant.watchers.remove(watch)
-        case.check(plant.controls["cal_fail"] and not plant.controls["busy"], "N = 20 out of reach: no cal_fail")
+        case.check(plant.controls["cal_fail"] and not plant.controls["busy"],
+                   "N = 20 out of reach: no cal_fail")
         case.check(not changed, f"N = 20 out of reach moved {sorted(set(changed))}")
         await retune(dut, case, plant, meter, 12, params)
 
@@ -485,7 +486,7 @@ async def top_band_beyond_divider(dut, case, tasks):
 
 @logic_case
 async def loss_of_lock(dut, case, tasks):
-    params = scaled(typical(), 1.0)
+    params = typical()
     params["bands_other_temp"] = scaled(params, 0.8)["bands"]
     plant = await start(dut, case, tasks, params)
     if not await cold_lock(dut, case, plant):
@@ -516,7 +517,8 @@ async def loss_of_lock(dut, case, tasks):
     await wait_for(dut, plant, lambda p: False, periods(3.0))
     loop = plant.loop
     case.check(abs(loop.frequency_error_ppm) <= 100 and abs(loop.phase_error_s) <= 20e-12,
-               f"3 us after the relock: {loop.frequency_error_ppm:.0f} ppm, {loop.phase_error_s * 1e12:.1f} ps")
+               f"3 us after the relock: {loop.frequency_error_ppm:.0f} ppm, "
+               f"{loop.phase_error_s * 1e12:.1f} ps")
 
 
 @logic_case
@@ -534,7 +536,8 @@ async def feedback_counts(dut, case, tasks):
         count = await bus_read(dut, COUNT)
         expected = factor * 80
         counts[factor] = count
-        case.check(abs(count - expected) <= 1, f"fb at {factor:.2f} x reference counts {count}, expected {expected:.1f}")
+        case.check(abs(count - expected) <= 1,
+                   f"fb at {factor:.2f} x reference counts {count}, expected {expected:.1f}")
         tasks.pop().cancel()
     case.check(counts[1.04] > 80 > counts[0.96] and counts[1.10] > 80 > counts[0.90],
                f"fast and slow fb not told apart: {counts}")
@@ -564,7 +567,8 @@ async def feedback_lock_decisions(dut, case, tasks):
         label = f"fb at {factor:.2f} x reference, {jitter * 1e9:.0f} ns jitter"
         if should_lock:
             first = seen.index(1) if 1 in seen else None
-            case.check(first is not None and all(seen[first:]), f"{label}: lock {'lost' if first else 'never declared'}")
+            case.check(first is not None and all(seen[first:]),
+                       f"{label}: lock {'never declared' if first is None else 'lost'}")
         else:
             case.check(not any(seen), f"{label}: locked in {sum(seen)} periods")
         await relock(dut, plant, RelockMeter(plant), 20)
