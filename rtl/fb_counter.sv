@@ -14,7 +14,8 @@ module fb_counter #(
     logic [WIDTH-1:0] sample;
     logic [WIDTH-1:0] sample_sync;
 
-    // fb domain
+    // The fb domain leaves reset without a synchroniser. An edge lost near the release
+    // only offsets the count, and every user takes differences of it.
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
             binary <= '0;
