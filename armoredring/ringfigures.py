@@ -125,3 +125,9 @@ def span_needed(f_low, f_high, corner_spread, margin):
     if corner_spread < 1 or margin < 1:
         raise FigureError("corner spread and margin are factors of 1 or more")
     return float(f_high / f_low * corner_spread * margin)
+
+
+def reach_over(reach, limit):
+    """Top of a band over the frequency that it must reach; above 1 leaves room for wiring."""
+    reach, limit = _frequencies([reach, limit], "reach and limit")
+    return float(reach / limit)

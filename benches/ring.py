@@ -35,10 +35,13 @@ SUPPLY_WINDOW = 8
 # process's speed and share of the top left at the window's low end, and 1/f growth
 # per bank code (tt_025C_1v80 sweeps). A point whose guess was off by more than the
 # margins below is run once more with its measured frequency.
-TOP_GUESS = 1.51e9
-SPEED = {"ss": 0.70, "tt": 1.0, "ff": 1.53}
-BOTTOM_SHARE = {"ss": 0.81, "tt": 0.77, "ff": 0.71}
-BANK_UNIT = 0.195
+TOP_GUESS = 1.7e9
+SPEED = {"ss": 0.70, "tt": 1.0, "ff": 1.47}
+BOTTOM_SHARE = {"ss": 0.78, "tt": 0.74, "ff": 0.70}
+BANK_UNIT = 0.2
+CORNER_TEMP = {"ss": 125.0, "tt": 25.0, "ff": -40.0}
+SPEED_PER_KELVIN = 0.0013
+BOTTOM_PER_KELVIN = 0.0006
 FAST_MARGIN = 1.12
 SLOW_MARGIN = 1.15
 
@@ -47,6 +50,10 @@ SLOW_MARGIN = 1.15
 RANGE = (500e6, 1000e6)
 CORNER_SPREAD = 1.85
 SPAN_MARGIN = 1.22
+
+# Band 0 at the top of the window must leave room for the extracted ring, which runs
+# at 0.45 to 0.8 of the bare schematic; the reach is printed over the range's top.
+REACH_BAND = 0
 
 
 class BenchError(RuntimeError):
@@ -74,6 +81,11 @@ class Point:
 def expected(band, vctrl):
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
     speed, bottom = SPEED.get(process, 1.0), BOTTOM_SHARE.get(process, 0.75)
+
+    # the crossings run a process away from its own temperature
+    cooler = CORNER_TEMP.get(process, 25.0) - float(os.environ.get("SIGNOFF_TEMP", CORNER_TEMP.get(process, 25.0)))
+    speed *= 1 + SPEED_PER_KELVIN * cooler
+    bottom -= BOTTOM_PER_KELVIN * cooler
     share = bottom + (1 - bottom) * (vctrl - VCTRL[0]) / (VCTRL[-1] - VCTRL[0])
     return speed * TOP_GUESS * share / (1 + BANK_UNIT * band)
 
@@ -216,6 +228,9 @@ def figures(found, bands):
     out["supply_sens_max"] = ringfigures.worst_magnitude(sensitivity)
     out["span_needed"] = ringfigures.span_needed(*RANGE, CORNER_SPREAD, SPAN_MARGIN)
     out["span_available"] = ringfigures.span_available(high[0], low[-1])
+    if REACH_BAND in bands:
+        out["reach_top_mhz"] = found[REACH_BAND, f"v{VCTRL[-1]:.3f}"] / 1e6
+        out["reach_over_range"] = ringfigures.reach_over(found[REACH_BAND, f"v{VCTRL[-1]:.3f}"], RANGE[1])
 
     swept = [b for b in bands if b in KVCO_BANDS]
     ratios = []
@@ -228,6 +243,7 @@ def figures(found, bands):
         out[f"kvco_b{b:02d}_mid_rel_per_v"] = slope[len(VCTRL) // 2 - 1] / found[b, "mid"]
     if ratios:
         out["kvco_ratio_max"] = max(ratios)
+        out["kvco_mid_rel_max_per_v"] = max(out[f"kvco_b{b:02d}_mid_rel_per_v"] for b in swept)
     return out, swept
 
 
@@ -275,6 +291,9 @@ def main():
                       f"and {swing[band, high]:.3f} V at the window ends")
             results, swept = figures(found, bands)
             results["swing_min_v"] = min(value for (_, tag), value in swing.items() if tag.startswith("v"))
+            if "reach_top_mhz" in results:
+                print(f"# band {REACH_BAND} reaches {results['reach_top_mhz']:.1f} MHz at {VCTRL[-1]} V, "
+                      f"{results['reach_over_range']:.3f} times {RANGE[1] / 1e6:.0f} MHz")
             print(f"# kvco in 50 mV slices over bands {', '.join(str(b) for b in swept) or 'none'}")
     except (BenchError, measure.MeasureError, ringfigures.FigureError, OSError, ValueError) as error:
         print(f"ring bench: {error}", file=sys.stderr)

@@ -30,8 +30,18 @@ MIM_DENSITY = 2e-15
 MIM_GROW = 0.15
 
 FIXED_SIDE = 7.5              # fixed MIM across the outputs, square side in um
-UNIT_SIDE = 5.7               # bank unit, square side in um
-SWITCH_PER_UNIT = 1.5         # bank switch width per unit, um
+UNIT_SIDE = 5.6               # bank unit, square side in um
+
+# Bank switch width a unit: the two large bits are wider, because their loss in the
+# middle bands set the least swing at ff_n40C.
+SWITCH_SMALL = 1.2
+SWITCH_LARGE = 1.5
+
+# midpoint bias, res_xhigh_po (2 kOhm a square), w = 0.35 um
+MIDPOINT_OHMS = 90e3
+XHIGH_SHEET = 2000.0
+XHIGH_WIDTH = 0.35 - 0.056
+POLY_CAP = 0.106e-15           # poly to substrate, F/um2
 
 # bank limits
 STEP_LIMIT = 0.22
@@ -55,7 +65,7 @@ def devices():
     # The main pair carries the gain at the top of the window, where the cross pair is
     # nearly off; at gm/ID 8.5 the swing there fell to 0.16 V. The cross pair stays
     # narrow to keep the outputs' non-MIM capacitance down.
-    for name, share, gm_id in (("main", 0.72, 10.7), ("cross", 0.38, 10.1)):
+    for name, share, gm_id in (("main", 0.72, 10.53), ("cross", 0.38, 9.58)):
         half = share * stage / 2
         w = gmid.width_for("nfet_01v8", 0.15, "tt", gm_id, half)
         print(f"{name} pair L=0.15: W {w:.1f} um at {half * 1e6:.0f} uA, gain {gm_id * half * load:.2f}")
@@ -71,8 +81,16 @@ def devices():
     fixed = 2 * mim(FIXED_SIDE, FIXED_SIDE)
     unit = mim(UNIT_SIDE, UNIT_SIDE)
     print(f"fixed MIM {fixed / 2e-15:.1f} fF across, {fixed * 1e15:.1f} fF a side; unit {unit * 1e15:.1f} fF a side")
-    print(f"bank switches {SWITCH_PER_UNIT:.1f}, {2 * SWITCH_PER_UNIT:.1f}, {4 * SWITCH_PER_UNIT:.1f}, "
-          f"{8 * SWITCH_PER_UNIT:.1f} um")
+    print(f"bank switches {SWITCH_SMALL:.1f}, {2 * SWITCH_SMALL:.1f}, {4 * SWITCH_LARGE:.1f}, "
+          f"{8 * SWITCH_LARGE:.1f} um")
+
+    # Midpoint resistors sit in series with the bank MIMs, so their poly capacitance
+    # adds to the outputs in band 0. The high-sheet poly needs a seventh of the length.
+    length = MIDPOINT_OHMS * XHIGH_WIDTH / XHIGH_SHEET
+    high_length = MIDPOINT_OHMS * 0.35 / SHEET
+    print(f"midpoint res_xhigh_po l = {length:.1f} um, {POLY_CAP * XHIGH_WIDTH * (length + 2.08) / 2 * 1e15:.2f} fF "
+          f"at the midpoint; res_high_po would be l = {high_length:.0f} um, "
+          f"{POLY_CAP * 0.35 * (high_length + 2.08) / 2 * 1e15:.2f} fF")
 
     # Both tails are 48 um, near the main tail's figure; the converter's diodes carry
     # 180 uA in all and are narrowed so the tails mirror them up to the ring current.

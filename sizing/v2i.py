@@ -22,7 +22,7 @@ UNIT = 5e-6                  # one sink unit
 TOTAL = 180e-6               # vtm plus vtx diode current
 RING_TOTAL = 4.46e-3         # three stages, 8.0 mW from 1.8 V
 PAIR = 70e-6                 # both sides of the degenerated pair
-LINEAR_SHARE = 0.60          # fraction of one side's current steered at the window's ends
+LINEAR_SHARE = 0.58          # fraction of one side's current steered at the window's ends
 CROSS_FLOOR = 25e-6          # fixed cross current
 
 # res_high_po, w = 0.35 um

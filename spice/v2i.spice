@@ -21,7 +21,7 @@ XMq vq vq vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=1
 * degenerated lvt pair; the vctrl side drains straight to vdd to keep headroom at 1.25 V
 XMia vdd vctrl sa vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; shortest lvt at low density, for the least vgs at 0.6 V and -40 C
 XMib px vr sb vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XRs sa sb vss sky130_fd_pr__res_high_po w=0.35 l=13  ; 12.7 kOhm, +-21 uA over the window
+XRs sa sb vss sky130_fd_pr__res_high_po w=0.35 l=13.5  ; 13.4 kOhm, +-20 uA over the window
 
 * cross current: reference-side current plus 25 uA, mirrored 1:1 into the vtx diode
 XMpx px px vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; gm/ID 12, holds px near 0.7 V above the pair

@@ -9,6 +9,7 @@ from armoredring.ringfigures import (
     kvco,
     kvco_ratio,
     overlap_pct,
+    reach_over,
     span_available,
     span_needed,
     step_pct,
@@ -64,6 +65,11 @@ def test_kvco_slices():
 def test_span():
     assert span_available(1500e6, 300e6) == pytest.approx(5.0)
     assert span_needed(500e6, 1000e6, 1.85, 1.2) == pytest.approx(4.44)
+
+
+def test_reach_over_limit():
+    assert reach_over(1250e6, 1000e6) == pytest.approx(1.25)
+    assert reach_over(800e6, 1000e6) == pytest.approx(0.8)
 
 
 # worst values in both orders
@@ -167,3 +173,7 @@ def test_garbled_span_fails():
         span_needed(500e6, 1000e6, 0.9, 1.2)
     with pytest.raises(FigureError):
         worst_magnitude([])
+    with pytest.raises(FigureError):
+        reach_over(-1250e6, 1000e6)
+    with pytest.raises(FigureError):
+        reach_over(np.nan, 1000e6)
