@@ -24,4 +24,4 @@ With ramp inputs that start at one rail the coupled node took several of its 15 
 
 ## Self-biased driver idling at its switching point
 
-Without a ring signal the coupled node rests at the replica's level, so the driver sits at its switching point. With the bias off that would have cost milliamps and left clk at mid-rail. The replica's NMOS now returns through a 4 um NMOS gated by ibias: with the bias off vm rises to vdd and clk is held low (20 nA from the supply in `dev/outbuf_dc.sp` at tt). With the bias on and no ring signal, clk rests near 0.36 V and the block draws 1.5 mA, so the divider must be held in reset until the ring runs. The series device raises vm by a few tens of mV, which costs about half a point of duty.
+Without a ring signal the coupled node rests at the replica's level, so the driver sits at its switching point. With the bias off that would have cost milliamps and left clk at mid-rail. The replica's NMOS now returns through a 4 um NMOS gated by ibias: with the bias off vm rises to vdd and clk is held low (19 nA from the supply at tt, 76 nA at ff_n40C_1v89, from the outbuf_idle bench on the schematic, which keeps this case as the outbuf_off_supply row). With the bias on and no ring signal, clk rests near 0.36 V and the block draws 1.5 mA, so the divider must be held in reset until the ring runs. The series device raises vm by a few tens of mV, which costs about half a point of duty.
