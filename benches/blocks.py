@@ -879,6 +879,7 @@ def measure(env, notes=None):
     if notes is None:
         return data
     notes.update({
+        "cal_fail": [n for n in DIVIDES if n not in picks],
         "bands_in_use": sorted(used),
         "bands_in_use_other_temp": sorted(other_used),
         "lock_band": band,
@@ -914,6 +915,8 @@ def main():
         print(f"# {piece}: {seconds:.0f} s")
     print(f"# bands in use: {notes['bands_in_use']} at the corner, {notes['bands_in_use_other_temp']} "
           f"with the other temperature's table")
+    if notes["cal_fail"]:
+        print(f"# no band holds N = {', '.join(map(str, notes['cal_fail']))} in this corner's table")
     print(f"# lock at {notes['lock_f_hz'] / 1e6:.2f} MHz in band {notes['lock_band']}, trim {notes['lock_trim']}")
     code, vctrl, _ = notes["mismatch_worst"]
     print(f"# worst pump mismatch at code {code}, vctrl {vctrl:.2f} V")
