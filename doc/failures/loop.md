@@ -23,3 +23,19 @@ The behavioural loop in dev/loop_behavioural.sp locked from a 1 ns phase error w
 ## Preset read high by an unsettled oscillator
 
 In the clean-clone CI run the loop at ss_125C_1v71 was still settling over its last microsecond (31.3 ps peak to peak against 20). The band search had measured each point from the sixth rising edge of a 45 ns run, before the converter's tail gates had settled, so it read the oscillator fast and set vctrl 26 mV below the lock point (16 mV at tt_025C_1v80). The loop then had to move C1 by that much, and the tail relaxes with R*C1, about 0.39 us at ss_125C_1v71. The search now measures ten periods after 30 ns of a 60 ns run. The preset error fell to 12 mV at ss_125C_1v71 and 7 mV at tt_025C_1v80, and the wander to 4.07 and 0.82 ps.
+
+## Behavioural divider parked on its threshold
+
+The settling run's divider is the integrated phase of the behavioural oscillator, and fb is a steep tanh of its sine. The first deck held that phase at zero while the divider was in reset, which is exactly where the sine crosses zero, so fb sat at half the supply and the detector saw a burst of edges in the first nanosecond. Reset now holds the phase a quarter turn away, where fb is fully low, and the first fb edge comes a quarter division after release.
+
+## Settling run at a coarse time step
+
+To save time we tried the settling run with a larger maximum step. Against the 20 ps run, 100 ps moved the phase trajectory by up to 50 ps and left about 5 ps of cycle-to-cycle noise after lock, and 50 ps froze the error near -20 ps for fifteen cycles before it jumped. Tightening the charge tolerance (chgtol 1e-20, trtol 1) at 100 ps agreed with the 20 ps run within 1.5 ps but took twice its time. The run keeps the 20 ps maximum step and ngspice's default tolerances, and takes about 110 s a microsecond on the shared machine.
+
+## Divider released before the ring had started
+
+The ten transistor cycles start from .ic values with the ring kicked from an unbalanced state. With the divider released at 2 ns, as the old loop bench did, fb rose at the release and stayed high for 7 ns, and no second fb edge came within 41 ns. The ring gave its first clock edge only at 5.3 ns, so the TSPC counter left reset with no clock, and its state was not the loaded one. The divider now leaves reset at 10 ns, and the bench checks that the two fb edges it locks to are one division apart. At typical the ten cycles then counted 20 clock edges in every period.
+
+## Correction read at the tenth edge
+
+The first version of the ten-cycle check divided the change of vctrl over the whole ten cycles by the model's. At typical (schematic, before the final ring) that gave -4.6, a wrong sign that was not there: the offset raised vctrl by 1.36 mV at the third reference edge against the model's 1.14 mV, and both then fell back towards zero as the phase error crossed zero, to 0.20 mV and -0.11 mV at the tenth edge. The run in lock also drifted from -3.5 to +45.6 ps, because the transistor ring at the settled vctrl is not exactly at the behavioural table's frequency. The bench now subtracts the run in lock from the offset run, on both sides, and compares the largest change of vctrl over the ten cycles with the model's, which gave 1.19 on the same runs. The count of clock edges read 20 in every period of both runs.
