@@ -387,19 +387,23 @@ def noise_runs(header, netlist, folder, vdd, vctrl, band, stage, points):
         for nudge, currents in NUDGES.items():
             lines += [f"alter {source} dc={currents.get(source, 0):.4e}" for source in ("Isteer", "Itm", "Itx")]
             lines += ["op", "let held_op = i(Vsop)", "let held_on = i(Vson)",
-                      f"echo held {index} {nudge} $&held_op $&held_on", "destroy all"]
+                      f"echo held {index} {nudge} $&held_op $&held_on >> {folder}/held.txt", "destroy all"]
         lines += [f"alter {source} dc=0" for source in ("Isteer", "Itm", "Itx")]
         for output in ("iop", "ion", "isum"):
             lines += [f"noise v({output}) Vh_{first} dec {per_decade} {start:.3e} {stop:.3e} 1",
                       "setplot previous", f"write {folder}/noise_{index:02d}_{output}.raw", "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    log = run("\n".join(lines) + "\n", folder, "noise")
-
+    # ngspice's notes on stderr can land inside a line of the log, so the currents go to a file
+    (folder / "held.txt").unlink(missing_ok=True)
+    run("\n".join(lines) + "\n", folder, "noise")
     held = {nudge: np.full((BIAS_POINTS, 2), np.nan) for nudge in NUDGES}
-    for match in re.finditer(r"^held (\d+) (\w+) (\S+) (\S+)\s*$", log, re.MULTILINE):
+    for line in (folder / "held.txt").read_text().splitlines():
+        match = re.fullmatch(r"held (\d+) (\w+) (\S+) (\S+)\s*", line)
+        if not match or match[2] not in held or int(match[1]) >= BIAS_POINTS:
+            raise BenchError(f"held.txt: unexpected line {line!r}")
         held[match[2]][int(match[1])] = float(match[3]), float(match[4])
     if not all(np.all(np.isfinite(currents)) for currents in held.values()):
-        raise BenchError("noise.log lacks a held-output current at some bias point")
+        raise BenchError("held.txt lacks a held-output current at some bias point")
     return {nudge: held[nudge] - held["probe"] for nudge in NUDGES if nudge != "probe"}
 
 
