@@ -12,7 +12,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 **qmax.** qmax is the node capacitance times the peak-to-peak swing of v(op). The capacitance is the kick's charge over the step it leaves in v(op) against the unkicked run (moved by the phase that earlier kicks gained), median over the kicks. The load discharges the node a little during the kick, so this reads a few percent high. Note that the estimate depends only on Gamma / qmax, which the kicks measure directly, so the choice of qmax scales Gamma and qmax together and leaves the phase noise unchanged.
 
-**Noise of the stage itself.** One instance of the stage that drives op and on is fed from the same bias and converter, with its inputs and outputs held by sources at the voltages of 24 points through the cycle. `.noise` gives each generator's share of the short-circuit current at op, at on and at the two together, and the last one sets the sign of on against op. The current of each generator at the two outputs is weighted by Gamma at op and at on (Gamma at on is Gamma at op half a period later, which the on kicks check). A white generator counts the cycle mean of the square of that weighted sum, and a 1/f generator the square of its cycle mean, because only the cycle average turns baseband noise into phase. Three stages give three times this.
+**Noise of the stage itself.** One instance of the stage that drives op and on is fed from the same bias and converter, with its inputs and outputs held by sources at the voltages of 16 points through the cycle. `.noise` gives each generator's share of the short-circuit current at op, at on and at the two together, and the last one sets the sign of on against op. The current of each generator at the two outputs is weighted by Gamma at op and at on (Gamma at on is Gamma at op half a period later, which the on kicks check). A white generator counts the cycle mean of the square of that weighted sum, and a 1/f generator the square of its cycle mean, because only the cycle average turns baseband noise into phase. Three stages give three times this.
 
 **Noise of the tail bias.** The converter's and the bias's generators move all six tails at once through vtm and vtx, and the tails' gate load filters them far below f0. We take their noise on the two lines from `.noise` with the whole oscillator at its operating point (with the sign of vtx against vtm from the noise of the sum), and turn it into frequency noise with the ring's gain on each line. The gains come from two short transients with 1 uA into vtm and into vtx, which move both lines. This path counts at baseband only.
 
@@ -37,6 +37,10 @@ Integrating the square of the linear interpolant of 32 samples of a sine read th
 ### Tail bias read at half its weight through the held stage
 
 At first every generator was weighted through the held stage, including the converter's and the bias's. Their flicker dominated, but the result was 0.42 to 0.54 times (in power) what the bias lines give at tt_025C_1v80. `.noise` only reports the size of each transfer. The tail bias steers current between the main and cross-coupled pairs, so its current into op changes sign through the cycle, and the cycle mean of the sizes is wrong. The held stage itself is right: with signed operating-point currents it predicts the three nudges to within a few percent. The tail bias now goes through the measured line gains, and only the stage's own generators (loads, pairs, tails) go through the held stage, whose 1/f sources keep their sign through the cycle.
+
+### Held currents lost in the log
+
+The held stage's operating-point currents were echoed into the ngspice log and read back from it. On the re-sized ring a few bias points needed gmin stepping, and ngspice's note about it, written on stderr, landed in the middle of an echoed line, so the bench failed at tt_025C_1v80 for want of one current. The currents now go to a file of their own, and every line of it must parse.
 
 ### White plus 1/f fits loosely
 
