@@ -18,7 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SIZES = dict(rl=5.3, wm=21.0, wx=9.0, tw=8.0, tm=6, fixed=7.5, unit=5.6, sw=1.2, swbig=1.5,
+SIZES = dict(rl=5.3, wm=21.0, wx=9.0, tw=8.0, tm=10, fixed=7.5, unit=5.6, sw=1.5, swbig=1.5,
              bres="sky130_fd_pr__res_xhigh_po w=0.35 l=13.2")
 
 

@@ -32,10 +32,9 @@ MIM_GROW = 0.15
 FIXED_SIDE = 7.5              # fixed MIM across the outputs, square side in um
 UNIT_SIDE = 5.6               # bank unit, square side in um
 
-# Bank switch width a unit: the two large bits are wider, because their loss in the
-# middle bands set the least swing at ff_n40C.
-SWITCH_SMALL = 1.2
-SWITCH_LARGE = 1.5
+# Bank switch width a unit: their loss in the middle bands sets the least swing at
+# ff_n40C, and their junctions add to band 0's non-MIM capacitance.
+SWITCH_PER_UNIT = 1.5
 
 # midpoint bias, res_xhigh_po (2 kOhm a square), w = 0.35 um
 MIDPOINT_OHMS = 90e3
@@ -70,19 +69,21 @@ def devices():
         w = gmid.width_for("nfet_01v8", 0.15, "tt", gm_id, half)
         print(f"{name} pair L=0.15: W {w:.1f} um at {half * 1e6:.0f} uA, gain {gm_id * half * load:.2f}")
 
-    # Tails at 1 um and gm/ID near 4.2: well under the 0.8 V that the pairs leave them,
-    # and a small gate area keeps the converter's diode nodes fast. Their flicker current
-    # does not depend on width in strong inversion.
+    # Tails at 1 um and gm/ID near 5.5: a vdsat of about 0.35 V keeps them saturated at
+    # ss_125C with the loads at their low corner, where 4.2 let the supply move the
+    # frequency by 0.27 %/%. The converter's diodes grow with them, so the diode node's
+    # pole stays where it was. Their flicker current does not depend on width in strong
+    # inversion.
     for name, top in (("main", 0.77), ("cross", 0.43)):
         current = top * stage
-        look = gmid.lookup("nfet_01v8", 1.0, "tt", 4.2)
+        look = gmid.lookup("nfet_01v8", 1.0, "tt", 5.5)
         print(f"{name} tail L=1: W {current / look['id_w']:.1f} um at {current * 1e6:.0f} uA, vgs {look['vgs']:.2f} V")
 
     fixed = 2 * mim(FIXED_SIDE, FIXED_SIDE)
     unit = mim(UNIT_SIDE, UNIT_SIDE)
     print(f"fixed MIM {fixed / 2e-15:.1f} fF across, {fixed * 1e15:.1f} fF a side; unit {unit * 1e15:.1f} fF a side")
-    print(f"bank switches {SWITCH_SMALL:.1f}, {2 * SWITCH_SMALL:.1f}, {4 * SWITCH_LARGE:.1f}, "
-          f"{8 * SWITCH_LARGE:.1f} um")
+    print(f"bank switches {SWITCH_PER_UNIT:.1f}, {2 * SWITCH_PER_UNIT:.1f}, {4 * SWITCH_PER_UNIT:.1f}, "
+          f"{8 * SWITCH_PER_UNIT:.1f} um")
 
     # Midpoint resistors sit in series with the bank MIMs, so their poly capacitance
     # adds to the outputs in band 0. The high-sheet poly needs a seventh of the length.
@@ -92,9 +93,9 @@ def devices():
           f"at the midpoint; res_high_po would be l = {high_length:.0f} um, "
           f"{POLY_CAP * 0.35 * (high_length + 2.08) / 2 * 1e15:.2f} fF")
 
-    # Both tails are 48 um, near the main tail's figure; the converter's diodes carry
+    # Both tails are 80 um, the main tail's figure; the converter's diodes carry
     # 180 uA in all and are narrowed so the tails mirror them up to the ring current.
-    tail = 48.0
+    tail = 80.0
     print(f"tail {tail:.0f} um per side, diode {tail * 3 * 180e-6 / (RING_POWER / VDD):.2f} um")
 
 

@@ -78,9 +78,9 @@ def main():
     w_sink = gmid.width_for("nfet_01v8", 1.0, "tt", 20.6, UNIT)
     print(f"sink unit L=1: W {w_sink:.1f} um for {UNIT * 1e6:.0f} uA")
 
-    # diodes: same length as the 48 um tails, scaled by the current ratio
+    # diodes: same length as the 80 um tails, scaled by the current ratio
     ratio = RING_TOTAL / 3 / TOTAL
-    print(f"tail to diode ratio {ratio:.2f}, diode W {48 / ratio:.2f} um at L = 1")
+    print(f"tail to diode ratio {ratio:.2f}, diode W {80 / ratio:.2f} um at L = 1")
 
     # PMOS diode of the cross current, wide for headroom above the pair
     w_px = gmid.width_for("pfet_01v8", 0.5, "tt", 12, cross_mid)

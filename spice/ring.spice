@@ -20,9 +20,9 @@ XMb op inn sm vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 p
 XMc on op sx vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; gm/ID near 9.5, narrow for the MIM share; sets the 28 % tuning at ss_125C
 XMd op on sx vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
-* tails, 48/5.8 of the converter's diodes; 1 um keeps their flicker down
-XMtm sm vtm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; vdsat near 0.4 V, flicker current set by L, not W
-XMtx sx vtx vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tails, 80/9.67 of the converter's diodes; 1 um keeps their flicker down
+XMtm sm vtm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; vdsat near 0.35 V, so they stay saturated at ss with the loads at their low corner
+XMtx sx vtx vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fixed load, 117 fF across the outputs (234 fF a side differentially)
 XCf op on sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5  ; with the bank off, about 0.7 of the output load by the delay fit
@@ -44,12 +44,12 @@ Cw_sx sx vss 3f
 * so the switch sits at the differential virtual ground. The midpoints are held at vss
 * by 90 kOhm of res_xhigh_po, far above the 2.4 kOhm of the smallest MIM at 1 GHz; a
 * res_high_po of that value would put 7 fF more on each output in band 0. Switches are
-* 1.2 um a unit in the two small bits and 1.5 um in the two large ones, whose loss set
-* the least swing at ff_n40C; narrower switches also raised the supply sensitivity.
+* 1.5 um a unit, because their loss in the middle bands sets the least swing at
+* ff_n40C, and narrower ones also raised the supply sensitivity.
 .subckt ring_bit_1 vdd vss bit op on
 XCa op ma sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 XCb on mb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XMs ma bit mb vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMs ma bit mb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XRa ma vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
 XRb mb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
 Cw_ma ma vss 1f
@@ -59,7 +59,7 @@ Cw_mb mb vss 1f
 .subckt ring_bit_2 vdd vss bit op on
 XCa op ma sky130_fd_pr__cap_mim_m3_1 w=5.6 l=11.35
 XCb on mb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=11.35
-XMs ma bit mb vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMs ma bit mb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRa ma vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
 XRb mb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
 Cw_ma ma vss 1f

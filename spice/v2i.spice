@@ -26,11 +26,11 @@ XRs sa sb vss sky130_fd_pr__res_high_po w=0.35 l=13.5  ; 13.4 kOhm, +-20 uA over
 * cross current: reference-side current plus 25 uA, mirrored 1:1 into the vtx diode
 XMpx px px vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; gm/ID 12, holds px near 0.7 V above the pair
 XMpo vtx px vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdx vtx vtx vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18  ; same L as the tails, 5.8/48 of their width
+XMdx vtx vtx vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=1 ad=2.804 as=2.804 pd=19.92 ps=19.92  ; same L as the tails, 9.67/80 of their width
 
 * main current: 180 uA less a copy of the cross current, so the sum stays fixed
-XMcx vtm vtx vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18
-XMdm vtm vtm vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18  ; same L as the tails, 5.8/48 of their width
+XMcx vtm vtx vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=1 ad=2.804 as=2.804 pd=19.92 ps=19.92
+XMdm vtm vtm vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=1 ad=2.804 as=2.804 pd=19.92 ps=19.92  ; same L as the tails, 9.67/80 of their width
 
 * wire loads
 Cw_pb pb vss 3f
