@@ -41,13 +41,12 @@ SWEEP = (1e4, 1e8, 10)
 FIT_BAND = (1e5, 1e7)
 FIT_RESIDUAL_MAX = 0.5
 
-# Nudges of the tail bias, each a short transient. Small currents into the converter's
-# input, vtm and vtx check Gamma and the held stage against simulated frequency steps.
-# The vtm and vtx nudges also give the ring's frequency gain on each line, which carries
-# the converter's and the bias's noise, because that noise moves every tail at once.
-STEER_CURRENT = 0.2e-6
-NUDGE_AGREEMENT = (0.5, 2.0)
+# Nudges of the tail bias, each a short transient. Small currents into vtm and vtx give
+# the ring's frequency gain on each line, which carries the converter's and the bias's
+# noise, because that noise moves every tail at once. They also check Gamma and the held
+# stage against the simulated frequency steps.
 TUNE_CURRENT = 1e-6
+NUDGE_AGREEMENT = (0.5, 2.0)
 
 NODES = 6
 BUDGET_HZ = 1e9
@@ -156,17 +155,16 @@ def run(deck, folder, name):
     return text
 
 
-NUDGES = {"probe": {}, "steered": {"Isteer": STEER_CURRENT}, "main": {"Itm": TUNE_CURRENT},
-          "cross": {"Itx": TUNE_CURRENT}}
+NUDGES = {"probe": {}, "main": {"Itm": TUNE_CURRENT}, "cross": {"Itx": TUNE_CURRENT}}
 
 
 def probe_runs(header, netlist, folder, vdd, band, vctrl):
     """Period and mean tail-bias voltages, free-running and under each nudge."""
     lines = ["ring noise, period probe"] + oscillator(header, netlist, vdd, band, vctrl) + [
-        "Isteer 0 ibias_v2i dc 0", "Itm 0 vtm dc 0", "Itx 0 vtx dc 0",
+        "Itm 0 vtm dc 0", "Itx 0 vtx dc 0",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for name, currents in NUDGES.items():
-        lines += [f"alter {source} dc={currents.get(source, 0):.4e}" for source in ("Isteer", "Itm", "Itx")]
+        lines += [f"alter {source} dc={currents.get(source, 0):.4e}" for source in ("Itm", "Itx")]
         lines += [f"tran {PROBE_STEP:.4e} {PROBE_STOP:.4e} 0 {PROBE_STEP:.4e}",
                   "let diff = v(op) - v(on)",
                   f"wrdata {folder}/{name}.txt diff v(vtm) v(vtx)", "destroy all"]
@@ -364,7 +362,7 @@ def noise_runs(header, netlist, folder, vdd, vctrl, band, stage, points):
             connections.append(f"h_{net}")
             held[net] = f"Vh_{net}"
     lines = ["ring noise, one stage held at the cycle's bias points"] + bias(header, netlist, vdd, band, vctrl) + [
-        "Isteer 0 ibias_v2i dc 0", "Itm 0 vtm dc 0", "Itx 0 vtx dc 0",
+        "Itm 0 vtm dc 0", "Itx 0 vtx dc 0",
         f"Xstage {' '.join(connections)} {name}",
         f"Vop hop 0 {points['op'][0]:.6f}",
         f"Von hon 0 {points['on'][0]:.6f}",
@@ -385,10 +383,10 @@ def noise_runs(header, netlist, folder, vdd, vctrl, band, stage, points):
         lines += [f"alter Vop dc={points['op'][index]:.6f}", f"alter Von dc={points['on'][index]:.6f}"]
         lines += [f"alter {source} dc={points[net][index]:.6f}" for net, source in held.items()]
         for nudge, currents in NUDGES.items():
-            lines += [f"alter {source} dc={currents.get(source, 0):.4e}" for source in ("Isteer", "Itm", "Itx")]
+            lines += [f"alter {source} dc={currents.get(source, 0):.4e}" for source in ("Itm", "Itx")]
             lines += ["op", "let held_op = i(Vsop)", "let held_on = i(Vson)",
                       f"echo held {index} {nudge} $&held_op $&held_on >> {folder}/held.txt", "destroy all"]
-        lines += [f"alter {source} dc=0" for source in ("Isteer", "Itm", "Itx")]
+        lines += [f"alter {source} dc=0" for source in ("Itm", "Itx")]
         for output in ("iop", "ion", "isum"):
             lines += [f"noise v({output}) Vh_{first} dec {per_decade} {start:.3e} {stop:.3e} 1",
                       "setplot previous", f"write {folder}/noise_{index:02d}_{output}.raw", "destroy all"]
@@ -571,7 +569,6 @@ def measure_noise(header, netlist, folder, vdd, band, vctrl):
         "linearity": kicked["linearity"],
         "symmetry": kicked["symmetry"],
         "settle_ps": kicked["settle_s"] * 1e12,
-        "held_over_steered": ratios["steered"],
         "held_over_main": ratios["main"],
         "held_over_cross": ratios["cross"],
         "gain_main_hz_per_v": gain_main,

@@ -16,7 +16,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 **Noise of the tail bias.** The converter's and the bias's generators move all six tails at once through vtm and vtx, and the tails' gate load filters them far below f0. We take their noise on the two lines from `.noise` with the whole oscillator at its operating point (with the sign of vtx against vtm from the noise of the sum), and turn it into frequency noise with the ring's gain on each line. The gains come from two short transients with 1 uA into vtm and into vtx, which move both lines. This path counts at baseband only.
 
-**Checks on the chain.** The held stage and Gamma predict the frequency step of three nudges (0.2 uA into the converter's input, 1 uA into vtm, 1 uA into vtx), which short transients also simulate. The ratios are printed as held_over_steered, held_over_main and held_over_cross, and the bench fails outside 0.5 to 2. The sum of the generators in every `.noise` file must equal ngspice's total.
+**Checks on the chain.** The held stage and Gamma predict the frequency steps of the two nudges (1 uA into vtm, 1 uA into vtx) from the held outputs' operating-point currents, and the transients simulate them. The ratios are printed as held_over_main and held_over_cross, and the bench fails outside 0.5 to 2. The sum of the generators in every `.noise` file must equal ngspice's total.
 
 **Fit and parameter file.** The weighted sum N(f) is fitted with W + F / f between 100 kHz and 10 MHz and folded into one output's figures, so that the model's form
 
@@ -36,11 +36,15 @@ Integrating the square of the linear interpolant of 32 samples of a sine read th
 
 ### Tail bias read at half its weight through the held stage
 
-At first every generator was weighted through the held stage, including the converter's and the bias's. Their flicker dominated, but the result was 0.42 to 0.54 times (in power) what the bias lines give at tt_025C_1v80. `.noise` only reports the size of each transfer. The tail bias steers current between the main and cross-coupled pairs, so its current into op changes sign through the cycle, and the cycle mean of the sizes is wrong. The held stage itself is right: with signed operating-point currents it predicts the three nudges to within a few percent. The tail bias now goes through the measured line gains, and only the stage's own generators (loads, pairs, tails) go through the held stage, whose 1/f sources keep their sign through the cycle.
+At first every generator was weighted through the held stage, including the converter's and the bias's. Their flicker dominated, but the result was 0.42 to 0.54 times (in power) what the bias lines give at tt_025C_1v80. `.noise` only reports the size of each transfer. The tail bias steers current between the main and cross-coupled pairs, so its current into op changes sign through the cycle, and the cycle mean of the sizes is wrong. The held stage itself is right: with signed operating-point currents it predicts the vtm and vtx nudges to within a few percent. The tail bias now goes through the measured line gains, and only the stage's own generators (loads, pairs, tails) go through the held stage, whose 1/f sources keep their sign through the cycle.
 
 ### Held currents lost in the log
 
 The held stage's operating-point currents were echoed into the ngspice log and read back from it. On the re-sized ring a few bias points needed gmin stepping, and ngspice's note about it, written on stderr, landed in the middle of an echoed line, so the bench failed at tt_025C_1v80 for want of one current. The currents now go to a file of their own, and every line of it must parse.
+
+### Converter nudge dropped as a check
+
+A third nudge, 0.2 uA into the converter's input, was predicted at 0.71 to 0.95 of its simulated step while the vtm and vtx nudges agreed within 6 %. It moves both lines the same way, and their gains have opposite signs, so its step is a small difference of two large terms and magnifies their errors. It was dropped.
 
 ### White plus 1/f fits loosely
 
