@@ -398,6 +398,8 @@ class Oscillator:
     need source stepping, and it took a table point from 1.2 to 4.6 s, so the tables
     run with the buffer's clock-pin load alone and the lock point runs with the
     divider. The notes give the frequency that the divider moves at the lock point.
+    vctrl comes straight from a source, because the converter's input draws no DC
+    current, so the filter's R would move no point of a static table.
     """
 
     def __init__(self, corner):
