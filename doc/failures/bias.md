@@ -27,3 +27,18 @@ The iref amplifier has the same structure, with its 1 pF from gi to vdd and the 
 iref is a fraction of vdd over 18 units of the filter's resistor, so iref times the filter's R over vdd stays put (0.0779 at every corner), while iref itself goes as vdd over the sheet resistance. With 7/15 of vdd it read 12.68 uA at ff_n40C_1v89 (low resistor corner at 1.89 V), over the 12.5 uA of bias_iref, and 8.04 uA at ss_125C_1v71. That spread of 1.58 to 1 fits inside 7.5 to 12.5 uA (1.67 to 1), so only the centre was wrong. Over the whole range (either resistor corner, -40 to 125 C, 1.71 to 1.89 V) the sizing script's spread ran from 7.98 to 12.79 uA, with the two sign-off corners at its ends.
 
 We moved the divider to 9/20 of vdd (20 units, tap 9 from the bottom), 3.6 % lower. The bias bench (schematic) now gives 12.22 uA at ff_n40C_1v89, 9.75 uA at tt and 7.75 uA at ss_125C_1v71, and the whole range runs from 7.69 to 12.33 uA. Icp R falls by the same 3.6 %: bias_iref_r reads 0.0751 (0.0700 to 0.0856), and the pump's current at every code is 3.6 % under the value it has from an ideal 10 uA. Taking 19 resistor units instead of 18 was the other choice we looked at. It lowers iref by 5.3 % and leaves ss_125C_1v71 at about 7.61 uA, too close to the lower limit.
+
+## Output currents at the crossings
+The bias, preset and outbuf benches were run once at the crossings of the ranges, on the schematic (`signoff sim` with `--at temp=-40` at ss_125C_1v71, and a scratch configuration with the other three cases as extra corners). Every preset row and every level, settling, stray, start-up and iref row held there. The constant-gm currents did not:
+
+| case | ibias_v2i, ibias_buf (uA) | power (uW) | vref mid, high (V) |
+|---|---|---|---|
+| ss, -40 C, 1.71 V, high resistor corner | 14.71 | 252 | 0.938, 1.266 |
+| ff, 125 C, 1.71 V, low resistor corner | 28.43 | 455 | 0.923, 1.246 |
+| ss, 125 C, 1.71 V, low resistor corner | 29.29 | 466 | 0.962, 1.298 |
+| ff, -40 C, 1.89 V, high resistor corner | 14.82 | 285 | 0.910, 1.229 |
+| rows | 16 to 24 | at most 400 | 0.895 to 0.955, 1.22 to 1.28 |
+
+The core current goes as 1/(mu R^2) in strong inversion and as n Ut ln K / R in weak inversion, and ours sits between the two. Either way it rises with temperature (1.39 to 1.45 times from -40 to 125 C at one process) and falls with the sheet resistance (1.37 times between the resistor corners at ss and 125 C). The sign-off corners pair the slow process with heat and the high resistor corner and the fast one with cold and the low corner, so the terms cancel there (20.0 to 21.4 uA). At the crossings they add. Temperature alone takes up most of the 20 % that the rows allow, so no sizing of a constant-gm core holds them over -40 to 125 C. The two level misses at ss with the low resistor corner come from the same place, because v0's PTAT part is the core current times R, and that product is no longer flat when the resistor and the transistors move apart.
+
+A current that would hold is a V/R one, with a temperature-flat V (v0) across res_high_po. The level loop already forces v0 onto its string, so its pass device carries exactly such a current, and a mirror of it could feed ibias_v2i and ibias_buf. That changes what the converter and the buffer receive over temperature, so it is not done here and the crossings stay listed as not met.

@@ -25,3 +25,17 @@ With ramp inputs that start at one rail the coupled node took several of its 15 
 ## Self-biased driver idling at its switching point
 
 Without a ring signal the coupled node rests at the replica's level, so the driver sits at its switching point. With the bias off that would have cost milliamps and left clk at mid-rail. The replica's NMOS now returns through a 4 um NMOS gated by ibias: with the bias off vm rises to vdd and clk is held low (19 nA from the supply at tt, 76 nA at ff_n40C_1v89, from the outbuf_idle bench on the schematic, which keeps this case as the outbuf_off_supply row). With the bias on and no ring signal, clk rests near 0.36 V and the block draws 1.5 mA, so the divider must be held in reset until the ring runs. The series device raises vm by a few tens of mV, which costs about half a point of duty.
+
+## Supply sensitivity at slow and cold
+
+We ran the buffer's bench once at the crossings of the ranges, on the schematic, with its bias mirror fed the current that the bias block itself gives there (a scratch copy of the bench with the 20 uA source as a parameter). At ss and -40 C (1.71 V) the bias gives 14.7 uA, and the buffer missed two rows: 42.0 % duty at 1.2 GHz and 0.42 ps/mV of delay sensitivity. With the bench's own 20 uA at the same crossing the duty is back to 47.3 %, but the sensitivity still reads 0.26 ps/mV against 0.2. Slow devices at -40 C have the highest thresholds, so the self-biased driver switches on the flattest part of the coupled node's edge, and the smaller swing from the lower current makes it worse. This is not mended yet and is listed as not met. The other crossings pass with the bias's own current:
+
+| case | bias current (uA) | duty (%) | delay sensitivity (ps/mV) | delay (ps) | power (mW) |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.71 V, high resistor corner | 14.7 | 42.0 | 0.42 | 307 | 1.71 |
+| same, bench current | 20 | 47.3 | 0.26 | 259 | 2.20 |
+| ff, 125 C, 1.71 V, low resistor corner | 28.4 | 48.8 | 0.092 | 187 | 3.03 |
+| ss, 125 C, 1.71 V, low resistor corner | 29.3 | 46.0 | 0.18 | 235 | 2.78 |
+| ff, -40 C, 1.89 V, high resistor corner | 14.8 | 46.9 | 0.091 | 199 | 2.15 |
+
+The power row holds at the typical corner only, so the 3.03 mW at the hot crossing is shown for the budget and is not a miss.
