@@ -26,10 +26,10 @@ The iref amplifier has the same structure, with its 1 pF from gi to vdd and the 
 ## iref over the resistor corner
 iref is a fraction of vdd over 18 units of the filter's resistor, so iref times the filter's R over vdd stays put (0.0779 at every corner), while iref itself goes as vdd over the sheet resistance. With 7/15 of vdd it read 12.68 uA at ff_n40C_1v89 (low resistor corner at 1.89 V), over the 12.5 uA of bias_iref, and 8.04 uA at ss_125C_1v71. That spread of 1.58 to 1 fits inside 7.5 to 12.5 uA (1.67 to 1), so only the centre was wrong. Over the whole range (either resistor corner, -40 to 125 C, 1.71 to 1.89 V) the sizing script's spread ran from 7.98 to 12.79 uA, with the two sign-off corners at its ends.
 
-We moved the divider to 9/20 of vdd (20 units, tap 9 from the bottom), 3.6 % lower. The bias bench (schematic) now gives 12.22 uA at ff_n40C_1v89, 9.75 uA at tt and 7.75 uA at ss_125C_1v71, and the whole range runs from 7.69 to 12.33 uA. Icp R falls by the same 3.6 %: bias_iref_r reads 0.0751 (0.0700 to 0.0856), and the pump's current at every code is 3.6 % under the value it has from an ideal 10 uA. Taking 19 resistor units instead of 18 was the other choice we looked at. It lowers iref by 5.3 % and leaves ss_125C_1v71 at about 7.61 uA, too close to the lower limit.
+We moved the divider to 9/20 of vdd (20 units, tap 9 from the bottom), 3.6 % lower. The bias bench (schematic) now gives 12.22 uA at ff_n40C_1v89, 9.75 uA at tt and 7.75 uA at ss_125C_1v71, and the whole range runs from 7.69 to 12.33 uA. Icp R falls by the same 3.6 %: bias_iref_r reads 0.0751 (0.0700 to 0.0856), and the pump's current at every code falls with it. With the bias's own iref at tt (9.77 uA into the pump at 1.8 V) the pump gives 27.0 uA at code 0 and 82.1 uA at code 31, a span of 3.04 (operating point of bias and cp together, schematic). Taking 19 resistor units instead of 18 was the other choice we looked at. It lowers iref by 5.3 % and leaves ss_125C_1v71 at about 7.61 uA, too close to the lower limit.
 
 ## Output currents at the crossings
-The bias, preset and outbuf benches were run once at the crossings of the ranges, on the schematic (`signoff sim` with `--at temp=-40` at ss_125C_1v71, and a scratch configuration with the other three cases as extra corners). Every preset row and every level, settling, stray, start-up and iref row held there. The constant-gm currents did not:
+The bias, preset and outbuf benches were run once at the crossings of the ranges, on the schematic (`signoff sim` with `--at temp=-40` at ss_125C_1v71, and a scratch configuration with the other three cases as extra corners). Every preset row and every settling, stray, start-up and iref row held there, and so did the levels except in one case. The constant-gm currents did not:
 
 | case | ibias_v2i, ibias_buf (uA) | power (uW) | vref mid, high (V) |
 |---|---|---|---|
