@@ -199,3 +199,60 @@ Review of the first closed loop
        whole transistor loop runs at typical alone, started first.
      - lock_corners, lock_cycles and step_model_agreement rows on the model bench;
        lock_typical rows on the loop bench.
+
+Review of the controller
+------------------------
+
+The controller's plan and RTL were read against the requirements by a reviewer with no
+part in them, who closed pll_ctrl around a simple stand-in loop in Icarus and worked the
+arithmetic in Python. The faults below were each shown by such a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - A loop left 400 ppm outside its band slips a cycle every 2500 reference cycles, is
+       declared locked 128 cycles after each slip, and each lock reloads the time-out, so
+       the tile is clocked off frequency and no search starts.
+     - misses relock, no recovery
+     - A loss of lock after a retune starts the search at once, and lock needs the count
+       held for the whole settling window since the last change.
+     - Logic bench case with the loop stuck 400 ppm and 0.5 % outside its band.
+   * - L2
+     - The bisection judged a probe by its mid-window count alone, so with 28 % tuning and
+       22 % steps it could end on a band whose low end lies above the target, giving
+       cal_fail or a false lock for a reachable N.
+     - cal_fail for a reachable N
+     - Each probe is judged by its reach estimated from the stored span.
+     - Logic bench case with the target just below the faster band, at both count phases.
+   * - L3
+     - A second write of N during a stale-table retune waited for the first to close the
+       loop, so the relock after the second write took about 17.8 us.
+     - misses relock
+     - A pending write restarts the band choice in every open-loop state.
+     - Logic bench cases with the second write 0.2, 2 and 6 us into a retune.
+   * - L4
+     - A refused N overwrote the target, so a later loss of lock retuned to the refused N
+       and stuck there with the gate closed.
+     - tile clock lost
+     - The target is loaded only once a band holds it, and recovery uses the last good N.
+     - Logic bench case that refuses an N while locked and then loses lock.
+   * - L5
+     - After a retune that needed a bisection, a later loss of lock raised cal_fail with no
+       search.
+     - tile clock stays off
+     - The bisection flag is cleared once lock is declared.
+     - Logic bench case that locks after a bisection and then drifts out of the band.
+   * - M1
+     - The model set the trim from exact band edges while the RTL counts with one count of
+       resolution, which moves the crossover by up to about 7 %, so the bandwidth rows did
+       not use the codes the RTL can pick.
+     - wrong figure
+     - The model quantises the counts as the RTL does.
+     - Model bandwidth and margin rows at every corner.
