@@ -22,7 +22,7 @@ With a 4/1 PMOS diode (six fingers) carrying the cross current, its node sat at 
 
 A staircase of vctrl steps in one transient per band read frequencies that lagged the control voltage, because the converter's tail-gate nodes (about 0.6 pF each) take some 10 ns to settle. The bench therefore runs every point from its own operating point, with the ring's nodes preset near the limit cycle so that it settles within two periods. Each point costs an operating point with gmin stepping (about 0.4 s) and some 400 to 700 time steps of about 3 ms, and the full 14-point grid in all 16 bands took about 8 minutes a corner on an idle core and 22 minutes on the shared machine.
 
-The bench now sweeps the whole grid only in bands 0, 5, 10 and 15, which carry the Kvco figure, and runs the window ends and mid-window (with its plus and minus 1 % supply runs) in every band. Its frequency guesses per process are taken from the earlier sweeps, with 12 % margin on the time step and 15 % on the run length in place of a fixed 1.75 times, and a point whose guess was off is run once more from its measured frequency. A mismatch sample runs the mid-window points alone. With two runs side by side on the shared machine a corner took 331 to 369 s (ring bench on the schematic, 128 points, no point run twice). The bank midpoints are biased by res_high_po instead of small inverters, which removed 48 transistors from the ring.
+The bench now sweeps the whole grid only in bands 0, 5, 10 and 15, which carry the Kvco figure, and runs the window ends and mid-window (with its plus and minus 1 % supply runs) in every band. Its frequency guesses per process are taken from the earlier sweeps, with 12 % margin on the time step and 15 % on the run length in place of a fixed 1.75 times, and a point whose guess was off is run once more from its measured frequency. A mismatch sample runs the mid-window points alone. With two runs side by side on the shared machine a corner took 331 to 369 s (ring bench on the schematic, 128 points, no point run twice). The re-sized ring took 227 to 284 s a run in the same way, and each crossing adds one such run to its corner. The bank midpoints are biased by res_high_po instead of small inverters, which removed 48 transistors from the ring.
 
 ## Mismatch samples in parallel
 
@@ -38,7 +38,7 @@ The converter's reference was 10 uA from the constant-gm bias through res_high_p
 
 ## MIM share of the output capacitance under two thirds
 
-A fit of 1/f against bank code gave 260 fF a side in band 0, of which only 151 fF was MIM (0.58). The pairs were narrowed to 9 um and 8 um and the fixed MIM grown to 6.45 um square (174 fF a side). The ring current was raised to 2.9 mA and the loads shortened to keep the top band's frequency. After the main pair was widened for swing (below), the same fit over all 16 bands (ring bench on the schematic at tt_025C_1v80) gives 261 fF a side at mid-window and a share of 0.68 at 0.6 V falling to 0.66 at 1.25 V, just under two thirds at the top of the window. Growing the fixed MIM enough to restore it would take the top band under 1000 MHz at ss_125C_1v71, so we left it there. The supply sensitivity that the share protects reads 0.04 to 0.06 %/% in the same bench.
+A fit of 1/f against bank code gave 260 fF a side in band 0, of which only 151 fF was MIM (0.58). The pairs were narrowed to 9 um and 8 um and the fixed MIM grown to 6.45 um square (174 fF a side). The ring current was raised to 2.9 mA and the loads shortened to keep the top band's frequency. After the main pair was widened for swing (below), the same fit over all 16 bands (ring bench on the schematic at tt_025C_1v80) gives 261 fF a side at mid-window and a share of 0.68 at 0.6 V falling to 0.66 at 1.25 V, just under two thirds at the top of the window. Growing the fixed MIM enough to restore it would have taken the top band under 1000 MHz at ss_125C_1v71, so we left it there. The supply sensitivity that the share protects read 0.04 to 0.06 %/% in the same bench. The re-sized ring (below) has a 7.5 um fixed MIM (234 fF a side) and res_xhigh_po bank midpoints, and the same fit over all 16 bands gives a share of 0.70 to 0.73 at tt_025C_1v80 and ff_n40C_1v89 and 0.74 to 0.76 at ss_125C_1v71, least at the top of the window (ring bench on the schematic, commit 6f544bd). At the fast process at 125 C and 1.71 V it reads 0.66 to 0.69. sizing/ring.py prints the fit from a run folder.
 
 ## Lowest band only just under 500 MHz at ff_n40C
 
@@ -58,10 +58,69 @@ With the wider main pair the ring's frequency rises ever faster as its cross cur
 
 Short runs of bands 0 and 15 then read 1.15 and 1.23 times at tt_025C_1v80. A larger tail current in the pair (40 uA a side) made the bottom slice worse and was dropped.
 
-## Kvco linearity at the slow and fast corners (open)
+## Kvco linearity at the slow and fast corners
 
-The full sweeps after the converter change (ring bench on the schematic) give a largest Kvco ratio of 1.23 at tt_025C_1v80, 1.255 at ss_125C_1v71 (band 5, rising toward the top of the window) and 1.30 at ff_n40C_1v89 (band 0, whose top slices fall from 1108 to 854 MHz/V as the steering compresses). A higher steering centre helps ff_n40C_1v89 (1.26 in a short run with a 34 um reference resistor) but makes the slow bands rise faster at the other two corners, so no single centre meets 1.25 at all three. Kvco at mid-window is now 0.49 to 0.56 of f per volt at tt_025C_1v80 (0.40 to 0.46 at ss_125C_1v71, 0.60 to 0.67 at ff_n40C_1v89), above the 0.38 that the loop was planned for, because the tuning at ss_125C_1v71 needs it.
+The full sweeps after the converter change (ring bench on the schematic) gave a largest Kvco ratio of 1.23 at tt_025C_1v80, 1.255 at ss_125C_1v71 (band 5, rising toward the top of the window) and 1.30 at ff_n40C_1v89 (band 0, whose top slices fell from 1108 to 854 MHz/V as the steering compressed). A higher steering centre helped ff_n40C_1v89 (1.26 in a short run with a 34 um reference resistor) but made the slow bands rise faster at the other two corners. With the re-sized ring and converter below and the tails at gm/ID near 4.2, band 5 still rose from 216 to 271 MHz/V across the window at ss_125C_1v71 (1.257). The wider tails of the supply fix also flattened that rise, and the final netlists read 1.227 at tt_025C_1v80, 1.234 at ss_125C_1v71 and 1.230 at ff_n40C_1v89 (ring bench on the schematic, commit 6f544bd). The crossings are treated below.
 
-## Output swing at the top of the window at ff_n40C_1v89 (open)
+## Output swing at the top of the window at ff_n40C_1v89
 
-The single-ended swing at 1.25 V reads 0.275 V or more at tt_025C_1v80 and 0.387 V or more at ss_125C_1v71, but reads 0.238 to 0.256 V at ff_n40C_1v89 (least in band 4, ring bench on the schematic), just under the 0.25 V that the output buffer was designed for.
+The single-ended swing at 1.25 V read 0.238 to 0.256 V at ff_n40C_1v89 (least in band 4), just under the 0.25 V that the output buffer was designed for. The bank's switches turned out to set the least swing there: a switched-in bit is a MIM in series with the switch resistance, and its loss is largest in the middle bands, which run at 1 to 1.7 GHz with several units switched in. With 1.2 um of switch a unit the least swing in trials was 0.254 V (band 4), and 1.5 um in the two large bits lifted it to 0.261 V. The wider tails of the supply fix below took 8 mV off again (0.248 V in band 3), so every bit now has 1.5 um a unit, which gave 0.254 V in a trial of bands 0, 3, 4 and 15. The re-sized ring reads 0.254 V or more at ff_n40C_1v89, 0.290 V at tt_025C_1v80 and 0.413 V at ss_125C_1v71. At the slow process at -40 C it reads only 0.221 V (bands 4 to 8 at the top of the window), where the converter's steering compresses most at the top and leaves the cross-coupled pair little current (see the crossings below). That case is not met.
+
+## Band 0 too slow for the extracted ring at ss_125C_1v71
+
+Band 0 reached 1045 MHz at the top of the window at ss_125C_1v71 on the schematic, and about 12 fF more on each stage output would take it to 1000 MHz, so the extracted ring would end in a calibration failure at N = 20. The ring bench now prints the reach of band 0 at 1.25 V over 1000 MHz, and the ring_reach_top row asks for 1250 MHz on the schematic. The loop had about 3 mW to spare under 12.5 mW at typical, so the ring current went up 1.55 times (the tails mirror the converter's diodes 8.26 times instead of 5.33) and the loads down to about 373 ohm.
+
+More current alone does not buy speed at a fixed MIM share, because wider pairs bring their capacitance with them. Three things limit the reach together:
+
+- The share of MIM in each output's capacitance must stay above two thirds, so every femtofarad of device or wiring capacitance costs three of total.
+- The swing at ff_n40C_1v89 is the smallest of the three corners (the loads are at their low corner and the ring runs at 2.5 GHz), and it must stay at 0.25 V or more, which fixes the load resistance and the main pair's gain.
+- The cross-coupled pair's current at the top of the window slows the ring, but lowering it raises the supply sensitivity at ss_125C_1v71 and lowers the swing at ff_n40C_1v89.
+
+Trials ran the ring bench (schematic) on bands 0, 4 and 15, with the ring built by dev/ring_variant.py from the sizes given. The MIM share is from the delay fit over those three bands, at the top of the window, and reads about 0.02 lower than a fit over all 16 bands.
+
+| trial | sizes and converter | band 0 at 1.25 V, ss_125C_1v71 | MIM share, tt_025C_1v80 | least swing, ff_n40C_1v89 | what else moved |
+|---|---|---|---|---|---|
+| A | loads 5.5 um, pairs 22 and 10 um, fixed MIM 7.5 um, unit 5.6 um, switches 1 um a unit, earlier converter | 1126 MHz | 0.673 | 0.258 V | |
+| C | loads 5 um, pairs 20 and 8 um, fixed MIM 7.6 um, switches 0.7 um | 1200 MHz | | 0.204 V | tuning 26.3 % and supply sensitivity 0.20 %/% at ss_125C_1v71 |
+| E | A with a 20 uA cross floor | 1240 MHz | | 0.227 V | supply sensitivity 0.19 %/%, tuning 27.4 % at ss_125C_1v71 |
+| M | loads 5.3 um, pairs 22 and 10 um, unit 5.7 um, switches 1.5 um, 25 uA floor, 12.7 kOhm steering | 1163 MHz | 0.659 | 0.263 V | Kvco 0.72 of f per volt at ff_n40C_1v89 |
+| N1 | M with pairs 20 and 9 um, fixed MIM 7.2 um, unit 5.5 um | 1233 MHz | | 0.260 V | share 0.639 at ff_n40C_1v89 |
+| P2 | M with pairs 20 and 9 um, unit 5.6 um, switches 1.2 um, res_xhigh_po midpoints | 1203 MHz | 0.689 | 0.253 V | |
+| Q2 | P2 with a 21 um main pair, 13.4 kOhm steering and a 29 um reference resistor | 1211 MHz | | 0.254 V | Kvco ratio 1.58 and swing 0.238 V at ss and -40 C |
+| F1 | Q2 with 1.5 um switches a unit in the large bits and a 31 um reference resistor | 1188 MHz | 0.71 (16 bands) | 0.256 V | supply sensitivity 0.27 %/% at ss with low-corner passives |
+| final | F1 with 80 um tails and 1.5 um switches a unit in every bit | 1208 MHz | 0.70 (16 bands) | 0.254 V | |
+
+The largest single gain came from the bank. With every bit off, each output still carries the switches' junctions and the midpoint resistors in series with the bank's MIMs. A 90 kOhm res_high_po at a midpoint is 97 um long and puts 1.8 fF of poly capacitance there, 7 fF an output over the four bits. The res_xhigh_po of the same value is 13 um long. With it and 1.2 um switches a unit, the band-0 capacitance fell by 11 to 13 fF at tt_025C_1v80 (trial P1, which is M with those two changes).
+
+The final ring reaches 1208 MHz at ss_125C_1v71, against 1045 MHz before, and its band 0 would keep 1000 MHz with about 66 fF more on each output instead of 12 fF (taking 1/f in proportion to band 0's 318 fF a side at the top of the window). It stays short of the 1250 MHz row, which is printed as unmet. The closest trials that reached further (C, E and N1) each broke the swing at ff_n40C_1v89, the tuning or supply sensitivity at ss_125C_1v71, or the MIM share. A ring current that follows 1/R of the loads would hold the swing across corners and let the loads come down by about 15 %, but the tails are fed from the constant-gm bias and that change was not made.
+
+## Supply sensitivity with a low cross floor
+
+With the cross floor at 20 uA (trial E and two others) the supply sensitivity at ss_125C_1v71 rose from 0.10 %/% (trial A, 30 uA) to 0.15 to 0.19 %/%, in band 0 as well as in the switched bands. Longer PMOS mirrors for the cross current (1 um instead of 0.5 um) did not help, so the rise comes from the ring running on the steep part of its frequency against cross current, where the tails' drain-voltage dependence matters more. The floor is 25 uA. With 0.7 um switches a unit (trial C) the switched bands rose to 0.20 %/% as well, because the switch resistance follows the bit's drive level.
+
+## Converter sink at 0.6 V at ss and -40 C
+
+At vctrl = 0.6 V at ss_125C_1v71 taken to -40 C, the vctrl-side source of the converter pair sat at 60 mV, so its sink was in triode and steered less current in the lowest slice. An NMOS input cannot leave much more. The window's low end is only 0.06 V above the lvt device's vgs there, and a PMOS input or a PMOS level shift needs about 0.68 V above the window's top end (1.93 V against a 1.71 V supply, pfet_01v8_lvt at 10 uA, operating point at ss and -40 C). So we lowered what the sink needs instead:
+
+- The sinks are 16 um per 5 uA unit at 1 um (gm/ID near 21), so they saturate near 4 kT/q, about 80 mV at -40 C.
+- The pair and its reference diode are the shortest lvt (0.35 um) at 96 um, which lowers the vgs by about 20 mV.
+
+The source now sits at 68 mV at 0.6 V there (operating point of the final netlists), so the sink is at the edge of saturation rather than in triode. Lowering the pair's current at the low end would give about 20 mV more but needs a steering centre near mid-window, which the Kvco attempts below rule out.
+
+## Kvco linearity at the crossings
+
+At ss and -40 C the vctrl-side sink was not the main loss of linearity once the ring was re-sized. The steering centre sits below mid-window (0.75 V at tt_025C_1v80), so that the converter compresses toward the top, where the ring's own gain rises. At -40 C the slow process has less of that rise, the steering compresses further at the top, and the top slice falls. Attempts, each a full or short ring bench run on the schematic:
+
+| attempt | converter | ss_125C_1v71 | ss and -40 C | notes |
+|---|---|---|---|---|
+| 1 (Q2) | 35 uA sinks, 25 uA floor, 13.4 kOhm, centre set by a 29 um resistor | 1.255 (bands 0 and 15) | 1.58 | top slice 500 against 789 MHz/V; least swing 0.238 V |
+| 2 (S) | 40 uA sinks, 12.1 kOhm, centre 0.83 V (40 um resistor) | 1.31, band 0 reach 1104 MHz | 1.23 (band 0) | the ring's own rise returns at ss_125C_1v71; Kvco 0.76 of f per volt at -40 C |
+| 3 (U) | 45 uA sinks, 15 uA floor, as attempt 1 otherwise | 1.31 | 1.41 | the lowest slice sags again (more current in the vctrl side at 0.6 V) |
+| F1 | 35 uA sinks, 25 uA floor, 13.4 kOhm, 31 um resistor | 1.257 | 1.42 | |
+| final | F1 with 80 um tails | 1.234 | 1.43 | least swing 0.221 V and Kvco up to 0.71 of f per volt at ss and -40 C |
+
+At the fast process at 125 C and 1.71 V the final netlists read 1.246, with 420 to 1971 MHz covered, 40.5 % least overlap and 24.8 % least tuning (ring bench on the schematic, commit 6f544bd), so ring_kvco_linearity_ff_hot and the range rows there are met. No single steering centre meets 1.25 at both ends of the temperature range with this ring, because the ring's frequency against cross current bends more at 125 C than at -40 C. ring_kvco_linearity_ss_cold stays unmet at 1.43. A converter whose compression follows temperature (for example a centre from a PTAT reference) was not tried.
+
+## Supply sensitivity with the loads at their low corner
+
+The passives crossing (slow transistors at 125 C and 1.71 V with res_high_po and MIM at their low corner, ring bench on the schematic with the corner's header edited) read a supply sensitivity of 0.21 to 0.27 %/% in every band of ring F1, against 0.07 to 0.11 %/% at ss_125C_1v71. The low-corner resistors raise the constant-gm bias current (8.5 mA from the supply at mid-window against 6.5 mA at ss_125C_1v71, operating point of the final netlists), so the tails ran at a higher density. At gm/ID near 4.2 they needed about 0.45 V, more than the main pair's common source left them at 1.71 V, and their current followed the supply. The tails are now ten 8 um fingers (gm/ID near 5.5) and the converter's diodes 9.67 um, so the mirror ratio, the current and the diode node's pole are unchanged. In a trial of bands 0 and 2 the crossing then read 0.09 and 0.12 %/% (eight fingers gave 0.14 and 0.18), and ss_125C_1v71 read 0.01 %/%. The final ring reads 0.06 to 0.10 %/% at that crossing (ring bench on the schematic, dev/ring_variant.py with the ss_125C_1v71 header taken to the low resistor and capacitor corner). Its band edges overlap by 42 % or more and cover 389 to 1818 MHz, but its least tuning is 24.4 % and its largest Kvco ratio 1.256, against the 28 % and 1.25 that the corners are held to. The signoff configuration's at key sets temperature, supply and parameters, not the resistor and capacitor corner, so this case is not a row.
