@@ -22,7 +22,7 @@ With a 4/1 PMOS diode (six fingers) carrying the cross current, its node sat at 
 
 A staircase of vctrl steps in one transient per band read frequencies that lagged the control voltage, because the converter's tail-gate nodes (about 0.6 pF each) take some 10 ns to settle. The bench therefore runs every point from its own operating point, with the ring's nodes preset near the limit cycle so that it settles within two periods. Each point costs an operating point with gmin stepping (about 0.4 s) and some 400 to 700 time steps of about 3 ms, and the full 14-point grid in all 16 bands took about 8 minutes a corner on an idle core and 22 minutes on the shared machine.
 
-The bench now sweeps the whole grid only in bands 0, 5, 10 and 15, which carry the Kvco figure, and runs the window ends and mid-window (with its plus and minus 1 % supply runs) in every band. Its frequency guesses per process are taken from the earlier sweeps, with 12 % margin on the time step and 15 % on the run length in place of a fixed 1.75 times, and a point whose guess was off is run once more from its measured frequency. A mismatch sample runs the mid-window points alone. With two runs side by side on the shared machine a corner took 331 to 369 s (ring bench on the schematic, 128 points, no point run twice). The re-sized ring took 227 to 284 s a run in the same way, and each crossing adds one such run to its corner. The bank midpoints are biased by res_high_po instead of small inverters, which removed 48 transistors from the ring.
+The bench now sweeps the whole grid only in bands 0, 5, 10 and 15, which carry the Kvco figure, and runs the window ends and mid-window (with its plus and minus 1 % supply runs) in every band. Its frequency guesses per process are taken from the earlier sweeps, with 12 % margin on the time step and 15 % on the run length in place of a fixed 1.75 times, and a point whose guess was off is run once more from its measured frequency. A mismatch sample runs the mid-window points alone. With two runs side by side on the shared machine a corner took 331 to 369 s (ring bench on the schematic, 128 points, no point run twice). The re-sized ring took 244 to 405 s a run in the same way (commit 6f544bd), each mismatch sample 115 to 151 s, and each crossing adds one such run to its corner. The bank midpoints are biased by res_high_po instead of small inverters, which removed 48 transistors from the ring.
 
 ## Mismatch samples in parallel
 
