@@ -23,6 +23,7 @@ TRIM_R_OHM = 14e3
 TRIM_ICP0_A = 27.4e-6
 TRIM_RATIO = 3.037
 TRIM_CODES = 32
+COUNT_S = 160e-9
 
 # The preset switch's on resistance is not in the parameter file. 500 Ohm is a
 # placeholder for the lpf's transmission gate. It is small against R, so R*C1 sets the settling.
@@ -97,8 +98,12 @@ def calibration_table(params, table="corner"):
     return counted
 
 
+def trim_current(n, kvco_hz_v):
+    return 2 * math.pi * TRIM_BANDWIDTH_HZ * n / (TRIM_GAIN * TRIM_R_OHM * kvco_hz_v)
+
+
 def trim_code(n, kvco_hz_v):
-    icp = 2 * math.pi * TRIM_BANDWIDTH_HZ * n / (TRIM_GAIN * TRIM_R_OHM * kvco_hz_v)
+    icp = trim_current(n, kvco_hz_v)
     code = math.floor(31 * math.log(icp / TRIM_ICP0_A) / math.log(TRIM_RATIO) + 0.5)
     return min(max(code, 0), TRIM_CODES - 1)
 
@@ -130,8 +135,26 @@ def choose(params, n, table="corner"):
     v_target = low_v + span_v * (f_target - f_low) / (f_high - f_low)
     levels = CONTROLLER_PRESET_V
     psel = min(range(len(levels)), key=lambda k: (abs(levels[k] - v_target), k))
-    trim = trim_code(n, (f_high - f_low) / span_v)
+    trim = counted_trim(n, f_low, f_high)
     return band, trim, psel, v_target
+
+
+def counted_trim(n, f_low, f_high):
+    """The trim code the controller sets from the band's counts, at the worse count phase.
+
+    Each end count reads floor or ceil of f x 160 ns, so the span the controller sees can
+    be one count either side of the exact one. Of the codes those spans give, we keep the
+    one whose current lies furthest from the exact gain's, so the loop figures hold for
+    either phase.
+    """
+    span_v = CONTROLLER_WINDOW_V[1] - CONTROLLER_WINDOW_V[0]
+    reads = [{math.floor(x + 1e-9), math.ceil(x - 1e-9)} for x in (f_low * COUNT_S, f_high * COUNT_S)]
+    spans = {h - l for l in reads[0] for h in reads[1]}
+    ideal = trim_current(n, (f_high - f_low) / span_v)
+    codes = sorted({trim_code(n, span / COUNT_S / span_v) for span in spans if span > 0})
+    if not codes:
+        raise ModelError(f"band counts {reads[0]} to {reads[1]} give no span")
+    return max(codes, key=lambda code: abs(math.log(TRIM_ICP0_A * TRIM_RATIO ** (code / 31) / ideal)))
 
 
 # time-domain loop

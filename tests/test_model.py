@@ -239,10 +239,12 @@ def test_figures_on_typical(typical):
 
 
 def test_n20_row_by_hand(typical):
-    # band 2 at 0.93 V with 522 MHz/V, and code 8 gives 27.4 uA * 3.037^(8/31) with down 1 % under up
+    # band 2 at 0.93 V with 522 MHz/V; its counts 131.4 and 185.7 read a span of 53 to 55,
+    # and code 9 (span 53, 2.4 % high) is further off than code 8 (1.2 % low), so the row
+    # takes 27.4 uA * 3.037^(9/31) with down 1 % under up
     row = next(row for row in model.loop_rows(typical) if row["n"] == 20)
-    icp = 27.4e-6 * 3.037 ** (8 / 31) * 0.995
-    assert (row["band"], row["trim"], row["psel"]) == (2, 8, 0)
+    icp = 27.4e-6 * 3.037 ** (9 / 31) * 0.995
+    assert (row["band"], row["trim"], row["psel"]) == (2, 9, 0)
     assert row["v_lock"] == pytest.approx(0.93, abs=1e-3)
     assert row["kvco_hz_v"] == pytest.approx(522e6, rel=0.005)
     assert row["icp_a"] == pytest.approx(icp, rel=1e-4)
@@ -265,7 +267,8 @@ def test_figures_catch_a_ring_gain_the_trim_cannot_follow(typical):
         mid = np.interp(0.925, entry["vctrl_v"], entry["f_hz"])
         entry["f_hz"] = [mid + 2 * (f - mid) for f in entry["f_hz"]]
     base, moved = model.figures(typical), model.figures(steep)
-    assert moved["bw_lock_max_mhz"] > 1.5 * base["bw_lock_max_mhz"] or moved["bw_lock_min_mhz"] < 0.75 * base["bw_lock_min_mhz"]
+    assert 1.4 < base["bw_lock_min_mhz"] and base["bw_lock_max_mhz"] < 2.6
+    assert moved["bw_lock_max_mhz"] > 2.6 or moved["bw_lock_min_mhz"] < 1.4
 
 
 def test_noise_csv(tmp_path, typical):
@@ -477,3 +480,19 @@ def test_cycle_is_fast(typical):
     start = time.perf_counter()
     run(loop, 200)
     assert (time.perf_counter() - start) / 200 < 1e-3
+
+
+def test_choose_trims_from_counts_at_the_worse_phase(typical):
+    # 430 and 568 MHz count 68.8 and 90.9, so the span reads 21, 22 or 23 and the
+    # controller's code is 16, 14 or 13; 16 lies 6.9 % high and 13 lies 4.0 % low
+    params = with_bands(typical, [(1100e6, 1500e6), (430e6, 568e6)])
+    band, trim, _, _ = choose(params, 10)
+    assert band == 1
+    assert model.trim_code(10, 138e6 / 0.65) == 14
+    assert trim == 16
+    assert model.counted_trim(10, 430e6, 568e6) == 16
+
+    # counts that land on whole numbers read exactly, and a wrong order is caught
+    assert model.counted_trim(20, 900e6, 1100e6) == model.trim_code(20, 200e6 / 0.65)
+    with pytest.raises(ModelError):
+        model.counted_trim(10, 568e6, 430e6)
