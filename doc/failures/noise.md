@@ -24,6 +24,18 @@ L(f) = nodes (isf_rms^2 white + isf_dc^2 flicker / f) / (2 qmax^2 (2 pi f)^2)
 
 with nodes = 6 gives the sum back: white_a2_hz = W / (6 isf_rms^2) and flicker_a2 = F / (6 isf_dc^2). Gamma of one output of a symmetric differential stage averages to nearly zero, so isf_dc is small and flicker_a2 is large. Only their product is used, and it carries the tails' 1/f noise, which reaches the phase by moving the frequency rather than through isf_dc of the node. The bench also prints the node's own noise (node_white_a2_hz and node_flicker_a2, the cycle mean at op) and the level read straight from N(f) at 100 kHz and 1 MHz (pn_100khz_direct_dbc, pn_1mhz_direct_dbc), which differ from the fit by up to about 1 dB.
 
+## Results
+
+Schematic of bias, converter, ring and buffer at commit 9ae9420, each corner at the band and control voltage where the controller's rule puts the N = 20 lock point (largest margin min(f_t / f_low, f_high / f_t), then vctrl for 1000 MHz), run by `signoff sim` with a scratch configuration that calls `python3 benches/ringnoise.py BAND VCTRL`. The phase noise is an estimate, given at 1 GHz from the fitted parameters, with the level read straight from the weighted sum in parentheses.
+
+| corner | band, vctrl | f0 (MHz) | qmax (fC) | isf_rms | isf_dc | white_a2_hz | flicker_a2 | L at 100 kHz (dBc/Hz) | L at 1 MHz (dBc/Hz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 3, 0.987 V | 999.5 | 63.6 | 0.264 | 0.00130 | 7.29e-21 | 2.32e-10 | -50.8 (-51.3) | -77.7 (-77.3) |
+| ss_125C_1v71 | 0, 0.763 V | 999.3 | 96.9 | 0.340 | 0.00103 | 1.09e-20 | 7.51e-10 | -51.3 (-51.8) | -77.8 (-77.3) |
+| ff_n40C_1v89 | 6, 0.904 V | 999.8 | 60.2 | 0.239 | 0.00157 | 8.77e-21 | 2.19e-10 | -49.1 (-49.6) | -76.6 (-76.2) |
+
+The checks in the same runs: Gamma moved by 0.4 to 1.3 % of its peak when the kick doubled, the on kicks matched Gamma at op to 0.8 to 4 % of its rms, the held stage predicted the vtm and vtx nudges at 1.05 to 1.06 and 0.99 to 1.01 of their simulated steps, and the fit missed by 19 to 23 % at its worst point. The tail bias carries 98 % of the weighted noise at both offsets. A corner took 147 to 203 s on one thread while the machine ran six to seven other simulations.
+
 ## Failures on the way
 
 ### Last kick of the linearity run misread
@@ -52,4 +64,4 @@ The tail bias's noise falls off above a few megahertz, where the tails' gate cap
 
 ### Ring over its phase-noise budget
 
-The estimate misses the ring's budget of -91 dBc/Hz at 1 MHz by about 14 dB at every corner run so far, and its 100 kHz budget of -60.5 dBc/Hz by about 7 to 11 dB. About 98 % of it comes from the tail bias: 1/f noise of the converter's diodes and reference sinks (XMdx, XMdm, XMsp) and of the bias core (XMmn1), which the tails copy at 16/3 each into all three stages at once. The ring's own devices give about 2 %. The fix belongs to the converter and the bias (longer mirror devices, whose 1/f current noise falls as 1/L^2 at a fixed current, a smaller mirror ratio, or source degeneration). A filter on vtm and vtx helps only above its pole, which must stay well above the 2 MHz loop bandwidth.
+The estimate misses the ring's budget of -91 dBc/Hz at 1 MHz by 13.2 to 14.4 dB, worst at ff_n40C_1v89, and its 100 kHz budget of -60.5 dBc/Hz by 9.2 to 11.4 dB. About 98 % of it comes from the tail bias: 1/f noise of the converter's diodes and reference sink (XMdx, XMdm, XMsp, with the white noise of XMsp close behind at 1 MHz) and of the bias core (Xmn1), which every tail copies at once, each at about eight times the diode's width. The ring's own devices give about 2 %. The fix belongs to the converter and the bias (longer mirror devices, whose 1/f current noise falls as 1/L^2 at a fixed current, a smaller mirror ratio, or source degeneration). A filter on vtm and vtx helps only above its pole, which must stay well above the 2 MHz loop bandwidth.
