@@ -136,13 +136,12 @@ module band_cal #(
             choose_psel      <= PSEL_MID;
         end else begin
             choose_done <= 1'b0;
-            case (state)
-                IDLE:
-                    if (choose_start) begin
-                        index        <= 4'd15;
-                        choose_found <= 1'b0;
-                        state        <= SQUARE;
-                    end
+            // a new start abandons any choice under way
+            if (choose_start) begin
+                index        <= 4'd15;
+                choose_found <= 1'b0;
+                state        <= SQUARE;
+            end else case (state)
                 SQUARE: begin
                     target_square <= product;
                     state         <= SCAN;

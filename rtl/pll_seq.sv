@@ -3,13 +3,15 @@
 // After power-up we calibrate every band from the slowest upward at both ends of
 // the control window, then retune to the N in the register. A retune chooses the
 // band and preset from the table, presets vctrl, checks the frequency with one
-// count and closes the loop between fb edges. A failed check or a lock time-out
-// bisects the bands at mid-window with four counts and keeps the stored gain.
+// count and closes the loop between fb edges. A failed check, a lock time-out or a
+// loss of lock bisects the bands at mid-window with four counts and keeps the
+// stored gain. A write of N while the loop is open restarts the band choice.
 
 module pll_seq #(
     parameter int STARTUP = 64,
     parameter int PRESET  = 60,
-    parameter int TIMEOUT = 256
+    parameter int TIMEOUT = 256,
+    parameter int PROVE   = 16384
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -85,12 +87,17 @@ module pll_seq #(
     logic        pending_n;
     logic        pending_cal;
     logic [4:0]  goal;
+    logic [4:0]  request;
+    logic        goal_known;
     logic [3:0]  next_band;
     logic [1:0]  next_psel;
     logic [3:0]  probe_code;
     logic [3:0]  probe_bit;
     logic        bisected;
     logic        hold;
+    logic        was_locked;
+    logic [1:0]  strikes;
+    logic [$clog2(PROVE)-1:0] held;
 
     logic        goal_valid;
     logic [11:0] check_level;
@@ -98,9 +105,10 @@ module pll_seq #(
     logic [11:0] check_margin;
     logic        check_pass;
     logic        probe_fast;
+    logic        open_loop;
 
     assign goal_valid    = n_target >= 5'd10 && n_target <= 5'd20;
-    assign choose_target = {1'b0, goal, 3'b000};
+    assign choose_target = {1'b0, request, 3'b000};
     assign query_band    = band;
     assign trim_n        = goal;
     assign trim_span     = query_high > query_low ? query_high - query_low : 9'd0;
@@ -122,9 +130,18 @@ module pll_seq #(
                   && $signed(check_estimate) + $signed(check_margin) <= $signed({3'b0, query_high});
     end
 
-    // A probe band is taken as fast enough when its mid-window count reaches 15/16 of
-    // the target, which centres the target in the band that the bisection ends on.
-    assign probe_fast = {count_value, 2'b00} >= 11'(15 * goal);
+    // A probe band is too fast when the low end of its reach, estimated from its
+    // mid-window count and its stored span as in the check, is not an eighth of the
+    // span below the target. The search ends on the fastest band that is not too fast.
+    // We take twice the check's margin because a stale table is off in gain as well as
+    // in frequency, and the estimate scales the stored span. A band beyond the last
+    // counted one is too fast without a look at its count, as the divider may drop
+    // pulses there.
+    assign probe_fast = band < fastest_band
+                     || {2'b0, count_value, 1'b0} + {5'b0, trim_span[8:3]} > {4'b0, goal, 3'b000} + {4'b0, trim_span[8:1]};
+
+    assign open_loop = state == CHOOSE || state == GATE || state == SETTLE || state == CHECK
+                    || state == BISECT_SETTLE || state == BISECT_COUNT || state == TRIM;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -137,6 +154,11 @@ module pll_seq #(
             pending_n    <= 1'b0;
             pending_cal  <= 1'b0;
             goal         <= 5'd20;
+            request      <= 5'd20;
+            goal_known   <= 1'b0;
+            was_locked   <= 1'b0;
+            strikes      <= '0;
+            held         <= '0;
             next_band    <= 4'd15;
             next_psel    <= PSEL_MID;
             probe_code   <= '0;
@@ -234,13 +256,22 @@ module pll_seq #(
                             gate_en <= 1'b0;
                         if (choose_done) begin
                             if (choose_found) begin
-                                next_band <= choose_band;
-                                next_psel <= choose_psel;
-                                gate_en   <= 1'b0;
-                                state     <= GATE;
+                                goal       <= request;
+                                goal_known <= 1'b1;
+                                next_band  <= choose_band;
+                                next_psel  <= choose_psel;
+                                gate_en    <= 1'b0;
+                                state      <= GATE;
                             end else begin
                                 cal_fail <= 1'b1;
-                                resume();
+                                if (loop_en)
+                                    state <= LOOP;
+                                else if (goal_known && request != goal) begin
+                                    // the loop is open, so we go back to the last good N
+                                    request      <= goal;
+                                    choose_start <= 1'b1;
+                                end else
+                                    state <= IDLE;
                             end
                         end
                     end
@@ -252,6 +283,8 @@ module pll_seq #(
                         n          <= COUNT_DIVIDE;
                         bisected   <= 1'b0;
                         hold       <= 1'b0;
+                        was_locked <= 1'b0;
+                        strikes    <= '0;
                         trim_start <= 1'b1;
                         waiting    <= 1'b0;
                         timer      <= 9'(PRESET);
@@ -280,12 +313,13 @@ module pll_seq #(
                             psel       <= PSEL_MID;
                             n          <= COUNT_DIVIDE;
                             bisected   <= 1'b1;
-                            probe_code <= 4'd0;
+                            was_locked <= 1'b0;
+                            probe_code <= 4'd15;
                             probe_bit  <= 4'd8;
                             waiting    <= 1'b1;
                             timer      <= 9'(PRESET);
                         end else if (timer == 0) begin
-                            band    <= probe_code | probe_bit;
+                            band    <= probe_code & ~probe_bit;
                             waiting <= 1'b0;
                             timer   <= 9'(GUARD);
                             state   <= BISECT_COUNT;
@@ -299,14 +333,14 @@ module pll_seq #(
                         end else if (count_done) begin
                             waiting <= 1'b0;
                             if (probe_bit == 4'd1) begin
-                                band       <= probe_fast ? band : probe_code;
+                                band       <= probe_fast ? probe_code : band;
                                 trim_start <= 1'b1;
                                 state      <= TRIM;
                             end else begin
-                                band      <= (probe_fast ? band : probe_code) | (probe_bit >> 1);
-                                probe_code <= probe_fast ? band : probe_code;
-                                probe_bit <= probe_bit >> 1;
-                                timer     <= 9'(GUARD);
+                                band       <= (probe_fast ? probe_code : band) & ~(probe_bit >> 1);
+                                probe_code <= probe_fast ? probe_code : band;
+                                probe_bit  <= probe_bit >> 1;
+                                timer      <= 9'(GUARD);
                             end
                         end
                     TRIM:
@@ -327,23 +361,37 @@ module pll_seq #(
                             state   <= LOOP;
                         end
 
+                    // A loss of lock is taken as a time-out at once, because the next lock
+                    // would reload the timer. A lock lost within PROVE cycles may have been
+                    // a slip too slow for the detector to see, so the third such loss in a
+                    // row gives up instead of searching again.
                     LOOP: begin
-                        gate_en <= locked && !pending_cal;
-                        if (locked || hold) begin
-                            busy  <= 1'b0;
+                        gate_en <= locked && !pending_cal && !hold;
+                        if (locked) begin
+                            busy       <= 1'b0;
+                            bisected   <= 1'b0;
+                            was_locked <= 1'b1;
+                            if (&held)
+                                strikes <= '0;
+                            else
+                                held <= held + 1'b1;
+                        end else
+                            held <= '0;
+                        if (locked || hold)
                             timer <= 9'(TIMEOUT);
-                        end
                         if (pending_cal) begin
                             if (!gate_en)
                                 start_calibration();
                         end else if (pending_n)
                             start_retune();
-                        else if (!locked && !hold && timer == 0) begin
-                            if (bisected) begin
+                        else if (!locked && !hold && (was_locked || timer == 0)) begin
+                            if (bisected || (was_locked && strikes == 2'd2 && !(&held))) begin
                                 cal_fail <= 1'b1;
                                 hold     <= 1'b1;
                                 busy     <= 1'b0;
                             end else begin
+                                if (was_locked && !(&held))
+                                    strikes <= strikes + 2'd1;
                                 waiting <= 1'b0;
                                 state   <= BISECT_SETTLE;
                             end
@@ -360,6 +408,10 @@ module pll_seq #(
 
                     default: state <= OFF;
                 endcase
+
+                // a newer N takes over while the loop is open, as the gate is closed
+                if (open_loop && pending_n && !n_write)
+                    start_retune();
             end
 
             // a write in the cycle that takes the last one is kept
@@ -386,26 +438,18 @@ module pll_seq #(
         state       <= CAL_SETTLE;
     endtask
 
-    // Out-of-range N fails here without touching the loop.
+    // Out-of-range N fails here and leaves the loop and any retune as they are.
     task automatic start_retune();
         pending_n <= 1'b0;
-        busy      <= 1'b1;
-        cal_fail  <= 1'b0;
-        if (!goal_valid) begin
+        if (!goal_valid)
             cal_fail <= 1'b1;
-            resume();
-        end else begin
-            goal         <= n_target;
+        else begin
+            busy         <= 1'b1;
+            cal_fail     <= 1'b0;
+            request      <= n_target;
             choose_start <= 1'b1;
             state        <= CHOOSE;
         end
-    endtask
-
-    task automatic resume();
-        if (loop_en)
-            state <= LOOP;
-        else
-            state <= IDLE;
     endtask
 
 endmodule

@@ -659,3 +659,166 @@ async def power_down_and_recalibrate(dut, case, tasks):
         case.check(plant.controls["n"] == 13, f"locked at N = {plant.controls['n']} after recalibrating")
     control = await bus_read(dut, CONTROL)
     case.check(control == 1, f"control reads {control:#x}")
+
+
+def plan_limit_bands(params, slowest_low_hz, step=1.22, tuning=1.28):
+    """Linear bands at the plan's limits of tuning range and band step, slowest given."""
+    low_v, high_v = params["window_v"]
+    volts = [low_v + (high_v - low_v) * k / 6 for k in range(7)]
+    bands = []
+    for band in range(16):
+        low = slowest_low_hz * step ** (15 - band)
+        bands.append({"band": band, "vctrl_v": volts,
+                      "f_hz": [low * (1 + (tuning - 1) * k / 6) for k in range(7)]})
+    return bands
+
+
+@logic_case
+async def slow_slip_gives_up(dut, case, tasks):
+    """fb 400 ppm fast and 0.5 % slow after the loop closes, as a loop railed just outside its band."""
+    params = typical()
+    plant = await start(dut, case, tasks, params)
+    if not await cold_lock(dut, case, plant):
+        return
+    plant.lock_rule.enabled = False
+    for goal, factor in ((17, 1.0004), (13, 0.995)):
+        await bus_write(dut, DIVIDE, goal)
+        await wait_for(dut, plant, lambda p: p.controls["loop_en"] == 0, periods(5))
+        await wait_for(dut, plant, lambda p: p.controls["loop_en"] == 1, periods(10))
+        plant.fb_source = Train(factor * params["ref_hz"], plant.period + 1)
+        history = History()
+        plant.watchers.append(history)
+        seen = {"gate": 0, "searched_after_loss": None}
+
+        def watch(p):
+            seen["gate"] += p.controls["gate_en"]
+
+        plant.watchers.append(watch)
+        label = f"{factor:.4f} x reference"
+
+        # the first slip must start a search at once
+        await wait_for(dut, plant, lambda p: p.controls["locked"], periods(10.0))
+        lost = await wait_for(dut, plant, lambda p: not p.controls["locked"], periods(60.0))
+        history.clear()
+        await wait_for(dut, plant, lambda p: False, periods(2.5))
+        case.check(lost and history.mid_probes >= 1, f"{label}: no search within 2.5 us of the loss of lock")
+
+        # three short locks in a row end in cal_fail with the gate closed
+        failed = await wait_for(dut, plant, lambda p: p.controls["cal_fail"], periods(200.0))
+        case.check(failed, f"{label}: no cal_fail 200 us after the first slip")
+        gate_before = seen["gate"]
+        await wait_for(dut, plant, lambda p: False, periods(60.0))
+        case.check(seen["gate"] == gate_before, f"{label}: gate open after cal_fail")
+        case.figures[f"gate_open_us_{goal}"] = round(seen["gate"] * PERIOD_S * 1e6, 1)
+        plant.watchers.remove(watch)
+        plant.watchers.remove(history)
+        plant.fb_source = None
+        await relock(dut, plant, RelockMeter(plant), 20)
+        case.check(plant.controls["locked"] and not plant.controls["cal_fail"],
+                   f"{label}: no recovery after a write")
+
+
+@logic_case
+async def bisection_near_band_edge(dut, case, tasks):
+    """Bands at the plan's limits, target just below the faster band's low end after a bisection."""
+    base = typical()
+    for slowest in (410e6, 412e6, 414e6):
+        params = copy.deepcopy(base)
+        params["bands_other_temp"] = plan_limit_bands(params, slowest)
+        # calibrated 10 % slow, so the choice lands on band 14 and its check fails
+        params["bands"] = scaled({"bands": params["bands_other_temp"]}, 0.9)["bands"]
+        plant = await start(dut, case, tasks, params)
+        history = History()
+        plant.watchers.append(history)
+        if not await cold_lock(dut, case, plant):
+            tasks.pop().cancel()
+            continue
+        at_next_preset(plant, lambda p: setattr(p.loop, "table", "other"))
+        meter = RelockMeter(plant)
+        history.clear()
+        await retune(dut, case, plant, meter, 10, params, "other", picks=False)
+        case.check(history.mid_probes >= 4, f"slowest band at {slowest / 1e6:.0f} MHz: no bisection")
+        case.check(plant.controls["band"] == 15,
+                   f"slowest band at {slowest / 1e6:.0f} MHz: ended on band {plant.controls['band']}, "
+                   "whose low end lies above 500 MHz")
+        tasks.pop().cancel()
+
+
+@logic_case
+async def write_during_bisection(dut, case, tasks):
+    """A second write 0.2, 2 and 6 us into a retune that bisects; relock counted from it."""
+    params = scaled(typical(), 0.85, "bands_other_temp")
+    plant = await start(dut, case, tasks, params)
+    if not await cold_lock(dut, case, plant):
+        return
+    at_next_preset(plant, lambda p: setattr(p.loop, "table", "other"))
+    meter = RelockMeter(plant)
+    for delay_us, first, second in ((0.2, 12, 18), (2.0, 15, 11), (6.0, 20, 14)):
+        await bus_write(dut, DIVIDE, first)
+        await wait_for(dut, plant, lambda p: False, periods(delay_us))
+        await retune(dut, case, plant, meter, second, params, picks=False)
+
+
+@logic_case
+async def refused_n_then_loss(dut, case, tasks):
+    """A refused N must not be the one that a later recovery tunes to."""
+    full = typical()
+    top = max(e["f_hz"][-1] for e in full["bands"])
+    params = scaled(full, 0.99e9 / top)
+    params["bands_other_temp"] = scaled(params, 0.8)["bands"]
+    plant = await start(dut, case, tasks, params)
+    await wait_for(dut, plant, lambda p: p.controls["cal_fail"], periods(COLD_LIMIT_US))
+    meter = RelockMeter(plant)
+    await retune(dut, case, plant, meter, 10, params)
+    await bus_write(dut, DIVIDE, 20)
+    await wait_for(dut, plant, lambda p: p.controls["cal_fail"], periods(5.0))
+    case.check(plant.controls["cal_fail"], "N = 20 out of reach: no cal_fail")
+
+    # the oscillator steps 20 % slow and leaves its band
+    plant.lock_rule.enabled = False
+    plant.loop.table = "other"
+    lost = await wait_for(dut, plant, lambda p: not p.controls["locked"], periods(5.0))
+    case.check(lost, "a 20 % step not seen as a loss of lock")
+    back = await wait_for(dut, plant, lambda p: p.controls["locked"], periods(20.0))
+    plant.lock_rule.enabled = True
+    await wait_for(dut, plant, lambda p: False, periods(3.0))
+    c = plant.controls
+    case.check(back and c["gate_en"] and c["n"] == 10,
+               f"after the loss: locked {c['locked']}, gate {c['gate_en']}, n {c['n']}, band {c['band']}")
+    reach = {b: (low, high) for b, low, high in calibration_table(params, "other")}
+    low, high = reach.get(c["band"], (math.inf, 0.0))
+    case.check(low <= 500e6 <= high, f"recovered on band {c['band']}, which does not hold 500 MHz")
+    case.check(abs(plant.loop.frequency_error_ppm) <= 100,
+               f"3 us after the recovery: {plant.loop.frequency_error_ppm:.0f} ppm")
+
+
+@logic_case
+async def loss_after_bisection(dut, case, tasks):
+    """A loss of lock after a retune that bisected searches again instead of giving up."""
+    params = scaled(typical(), 0.85, "bands_other_temp")
+    plant = await start(dut, case, tasks, params)
+    history = History()
+    plant.watchers.append(history)
+    if not await cold_lock(dut, case, plant):
+        return
+    at_next_preset(plant, lambda p: setattr(p.loop, "table", "other"))
+    meter = RelockMeter(plant)
+    history.clear()
+    await retune(dut, case, plant, meter, 15, params, picks=False)
+    case.check(history.mid_probes >= 4, "the retune to 15 made no bisection")
+
+    # the oscillator steps 18 % fast, which slips cycles
+    plant.lock_rule.enabled = False
+    history.clear()
+    plant.loop.table = "corner"
+    lost = await wait_for(dut, plant, lambda p: not p.controls["locked"], periods(5.0))
+    case.check(lost, "an 18 % step not seen as a loss of lock")
+    back = await wait_for(dut, plant, lambda p: p.controls["locked"], periods(15.0))
+    plant.lock_rule.enabled = True
+    await wait_for(dut, plant, lambda p: False, periods(3.0))
+    c = plant.controls
+    case.check(history.mid_probes >= 4, f"{history.mid_probes} mid-window probes after the loss")
+    case.check(back and c["gate_en"] and not c["cal_fail"],
+               f"after the loss: locked {c['locked']}, gate {c['gate_en']}, cal_fail {c['cal_fail']}")
+    case.check(abs(plant.loop.frequency_error_ppm) <= 100,
+               f"3 us after the relock: {plant.loop.frequency_error_ppm:.0f} ppm")

@@ -16,13 +16,15 @@ A retune takes these steps:
 4. It takes one short count and shifts the band's stored reach by the offset that this count shows. The check passes when 8N still lies inside the shifted reach, at least a sixteenth of the band's span from either end.
 5. It holds the divider in reset for one cycle with the new N loaded. The preset is then released and the loop enabled at the same edge, so the first fb edge follows the next reference edge by about one period.
 
-When the check fails, or when lock has not come 256 cycles (5.12 us) after the loop was closed, we bisect the bands at mid-window (psel 0) with four short counts. A probe band counts as fast enough when its count reaches 15/16 of the target, which leaves the target near the middle of the band that the bisection ends on. The stored gain of that band sets the trim, and the loop is closed as above. A second time-out after a bisection raises cal_fail and leaves the loop running as it is. A full calibration is only made at power-up or on a write of the recalibrate bit.
+When the check fails, when lock has not come 256 cycles (5.12 us) after the loop was closed, or when a declared lock is lost, we bisect the bands at mid-window (psel 0) with four short counts. Each probe estimates the low end of the band's reach as twice its count less half the band's stored span, and the band is too fast when that estimate is not an eighth of the span below 8N. The search ends on the fastest band that is not too fast, and a band beyond the last counted one is always too fast. For example, with bands of 28 % tuning range 22 % apart and 500 MHz just below the low end of band 14 (500.2 MHz), the search ends on band 15, which spans 410 to 525 MHz. The stored gain of the chosen band sets the trim, and the loop is closed as above. A full calibration is only made at power-up or on a write of the recalibrate bit.
+
+The search gives up and raises cal_fail in two cases: a time-out after a bisection with no lock in between, and a third loss of lock in a row that each came less than 16384 cycles (328 us) after lock was declared. The second case catches a loop railed just outside its band, which slips a cycle too rarely for the lock detector (every 2500 cycles at 400 ppm) and would otherwise be declared locked again after each slip. A lock that holds for 16384 cycles clears the count. After giving up, the loop is left running and the gate stays closed until the next write of N.
 
 The pump trim is code = round(31 ln(Icp / 27.4 uA) / ln 3.037), clamped to 0 to 31, for Icp = 2 pi 2 MHz N / (0.93 x 14 kOhm x Kvco), with Kvco taken from the band's counts over 0.65 V. The RTL compares 256 times the count span with N times a 31-entry threshold table, in five successive-approximation steps.
 
-Lock is judged from the running difference between the fb count and a reference cycle count, which is never cleared. Lock is declared once that difference has stayed the same for 128 cycles (2.56 us), and any change after that is a loss of lock. An oscillator off by 0.8 % or more slips a cycle within every 128, so it is never declared locked (2 % off slips every 50 cycles). Note that a slow frequency step which the loop tracks without slipping a cycle is not a loss of lock. The clock gate opens one cycle after lock is declared and closes one cycle after a loss, and it is always closed one cycle before any band or preset change.
+Lock is judged from the running difference between the fb count and a reference cycle count, which is never cleared. Lock is declared once that difference has stayed the same for 128 cycles (2.56 us), and any change after that is a loss of lock. An oscillator off by 0.8 % or more slips a cycle within every 128, so it is never declared locked (2 % off slips every 50 cycles). A smaller error can be declared locked between its slips, and the gate then opens on it until the search gives up as described above. Note that a slow frequency step which the loop tracks without slipping a cycle is not a loss of lock. The clock gate opens one cycle after lock is declared and closes one cycle after a loss, and it is always closed one cycle before any band or preset change.
 
-An N outside 10 to 20, or one that no counted band reaches, raises cal_fail at once and leaves the loop exactly as it was, locked or not. A write of N while a calibration or retune is under way is stored and read back at once, and the retune to it starts as soon as the current one has closed the loop.
+An N outside 10 to 20, or one that no counted band reaches, raises cal_fail at once and leaves the loop exactly as it was, locked or not. Such an N is read back from DIVIDE but never becomes the goal, so a later search after a loss of lock tunes to the last N that a band held. A write of N during a calibration is stored and read back at once, and the retune to it starts when the calibration ends. A write while a retune has the loop open (from the band choice to the trim) restarts the band choice at once with the new N, since the gate is already closed. If that N has no band, the retune goes back to the last good N.
 
 ## Registers
 

@@ -21,3 +21,23 @@ Switching the oscillator to the other temperature's table while locked moves it 
 ## Relock through a lock time-out close to the limit
 
 With a 6.4 us time-out, a retune whose check passes but whose loop never locks would reach lock only after the time-out, a bisection (1.2 us of preset and four counts of 0.8 us) and a pull-in, about 15.5 us in all. The time-out is now 5.12 us, twice the usual time to lock after the loop closes, and the check now fails a target within a sixteenth of the band's span of either end of its shifted reach, so a band that would rail is bisected at once instead. The lock_timeout case forces this path with fb held 3 % off until the time-out and measures 14.16 us from the write of N, inside the 15 us limit but with little margin.
+
+## A slow slip declared locked again after every slip
+
+A loop railed just outside its band at 400 ppm slips one fb cycle every 2500 reference cycles. The detector declared lock 128 cycles after each slip, the gate reopened, and each lock reloaded the 256-cycle time-out, so the loop was never searched again and cal_fail never rose. A loss of lock after a declared lock now starts the search at once. A lock lost within 16384 cycles (328 us) of being declared counts toward giving up, and the third such loss in a row raises cal_fail with the gate held closed until the next write. A 128-cycle detector can't see an error below 0.78 % before the first slip, so the gate still opens between slips until the search gives up. The slow_slip_gives_up case holds fb 400 ppm fast and 0.5 % slow after the loop closes. It fails on the old RTL (no search, no cal_fail) and passes now, with the gate open for 107 us in all at 400 ppm and 2.1 us at 0.5 %.
+
+## Bisection ended on a band that starts above the target
+
+The 15/16 rule judged a probe only by its mid-window count. With bands at the limits of the plan (28 % tuning range, 22 % apart) and 500 MHz just below the low end of band 14, a count of 37 against the 37.5 threshold sent the search to band 14, so the loop railed 1 % fast or slipped slowly. Each probe now estimates the band's low end from its count and half the stored span, as the check does, and the search ends on the fastest band whose estimate lies an eighth of the span below the target. The margin is twice the check's because a stale table is off in gain too, and the estimate scales the stored span. The bisection_near_band_edge case (slowest band at 410, 412 and 414 MHz, table calibrated 10 % slow) ended on band 14 at 410 and 414 MHz with the old rule and ends on band 15 now.
+
+## A second write waited for the first retune
+
+A write that came while a retune had the loop open waited until that retune had closed the loop. With a stale table both retunes bisect, and two writes 0.2 us apart relocked 16.2 us after the second one. A pending write now restarts the band choice in every open-loop state, and band_cal drops a choice under way when a new one starts. The write_during_bisection case (second write 0.2, 2 and 6 us into a retune that bisects) gives 8.96 us at worst, against 16.22 us before.
+
+## A refused N became the recovery target
+
+A valid N that no band reached raised cal_fail but still overwrote the goal, so a later loss of lock searched for the refused N and the tile clock was lost. The goal is now loaded only when a band holds the requested N, and a refused N during an open-loop retune sends the retune back to the last good N. In the refused_n_then_loss case (N = 20 out of reach, locked at 10, then a 20 % step of the oscillator), the old RTL recovered on band 5, which does not hold 500 MHz, and the new one relocks at N = 10.
+
+## cal_fail after a drift that followed a bisection
+
+The bisected flag was cleared only by a new retune, so a loss of lock long after a retune that had bisected raised cal_fail without a search. It is now cleared when lock is declared. The loss_after_bisection case (lock after a bisection, then an 18 % step) made no search before and now searches and relocks.
