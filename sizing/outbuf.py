@@ -10,6 +10,7 @@ import gmid  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 CORNERS = ("tt", "ss", "ff")
 VDD = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
 
@@ -29,10 +30,18 @@ RING_CM_LOW = 0.45
 RING_SWING_LOW = 0.25
 INPUT_CAP_MAX = 10e-15
 
-# coupling and self-bias: the driver's (wn, wp) and the replica's scale
+# coupling and self-bias: the driver's (wn, wp), its length and the replica's scale
+# The driver and replica are low-threshold devices at their 0.35 um minimum length,
+# because with standard ones Vtn + |Vtp| comes close to vdd at ss and -40 C and the
+# driver's delay then follows the supply. The tables hold no low-threshold PMOS, so its
+# gate capacitance is the standard PMOS's interpolated to 0.35 um (same oxide).
 DRIVER = (8.0, 28.0)
+DRIVER_L = 0.35
 REPLICA_SCALE = 19
-COUPLING_LOSS = 0.10
+# We accept 17 % of swing lost to the driver's gate and keep the 14 um MIM. The 19 um
+# one that 10 % asks for changed the delay by 1 ps and the sensitivity by 0.006 ps/mV
+# in a trial at ss and -40 C.
+COUPLING_LOSS = 0.17
 HIGHPASS_MAX = 10e6
 MIM_CAP_PER_UM2 = 2e-15
 MILLER = 0.3
@@ -97,7 +106,10 @@ def main():
 
     # coupling capacitor, bias resistor and replica
     wn, wp = DRIVER
-    gate = wn * gmid.lookup(NFET, 0.15, "tt", 10)["cgg_w"] + wp * gmid.lookup(PFET, 0.15, "tt", 10)["cgg_w"]
+    pmos_short = gmid.lookup(PFET, 0.3, "tt", 10)["cgg_w"]
+    pmos_long = gmid.lookup(PFET, 0.5, "tt", 10)["cgg_w"]
+    pmos_cgg = pmos_short + (pmos_long - pmos_short) * (DRIVER_L - 0.3) / 0.2
+    gate = wn * gmid.lookup(NFET_LVT, DRIVER_L, "tt", 10)["cgg_w"] + wp * pmos_cgg
     coupling = gate * (1 - COUPLING_LOSS) / COUPLING_LOSS
     side = math.ceil(math.sqrt(coupling / MIM_CAP_PER_UM2))
     bias = 1 / (2 * math.pi * HIGHPASS_MAX * (side * side * MIM_CAP_PER_UM2 + gate))

@@ -36,9 +36,9 @@ XR3b vdd o3p vss sky130_fd_pr__res_high_po w=0.69 l=1.22
 * through about 50 kOhm (corner near 8 MHz), so the duty does not depend on where
 * the CML common mode sits against the driver threshold. XCb balances o3p.
 XCa o3n ga sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCb o3p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XMrp vm vm vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 ad=0.426 as=0.426 pd=3.52 ps=3.52
-XMrn vm vm vr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCb o3p vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XMrp vm vm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.47 l=0.35 ad=0.426 as=0.426 pd=3.52 ps=3.52
+XMrn vm vm vr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCm vm vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XRg vm ga vss sky130_fd_pr__res_high_po w=0.35 l=50
 
@@ -48,8 +48,11 @@ XRg vm ga vss sky130_fd_pr__res_high_po w=0.35 l=50
 XMre vr ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * driver, 28/8 for equal edges into the divider and pin
-XM4p clk ga vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XM4n clk ga vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Low-threshold devices, because with the standard ones Vtn + |Vtp| nearly equals vdd at
+* ss and -40 C, so both sit near threshold at the switching point and the rising edge
+* moved 0.26 ps/mV. The replica above uses the same devices to keep vm on the driver.
+XM4p clk ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XM4n clk ga vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
 Cw_t1 t1 vss 1f
