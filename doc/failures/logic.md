@@ -20,7 +20,7 @@ Switching the oscillator to the other temperature's table while locked moves it 
 
 ## Relock through a lock time-out close to the limit
 
-With a 6.4 us time-out, a retune whose check passes but whose loop never locks would reach lock only after the time-out, a bisection (1.2 us of preset and four counts of 0.8 us) and a pull-in, about 15.5 us in all. The time-out is now 5.12 us, twice the usual time to lock after the loop closes, and the check now fails a target within a sixteenth of the band's span of either end of its shifted reach, so a band that would rail is bisected at once instead. The lock_timeout case forces this path with fb held 3 % off until the time-out and measures 14.16 us from the write of N, inside the 15 us limit but with little margin.
+With a 6.4 us time-out, a retune whose check passes but whose loop never locks would reach lock only after the time-out, a bisection (1.2 us of preset and four counts of 0.8 us) and a pull-in, about 15.5 us in all. The time-out is now 5.12 us, twice the usual time to lock after the loop closes, and the check now fails a target within a sixteenth of the band's span of either end of its shifted reach, so a band that would rail is bisected at once instead. The lock_timeout case forces this path with fb held 3 % off until the time-out and measures 14.26 us from the write of N with the probe rule below (14.16 us with the 15/16 rule), inside the 15 us limit but with little margin.
 
 ## A slow slip declared locked again after every slip
 
@@ -41,3 +41,7 @@ A valid N that no band reached raised cal_fail but still overwrote the goal, so 
 ## cal_fail after a drift that followed a bisection
 
 The bisected flag was cleared only by a new retune, so a loss of lock long after a retune that had bisected raised cal_fail without a search. It is now cleared when lock is declared. The loss_after_bisection case (lock after a bisection, then an 18 % step) made no search before and now searches and relocks.
+
+## Model trim from exact band ends
+
+The model's choose() set the trim from the exact window-end frequencies, while the RTL sets it from counts that each read floor or ceil. For a band of 430 to 568 MHz at N = 10 the RTL can set code 16, 14 or 13 and the model gave 14, and over a few bands this moves the crossover by up to 6.9 %, more than a trim step. choose() now forms every span the counts can read and keeps the code furthest from the exact current, so the bandwidth and margin rows are taken at the worse count phase. On tests/cases/params_typical.json (model) the N = 20 row moves from code 8 to code 9, and the crossover over the locked range moves from 1.95 to 2.05 MHz to 1.89 to 2.12 MHz.
