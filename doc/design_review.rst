@@ -132,8 +132,10 @@ Second review
        (it has no kit passives, so the passive corner does not move it), and the buffer keeps
        46 % duty at 1.6 GHz at ss_125C_1v71. Calibration also walks up from the slowest band
        and stops once a band's low end passes 1 GHz.
-     - Divider maximum-frequency search (dev/divider_fmax.py, schematic), output-buffer bench
-       at 1.6 GHz. The calibration rule is not built yet (logic).
+     - Divider rows at 1.8 GHz at every corner (divider_count_cal, divider_fb_width_cal),
+       above the top of the band that stops calibration (about 1.71 GHz at most with the
+       re-sized ring's 46 % tuning and 17 % steps), and the logic bench's case with the top
+       band beyond the divider's range.
    * - R2.4
      - The clock pin sees more than 1 GHz during presets, band searches and calibration
        (1.11 GHz at mid-window of a band spanning 976 to 1249 MHz, over 1.6 GHz in the top
@@ -221,8 +223,11 @@ arithmetic in Python. The faults below were each shown by such a run.
        declared locked 128 cycles after each slip, and each lock reloads the time-out, so
        the tile is clocked off frequency and no search starts.
      - misses relock, no recovery
-     - A loss of lock after a retune starts the search at once, and lock needs the count
-       held for the whole settling window since the last change.
+     - A loss of a declared lock starts the search at once, and the third short lock in a
+       row raises cal_fail and keeps the gate closed. A count detector cannot see an error
+       under 0.78 % before its first slip, so the gate still opens for up to 107 us in all
+       at 400 ppm before cal_fail. A vctrl window comparator would close that and is not
+       built yet; it stands in the pending list.
      - Logic bench case with the loop stuck 400 ppm and 0.5 % outside its band.
    * - L2
      - The bisection judged a probe by its mid-window count alone, so with 28 % tuning and
