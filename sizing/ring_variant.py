@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Run the ring bench on a few bands with a trial ring built from sizes.
 
-    python3 dev/ring_variant.py RUN_FOLDER NAME BANDS [key=value ...] [v2i=FILE]
+    python3 sizing/ring_variant.py RUN_FOLDER NAME BANDS [key=value ...] [v2i=FILE]
 
 RUN_FOLDER is a ring bench run folder from signoff sim (it holds header.spice). Keys
 that are not given keep the sizes of spice/ring.spice: rl (load length), wm and wx

@@ -24,7 +24,7 @@ fb rose through the NOR's PMOS stack and fell through a single NMOS, so at mid-s
 
 ## Calibration counted above the tested rate
 
-The count row held the divider at 1.2 GHz only, while calibration counts faster than that. It walks up from band 15 and keeps every band up to the first whose low end lies above 1000 MHz, so the fastest rate it counts is the top of the last band kept, or the low end of the band that stops it if that is higher. In the ring bench on the schematic (ring and converter of commit e81dfa0) this is band 3 at ff_n40C_1v89, which spans 985 to 1483 MHz, with band 2 starting at 1116 MHz. At ss_125C_1v71 every band is kept and band 0 tops out at 1045 MHz. At the fast crossing (ff_n40C_1v89 run at 125 C and 1.71 V) band 4 reaches 1177 MHz and band 3 stops the walk from 1005 MHz. The divider's 1.9 GHz at ss_125C_1v71 came from a development bisection with N = 10 and 20 alone (dev/divider_fmax.py), not from a row.
+The count row held the divider at 1.2 GHz only, while calibration counts faster than that. It walks up from band 15 and keeps every band up to the first whose low end lies above 1000 MHz, so the fastest rate it counts is the top of the last band kept, or the low end of the band that stops it if that is higher. In the ring bench on the schematic (ring and converter of commit e81dfa0) this is band 3 at ff_n40C_1v89, which spans 985 to 1483 MHz, with band 2 starting at 1116 MHz. At ss_125C_1v71 every band is kept and band 0 tops out at 1045 MHz. At the fast crossing (ff_n40C_1v89 run at 125 C and 1.71 V) band 4 reaches 1177 MHz and band 3 stops the walk from 1005 MHz. The divider's 1.9 GHz at ss_125C_1v71 came from a development bisection with N = 10 and 20 alone (sizing/divider_fmax.py), not from a row.
 
 The divider bench now also counts N = 10, 15 and 20 at 1.8 GHz, under the rows divider_count_cal and divider_fb_width_cal at every corner. We chose 1.8 GHz as 1483 MHz plus about 20 %, so the row still holds if the band tops rise by that much in a re-sized ring. A uniform shift of the bands moves the counted rate much less, because a band whose low end sits just under 1000 MHz tops out at 1000 MHz times its tuning ratio (at most 1.52 at ff_n40C_1v89). The row is held at the slow corner too, because the divider has no kit passives and the ring runs faster with slow transistors and fast passives than at ss_125C_1v71. During calibration the controller's fb counter is clocked by fb, so fb must stay at least one clk period wide there (556 ps, against about 0.33 ns of minimum pulse width for the kit's sky130_fd_sc_hd__dfrtp_1 at ss_100C_1v60).
 

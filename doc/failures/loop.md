@@ -18,7 +18,7 @@ In the first full run at tt_025C_1v80 the loop was enabled at 40 ns, and a feedb
 
 ## Swap order
 
-The behavioural loop in dev/loop_behavioural.sp locked from a 1 ns phase error with 0.25 ps of wander and -0.27 ppm over its last microsecond (crossover 1.98 MHz, phase margin 60.2 degrees by the same values). Only the detector was swapped in alone (600 ns, within 16 ps of the behavioural step response). The other blocks went into the transistor loop together, because each transistor loop run takes most of an hour, so a fault in the whole loop would not have been traced to one block by a swap. None appeared.
+The behavioural loop of the first development deck locked from a 1 ns phase error with 0.25 ps of wander and -0.27 ppm over its last microsecond (crossover 1.98 MHz, phase margin 60.2 degrees by the same values). Only the detector was swapped in alone (600 ns, within 16 ps of the behavioural step response). The other blocks went into the transistor loop together, because each transistor loop run takes most of an hour, so a fault in the whole loop would not have been traced to one block by a swap. None appeared.
 
 ## Preset read high by an unsettled oscillator
 

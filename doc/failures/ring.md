@@ -76,7 +76,7 @@ More current alone does not buy speed at a fixed MIM share, because wider pairs 
 - The swing at ff_n40C_1v89 is the smallest of the three corners (the loads are at their low corner and the ring runs at 2.5 GHz), and it must stay at 0.25 V or more, which fixes the load resistance and the main pair's gain.
 - The cross-coupled pair's current at the top of the window slows the ring, but lowering it raises the supply sensitivity at ss_125C_1v71 and lowers the swing at ff_n40C_1v89.
 
-Trials ran the ring bench (schematic) on bands 0, 4 and 15, with the ring built by dev/ring_variant.py from the sizes given. The MIM share is from the delay fit over those three bands, at the top of the window, and reads about 0.02 lower than a fit over all 16 bands.
+Trials ran the ring bench (schematic) on bands 0, 4 and 15, with the ring built by sizing/ring_variant.py from the sizes given. The MIM share is from the delay fit over those three bands, at the top of the window, and reads about 0.02 lower than a fit over all 16 bands.
 
 | trial | sizes and converter | band 0 at 1.25 V, ss_125C_1v71 | MIM share, tt_025C_1v80 | least swing, ff_n40C_1v89 | what else moved |
 |---|---|---|---|---|---|
@@ -123,4 +123,4 @@ At the fast process at 125 C and 1.71 V the final netlists read 1.246, with 420 
 
 ## Supply sensitivity with the loads at their low corner
 
-The passives crossing (slow transistors at 125 C and 1.71 V with res_high_po and MIM at their low corner, ring bench on the schematic with the corner's header edited) read a supply sensitivity of 0.21 to 0.27 %/% in every band of ring F1, against 0.07 to 0.11 %/% at ss_125C_1v71. The low-corner resistors raise the constant-gm bias current (8.5 mA from the supply at mid-window against 6.5 mA at ss_125C_1v71, operating point of the final netlists), so the tails ran at a higher density. At gm/ID near 4.2 they needed about 0.45 V, more than the main pair's common source left them at 1.71 V, and their current followed the supply. The tails are now ten 8 um fingers (gm/ID near 5.5) and the converter's diodes 9.67 um, so the mirror ratio, the current and the diode node's pole are unchanged. In a trial of bands 0 and 2 the crossing then read 0.09 and 0.12 %/% (eight fingers gave 0.14 and 0.18), and ss_125C_1v71 read 0.01 %/%. The final ring reads 0.06 to 0.10 %/% at that crossing (ring bench on the schematic, dev/ring_variant.py with the ss_125C_1v71 header taken to the low resistor and capacitor corner). Its band edges overlap by 42 % or more and cover 389 to 1818 MHz, but its least tuning is 24.4 % and its largest Kvco ratio 1.256, against the 28 % and 1.25 that the corners are held to. The other passives crossing, fast transistors at -40 C and 1.89 V with the resistors and MIM at their high corner, reads 257 to 1639 MHz with 62 % least overlap, 50.9 % least tuning and 0.135 %/% supply sensitivity, but a largest Kvco ratio of 1.315, Kvco up to 0.73 of f per volt at mid-window, and a least swing of 0.250 V (same bench and method). The signoff configuration's at key sets temperature, supply and parameters, not the resistor and capacitor corner, so neither case is a row.
+The passives crossing (slow transistors at 125 C and 1.71 V with res_high_po and MIM at their low corner, ring bench on the schematic with the corner's header edited) read a supply sensitivity of 0.21 to 0.27 %/% in every band of ring F1, against 0.07 to 0.11 %/% at ss_125C_1v71. The low-corner resistors raise the constant-gm bias current (8.5 mA from the supply at mid-window against 6.5 mA at ss_125C_1v71, operating point of the final netlists), so the tails ran at a higher density. At gm/ID near 4.2 they needed about 0.45 V, more than the main pair's common source left them at 1.71 V, and their current followed the supply. The tails are now ten 8 um fingers (gm/ID near 5.5) and the converter's diodes 9.67 um, so the mirror ratio, the current and the diode node's pole are unchanged. In a trial of bands 0 and 2 the crossing then read 0.09 and 0.12 %/% (eight fingers gave 0.14 and 0.18), and ss_125C_1v71 read 0.01 %/%. The final ring reads 0.06 to 0.10 %/% at that crossing (ring bench on the schematic, sizing/ring_variant.py with the ss_125C_1v71 header taken to the low resistor and capacitor corner). Its band edges overlap by 42 % or more and cover 389 to 1818 MHz, but its least tuning is 24.4 % and its largest Kvco ratio 1.256, against the 28 % and 1.25 that the corners are held to. The other passives crossing, fast transistors at -40 C and 1.89 V with the resistors and MIM at their high corner, reads 257 to 1639 MHz with 62 % least overlap, 50.9 % least tuning and 0.135 %/% supply sensitivity, but a largest Kvco ratio of 1.315, Kvco up to 0.73 of f per volt at mid-window, and a least swing of 0.250 V (same bench and method). The signoff configuration's at key sets temperature, supply and parameters, not the resistor and capacitor corner, so neither case is a row.
