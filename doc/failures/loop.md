@@ -39,3 +39,7 @@ The ten transistor cycles start from .ic values with the ring kicked from an unb
 ## Correction read at the tenth edge
 
 The first version of the ten-cycle check divided the change of vctrl over the whole ten cycles by the model's. At typical (schematic, before the final ring) that gave -4.6, a wrong sign that was not there: the offset raised vctrl by 1.36 mV at the third reference edge against the model's 1.14 mV, and both then fell back towards zero as the phase error crossed zero, to 0.20 mV and -0.11 mV at the tenth edge. The run in lock also drifted from -3.5 to +45.6 ps, because the transistor ring at the settled vctrl is not exactly at the behavioural table's frequency. The bench now subtracts the run in lock from the offset run, on both sides, and compares the largest change of vctrl over the ten cycles with the model's, which gave 1.19 on the same runs. The count of clock edges read 20 in every period of both runs.
+
+## Whole transistor loop differs from the model during pull-in
+
+At tt_025C_1v80 (schematic, loop bench) the preset level 0.9257 V puts band 3 at 964 MHz by the table, 3.6 % slow, so the run starts with a frequency error as well as the 1 ns phase error. fb then falls behind to 2658 ps at the sixth reference edge, where the model reaches 2446 ps, and that 212 ps is 21.2 % of the first error, over the 20 % that the specification allows. After the tenth edge the two stay within 20 ps. The table itself is right at lock (1000 MHz at 0.9920 V by the table, 0.9923 V in the run), and the settling run, whose oscillator follows the same table, stays within 8.9 % of the model. The difference most likely lies in how the transistor ring and converter follow the large vctrl steps of the first pump pulses, which are 1 to 2.6 ns long. In the first cycle the transistor fb edge came 999.0 ps after the reference edge, as the free run predicted, while the model's came 5.6 ps earlier, since its oscillator follows vctrl at once. No fix has been tried yet.
