@@ -60,6 +60,7 @@ SOURCE_OHM = 200
 PFD_STEP = 10e-12
 PFD_START = 2e-9
 PFD_CYCLES = 2
+PFD_TAIL = 3e-9
 
 # wire loads of the top on the oscillator's nets, and the detector's input on fb
 TOP_LOADS = {"ibias_v2i": 8e-15, "ibias_buf": 8e-15, "vtm": 5e-15, "vtx": 5e-15,
@@ -445,11 +446,18 @@ def curve_voltages():
     return [round(float(v), 6) for v in np.linspace(*WINDOW, CURVE_POINTS)]
 
 
-def add_curves(oscillator, table, name, found, bands, guesses=None):
+def add_curves(oscillator, table, name, found, bands):
+    """found with the inner points of every given band added.
+
+    Each point's time step comes from a straight line between its band's window
+    ends, close enough that no point needs a second run.
+    """
     inner = [v for v in curve_voltages() if v not in WINDOW]
     requests = [(band, v, 1.0, CYCLES) for band in sorted(bands) for v in inner]
     if not requests:
         return found
+    guesses = {(band, v): float(np.interp(v, WINDOW, [found[band, end] for end in WINDOW]))
+               for band, v, _, _ in requests}
     measured = oscillator.sweep(table, name, requests, guesses)
     found = dict(found)
     found.update({(band, v): f for (band, v, _), f in measured.items()})
@@ -769,7 +777,7 @@ def detector_pulse(corner, code):
     vdd = corner.vdd
     period = 1 / REF_HZ
     high = period / 2 - EDGE
-    stop = PFD_START + (PFD_CYCLES - 1) * period + 1e-9
+    stop = PFD_START + (PFD_CYCLES - 1) * period + PFD_TAIL
     lines = corner.start("detector reset pulse with aligned inputs")
     lines += [
         f"Vrefin refi 0 pulse(0 {{vdd}} {PFD_START:g} {EDGE:g} {EDGE:g} {high:g} {period:g})",
@@ -844,13 +852,14 @@ def measure(env, notes=None):
     data["bands"] = band_rows(found, BANDS, WINDOW)
 
     # the same at the other end of the temperature range
-    probe = corner.timed("other", oscillator.sweep, "other", "probe", [(0, MID, 1.0, CYCLES)])
-    scale = probe[0, MID, 1.0] / np.interp(MID, data["bands"][0]["vctrl_v"], data["bands"][0]["f_hz"])
+    here = float(np.interp(MID, data["bands"][0]["vctrl_v"], data["bands"][0]["f_hz"]))
+    probe = corner.timed("other", oscillator.sweep, "other", "probe", [(0, MID, 1.0, CYCLES)], {(0, MID): here})
+    scale = probe[0, MID, 1.0] / here
     guesses = {key: f * scale for key, f in found.items()}
     other_ends = corner.timed("other", window_ends, oscillator, "other", "other_ends", guesses)
     data["bands_other_temp"] = band_rows(other_ends, BANDS, WINDOW)
     other_used = used | {band for band, *_ in bands_in_use(model, data, "other").values()}
-    other = corner.timed("other", add_curves, oscillator, "other", "other_curves", other_ends, other_used, guesses)
+    other = corner.timed("other", add_curves, oscillator, "other", "other_curves", other_ends, other_used)
     data["bands_other_temp"] = band_rows(other, BANDS, WINDOW)
 
     # N = 20 lock point, supply gain and buffer delay there

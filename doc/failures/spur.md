@@ -6,11 +6,11 @@ The first spur bench fixed Kvco at 380 MHz/V, the pump trim at code 16 and vctrl
 
 ## Residual charge read as spur
 
-The static phase offset was set from the nominal pump current at the trim code, which left up to 0.48 fC a cycle in a mismatch sample. The linear fit removes the ramp that this charge builds, but not the staircase under it, so the 50 MHz line rose to -66.8 dBc in that sample against -83.9 dBc in one that happened to cancel. A locked loop has no net charge, so the bench now takes one secant step on the measured charge before the run that gives the ripple, and the residual at typical fell from 0.15 to 0.02 fC.
+The static phase offset was first set from the nominal pump current at the trim code, which left up to 0.48 fC a cycle in a mismatch sample at typical. The linear fit removes the ramp that this charge builds, but not the staircase under it, and the charge lands on C2 first, so the 50 MHz line rose to -66.8 dBc in that sample against -83.9 dBc in one that happened to cancel. A locked loop has no net charge. One secant step on the charge over a single cycle was not enough at ff_n40C_1v89, where the charge is far from linear in the offset and the ring's kick makes it vary by about 0.07 fC from cycle to cycle, and it left 0.81 fC and -59.7 dBc. The bench now averages the charge over two cycles and takes two secant steps before the run that gives the ripple. The residual is then 0.12 fC at ff_n40C_1v89 and within 0.012 fC at typical, mismatch samples included.
 
 ## Divider in every tuning point
 
-With the divider on the clock, every point of the tuning table took 4.6 s instead of 1.2 s, because the TSPC nodes need source stepping at each operating point, and the two tables would have taken about 12 minutes a corner. The tables now run with the buffer's clock-pin load and the top's wire loads alone, and the lock point, the supply gain and the buffer delay run with the divider. The parameter bench prints how far the divider moves the lock frequency (0.05 ppm at typical), so the split stays checked.
+With the divider on the clock, every point of the tuning table took 4.6 s instead of 1.2 s, because the TSPC nodes need source stepping at each operating point, and the two tables would have taken about 12 minutes a corner. The tables now run with the buffer's clock-pin load and the top's wire loads alone, and the lock point, the supply gain and the buffer delay run with the divider. The blocks bench prints how far the divider moves the lock frequency, so the split stays checked (under 0.1 ppm at typical in both runs of the blocks bench there).
 
 ## Buffer delay still settling
 
@@ -18,7 +18,7 @@ The output buffer's driver is AC-coupled and self-biased with a corner near 8 MH
 
 ## Pump currents one operating point at a time
 
-Each operating point of the bias and pump took about 0.6 s from cold, so 64 of them took 38 s. One DC sweep of a code voltage that drives the trim pins now steps through all 32 codes from each solution to the next. In binary order every carry still needed gmin stepping, so the pins follow the code in Gray order, and each sweep takes about 5 s.
+Each operating point of the bias and pump took about 0.6 s from cold, so 64 of them took 38 s. One DC sweep of a code voltage that drives the trim pins now steps through all 32 codes from each solution to the next. In binary order every carry still needed gmin stepping, so the pins follow the code in Gray order.
 
 ## Pump noise analysis would not start
 
