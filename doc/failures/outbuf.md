@@ -24,18 +24,29 @@ With ramp inputs that start at one rail the coupled node took several of its 15 
 
 ## Self-biased driver idling at its switching point
 
-Without a ring signal the coupled node rests at the replica's level, so the driver sits at its switching point. With the bias off that would have cost milliamps and left clk at mid-rail. The replica's NMOS now returns through a 4 um NMOS gated by ibias: with the bias off vm rises to vdd and clk is held low (19 nA from the supply at tt, 76 nA at ff_n40C_1v89, from the outbuf_idle bench on the schematic, which keeps this case as the outbuf_off_supply row). With the bias on and no ring signal, clk rests near 0.36 V and the block draws 1.5 mA, so the divider must be held in reset until the ring runs. The series device raises vm by a few tens of mV, which costs about half a point of duty.
+Without a ring signal the coupled node rests at the replica's level, so the driver sits at its switching point. With the bias off that would have cost milliamps and left clk at mid-rail. The replica's NMOS now returns through a 4 um NMOS gated by ibias: with the bias off vm rises to vdd and clk is held low. The outbuf_idle bench keeps this case as the outbuf_off_supply row. With the low-threshold driver (next section) it reads 28 nA at tt, 510 nA at ss_125C_1v71 and 6 nA at ff_n40C_1v89 on the schematic (build/outbuf/idle_CORNER). The standard-threshold driver gave 68 nA at ss_125C_1v71, so most of the rise there is the off low-threshold PMOS. With the bias on and no ring signal, clk rests between 0.36 and 0.65 V and the block draws 1.5 to 2.1 mA, so the divider must be held in reset until the ring runs. The series device raises vm by a few tens of mV, which costs about half a point of duty.
 
 ## Supply sensitivity at slow and cold
 
-We ran the buffer's bench once at the crossings of the ranges, on the schematic, with its bias mirror fed the current that the bias block itself gives there (a scratch copy of the bench with the 20 uA source as a parameter). At ss and -40 C (1.71 V) the bias gives 14.7 uA, and the buffer missed two rows: 42.0 % duty at 1.2 GHz and 0.42 ps/mV of delay sensitivity. With the bench's own 20 uA at the same crossing the duty is back to 47.3 %, but the sensitivity still reads 0.26 ps/mV against 0.2. Slow devices at -40 C have the highest thresholds, so the self-biased driver switches on the flattest part of the coupled node's edge, and the smaller swing from the lower current makes it worse. This is not mended yet and is listed as not met. The other crossings pass with the bias's own current:
+We ran the buffer's bench once at the crossings of the ranges, on the schematic, with its bias mirror also fed the current that the bias block itself gives there. At ss and -40 C (1.71 V) the bias gives 14.7 uA, and the buffer read 42.0 % duty at 1.2 GHz and 0.42 ps/mV of delay sensitivity. With the bench's own 20 uA at the same crossing the duty was 47.3 %, but the sensitivity still read 0.26 ps/mV against 0.2.
 
-| case | bias current (uA) | duty (%) | delay sensitivity (ps/mV) | delay (ps) | power (mW) |
-|---|---|---|---|---|---|
-| ss, -40 C, 1.71 V, high resistor corner | 14.7 | 42.0 | 0.42 | 307 | 1.71 |
-| same, bench current | 20 | 47.3 | 0.26 | 259 | 2.20 |
-| ff, 125 C, 1.71 V, low resistor corner | 28.4 | 48.8 | 0.092 | 187 | 3.03 |
-| ss, 125 C, 1.71 V, low resistor corner | 29.3 | 46.0 | 0.18 | 235 | 2.78 |
-| ff, -40 C, 1.89 V, high resistor corner | 14.8 | 46.9 | 0.091 | 199 | 2.15 |
+A probe deck with four copies of the buffer (the divider's input stage as load, build/outbuf/probe.sp, not kept in the project) showed where the edge moves at that crossing with 20 uA. Between the plus and minus 1 % supplies the third stage's crossing and ga's crossing of vm each moved by less than 1 ps, but clk moved 7.8 ps, all of it in the driver (117 ps from ga crossing vm to clk at half supply, against 124 ps). With standard devices, Vtn + |Vtp| at ss and -40 C comes close to the 1.71 V supply, so at the switching point both driver devices are barely on. The edge then waits for ga to go well past vm, and that wait shrinks quickly as vdd rises.
 
-The power row holds at the typical corner only, so the 3.03 mW at the hot crossing is shown for the budget and is not a miss.
+The driver and its replica are now low-threshold devices (pfet_01v8_lvt and nfet_01v8_lvt at their 0.35 um minimum length, same widths). In the same probe deck, the low-threshold NMOS alone gave 0.20 ps/mV on the stepped supply, the PMOS alone 0.17 and both 0.125. A wider PMOS (36 um) gave 0.11 but loads the third stage more, so the 28/8 ratio stays. The longer gate is about 75 fF against 40 fF and takes 17 % of the coupled swing. A 19 um coupling MIM, which would bring that back to 10 %, changed the delay by 1 ps, so the 14 um one stays and only the balancing MIM on o3p grows to 7 um. The cost is about 30 ps more delay at tt and ss_125C, more idle current with the bias on, and more leakage with it off at 125 C.
+
+Results of the outbuf bench with this driver, on the schematic, with the circuit of commit 9439f6c (run folders under build/outbuf/):
+
+| case | bias current (uA) | duty (%) | delay sensitivity (ps/mV) | delay (ps) | power (mW) | run |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 20 | 49.2 | 0.071 | 241 | 2.75 | tt_025C_1v80 |
+| ss_125C_1v71 | 20 | 48.7 | 0.122 | 293 | 2.37 | ss_125C_1v71 |
+| ff_n40C_1v89 | 20 | 49.5 | 0.054 | 197 | 3.29 | ff_n40C_1v89 |
+| ss, -40 C, 1.71 V | 20 | 51.0 | 0.128 | 249 | 2.26 | x_ss_n40C_1v71 |
+| ss, -40 C, 1.71 V, bias block's current | 14.7 | 47.6 | 0.107 | 273 | 1.81 | x_ss_n40C_1v71_i |
+| ff, 125 C, 1.71 V, low passives | 20 | 51.7 | 0.093 | 236 | 2.86 | x_ff_125C_1v71 |
+
+With the bias block's own 14.7 uA the buffer now meets its duty and sensitivity rows at the cold crossing as well. The slow and cold crossing is kept as two rows (outbuf_delay_sensitivity_cold and outbuf_duty_cold) on the ss_125C_1v71 corner at -40 C. The power row holds at the typical corner only, so the figures elsewhere are shown for the budget. The delay stays under the 340 ps that the ripple budget allows the buffer. The 14.7 uA case is run with a scratch copy of the bench whose 20 uA source is a parameter, since the bench itself feeds 20 uA. The other two crossings with the bias's own current (ss at 125 C with low passives, 29.3 uA, and ff at -40 C and 1.89 V with high passives, 14.8 uA) were run only with the earlier standard-threshold driver, where they passed.
+
+## Leakage with the bias off at ff, 125 C
+
+The outbuf_idle bench at ff, 125 C and 1.71 V with low passives (build/outbuf/idle_ff_125C_1v71, schematic) reads 15.1 uA from the supply with the bias off, against the 1000 nA of the outbuf_off_supply row, which is judged at the three corners only. The off driver PMOS, whose gate sits at vdd, leaks into the NMOS that holds clk low. The standard-threshold driver gave 3.08 uA there (build/bias/x_outbuf_idle_ff_125C_1v71), also over, and the low-threshold one raises it about five times. At ss, -40 C and 1.71 V the same bench reads 0.38 nA. This is not mended yet and is listed as not met.
