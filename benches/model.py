@@ -32,11 +32,12 @@ PRESET_RELEASE = 40e-9
 LOOP_ENABLE = 60e-9
 
 # transistor runs: the divider leaves reset first and its first fb edge follows on
-# the next clock, so the loop is enabled only after that edge. The ring needs about
-# 5 ns to start from its kick, and the TSPC divider must not leave reset before then.
+# the next clock, so the loop is enabled only after that edge. The ring needs 5 ns
+# (tt) to 13 ns (ss) to start from its kick, and the TSPC divider must not leave
+# reset before then.
 DIVIDER_RELEASE = 50e-9
 ENABLE_AFTER_FB = 1.0e-9
-CYCLES_RELEASE = 10e-9
+CYCLES_RELEASE = 30e-9
 
 # The envelope counts as decayed once the model's phase error stays within this share
 # of its first swing. Without the model the runs use the fixed span below.

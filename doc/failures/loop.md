@@ -34,7 +34,7 @@ To save time we tried the settling run with a larger maximum step. Against the 2
 
 ## Divider released before the ring had started
 
-The ten transistor cycles start from .ic values with the ring kicked from an unbalanced state. With the divider released at 2 ns, as the old loop bench did, fb rose at the release and stayed high for 7 ns, and no second fb edge came within 41 ns. The ring gave its first clock edge only at 5.3 ns, so the TSPC counter left reset with no clock, and its state was not the loaded one. The divider now leaves reset at 10 ns, and the bench checks that the two fb edges it locks to are one division apart. At typical the ten cycles then counted 20 clock edges in every period.
+The ten transistor cycles start from .ic values with the ring kicked from an unbalanced state. With the divider released at 2 ns, as the old loop bench did, fb rose at the release and stayed high for 7 ns, and no second fb edge came within 41 ns. The ring gave its first clock edge only at 5.3 ns, so the TSPC counter left reset with no clock, and its state was not the loaded one. The divider then left reset at 10 ns, which served at typical, where the ten cycles counted 20 clock edges in every period. At ss_125C_1v71 the ring's first clock edge came only at 13.1 ns, and the same failure came back (fb high from 10.1 to 21.5 ns, no second edge). The divider now leaves reset at 30 ns, and the bench checks that the two fb edges it locks to are one division apart.
 
 ## Correction read at the tenth edge
 
