@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Converter sizes: current split law, degeneration and reference resistors, mirror devices."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -24,6 +25,15 @@ RING_TOTAL = 4.46e-3         # three stages, 8.0 mW from 1.8 V
 PAIR = 70e-6                 # both sides of the degenerated pair
 LINEAR_SHARE = 0.58          # fraction of one side's current steered at the window's ends
 CROSS_FLOOR = 25e-6          # fixed cross current
+
+# bias line filters
+FILTER_POLE = 25e3
+MIM_DENSITY = 2e-15          # F/um^2, cap_mim_m3_1
+SINK_MIM_SIDE = 110.0
+PMOS_MIM_SIDE = 80.0
+SINK_GATE_WIDTH = 19 * 16.0  # XMsa, XMsb, XMsx at L = 1
+PMOS_GATE_WIDTH = 19 * 10.0  # XMpt, XMpr at L = 2
+KT = 1.380649e-23 * 300
 
 # res_high_po, w = 0.35 um
 SHEET = 325.0
@@ -85,6 +95,21 @@ def main():
     # PMOS diode of the cross current, wide for headroom above the pair
     w_px = gmid.width_for("pfet_01v8", 0.5, "tt", 12, cross_mid)
     print(f"cross PMOS L=0.5: W {w_px:.1f} um at {cross_mid * 1e6:.0f} uA")
+
+    # Bias line filters. The pole sits far below the 1.4 to 2.6 MHz loop bandwidth and
+    # must be the same on both lines: the bias's noise reaches vtm through pb and vtx
+    # through the sinks, and the two moves only cancel in the ring while they match.
+    # The sink line's resistor noise reaches vtx with no such cancellation, so that
+    # line gets the larger MIM and the smaller resistor.
+    for name, side, gates in (
+            ("sink", SINK_MIM_SIDE, SINK_GATE_WIDTH * gmid.lookup("nfet_01v8", 1.0, "tt", 24)["cgg_w"]),
+            ("PMOS", PMOS_MIM_SIDE, PMOS_GATE_WIDTH * gmid.lookup("pfet_01v8", 2.0, "tt", 10)["cgg_w"])):
+        total = MIM_DENSITY * side ** 2 + gates
+        r_filter = 1 / (2 * math.pi * FILTER_POLE * total)
+        noise = math.sqrt(4 * KT * r_filter / (1 + (1e5 / FILTER_POLE) ** 2))
+        print(f"{name} line: {total * 1e12:.1f} pF with the gates, R {r_filter / 1e3:.0f} kOhm, "
+              f"l = {res_length(r_filter):.0f} um, tau {r_filter * total * 1e6:.1f} us, "
+              f"resistor noise at 100 kHz {noise * 1e9:.0f} nV/rtHz")
 
 
 if __name__ == "__main__":

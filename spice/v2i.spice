@@ -3,15 +3,26 @@
 
 * input diode, 20 uA, and 5 uA unit sinks at 16 um so they saturate near 80 mV
 XMd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMsp pb ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMsa sa ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=7 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; gm/ID near 24, holds its 35 uA down to about 80 mV at ss and -40 C
-XMsb sb ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMsx px ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; cross-current floor, 25 uA
+XMsp pb ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; gate stays on ibias, its filter is the one on pb
+XMsa sa ibias_lp vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=7 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; gm/ID near 24, holds its 35 uA down to about 80 mV at ss and -40 C
+XMsb sb ibias_lp vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMsx px ibias_lp vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; cross-current floor, 25 uA
 
 * PMOS reference, 10 uA a unit
 XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMpr vr pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMpt vtm pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 180 uA, sum of the two diodes
+XMpr vr pb_lp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMpt vtm pb_lp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 180 uA, sum of the two diodes
+
+* bias line filters, both poles near 25 kHz
+* The bias's own noise reaches vtm through pb and vtx through the sinks, and the two
+* moves nearly cancel in the ring's frequency. The poles must stay equal to keep that,
+* so XMsp is fed ahead of the filter and pb is filtered after it. The resistors carry
+* only gate current, but both lines start from zero at pwr_en and the tails need
+* about 85 us to settle at ss_125C_1v71, so the sequencer must wait that long.
+XRfn ibias ibias_lp vss sky130_fd_pr__res_high_po w=0.35 l=267  ; 249 kOhm with 25.6 pF, smaller than on pb because its noise reaches vtx uncancelled
+XCfn ibias_lp vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110  ; 24 pF
+XRfp pb pb_lp vss sky130_fd_pr__res_high_po w=0.35 l=464  ; 431 kOhm with 14.8 pF
+XCfp pb_lp vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=80  ; 12.8 pF to vdd, the sources' rail
 
 * Steering centre: 10 uA through res_high_po on top of an lvt diode. It does not move
 * with vdd, and the diode's fall with temperature offsets the rise of I*R at ss_125C.
@@ -39,4 +50,6 @@ Cw_vq vq vss 2f
 Cw_sa sa vss 4f
 Cw_sb sb vss 4f
 Cw_px px vss 3f
+Cw_ibias_lp ibias_lp vss 4f
+Cw_pb_lp pb_lp vss 4f
 .ends v2i

@@ -36,6 +36,21 @@ Schematic of bias, converter, ring and buffer at commit 9ae9420, each corner at 
 
 The checks in the same runs: Gamma moved by 0.4 to 1.3 % of its peak when the kick doubled, the on kicks matched Gamma at op to 0.8 to 4 % of its rms, the held stage predicted the vtm and vtx nudges at 1.05 to 1.06 and 0.99 to 1.01 of their simulated steps, and the fit missed by 19 to 23 % at its worst point. The tail bias carries 98 % of the weighted noise at both offsets. A corner took 147 to 203 s on one thread while the machine ran six to seven other simulations.
 
+### Tail-bias noise by path
+
+Each generator's noise on vtm and vtx goes through the two line gains on its own, so the tail-bias term can be split by path. The table gives the shares of the whole weighted sum for the schematic at commit b4f91be, tt_025C_1v80, band 3 at 0.979 V (the N = 20 lock point). The static lines carry no control signal: ibias into the sinks, and pb into XMpt and XMpr. The control path is the diodes XMdx and XMdm with the copy XMcx, and the cross-current mirror XMpx and XMpo.
+
+| path | 100 kHz | 1 MHz |
+|---|---|---|
+| reference sink and its diode (XMsp, XMpb), static | 29.8 % | 39.7 % |
+| drains of the sinks XMsa, XMsb, XMsx, static | 10.0 % | 12.6 % |
+| bias core, XMd, XMpt and XMpr, static | 1.5 % | 3.3 % |
+| control diodes XMdx, XMdm, XMcx | 52.8 % | 35.9 % |
+| cross-current mirror XMpx, XMpo | 4.3 % | 5.9 % |
+| rest of the converter, and the ring's own devices | 1.6 % | 2.6 % |
+
+The static lines give 41 % at 100 kHz and 56 % at 1 MHz, and the control path 57 % and 42 %. Note that the bias core hardly shows. Its noise moves ibias, which raises every sink at once: vtm rises through XMsp and pb, vtx through XMsx, and the two lines pull the frequency in opposite directions. The net is under 1 % of the sum, where either line alone would carry 74 to 131 % of it. XMsp's own noise reaches only pb, so it gets no such help.
+
 ## Failures on the way
 
 ### Last kick of the linearity run misread
@@ -64,4 +79,42 @@ The tail bias's noise falls off above a few megahertz, where the tails' gate cap
 
 ### Ring over its phase-noise budget
 
-The estimate misses the ring's budget of -91 dBc/Hz at 1 MHz by 13.2 to 14.4 dB, worst at ff_n40C_1v89, and its 100 kHz budget of -60.5 dBc/Hz by 9.2 to 11.4 dB. About 98 % of it comes from the tail bias: 1/f noise of the converter's diodes and reference sink (XMdx, XMdm, XMsp, with the white noise of XMsp close behind at 1 MHz) and of the bias core (Xmn1), which every tail copies at once, each at about eight times the diode's width. The ring's own devices give about 2 %. The fix belongs to the converter and the bias (longer mirror devices, whose 1/f current noise falls as 1/L^2 at a fixed current, a smaller mirror ratio, or source degeneration). A filter on vtm and vtx helps only above its pole, which must stay well above the 2 MHz loop bandwidth.
+Without the bias line filters, the estimate misses the ring's budget of -91 dBc/Hz at 1 MHz by 13.2 to 14.4 dB, worst at ff_n40C_1v89, and its 100 kHz budget of -60.5 dBc/Hz by 9.2 to 11.4 dB. About 98 % of it comes from the tail bias, which every tail copies at once at about eight times the diode's width. By path (see Tail-bias noise by path) the static lines give 41 to 56 %, mostly the reference sink XMsp and its diode XMpb, and the control diodes XMdx, XMdm and XMcx give 36 to 53 %. The ring's own devices give about 2 %. A filter on vtm and vtx would help only above its pole, which must stay well above the 2 MHz loop bandwidth, so we filter the static lines instead (below). The control diodes need longer mirror devices, whose 1/f current noise falls as 1/L^2 at a fixed current, or a smaller mirror ratio.
+
+### Filtered bias lines
+
+The static lines can be low-passed inside the converter, because they carry only gate current: a res_high_po in series with the gate line and a MIM to the devices' own rail. We tried four forms at tt_025C_1v80, band 3 at 0.979 V, each on a copy of commit b4f91be, run by `signoff sim` with a scratch configuration whose command bench (bias, v2i, ring, outbuf) calls `measure` in benches/ringnoise.py. The phase noise is an estimate at 1 GHz from the fitted parameters, with the direct level in parentheses. The random-jitter estimate comes from `python3 -m armoredring.model` on the parameter file of the model bench's tt_025C_1v80 run, with the new ring_noise entry put in, worst over N = 10 to 20.
+
+| form | L at 100 kHz (dBc/Hz) | L at 1 MHz (dBc/Hz) | random jitter, estimate (ps) | kept |
+|---|---|---|---|---|
+| no filter | -50.5 (-51.1) | -77.4 (-77.0) | 29.1 | |
+| A: all four sinks and pb, 5 pF each, 75 kHz | -49.2 (-50.9) | -78.1 (-78.5) | 25.1 | no |
+| B: as A with 12.8 pF, 25 kHz | -50.9 (-50.2) | -79.1 (-79.2) | 23.2 | no |
+| C: XMsp ahead of the filter, 12.8 pF, 25 kHz | -51.0 (-50.5) | -79.1 (-79.2) | 23.2 | no |
+| D: as C with 24 pF on the sink line | -51.4 (-51.2) | -79.3 (-79.2) | 22.9 | yes |
+
+Form A fails the bench. Above its 75 kHz pole the filtered noise falls as 1/f^2, so the weighted sum is no longer white plus 1/f and the fit missed by 55 %, over the 50 % guard (its figures above were read with the guard opened). Its 300 kOhm resistors also put more 4kTR on the gates at 100 kHz than they took away. Forms B and C have a pole at 25 kHz and a 12.8 pF MIM on each line. The reference sink's share at 1 MHz drops to nothing, but at 100 kHz the resistor on the sink line takes a third of the sum. In B the bias core also loses part of its cancellation (from 0.6 to 5.5 % of the sum at 100 kHz), because its noise reaches vtm through two poles (the sink line, then pb) and vtx through one. C feeds XMsp ahead of the sink filter, so both paths see one pole each. D keeps that and gives the sink line 24 pF and 249 kOhm, because that resistor's noise reaches vtx with nothing to cancel it. The two poles must stay equal, and they track over the corners, since each is a res_high_po against a MIM that holds most of the capacitance.
+
+Form D is in the converter, sized in sizing/v2i.py. The operating point of bias, converter and ring is the same with it as without it to within 1e-8 % (vtm, vtx and all six tail currents, band 3 at 0.6, 0.979 and 1.25 V at tt_025C_1v80, band 0 at 0.6, 0.763 and 1.25 V at ss_125C_1v71), because the kit's devices draw no gate current here, and f0 at the lock points moved by 1 ppm. The ring bench at tt_025C_1v80 with its two crossings gives every row as before to within 0.2 %, the one already missed among them (Kvco linearity at the slow and cold crossing, 1.280) included. It was not rerun at ss_125C_1v71 or ff_n40C_1v89. The table compares the deck with and without it at the N = 20 lock points of tt_025C_1v80 and ff_n40C_1v89 (band 6 at 0.904 V).
+
+| corner | L at 100 kHz, without | with | L at 1 MHz, without | with |
+|---|---|---|---|---|
+| tt_025C_1v80 | -50.5 (-51.1) | -51.4 (-51.2) | -77.4 (-77.0) | -79.3 (-79.2) |
+| ff_n40C_1v89 | -49.1 (-49.6) | -49.8 (-49.5) | -76.6 (-76.2) | -78.2 (-78.2) |
+
+With the filter in, the control diodes XMdx, XMdm and XMcx give 53 to 55 % of the sum at 100 kHz and 59 to 64 % at 1 MHz, the sink drains 9 to 10 % and 18 to 21 %, and the filter resistors 27 to 30 % and about 2 %. The ring stays 11.7 to 12.8 dB over its budget at 1 MHz and 9.1 to 10.7 dB at 100 kHz, worst at ff_n40C_1v89.
+
+The price is start-up. Both filtered lines start from zero when pwr_en is asserted. A transient of bias, converter and the six tails from pwr_en gives these settling times of the slower tail:
+
+| corner | within 1 % | within 0.1 % |
+|---|---|---|
+| tt_025C_1v80, no filter | 0.3 us | 0.9 us |
+| tt_025C_1v80 | 51 us | 68 us |
+| ss_125C_1v71 | 64 us | 84 us |
+
+The sequencer waits 64 reference cycles (1.28 us) after pwr_en before the cold calibration, and at that point the filtered tails carry no current yet. With this filter the wait must be about 90 us (4500 cycles, more than its 9-bit timer holds), or the calibration counts a ring that has not started.
+
+### Longer control diodes and tails
+
+XMdx, XMdm, XMcx and the ring's tails were tried at L = 1.5 um with 1.5 times the width (2.25 times the gate area at the same mirror ratio), without the filter, on a copy of commit b4f91be at tt_025C_1v80, band 3 at 0.979 V. The estimate was -52.0 (-52.6) dBc/Hz at 100 kHz and -78.5 (-77.8) dBc/Hz at 1 MHz, and 26.1 ps of random jitter (model estimate). The line gains moved (2.77 and -3.37 GHz/V against 3.26 and -2.92), and the bias core's cancellation with them, so it came back at 17 to 23 % of the sum. It was not kept: it changes the ring's tails, so the ring bench rows at the three corners and the vtm and vtx poles must be rerun first, and they were not.
+
