@@ -8,7 +8,9 @@
 // stored gain. A write of N while the loop is open restarts the band choice.
 
 module pll_seq #(
-    parameter int STARTUP = 64,
+    // The converter's filtered bias lines take about 84 us to settle within 0.1 % at
+    // ss_125C_1v71 after pwr_en, so the first count waits 100 us.
+    parameter int STARTUP = 5000,
     parameter int PRESET  = 60,
     parameter int TIMEOUT = 256,
     parameter int PROVE   = 16384
@@ -79,7 +81,7 @@ module pll_seq #(
     } state_t;
 
     state_t      state;
-    logic [8:0]  timer;
+    logic [12:0] timer;
     logic        waiting;
     logic        high_end;
     logic [3:0]  cal_band;
@@ -208,7 +210,7 @@ module pll_seq #(
                     OFF: begin
                         pwr_en <= 1'b1;
                         busy   <= 1'b1;
-                        timer  <= 9'(STARTUP);
+                        timer  <= 13'(STARTUP);
                         state  <= POWER;
                     end
 
@@ -231,7 +233,7 @@ module pll_seq #(
                                 low_count <= count_value;
                                 high_end  <= 1'b1;
                                 psel      <= PSEL_HIGH;
-                                timer     <= 9'(PRESET);
+                                timer     <= 13'(PRESET);
                                 state     <= CAL_SETTLE;
                             end else begin
                                 store_high <= 1'b1;
@@ -244,7 +246,7 @@ module pll_seq #(
                                     cal_band <= cal_band - 4'd1;
                                     band     <= cal_band - 4'd1;
                                     psel     <= PSEL_LOW;
-                                    timer    <= 9'(PRESET);
+                                    timer    <= 13'(PRESET);
                                     state    <= CAL_SETTLE;
                                 end
                             end
@@ -287,7 +289,7 @@ module pll_seq #(
                         strikes    <= '0;
                         trim_start <= 1'b1;
                         waiting    <= 1'b0;
-                        timer      <= 9'(PRESET);
+                        timer      <= 13'(PRESET);
                         state      <= SETTLE;
                     end
                     SETTLE:
@@ -317,11 +319,11 @@ module pll_seq #(
                             probe_code <= 4'd15;
                             probe_bit  <= 4'd8;
                             waiting    <= 1'b1;
-                            timer      <= 9'(PRESET);
+                            timer      <= 13'(PRESET);
                         end else if (timer == 0) begin
                             band    <= probe_code & ~probe_bit;
                             waiting <= 1'b0;
-                            timer   <= 9'(GUARD);
+                            timer   <= 13'(GUARD);
                             state   <= BISECT_COUNT;
                         end
                     end
@@ -340,7 +342,7 @@ module pll_seq #(
                                 band       <= (probe_fast ? probe_code : band) & ~(probe_bit >> 1);
                                 probe_code <= probe_fast ? probe_code : band;
                                 probe_bit  <= probe_bit >> 1;
-                                timer      <= 9'(GUARD);
+                                timer      <= 13'(GUARD);
                             end
                         end
                     TRIM:
@@ -357,7 +359,7 @@ module pll_seq #(
                             div_rst <= 1'b0;
                             preset  <= 1'b0;
                             loop_en <= 1'b1;
-                            timer   <= 9'(TIMEOUT);
+                            timer   <= 13'(TIMEOUT);
                             state   <= LOOP;
                         end
 
@@ -378,7 +380,7 @@ module pll_seq #(
                         end else
                             held <= '0;
                         if (locked || hold)
-                            timer <= 9'(TIMEOUT);
+                            timer <= 13'(TIMEOUT);
                         if (pending_cal) begin
                             if (!gate_en)
                                 start_calibration();
@@ -434,7 +436,7 @@ module pll_seq #(
         high_end    <= 1'b0;
         pending_cal <= 1'b0;
         busy        <= 1'b1;
-        timer       <= 9'(PRESET);
+        timer       <= 13'(PRESET);
         state       <= CAL_SETTLE;
     endtask
 

@@ -13,9 +13,13 @@ import cocotb
 from armoredring.model import calibration_table, choose, trim_code
 from armoredring.params import load
 from armoredring.relock import (
+
     CONTROL, COUNT, DIVIDE, PERIOD_PS, SETTING, STATUS, Plant, RelockMeter, bus_read,
     bus_write, every_pair, params_path, relock, reset, wait_for,
 )
+
+# pll_seq waits this long after pwr_en before its first count
+STARTUP_CYCLES = 5000
 
 PERIOD_S = PERIOD_PS * 1e-12
 RELOCK_LIMIT_US = 15.0
@@ -532,7 +536,7 @@ async def feedback_counts(dut, case, tasks):
         plant.fb_source = Train(factor * reference, 0.37)
         tasks.append(cocotb.start_soon(plant.run()))
         await reset(dut)
-        await wait_for(dut, plant, lambda p: False, 260)
+        await wait_for(dut, plant, lambda p: False, STARTUP_CYCLES + 260)
         count = await bus_read(dut, COUNT)
         expected = factor * 80
         counts[factor] = count

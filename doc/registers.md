@@ -6,7 +6,7 @@ pll_ctrl runs the loop from the 50 MHz reference. After reset it powers the anal
 
 Every frequency is measured by counting fb edges against a window of reference cycles, with the divider set to 10. fb is counted in its own clock domain by a Gray counter and sampled on the falling reference edge through two flops, because in lock fb's edge sits on the rising one. A long window of 80 cycles (1.6 us) gives a count of f x 160 ns, so 1000 MHz reads 160 and the target for N reads 8N. A short window of 40 cycles gives half that.
 
-Cold calibration presets vctrl to the low and then the high end of the window (psel 1, then 2) in band 15, waits 60 cycles (1.2 us) and takes a long count at each end. It then moves to band 14, and so on toward band 0, and stops after the first band whose low count is above 160. The table holds a low and a high count for each counted band, and the gain of a band is its high count minus its low count.
+After pwr_en rises, the sequencer waits 5000 cycles (100 us) before its first count, because the converter's filtered bias lines take about 84 us to settle within 0.1 % at ss_125C_1v71. Cold calibration then presets vctrl to the low and then the high end of the window (psel 1, then 2) in band 15, waits 60 cycles (1.2 us) and takes a long count at each end. It then moves to band 14, and so on toward band 0, and stops after the first band whose low count is above 160. The table holds a low and a high count for each counted band, and the gain of a band is its high count minus its low count.
 
 A retune takes these steps:
 
