@@ -1,6 +1,6 @@
 # Control sequence rules
 
-The controller (pll_ctrl, SystemVerilog, clocked by the 50 MHz reference) is not built yet. The rules below are fixed now because the analog blocks and the benches already depend on them, and the logic bench will hold the controller to them. Each rule carries the case that made it necessary.
+The controller (pll_ctrl, SystemVerilog under rtl/, clocked by the 50 MHz reference) follows the rules below, and its self-checking bench holds it to them. Each rule carries the case that made it necessary. The counts, windows and thresholds that the RTL uses are given in the Controller section of the datasheet.
 
 ## Cold start and calibration
 
@@ -10,7 +10,7 @@ Calibration walks upward in frequency, from band 15 (the slowest) towards band 0
 
 ## Retune
 
-A retune picks the band whose stored reach holds the new target with the most margin, sets N and the pump trim, presets vctrl to mid-window, checks the frequency with one count, and closes the loop. A target that no band reaches, or an N outside 10 to 20, raises cal_fail and leaves the loop on its last good setting.
+A retune picks the band whose stored reach holds the new target with the most margin, sets N and the pump trim, presets vctrl to the preset level nearest the target's voltage in that band, checks the frequency with one count, and closes the loop. A target that no band reaches, or an N outside 10 to 20, raises cal_fail and leaves the loop on its last good setting.
 
 When the check count or the lock time-out fails (the table is stale, for example after the die warmed up since cold start), we do not repeat the full calibration. vctrl is held at mid-window and the bands are searched by bisection with four counts (about 5.2 us), keeping the stored Kvco. A full calibration of 16 bands at two presets takes over 40 us, which alone breaks the 15 us relock limit. The relock case in the model must include a retune whose table was taken at the other end of the temperature range.
 
@@ -20,4 +20,4 @@ Lock is judged from a running difference between the fb count and the reference 
 
 ## Clock gate
 
-The output buffer drives the divider and the tile's clock pin. During a preset, a band search or a calibration the output frequency can be well above 1000 MHz (band 2 spans 809 to 1135 MHz at tt_025C_1v80, and band 0 reaches 2.19 GHz at ff_n40C_1v89 in the ring bench on the schematic). The tile's clock is therefore taken through a glitch-free gate after the divider tap. The gate is closed before any preset or band change and opened only once lock is declared, so the clock stops during a retune. The gate is not built yet.
+The output buffer drives the divider and the tile's clock pin. During a preset, a band search or a calibration the output frequency can be well above 1000 MHz (band 0 reaches 2.53 GHz at the top of the window at ff_n40C_1v89, ring bench on the schematic). The tile's clock is therefore taken through a glitch-free gate after the divider tap. The gate is closed before any preset or band change and opened only once lock is declared, so the clock stops during a retune. The gate enable is built in the controller. The gate cell itself is not built yet.

@@ -1,6 +1,6 @@
 # armoredring datasheet
 
-armoredring is a tile clock generator for SKY130 at 1.8 V plus or minus 5 % over -40 to 125 C. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 10 to 20, giving 500 to 1000 MHz, and it retunes whenever the tile's voltage and frequency controller writes a new N. Every figure on this page is from the schematic (transistors with junction areas and estimated wire loads); nothing is drawn or extracted yet, and no figure comes from the phase-domain model, which is not built yet.
+armoredring is a tile clock generator for SKY130 at 1.8 V plus or minus 5 % over -40 to 125 C. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 10 to 20, giving 500 to 1000 MHz, and it retunes whenever the tile's voltage and frequency controller writes a new N. The analog figures on this page come from the schematic (transistors with junction areas and estimated wire loads), the loop's bandwidth, margin, relock time and jitter from the phase-domain model fed by those schematic simulations, and each figure names its run. Nothing is drawn or extracted yet.
 
 ## Signal path
 
@@ -10,19 +10,22 @@ armoredring is a tile clock generator for SKY130 at 1.8 V plus or minus 5 % over
                 |                                                                    v
                 +------------ fb <--------- divider (n[4:0], rst) <------------------+
  bias: constant-gm currents for v2i and outbuf, V/R pump reference iref, buffered preset vref
+ pll_ctrl (rtl/, clocked by ref): band, trim, n, preset, psel, enables, lock and cal_fail
 ```
 
-The loop is type II and third order, with R = 14 kOhm, C1 = 21 pF and C2 = 1.6 pF (b = C1/C2 = 13). The crossover sits near 0.93 Icp R Kvco / (2 pi N), about 2 MHz with Icp near 50 uA and Kvco near 0.38 f per volt, where the phase margin is 60 degrees. vctrl is referenced to vss and used between 0.6 and 1.25 V at every corner.
+The loop is type II and third order, with R = 14 kOhm, C1 = 21 pF and C2 = 1.6 pF (b = C1/C2 = 13). The crossover sits near 0.93 Icp R Kvco / (2 pi N), and the controller sets the pump current from N and the gain it measured in the chosen band so that the crossover lands near 2 MHz, where the phase margin is about 60 degrees. The ring's gain at mid-window is 0.49 to 0.57 of f per volt at tt_025C_1v80, 0.40 to 0.47 at ss_125C_1v71 and 0.60 to 0.69 at ff_n40C_1v89 (ring bench, schematic), above the 0.38 that the loop was first planned for, and the pump trim absorbs the difference. vctrl is referenced to vss and used between 0.6 and 1.25 V at every corner.
+
+The continuous-time margin ignores the detector's sampling. The model also computes the margin of the sampled loop exactly (z-domain), which is about 1 degree lower at a crossover of 1/25 of the reference. The common rule of a half-period delay would put it 7 degrees lower, but it does not describe a charge pump whose correction arrives at the sampling edge.
 
 ## Blocks
 
 | cell | function | notes |
 |---|---|---|
-| ring | three differential stages with res_high_po loads and a cross-coupled pair, 4-bit binary MIM bank | tuned by steering tail current from the cross-coupled pair into the main pair |
-| v2i | vctrl to the two tail-gate voltages vtm and vtx | degenerated lvt pair, fixed sum of the two currents, supply-independent mid-window reference |
-| bias | constant-gm core with start-up, iref as a fraction of vdd over a res_high_po matched to the filter's, buffered preset vref | psel 00 and 11 mid-window, 01 low end, 10 high end |
-| outbuf | three current-mode stages with res_high_po loads, AC coupling into one self-biased CMOS driver | drives the divider and the clock pin |
-| divider | TSPC down-counter that loads N - 1, with registered terminal count and borrows | fb retimed by clk, divides correctly to 1.9 GHz at ss_125C_1v71 |
+| ring | three differential stages with res_high_po loads and a cross-coupled pair, 4-bit binary MIM bank | tuned by steering tail current from the cross-coupled pair into the main pair; band 0 reaches 1.21 GHz at the top of the window at ss_125C_1v71 |
+| v2i | vctrl to the two tail-gate voltages vtm and vtx | degenerated lvt pair, fixed sum of the two currents, supply-independent steering centre, static bias lines low-passed near 25 kHz |
+| bias | constant-gm core with start-up, iref as 9/20 of vdd over a res_high_po matched to the filter's, buffered preset vref | psel 0 and 3 mid-window, 1 low end, 2 high end |
+| outbuf | three current-mode stages with res_high_po loads, AC coupling into one lvt CMOS driver | drives the divider and the clock pin |
+| divider | TSPC down-counter that loads N - 1, with registered terminal count and borrows | fb retimed by clk, divides exactly by N at 1.8 GHz at every corner |
 | pfd | tristate detector from static flops with a delayed reset | en low holds both flops in reset |
 | cp | current-steering pump, cascoded sources, dump node held by a follower, 5-bit geometric trim | about 3.9 % steps over 3.04 to 1 |
 | lpf | R in series with C1, C2 in shunt, transmission-gate preset switch | C1 as twelve MIM squares |
@@ -45,7 +48,88 @@ The loop is type II and third order, with R = 14 kOhm, C1 = 21 pF and C2 = 1.6 p
 | fb | out | divided clock, for the controller's frequency count |
 | vctrl | analog | control voltage, for observation |
 
-The controller that drives these ports follows the Control sequence rules, which sit beside this datasheet, and is not built yet.
+pll_ctrl drives the digital inputs of this table. Its pins and registers follow.
+
+## Controller
+
+pll_ctrl runs the loop from the 50 MHz reference. After reset it powers the analog blocks, calibrates the bands and retunes to the N in its register, and from then on every write of N starts a retune. The RTL is under rtl/, one module a file: pll_ctrl (top), pll_regs, pll_seq, band_cal, bw_trim, lock_detect and fb_counter. The clock to the tile stops during a retune, because the gate enable is closed before any preset or band change and opened only at lock (the gate cell itself is not built yet).
+
+### Operation
+
+Every frequency is measured by counting fb edges against a window of reference cycles, with the divider set to 10. fb is counted in its own clock domain by a Gray counter and sampled on the falling reference edge through two flops, because in lock fb's edge sits on the rising one. A long window of 80 cycles (1.6 us) gives a count of f x 160 ns, so 1000 MHz reads 160 and the target for N reads 8N. A short window of 40 cycles gives half that.
+
+After pwr_en rises, the sequencer waits 5000 cycles (100 us) before its first count, because the converter's filtered bias lines take about 84 us to settle within 0.1 % at ss_125C_1v71. Cold calibration then presets vctrl to the low and then the high end of the window (psel 1, then 2) in band 15, waits 60 cycles (1.2 us) and takes a long count at each end. It then moves to band 14, and so on toward band 0, and stops after the first band whose low count is above 160. The table holds a low and a high count for each counted band, and the gain of a band is its high count minus its low count.
+
+A retune takes these steps:
+
+1. It chooses, among the counted bands whose low and high counts hold 8N, the one with the largest margin min(8N / low, high / 8N). A tie goes to the slower band.
+2. It picks the preset nearest the target's voltage, taken as low when the target lies in the lowest quarter of the band's counts, high in the top quarter, and mid otherwise.
+3. It closes the clock gate, then sets the band and preset with the pump and detector disabled. The pump trim is computed during the 60-cycle preset.
+4. It takes one short count and shifts the band's stored reach by the offset that this count shows. The check passes when 8N still lies inside the shifted reach, at least a sixteenth of the band's span from either end.
+5. It holds the divider in reset for one cycle with the new N loaded. The preset is then released and the loop enabled at the same edge, so the first fb edge follows the next reference edge by about one period.
+
+When the check fails, when lock has not come 256 cycles (5.12 us) after the loop was closed, or when a declared lock is lost, we bisect the bands at mid-window (psel 0) with four short counts. Each probe estimates the low end of the band's reach as twice its count less half the band's stored span, and the band is too fast when that estimate is not an eighth of the span below 8N. The search ends on the fastest band that is not too fast, and a band beyond the last counted one is always too fast. For example, with bands of 28 % tuning range 22 % apart and 500 MHz just below the low end of band 14 (500.2 MHz), the search ends on band 15, which spans 410 to 525 MHz. The stored gain of the chosen band sets the trim, and the loop is closed as above. A full calibration is only made at power-up or on a write of the recalibrate bit.
+
+The search gives up and raises cal_fail in two cases: a time-out after a bisection with no lock in between, and a third loss of lock in a row that each came less than 16384 cycles (328 us) after lock was declared. The second case catches a loop railed just outside its band, which slips a cycle too rarely for the lock detector (every 2500 cycles at 400 ppm) and would otherwise be declared locked again after each slip. A lock that holds for 16384 cycles clears the count. After giving up, the loop is left running and the gate stays closed until the next write of N.
+
+The pump trim is code = round(31 ln(Icp / 27.4 uA) / ln 3.037), clamped to 0 to 31, for Icp = 2 pi 2 MHz N / (0.93 x 14 kOhm x Kvco), with Kvco taken from the band's counts over 0.65 V. The RTL compares 256 times the count span with N times a 31-entry threshold table, in five successive-approximation steps.
+
+Lock is judged from the running difference between the fb count and a reference cycle count, which is never cleared. Lock is declared once that difference has stayed the same for 128 cycles (2.56 us), and any change after that is a loss of lock. An oscillator off by 0.8 % or more slips a cycle within every 128, so it is never declared locked (2 % off slips every 50 cycles). A smaller error can be declared locked between its slips, and the gate then opens on it until the search gives up as described above. Note that a slow frequency step which the loop tracks without slipping a cycle is not a loss of lock. The clock gate opens one cycle after lock is declared and closes one cycle after a loss, and it is always closed one cycle before any band or preset change.
+
+An N outside 10 to 20, or one that no counted band reaches, raises cal_fail at once and leaves the loop exactly as it was, locked or not. Such an N is read back from DIVIDE but never becomes the goal, so a later search after a loss of lock tunes to the last N that a band held. A write of N during a calibration is stored and read back at once, and the retune to it starts when the calibration ends. A write while a retune has the loop open (from the band choice to the trim) restarts the band choice at once with the new N, since the gate is already closed. If that N has no band, the retune goes back to the last good N.
+
+### Registers
+
+The bus is synchronous to the reference. A write takes effect on the rising edge where we is high. rdata is registered and shows the register addressed in the previous cycle.
+
+| address | name | access | bits | reset | function |
+|---|---|---|---|---|---|
+| 0 | CONTROL | read and write | 0: enable | 1 | 0 powers the analog blocks down and holds the loop off; 1 powers up and calibrates |
+| | | write only | 1: recalibrate | 0 | writing 1 starts a full calibration, then a retune to N |
+| 1 | DIVIDE | read and write | 4:0: N | 20 | target multiple of the reference; each write starts a retune |
+| 2 | STATUS | read only | 0: locked, 1: cal_fail, 2: busy, 3: gate_en | 0 | busy is set from a request until lock or cal_fail |
+| 3 | SETTING | read only | 3:0: band, 5:4: psel, 10:6: icp, 15:11: n | | codes driven to the analog blocks |
+| 4 | COUNT | read only | 8:0: count | 0 | fb count of the last window |
+
+### Pins
+
+| pin | direction | width | function |
+|---|---|---|---|
+| ref_clk | in | 1 | 50 MHz reference, clocks all the logic |
+| rst_n | in | 1 | asynchronous reset, active low, released on the reference |
+| fb | in | 1 | divider output, up to 200 MHz, asynchronous to ref_clk |
+| addr | in | 3 | register address |
+| wdata | in | 16 | write data |
+| we | in | 1 | write enable |
+| rdata | out | 16 | read data |
+| band | out | 4 | bank code to the ring, 0 is the fastest band |
+| icp | out | 5 | pump trim t0 to t4 |
+| loop_en | out | 1 | enables the detector and the pump |
+| preset | out | 1 | closes the filter's preset switch |
+| psel | out | 2 | preset level: 0 mid (0.925 V), 1 low (0.60 V), 2 high (1.25 V), 3 mid |
+| n | out | 5 | divider modulus (10 while counting) |
+| div_rst | out | 1 | holds the divider in reset |
+| pwr_en | out | 1 | enables the bias and the analog blocks |
+| gate_en | out | 1 | enables the clock gate to the tile |
+| locked | out | 1 | lock declared |
+| cal_fail | out | 1 | the last request could not be met |
+| busy | out | 1 | calibration or retune under way |
+
+After reset every output is known with fb held low: band 15, icp 16, n 10, div_rst high and every enable low.
+
+## Phase noise and random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every phase-noise and jitter figure here is an estimate. The ring's phase noise comes from its impulse sensitivity, taken from 32 small charge kicks into one output in a single transient against an unkicked run, and from the device noise that `.noise` gives at 16 bias points through the cycle, combined by Hajimiri and Lee's relation. The converter's and bias's noise reaches all six tails at once through vtm and vtx, so it is taken from `.noise` on those lines and turned into frequency noise with the ring's measured gain on each line. The model carries each source (ring, pump, filter resistor, and stated floors for the reference, divider and buffer) through the corner's own error or noise transfer and integrates from 10 kHz to 25 MHz at the output.
+
+The random-jitter estimate misses the specification's 15 ps. The model bench put it at 30.3 ps rms at tt_025C_1v80, 31.0 at ss_125C_1v71 and 29.9 at ff_n40C_1v89, nearly all of it the ring's. The ring's phase noise read -77.7 dBc/Hz at 1 MHz at 1 GHz at tt against a budget of -91, and about 98 % of it was 1/f noise in the converter's current lines, which every tail copies at once. Low-pass filters on the converter's static bias lines brought the tt estimate to 22.9 ps, and the rest comes from the converter's control-path diodes. The attempts are recorded with the ring-noise notes in doc/failures.
+
+## Lock
+
+Every lock run starts as a retune does: the band that the controller's rule picks from the measured reach table, the pump trim from N and that band's gain, the preset level applied through the bias's vref and the filter's preset switch, release, and the loop enabled between feedback edges with the first reference edge about 1 ns ahead.
+
+The whole loop on transistors locked at 1000 MHz at tt_025C_1v80 from the mid preset (3.6 % slow, band 3, trim 8). Over the last microsecond of its 2.38 us run the reference-to-feedback phase moved 1.87 ps peak to peak, the output frequency was 2.05 ppm from 1000 MHz, and the supply power was 12.14 mW (loop bench, schematic, commit 6f544bd ring with the blocks of that hour). At every corner the model bench's settling run (oscillator and divider behavioural, fitted to the corner's measured tuning curve, the bias, detector, pump and filter on transistors) locked at N = 20 and N = 10 within 4.7 ps and 4.6 ppm, and ten cycles of the whole transistor loop started in lock gave exactly N clock edges per feedback period and a correction 1.18 to 1.25 times the model's from a 100 ps offset (model bench, schematic). The model's phase-step response follows the settling run within 8.9 % at tt_025C_1v80 and 14.2 % at ss_125C_1v71, and the whole transistor loop within 21.2 % at tt_025C_1v80, where the transistor loop falls further behind than the model during the first reference cycles of pull-in; that row is listed as missed.
+
+The model gives a crossover of 1.57 to 2.30 MHz over every N and corner, including the local gain across the window, a phase margin of at least 57.3 degrees, and a worst relock of 8.84 us to 100 ppm and 20 ps with the controller's RTL closed around it (model bench).
 
 ## What changed from 0.6 um at 3 V
 
@@ -59,22 +143,18 @@ The paper's main point carries over unchanged. Supply and substrate noise move t
 
 ## Plots
 
-The tuning curves come from the CI run of commit e81dfa0 (signoff run on a clean clone) and the lock transient from the loop bench run of the final bench (`signoff sim ... loop` at the three corners), both at tt_025C_1v80 on the schematic, redrawn by doc/plots.py.
+The plots are redrawn by doc/plots.py from the runs at tt_025C_1v80 that their titles name.
 
 ![Tuning curves of the sixteen bands, ring bench, schematic, tt_025C_1v80](plots/tuning_curves.png)
 
-![Lock transient at 1000 MHz with N = 20 from a 1 ns phase error, loop bench on transistors, schematic, tt_025C_1v80](plots/lock_transient.png)
+![Lock transient at 1000 MHz with N = 20 from the preset path, loop bench on transistors, schematic, tt_025C_1v80](plots/lock_transient.png)
 
-In that loop run the loop locked at every corner from a 1 ns phase error. Over the last microsecond of the 2 us run the reference-to-feedback phase moved 0.82 ps peak to peak at tt_025C_1v80, 4.07 ps at ss_125C_1v71 and 0.62 ps at ff_n40C_1v89, with a static offset of 14 to 18 ps from the pump's net charge per cycle, and the output frequency was within 4.4 ppm of 1000 MHz. The supply power of the locked loop at tt_025C_1v80 was 9.45 mW.
+![Output phase noise by source at 1000 MHz, model estimate, tt_025C_1v80](plots/phase_noise.png)
 
 ## Aggressor bench
 
 The specification asks for a recorded aggressor bench: ten tapered sky130_fd_sc_hd inverters, each driving 2 pF through a 1 nH package, beside the open-loop ring and buffer (Heydari, Analysis of DLL Jitter Due to Substrate Noise). It is not built yet and stands in the pending list.
 
-## Random jitter
-
-Random jitter and phase noise will come from the phase-domain model, from simulated impulse sensitivities and .noise densities, and will always be given as an estimate. ngspice's devices are silent in transient, so no transient run here gives random jitter. The model is not built yet.
-
 ## Results
 
-The table of every row, with the worst figure over the corners and the run that made it, opens the README. It is generated from a sign-off run by doc/results.py. The block figures quoted above come from `signoff sim` runs of each block's bench on the schematic at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89.
+The table of every row, with the worst figure over the corners, its source and the run that made it, opens the README. It is generated from a sign-off run by doc/results.py.
