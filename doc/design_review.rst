@@ -40,14 +40,17 @@ First review
      - Pump reference is a V/R current whose resistor matches the filter's, Kvco is
        measured at calibration, 5-bit geometric trim in 4 % steps over 3 to 1.
      - Charge-pump bench (trim steps and span at every corner and at -40 and 125 C). The
-       loop bench sets the trim from the measured Kvco. Model bandwidth rows not built yet.
+       controller sets the trim from N and the band's counted gain, and the model bench's
+       bandwidth and margin rows take that code at every corner (with the local gain across
+       the window). Logic bench case with Kvco scaled by plus and minus 30 %.
    * - DR4
      - fb sampled by ref shows only the beat, so fast and slow look alike, and in lock the
        count is noise.
      - blocks relock
      - Gray counter clocked by fb, sampled on the falling ref edge through two flops,
        fb declared as a 200 MHz clock in the flow.
-     - Not built yet (logic).
+     - Logic bench cases with fb 4 % and 10 % high and low, at 100 MHz, and phase-aligned
+       with 1 ns of jitter; reset test with fb held low. The flow's fb clock is not built yet.
    * - DR5
      - During preset the detector and pump still run, so calibration counts a frequency
        pulled by up to 12 %.
@@ -61,8 +64,10 @@ First review
        target is accepted and the sequencer hangs.
      - risks relock
      - Calibration measures every band's reach at both window ends, unreachable targets
-       raise cal_fail, a lock time-out starts a full calibration.
-     - Not built yet (logic).
+       raise cal_fail, a lock time-out bisects the bands (R2.1) rather than calibrating
+       again.
+     - Logic bench cases with targets just inside and just outside the reach, and the model
+       bench's relock row at every corner.
    * - DR7
      - A down-counter that loads N and reloads at zero divides by N + 1.
      - blocks lock rows
@@ -74,7 +79,8 @@ First review
      - risks random jitter
      - Ring budget -91 dBc/Hz at 1 MHz, tails and mirrors 1 um or longer, jitter through
        each corner's own error transfer.
-     - Not built yet (model).
+     - Model bench at every corner printing jitter by source (an estimate). The row is
+       missed and listed with its figures.
    * - DR9
      - A CMOS buffer of about 400 ps adds 14 ps of ripple TIE, so ring and buffer reach
        17 to 20 ps.
@@ -87,7 +93,8 @@ First review
        it reads 16.5 % high, and at 10 MHz the answer is near the numerical floor.
      - risks FM model agreement
      - Cycle-averaged FM expression, ripple bench at 2 ps maximum step and reltol 1e-5.
-     - Not built yet (ripple bench and model).
+     - The model's cycle-averaged expression, tested against a numerically solved edge
+       train. The ripple bench is not built yet.
    * - DR11
      - CI was budgeted at 45 minutes against the 30 aimed at.
      - minor
@@ -115,14 +122,15 @@ Second review
      - After a miss, vctrl is held at mid-window and the bands are bisected in four counts,
        keeping the stored Kvco. The relock case gets a table from the other temperature end.
        The rule is recorded under Control sequence rules.
-     - Not built yet (logic and model).
+     - Logic bench cases stale_table and stale_table_bisection, and the model bench's relock
+       row with the table from the other temperature end at every corner.
    * - R2.2
      - A per-window count within 2 of 65 accepts an oscillator 2 % low that slips a cycle
        every microsecond, so lock is declared and held while the tile runs off frequency.
      - blocks lock detection
      - Lock from a running fb minus reference count that is never cleared, declared once it
-       stays constant for the settling time. Logic bench case with the oscillator 2 % off.
-     - Not built yet (logic).
+       stays constant for the settling time.
+     - Logic bench case with the oscillator 2 % off.
    * - R2.3
      - Calibration counts the top band, near 1.65 GHz at slow transistors with fast passives,
        where the divider is only required to work to 1.2 GHz, so a low count could select a
@@ -143,7 +151,8 @@ Second review
      - risks the tile
      - A glitch-free gate after the divider tap, closed before any preset or band change and
        opened once lock is declared. The clock stops during a retune.
-     - Not built yet (gate and logic).
+     - The controller's gate enable and its order are checked by the logic bench. The gate
+       cell is not built yet.
 
 Review of the first closed loop
 -------------------------------
