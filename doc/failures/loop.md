@@ -42,4 +42,58 @@ The first version of the ten-cycle check divided the change of vctrl over the wh
 
 ## Whole transistor loop differs from the model during pull-in
 
-At tt_025C_1v80 (schematic, loop bench) the preset level 0.9257 V puts band 3 at 964 MHz by the table, 3.6 % slow, so the run starts with a frequency error as well as the 1 ns phase error. fb then falls behind to 2658 ps at the sixth reference edge, where the model reaches 2446 ps, and that 212 ps is 21.2 % of the first error, over the 20 % that the specification allows. After the tenth edge the two stay within 20 ps. The table itself is right at lock (1000 MHz at 0.9920 V by the table, 0.9923 V in the run), and the settling run, whose oscillator follows the same table, stays within 8.9 % of the model. The difference most likely lies in how the transistor ring and converter follow the large vctrl steps of the first pump pulses, which are 1 to 2.6 ns long. In the first cycle the transistor fb edge came 999.0 ps after the reference edge, as the free run predicted, while the model's came 5.6 ps earlier, since its oscillator follows vctrl at once. No fix has been tried yet.
+At tt_025C_1v80 (schematic, loop bench) the preset level 0.9257 V puts band 3 at 964 MHz by the table, 3.6 % slow, so the run starts with a frequency error as well as the 999 ps phase error. fb falls behind to 2658 ps at the sixth reference edge, where the model's Loop reaches 2446 ps from the same vctrl, zero node and first error. The 212 ps is 21.2 % of the first error, over the 20 % that the specification allows. After the tenth edge the two stay within 20 ps, and the table is right at lock (0.9920 V by the table, 0.9923 V in the run).
+
+Two things cause it, and neither is in the model. The transistor oscillator follows vctrl about 6 ns late, and the pump puts about 3.5 % less charge on the filter in a long pulse than its table says.
+
+### Oscillator lag
+
+The model's oscillator takes the table's frequency at the instantaneous vctrl. The transistor ring does not, because its tail lines (vtm, vtx) settle over about 15 ns after vctrl moves. We read the clock period from every clk edge of the loop run against the mean vctrl over that period:
+
+| window | mean vctrl | clk | table at that vctrl |
+|---|---|---|---|
+| 45 ns to the first reference edge | 0.9214 V | 962.5 MHz | 962.1 MHz |
+| first four reference cycles | 0.937 to 0.980 V | 968.2 to 991.0 MHz | 970.2 to 993.3 MHz |
+| 0.5 to 1.0 us | 0.9945 V | 1001.2 MHz | 1001.3 MHz |
+| 1.0 to 2.3 us | 0.9923 V | 1000.0 MHz | 1000.2 MHz |
+
+Over the first four cycles the clock runs 0.21 to 0.23 % below the table, and after 0.5 us within 0.02 %. Within a cycle the error is larger. The third pump pulse lifts vctrl by 35 mV, but the clock stays at 977 MHz for the next two periods, reaches 988 MHz about 10 ns later and then stays above the table as vctrl relaxes. Fitting the clk edge times from 60 to 500 ns with the table at a lagged vctrl gives a residual of 57 ps rms with no lag and 5 ps rms with a single pole of 6.0 ns (two poles of 3.0 ns fit as well, at 3.6 ps).
+
+A one-off step deck (not kept in the repository) confirms it. It holds bias, converter, ring and output buffer with the divider as load, in band 3 at tt_025C_1v80, with vctrl stepped from 0.905 to 0.955 V and back. The static frequencies agree with the table within 0.1 %. The frequency reaches 8 % of the step 1.7 ns after it, 63 % after about 6.5 ns and 99 % after 18 ns, in both directions, and the cycles lost behind the step equal those of a lag of 6.5 ns. The shape is that of two poles near 3 ns. That fits the tail lines, because the diodes XMdm and XMdx are only 9.67/80 of the tails whose gates hang on them, and vtm follows vtx through XMcx. The deck used the converter of the loop run. The later filters on its static bias lines do not touch this path.
+
+### Pump charge at large errors
+
+The charge per reference cycle, read from C2 and C1 (the zero node) at successive reference edges, falls short of the pump table's current times the phase error in both runs that have the transistor pump:
+
+| run | first error | charge short by | at the peak error | charge short by |
+|---|---|---|---|---|
+| loop bench, whole transistor loop | 999 ps | 44 ps (4.4 %) | 2658 ps | 83 ps (3.1 %) |
+| model bench, settling run (settle_n20) | 1062 ps | 53 ps (4.9 %) | 2535 ps | 88 ps (3.5 %) |
+
+During a long up pulse C2 dv/dt (with C2 and the converter's load from the parameter file) reads 34.5 uA against 35.9 uA for trim 8 in the pump table, which holds from 0.6 to 1.25 V in the pump bench. The overlap at reset also nets a few femtocoulombs downward at vctrl near 1.0 V. We have not yet traced why the pulsed pump gives less than the DC table. This is also what keeps the settling run 8.9 % off the model, because its oscillator follows the table at once.
+
+### Recomputed step error
+
+A copy of the Loop (not kept) with a lag on the oscillator's control input and a scale on the pump current reproduces the bench's model trajectory exactly when both are off. From the loop run's own start it gives:
+
+| model | error at the sixth edge | step_error_pct |
+|---|---|---|
+| as it stands | 2446 ps | 21.2 |
+| pump charge 3.5 % lower | 2504 ps | 15.6 |
+| lag 6.0 ns | 2565 ps | 11.5 |
+| lag 6.5 ns | 2576 ps | 11.0 |
+| lag 6.0 ns and pump 3.5 % lower | 2624 ps | 3.4 |
+| lag 6.5 ns and pump 3.5 % lower | 2635 ps | 2.3 |
+
+### Effect on the phase margin
+
+The lag matters more than the step figure. In the model's open loop at tt_025C_1v80 a 6.5 ns pole moves the crossover by less than 0.5 % but takes the phase margin from 59.1 degrees to 54.3 to 54.7 degrees over N = 10 to 20, and the sampled margin from 58.1 to 53.3 to 53.8 degrees. A pair of 3.25 ns poles gives the same within 0.02 degrees, and 6.0 ns leaves 54.7 degrees at N = 20. Either way it is under the 55 degrees that the specification requires, and the model's margin rows read about 5 degrees high until the lag is in. The lag was measured at typical only, and the other corners may be worse.
+
+### Fix
+
+None of this is made yet. We would make these changes:
+
+1. The model bench measures the lag at every corner with the step deck above, at the band and vctrl of the N = 20 lock, and passes it to the model in the parameter file.
+2. The model puts the lag on the oscillator's control input in the Loop, in open_loop and sampled_open_loop (and so in the crossover, the margin and the step response), and the settling run puts the same lag in front of its behavioural oscillator's table.
+3. The pump's current comes from a pulsed measurement (pulses of 1 to 3 ns with the reset overlap, at vctrl over the window), or the cause of the 3.5 % is found and fixed in the pump.
+4. The margin is restored in the design, either by faster tail lines (a larger share of the tail current in XMdm and XMdx, which costs converter power) or by a larger C1/C2, which costs vctrl ripple and so reference spur. The loop rows are then rerun at every corner.
