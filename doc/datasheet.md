@@ -129,7 +129,7 @@ Every lock run starts as a retune does: the band that the controller's rule pick
 
 The whole loop on transistors locked at 1000 MHz at tt_025C_1v80 from the mid preset (3.6 % slow, band 3, trim 8). Over the last microsecond of its 2.38 us run the reference-to-feedback phase moved 1.87 ps peak to peak, the output frequency was 2.05 ppm from 1000 MHz, and the supply power was 12.14 mW (loop bench, schematic, commit 6f544bd ring with the blocks of that hour). At every corner the model bench's settling run (oscillator and divider behavioural, fitted to the corner's measured tuning curve, the bias, detector, pump and filter on transistors) locked at N = 20 and N = 10 within 4.7 ps and 4.6 ppm, and ten cycles of the whole transistor loop started in lock gave exactly N clock edges per feedback period and a correction 1.18 to 1.25 times the model's from a 100 ps offset (model bench, schematic). The model's phase-step response follows the settling run within 8.9 % at tt_025C_1v80 and 14.2 % at ss_125C_1v71, and the whole transistor loop within 21.2 % at tt_025C_1v80, where the transistor loop falls further behind than the model during the first reference cycles of pull-in; that row is listed as missed.
 
-The model gives a crossover of 1.57 to 2.30 MHz over every N and corner, including the local gain across the window, a phase margin of at least 57.3 degrees, and a worst relock of 8.84 us to 100 ppm and 20 ps with the controller's RTL closed around it (model bench).
+The model gives a crossover of 1.57 to 2.30 MHz over every N and corner, including the local gain across the window, a phase margin of at least 57.3 degrees, and a worst relock of 8.84 us to 100 ppm and 20 ps with the controller's RTL closed around it (model bench). The model leaves out two effects that the whole transistor loop shows during pull-in. The oscillator follows vctrl 6.0 to 6.5 ns late (two poles near 3 ns in the converter's tail lines, from a vctrl step deck at tt_025C_1v80), and the pump's pulsed charge is about 3.5 % under its DC table. With both added to a scratch copy of the model, the step agreement with the transistors is 3.4 %, but the margin at tt_025C_1v80 falls to 54.3 to 54.7 degrees, under the specification's 55. The model's margin figure therefore reads high, and this stands in the pending list until the lag is measured at every corner and the margin restored.
 
 ## What changed from 0.6 um at 3 V
 
