@@ -59,6 +59,8 @@ RUNS = {
     "model.correction_ratio": ("{netlist} against model", "model bench, ten transistor cycles"),
     "model.step_error_pct": ("model against settling run", "model bench"),
     "loop.step_error_pct": ("model against {netlist}", "loop bench, whole transistor loop"),
+    "logic.failures": ("RTL in Icarus against the model", "logic bench"),
+    "logic.reset_unknowns": ("RTL in Icarus", "logic bench, reset test"),
 }
 
 
