@@ -92,7 +92,7 @@ def phase_noise(output):
         axes.semilogx(offsets, [float(row[source]) for row in rows], linewidth=width, label=source)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(f"Output phase noise by source at 1000 MHz, model estimate, model bench at {CORNER}{RUN}",
+    axes.set_title(f"Phase noise by source at 1000 MHz (model estimate), model bench, {CORNER}{RUN}",
                    fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
@@ -110,7 +110,7 @@ def main():
     parser.add_argument("plots", nargs="*", default=["tuning", "lock", "noise"])
     arguments = parser.parse_args()
     BUILD = pathlib.Path(arguments.build)
-    RUN = f", commit {arguments.commit}"
+    RUN = f"\nrun of commit {arguments.commit}"
     output = pathlib.Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
     makers = {"tuning": tuning_curves, "lock": lock_transient, "noise": phase_noise}

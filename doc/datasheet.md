@@ -121,15 +121,15 @@ After reset every output is known with fb held low: band 15, icp 16, n 10, div_r
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every phase-noise and jitter figure here is an estimate. The ring's phase noise comes from its impulse sensitivity, taken from 32 small charge kicks into one output in a single transient against an unkicked run, and from the device noise that `.noise` gives at 16 bias points through the cycle, combined by Hajimiri and Lee's relation. The converter's and bias's noise reaches all six tails at once through vtm and vtx, so it is taken from `.noise` on those lines and turned into frequency noise with the ring's measured gain on each line. The model carries each source (ring, pump, filter resistor, and stated floors for the reference, divider and buffer) through the corner's own error or noise transfer and integrates from 10 kHz to 25 MHz at the output.
 
-The random-jitter estimate misses the specification's 15 ps. The model bench put it at 30.3 ps rms at tt_025C_1v80, 31.0 at ss_125C_1v71 and 29.9 at ff_n40C_1v89, nearly all of it the ring's. The ring's phase noise read -77.7 dBc/Hz at 1 MHz at 1 GHz at tt against a budget of -91, and about 98 % of it was 1/f noise in the converter's current lines, which every tail copies at once. Low-pass filters on the converter's static bias lines brought the tt estimate to 22.9 ps, and the rest comes from the converter's control-path diodes. The attempts are recorded with the ring-noise notes in doc/failures.
+The random-jitter estimate misses the specification's 15 ps. It reads 23.4 ps rms at tt_025C_1v80, 24.7 at ss_125C_1v71 and 23.7 at ff_n40C_1v89 (model bench, clean-clone CI run of commit 938f117), nearly all of it the ring's. Before the converter's static bias lines were low-passed it read 30.3 ps at tt. The ring's phase noise at 1 MHz is still about 12 dB over the budget of -91 dBc/Hz, and most of what remains is 1/f noise in the converter's control-path diodes (XMdx, XMdm, XMcx), which every tail copies at once. The attempts are recorded with the ring-noise notes in doc/failures.
 
 ## Lock
 
 Every lock run starts as a retune does: the band that the controller's rule picks from the measured reach table, the pump trim from N and that band's gain, the preset level applied through the bias's vref and the filter's preset switch, release, and the loop enabled between feedback edges with the first reference edge about 1 ns ahead.
 
-The whole loop on transistors locked at 1000 MHz at tt_025C_1v80 from the mid preset (3.6 % slow, band 3, trim 8). Over the last microsecond of its 2.38 us run the reference-to-feedback phase moved 1.87 ps peak to peak, the output frequency was 2.05 ppm from 1000 MHz, and the supply power was 12.14 mW (loop bench, schematic, commit 6f544bd ring with the blocks of that hour). At every corner the model bench's settling run (oscillator and divider behavioural, fitted to the corner's measured tuning curve, the bias, detector, pump and filter on transistors) locked at N = 20 and N = 10 within 4.7 ps and 4.6 ppm, and ten cycles of the whole transistor loop started in lock gave exactly N clock edges per feedback period and a correction 1.18 to 1.25 times the model's from a 100 ps offset (model bench, schematic). The model's phase-step response follows the settling run within 8.9 % at tt_025C_1v80 and 14.2 % at ss_125C_1v71, and the whole transistor loop within 21.2 % at tt_025C_1v80, where the transistor loop falls further behind than the model during the first reference cycles of pull-in; that row is listed as missed.
+The figures in this section come from the clean-clone CI run of commit 938f117, on the schematic. The whole loop on transistors locked at 1000 MHz at tt_025C_1v80 from the mid preset (3.6 % slow, band 3). Over the last microsecond of its 2.42 us run the reference-to-feedback phase moved 1.56 ps peak to peak, the output frequency was 1.53 ppm from 1000 MHz, and the supply power was 12.46 mW (loop bench). At every corner the model bench's settling run (oscillator and divider behavioural, fitted to the corner's measured tuning curve, the bias, detector, pump and filter on transistors) locked at N = 20 and N = 10 within 4.74 ps and 4.62 ppm, and ten cycles of the whole transistor loop started in lock gave exactly N clock edges per feedback period and a correction 1.16 to 1.26 times the model's from a 100 ps offset. The model's phase-step response follows the settling run within 8.6 % at tt_025C_1v80, 14.2 % at ss_125C_1v71 and 19.5 % at ff_n40C_1v89, and the whole transistor loop within 25.6 % at tt_025C_1v80, which misses the specification's 20 % and is listed.
 
-The model gives a crossover of 1.57 to 2.30 MHz over every N and corner, including the local gain across the window, a phase margin of at least 57.3 degrees, and a worst relock of 8.84 us to 100 ppm and 20 ps with the controller's RTL closed around it (model bench). The model leaves out two effects that the whole transistor loop shows during pull-in. The oscillator follows vctrl 6.0 to 6.5 ns late (two poles near 3 ns in the converter's tail lines, from a vctrl step deck at tt_025C_1v80), and the pump's pulsed charge is about 3.5 % under its DC table. With both added to a scratch copy of the model, the step agreement with the transistors is 3.4 %, but the margin at tt_025C_1v80 falls to 54.3 to 54.7 degrees, under the specification's 55. The model's margin figure therefore reads high, and this stands in the pending list until the lag is measured at every corner and the margin restored.
+The model gives a crossover of 1.57 to 2.30 MHz over every N and corner, including the local gain across the window, a phase margin of at least 57.3 degrees, and a worst relock of 8.82 us to 100 ppm and 20 ps with the controller's RTL closed around it, the stale-table case included. The model leaves out two effects that the whole transistor loop shows during pull-in. The oscillator follows vctrl 6.0 to 6.5 ns late (two poles near 3 ns in the converter's tail lines, from a vctrl step deck at tt_025C_1v80), and the pump's pulsed charge is about 3.5 % under its DC table. With both added to a scratch copy of the model, the step agreement with the transistors is 3.4 %, but the margin at tt_025C_1v80 falls to 54.3 to 54.7 degrees, under the specification's 55. The model's margin figure therefore reads high, and this stands in the pending list until the lag is measured at every corner and the margin restored.
 
 ## What changed from 0.6 um at 3 V
 
@@ -143,7 +143,7 @@ The paper's main point carries over unchanged. Supply and substrate noise move t
 
 ## Plots
 
-The plots are redrawn by doc/plots.py from the runs at tt_025C_1v80 that their titles name.
+The plots are redrawn by doc/plots.py from the runs at tt_025C_1v80 of the clean-clone CI run of commit 938f117, which their titles name.
 
 ![Tuning curves of the sixteen bands, ring bench, schematic, tt_025C_1v80](plots/tuning_curves.png)
 
