@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from armoredring import relock  # noqa: E402
 from armoredring.params import load  # noqa: E402
 
-DEFAULT_PARAMS = ROOT / "tests" / "cases" / "params_typical.json"
+DEFAULT_PARAMS = ROOT / "tests" / "cases" / "params_tt_025C_1v80.json"
 CASES_MODULE = "logic_cases"
 
 
