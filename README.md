@@ -175,7 +175,7 @@ make deps test
 | `make ring CORNER=c` | ring bench at one corner, with the crossing rows that name it | 5 to 15 min |
 | `make logic` | the controller's self-checking bench and reset test | 2.5 min |
 | `make bench BENCH=name CORNER=c` | any bench at one corner | see the bench table |
-| `make signoff` | `signoff run` on every configuration in signoff/ | about 80 min on 8 cores |
+| `make signoff` | `signoff run` on every configuration in signoff/ | about 105 min on 8 cores |
 | `make test` | pytest (measurement code, model, controller's relock runner) | 5 s |
 | `make plots` | redraws the datasheet plots from the latest ring, loop and model runs | seconds |
 
