@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Block measurements at one corner, the parameters of the phase-domain model."""
 
-import importlib.util
 import math
 import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from armoredring import measure as waveform  # noqa: E402
 from armoredring import ringfigures, spicedata  # noqa: E402
-from benches import ring  # noqa: E402
+from benches import ring, ringnoise  # noqa: E402
 
 REF_HZ = 50e6
 WINDOW = (0.6, 1.25)
@@ -66,6 +66,8 @@ PFD_TAIL = 3e-9
 TOP_LOADS = {"ibias_v2i": 8e-15, "ibias_buf": 8e-15, "vtm": 5e-15, "vtx": 5e-15,
              "op": 2e-15, "on": 2e-15, "clk": 6e-15}
 FB_LOAD = 10e-15
+# ngspice runs at once while measuring, each on one thread
+WORKERS = 3
 
 
 class BlocksError(RuntimeError):
@@ -809,21 +811,14 @@ def detector_pulse(corner, code):
 
 # the whole corner
 
-def load_ring_noise():
-    path = ROOT / "benches" / "ringnoise.py"
-    if not path.exists():
-        return None
-    spec = importlib.util.spec_from_file_location("ringnoise", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def measure(env, notes=None):
     """The parameter file's contents at the corner that env names.
 
     notes, if given, is filled with what was found on the way (bands in use,
-    lock point, worst cases, seconds a piece).
+    lock point, worst cases, seconds a piece). After the window ends, the
+    measurements run in two stages of up to WORKERS ngspice runs at once, each
+    run on one thread: what needs only the band picks beside the tuning curves
+    and lock point, then what needs the lock point.
     """
     from armoredring import model
 
@@ -841,51 +836,68 @@ def measure(env, notes=None):
     }
     data["generator"] += f", ring {data['source']}"
 
-    # tuning table at the corner
+    # tuning table at the corner: window ends, the bands that N = 10 to 20 use
     ends = corner.timed("bands", window_ends, oscillator, "corner", "ends")
     data["bands"] = band_rows(ends, BANDS, WINDOW)
     picks = bands_in_use(model, data, "corner")
     if LOCK_DIVIDE not in picks:
         raise BlocksError(f"no band holds N = {LOCK_DIVIDE} at {corner.name}")
     used = {band for band, *_ in picks.values()}
-    found = corner.timed("bands", add_curves, oscillator, "corner", "curves", ends, used)
-    data["bands"] = band_rows(found, BANDS, WINDOW)
-
-    # the same at the other end of the temperature range
-    here = float(np.interp(MID, data["bands"][0]["vctrl_v"], data["bands"][0]["f_hz"]))
-    probe = corner.timed("other", oscillator.sweep, "other", "probe", [(0, MID, 1.0, CYCLES)], {(0, MID): here})
-    scale = probe[0, MID, 1.0] / here
-    guesses = {key: f * scale for key, f in found.items()}
-    other_ends = corner.timed("other", window_ends, oscillator, "other", "other_ends", guesses)
-    data["bands_other_temp"] = band_rows(other_ends, BANDS, WINDOW)
-    other_used = used | {band for band, *_ in bands_in_use(model, data, "other").values()}
-    other = corner.timed("other", add_curves, oscillator, "other", "other_curves", other_ends, other_used)
-    data["bands_other_temp"] = band_rows(other, BANDS, WINDOW)
-
-    # N = 20 lock point, supply gain and buffer delay there
     band, trim, _, _ = picks[LOCK_DIVIDE]
-    target = LOCK_DIVIDE * REF_HZ
-    vlock, flock, history = corner.timed("lock", lock_point, oscillator, data["bands"][band], target)
-    data["ring_supply_gain"], divider_ppm = corner.timed("supply", supply_gain, oscillator, band, vlock, flock)
-    data["buffer_delay_s_per_v"], delays = corner.timed("buffer", buffer_delay, corner, band, vlock, flock)
-
-    # bias, pump, filter, converter and detector
-    data["preset_levels_v"] = corner.timed("levels", preset_levels, corner)
     codes = sorted({pick[1] for pick in picks.values()})
-    up, down, worst, worst_mid = corner.timed("pump", pump_currents, corner, codes)
-    (white, flicker), _ = corner.timed("pump noise", pump_noise, corner, trim)
+    target = LOCK_DIVIDE * REF_HZ
+
+    def tuning():
+        found = corner.timed("bands", add_curves, oscillator, "corner", "curves", ends, used)
+        rows = band_rows(found, BANDS, WINDOW)
+        return (found, rows, *corner.timed("lock", lock_point, oscillator, rows[band], target))
+
+    def charge():
+        levels = corner.timed("levels", preset_levels, corner)
+        pump = corner.timed("pump", pump_currents, corner, codes)
+        noise, _ = corner.timed("pump noise", pump_noise, corner, trim)
+        passives = corner.timed("filter", filter_values, corner)
+        detector = corner.timed("detector", detector_pulse, corner, trim)
+        return levels, pump, noise, passives, detector
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        tuned, charged = pool.submit(tuning), pool.submit(charge)
+        found, data["bands"], vlock, flock, history = tuned.result()
+
+        # the same at the other end of the temperature range, beside what needs the lock point
+        def other_table():
+            here = float(np.interp(MID, data["bands"][0]["vctrl_v"], data["bands"][0]["f_hz"]))
+            probe = corner.timed("other", oscillator.sweep, "other", "probe", [(0, MID, 1.0, CYCLES)],
+                                 {(0, MID): here})
+            scale = probe[0, MID, 1.0] / here
+            guesses = {key: f * scale for key, f in found.items()}
+            other_ends = corner.timed("other", window_ends, oscillator, "other", "other_ends", guesses)
+            rows = dict(data, bands_other_temp=band_rows(other_ends, BANDS, WINDOW))
+            other_used = used | {b for b, *_ in bands_in_use(model, rows, "other").values()}
+            other = corner.timed("other", add_curves, oscillator, "other", "other_curves", other_ends, other_used)
+            return band_rows(other, BANDS, WINDOW), other_used, scale
+
+        def at_lock():
+            gain, pull = corner.timed("supply", supply_gain, oscillator, band, vlock, flock)
+            ring_noise = corner.timed("ring noise", ringnoise.measure, corner.header, corner.netlist,
+                                      corner.folder / "ringnoise", corner.vdd, band, vlock)
+            return gain, pull, ring_noise
+
+        def buffer_and_load():
+            delay = corner.timed("buffer", buffer_delay, corner, band, vlock, flock)
+            return delay, corner.timed("converter", converter_load, corner, band, vlock)
+
+        others, locked, buffered = (pool.submit(work) for work in (other_table, at_lock, buffer_and_load))
+        data["bands_other_temp"], other_used, scale = others.result()
+        data["ring_supply_gain"], divider_ppm, data["ring_noise"] = locked.result()
+        (data["buffer_delay_s_per_v"], delays), load = buffered.result()
+        levels, (up, down, worst, worst_mid), (white, flicker), (r, c1, c2), (pulse, widths) = charged.result()
+
+    data["preset_levels_v"] = levels
     data["pump"] = {"icp_up_a": up, "icp_down_a": down, "mismatch_pct": worst[2],
                     "noise_white_a2_hz": white, "noise_flicker_a2": flicker}
-    r, c1, c2 = corner.timed("filter", filter_values, corner)
-    load = corner.timed("converter", converter_load, corner, band, vlock)
     data["filter"] = {"r_ohm": r, "c1_f": c1, "c2_f": c2, "vctrl_load_f": load}
-    pulse, widths = corner.timed("detector", detector_pulse, corner, trim)
     data["pfd"] = {"reset_pulse_s": pulse}
-
-    noise = load_ring_noise()
-    if noise is not None:
-        data["ring_noise"] = corner.timed("ring noise", noise.measure, corner.header, corner.netlist,
-                                          corner.folder / "ringnoise", corner.vdd, band, vlock)
 
     if notes is None:
         return data

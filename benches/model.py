@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model and loop benches: block parameters, the phase-domain model and the lock runs."""
 
-import importlib
 import json
 import math
 import os
@@ -9,13 +8,16 @@ import pathlib
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from armoredring import measure, spicedata  # noqa: E402
+from armoredring import measure, model, relock, spicedata  # noqa: E402
+from armoredring import params as params_module  # noqa: E402
+from benches import blocks  # noqa: E402
 
 REF_HZ = 50.0e6
 REF_PERIOD = 1.0 / REF_HZ
@@ -247,6 +249,15 @@ class Run:
         print(f"# {what}: {self.wall_s:.0f} s wall time, {self.steps} time steps ({self.name})")
 
 
+def run_together(env, decks):
+    """{name: future of its Run} for {name: deck text}, the runs side by side (each
+    ngspice run on one thread; the model bench never has more than two at once)."""
+    pool = ThreadPoolExecutor(max_workers=max(1, len(decks)))
+    runs = {name: pool.submit(Run, env, name, text) for name, text in decks.items()}
+    pool.shutdown(wait=True)
+    return runs
+
+
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
@@ -427,22 +438,8 @@ def free_run_edges(env, choice, divide, start=None):
 
 # block parameters and the model
 
-def optional_module(name):
-    """A module that another part of the project provides, or None while it is missing."""
-    try:
-        return importlib.import_module(name)
-    except ModuleNotFoundError as error:
-        if error.name and name.startswith(error.name):
-            return None
-        raise
-
-
 def measure_parameters(env):
     """Block measurements at this corner into params.json, checked by the loader."""
-    blocks = optional_module("benches.blocks")
-    params_module = optional_module("armoredring.params")
-    if blocks is None or params_module is None:
-        raise BenchError("benches/blocks.py or armoredring/params.py is missing, so nothing can be measured")
     notes = {}
     started = time.monotonic()
     data = blocks.measure(os.environ, notes)
@@ -467,29 +464,22 @@ def json_text(data):
 
 
 def model_figures(env, params, complete):
-    model = optional_module("armoredring.model")
-    figures = getattr(model, "figures", None)
-    if figures is None or not complete:
-        print("# model figures missing: "
-              + ("armoredring.model has no figures()" if complete else "the parameter file is incomplete"))
+    if not complete:
+        print("# model figures missing: the parameter file is incomplete")
         return
-    result = figures(params)
+    result = model.figures(params)
     print("# model, from this corner's block measurements (rj figures are random-jitter estimates)")
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "rj_rms_ps"):
         print(f"{name} = {result[name]:.6g}")
     for name, value in result.items():
         if name not in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "rj_rms_ps"):
             print(f"# {name} = {value:.6g}")
-    writer = getattr(model, "write_noise_csv", None)
-    if writer is not None:
-        writer(params, env["dir"] / "phase_noise.csv", SETTLE_DIVIDES[0])
+    model.write_noise_csv(params, env["dir"] / "phase_noise.csv", SETTLE_DIVIDES[0])
 
 
 def relock_figure(env, complete):
-    relock = optional_module("armoredring.relock")
-    if relock is None or not hasattr(relock, "relock_max_us") or not complete:
-        print("# relock_max_us missing: "
-              + ("armoredring.relock is not there yet" if complete else "the parameter file is incomplete"))
+    if not complete:
+        print("# relock_max_us missing: the parameter file is incomplete")
         return
     started = time.monotonic()
     value = relock.relock_max_us(env["dir"] / "params.json", env["dir"] / "relock")
@@ -501,8 +491,6 @@ def relock_figure(env, complete):
 
 
 def retune_choice(params, divide):
-    from armoredring import model
-
     choice = model.choose(params, divide)
     if choice is None:
         raise BenchError(f"N = {divide}: no counted band holds {divide * REF_HZ / 1e6:.0f} MHz (cal_fail)")
@@ -513,8 +501,6 @@ def retune_choice(params, divide):
 
 
 def model_loop(params, divide, choice, vctrl, vzero, phase_s):
-    from armoredring import model
-
     loop = model.Loop(params, n=divide, band=choice["band"], trim=choice["trim"],
                       vctrl=vctrl, vzero=vzero, phase_s=phase_s)
     loop.psel = choice["psel"]
@@ -570,8 +556,8 @@ def phase_history(data, vdd, first_reference, stop):
     return ref, fb, times, errors
 
 
-def settle_run(env, params, divide):
-    vdd = env["vdd"]
+def settle_plan(env, params, divide):
+    """The settling run's choice, timing and deck, with the lines that say so."""
     choice = retune_choice(params, divide)
     first_fb = LOOP_ENABLE + RESET_TURNS * divide / choice["preset_hz"]
     first_reference = first_fb - PHASE_LEAD
@@ -583,11 +569,16 @@ def settle_run(env, params, divide):
           f"by the table), target {choice['target_v']:.4f} V")
     print(f"# settling run, N = {divide}: stop at {stop * 1e6:.3f} us, {span * 1e6:.3f} us of decay "
           f"from {reason}")
-    run = Run(env, name, settle_deck(env, params, divide, choice, first_reference, stop, name))
+    return {"divide": divide, "choice": choice, "first_reference": first_reference, "stop": stop,
+            "name": name, "text": settle_deck(env, params, divide, choice, first_reference, stop, name)}
+
+
+def settle_result(env, params, plan, run):
+    divide, choice, first_reference, stop = (plan[key] for key in ("divide", "choice", "first_reference", "stop"))
     run.note(f"settling run, N = {divide}")
     data = run.read(SETTLE_NAMES)
     t = data["time"]
-    ref, fb, times, errors = phase_history(data, vdd, first_reference, stop)
+    ref, fb, times, errors = phase_history(data, env["vdd"], first_reference, stop)
     window = (t[-1] - MEASURE_SPAN, t[-1])
     wander = measure.phase_error_ps(ref, fb, *window)
     error_ppm = turns_frequency_error_ppm(t, data["turns"], *window)
@@ -599,7 +590,7 @@ def settle_run(env, params, divide):
     model_errors, _ = model_trajectory(params, divide, choice, float(vctrl[0]), float(zero[0]),
                                        float(errors[0]), errors.size)
     step_error = trajectory_error_pct(errors, model_errors)
-    write_history(env["dir"] / f"{name}_phase.csv", times, errors, model_errors)
+    write_history(env["dir"] / f"{plan['name']}_phase.csv", times, errors, model_errors)
     print(f"# settling run, N = {divide}: first error {errors[0] * 1e12:.1f} ps, wander "
           f"{wander.peak_to_peak_ps:.3f} ps, static phase {wander.mean_ps:.2f} ps, "
           f"{error_ppm:.3f} ppm, step against the model {step_error:.2f} %, settled vctrl "
@@ -624,14 +615,18 @@ def ten_cycles(env, params, choice, settled):
     free, fb_first, fb_second = free_run_edges(env, choice, divide, start=settled)
     free.note("ten transistor cycles, free run to find the feedback edges")
     enable = fb_first + ENABLE_AFTER_FB
-    results = {}
+    decks = {}
     for name, offset in (("cycles_lock", 0.0), ("cycles_offset", CYCLE_OFFSET)):
         first_reference = fb_second - offset
         stop = fb_second + (CYCLES + 0.5) * REF_PERIOD
         text = top_deck(env, f"ten reference cycles from lock, reference {offset * 1e12:.0f} ps early",
                         name, choice, divide, stop, loop_enable=enable,
                         first_reference=first_reference, start=settled)
-        run = Run(env, name, text)
+        decks[name] = (offset, first_reference, stop, text)
+    runs = run_together(env, {name: text for name, (_, _, _, text) in decks.items()})
+    results = {}
+    for name, (offset, first_reference, stop, _) in decks.items():
+        run = runs[name].result()
         run.note(f"ten transistor cycles, reference {offset * 1e12:.0f} ps early")
         data = run.read(TOP_NAMES)
         t = data["time"]
@@ -723,10 +718,17 @@ def whole_loop(env, params):
 
 def model_bench(env, params):
     failures = []
-    settled = {}
+    plans = {}
     for divide in SETTLE_DIVIDES:
         try:
-            settled[divide] = settle_run(env, params, divide)
+            plans[divide] = settle_plan(env, params, divide)
+        except (BenchError, ValueError) as error:
+            failures.append(f"settling run, N = {divide}: {error}")
+    runs = run_together(env, {plan["name"]: plan["text"] for plan in plans.values()})
+    settled = {}
+    for divide, plan in plans.items():
+        try:
+            settled[divide] = settle_result(env, params, plan, runs[plan["name"]].result())
         except (BenchError, ValueError) as error:
             failures.append(f"settling run, N = {divide}: {error}")
     if len(settled) == len(SETTLE_DIVIDES):
