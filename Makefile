@@ -5,13 +5,16 @@ CORNER ?= tt_025C_1v80
 CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build deps test loop model logic ring bench signoff sizing plots clean
+.PHONY: all build deps test loop model logic ring bench signoff sizing plots clean layout
 
 all: build test
 
 # nothing here compiles; the build reads every sizing table back
-build:
+build: layout
 	$(PYTHON) sizing/gmid.py --check
+
+layout:
+	$(PYTHON) layout/ring.py
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

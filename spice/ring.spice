@@ -32,12 +32,6 @@ Xk0 vdd vss b0 op on ring_bit_1
 Xk1 vdd vss b1 op on ring_bit_2
 Xk2 vdd vss b2 op on ring_bit_4
 Xk3 vdd vss b3 op on ring_bit_8
-
-* wire loads
-Cw_op op vss 10f
-Cw_on on vss 10f
-Cw_sm sm vss 3f
-Cw_sx sx vss 3f
 .ends ring_stage
 
 * A bank bit is two MIMs in series across the outputs with the switch between them,
@@ -52,8 +46,6 @@ XCb on mb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 XMs ma bit mb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XRa ma vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
 XRb mb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
-Cw_ma ma vss 1f
-Cw_mb mb vss 1f
 .ends ring_bit_1
 
 .subckt ring_bit_2 vdd vss bit op on
@@ -62,8 +54,6 @@ XCb on mb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=11.35
 XMs ma bit mb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRa ma vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
 XRb mb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
-Cw_ma ma vss 1f
-Cw_mb mb vss 1f
 .ends ring_bit_2
 
 .subckt ring_bit_4 vdd vss bit op on
@@ -72,8 +62,6 @@ XCb on mb sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
 XMs ma bit mb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRa ma vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
 XRb mb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
-Cw_ma ma vss 2f
-Cw_mb mb vss 2f
 .ends ring_bit_4
 
 .subckt ring_bit_8 vdd vss bit op on
@@ -82,6 +70,4 @@ XCb on mb sky130_fd_pr__cap_mim_m3_1 w=11.35 l=22.85
 XMs ma bit mb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRa ma vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
 XRb mb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=13.2
-Cw_ma ma vss 3f
-Cw_mb mb vss 3f
 .ends ring_bit_8
