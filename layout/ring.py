@@ -1,6 +1,5 @@
 """Layout of the ring oscillator cell (spice/ring.spice), written to build/layout/ring.gds."""
 
-import math
 import pathlib
 import sys
 
@@ -148,6 +147,7 @@ def res_high_po(x0, y0, l):
 
 
 def res_xhigh_po(xc, y0, l):
+    """Body and heads only; the urpm implant is drawn once over a group of these."""
     x0 = xc - 0.175
     top = y0 + l + 4.16
     rect("poly", x0, y0, x0 + 0.35, top)
@@ -157,7 +157,6 @@ def res_xhigh_po(xc, y0, l):
         rect("li", x0, bottom, x0 + 0.35, bottom + 2.16)
         cut_array("mcon", 0.17, 0.36, x0 + 0.09, bottom + 0.09, x0 + 0.26, bottom + 2.07)
         rect("met1", x0, bottom + 0.03, x0 + 0.35, bottom + 2.13)
-    rect("urpm", x0 - 0.46, y0 - 0.2, x0 + 0.81, top + 0.2)
     rect("psdm", x0 - 0.11, y0 - 0.11, x0 + 0.46, top + 0.11)
     rect("npc", x0 - 0.095, y0 - 0.095, x0 + 0.445, top + 0.095)
 
@@ -186,21 +185,23 @@ def tap_ring(x0, y0, x1, y1):
 
 # floorplan
 
-PITCH = 54.0
+PITCH = 40.0
 CENTRES = [0.0, PITCH, 2 * PITCH]
 TRUNK = 12.0
-PLATE_TRUNK = 14.4
-RING_X = (-27.5, 2 * PITCH + 27.5)
+PLATE_TRUNK = 7.9
+CF_VIA = 5.5
+TAB_VIA = 6.0
+RING_X = (-20.5, 2 * PITCH + 20.5)
 
 BAND_TOP = 65.0
 BITS = [
     # name, MIM w and l, switch w, bias resistor offset from the centre line
-    ("b0", 5.6, 5.6, 1.5, 2.2),
-    ("b1", 5.6, 11.35, 3.0, 4.4),
-    ("b2", 11.35, 11.35, 6.0, 6.6),
-    ("b3", 11.35, 22.85, 12.0, 8.8),
+    ("b0", 5.6, 5.6, 1.5, 2.0),
+    ("b1", 5.6, 11.35, 3.0, 3.0),
+    ("b2", 11.35, 11.35, 6.0, 4.0),
+    ("b3", 11.35, 22.85, 12.0, 5.0),
 ]
-PLATE_INNER = 13.5
+PLATE_INNER = 7.0
 CF_BOTTOM = 45.25
 
 VTX_Y = BAND_TOP + 3.5
@@ -286,9 +287,9 @@ def stage(xc, cf_top_side):
     mim(xc - 3.95, CF_BOTTOM, 7.5, 7.5)
     cf_y = CF_BOTTOM + 3.95
     wire("met4", xc + cf_top_side * PLATE_TRUNK, cf_y, xc, cf_y, 0.6)
-    wire("met3", xc - cf_top_side * 3.0, cf_y, xc - cf_top_side * TRUNK, cf_y, 0.6)
-    via(xc - cf_top_side * TRUNK, cf_y, "met3", "met4")
-    wire("met4", xc - cf_top_side * TRUNK, cf_y, xc - cf_top_side * PLATE_TRUNK, cf_y, 0.6)
+    wire("met3", xc - cf_top_side * 3.0, cf_y, xc - cf_top_side * CF_VIA, cf_y, 0.6)
+    via(xc - cf_top_side * CF_VIA, cf_y, "met3", "met4")
+    wire("met4", xc - cf_top_side * CF_VIA, cf_y, xc - cf_top_side * PLATE_TRUNK, cf_y, 0.6)
 
     # bank
     for (name, cap_w, cap_l, switch_w, offset), plate_top in zip(BITS, plate_tops()):
@@ -303,16 +304,25 @@ def stage(xc, cf_top_side):
             inner = xc + side * PLATE_INNER
             outer = inner + side * (cap_w + 0.4)
             mim(min(inner, outer), plate_top - cap_l - 0.4, cap_w, cap_l)
-            rect("met2", xc + side * 0.11, connector_y - 0.16, xc + side * 10.75, connector_y + 0.16)
-            via(xc + side * 10.5, connector_y, "met2", "met3")
-            wire("met3", xc + side * 10.5, connector_y, inner, connector_y, 0.8)
+            rect("met2", xc + side * 0.11, connector_y - 0.16, xc + side * (TAB_VIA + 0.25), connector_y + 0.16)
+            via(xc + side * TAB_VIA, connector_y, "met2", "met3")
+            wire("met3", xc + side * TAB_VIA, connector_y, inner, connector_y, 0.8)
 
             # bias resistor from the plate side of the switch to vss
             x = xc + side * offset
-            head = connector_y + 1.08 - 17.36
-            res_xhigh_po(x, head - 0.0, 13.2)
+            bottom = connector_y + 1.08 - 17.36
+            res_xhigh_po(x, bottom, 13.2)
             via1(x, connector_y)
-            wire("met1", x, head + 1.08, x, RING_Y[0], 0.35)
+            wire("met1", x, bottom + 1.08, x, RING_Y[0], 0.35)
+
+    # one urpm implant over each side's four bias resistors
+    tops = plate_tops()
+    highest = tops[0] - 0.75 + 1.08
+    lowest = tops[-1] - 0.75 + 1.08 - 17.36
+    near = min(bit[4] for bit in BITS) - 0.175 - 0.46
+    far = max(bit[4] for bit in BITS) + 0.175 + 0.46
+    for side in (-1, 1):
+        rect("urpm", xc + side * near, lowest - 0.2, xc + side * far, highest + 0.2)
 
 
 def main():
@@ -340,7 +350,7 @@ def main():
     tap_ring(RING_X[0], RING_Y[0], RING_X[1], RING_Y[1])
     tap_strip(RING_X[0], TAIL_DRAIN_Y + 0.55, RING_X[1], TAIL_DRAIN_Y + 0.95)
     for xc in CENTRES:
-        tap_strip(xc + 1.0, 5.0, xc + 1.3, BAND_TOP - 1.0)
+        tap_strip(xc + 0.85, 5.0, xc + 1.15, BAND_TOP - 1.0)
     for x in RING_X:
         via1(x, VSS_Y)
     label("met1", "vss", RING_X[0], RING_Y[0])
