@@ -1,5 +1,6 @@
 """Layout of the ring oscillator cell (spice/ring.spice), written to build/layout/ring.gds."""
 
+import datetime
 import pathlib
 import sys
 
@@ -360,7 +361,8 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("armoredring", unit=1e-6, precision=1e-9)
     library.add(cell)
-    library.write_gds(out)
+    # a fixed header date, so that a rebuild gives the same bytes
+    library.write_gds(out, timestamp=datetime.datetime(1970, 1, 1))
 
 
 if __name__ == "__main__":
