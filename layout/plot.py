@@ -53,7 +53,7 @@ def main():
             node.fill_color = 0x000000
     view.set_config("background-color", "#ffffff")
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "4.0")
+    view.set_config("default-text-size", f"{box.width() / len(title) * 1.2:.2f}")
     view.set_config("text-font", "1")
     view.set_config("text-color", "#000000")
     view.set_config("apply-text-trans", "true")
