@@ -230,3 +230,27 @@ def worst(values, key=abs):
         if not math.isfinite(value):
             raise MeasureError(f"{label}: value {value} is not finite")
     return max(items, key=lambda item: key(item[1]))
+
+
+def step_lag(edges, step_s, before, after, least_change=1e-3):
+    """How long an oscillator's phase lags a step of its control at step_s.
+
+    Straight lines are fitted to the edge times against edge count in the two windows,
+    one before the step and one after the frequency has settled. A control that moved the
+    frequency at once would have them meet at step_s, so their meeting point less step_s
+    is the lag, whatever the shape of the settling between.
+    """
+    edges = _edges(edges)
+    lines = []
+    for name, (start, stop) in (("before", before), ("after", after)):
+        _window(start, stop)
+        index = np.flatnonzero((edges >= start) & (edges <= stop))
+        if index.size < 3:
+            raise MeasureError(f"{index.size} edges in the window {name} the step, need three")
+        period, offset = np.polyfit(index.astype(float), edges[index], 1)
+        lines.append((period, offset))
+    (first, start_at), (second, settled_at) = lines
+    if abs(first - second) < least_change * first:
+        raise MeasureError(f"the period moved by {abs(first / second - 1):.2e}, too little to time")
+    count = (settled_at - start_at) / (first - second)
+    return float(start_at + first * count - step_s)

@@ -236,6 +236,36 @@ class _Segment:
                 total += e * math.expm1(lam * t) / lam
         return self.b * total
 
+    def _terms(self, tau):
+        """vctrl as C + R t + sum of E exp(lam t), each E scaled for a pole of tau behind it."""
+        level = self.b * sum(self.const)
+        slope = self.b * sum(self.ramp)
+        terms = []
+        for e, lam in zip(self.exp, self.lam):
+            if e:
+                gain = 1 + lam * tau
+                if abs(gain) < 1e-9:
+                    gain = 1e-9
+                terms.append((self.b * e / gain, lam))
+        return level, slope, terms
+
+    def lagged(self, t, start, tau):
+        """vctrl through one pole of tau, from start at the segment's beginning."""
+        level, slope, terms = self._terms(tau)
+        decay = math.exp(-t / tau)
+        value = start * decay + level * (1 - decay) + slope * (t - tau * (1 - decay))
+        for amplitude, lam in terms:
+            value += amplitude * (math.exp(lam * t) - decay)
+        return value
+
+    def lagged_integral(self, t, start, tau):
+        level, slope, terms = self._terms(tau)
+        rise = -math.expm1(-t / tau)
+        total = start * tau * rise + level * (t - tau * rise) + slope * (t * t / 2 - tau * t + tau * tau * rise)
+        for amplitude, lam in terms:
+            total += amplitude * (math.expm1(lam * t) / lam - tau * rise)
+        return total
+
 
 class Loop:
     """Event-driven loop, one reference period a call.
@@ -268,9 +298,11 @@ class Loop:
             for name in ("corner", "other")
         }
 
+        self.lag_s = params["oscillator_lag_s"]
         self.time_s = 0.0
         self.vctrl_v = float(vctrl)
         self.vzero_v = float(vctrl if vzero is None else vzero)
+        self._level = self.vctrl_v
         self._check_inputs()
 
         # divider and detector
@@ -331,6 +363,20 @@ class Loop:
     def _ppm(self):
         return (self.frequency_hz / (self.n * self.params["ref_hz"]) - 1.0) * 1e6
 
+    def _control(self, segment, t0, start):
+        """The oscillator's control in a segment, as functions of the segment's time: its
+        level and its integral from t0. start is its level at the segment's beginning.
+
+        The oscillator follows vctrl through a single pole of oscillator_lag_s.
+        """
+        lag = self.lag_s
+        if lag <= 0:
+            base = segment.vctrl_integral(t0)
+            return segment.vctrl, lambda x: segment.vctrl_integral(x) - base
+        base = segment.lagged_integral(t0, start, lag)
+        return (lambda x: segment.lagged(x, start, lag),
+                lambda x: segment.lagged_integral(x, start, lag) - base)
+
     def _set_both(self, t):
         if self._up and self._dn and self._reset_at is None:
             self._reset_at = t + self.reset_pulse_s
@@ -372,34 +418,36 @@ class Loop:
             segment = self._segment()
             start = t
             end = period if self._reset_at is None else min(period, self._reset_at)
-            base = segment.vctrl_integral(0.0)
-            area1 = 0.0
+            start_level = self._level
             event = None
 
             while t < end and event is None:
                 t1 = min(end, t + step)
                 t0r, t1r = t - start, t1 - start
-                v_mid = segment.vctrl(0.5 * (t0r + t1r))
-                f_mid, slope = curve.local(v_mid)
-                area0 = area1
-                area1 = segment.vctrl_integral(t1r) - base
-                advance = f_mid * (t1r - t0r) + slope * (area1 - area0 - v_mid * (t1r - t0r))
+                level, area = self._control(segment, t0r, start_level)
+                v_ref = level(0.5 * (t0r + t1r))
+                f_ref, slope = curve.local(v_ref)
 
+                def gained(x):
+                    return f_ref * (x - t0r) + slope * (area(x) - v_ref * (x - t0r))
+
+                advance = gained(t1r)
                 targets = [p for p in (self._next_reload, self._fall_phase) if p is not None]
                 target = min(targets) if targets else None
                 if target is not None and self._phase + advance >= target:
                     need = target - self._phase
-                    tau = t0r + need / f_mid
+                    tau = t0r + need / f_ref
                     for _ in range(4):
                         tau = min(max(tau, t0r), t1r)
-                        area = segment.vctrl_integral(tau) - base
-                        got = f_mid * (tau - t0r) + slope * (area - area0 - v_mid * (tau - t0r))
-                        rate = max(f_mid + slope * (segment.vctrl(tau) - v_mid), curve.floor)
-                        tau -= (got - need) / rate
-                    t = start + min(max(tau, t0r), t1r)
+                        rate = max(f_ref + slope * (level(tau) - v_ref), curve.floor)
+                        tau -= (gained(tau) - need) / rate
+                    tau = min(max(tau, t0r), t1r)
+                    t = start + tau
+                    self._level = level(tau)
                     self._phase = target
                     event = "rise" if target == self._next_reload else "fall"
                 else:
+                    self._level = level(t1r)
                     self._phase += advance
                     t = t1
 
@@ -538,29 +586,50 @@ def filter_impedance(params, f_hz):
     return 1.0 / (s * c2 + 1.0 / (r + 1.0 / (s * c1)))
 
 
+def oscillator_lag(params, f_hz):
+    """The oscillator's frequency over the table's at vctrl: one pole of oscillator_lag_s."""
+    return 1.0 / (1.0 + 2j * np.pi * np.asarray(f_hz, dtype=float) * params["oscillator_lag_s"])
+
+
 def open_loop(params, n, icp_a, kvco_hz_v, f_hz):
-    """G = Icp/(2 pi) * Z * 2 pi Kvco / s / N, in fb radians per reference radian."""
+    """G = Icp/(2 pi) * Z * 2 pi Kvco lag / s / N, in fb radians per reference radian."""
     s = 2j * np.pi * np.asarray(f_hz, dtype=float)
     detector = icp_a / (2 * np.pi)
-    oscillator = 2 * np.pi * kvco_hz_v / s
+    oscillator = 2 * np.pi * kvco_hz_v * oscillator_lag(params, f_hz) / s
     return detector * filter_impedance(params, f_hz) * oscillator / n
+
+
+def _charge_response(params):
+    """The oscillator phase after a unit charge on the filter, as t + offset + sum of
+    amplitude * exp(-t / tau) over the filter's pole and the oscillator's lag, times
+    Kvco / (C1 + C2): the inverse transform of Z lag / s.
+    """
+    r, c1, c2, total = _filter_values(params)
+    tau_z = r * c1
+    tau_p = r * c1 * c2 / total
+    tau_l = params["oscillator_lag_s"]
+    if tau_l > 0 and abs(tau_l - tau_p) < 1e-6 * tau_p:
+        tau_l = tau_p * (1 + 1e-6)
+    terms = []
+    if tau_p > 0:
+        terms.append((tau_p * (tau_p - tau_z) / (tau_p - tau_l), tau_p))
+    if tau_l > 0:
+        terms.append((tau_l * (tau_l - tau_z) / (tau_l - tau_p), tau_l))
+    return tau_z - tau_p - tau_l, terms, total
 
 
 def sampled_open_loop(params, n, icp_a, kvco_hz_v, f_hz):
     """Open loop with the detector's sampling, taken exactly in z.
 
-    Each reference edge gives a charge Icp * error / (2 pi f_ref), taken as an impulse.
-    Its effect on the oscillator phase is the inverse transform of Z/s,
-    (t + (R C1 - tau_p)(1 - exp(-t/tau_p))) / (C1 + C2), sampled at the reference edges.
+    Each reference edge gives a charge Icp * error / (2 pi f_ref), taken as an impulse,
+    and its effect on the oscillator phase (_charge_response) is sampled at the reference edges.
     """
-    r, c1, c2, total = _filter_values(params)
     period = 1.0 / params["ref_hz"]
-    tau_z = r * c1
-    tau_p = r * c1 * c2 / total
-    pole = math.exp(-period / tau_p) if tau_p > 0 else 0.0
-
+    offset, terms, total = _charge_response(params)
     z = np.exp(2j * np.pi * np.asarray(f_hz, dtype=float) * period)
-    sampled = period * z / (z - 1) ** 2 + (tau_z - tau_p) * (z / (z - 1) - z / (z - pole))
+    sampled = period * z / (z - 1) ** 2 + offset * z / (z - 1)
+    for amplitude, tau in terms:
+        sampled = sampled + amplitude * z / (z - math.exp(-period / tau))
     return icp_a * kvco_hz_v * period / (n * total) * sampled
 
 
@@ -616,13 +685,14 @@ def sampled_step_response(params, n, icp_a, kvco_hz_v, cycles):
 
     Small-signal and exact for narrow pump pulses: the loop of sampled_open_loop run in time.
     """
-    r, c1, c2, total = _filter_values(params)
     period = 1.0 / params["ref_hz"]
-    tau_z = r * c1
-    tau_p = r * c1 * c2 / total
+    offset, terms, total = _charge_response(params)
     t = np.arange(cycles) * period
-    decay = -np.expm1(-t / tau_p) if tau_p > 0 else (t > 0).astype(float)
-    kick = icp_a * kvco_hz_v * period / (n * total) * (t + (tau_z - tau_p) * decay)
+    response = t + offset
+    for amplitude, tau in terms:
+        response = response + amplitude * np.exp(-t / tau)
+    response[0] = 0.0
+    kick = icp_a * kvco_hz_v * period / (n * total) * response
 
     error = np.zeros(cycles)
     for k in range(cycles):
@@ -680,7 +750,7 @@ def phase_noise(params, point, f_hz):
     return {
         "ring": _free_ring(params, f0, f) * error2,
         "pump": pump_current_noise * (2 * np.pi * n / icp) ** 2 * closed2,
-        "resistor": resistor_voltage * to_vctrl * (kvco / f) ** 2 * error2,
+        "resistor": resistor_voltage * to_vctrl * np.abs(oscillator_lag(params, f)) ** 2 * (kvco / f) ** 2 * error2,
         "reference": floor(REFERENCE_FLOOR_DBC_HZ) * n ** 2 * closed2,
         "divider": floor(DIVIDER_FLOOR_DBC_HZ) * n ** 2 * closed2,
         "buffer": floor(BUFFER_FLOOR_DBC_HZ) * np.ones_like(f),
@@ -711,11 +781,36 @@ def ripple_cycle_jitter(params, f0_hz, ripple_v, fm_hz):
 
     Herzel and Razavi, section III, equation 7, with K_j = ring_supply_gain * f0 / vdd. The
     frequency is averaged over each cycle, which scales the period swing by sinc(pi fm / f0).
+    The gain is negative at some corners, and only its size matters here.
     """
-    gain_hz_v = params["ring_supply_gain"] * f0_hz / params["vdd_v"]
+    gain_hz_v = abs(params["ring_supply_gain"]) * f0_hz / params["vdd_v"]
     averaging = np.sinc(fm_hz / f0_hz)
     return (ripple_v * gain_hz_v * abs(averaging) / f0_hz ** 2
             * math.sqrt(1 - math.cos(2 * math.pi * fm_hz / f0_hz)))
+
+
+def ripple_tie_amplitude(params, ripple_v, fm_hz):
+    """Peak time interval error (s) of clk under supply ripple of peak ripple_v at fm_hz.
+
+    The ring's edges move by the integral of its frequency swing, which lags the ripple
+    by a quarter period, while the buffer's delay follows the ripple itself. The two
+    parts are therefore in quadrature and add as a root sum of squares.
+    """
+    ring = abs(params["ring_supply_gain"]) * ripple_v / (params["vdd_v"] * 2 * math.pi * fm_hz)
+    buffer = abs(params["buffer_delay_s_per_v"]) * ripple_v
+    return math.hypot(ring, buffer)
+
+
+def ripple_clock_jitter(params, f0_hz, ripple_v, fm_hz):
+    """Cycle-to-cycle jitter (s rms) of clk: the ring's frequency modulation and the buffer's delay.
+
+    A time interval error of peak A at fm gives second differences of peak
+    4 A sin^2(pi fm / f0). With no buffer term this equals ripple_cycle_jitter, sinc
+    factor included. Below about 30 MHz the buffer's share can set the figure at
+    corners where the ring's gain is small.
+    """
+    share = math.sin(math.pi * fm_hz / f0_hz) ** 2
+    return 2 * math.sqrt(2) * share * ripple_tie_amplitude(params, ripple_v, fm_hz)
 
 
 # figures

@@ -12,7 +12,7 @@ SOURCES = ("schematic", "extracted")
 TOP_KEYS = (
     "generator", "corner", "source", "vdd_v", "temp_c", "ref_hz", "window_v",
     "preset_levels_v", "bands", "other_temp_c", "bands_other_temp",
-    "ring_supply_gain", "buffer_delay_s_per_v", "pump", "filter", "pfd", "ring_noise",
+    "ring_supply_gain", "buffer_delay_s_per_v", "oscillator_lag_s", "pump", "filter", "pfd", "ring_noise",
 )
 PUMP_KEYS = ("icp_up_a", "icp_down_a", "mismatch_pct", "noise_white_a2_hz", "noise_flicker_a2")
 FILTER_KEYS = ("r_ohm", "c1_f", "c2_f", "vctrl_load_f")
@@ -139,6 +139,7 @@ def validate(data):
     out["bands_other_temp"] = _bands(data["bands_other_temp"], "bands_other_temp", window)
     out["ring_supply_gain"] = _number(data["ring_supply_gain"], "ring_supply_gain")
     out["buffer_delay_s_per_v"] = _number(data["buffer_delay_s_per_v"], "buffer_delay_s_per_v")
+    out["oscillator_lag_s"] = _number(data["oscillator_lag_s"], "oscillator_lag_s", "positive")
 
     pump = _object(data["pump"], "pump", PUMP_KEYS)
     out["pump"] = {

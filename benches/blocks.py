@@ -66,6 +66,14 @@ PFD_TAIL = 3e-9
 TOP_LOADS = {"ibias_v2i": 8e-15, "ibias_buf": 8e-15, "vtm": 5e-15, "vtx": 5e-15,
              "op": 2e-15, "on": 2e-15, "clk": 6e-15}
 FB_LOAD = 10e-15
+# oscillator lag: vctrl stepped up and back down by LAG_STEP around the lock point
+LAG_STEP = 0.05
+LAG_TIMES = (80e-9, 160e-9, 240e-9)
+LAG_SETTLE = 30e-9
+LAG_EDGE = 100e-12
+LAG_SOURCE_OHM = 10
+LAG_TIME_STEP = 20e-12
+
 # ngspice runs at once while measuring, each on one thread
 WORKERS = 3
 
@@ -499,6 +507,49 @@ def supply_gain(oscillator, band, vctrl, target):
     return gain, (nominal / alone - 1) * 1e6
 
 
+def oscillator_lag(corner, oscillator, band, vctrl):
+    """Lag of the oscillator's phase behind a vctrl step, the mean of a step up and one down.
+
+    The converter's tail lines follow vctrl through its diodes, which are a fraction of
+    the tails whose gates hang on them, so the frequency settles over 15 to 20 ns. The ring's
+    own outputs are timed, because the buffer's self-bias drifts over the first 60 ns.
+    """
+    up, down, stop = LAG_TIMES
+    low, high = vctrl - LAG_STEP / 2, vctrl + LAG_STEP / 2
+    bits = [f"Vb{k} b{k} 0 {corner.vdd * ((band >> k) & 1):g}" for k in range(4)]
+    lines = [
+        "oscillator lag behind a vctrl step",
+        f".include {corner.header}",
+        f".include {oscillator.netlists['divider']}",
+        "Vdd vdd 0 {vdd}",
+        f"Vctrl vctrl_source 0 PWL(0 {low:.6g} {up:.6e} {low:.6g} {up + LAG_EDGE:.6e} {high:.6g} "
+        f"{down:.6e} {high:.6g} {down + LAG_EDGE:.6e} {low:.6g})",
+        f"Rctrl vctrl_source vctrl {LAG_SOURCE_OHM}",
+        *bits,
+        *ring.oscillator_lines(),
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {LAG_TIME_STEP:.4e} {stop:.4e} 0 {LAG_TIME_STEP:.4e}",
+        "let diff = v(op) - v(on)",
+        f"wrdata {corner.folder}/lag.txt diff",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    corner.run("lag", lines)
+    data = spicedata.read_wrdata(corner.folder / "lag.txt", ["diff"])
+    edges = waveform.crossings(data["time"], data["diff"], 0.0, "rising")
+    lags = [
+        waveform.step_lag(edges, up + LAG_EDGE / 2, (LAG_SETTLE, up), (up + LAG_SETTLE, down)),
+        waveform.step_lag(edges, down + LAG_EDGE / 2, (up + LAG_SETTLE, down), (down + LAG_SETTLE, stop)),
+    ]
+    if not all(0 < lag < LAG_SETTLE for lag in lags):
+        raise BlocksError(f"oscillator lag of {lags[0] * 1e9:.2f} and {lags[1] * 1e9:.2f} ns "
+                          f"after the steps up and down, outside 0 to {LAG_SETTLE * 1e9:.0f} ns")
+    return float(np.mean(lags)), lags
+
+
 # output buffer
 
 def buffer_delay(corner, band, vctrl, f_lock):
@@ -885,12 +936,13 @@ def measure(env, notes=None):
 
         def buffer_and_load():
             delay = corner.timed("buffer", buffer_delay, corner, band, vlock, flock)
-            return delay, corner.timed("converter", converter_load, corner, band, vlock)
+            lag = corner.timed("lag", oscillator_lag, corner, oscillator, band, vlock)
+            return delay, lag, corner.timed("converter", converter_load, corner, band, vlock)
 
         others, locked, buffered = (pool.submit(work) for work in (other_table, at_lock, buffer_and_load))
         data["bands_other_temp"], other_used, scale = others.result()
         data["ring_supply_gain"], divider_ppm, data["ring_noise"] = locked.result()
-        (data["buffer_delay_s_per_v"], delays), load = buffered.result()
+        (data["buffer_delay_s_per_v"], delays), (data["oscillator_lag_s"], lags), load = buffered.result()
         levels, (up, down, worst, worst_mid), (white, flicker), (r, c1, c2), (pulse, widths) = charged.result()
 
     data["preset_levels_v"] = levels
@@ -913,6 +965,7 @@ def measure(env, notes=None):
         "other_temp_scale": float(scale),
         "divider_pull_ppm": divider_ppm,
         "buffer_delays_s": delays,
+        "oscillator_lags_s": lags,
         "mismatch_worst": worst,
         "mismatch_mid_worst": worst_mid,
         "reset_widths_s": {name: list(map(float, values)) for name, values in widths.items()},
@@ -956,6 +1009,7 @@ def main():
         "band0_high_other_temp_mhz": data["bands_other_temp"][0]["f_hz"][-1] / 1e6,
         "ring_supply_gain": data["ring_supply_gain"],
         "buffer_delay_ps_per_v": data["buffer_delay_s_per_v"] * 1e12,
+        "oscillator_lag_ns": data["oscillator_lag_s"] * 1e9,
         "preset_low_v": data["preset_levels_v"][1],
         "preset_mid_v": data["preset_levels_v"][0],
         "preset_high_v": data["preset_levels_v"][2],

@@ -35,7 +35,7 @@ xdut vdd 0 en iref up upb dn dnb t0 t1 t2 t3 t4 out cp
 vsense out vf dc 0
 vhold vh 0 dc 0.925
 rhold vh vf 1
-c2 vf 0 1.6p
+c2 vf 0 1p
 r2 vf c1n 14k
 c1 c1n 0 21p
 .ic v(vf)=0.925 v(c1n)=0.925

@@ -52,6 +52,7 @@ FB_EDGE_GAIN = 100
 FB_SOURCE_OHM = 500
 CONTROL_OHM = 200
 CLOCK_PIN_F = 50e-15
+LAG_FARAD = 1e-12
 
 
 class BenchError(RuntimeError):
@@ -358,7 +359,11 @@ def settle_deck(env, params, divide, choice, first_reference, stop, name):
         "* turns is the divider's phase at 1 V a feedback period on 1 pF. Reset holds it at",
         "* a quarter turn, where fb is fully low, and fb rises at every half-integer turn.",
         f"Vdiv_rst div_rst 0 PWL(0 {vdd:g} {LOOP_ENABLE:.6e} {vdd:g} {LOOP_ENABLE + 100e-12:.6e} 0)",
-        f"Bturns vss turns I={{(1 - hi(v(div_rst) - {vdd / 2:g})) * pwl(v(vctrl),",
+        "* the oscillator follows vctrl through its measured lag",
+        "Blag_drive lag_drive vss V={v(vctrl)}",
+        f"Rlag lag_drive lag {params['oscillator_lag_s'] / LAG_FARAD:.6g}",
+        f"Clag lag vss {LAG_FARAD:g}",
+        f"Bturns vss turns I={{(1 - hi(v(div_rst) - {vdd / 2:g})) * pwl(v(lag),",
         *[f"+ {entry}," for entry in table[:-1]],
         f"+ {table[-1]}) - hi(v(div_rst) - {vdd / 2:g}) * 1m * (v(turns) - {RESET_TURNS})}}",
         "Cturns turns vss 1p",

@@ -102,17 +102,9 @@ def plan(bands, sample):
     return points
 
 
-def deck(points, vdd, header, netlist, folder, suffix):
-    lines = [
-        "ring bench",
-        f".include {header}",
-        f".include {netlist}",
-        "Vdd vdd 0 {vdd}",
-        "Vctrl vctrl 0 0.6",
-        "Vb0 b0 0 0",
-        "Vb1 b1 0 0",
-        "Vb2 b2 0 0",
-        "Vb3 b3 0 0",
+def oscillator_lines():
+    """Bias, converter, ring and buffer on vctrl and b0 to b3, started near the limit cycle."""
+    return [
         "Ven en 0 {vdd}",
         "Xbias vdd 0 en 0 0 ibias_v2i ibias_buf iref vref bias",
         "Xv2i vdd 0 vctrl ibias_v2i vtm vtx v2i",
@@ -125,6 +117,21 @@ def deck(points, vdd, header, netlist, folder, suffix):
         # a snapshot near the limit cycle
         ".ic v(xring.n1p)={vdd-0.45} v(xring.n1n)={vdd-0.15} v(xring.n2p)={vdd-0.3}"
         " v(xring.n2n)={vdd-0.3} v(op)={vdd-0.15} v(on)={vdd-0.45}",
+    ]
+
+
+def deck(points, vdd, header, netlist, folder, suffix):
+    lines = [
+        "ring bench",
+        f".include {header}",
+        f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        "Vctrl vctrl 0 0.6",
+        "Vb0 b0 0 0",
+        "Vb1 b1 0 0",
+        "Vb2 b2 0 0",
+        "Vb3 b3 0 0",
+        *oscillator_lines(),
         ".options method=trap",
         ".control",
         "set num_threads=1",

@@ -15,7 +15,8 @@ RUN = ROOT / "build" / "dev" / "lpf" / "sizing"
 
 R_TARGET = 14e3
 C1_TARGET = 21e-12
-C2_TARGET = 1.6e-12
+# C2 at 1/21 of C1 leaves 4 to 5 degrees of margin for the oscillator's lag behind vctrl
+C2_TARGET = 1.0e-12
 R_WIDTH = 1.41
 # the iref resistor's unit in the bias, repeated so that Icp R tracks
 R_UNIT_LENGTH = 18.87

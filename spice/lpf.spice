@@ -11,8 +11,8 @@ Xr2 r2 zero vss sky130_fd_pr__res_high_po w=1.41 l=18.87
 * C1 = 21 pF as twelve 29.4 um squares
 Xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4 m=12
 
-* C2 = 1.6 pF
-Xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
+* C2 = 1.0 pF, C1/21: the oscillator's 4 to 7 ns lag behind vctrl costs 4 to 5 degrees at 2 MHz
+Xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * preset switch, under 2 kOhm from 0.6 to 1.25 V at every corner and at slow and cold
 * The NMOS is lvt because at ss and -40 C a standard pair leaves both devices

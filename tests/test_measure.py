@@ -13,6 +13,7 @@ from armoredring.measure import (
     period_stats,
     phase_error_ps,
     phase_wander_ps,
+    step_lag,
     worst,
 )
 
@@ -215,3 +216,36 @@ def test_worst_bad_input_fails():
         worst({})
     with pytest.raises(MeasureError, match="not finite"):
         worst({"tt": 1.0, "ss": math.nan})
+
+
+def lagged_train(f_before, f_after, step_s, lag_s, stop_s):
+    """Rising edges of an oscillator whose frequency jumps lag_s after step_s."""
+    t = np.linspace(0, stop_s, 400001)
+    f = np.where(t < step_s + lag_s, f_before, f_after)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+@pytest.mark.parametrize("f_before, f_after", [(0.98e9, 1.02e9), (1.02e9, 0.98e9)])
+def test_step_lag_of_delayed_frequency_step(f_before, f_after):
+    edges = lagged_train(f_before, f_after, 80e-9, 6.5e-9, 200e-9)
+    lag = step_lag(edges, 80e-9, (30e-9, 79e-9), (110e-9, 200e-9))
+    assert lag == pytest.approx(6.5e-9, abs=0.05e-9)
+
+
+def test_step_lag_of_prompt_step_is_zero_and_early_step_negative():
+    edges = lagged_train(0.98e9, 1.02e9, 80e-9, 0.0, 200e-9)
+    assert step_lag(edges, 80e-9, (30e-9, 79e-9), (110e-9, 200e-9)) == pytest.approx(0, abs=0.05e-9)
+    assert step_lag(edges, 83e-9, (30e-9, 79e-9), (110e-9, 200e-9)) == pytest.approx(-3e-9, abs=0.05e-9)
+
+
+def test_step_lag_without_a_step_fails():
+    edges = lagged_train(1e9, 1e9, 80e-9, 6.5e-9, 200e-9)
+    with pytest.raises(MeasureError, match="too little"):
+        step_lag(edges, 80e-9, (30e-9, 79e-9), (110e-9, 200e-9))
+
+
+def test_step_lag_with_empty_window_fails():
+    edges = lagged_train(0.98e9, 1.02e9, 80e-9, 6.5e-9, 200e-9)
+    with pytest.raises(MeasureError, match="after the step"):
+        step_lag(edges, 80e-9, (30e-9, 79e-9), (210e-9, 260e-9))

@@ -49,7 +49,7 @@ def second_order(r=106e3, c1=21e-12, icp=0.33e-6, kvco=500e6, ref=50e6, n=20):
         "pump": {"icp_up_a": [icp] * 32, "icp_down_a": [icp] * 32, "mismatch_pct": 0.0,
                  "noise_white_a2_hz": 1e-23, "noise_flicker_a2": 0.0},
         "filter": {"r_ohm": r, "c1_f": c1, "c2_f": 0.0, "vctrl_load_f": 0.0},
-        "pfd": {"reset_pulse_s": 100e-12},
+        "pfd": {"reset_pulse_s": 100e-12}, "oscillator_lag_s": 0.0,
     }
 
 
@@ -84,8 +84,10 @@ def test_third_order_margin_is_zero_minus_pole(typical):
     c2 = lpf["c2_f"] + lpf["vctrl_load_f"]
     tau_z = lpf["r_ohm"] * lpf["c1_f"]
     tau_p = tau_z * c2 / (lpf["c1_f"] + c2)
+    tau_l = typical["oscillator_lag_s"]
     w = 2 * math.pi * f_c
-    assert margin == pytest.approx(math.degrees(math.atan(w * tau_z) - math.atan(w * tau_p)), abs=1e-6)
+    expected = math.atan(w * tau_z) - math.atan(w * tau_p) - math.atan(w * tau_l)
+    assert margin == pytest.approx(math.degrees(expected), abs=1e-6)
     assert abs(model.open_loop(typical, 20, 36e-6, 520e6, f_c)) == pytest.approx(1.0, rel=1e-9)
 
 
@@ -94,7 +96,9 @@ def test_crossover_follows_the_design_rule(typical):
     icp, kvco, n = 36.31e-6, 522e6, 20
     f_c, margin = model.crossover(typical, n, icp, kvco)
     assert f_c == pytest.approx(0.93 * icp * 14e3 * kvco / (2 * math.pi * n), rel=0.03)
-    assert 58 < margin < 61
+    _, prompt = model.crossover(dict(typical, oscillator_lag_s=0.0), n, icp, kvco)
+    assert 58 < prompt < 61
+    assert prompt - margin == pytest.approx(math.degrees(math.atan(2 * math.pi * f_c * 6.5e-9)), abs=0.1)
     double_icp, _ = model.crossover(typical, n, 2 * icp, kvco)
     double_kvco, _ = model.crossover(typical, n, icp, 2 * kvco)
     assert 1.8 < double_icp / f_c < 2.1
@@ -117,7 +121,11 @@ def test_sampled_margin_tends_to_continuous(typical):
     _, continuous = model.crossover(fast, 20, 36e-6, 520e6)
     _, sampled = model.sampled_crossover(fast, 20, 36e-6, 520e6)
     assert sampled == pytest.approx(continuous, abs=0.05)
-    _, sampled_50 = model.sampled_crossover(typical, 20, 36e-6, 520e6)
+
+    # the lag filters the aliases, so the penalty of sampling shows best without it
+    prompt = dict(typical, oscillator_lag_s=0.0)
+    _, continuous = model.crossover(prompt, 20, 36e-6, 520e6)
+    _, sampled_50 = model.sampled_crossover(prompt, 20, 36e-6, 520e6)
     assert sampled_50 < continuous - 0.3
 
 
@@ -256,7 +264,7 @@ def test_figures_catch_a_doubled_pump(typical):
     doubled["pump"]["icp_up_a"] = [2 * x for x in typical["pump"]["icp_up_a"]]
     doubled["pump"]["icp_down_a"] = [2 * x for x in typical["pump"]["icp_down_a"]]
     base, moved = model.figures(typical), model.figures(doubled)
-    assert 1.8 < moved["bw_lock_max_mhz"] / base["bw_lock_max_mhz"] < 2.1
+    assert 1.7 < moved["bw_lock_max_mhz"] / base["bw_lock_max_mhz"] < 2.1
     assert moved["bw_max_mhz"] > 2.6
 
 
@@ -496,3 +504,19 @@ def test_choose_trims_from_counts_at_the_worse_phase(typical):
     assert model.counted_trim(20, 900e6, 1100e6) == model.trim_code(20, 200e6 / 0.65)
     with pytest.raises(ModelError):
         model.counted_trim(10, 568e6, 430e6)
+
+
+def test_lagged_control_against_integrated_pole(typical):
+    # a pump-on segment of the filter, its vctrl through a 6.5 ns pole by small Euler steps
+    segment = model._Filter(typical).segment(0.90, 0.93, 36e-6, False, 0.925)
+    tau, start, stop = 6.5e-9, 0.95, 30e-9
+    t = np.linspace(0, stop, 300001)
+    level = np.empty_like(t)
+    level[0] = start
+    for k in range(1, t.size):
+        dt = t[k] - t[k - 1]
+        drive = segment.vctrl(0.5 * (t[k] + t[k - 1]))
+        level[k] = drive + (level[k - 1] - drive) * math.exp(-dt / tau)
+    assert segment.lagged(stop, start, tau) == pytest.approx(level[-1], abs=1e-7)
+    assert segment.lagged_integral(stop, start, tau) == pytest.approx(np.trapezoid(level, t), rel=1e-7)
+    assert segment.lagged(0.0, start, tau) == pytest.approx(start, abs=1e-12)

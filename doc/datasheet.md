@@ -13,7 +13,7 @@ armoredring is a tile clock generator for SKY130 at 1.8 V plus or minus 5 % over
  pll_ctrl (rtl/, clocked by ref): band, trim, n, preset, psel, enables, lock and cal_fail
 ```
 
-The loop is type II and third order, with R = 14 kOhm, C1 = 21 pF and C2 = 1.6 pF (b = C1/C2 = 13). The crossover sits near 0.93 Icp R Kvco / (2 pi N), and the controller sets the pump current from N and the gain it measured in the chosen band so that the crossover lands near 2 MHz, where the phase margin is about 60 degrees. The ring's gain at mid-window is 0.49 to 0.57 of f per volt at tt_025C_1v80, 0.40 to 0.47 at ss_125C_1v71 and 0.60 to 0.69 at ff_n40C_1v89 (ring bench, schematic), above the 0.38 that the loop was first planned for, and the pump trim absorbs the difference. vctrl is referenced to vss and used between 0.6 and 1.25 V at every corner.
+The loop is type II and third order, with R = 14 kOhm, C1 = 21 pF and C2 = 1.0 pF (b = C1/C2 = 21). The crossover sits near 0.93 Icp R Kvco / (2 pi N), and the controller sets the pump current from N and the gain it measured in the chosen band so that the crossover lands near 2 MHz. The oscillator follows vctrl about 6 ns late (its tail lines settle through the converter's diodes), which costs 4 to 5 degrees there, and the wide b leaves a phase margin near 60 degrees with that lag in. The controller's constant of 0.93 was set for b = 13, so the crossover lands about 2 % above its target. The ring's gain at mid-window is 0.49 to 0.57 of f per volt at tt_025C_1v80, 0.40 to 0.47 at ss_125C_1v71 and 0.60 to 0.69 at ff_n40C_1v89 (ring bench, schematic), above the 0.38 that the loop was first planned for, and the pump trim absorbs the difference. vctrl is referenced to vss and used between 0.6 and 1.25 V at every corner.
 
 The continuous-time margin ignores the detector's sampling. The model also computes the margin of the sampled loop exactly (z-domain), which is about 1 degree lower at a crossover of 1/25 of the reference. The common rule of a half-period delay would put it 7 degrees lower, but it does not describe a charge pump whose correction arrives at the sampling edge.
 

@@ -91,9 +91,8 @@ The lag matters more than the step figure. In the model's open loop at tt_025C_1
 
 ### Fix
 
-None of this is made yet. We would make these changes:
+The model bench now measures the lag at every corner. A deck of bias, converter, ring and buffer with the divider as load holds the band of the N = 20 lock and steps vctrl by 50 mV up and back down around the lock point. Straight lines through the ring's edge times before each step and after it has settled meet one lag after the step, and the parameter file takes the mean of both directions as oscillator_lag_s (armoredring.measure.step_lag, with tests on edge trains made by integrating a delayed frequency step). The model puts it on the oscillator's control input as one pole: exactly in the Loop's segments, in open_loop and in the sampled open loop, whose z-domain form now carries the pole too, and the settling run puts the same pole (an RC behind a copy of vctrl) in front of its behavioural oscillator's table.
 
-1. The model bench measures the lag at every corner with the step deck above, at the band and vctrl of the N = 20 lock, and passes it to the model in the parameter file.
-2. The model puts the lag on the oscillator's control input in the Loop, in open_loop and sampled_open_loop (and so in the crossover, the margin and the step response), and the settling run puts the same lag in front of its behavioural oscillator's table.
-3. The pump's current comes from a pulsed measurement (pulses of 1 to 3 ns with the reset overlap, at vctrl over the window), or the cause of the 3.5 % is found and fixed in the pump.
-4. The margin is restored in the design, either by faster tail lines (a larger share of the tail current in XMdm and XMdx, which costs converter power) or by a larger C1/C2, which costs vctrl ripple and so reference spur. The loop rows are then rerun at every corner.
+The margin came back in the filter. C2 went from 1.6 to 1.0 pF (C1/C2 from 13 to 21), which raises the filter's phase lead from 60 to 65 degrees (lpf bench at tt_025C_1v80, schematic) and the reference spur by about 4 dB. With the lag in, the model's margin at tt_025C_1v80 is 59.8 degrees at the lock voltage and 59.5 degrees sampled (model bench, `signoff sim` at tt_025C_1v80 on the working tree after commit 0a842d4 with the ring's wire loads already taken out of its schematic; lag 5.79 ns). The settling run against the model reads 3.9 % at N = 20 and 7.7 % at N = 10 in the same run, against 8.6 and 3.7 % before. Faster tail lines were not chosen because a larger share of the tail current in XMdm and XMdx costs about 1 mW for a fourfold cut of the lag.
+
+The pulsed pump's 3.5 % shortfall is still open.
