@@ -520,3 +520,53 @@ def test_lagged_control_against_integrated_pole(typical):
     assert segment.lagged(stop, start, tau) == pytest.approx(level[-1], abs=1e-7)
     assert segment.lagged_integral(stop, start, tau) == pytest.approx(np.trapezoid(level, t), rel=1e-7)
     assert segment.lagged(0.0, start, tau) == pytest.approx(start, abs=1e-12)
+
+
+# ripple at clk: the ring's frequency modulation and the buffer's delay
+
+def clock_edges(f0, swing_hz, fm, delay_s_per_v, ripple, count):
+    """clk edges of a ring swinging by swing_hz at fm behind a buffer whose delay follows the supply.
+
+    The supply is vdd + ripple cos(2 pi fm t); the ring's phase is integrated in closed form
+    and each edge solved by Newton's method, then the buffer's delay at that time is added.
+    """
+    w = 2 * math.pi * fm
+    edges = [0.0]
+    for k in range(1, count):
+        t = edges[-1] + 1 / f0
+        for _ in range(6):
+            t -= (f0 * t + swing_hz / w * math.sin(w * t) - k) / (f0 + swing_hz * math.cos(w * t))
+        edges.append(t)
+    edges = np.array(edges)
+    return edges + delay_s_per_v * ripple * np.cos(w * edges)
+
+
+@pytest.mark.parametrize("fm", [10e6, 100e6, 300e6])
+@pytest.mark.parametrize("gain, delay", [(0.5, 0.0), (0.0, -40e-12), (-0.2, 25e-12), (0.2, 25e-12)])
+def test_ripple_clock_jitter_against_an_edge_train(typical, fm, gain, delay):
+    f0, ripple = 1e9, 20e-3
+    params = dict(typical, ring_supply_gain=gain, buffer_delay_s_per_v=delay)
+    edges = clock_edges(f0, gain * f0 / typical["vdd_v"] * ripple, fm, delay, ripple, 1200 if fm < 5e7 else 400)
+    measured = math.sqrt(np.mean(np.square(np.diff(edges, 2))))
+    assert model.ripple_clock_jitter(params, f0, ripple, fm) == pytest.approx(measured, rel=0.01)
+
+
+def test_ripple_clock_jitter_without_buffer_is_the_ring_alone(typical):
+    params = dict(typical, buffer_delay_s_per_v=0.0)
+    for fm in (10e6, 30e6, 100e6, 300e6):
+        assert model.ripple_clock_jitter(params, 1e9, 20e-3, fm) == pytest.approx(
+            model.ripple_cycle_jitter(params, 1e9, 20e-3, fm), rel=1e-9)
+
+
+def test_ripple_tie_adds_in_quadrature(typical):
+    # 0.18 %/% at 100 MHz gives 3.18 ps from the ring, 40 ps/V gives 0.8 ps from the buffer
+    params = dict(typical, ring_supply_gain=-0.18, buffer_delay_s_per_v=40e-12, vdd_v=1.8)
+    ring = 0.18 * 20e-3 / (1.8 * 2 * math.pi * 100e6)
+    assert ring == pytest.approx(3.183e-12, rel=1e-3)
+    assert model.ripple_tie_amplitude(params, 20e-3, 100e6) == pytest.approx(math.hypot(ring, 0.8e-12), rel=1e-9)
+
+
+def test_ripple_cycle_jitter_takes_the_gain_size(typical):
+    rising = model.ripple_cycle_jitter(dict(typical, ring_supply_gain=0.03), 1e9, 20e-3, 100e6)
+    falling = model.ripple_cycle_jitter(dict(typical, ring_supply_gain=-0.03), 1e9, 20e-3, 100e6)
+    assert rising > 0 and falling == pytest.approx(rising, rel=1e-12)
