@@ -259,6 +259,7 @@ def main():
 
         jobs = {f"fm{fm / 1e6:g}": (fm, RIPPLE_V, PERIODS[fm] / fm) for fm in FM_HZ}
         jobs["floor"] = (TIE_HZ, 0.0, FLOOR_WINDOW)
+        # longest first, so that the gains fill the gap at the end of the 10 MHz lane
         order = ["fm10", "fm30", "floor", "fm100", "fm300"]
         seconds = {}
 
@@ -275,9 +276,8 @@ def main():
             return result
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            futures = {name: pool.submit(work, name) for name in order[:2]}
+            futures = {name: pool.submit(work, name) for name in order}
             static = pool.submit(gains)
-            futures.update({name: pool.submit(work, name) for name in order[2:]})
             edges = {name: future.result() for name, future in futures.items()}
             static = static.result()
     except (RippleError, blocks.BlocksError, ring.BenchError, jitter.JitterError, spicedata.SpiceDataError,

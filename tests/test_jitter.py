@@ -120,7 +120,7 @@ def test_period_fit_knows_the_sign_of_the_swing():
     assert abs(slower.phase_rad) < 0.05
 
 
-def test_period_fit_rejects_a_window_under_one_period():
+def test_period_fit_rejects_a_window_short_of_a_period():
     edges = modulated_edges(1e9, 1e6, 10e6, 60)
     with pytest.raises(jitter.JitterError):
         jitter.period_modulation(edges, 10e6)
