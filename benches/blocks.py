@@ -44,7 +44,7 @@ BUFFER_STEPS_PER_CYCLE = 100
 
 # lock point secant
 LOCK_TOLERANCE = 5e-4
-LOCK_TRIES = 4
+LOCK_TRIES = 6
 
 # pump noise: a decade-aligned run, fitted over the jitter integration band
 NOISE_RUN = (1e4, 1e8)
@@ -109,6 +109,16 @@ def secant(evaluate, known, start, target, tolerance, tries, bounds):
         if y_b == y_a or x_b == x_a:
             raise BlocksError(f"secant has no slope between {x_a:.6g} and {x_b:.6g}")
         x = x_b + (target - y_b) * (x_b - x_a) / (y_b - y_a)
+
+        # A curve that bends hard near a window end can throw the secant past a root
+        # already bracketed; it then takes the chord of the bracket instead.
+        below = [point for point in history if point[1] < target]
+        above = [point for point in history if point[1] > target]
+        if below and above:
+            (x_lo, y_lo) = max(below, key=lambda point: point[1])
+            (x_hi, y_hi) = min(above, key=lambda point: point[1])
+            if not min(x_lo, x_hi) < x < max(x_lo, x_hi):
+                x = x_lo + (target - y_lo) * (x_hi - x_lo) / (y_hi - y_lo)
     raise BlocksError(f"secant did not reach {target:.6g} within {tries} tries: {history}")
 
 

@@ -15,6 +15,8 @@ from armoredring.params import load  # noqa: E402
 
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "params_tt_025C_1v80.json"
 CASES_MODULE = "logic_cases"
+PENDING = ROOT / "signoff" / "pending"
+MISS_PREFIX = "logic_miss_"
 
 
 class BenchError(RuntimeError):
@@ -49,6 +51,37 @@ def bench_failures(workdir, params):
     return cases
 
 
+def listed_misses(path=PENDING):
+    """Cases that signoff/pending lists as misses, each under a key logic_miss_<case>."""
+    misses = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith(MISS_PREFIX):
+            misses.add(words[0][len(MISS_PREFIX):])
+    return misses
+
+
+def tally(cases, misses):
+    """Failed checks outside the listed misses, and what to say of each listed case.
+
+    A listed case that passes counts as one failure, so that its row is taken off the list.
+    """
+    unknown = sorted(misses - set(cases))
+    if unknown:
+        raise BenchError(f"signoff/pending lists misses of cases that do not exist: {', '.join(unknown)}")
+    failures, notes = 0, []
+    for name, case in cases.items():
+        if name not in misses:
+            failures += case["failures"]
+        elif case["failures"]:
+            notes.append(f"listed miss {name}: {case['failures']} of {case['checks']} checks failed "
+                         f"(signoff/pending, {MISS_PREFIX}{name})")
+        else:
+            failures += 1
+            notes.append(f"{name} passes but signoff/pending still lists it as a miss")
+    return failures, notes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", nargs="?",
@@ -59,8 +92,10 @@ def main(argv=None):
     params = Path(args.params).resolve()
     try:
         load(params)
+        misses = listed_misses()
         unknowns = reset_unknowns(workdir)
         cases = bench_failures(workdir, params)
+        failures, notes = tally(cases, misses)
     except (BenchError, relock.RelockError, RuntimeError, ValueError, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
@@ -75,7 +110,9 @@ def main(argv=None):
         print(line, file=sys.stderr)
         for note in case["notes"]:
             print(f"{'':{width}}    {note}", file=sys.stderr)
-    print(f"failures = {sum(case['failures'] for case in cases.values())}")
+    for note in notes:
+        print(f"# {note}")
+    print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
     return 0
 

@@ -42,6 +42,18 @@ def test_secant_follows_a_falling_curve():
     assert x == pytest.approx(1.0, abs=1e-5)
 
 
+def knee(v):
+    # steep below 0.7 V, flat above, as a mismatch sample's converter bent the tuning
+    return 1e9 * (0.874 + 2.0 * min(v - 0.6, 0.1) + 0.6 * max(v - 0.7, 0.0))
+
+
+@pytest.mark.parametrize("start", [0.799, 0.62])
+def test_secant_keeps_to_its_bracket_on_a_knee(start):
+    x, y, history = secant(knee, [(0.6, knee(0.6))], start, 1.0e9, 5e-4, 6, (0.6, 1.25))
+    assert x == pytest.approx(0.663, abs=1e-3)
+    assert all(0.6 <= point[0] <= 1.25 for point in history)
+
+
 def test_secant_stops_outside_the_window():
     with pytest.raises(BlocksError, match="left"):
         secant(tuning, [(0.6, tuning(0.6))], 0.7, 1.2e9, 1e-6, 8, (0.6, 1.25))
