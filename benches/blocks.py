@@ -456,9 +456,9 @@ class Oscillator:
         return {keys[key]: f for key, f in found.items()}
 
 
-def window_ends(oscillator, table, name, guesses=None):
+def window_ends(oscillator, table, name, guesses=None, load="wires"):
     requests = [(band, v, 1.0, CYCLES) for band in BANDS for v in WINDOW]
-    found = oscillator.sweep(table, name, requests, guesses)
+    found = oscillator.sweep(table, name, requests, guesses, load)
     return {(band, v): f for (band, v, _), f in found.items()}
 
 

@@ -23,7 +23,9 @@ FIGURES = ["qalign_fc", "static_offset_ps", "qres_fc", "drift_mv_per_us", "rippl
 def lock_setting(corner):
     """Band, trim, lock voltage and local gain for N = 20, measured as the model bench does."""
     oscillator = blocks.Oscillator(corner)
-    ends = blocks.window_ends(oscillator, "corner", "ends")
+    # Each deck draws its own mismatch, so in a mismatch sample the table and the lock
+    # point are measured on the same netlist, the one with the divider.
+    ends = blocks.window_ends(oscillator, "corner", "ends", load="divider")
     table = {"ref_hz": blocks.REF_HZ, "window_v": list(blocks.WINDOW),
              "bands": blocks.band_rows(ends, blocks.BANDS, blocks.WINDOW)}
     picked = model.choose(table, DIVIDE)
