@@ -163,7 +163,8 @@ def res_xhigh_po(xc, y0, l):
 
 
 def mim(x0, y0, w, l):
-    """Bottom plate on met3 from (x0, y0), top plate on met4 over the capm."""
+    """Bottom plate on met3 from (x0, y0), top plate on met4 over the capm. Magic reports
+    w along x and LVS compares w and l one by one, so w must be drawn along x."""
     rect("met3", x0, y0, x0 + w + 0.4, y0 + l + 0.4)
     rect("capm", x0 + 0.2, y0 + 0.2, x0 + 0.2 + w, y0 + 0.2 + l)
     rect("met4", x0 + 0.395, y0 + 0.395, x0 + w + 0.005, y0 + l + 0.005)
@@ -196,7 +197,7 @@ RING_X = (-20.5, 2 * PITCH + 20.5)
 
 BAND_TOP = 65.0
 BITS = [
-    # name, MIM w and l, switch w, bias resistor offset from the centre line
+    # bit line, MIM w and l, switch w (the schematic's), bias resistor offset from the centre
     ("b0", 5.6, 5.6, 1.5, 2.0),
     ("b1", 5.6, 11.35, 3.0, 3.0),
     ("b2", 11.35, 11.35, 6.0, 4.0),
@@ -328,10 +329,13 @@ def stage(xc, cf_top_side):
 
 def main():
     out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/ring.gds")
+    # Left feeds left and right feeds right, so the middle stage has its op on the right
+    # and its fixed MIM is drawn mirrored.
     for index, xc in enumerate(CENTRES):
         stage(xc, 1 if index == 1 else -1)
 
-    # interstage wires: left output to the next stage's left input, right to right
+    # interstage wires, entering each gate stub under the trunk so that both sides run
+    # exactly one pitch
     for index, xc in enumerate(CENTRES):
         following = CENTRES[(index + 1) % 3]
         for k, side in enumerate((-1, 1)):
