@@ -796,10 +796,8 @@ async def refused_n_then_loss(dut, case, tasks):
                f"3 us after the recovery: {plant.loop.frequency_error_ppm:.0f} ppm")
 
 
-@logic_case
-async def loss_after_bisection(dut, case, tasks):
-    """A loss of lock after a retune that bisected searches again instead of giving up."""
-    params = scaled(typical(), 0.85, "bands_other_temp")
+async def loss_after_stale_retune(dut, case, params, tasks, premise):
+    """Cold lock, a retune to N = 15 on the stale table (which must bisect), then a loss of lock."""
     plant = await start(dut, case, tasks, params)
     history = History()
     plant.watchers.append(history)
@@ -809,14 +807,14 @@ async def loss_after_bisection(dut, case, tasks):
     meter = RelockMeter(plant)
     history.clear()
     await retune(dut, case, plant, meter, 15, params, picks=False)
-    case.check(history.mid_probes >= 4, "the retune to 15 made no bisection")
+    case.check(history.mid_probes >= 4, premise)
 
-    # the oscillator steps 18 % fast, which slips cycles
+    # the oscillator steps back to the corner's table, which slips cycles
     plant.lock_rule.enabled = False
     history.clear()
     plant.loop.table = "corner"
     lost = await wait_for(dut, plant, lambda p: not p.controls["locked"], periods(5.0))
-    case.check(lost, "an 18 % step not seen as a loss of lock")
+    case.check(lost, "the step back to the corner's table not seen as a loss of lock")
     back = await wait_for(dut, plant, lambda p: p.controls["locked"], periods(15.0))
     plant.lock_rule.enabled = True
     await wait_for(dut, plant, lambda p: False, periods(3.0))
@@ -826,6 +824,13 @@ async def loss_after_bisection(dut, case, tasks):
                f"after the loss: locked {c['locked']}, gate {c['gate_en']}, cal_fail {c['cal_fail']}")
     case.check(abs(plant.loop.frequency_error_ppm) <= 100,
                f"3 us after the relock: {plant.loop.frequency_error_ppm:.0f} ppm")
+
+
+@logic_case
+async def loss_after_bisection(dut, case, tasks):
+    """A loss of lock after a retune that bisected searches again instead of giving up."""
+    params = scaled(typical(), 0.85, "bands_other_temp")
+    await loss_after_stale_retune(dut, case, params, tasks, "the retune to 15 made no bisection")
 
 
 @logic_case
@@ -835,28 +840,5 @@ async def loss_after_forced_bisection(dut, case, tasks):
     band = choose(base, 15)[0]
     factor = min(0.97 * 15 * base["ref_hz"] / base["bands"][band]["f_hz"][-1], 0.85)
     params = scaled(base, factor, "bands_other_temp")
-    plant = await start(dut, case, tasks, params)
-    history = History()
-    plant.watchers.append(history)
-    if not await cold_lock(dut, case, plant):
-        return
-    at_next_preset(plant, lambda p: setattr(p.loop, "table", "other"))
-    meter = RelockMeter(plant)
-    history.clear()
-    await retune(dut, case, plant, meter, 15, params, picks=False)
-    case.check(history.mid_probes >= 4, f"the retune to 15 made no bisection with the table {factor:.3f} times slow")
-
-    plant.lock_rule.enabled = False
-    history.clear()
-    plant.loop.table = "corner"
-    lost = await wait_for(dut, plant, lambda p: not p.controls["locked"], periods(5.0))
-    case.check(lost, "a step back to the corner's table not seen as a loss of lock")
-    back = await wait_for(dut, plant, lambda p: p.controls["locked"], periods(15.0))
-    plant.lock_rule.enabled = True
-    await wait_for(dut, plant, lambda p: False, periods(3.0))
-    c = plant.controls
-    case.check(history.mid_probes >= 4, f"{history.mid_probes} mid-window probes after the loss")
-    case.check(back and c["gate_en"] and not c["cal_fail"],
-               f"after the loss: locked {c['locked']}, gate {c['gate_en']}, cal_fail {c['cal_fail']}")
-    case.check(abs(plant.loop.frequency_error_ppm) <= 100,
-               f"3 us after the relock: {plant.loop.frequency_error_ppm:.0f} ppm")
+    await loss_after_stale_retune(dut, case, params, tasks,
+                                  f"the retune to 15 made no bisection with the table {factor:.3f} times slow")
