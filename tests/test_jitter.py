@@ -147,11 +147,9 @@ def test_delay_fit_against_a_known_delay():
     assert abs(fit.phase_rad) < 1e-3
 
 
-def test_delay_with_swapped_edges_fails():
+def test_delay_shows_swapped_roles_and_refuses_missing_edges():
     reference = 1e-9 * np.arange(20)
     edges = reference + 240e-12
-    # with the roles swapped, each edge's next reference edge is 760 ps away: still one
-    # period, so the mean shows the swap
     starts, delay = jitter.delays(edges, reference, 1e-9)
     assert np.allclose(delay, 760e-12)
     with pytest.raises(jitter.JitterError):
@@ -193,3 +191,50 @@ def test_error_refuses_what_it_cannot_judge(measured, predicted):
         jitter.worst_error({"a": (measured, predicted)})
     with pytest.raises(jitter.JitterError):
         jitter.worst_error({})
+
+
+# settled snapshot that the ripple bench starts from
+
+RAW = """Title: ripple bench floor, settling
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\tv(vctrl)\tvoltage
+\t3\tv(xring.n1p)\tvoltage
+\t4\tv(m.xring.xs1.xma.msky130_fd_pr__nfet_01v8#body)\tvoltage
+Values:
+ 0\t2.999e-07
+\t1.8
+\t0.93
+\t1.41
+\t0.0
+ 1\t3e-07
+\t1.8
+\t0.935
+\t1.52
+\t0.0
+"""
+
+
+def test_snapshot_takes_the_last_point_of_free_nodes(tmp_path):
+    from benches import ripple
+    path = tmp_path / "settled.raw"
+    path.write_text(RAW)
+    assert ripple.read_snapshot(path) == {"vctrl": 0.935, "xring.n1p": 1.52}
+
+
+@pytest.mark.parametrize("text", [RAW.replace("No. Points: 2", "No. Points: 3"), RAW.replace("\t1.52\n", ""),
+                                  RAW.replace("v(vctrl)", "v(other)"), ""])
+def test_snapshot_refuses_a_garbled_file(tmp_path, text):
+    from benches import ripple
+    path = tmp_path / "settled.raw"
+    path.write_text(text)
+    with pytest.raises(ripple.RippleError):
+        ripple.read_snapshot(path)
+    with pytest.raises(ripple.RippleError):
+        ripple.read_snapshot(tmp_path / "missing.raw")
