@@ -41,8 +41,29 @@ Two parts of the extracted load come from the MIMs and not from the wires. Magic
 
 Every run in this section is the ring bench through `signoff sim` with `--samples 0`, at tt_025C_1v80 unless another corner is named. The extracted runs list the ring's layout in a scratch configuration (the table's from commit 129f155), and the schematic runs name either the present ring schematic or that of commit df8d6be, which still carried its estimated wire loads. At ss_125C_1v71 the extracted ring reaches 1051 MHz in band 0 at 1.25 V, so the range still holds at the slow corner, but with 5 % left. The extracted ss run used the layout of commit ebe4538, which differs from that of 129f155 only in the GDS header date.
 
+## No bench in the ring's own configuration
+
+`signoff run signoff/ring.toml` passed DRC, LVS, extraction, the area row and the layout fault, but its spec check stopped with "no binding row is measured by a bench". An analog configuration needs a row measured by a bench of its own, and there the bench may instance only the drawn ring, because the bias, the converter and the buffer have no layout.
+
+We added the ring_alone deck. Its tails are biased by two diodes of the converter's size (nfet_01v8, 9.67 by 1 um) fed with the converter's currents, and op and on drive copies of the buffer's first two stages. The currents were read from the operating points of XMdm and XMdx in the bias and converter schematics at tt_025C_1v80 (plain ngspice runs of the two schematics with the ring's tail gates as load).
+
+| vctrl (V) | main, XMdm (uA) | cross, XMdx (uA) |
+|---|---|---|
+| 1.25 | 144.9 | 33.3 |
+| 0.60 | 113.7 | 64.7 |
+
+The deck uses these at every corner. At ss_125C_1v71 the converter gives 148.4 and 42.6 uA at the top instead, and with those currents band 0 reaches 1049.5 MHz (plain ngspice run of the deck on the extracted ring), against 1107.2 MHz with the typical ones. So the row on band 0 reads about 5 % high at the slow corner, and the ring bench with the whole converter remains the figure to judge the range by.
+
+With the deck included, `signoff run signoff/ring.toml` passes. The figures below come from that run, on the extracted ring drawn by layout/ring.py of commit c831ebd.
+
+| corner | band 0 at 1.25 V (MHz) | band 15 at 0.6 V (MHz) |
+|---|---|---|
+| tt_025C_1v80 | 1474.0 | 293.9 |
+| ss_125C_1v71 | 1107.2 | 216.0 |
+| ff_n40C_1v89 | 1950.8 | 393.2 |
+
+At tt the deck agrees with the ring bench's extracted run of commit 129f155 in the wiring table above (1474.0 and 294.0 MHz).
+
 ## Open
 
 The op and on of each stage are drawn as mirror images except for the fixed MIM, whose bottom plate and its tab add about 3.5 fF to one output (n1n 80.7 fF against n1p 77.2 fF in the extraction of commit 129f155). Splitting the MIM into two halves of opposite orientation would balance them, but it changes the schematic.
-
-`signoff run signoff/ring.toml` passes DRC, LVS, extraction, the area row and the layout fault, and its spec check still fails with "no binding row is measured by a bench", because the ring's electrical rows are judged on the extracted netlist in the models configuration and this configuration has no bench of its own.
