@@ -5,7 +5,7 @@ CORNER ?= tt_025C_1v80
 CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build deps test loop model logic ring bench signoff sizing plots clean layout
+.PHONY: all build deps test loop loop-slow model logic ring bench signoff sizing plots clean layout
 
 all: build test
 
@@ -28,6 +28,10 @@ bench:
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole transistor loop at the slow corner, with the ring as extracted (about 45 minutes)
+loop-slow:
+	signoff sim $(CONFIG) loop --corner ss_125C_1v71 --out build/loop_slow
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
