@@ -1,7 +1,9 @@
 """Readers for the text that ngspice writes with wrdata, print and echo."""
 
 import math
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -158,3 +160,22 @@ def _check_names(values, names, source):
     missing = [name for name in names if name not in values]
     if missing:
         raise SpiceDataError(f"{source}: missing {', '.join(missing)}")
+
+
+def run_deck(deck, log, cwd):
+    """ngspice in batch on deck, one thread, with its log in log; returns the log's text.
+
+    A non-zero exit fails, and so does a log line that starts with 'error' or tells of a
+    fatal error or a time step too small, because ngspice goes on after some of them.
+    """
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=cwd,
+                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = Path(log).read_text(errors="replace") if Path(log).exists() else ""
+    if done.returncode != 0:
+        raise SpiceDataError(f"ngspice failed on {deck} (exit {done.returncode}), see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+            raise SpiceDataError(f"ngspice reported '{line.strip()}' in {log}")
+    return text

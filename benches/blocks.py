@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -367,19 +366,11 @@ class Corner:
 
     def run(self, name, lines):
         deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
         deck.write_text("\n".join(lines) + "\n")
-        done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=self.folder,
-                              stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-        text = log.read_text(errors="replace") if log.exists() else ""
-        if done.returncode != 0:
-            raise BlocksError(f"ngspice failed on {deck}, see {log}")
-        for line in text.splitlines():
-            lowered = line.lower()
-            if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
-                raise BlocksError(f"{log}: {line.strip()}")
-        return text
+        try:
+            return spicedata.run_deck(deck, self.folder / f"{name}.log", self.folder)
+        except spicedata.SpiceDataError as error:
+            raise BlocksError(str(error)) from None
 
     def start(self, title):
         return [title, f".include {self.header}", f".include {self.netlist}", "Vdd vdd 0 {vdd}"]

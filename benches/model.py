@@ -5,7 +5,6 @@ import json
 import math
 import os
 import pathlib
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -226,21 +225,11 @@ class Run:
         self.data_path = env["dir"] / f"{name}.dat"
         self.deck.write_text(text)
         started = time.monotonic()
-        result = subprocess.run(
-            ["ngspice", "-b", "-o", str(self.log), str(self.deck)],
-            cwd=env["dir"],
-            stdout=subprocess.DEVNULL,
-            stderr=subprocess.STDOUT,
-            env={**os.environ, "OMP_NUM_THREADS": "1"},
-        )
+        try:
+            output = spicedata.run_deck(self.deck, self.log, env["dir"])
+        except spicedata.SpiceDataError as error:
+            raise BenchError(str(error)) from None
         self.wall_s = time.monotonic() - started
-        output = self.log.read_text(errors="replace") if self.log.exists() else ""
-        if result.returncode != 0:
-            raise BenchError(f"ngspice failed on {self.deck} (exit {result.returncode}), see {self.log}")
-        for line in output.splitlines():
-            lowered = line.lower()
-            if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
-                raise BenchError(f"ngspice reported '{line.strip()}' in {self.log}")
         self.steps = int(spicedata.values_from_text(output, ["steps"], str(self.log))["steps"])
 
     def read(self, names):

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from armoredring.spicedata import SpiceDataError, read_values, read_wrdata, values_from_text
+from armoredring.spicedata import SpiceDataError, read_values, read_wrdata, run_deck, values_from_text
 
 CASES = Path(__file__).parent / "cases"
 
@@ -101,3 +101,15 @@ def test_values_from_log_missing_or_garbled_fails():
         values_from_text("tdelay = failed\n", ["tdelay"])
     with pytest.raises(SpiceDataError, match="given twice"):
         values_from_text("x = 1\nx = 2\n", ["x"])
+
+
+def test_run_deck_returns_the_log_and_fails_on_errors(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    text = run_deck(good, tmp_path / "good.log", tmp_path)
+    assert values_from_text(text, ["v(b)"], "good.log")["v(b)"] == pytest.approx(0.5)
+
+    bad = tmp_path / "bad.sp"
+    bad.write_text("missing model\nV1 a 0 1\nM1 a a 0 0 nosuchmodel w=1u l=1u\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SpiceDataError):
+        run_deck(bad, tmp_path / "bad.log", tmp_path)

@@ -11,7 +11,7 @@ armoredring is a tile clock generator IP for SKY130: an integer-N charge-pump PL
  pll_ctrl (SystemVerilog, clocked by ref): band, trim, n, preset, psel, enables, lock, cal_fail
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, sized by the scripts under sizing/ from gm/ID and delay tables swept in ngspice. The controller pll_ctrl (rtl/) calibrates the bands at power-up, retunes on every write of N, sets the pump trim from N and the band's measured gain, and judges lock from a running count. A phase-domain model (armoredring/model.py) takes its parameters from block simulations at each corner and gives the loop's bandwidth, phase margin, phase noise by source and a random-jitter estimate, and closes the controller's RTL around itself for the relock time. The whole loop locks at 1000 MHz on transistors at typical from the design's own preset path. At every corner the specification's two runs stand in for it: a settling run with the oscillator and divider behavioural and the rest on transistors, and ten reference cycles of the whole transistor loop started in lock. The ring's layout is not drawn yet, and the rows that wait for it, and every row still missed, stand in signoff/pending with their reasons.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, sized by the scripts under sizing/ from gm/ID and delay tables swept in ngspice. The controller pll_ctrl (rtl/) calibrates the bands at power-up, retunes on every write of N, sets the pump trim from N and the band's measured gain, and judges lock from a running count. A phase-domain model (armoredring/model.py) takes its parameters from block simulations at each corner and gives the loop's bandwidth, phase margin, phase noise by source and a random-jitter estimate, and closes the controller's RTL around itself for the relock time. The whole loop locks at 1000 MHz on transistors at typical from the design's own preset path. At every corner the specification's two runs stand in for it: a settling run with the oscillator and divider behavioural and the rest on transistors, and ten reference cycles of the whole transistor loop started in lock. The ring with its bank is drawn by a short gdstk script (layout/ring.py), signed off alone for DRC, LVS and extraction (signoff/ring.toml), and every bench simulates its extraction. The rows still missed and the parts not built yet stand in signoff/pending with their reasons.
 
 ## Results
 
@@ -152,7 +152,7 @@ These are the times of the clean-clone CI run of commit 938f117.
 
 ## Tools
 
-The project needs these on the machine: ngspice 45, the SKY130 kit (sky130A) under $PDK_ROOT, Icarus Verilog 13, Python 3.11 with the packages pinned in requirements.txt (cocotb 2.1.0 among them), GNU make and patch, and `signoff`, the sign-off command that judges every row at every corner. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the design now.
+The project needs these on the machine: ngspice 45, the SKY130 kit (sky130A) under $PDK_ROOT, Icarus Verilog 13, Python 3.11 with the packages pinned in requirements.txt (cocotb 2.1.0 among them), GNU make and patch, Magic, Netgen and KLayout (which `signoff` runs for the drawn ring's DRC, LVS and extraction), and `signoff`, the sign-off command that judges every row at every corner. The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the design now.
 
 ## Commands
 
@@ -190,6 +190,7 @@ make deps test
 | sizing/ | gm/ID tables, the sizing script of each block, and two trial scripts that the design notes cite |
 | benches/ | ngspice decks and Python command benches, with their signoff fragments |
 | armoredring/ | measurement code, the parameter file, the phase-domain model and the relock runner |
-| signoff/ | the locked limits, the project's configuration and the pending list |
+| layout/ | the ring's layout script (gdstk), which `make layout` runs into build/layout/ring.gds, and its picture |
+| signoff/ | the locked limits, the models configuration (every block and row), the drawn ring's own configuration and the pending list |
 | doc/ | datasheet, registers, design review, control rules, design failures, plots |
 | tests/ | pytest tests, the logic bench (tests/logic), their inputs in tests/cases, planted faults in tests/faults |
