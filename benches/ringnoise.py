@@ -53,6 +53,7 @@ BUDGET_HZ = 1e9
 OFFSETS = (1e5, 1e6)
 
 SHARED_NETS = ("vdd", "vss", "vtm", "vtx", "b0", "b1", "b2", "b3", "op", "on")
+SCHEMATIC = ROOT / "spice" / "ring.spice"
 
 
 class BenchError(RuntimeError):
@@ -83,11 +84,9 @@ def subcircuits(text):
     return found
 
 
-def driving_stage(netlist):
-    """The ring stage that drives op and on: (subcircuit, ports, {port: ring net})."""
-    cells = subcircuits(Path(netlist).read_text())
+def _driving(cells, where):
     if "ring" not in cells:
-        raise BenchError(f"{netlist}: no ring subcircuit")
+        raise BenchError(f"{where}: no ring subcircuit")
     ring_ports, body = cells["ring"]
     for tokens in body:
         if not tokens[0].startswith("x"):
@@ -105,7 +104,33 @@ def driving_stage(netlist):
             if not inside:
                 raise BenchError(f"{tokens[0]} in ring has no input from inside the ring")
             return name, ports, wiring
-    raise BenchError(f"{netlist}: no instance in ring drives op and on from ports of those names")
+    return None
+
+
+def driving_stage(netlist, schematic=SCHEMATIC):
+    """The ring stage that drives op and on: (subcircuit, ports, {port: ring net}, stage file).
+
+    An extracted ring is flat, so its stage comes from the ring's schematic. The stage's
+    device noise at held bias points does not depend on the wiring's capacitance, so that
+    is what the held-stage runs need. stage file is None when the netlist has the stage.
+    """
+    found = _driving(subcircuits(Path(netlist).read_text()), netlist)
+    if found is not None:
+        return (*found, None)
+    found = _driving(subcircuits(Path(schematic).read_text()), schematic)
+    if found is None:
+        raise BenchError(f"{netlist} and {schematic}: no instance in ring drives op and on from ports of those names")
+    return (*found, Path(schematic))
+
+
+def stage_cells(schematic):
+    """Every subcircuit of the ring's schematic but the ring itself, as deck lines."""
+    lines = []
+    for name, (ports, body) in subcircuits(Path(schematic).read_text()).items():
+        if name == "ring":
+            continue
+        lines += [f".subckt {name} {' '.join(ports)}", *(" ".join(tokens) for tokens in body), ".ends"]
+    return lines
 
 
 # decks
@@ -347,7 +372,7 @@ def bias_points(reference, rising, inputs, period):
 
 
 def noise_runs(header, netlist, folder, vdd, vctrl, band, stage, points):
-    name, ports, wiring = stage
+    name, ports, wiring, schematic = stage
     held = {}
     connections = []
     for port in ports:
@@ -362,6 +387,7 @@ def noise_runs(header, netlist, folder, vdd, vctrl, band, stage, points):
             connections.append(f"h_{net}")
             held[net] = f"Vh_{net}"
     lines = ["ring noise, one stage held at the cycle's bias points"] + bias(header, netlist, vdd, band, vctrl) + [
+        *(stage_cells(schematic) if schematic else []),
         "Itm 0 vtm dc 0", "Itx 0 vtx dc 0",
         f"Xstage {' '.join(connections)} {name}",
         f"Vop hop 0 {points['op'][0]:.6f}",
