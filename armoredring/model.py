@@ -806,8 +806,8 @@ def ripple_clock_jitter(params, f0_hz, ripple_v, fm_hz):
 
     A time interval error of peak A at fm gives second differences of peak
     4 A sin^2(pi fm / f0). With no buffer term this equals ripple_cycle_jitter, sinc
-    factor included. Below about 30 MHz the buffer's share can set the figure at
-    corners where the ring's gain is small.
+    factor included. The quadrature holds only while the ring's gain follows the
+    supply without lag.
     """
     share = math.sin(math.pi * fm_hz / f0_hz) ** 2
     return 2 * math.sqrt(2) * share * ripple_tie_amplitude(params, ripple_v, fm_hz)
