@@ -188,7 +188,8 @@ def ripple_run(corner, name, band, vctrl, fm_hz, amplitude, window):
     """Edges of the ring outputs and of clk over the window after a settled start.
 
     The ring's edges are its differential crossings, the clock's the crossings of
-    half the instantaneous supply, where the divider's gates switch.
+    half the instantaneous supply, so that the rail the divider switches against
+    rides with the ripple too.
     """
     coarse = deck(corner, f"ripple bench {name}, settling", band, vctrl, fm_hz, amplitude, None)
     coarse += [
@@ -277,9 +278,9 @@ def main():
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             futures = {name: pool.submit(work, name) for name in order}
-            static = pool.submit(gains)
+            measured_gains = pool.submit(gains)
             edges = {name: future.result() for name, future in futures.items()}
-            static = static.result()
+            static = measured_gains.result()
     except (RippleError, blocks.BlocksError, ring.BenchError, jitter.JitterError, spicedata.SpiceDataError,
             model.ModelError, OSError, ValueError, KeyError) as error:
         print(f"ripple bench: {error}", file=sys.stderr)
