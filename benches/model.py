@@ -7,6 +7,7 @@ import os
 import pathlib
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -51,6 +52,8 @@ FB_EDGE_GAIN = 100
 FB_SOURCE_OHM = 500
 CONTROL_OHM = 200
 CLOCK_PIN_F = 50e-15
+LIMITS = ROOT / "signoff" / "armoredring.limits.toml"
+LOOP_FIGURES = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")
 LAG_FARAD = 1e-12
 
 
@@ -469,6 +472,32 @@ def model_figures(env, params, complete):
         if name not in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "rj_rms_ps"):
             print(f"# {name} = {value:.6g}")
     model.write_noise_csv(params, env["dir"] / "phase_noise.csv", SETTLE_DIVIDES[0])
+    return result
+
+
+def loop_window(path=LIMITS):
+    """{figure: (least, most)} that the specification's binding rows ask of the model's
+    bandwidth and margin."""
+    try:
+        rows = tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"the limits in {path} cannot be read: {error}") from None
+    window = {}
+    for row in rows:
+        name = row.get("figure", "").removeprefix("model.")
+        if name in LOOP_FIGURES and row.get("figure", "").startswith("model.") and not row.get("stretch"):
+            least, most = window.get(name, (-math.inf, math.inf))
+            window[name] = (max(least, row.get("min", -math.inf)), min(most, row.get("max", math.inf)))
+    missing = [name for name in LOOP_FIGURES if name not in window]
+    if missing:
+        raise BenchError(f"{path} has no row on model.{', model.'.join(missing)}")
+    return window
+
+
+def loop_misses(result, window):
+    """The model's loop figures that lie outside the window, as text."""
+    return [f"{name} = {result[name]:.4g} outside {window[name][0]:g} to {window[name][1]:g}"
+            for name in LOOP_FIGURES if not window[name][0] <= result[name] <= window[name][1]]
 
 
 def relock_figure(env, complete):
@@ -754,9 +783,18 @@ def main(argv):
     env = environment()
     params, complete = measure_parameters(env)
     if argv[1] == "model":
-        model_figures(env, params, complete)
+        result = model_figures(env, params, complete)
         relock_figure(env, complete)
-        failures = model_bench(env, params)
+
+        # A loop that the model already shows out of its window is not worth 15 minutes
+        # of transistor runs, so its settling and cycle rows go unmeasured and fail.
+        misses = loop_misses(result, loop_window()) if result else []
+        if misses:
+            print("# settling run and ten transistor cycles not run, because the model's loop misses: "
+                  + "; ".join(misses))
+            failures = []
+        else:
+            failures = model_bench(env, params)
     else:
         whole_loop(env, params)
         failures = []

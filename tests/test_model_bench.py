@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from armoredring.measure import MeasureError
+from benches import model as model_bench
 from benches.model import (
     BenchError,
     correction_ratio,
@@ -281,3 +282,35 @@ def test_phase_refuses_garbled_edges():
         per_cycle_phase(ref, [], ref[0], ref[-1])
     with pytest.raises(BenchError):
         per_cycle_phase(ref, ref, 1.0, 2.0)
+
+
+def test_loop_window_from_the_locked_limits():
+    window = model_bench.loop_window()
+    assert window["bw_min_mhz"][0] == 1.4
+    assert window["bw_max_mhz"][1] == 2.6
+    assert window["pm_min_deg"][0] == 55
+
+
+def test_loop_misses_in_either_order(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "a"\nfigure = "model.bw_min_mhz"\nmin = 1.4\n'
+                      '[[spec]]\nname = "b"\nfigure = "model.bw_max_mhz"\nmax = 2.6\n'
+                      '[[spec]]\nname = "c"\nfigure = "model.pm_min_deg"\nmin = 55\n'
+                      '[[spec]]\nname = "d"\nfigure = "model.pm_min_deg"\nmin = 70\nstretch = true\n')
+    window = model_bench.loop_window(limits)
+    good = {"bw_min_mhz": 1.7, "bw_max_mhz": 2.2, "pm_min_deg": 58}
+    assert model_bench.loop_misses(good, window) == []
+    halved = dict(good, bw_min_mhz=0.97)
+    assert len(model_bench.loop_misses(halved, window)) == 1
+    assert "bw_min_mhz" in model_bench.loop_misses(halved, window)[0]
+    both = dict(good, bw_max_mhz=2.9, pm_min_deg=50)
+    assert [text.split()[0] for text in model_bench.loop_misses(both, window)] == ["bw_max_mhz", "pm_min_deg"]
+
+
+def test_loop_window_without_its_rows_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "a"\nfigure = "model.bw_min_mhz"\nmin = 1.4\n')
+    with pytest.raises(model_bench.BenchError, match="pm_min_deg"):
+        model_bench.loop_window(limits)
+    with pytest.raises(model_bench.BenchError, match="cannot be read"):
+        model_bench.loop_window(tmp_path / "none.toml")
