@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from armoredring import measure
+
 
 class JitterError(ValueError):
     pass
@@ -49,11 +51,7 @@ def edge_times(t, v, level=0.0, edge="rising"):
     if edge not in ("rising", "falling"):
         raise JitterError(f"edge must be 'rising' or 'falling', not {edge!r}")
     t, v = _trace(t, v)
-    above = v >= level
-    if edge == "rising":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
+    index = measure.crossing_indices(v, level, edge)
 
     times = []
     for i in index:

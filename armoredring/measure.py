@@ -43,22 +43,24 @@ def _window(t_start, t_stop):
         raise MeasureError(f"empty window {t_start} to {t_stop}")
 
 
+def crossing_indices(v, level, edge="rising"):
+    """Indices of the samples just before v crosses level on the given edge."""
+    if edge not in ("rising", "falling"):
+        raise MeasureError(f"edge must be 'rising' or 'falling', not {edge!r}")
+    above = np.asarray(v) >= level
+    if edge == "rising":
+        return np.flatnonzero(~above[:-1] & above[1:])
+    return np.flatnonzero(above[:-1] & ~above[1:])
+
+
 def crossings(t, v, level, edge="rising"):
     """Times where v crosses level on the given edge, linearly interpolated.
 
     A sample exactly at level counts as above it, so a waveform that only
     touches the level gives one rising and one falling crossing.
     """
-    if edge not in ("rising", "falling"):
-        raise MeasureError(f"edge must be 'rising' or 'falling', not {edge!r}")
     t, v = _trace(t, v)
-
-    above = v >= level
-    if edge == "rising":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-
+    index = crossing_indices(v, level, edge)
     t0, t1 = t[index], t[index + 1]
     v0, v1 = v[index], v[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)

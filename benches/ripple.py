@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -136,18 +135,11 @@ def deck(corner, title, band, vctrl, fm_hz, amplitude, start):
 
 def run(corner, name, lines):
     path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
     path.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=corner.folder,
-                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = log.read_text(errors="replace") if log.exists() else ""
-    if done.returncode != 0:
-        raise RippleError(f"ngspice failed on {path}, see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
-            raise RippleError(f"{log}: {line.strip()}")
+    try:
+        spicedata.run_deck(path, corner.folder / f"{name}.log", corner.folder)
+    except spicedata.SpiceDataError as error:
+        raise RippleError(str(error)) from None
 
 
 def read_snapshot(path):

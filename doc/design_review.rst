@@ -174,8 +174,9 @@ Review of the first closed loop
      - The ring is re-sized before it is drawn (lower load resistance, more tail current,
        MIM share kept at two thirds or more) so that band 0 reaches at least 1.25 GHz at
        ss_125C_1v71 on the schematic.
-     - Ring bench row on that reach at every corner. Range rows on the extracted ring come
-       with the layout.
+     - Ring bench row on that reach at every corner (1208 MHz, missed, three attempts
+       recorded). The range rows now run on the extracted ring, where band 0 reaches
+       1051 MHz at ss_125C_1v71, so N = 20 still has a band there, with 5 % to spare.
    * - R3.2
      - The loop bench set vctrl by ``.ic`` at a lock point found by a secant search, so every
        lock run started frequency-locked. The design's own preset (mid-window at ss_125C_1v71

@@ -1,6 +1,6 @@
 # armoredring datasheet
 
-armoredring is a tile clock generator for SKY130 at 1.8 V plus or minus 5 % over -40 to 125 C. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 10 to 20, giving 500 to 1000 MHz, and it retunes whenever the tile's voltage and frequency controller writes a new N. The analog figures on this page come from the schematic (transistors with junction areas and estimated wire loads), the loop's bandwidth, margin, relock time and jitter from the phase-domain model fed by those schematic simulations, and each figure names its run. Nothing is drawn or extracted yet.
+armoredring is a tile clock generator for SKY130 at 1.8 V plus or minus 5 % over -40 to 125 C. It is an integer-N charge-pump PLL that multiplies a 50 MHz reference by N = 10 to 20, giving 500 to 1000 MHz, and it retunes whenever the tile's voltage and frequency controller writes a new N. The ring with its bank is drawn and extracted, and every bench simulates the extracted ring. The other blocks are simulated from their schematics, with junction areas and estimated wire loads. The loop's bandwidth, margin, relock time and jitter come from the phase-domain model fed by those simulations, and each figure names its run and its source.
 
 ## Signal path
 
@@ -21,7 +21,7 @@ The continuous-time margin ignores the detector's sampling. The model also compu
 
 | cell | function | notes |
 |---|---|---|
-| ring | three differential stages with res_high_po loads and a cross-coupled pair, 4-bit binary MIM bank | tuned by steering tail current from the cross-coupled pair into the main pair; band 0 reaches 1.21 GHz at the top of the window at ss_125C_1v71 |
+| ring | three differential stages with res_high_po loads and a cross-coupled pair, 4-bit binary MIM bank | tuned by steering tail current from the cross-coupled pair into the main pair; band 0 reaches 1.05 GHz at the top of the window at ss_125C_1v71 on the extracted ring (1.21 GHz on the schematic) |
 | v2i | vctrl to the two tail-gate voltages vtm and vtx | degenerated lvt pair, fixed sum of the two currents, supply-independent steering centre, static bias lines low-passed near 25 kHz |
 | bias | constant-gm core with start-up, iref as 9/20 of vdd over a res_high_po matched to the filter's, buffered preset vref | psel 0 and 3 mid-window, 1 low end, 2 high end |
 | outbuf | three current-mode stages with res_high_po loads, AC coupling into one lvt CMOS driver | drives the divider and the clock pin |
@@ -29,6 +29,18 @@ The continuous-time margin ignores the detector's sampling. The model also compu
 | pfd | tristate detector from static flops with a delayed reset | en low holds both flops in reset |
 | cp | current-steering pump, cascoded sources, dump node held by a follower, 5-bit geometric trim | about 3.9 % steps over 3.04 to 1 |
 | lpf | R in series with C1, C2 in shunt, transmission-gate preset switch | C1 as twelve MIM squares |
+
+## Ring layout
+
+The ring is drawn by a short gdstk script (layout/ring.py) as one flat cell of 124 by 118 um (14,646 um2). The three stages stand side by side at a 40 um pitch, each with its loads and bias resistors at the top, the pairs and tails below them and the bank underneath, and a guard ring with substrate taps around the cell and between the core and the bank. The op and on of every stage are drawn as mirror images, so the two outputs see the same wiring, except for the fixed MIM, whose bottom plate adds about 3.5 fF to one side. `make layout` writes build/layout/ring.gds, which is never committed.
+
+The ring passes the kit's KLayout deck and Magic's full rules with no error, matches its schematic in LVS, and its capacitance-only extraction puts 844 fF of wiring in the cell (77 to 85 fF on each stage output, of which about 43 fF goes to the output's own bank plates). signoff/ring.toml signs it off alone, with a deck that biases its tails as the converter does and loads it with copies of the buffer's input stages. A deliberate test bug that drops the via on each bank switch's gate is caught by LVS.
+
+The extraction slows the ring by 13 to 15 % in band 0 and 5 to 7 % in band 15 against the schematic with its estimated wire loads. Band 0 at the top of the window falls from 1208 to 1051 MHz at ss_125C_1v71, which still covers 1000 MHz by 5 %. The ratio of every band at every corner is in the table below.
+
+EXTRACTION_TABLE
+
+![Ring layout, drawn by layout/ring.py](plots/layout.png)
 
 ## Top-level ports
 
