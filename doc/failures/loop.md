@@ -96,3 +96,9 @@ The model bench now measures the lag at every corner. A deck of bias, converter,
 The margin came back in the filter. C2 went from 1.6 to 1.0 pF (C1/C2 from 13 to 21), which raises the filter's phase lead from 60 to 65 degrees (lpf bench at tt_025C_1v80, schematic) and the reference spur by about 4 dB. With the lag in, the model's margin at tt_025C_1v80 is 59.8 degrees at the lock voltage and 59.5 degrees sampled (model bench, `signoff sim` at tt_025C_1v80 on the working tree after commit 0a842d4 with the ring's wire loads already taken out of its schematic; lag 5.79 ns). The settling run against the model reads 3.9 % at N = 20 and 7.7 % at N = 10 in the same run, against 8.6 and 3.7 % before. Faster tail lines were not chosen because a larger share of the tail current in XMdm and XMdx costs about 1 mW for a fourfold cut of the lag.
 
 The pulsed pump's 3.5 % shortfall is still open.
+
+## Model against the loop at the slow corner on the extracted ring
+
+The extraction slows band 0 by 13 %, so at ss_125C_1v71 the loop locks 1000 MHz at 1.12 V in band 0, near the top of the window, and the controller presets the high level (1.258 V, 5 % fast by the table). From there the phase runs from +1.03 ns out to -4.0 ns before it turns. The model's trajectory follows the same shape but turns at -3.7 ns, and the step metric divides that 0.27 ns by the 1.03 ns first error. The settling run reads 34.7 % at N = 20 (3.2 % at N = 10), and the whole transistor loop 44.0 % (model bench and `make loop-slow`, both with `signoff sim` at ss_125C_1v71 after commit ef4a8c1). At typical, where the preset is the mid level, the same model reads 3.9 to 7.7 % against the settling run and 6.2 % against the whole loop.
+
+The vctrl samples show where the two part. After the first up pulse, vctrl falls 31 mV in the settling run over the next reference period against 46 mV in the model, and stays 10 to 20 mV above the model's for the next ten periods, so the transistor filter takes each pulse's charge on a larger capacitance or gives it back more slowly than the model's R, C1 and C2 say. The pump's up and down currents at that trim are flat within 0.1 % from 0.6 to 1.25 V at this corner, so the DC pump table is not the cause. The converter's input capacitance is measured at the lock voltage only, and near 1.26 V, above the window, the lvt pair is deeper in inversion. That is the next thing to measure, with the pulsed pump's shortfall. Not mended yet.
