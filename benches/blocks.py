@@ -484,7 +484,7 @@ def bands_in_use(model, data, table):
     return picks
 
 
-def lock_point(oscillator, row, target):
+def lock_point(oscillator, row, target, load="divider"):
     """vctrl for the target frequency in one band, by a secant from the tuning curve."""
     vctrl, f = np.array(row["vctrl_v"]), np.array(row["f_hz"])
     start = crossing_point(vctrl, f, target)
@@ -493,7 +493,7 @@ def lock_point(oscillator, row, target):
 
     def evaluate(v):
         found = oscillator.sweep("corner", f"lock{next(counter)}", [(row["band"], v, 1.0, SUPPLY_CYCLES)],
-                                 {(row["band"], v): target}, "divider")
+                                 {(row["band"], v): target}, load)
         return found[row["band"], v, 1.0]
 
     return secant(evaluate, [(vctrl[seed], f[seed])], start, target, LOCK_TOLERANCE, LOCK_TRIES, WINDOW)

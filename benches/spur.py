@@ -24,8 +24,9 @@ def lock_setting(corner):
     """Band, trim, lock voltage and local gain for N = 20, measured as the model bench does."""
     oscillator = blocks.Oscillator(corner)
     # Each deck draws its own mismatch, so in a mismatch sample the table and the lock
-    # point are measured on the same netlist, the one with the divider.
-    ends = blocks.window_ends(oscillator, "corner", "ends", load="divider")
+    # point are measured on the same netlist. It is the one without the divider, whose
+    # operating points take several times longer and which moves f by a few ppm.
+    ends = blocks.window_ends(oscillator, "corner", "ends")
     table = {"ref_hz": blocks.REF_HZ, "window_v": list(blocks.WINDOW),
              "bands": blocks.band_rows(ends, blocks.BANDS, blocks.WINDOW)}
     picked = model.choose(table, DIVIDE)
@@ -33,7 +34,7 @@ def lock_setting(corner):
         raise blocks.BlocksError(f"no band holds N = {DIVIDE} at {corner.name}")
     band, trim, _, _ = picked
     target = DIVIDE * blocks.REF_HZ
-    vlock, flock, _ = blocks.lock_point(oscillator, table["bands"][band], target)
+    vlock, flock, _ = blocks.lock_point(oscillator, table["bands"][band], target, load="wires")
 
     sides = [vlock - KVCO_STEP, vlock + KVCO_STEP]
     found = oscillator.sweep("corner", "gain", [(band, v, 1.0, blocks.SUPPLY_CYCLES) for v in sides],

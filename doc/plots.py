@@ -15,6 +15,7 @@ RUN = ""
 
 
 BUILD = ROOT / "build"
+SOURCE = "ring extracted"
 
 
 def run_folder(bench):
@@ -53,7 +54,7 @@ def tuning_curves(output):
     axes.axhline(1000, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"Tuning curves by band, schematic, ring bench at {CORNER}{RUN}", fontsize=9)
+    axes.set_title(f"Tuning curves by band, {SOURCE}, ring bench at {CORNER}{RUN}", fontsize=9)
     axes.legend(title="band", fontsize=6, ncol=4, title_fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -74,7 +75,7 @@ def lock_transient(output):
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (us)")
     lower.grid(alpha=0.3)
-    upper.set_title(f"Lock at 1000 MHz, N = 20, transistors (schematic), loop bench at {CORNER}{RUN}", fontsize=9)
+    upper.set_title(f"Lock at 1000 MHz, N = 20, transistors ({SOURCE}), loop bench at {CORNER}{RUN}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output / "lock_transient.png")
     plt.close(figure)
@@ -102,15 +103,17 @@ def phase_noise(output):
 
 
 def main():
-    global BUILD, RUN
+    global BUILD, RUN, SOURCE
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default=str(ROOT / "doc" / "plots"))
     parser.add_argument("--build", default=str(BUILD), help="the build folder that holds the runs")
     parser.add_argument("--commit", required=True, help="the commit whose run made the plots, named in each title")
+    parser.add_argument("--source", default=SOURCE, help="what the transistor runs simulated, named in the titles")
     parser.add_argument("plots", nargs="*", default=["tuning", "lock", "noise"])
     arguments = parser.parse_args()
     BUILD = pathlib.Path(arguments.build)
     RUN = f"\nrun of commit {arguments.commit}"
+    SOURCE = arguments.source
     output = pathlib.Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
     makers = {"tuning": tuning_curves, "lock": lock_transient, "noise": phase_noise}

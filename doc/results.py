@@ -21,6 +21,30 @@ def rows_of(config):
     return rows
 
 
+def tables_of(config):
+    """The configuration and every file it includes, as parsed TOML."""
+    data = tomllib.loads(config.read_text())
+    includes = data.get("include", [])
+    found = [data]
+    for name in [includes] if isinstance(includes, str) else includes:
+        found += tables_of(ROOT / name)
+    return found
+
+
+def drawn_benches(config):
+    """{bench: drawn cells it simulates}, for the benches that simulate a cell from its layout."""
+    tables = tables_of(config)
+    drawn = {cell["name"] for data in tables for cell in data.get("cell", []) if cell.get("layout")}
+    benches = {}
+    for data in tables:
+        for bench in data.get("bench", []):
+            cells = bench.get("cell", [])
+            cells = [cells] if isinstance(cells, str) else cells
+            if drawn & set(cells):
+                benches[bench["name"]] = sorted(drawn & set(cells))
+    return benches
+
+
 def pending_keys():
     path = ROOT / "signoff" / "pending"
     keys = set()
@@ -86,7 +110,9 @@ def table(runs, label):
     values = {}
     for run in runs:
         values.update(read_values(run))
-    rows = rows_of(ROOT / "signoff" / "armoredring.toml")
+    config = ROOT / "signoff" / "armoredring.toml"
+    rows = rows_of(config)
+    extracted = drawn_benches(config)
     pending = pending_keys()
     lines = [
         f"Figures from {label}. The source column says whether a figure comes from the model, the schematic or an extracted layout, and the run column which bench and run made it.",
@@ -106,6 +132,9 @@ def table(runs, label):
         where, value, netlist = worst(row, measured)
         held = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
         status = ("met" if held else "missed") + ("" if kind == "binding" else f", {kind}")
+        drawn = extracted.get(row["figure"].split(".")[0])
+        if drawn and netlist == "schematic":
+            netlist = f"schematic, {' and '.join(drawn)} extracted"
         source, bench = source_and_run(row, netlist)
         lines.append(
             f"| {name} | {limit_text(row)} | {value:.4g} | {row.get('unit', '')} | {where} | {source} | {bench} | {status} |"

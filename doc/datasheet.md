@@ -36,9 +36,58 @@ The ring is drawn by a short gdstk script (layout/ring.py) as one flat cell of 1
 
 The ring passes the kit's KLayout deck and Magic's full rules with no error, matches its schematic in LVS, and its capacitance-only extraction puts 844 fF of wiring in the cell (77 to 85 fF on each stage output, of which about 43 fF goes to the output's own bank plates). signoff/ring.toml signs it off alone, with a deck that biases its tails as the converter does and loads it with copies of the buffer's input stages. A deliberate test bug that drops the via on each bank switch's gate is caught by LVS.
 
-The extraction slows the ring by 13 to 15 % in band 0 and 5 to 7 % in band 15 against the schematic with its estimated wire loads. Band 0 at the top of the window falls from 1208 to 1051 MHz at ss_125C_1v71, which still covers 1000 MHz by 5 %. The ratio of every band at every corner is in the table below.
+The extraction slows the ring by 13 to 20 % in band 0 and 5 to 11 % in band 15 against the schematic with its estimated wire loads, most at ff_n40C_1v89, where the devices' own capacitance is least. Band 0 at the top of the window falls from 1208 to 1051 MHz at ss_125C_1v71, which still covers 1000 MHz by 5 %. The table gives every band at both ends of the window. It was written by doc/extraction.py from the ring bench of the clean-clone CI run of commit a1e736c (schematic, estimated wire loads) and that of commit 7ba9c9c (extracted), and frequencies are in MHz.
 
-EXTRACTION_TABLE
+| corner | band | 0.6 V schematic | extracted | ratio | 1.25 V schematic | extracted | ratio |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0 | 1255.1 | 1063.7 | 0.847 | 1717.8 | 1474.0 | 0.858 |
+| tt_025C_1v80 | 1 | 1063.5 | 918.4 | 0.864 | 1483.5 | 1293.3 | 0.872 |
+| tt_025C_1v80 | 2 | 916.8 | 802.2 | 0.875 | 1293.2 | 1140.6 | 0.882 |
+| tt_025C_1v80 | 3 | 803.6 | 712.6 | 0.887 | 1142.5 | 1020.4 | 0.893 |
+| tt_025C_1v80 | 4 | 715.5 | 637.7 | 0.891 | 1020.8 | 916.1 | 0.897 |
+| tt_025C_1v80 | 5 | 642.7 | 578.1 | 0.899 | 920.1 | 833.3 | 0.906 |
+| tt_025C_1v80 | 6 | 583.1 | 527.8 | 0.905 | 836.3 | 762.1 | 0.911 |
+| tt_025C_1v80 | 7 | 532.8 | 485.7 | 0.912 | 765.4 | 702.4 | 0.918 |
+| tt_025C_1v80 | 8 | 493.0 | 449.3 | 0.911 | 707.7 | 649.3 | 0.917 |
+| tt_025C_1v80 | 9 | 456.2 | 418.0 | 0.916 | 655.5 | 604.6 | 0.922 |
+| tt_025C_1v80 | 10 | 425.0 | 390.6 | 0.919 | 610.7 | 565.2 | 0.925 |
+| tt_025C_1v80 | 11 | 397.0 | 366.5 | 0.923 | 570.8 | 530.7 | 0.930 |
+| tt_025C_1v80 | 12 | 374.0 | 345.7 | 0.924 | 537.5 | 500.1 | 0.930 |
+| tt_025C_1v80 | 13 | 352.0 | 326.5 | 0.927 | 506.0 | 472.5 | 0.934 |
+| tt_025C_1v80 | 14 | 332.9 | 309.4 | 0.929 | 478.5 | 447.8 | 0.936 |
+| tt_025C_1v80 | 15 | 315.2 | 293.9 | 0.932 | 453.2 | 425.4 | 0.939 |
+| ss_125C_1v71 | 0 | 933.5 | 803.4 | 0.861 | 1208.2 | 1051.0 | 0.870 |
+| ss_125C_1v71 | 1 | 789.4 | 691.3 | 0.876 | 1041.3 | 919.4 | 0.883 |
+| ss_125C_1v71 | 2 | 678.5 | 601.8 | 0.887 | 904.0 | 807.5 | 0.893 |
+| ss_125C_1v71 | 3 | 592.4 | 532.2 | 0.898 | 795.2 | 718.9 | 0.904 |
+| ss_125C_1v71 | 4 | 526.5 | 475.5 | 0.903 | 707.5 | 642.8 | 0.909 |
+| ss_125C_1v71 | 5 | 471.4 | 429.5 | 0.911 | 635.5 | 582.5 | 0.917 |
+| ss_125C_1v71 | 6 | 426.9 | 391.3 | 0.917 | 576.1 | 531.2 | 0.922 |
+| ss_125C_1v71 | 7 | 389.0 | 358.9 | 0.923 | 525.7 | 488.0 | 0.928 |
+| ss_125C_1v71 | 8 | 360.7 | 332.7 | 0.922 | 486.7 | 451.7 | 0.928 |
+| ss_125C_1v71 | 9 | 333.0 | 308.7 | 0.927 | 449.7 | 419.5 | 0.933 |
+| ss_125C_1v71 | 10 | 309.8 | 288.1 | 0.930 | 418.3 | 391.4 | 0.936 |
+| ss_125C_1v71 | 11 | 288.8 | 269.7 | 0.934 | 390.2 | 366.7 | 0.940 |
+| ss_125C_1v71 | 12 | 272.2 | 254.4 | 0.935 | 367.4 | 345.5 | 0.941 |
+| ss_125C_1v71 | 13 | 255.8 | 239.8 | 0.938 | 345.2 | 325.8 | 0.944 |
+| ss_125C_1v71 | 14 | 241.7 | 227.1 | 0.940 | 326.2 | 308.4 | 0.946 |
+| ss_125C_1v71 | 15 | 228.5 | 215.3 | 0.942 | 308.4 | 292.4 | 0.948 |
+| ff_n40C_1v89 | 0 | 1735.9 | 1395.0 | 0.804 | 2533.7 | 2031.8 | 0.802 |
+| ff_n40C_1v89 | 1 | 1471.2 | 1209.4 | 0.822 | 2196.0 | 1790.3 | 0.815 |
+| ff_n40C_1v89 | 2 | 1267.4 | 1058.9 | 0.835 | 1919.0 | 1584.0 | 0.825 |
+| ff_n40C_1v89 | 3 | 1112.6 | 944.6 | 0.849 | 1700.0 | 1423.2 | 0.837 |
+| ff_n40C_1v89 | 4 | 982.6 | 841.1 | 0.856 | 1501.5 | 1267.8 | 0.844 |
+| ff_n40C_1v89 | 5 | 885.1 | 765.8 | 0.865 | 1358.9 | 1159.0 | 0.853 |
+| ff_n40C_1v89 | 6 | 803.9 | 700.9 | 0.872 | 1237.9 | 1063.5 | 0.859 |
+| ff_n40C_1v89 | 7 | 736.2 | 647.2 | 0.879 | 1136.3 | 984.3 | 0.866 |
+| ff_n40C_1v89 | 8 | 675.9 | 594.9 | 0.880 | 1039.7 | 902.4 | 0.868 |
+| ff_n40C_1v89 | 9 | 627.1 | 555.4 | 0.886 | 966.3 | 843.9 | 0.873 |
+| ff_n40C_1v89 | 10 | 584.8 | 520.0 | 0.889 | 901.9 | 790.8 | 0.877 |
+| ff_n40C_1v89 | 11 | 547.4 | 489.3 | 0.894 | 845.2 | 745.0 | 0.882 |
+| ff_n40C_1v89 | 12 | 514.5 | 460.6 | 0.895 | 793.3 | 700.6 | 0.883 |
+| ff_n40C_1v89 | 13 | 485.1 | 436.1 | 0.899 | 748.6 | 664.0 | 0.887 |
+| ff_n40C_1v89 | 14 | 459.2 | 413.9 | 0.901 | 708.8 | 630.4 | 0.889 |
+| ff_n40C_1v89 | 15 | 435.4 | 393.9 | 0.905 | 672.5 | 600.3 | 0.893 |
 
 ![Ring layout, drawn by layout/ring.py](plots/layout.png)
 
@@ -133,15 +182,17 @@ After reset every output is known with fb held low: band 15, icp 16, n 10, div_r
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every phase-noise and jitter figure here is an estimate. The ring's phase noise comes from its impulse sensitivity, taken from 32 small charge kicks into one output in a single transient against an unkicked run, and from the device noise that `.noise` gives at 16 bias points through the cycle, combined by Hajimiri and Lee's relation. The converter's and bias's noise reaches all six tails at once through vtm and vtx, so it is taken from `.noise` on those lines and turned into frequency noise with the ring's measured gain on each line. The model carries each source (ring, pump, filter resistor, and stated floors for the reference, divider and buffer) through the corner's own error or noise transfer and integrates from 10 kHz to 25 MHz at the output.
 
-The random-jitter estimate misses the specification's 15 ps. It reads 23.4 ps rms at tt_025C_1v80, 24.7 at ss_125C_1v71 and 23.7 at ff_n40C_1v89 (model bench, clean-clone CI run of commit 938f117), nearly all of it the ring's. Before the converter's static bias lines were low-passed it read 30.3 ps at tt. The ring's phase noise at 1 MHz is still about 12 dB over the budget of -91 dBc/Hz, and most of what remains is 1/f noise in the converter's control-path diodes (XMdx, XMdm, XMcx), which every tail copies at once. The attempts are recorded with the ring-noise notes in doc/failures.
+The random-jitter estimate misses the specification's 15 ps. It reads 22.0 ps rms at tt_025C_1v80, 20.2 at ss_125C_1v71 and 23.1 at ff_n40C_1v89 (model bench, clean-clone CI run of commit 7ba9c9c, extracted ring), nearly all of it the ring's. The extracted ring's wiring capacitance raises its charge swing, so the estimate is 1 to 4 ps lower than on the schematic ring, and before the converter's static bias lines were low-passed it read 30.3 ps at tt. The ring's phase noise at 1 MHz is still well over the budget of -91 dBc/Hz (about 12 dB on the schematic ring in the run of commit 938f117), and most of what remains is 1/f noise in the converter's control-path diodes (XMdx, XMdm, XMcx), which every tail copies at once. The attempts are recorded with the ring-noise notes in doc/failures.
 
 ## Lock
 
 Every lock run starts as a retune does: the band that the controller's rule picks from the measured reach table, the pump trim from N and that band's gain, the preset level applied through the bias's vref and the filter's preset switch, release, and the loop enabled between feedback edges with the first reference edge about 1 ns ahead.
 
-The figures in this section come from the clean-clone CI run of commit 938f117, on the schematic. The whole loop on transistors locked at 1000 MHz at tt_025C_1v80 from the mid preset (3.6 % slow, band 3). Over the last microsecond of its 2.42 us run the reference-to-feedback phase moved 1.56 ps peak to peak, the output frequency was 1.53 ppm from 1000 MHz, and the supply power was 12.46 mW (loop bench). At every corner the model bench's settling run (oscillator and divider behavioural, fitted to the corner's measured tuning curve, the bias, detector, pump and filter on transistors) locked at N = 20 and N = 10 within 4.74 ps and 4.62 ppm, and ten cycles of the whole transistor loop started in lock gave exactly N clock edges per feedback period and a correction 1.16 to 1.26 times the model's from a 100 ps offset. The model's phase-step response follows the settling run within 8.6 % at tt_025C_1v80, 14.2 % at ss_125C_1v71 and 19.5 % at ff_n40C_1v89, and the whole transistor loop within 25.6 % at tt_025C_1v80, which misses the specification's 20 % and is listed.
+The figures in this section come from the clean-clone CI run of commit 7ba9c9c, with the ring extracted and the other blocks from their schematics. The whole loop on transistors locked at 1000 MHz at tt_025C_1v80 from the mid preset (band 2, 3.5 % slow by the table). Over the last microsecond of its 2.42 us run the reference-to-feedback phase moved 1.55 ps peak to peak, the output frequency was 1.54 ppm from 1000 MHz, and the supply power was 12.45 mW (loop bench). The model's phase-step response follows this run within 16.7 %. At every corner the model bench's settling run (oscillator and divider behavioural, fitted to the corner's measured tuning curve, the bias, detector, pump and filter on transistors) locked at N = 20 and N = 10 within 4.70 ps and 4.95 ppm, and ten cycles of the whole transistor loop started in lock gave exactly N clock edges per feedback period and a correction 1.09 to 1.20 times the model's from a 100 ps offset. The model follows the settling run within 10.9 % at tt_025C_1v80 and 12.0 % at ff_n40C_1v89, but 34.7 % at ss_125C_1v71, which misses the specification's 20 % and is listed. There the extracted ring locks 1000 MHz near the top of band 0, the loop starts from the high preset 5 % fast, and the transistor loop swings 7 % further out than the model before it turns (doc/failures/loop.md).
 
-The model gives a crossover of 1.57 to 2.30 MHz over every N and corner, including the local gain across the window, a phase margin of at least 57.3 degrees, and a worst relock of 8.82 us to 100 ppm and 20 ps with the controller's RTL closed around it, the stale-table case included. The model leaves out two effects that the whole transistor loop shows during pull-in. The oscillator follows vctrl 6.0 to 6.5 ns late (two poles near 3 ns in the converter's tail lines, from a vctrl step deck at tt_025C_1v80), and the pump's pulsed charge is about 3.5 % under its DC table. With both added to a scratch copy of the model, the step agreement with the transistors is 3.4 %, but the margin at tt_025C_1v80 falls to 54.3 to 54.7 degrees, under the specification's 55. The model's margin figure therefore reads high, and this stands in the pending list until the lag is measured at every corner and the margin restored.
+The whole transistor loop also ran once at ss_125C_1v71 with the extracted ring (`make loop-slow`, after commit ef4a8c1). It locked from the high preset in band 0, and over the last microsecond of its 3.24 us run the phase moved 3.02 ps peak to peak and the output was 3.96 ppm below 1000 MHz, with 12.05 mW from the supply. The model is 44.0 % off that run, for the reason above.
+
+The model gives a crossover of 1.65 to 2.39 MHz over every N and corner, including the local gain across the window, a phase margin of at least 57.8 degrees, and a worst relock of 8.82 us to 100 ppm and 20 ps with the controller's RTL closed around it, the stale-table case included. The oscillator's lag behind vctrl is in the model. The model bench measures it at each corner from a 50 mV vctrl step, and it is 6.15 ns at tt_025C_1v80, 7.12 ns at ss_125C_1v71 and 4.97 ns at ff_n40C_1v89. The pump's pulsed charge, about 3.5 % under its DC table, is not in it yet.
 
 ## What changed from 0.6 um at 3 V
 
@@ -155,11 +206,11 @@ The paper's main point carries over unchanged. Supply and substrate noise move t
 
 ## Plots
 
-The plots are redrawn by doc/plots.py from the runs at tt_025C_1v80 of the clean-clone CI run of commit 938f117, which their titles name.
+The plots are redrawn by doc/plots.py from the runs at tt_025C_1v80 of the clean-clone CI run of commit 7ba9c9c, which their titles name. The layout's picture is in the section on the ring's layout.
 
-![Tuning curves of the sixteen bands, ring bench, schematic, tt_025C_1v80](plots/tuning_curves.png)
+![Tuning curves of the sixteen bands, ring bench, ring extracted, tt_025C_1v80](plots/tuning_curves.png)
 
-![Lock transient at 1000 MHz with N = 20 from the preset path, loop bench on transistors, schematic, tt_025C_1v80](plots/lock_transient.png)
+![Lock transient at 1000 MHz with N = 20 from the preset path, loop bench on transistors, ring extracted, tt_025C_1v80](plots/lock_transient.png)
 
 ![Output phase noise by source at 1000 MHz, model estimate, tt_025C_1v80](plots/phase_noise.png)
 
