@@ -184,6 +184,12 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The random-jitter estimate misses the specification's 15 ps. It reads 22.0 ps rms at tt_025C_1v80, 20.2 at ss_125C_1v71 and 23.1 at ff_n40C_1v89 (model bench, clean-clone CI run of commit 7ba9c9c, extracted ring), nearly all of it the ring's. The extracted ring's wiring capacitance raises its charge swing, so the estimate is 1 to 4 ps lower than on the schematic ring, and before the converter's static bias lines were low-passed it read 30.3 ps at tt. The ring's phase noise at 1 MHz is still well over the budget of -91 dBc/Hz (about 12 dB on the schematic ring in the run of commit 938f117), and most of what remains is 1/f noise in the converter's control-path diodes (XMdx, XMdm, XMcx), which every tail copies at once. The attempts are recorded with the ring-noise notes in doc/failures.
 
+## Supply ripple
+
+The ripple bench runs the open-loop ring and buffer at 1 GHz on transistors, with the divider as the clock's load and vctrl held by the filter's own capacitors, and puts a 20 mV sine on their common supply. With the ripple at 100 MHz the clock's time interval error is 23.9 ps peak to peak at tt_025C_1v80 on the extracted ring (`signoff sim` after commit fcae0f6), 23.8 ps of it already at the ring's outputs, against the specification's 20 ps. On the schematic ring it was 24.3, 21.7 and 30.0 ps at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89. The miss is the ring's. Its supply gain at 100 MHz is 0.68 %/%, against -0.055 %/% from operating points at 0.99 and 1.01 of vdd, because above the 25 kHz pole of the bias filters the supply reaches the tail lines vtm and vtx through the converter's PMOS sources and the ring's own devices.
+
+The model predicts the cycle-to-cycle jitter under ripple from the ring's supply gain and the buffer's delay sensitivity, averaged over each cycle (the sinc(pi fm/f0) factor). With the gains measured at DC, as the parameter file holds them, it reads 71 to 90 % under the transistors at 10 to 300 MHz (tt_025C_1v80, extracted ring). With the gains fitted at each ripple frequency in the same runs it agrees within 3.4 %, so the prediction's form holds and the DC gain is what misses. Both rows stand in the pending list. The bench's numerical floor, cycle-to-cycle jitter with no ripple, is 0.23 fs.
+
 ## Lock
 
 Every lock run starts as a retune does: the band that the controller's rule picks from the measured reach table, the pump trim from N and that band's gain, the preset level applied through the bias's vref and the filter's preset switch, release, and the loop enabled between feedback edges with the first reference edge about 1 ns ahead.
