@@ -127,7 +127,7 @@ Figures from the clean-clone CI run of commit 7ba9c9c (signoff run, every bench 
 | preset_tap_hold | at most 5 | 1.208 | mV | ss_125C_1v71 | schematic | preset bench | met |
 <!-- end of results -->
 
-The rows come from the specification's locked limits and from the project's own block rows. A row marked pending is listed with its reason in signoff/pending. The model carries the oscillator's lag behind vctrl, which the model bench measures at every corner. The datasheet (doc/datasheet.md) describes the design, the blocks, the controller and its registers.
+A signoff run of the spur rows alone on a clean clone of commit fcae0f6 (`--only =spec` with those items) read reference_spur at every corner, -74.9 dBc worst at ff_n40C_1v89 (-97.7 to -74.9 dBc over the three), and reference_spur_mismatch at -75.66 dBc worst over the five samples, both met; the table shows the typical corner only for these two rows. The rows come from the specification's locked limits and from the project's own block rows. A row marked pending is listed with its reason in signoff/pending. The model carries the oscillator's lag behind vctrl, which the model bench measures at every corner. The datasheet (doc/datasheet.md) describes the design, the blocks, the controller and its registers.
 
 ### Whole loop at the slow corner
 
