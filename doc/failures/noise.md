@@ -118,3 +118,7 @@ The sequencer waits 64 reference cycles (1.28 us) after pwr_en before the cold c
 
 XMdx, XMdm, XMcx and the ring's tails were tried at L = 1.5 um with 1.5 times the width (2.25 times the gate area at the same mirror ratio), without the filter, on a copy of commit b4f91be at tt_025C_1v80, band 3 at 0.979 V. The estimate was -52.0 (-52.6) dBc/Hz at 100 kHz and -78.5 (-77.8) dBc/Hz at 1 MHz, and 26.1 ps of random jitter (model estimate). The line gains moved (2.77 and -3.37 GHz/V against 3.26 and -2.92), and the bias core's cancellation with them, so it came back at 17 to 23 % of the sum. It was not kept: it changes the ring's tails, so the ring bench rows at the three corners and the vtm and vtx poles must be rerun first, and they were not.
 
+
+### Next: a smaller mirror ratio into the tails (analysis, not run)
+
+Every tail copies the diode branch of the converter (XMdm, XMdx, XMcx, with XMpt and XMpo feeding them) at about 24.8 times, because the three stages' 240 um of tail hangs on 9.67 um of diode. Widening that whole branch k times at the same length and current density keeps the tail currents and cuts the branch's own 1/f noise at the tails by k in power, since the branch's current noise grows as k while the mirror's gain falls as 1/k. The sinks, the reference and the filter resistors reach the tails through the same mirror and stay where they are. With the shares above (the control diodes 59 to 64 % of the ring's noise at 1 MHz), k = 4 would take the estimate from about 23 ps to about 17 ps, still over 15, for about 1 mW more from the supply, and it would cut the oscillator's lag behind vctrl by about k as well. The sinks' and the filter resistors' share has to come down too before the row can be met.
