@@ -8,6 +8,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "sizing"))
+from gmid import kit_path  # noqa: E402
+
 SHOWN = {
     (65, 20): "diff", (65, 44): "tap", (66, 20): "poly", (67, 20): "li", (68, 20): "met1",
     (69, 20): "met2", (70, 20): "met3", (89, 44): "capm", (71, 20): "met4",
@@ -23,9 +26,7 @@ def main():
     parser.add_argument("--width", type=int, default=1100)
     args = parser.parse_args()
 
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        sys.exit("PDK_ROOT is not set")
+    layer_properties = kit_path("libs.tech", "klayout", "tech", "sky130A.lyp")
     if not os.path.isfile(args.gds):
         sys.exit(f"{args.gds} is missing; run make layout first")
     commit = args.commit or subprocess.run(
@@ -43,7 +44,7 @@ def main():
     title_layer = layout.layer(*TITLE_LAYER)
     top.shapes(title_layer).insert(db.DText(title, db.DTrans(box.left, box.top + 3.0)))
 
-    view.load_layer_props(os.path.join(pdk, "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.load_layer_props(layer_properties)
     view.add_missing_layers()
     for node in view.each_layer():
         key = (node.source_layer, node.source_datatype)
