@@ -484,8 +484,8 @@ def loop_window(path=LIMITS):
         raise BenchError(f"the limits in {path} cannot be read: {error}") from None
     window = {}
     for row in rows:
-        name = row.get("figure", "").removeprefix("model.")
-        if name in LOOP_FIGURES and row.get("figure", "").startswith("model.") and not row.get("stretch"):
+        bench, _, name = row.get("figure", "").partition(".")
+        if bench == "model" and name in LOOP_FIGURES and not row.get("stretch"):
             least, most = window.get(name, (-math.inf, math.inf))
             window[name] = (max(least, row.get("min", -math.inf)), min(most, row.get("max", math.inf)))
     missing = [name for name in LOOP_FIGURES if name not in window]
