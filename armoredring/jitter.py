@@ -192,26 +192,6 @@ def delay_modulation(reference, edges, fm_hz, period):
     return _fit(starts, delay, fm_hz)
 
 
-def plateau_fit(times, supplies, values):
-    """Slope of values against supply, fitted beside a straight drift in time.
-
-    Each row is one supply plateau. The drift term takes out what the slow nodes
-    still move while the plateaus are stepped.
-    """
-    times, supplies, values = (np.asarray(x, dtype=float) for x in (times, supplies, values))
-    if times.ndim != 1 or times.shape != supplies.shape or times.shape != values.shape or times.size < 4:
-        raise JitterError("a plateau fit needs four or more matching points")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(supplies)) and np.all(np.isfinite(values))):
-        raise JitterError("a plateau holds a non-finite value")
-    if np.ptp(supplies) <= 0:
-        raise JitterError("plateau supplies must differ")
-    rows = np.column_stack([np.ones_like(times), supplies - supplies.mean(), times - times.mean()])
-    if np.linalg.matrix_rank(rows) < 3:
-        raise JitterError("supply and time steps are not independent")
-    (_, slope, _), *_ = np.linalg.lstsq(rows, values, rcond=None)
-    return float(slope)
-
-
 def error_pct(measured, predicted):
     """Signed error of a prediction in percent of the measured value."""
     if not (math.isfinite(measured) and math.isfinite(predicted)):

@@ -156,24 +156,6 @@ def test_delay_shows_swapped_roles_and_refuses_missing_edges():
         jitter.delays(reference, edges[::2], 1e-9)
 
 
-# plateaus
-
-def test_plateau_fit_takes_out_drift():
-    times = np.arange(9) * 5e-9
-    supplies = 1.8 * (1 + 0.02 * np.array([0, 1, 0, -1, 0, 1, 0, -1, 0]))
-    values = 240e-12 - 40e-12 * (supplies - 1.8) + 1e-3 * times
-    assert jitter.plateau_fit(times, supplies, values) == pytest.approx(-40e-12, rel=1e-9)
-    assert jitter.plateau_fit(times, supplies[::-1], values[::-1]) == pytest.approx(-40e-12, rel=1e-9)
-
-
-def test_plateau_fit_refuses_steps_that_follow_time():
-    times = np.arange(5) * 5e-9
-    with pytest.raises(jitter.JitterError):
-        jitter.plateau_fit(times, 1.8 + times * 1e6, times)
-    with pytest.raises(jitter.JitterError):
-        jitter.plateau_fit(times, np.full(5, 1.8), times)
-
-
 # comparisons
 
 def test_worst_error_in_both_orders():
