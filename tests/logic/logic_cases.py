@@ -88,7 +88,8 @@ def logic_case(body):
 # watchers
 
 class GateRule:
-    """The gate must be closed in the period before and the period of a band or preset change."""
+    """The gate must be closed in the period before and the period of a band or preset change,
+    and may only be open in the period after one in which lock was declared."""
 
     def __init__(self, case):
         self.case = case
@@ -105,6 +106,8 @@ class GateRule:
         if change:
             self.case.check(not before["gate_en"] and not now["gate_en"],
                             f"gate open across a band or preset change at period {plant.period}")
+        if now["gate_en"]:
+            self.case.check(before["locked"], f"gate open without lock at period {plant.period}")
 
 
 class LockRule:
