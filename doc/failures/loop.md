@@ -102,3 +102,9 @@ The pulsed pump's 3.5 % shortfall is still open.
 The extraction slows band 0 by 13 %, so at ss_125C_1v71 the loop locks 1000 MHz at 1.12 V in band 0, near the top of the window, and the controller presets the high level (1.258 V, 5 % fast by the table). From there the phase runs from +1.03 ns out to -4.0 ns before it turns. The model's trajectory follows the same shape but turns at -3.7 ns, and the step metric divides that 0.27 ns by the 1.03 ns first error. The settling run reads 34.7 % at N = 20 (3.2 % at N = 10), and the whole transistor loop 44.0 % (model bench and `make loop-slow`, both with `signoff sim` at ss_125C_1v71 after commit ef4a8c1). At typical, where the preset is the mid level, the same model reads 3.9 to 7.7 % against the settling run and 6.2 % against the whole loop.
 
 The vctrl samples show where the two part. After the first up pulse, vctrl falls 31 mV in the settling run over the next reference period against 46 mV in the model, and stays 10 to 20 mV above the model's for the next ten periods, so the transistor filter takes each pulse's charge on a larger capacitance or gives it back more slowly than the model's R, C1 and C2 say. The pump's up and down currents at that trim are flat within 0.1 % from 0.6 to 1.25 V at this corner, so the DC pump table is not the cause. The converter's input capacitance is measured at the lock voltage only, and near 1.26 V, above the window, the lvt pair is deeper in inversion. That is the next thing to measure, with the pulsed pump's shortfall. Not mended yet.
+
+Three suspects were then measured at ss_125C_1v71 on the cells of that run (short decks, one thread each) and cleared:
+- The converter's input capacitance on vctrl is 67 to 73 fF from 0.9 to 1.3 V (AC at 2 MHz), so it does not grow above the window.
+- The pump's up and down currents at the trim of the run (code 18, 41.6 uA) are flat within 0.3 % up to 1.35 V, and the charge of a detector pulse grows by 41.2 fC per ns of phase error with no offset, so the pulsed pump gives its DC current there.
+- Releasing the preset at the high level kicks vctrl up by 27 mV (the PMOS switch's channel charge) and leaves 1.5 mV on the zero node once it has spread. The comparison starts the model from the run's own vctrl and zero at the first reference edge, so the model carries that kick.
+The cause of the 0.27 ns is therefore still open.
