@@ -351,9 +351,9 @@ class Loop:
         pump = self.params["pump"]
         current = 0.0
         if self._up:
-            current += pump["icp_up_a"][self.trim]
+            current += pump["icp_up_a"][self.trim] * pump["pulse_ratio_up"]
         if self._dn:
-            current -= pump["icp_down_a"][self.trim]
+            current -= pump["icp_down_a"][self.trim] * pump["pulse_ratio_down"]
         return current
 
     def _segment(self):
@@ -540,8 +540,10 @@ def kvco_window(params, entry):
 
 
 def pump_current(params, trim):
+    """Mean of the up and down currents as detector pulses deliver them."""
     pump = params["pump"]
-    return 0.5 * (pump["icp_up_a"][trim] + pump["icp_down_a"][trim])
+    return 0.5 * (pump["icp_up_a"][trim] * pump["pulse_ratio_up"]
+                  + pump["icp_down_a"][trim] * pump["pulse_ratio_down"])
 
 
 def operating_point(params, n, table="corner"):

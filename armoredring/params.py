@@ -14,7 +14,10 @@ TOP_KEYS = (
     "preset_levels_v", "bands", "other_temp_c", "bands_other_temp",
     "ring_supply_gain", "buffer_delay_s_per_v", "oscillator_lag_s", "pump", "filter", "pfd", "ring_noise",
 )
-PUMP_KEYS = ("icp_up_a", "icp_down_a", "mismatch_pct", "noise_white_a2_hz", "noise_flicker_a2")
+PUMP_KEYS = (
+    "icp_up_a", "icp_down_a", "mismatch_pct", "noise_white_a2_hz", "noise_flicker_a2",
+    "pulse_ratio_up", "pulse_ratio_down",
+)
 FILTER_KEYS = ("r_ohm", "c1_f", "c2_f", "vctrl_load_f")
 PFD_KEYS = ("reset_pulse_s",)
 RING_NOISE_KEYS = (
@@ -148,6 +151,8 @@ def validate(data):
         "mismatch_pct": _number(pump["mismatch_pct"], "pump.mismatch_pct", "non-negative"),
         "noise_white_a2_hz": _number(pump["noise_white_a2_hz"], "pump.noise_white_a2_hz", "positive"),
         "noise_flicker_a2": _number(pump["noise_flicker_a2"], "pump.noise_flicker_a2", "non-negative"),
+        "pulse_ratio_up": _number(pump["pulse_ratio_up"], "pump.pulse_ratio_up", "positive"),
+        "pulse_ratio_down": _number(pump["pulse_ratio_down"], "pump.pulse_ratio_down", "positive"),
     }
 
     lpf = _object(data["filter"], "filter", FILTER_KEYS)

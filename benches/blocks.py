@@ -861,6 +861,66 @@ def detector_pulse(corner, code):
     return pulse, widths
 
 
+# The pump's charge per detector pulse grows more slowly than its DC current: at
+# ss_125C_1v71 the down source gave 6 % less while it switched, which the model must
+# carry. Each pulse is one reference period with fb moved by its offset, and the charge
+# difference between a short and a long offset cancels the reset pulse.
+PULSE_OFFSETS = (0.0, 1e-9, 4e-9, -1e-9, -4e-9)
+
+
+def pump_pulses(corner, code):
+    """Charge per second of phase error for up and for down pulses from the detector."""
+    vdd = corner.vdd
+    period = 1 / REF_HZ
+    high = period / 2 - EDGE
+    points = ["0 0"]
+    for k, offset in enumerate(PULSE_OFFSETS):
+        rise = PFD_START + k * period + offset
+        points += [f"{rise:.6g} 0", f"{rise + EDGE:.6g} {vdd:g}", f"{rise + EDGE + high:.6g} {vdd:g}",
+                   f"{rise + 2 * EDGE + high:.6g} 0"]
+    stop = PFD_START + (len(PULSE_OFFSETS) - 0.5) * period
+    lines = corner.start("pump charge of detector pulses at set phase offsets")
+    lines += [
+        f"Vrefin refi 0 pulse(0 {{vdd}} {PFD_START:g} {EDGE:g} {EDGE:g} {high:g} {period:g})",
+        f"Vfbin fbi 0 pwl({' '.join(points)})",
+        f"Rref refi ref {SOURCE_OHM}",
+        f"Rfb fbi fb {SOURCE_OHM}",
+        "Ven en 0 {vdd}",
+        "Xbias vdd 0 en 0 0 ibias_v2i ibias_buf iref vref bias",
+        *bias_loads(),
+        *code_lines("t", code, 5, vdd),
+        "Xpfd vdd 0 en ref fb up upb dn dnb pfd",
+        "Xcp vdd 0 en iref up upb dn dnb t0 t1 t2 t3 t4 out cp",
+        "Vhold out 0 " + f"{MID:g}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {PFD_STEP / 2:g} {stop:g} 0 {PFD_STEP / 2:g}",
+    ]
+    for k in range(len(PULSE_OFFSETS)):
+        edge = PFD_START + k * period
+        lines += [f"meas tran charge{k} integ i(vhold) from={edge - period / 2:.6g} to={edge + period / 2:.6g}"]
+    lines += [".endc", ".end"]
+    text = corner.run("pulses", lines)
+    names = [f"charge{k}" for k in range(len(PULSE_OFFSETS))]
+    charge = spicedata.values_from_text(text, names, "pulses.log")
+    return pulsed_currents([charge[name] for name in names])
+
+
+def pulsed_currents(charges):
+    """Up and down current from the charge of each pulse in PULSE_OFFSETS order.
+
+    The pump's output flows into vhold's positive node, which ngspice counts positive.
+    """
+    if len(charges) != len(PULSE_OFFSETS) or not all(math.isfinite(q) for q in charges):
+        raise BlocksError(f"need {len(PULSE_OFFSETS)} finite pulse charges, got {charges}")
+    up = (charges[2] - charges[1]) / (PULSE_OFFSETS[2] - PULSE_OFFSETS[1])
+    down = (charges[3] - charges[4]) / (PULSE_OFFSETS[3] - PULSE_OFFSETS[4])
+    if not (up > 0 and down > 0):
+        raise BlocksError(f"pulsed pump currents {up:.3g} A up and {down:.3g} A down have the wrong sign")
+    return up, down
+
+
 # the whole corner
 
 def measure(env, notes=None):
@@ -910,7 +970,8 @@ def measure(env, notes=None):
         noise, _ = corner.timed("pump noise", pump_noise, corner, trim)
         passives = corner.timed("filter", filter_values, corner)
         detector = corner.timed("detector", detector_pulse, corner, trim)
-        return levels, pump, noise, passives, detector
+        pulsed = corner.timed("pulses", pump_pulses, corner, trim)
+        return levels, pump, noise, passives, detector, pulsed
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         tuned, charged = pool.submit(tuning), pool.submit(charge)
@@ -944,11 +1005,12 @@ def measure(env, notes=None):
         data["bands_other_temp"], other_used, scale = others.result()
         data["ring_supply_gain"], divider_ppm, data["ring_noise"] = locked.result()
         (data["buffer_delay_s_per_v"], delays), (data["oscillator_lag_s"], lags), load = buffered.result()
-        levels, (up, down, worst, worst_mid), (white, flicker), (r, c1, c2), (pulse, widths) = charged.result()
+        levels, (up, down, worst, worst_mid), (white, flicker), (r, c1, c2), (pulse, widths), pulsed = charged.result()
 
     data["preset_levels_v"] = levels
     data["pump"] = {"icp_up_a": up, "icp_down_a": down, "mismatch_pct": worst[2],
-                    "noise_white_a2_hz": white, "noise_flicker_a2": flicker}
+                    "noise_white_a2_hz": white, "noise_flicker_a2": flicker,
+                    "pulse_ratio_up": pulsed[0] / up[trim], "pulse_ratio_down": pulsed[1] / down[trim]}
     data["filter"] = {"r_ohm": r, "c1_f": c1, "c2_f": c2, "vctrl_load_f": load}
     data["pfd"] = {"reset_pulse_s": pulse}
 

@@ -13,6 +13,7 @@ from benches.blocks import (
     fit_white_flicker,
     gray,
     plateau_delays,
+    pulsed_currents,
     pulses,
     reset_pulse,
     ring_source,
@@ -192,6 +193,25 @@ def test_reset_pulse_skips_pulses_before_the_start():
     assert starts == pytest.approx([2.025e-9, 22.025e-9, 42.025e-9], rel=1e-6)
     width, widths = reset_pulse(t, up, down, 0.9, 10e-9)
     assert widths["up"].size == 2 and width == pytest.approx(300e-12, rel=1e-6)
+
+
+def test_pulsed_currents_from_the_charge_differences():
+    # 40 uA up and 38 uA down, on top of 3 fC that every pulse carries from the reset
+    up, down = 40e-6, 38e-6
+    charges = [0.0, 3e-15 + up * 1e-9, 3e-15 + up * 4e-9, 3e-15 - down * 1e-9, 3e-15 - down * 4e-9]
+    assert pulsed_currents(charges) == pytest.approx((up, down))
+    assert pulsed_currents([0.0, *[2 * q for q in charges[1:]]]) == pytest.approx((2 * up + 0, 2 * down))
+
+
+def test_pulsed_currents_reject_a_wrong_sign_and_garbled_input():
+    up, down = 40e-6, 38e-6
+    charges = [0.0, up * 1e-9, up * 4e-9, -down * 1e-9, -down * 4e-9]
+    with pytest.raises(BlocksError):
+        pulsed_currents([-q for q in charges])
+    with pytest.raises(BlocksError):
+        pulsed_currents(charges[:4])
+    with pytest.raises(BlocksError):
+        pulsed_currents([*charges[:4], math.nan])
 
 
 def test_reset_pulse_fails_on_a_missing_pulse():

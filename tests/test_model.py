@@ -47,7 +47,8 @@ def second_order(r=106e3, c1=21e-12, icp=0.33e-6, kvco=500e6, ref=50e6, n=20):
         "preset_levels_v": [0.925, 0.6, 1.25, 0.925],
         "bands": [band] * 16, "bands_other_temp": [band] * 16,
         "pump": {"icp_up_a": [icp] * 32, "icp_down_a": [icp] * 32, "mismatch_pct": 0.0,
-                 "noise_white_a2_hz": 1e-23, "noise_flicker_a2": 0.0},
+                 "noise_white_a2_hz": 1e-23, "noise_flicker_a2": 0.0,
+                 "pulse_ratio_up": 1.0, "pulse_ratio_down": 1.0},
         "filter": {"r_ohm": r, "c1_f": c1, "c2_f": 0.0, "vctrl_load_f": 0.0},
         "pfd": {"reset_pulse_s": 100e-12}, "oscillator_lag_s": 0.0,
     }
@@ -266,6 +267,32 @@ def test_figures_catch_a_doubled_pump(typical):
     base, moved = model.figures(typical), model.figures(doubled)
     assert 1.7 < moved["bw_lock_max_mhz"] / base["bw_lock_max_mhz"] < 2.1
     assert moved["bw_max_mhz"] > 2.6
+
+
+def test_pulse_ratios_scale_the_pump_as_pulses_deliver_it(typical):
+    weak = copy.deepcopy(typical)
+    weak["pump"]["pulse_ratio_up"] = 0.9
+    weak["pump"]["pulse_ratio_down"] = 0.5
+    up, down = typical["pump"]["icp_up_a"][16], typical["pump"]["icp_down_a"][16]
+    assert model.pump_current(weak, 16) == pytest.approx(0.5 * (0.9 * up + 0.5 * down))
+    assert model.pump_current(typical, 16) == pytest.approx(0.5 * (up + down))
+
+    # Charge of the first pulse, fb late for up and early for down. The difference
+    # between 2 ns and 1 ns leaves out the reset pulse, in which both sources run.
+    lpf = typical["filter"]
+
+    def charge(params, phase):
+        loop = model.Loop(params, n=20, band=2, trim=16, vctrl=0.93, phase_s=phase)
+        loop.loop_en = True
+        loop.cycle()
+        return (lpf["c1_f"] * (loop.vzero_v - 0.93)
+                + (lpf["c2_f"] + lpf["vctrl_load_f"]) * (loop.vctrl_v - 0.93))
+
+    def step(params, sign):
+        return charge(params, sign * 2e-9) - charge(params, sign * 1e-9)
+
+    assert step(weak, 1) / step(typical, 1) == pytest.approx(0.9, rel=0.05)
+    assert step(weak, -1) / step(typical, -1) == pytest.approx(0.5, rel=0.05)
 
 
 def test_figures_catch_a_ring_gain_the_trim_cannot_follow(typical):

@@ -113,6 +113,8 @@ BAD_VALUES = [
     (("pump", "icp_up_a"), [27e-6] * 31, "pump.icp_up_a"),
     (("pump", "mismatch_pct"), -1.0, "pump.mismatch_pct"),
     (("pump", "noise_white_a2_hz"), 0.0, "pump.noise_white_a2_hz"),
+    (("pump", "pulse_ratio_down"), 0.0, "pump.pulse_ratio_down"),
+    (("pump", "pulse_ratio_up"), "0.98", "pump.pulse_ratio_up"),
     (("ring_noise", "band"), 2.0, "ring_noise.band"),
     (("ring_noise", "band"), 16, "ring_noise.band"),
     (("ring_noise", "qmax_c"), 0.0, "ring_noise.qmax_c"),
