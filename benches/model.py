@@ -406,7 +406,22 @@ def top_deck(env, title, name, choice, divide, stop, *, preset_release=None,
         *reference_source(vdd, first_reference),
         f"Cclk_pin clk vss {CLOCK_PIN_F:.3g}",
         "xpll vdd vss ref pwr_en loop_en preset psel0 psel1 b0 b1 b2 b3 n0 n1 n2 n3 n4",
-        "+ t0 t1 t2 t3 t4 rst clk fb vctrl pll",
+        "+ t0 t1 t2 t3 t4 rst clk fb vctrl gate_en clk_out pll",
+        "* clock gate opened at 1 ns, as the controller leaves it in lock",
+        *step_source("gate_en", "gate_en", vdd, 1e-9, rising=True),
+        "* tile clock pin: sky130_fd_sc_hd__clkbuf_16, fingers merged, behind 50 fF of wire",
+        "* on its own supply, so the loop's power leaves it out",
+        "Vtile tile_vdd 0 {vdd}",
+        "Cw_pin clk_out vss 50f",
+        "Xpin1n pinb clk_out vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 "
+        "ad=0.487 as=0.487 pd=3.94 ps=3.94",
+        "Xpin1p pinb clk_out tile_vdd tile_vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 "
+        "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Xpin2n pinout pinb vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 "
+        "ad=1.949 as=1.949 pd=14.02 ps=14.02",
+        "Xpin2p pinout pinb tile_vdd tile_vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 "
+        "ad=4.64 as=4.64 pd=32.58 ps=32.58",
+        "Cpinout pinout vss 200f",
         f".ic {' '.join(initial)}",
         *control_block(stop, TOP_VECTORS, name),
     ]

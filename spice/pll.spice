@@ -1,6 +1,6 @@
-* armoredring top: the eight leaf cells and the wires between them
+* armoredring top: the nine leaf cells and the wires between them
 .subckt pll vdd vss ref pwr_en loop_en preset psel0 psel1 b0 b1 b2 b3 n0 n1 n2 n3 n4
-+ t0 t1 t2 t3 t4 rst clk fb vctrl
++ t0 t1 t2 t3 t4 rst clk fb vctrl gate_en clk_out
 
 * bias and tuning
 xbias vdd vss pwr_en psel0 psel1 ibias_v2i ibias_buf iref vref bias
@@ -9,6 +9,9 @@ xv2i vdd vss vctrl ibias_v2i vtm vtx v2i
 * oscillator and buffer
 xring vdd vss vtm vtx b0 b1 b2 b3 op on ring
 xoutbuf vdd vss op on ibias_buf clk outbuf
+
+* tile clock, stopped by the controller while it retunes
+xclkgate vdd vss clk gate_en clk_out clkgate
 
 * feedback
 xdivider vdd vss clk n0 n1 n2 n3 n4 rst fb divider
@@ -26,6 +29,8 @@ Cw_vtx vtx vss 5f
 Cw_op op vss 2f
 Cw_on on vss 2f
 Cw_clk clk vss 6f
+Cw_gate_en gate_en vss 10f
+Cw_clk_out clk_out vss 6f
 Cw_fb fb vss 6f
 Cw_up up vss 2f
 Cw_upb upb vss 2f
