@@ -1,0 +1,13 @@
+# Clock gate design failures
+
+## gclk fell later than it rose
+
+With the first sizes from the logical-effort estimate in sizing/clkgate.py (NAND2 PMOS 1.5 um, driver 4.5/6.75 um), the clock gate bench put gclk's falling edge 23 to 28 ps later than its rising edge at all three corners. The shortest low pulse at gclk was then 0.93 of clk's at tt_025C_1v80, against the 0.9 the row allows. The NAND's single PMOS on clk sets both the input threshold for falling clk and the charge into the driver's 11 um gate, and the estimate sees neither.
+
+The sizing script now sweeps the NAND's PMOS and the driver's NMOS on the simulated path, with the bench's clk source and the tile pin as load, and takes the pair with the least worst skew. A 2 um PMOS brings the skew within 4 ps at tt, ss and ff, and the low pulse ratio to 0.99 or better (clock gate bench at each corner, schematic).
+
+## A window of eight enable periods gave nine pulses
+
+The first count row expected exactly 8 gclk pulses from each 8-period enable window. At tt_025C_1v80 the windows at 2/16 and 3/16 of a period gave 9, with every pulse full width. The TSPC flop takes a rising d even shortly after ck rises, because its first stage pulls x low through an unclocked NMOS, while a falling d must settle before the edge. An enable edge at those phases is therefore sampled one clk edge earlier when it rises than when it falls, and the synchronised window is one period longer. This is sampling, not a swallowed or extra pulse.
+
+The bench now counts, for each window, the clk edges between the edges of the enable as the first flop sampled it (xdut.s1), and requires exactly that many gclk pulses. A separate row keeps each sampled window within one clk edge of the 8 periods. With the latch bypassed in a scratch copy of the cell, the same bench reported 16 extra pulses and a shortest high pulse of 0.35 of clk's at tt_025C_1v80, so the rows still see a gate that cuts a pulse.
