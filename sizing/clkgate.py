@@ -25,8 +25,9 @@ PIN_PMOS_W = 4 * 1.0
 PIN_WIRE = 50e-15
 OUTPUT_WIRE = 2e-15
 
-# the gate's clk pin should load the buffer no more than about twice the divider's
-# own first inverter (1.0/1.5 um)
+# The output buffer was sized for the divider and a 50 fF tile pin on clk. The tile
+# pin moves behind the gate, so the gate's clk pin is held to 9 um of gate (about
+# 11 fF) to leave the buffer's edges as they were.
 CLK_PIN_MAX_W = 9.0
 
 # skew trials around the effort sizes
@@ -160,8 +161,7 @@ def main():
     # clock side: the buffer that feeds the latch's ckb and the synchroniser's ck
     flop_clock_w = 1.0 + 1.0 + 1.5 + 1.0
     ck_load = 2 * flop_clock_w
-    ck1 = (2 * unit_n, 2 * unit_p)
-    ck0 = (2 * unit_n, 2 * unit_p)
+    ck0 = ck1 = (2 * unit_n, 2 * unit_p)
     latch_ckb_w = 2 * unit_n + 0.42
     print(f"ck buffer: two flops' clock gates {ck_load:.1f} um on {sum(ck1):.2f} um "
           f"(fanout {ck_load / sum(ck1):.1f}); ckb carries {latch_ckb_w + sum(ck1):.2f} um on "
