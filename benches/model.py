@@ -51,7 +51,6 @@ RESET_TURNS = 0.25
 FB_EDGE_GAIN = 100
 FB_SOURCE_OHM = 500
 CONTROL_OHM = 200
-CLOCK_PIN_F = 50e-15
 LIMITS = ROOT / "signoff" / "armoredring.limits.toml"
 LOOP_FIGURES = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")
 LAG_FARAD = 1e-12
@@ -404,7 +403,6 @@ def top_deck(env, title, name, choice, divide, stop, *, preset_release=None,
         *step_source("rst", "rst", vdd, release, rising=False),
         *step_source("loop_en", "loop_en", vdd, loop_enable, rising=True),
         *reference_source(vdd, first_reference),
-        f"Cclk_pin clk vss {CLOCK_PIN_F:.3g}",
         "xpll vdd vss ref pwr_en loop_en preset psel0 psel1 b0 b1 b2 b3 n0 n1 n2 n3 n4",
         "+ t0 t1 t2 t3 t4 rst clk fb vctrl gate_en clk_out pll",
         "* clock gate opened at 1 ns, as the controller leaves it in lock",
