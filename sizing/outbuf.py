@@ -46,6 +46,18 @@ HIGHPASS_MAX = 10e6
 MIM_CAP_PER_UM2 = 2e-15
 MILLER = 0.3
 
+# driver header and its gate
+# The clk node's effective load is fitted from trial decks at ss and -40 C, where a 56 um
+# and a 112 um header added 11 and 5.4 ps to the rising edge. The decapacitor under the
+# header supplies the edge's charge, so it is ten times that load.
+CLK_LOAD = 190e-15
+HEADER_DELAY = 5e-12
+HEADER_L = 0.15
+DECAP_RATIO = 10
+ENABLE_PULLDOWN = (4.0, 1.0)
+ENABLE_PULLUP = (0.42, 4.0)
+LOWEST_BIAS = 14.7e-6
+
 # res_high_po: head and body from the kit's model, nominal corner
 HEAD_SHEET = 345.8312
 BODY_SHEET = 325.0
@@ -67,6 +79,12 @@ def pair_point(corner, width, current):
     table = gmid.load(NFET, 0.15, corner)
     index = int(abs(table["id_w"] - density).argmin())
     return float(table["gm_id"][index]), float(table["vgs"][index]), float(table["cgg_w"][index])
+
+
+def density_at(device, length, corner, vgs, vds=0.9):
+    """Drain current per um at a gate-source voltage; the tables stop at 1.8 V."""
+    table = gmid.load(device, length, corner, vds)
+    return float(table["id_w"][int(abs(table["vgs"] - vgs).argmin())])
 
 
 def main():
@@ -122,6 +140,22 @@ def main():
     balance = 1 / (1 / (side * side * MIM_CAP_PER_UM2) + 1 / (gate * (1 + MILLER)))
     edge = math.ceil(math.sqrt(balance / MIM_CAP_PER_UM2))
     print("balancing MIM on the other output %d x %d um (%.0f fF wanted)" % (edge, edge, balance * 1e15))
+
+    # header: its average resistance over the first 0.3 V of drop, slow corner, gate at vss
+    ohm_um = 0.3 / density_at(PFET, HEADER_L, "ss", VDD["ss"], vds=0.3)
+    width = math.ceil(math.log(2) * CLK_LOAD * ohm_um / HEADER_DELAY)
+    decap = math.ceil(math.sqrt(DECAP_RATIO * CLK_LOAD / MIM_CAP_PER_UM2))
+    print("driver header w = %d um, l = %.2f (%.0f ohm at ss, %.1f ps on the rising edge)" % (
+        width, HEADER_L, ohm_um / width, math.log(2) * CLK_LOAD * ohm_um / width * 1e12))
+    print("header decapacitor MIM %d x %d um (%.0f fF)" % (decap, decap, decap * decap * MIM_CAP_PER_UM2 * 1e15))
+
+    # header gate: the pull-down mirrors ibias and must beat the always-on pull-up
+    wn, ln = ENABLE_PULLDOWN
+    sink = LOWEST_BIAS * (wn / ln) / (UNIT[0] / UNIT[1])
+    wp, lp = ENABLE_PULLUP
+    pull = max(wp * density_at(PFET, 2.0, corner, VDD[corner]) * 2.0 / lp for corner in CORNERS)
+    print("header gate: pull-down w = %.1f, l = %.1f sinks %.0f uA; pull-up w = %.2f, l = %.1f gives %.1f uA (ratio %.0f)" % (
+        wn, ln, sink * 1e6, wp, lp, pull * 1e6, sink / pull))
 
 
 if __name__ == "__main__":
