@@ -54,15 +54,16 @@ XMre vr ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XM4p clk ga vx vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XM4n clk ga vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* driver header
-* With the bias off the low-threshold PMOS leaks about 15 uA at ff, 125 C, even with its
-* gate at vdd, so its source is cut by a standard-threshold header. Stacked under the
-* header the driver sees a reversed gate and the pair leaks only a few hundred nA.
-* The replica stays on vdd so that vm, ga and the clk pull-down are still held at the rails.
+* driver header, 5 ps of added rising delay at ss
+* With the bias off the low-threshold driver PMOS leaks about 15 uA at ff and 125 C even
+* with its gate at vdd, so a standard-threshold header cuts its source. The pair then
+* leaks a few hundred nA, because vx falls below the driver's gate. The replica stays on
+* vdd to keep ga, and with it the clk pull-down, at the rail.
 XMh vx hg vdd vdd sky130_fd_pr__pfet_01v8 w=123 l=0.15 ad=35.67 as=35.67 pd=246.58 ps=246.58
+* ten times the clk load, so each rising edge draws its charge from here
 XCx vx vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* header gate, low while ibias flows
+* header gate, low while ibias flows (the mirror sinks 14 times the pull-up)
 XMhn hg ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMhp hg vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -24,7 +24,7 @@ With ramp inputs that start at one rail the coupled node took several of its 15 
 
 ## Self-biased driver idling at its switching point
 
-Without a ring signal the coupled node rests at the replica's level, so the driver sits at its switching point. With the bias off that would have cost milliamps and left clk at mid-rail. The replica's NMOS now returns through a 4 um NMOS gated by ibias: with the bias off vm rises to vdd and clk is held low. The outbuf_idle bench keeps this case as the outbuf_off_supply row. With the low-threshold driver (next section) it reads 28 nA at tt, 510 nA at ss_125C_1v71 and 6 nA at ff_n40C_1v89 on the schematic (build/outbuf/idle_CORNER). The standard-threshold driver gave 68 nA at ss_125C_1v71, so most of the rise there is the off low-threshold PMOS. With the bias on and no ring signal, clk rests between 0.36 and 0.65 V and the block draws 1.5 to 2.1 mA, so the divider must be held in reset until the ring runs. The series device raises vm by a few tens of mV, which costs about half a point of duty.
+Without a ring signal the coupled node rests at the replica's level, so the driver sits at its switching point. With the bias off that would have cost milliamps and left clk at mid-rail. The replica's NMOS now returns through a 4 um NMOS gated by ibias: with the bias off vm rises to vdd and clk is held low. The outbuf_idle bench keeps this case as the outbuf_off_supply row. With the low-threshold driver (next section) it reads 28 nA at tt, 510 nA at ss_125C_1v71 and 6 nA at ff_n40C_1v89 on the schematic (build/outbuf/idle_CORNER). The standard-threshold driver gave 68 nA at ss_125C_1v71, so most of the rise there is the off low-threshold PMOS. The driver header of the last section brings these to 0.34, 20 and 0.29 nA. With the bias on and no ring signal, clk rests between 0.36 and 0.65 V and the block draws 1.5 to 2.1 mA, so the divider must be held in reset until the ring runs. The series device raises vm by a few tens of mV, which costs about half a point of duty.
 
 ## Supply sensitivity at slow and cold
 
@@ -49,4 +49,34 @@ With the bias block's own 14.7 uA the buffer now meets its duty and sensitivity 
 
 ## Leakage with the bias off at ff, 125 C
 
-The outbuf_idle bench at ff, 125 C and 1.71 V with low passives (build/outbuf/idle_ff_125C_1v71, schematic) reads 15.1 uA from the supply with the bias off, against the 1000 nA of the outbuf_off_supply row, which is judged at the three corners only. The off driver PMOS, whose gate sits at vdd, leaks into the NMOS that holds clk low. The standard-threshold driver gave 3.08 uA there (build/bias/x_outbuf_idle_ff_125C_1v71), also over, and the low-threshold one raises it about five times. At ss, -40 C and 1.71 V the same bench reads 0.38 nA. This is not mended yet and is listed as not met.
+The outbuf_idle bench at ff, 125 C and 1.71 V with low passives read 15.1 uA from the supply with the bias off (build/outbuf/base_idle_hot, schematic, commit dd4da75), against the 1000 nA that outbuf_off_supply allows. The standard-threshold driver had given 3.08 uA there (build/bias/x_outbuf_idle_ff_125C_1v71), also over. An operating-point deck of the same case (build/outbuf/probe_off.sp) put 15.05 uA of it in the driver, with vm and ga within 0.5 mV of vdd. The low-threshold PMOS is therefore as far off as its gate can take it and still leaks 0.54 uA/um into the NMOS that holds clk low. A firmer hold of its gate cannot help, so the path has to be cut.
+
+The hot crossing is ff_n40C_1v89 moved to 125 C and 1.71 V, because the fast corner already takes the low passives. It is now the row outbuf_off_supply_hot_crossing, run with `at` on that corner. A scratch configuration with a corner of its own at ff, 125 C, 1.71 V and low passives gave the same 402.39 nA as the row (build/outbuf/a1_idle_hot and a1_idle_row).
+
+### Attempt 1: standard-threshold header under the driver PMOS (kept)
+
+A standard-threshold PMOS (XMh) now sits between vdd and the driver PMOS's source (vx), with a MIM decapacitor on vx. Its gate hg is pulled low by a mirror of ibias while the bias runs and pulled to vdd by a weak always-on PMOS when it stops. With the bias off, vx falls to about 1.50 V at the hot crossing, so the driver's gate sits 0.2 V above its source and the stack leaks little. The replica stays on vdd, which keeps vm and ga at the rail and clk at 0.09 mV.
+
+The header's resistance adds to the rising edge's delay and, through it, to the supply sensitivity. We sized it in a trimmed copy of the outbuf bench (copies a, ap, am, sp and sm) at ss, -40 C and 1.71 V (build/outbuf/t_*_ssc.sp, run with ngspice on the schematic):
+
+| header | delay (ps) | stepped sensitivity (ps/mV) | settled sensitivity (ps/mV) | duty of copy a (%) |
+|---|---|---|---|---|
+| none | 249.5 | 0.128 | 0.116 | 50.4 |
+| 56 um | 260.5 | 0.147 | 0.132 | 49.2 |
+| 112 um | 254.9 | 0.137 | 0.124 | 49.8 |
+| 112 um, 32 um MIM on vx | 252.1 | 0.132 | 0.119 | 50.0 |
+| 200 um | 252.5 | 0.133 | 0.120 | 50.1 |
+
+The delay added by the bare header scales as 1/W and fits an effective clk load of 190 fF. sizing/outbuf.py takes the header's resistance from the standard PMOS table at ss (0.3 V of drop, gate at vss) and sets 5 ps of added RC, which gives 123 um, and a decapacitor of ten times the clk load, 31 by 31 um. A wider header costs leakage. In the operating-point deck at the hot crossing, the stack drew 204, 371 and 617 nA with 56, 112 and 200 um of standard header. A high-threshold header (pfet_01v8_hvt) drew 9 and 10 nA at 112 and 200 um, but the gm/ID tables hold no such device, so the standard one is used.
+
+Results with the circuit of commit f1de4d2 on the schematic, from `signoff sim signoff/armoredring.toml outbuf outbuf_idle --corner CORNER` (run folders build/outbuf/a1_CORNER). The slow and cold row is part of the ss_125C_1v71 run. The hot crossing's outbuf bench ran in the scratch configuration's own corner (build/outbuf/a1_x_ff_125C_1v71). The figures before the header are those of the table in the previous section (commit 9439f6c), and at tt the run build/outbuf/base_tt of commit dd4da75 repeats them exactly.
+
+| case | duty (%) | delay sensitivity (ps/mV) | delay (ps) | power (mW) | off supply (nA) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 48.5 (49.2) | 0.069 (0.071) | 245 (241) | 2.75 (2.75) | 0.34 (28) |
+| ss_125C_1v71 | 48.3 (48.7) | 0.125 (0.122) | 297 (293) | 2.37 (2.37) | 20 (510) |
+| ff_n40C_1v89 | 49.0 (49.5) | 0.050 (0.054) | 201 (197) | 3.28 (3.29) | 0.29 (6) |
+| ss, -40 C, 1.71 V | 49.4 (51.0) | 0.132 (0.128) | 252 (249) | 2.26 (2.26) | not run |
+| ff, 125 C, 1.71 V | 49.3 (51.7) | 0.091 (0.093) | 242 (236) | 2.84 (2.86) | 402 (15056) |
+
+The figures in parentheses are those before the header. Every row of the outbuf benches holds, and the off supply at the hot crossing falls 37 times. The delay sensitivity rises by 3 % at ss_125C_1v71 and at ss and -40 C and falls by 3 and 7 % at tt and ff, and the delay grows by about 4 ps. The duty falls by 0.4 to 0.7 points at the three corners, and by 1.6 and 2.4 points at the two crossings, where it had been above 50 %. We take that to be the header's average drop, which the driver sees and the replica on vdd does not, but no run has isolated it. At 1600 MHz, which is reported only, the duty reads 47.6 % at tt and 46.8 % at ss_125C_1v71.
