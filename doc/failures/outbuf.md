@@ -67,9 +67,9 @@ The header's resistance adds to the rising edge's delay and, through it, to the 
 | 112 um, 32 um MIM on vx | 252.1 | 0.132 | 0.119 | 50.0 |
 | 200 um | 252.5 | 0.133 | 0.120 | 50.1 |
 
-The delay added by the bare header scales as 1/W and fits an effective clk load of 190 fF. sizing/outbuf.py takes the header's resistance from the standard PMOS table at ss (0.3 V of drop, gate at vss) and sets 5 ps of added RC, which gives 123 um, and a decapacitor of ten times the clk load, 31 by 31 um. A wider header costs leakage. In the operating-point deck at the hot crossing, the stack drew 204, 371 and 617 nA with 56, 112 and 200 um of standard header. A high-threshold header (pfet_01v8_hvt) drew 9 and 10 nA at 112 and 200 um, but the gm/ID tables hold no such device, so the standard one is used.
+The delay added by the bare header scales as 1/W and fits an effective clk load of 190 fF. sizing/outbuf.py takes the header's resistance from the standard PMOS table at ss (0.3 V of drop, gate at vss) and sets 5 ps of added RC, which gives 123 um, and a decapacitor of ten times the clk load, 31 by 31 um. A wider header costs leakage. In the operating-point deck at the hot crossing, the stack drew 204, 371 and 617 nA with 56, 112 and 200 um of standard header. A high-threshold header (pfet_01v8_hvt) drew 9 and 10 nA at 112 and 200 um, but the gm/ID tables hold no such device, so the standard one is used. Moving the replica's PMOS onto vx as well, so that vm would see the header's drop, raised the off supply to 1.40 uA in the same deck, because vm and ga then fall with vx and no longer reverse the driver's gate. The replica therefore stays on vdd.
 
-Results with the circuit of commit f1de4d2 on the schematic, from `signoff sim signoff/armoredring.toml outbuf outbuf_idle --corner CORNER` (run folders build/outbuf/a1_CORNER). The slow and cold row is part of the ss_125C_1v71 run. The hot crossing's outbuf bench ran in the scratch configuration's own corner (build/outbuf/a1_x_ff_125C_1v71). The figures before the header are those of the table in the previous section (commit 9439f6c), and at tt the run build/outbuf/base_tt of commit dd4da75 repeats them exactly.
+Results with the circuit of commit f1de4d2 on the schematic, from `signoff sim signoff/armoredring.toml outbuf outbuf_idle --corner CORNER` (run folders build/outbuf/a1_CORNER). The slow and cold row is part of the ss_125C_1v71 run. The hot crossing's outbuf bench ran in the scratch configuration's own corner (build/outbuf/a1_x_ff_125C_1v71), and the 14.7 uA case in the scratch copy of the bench with its source as a parameter (build/outbuf/a1_x_ss_n40C_1v71_i). The figures before the header are those of the table in the previous section (commit 9439f6c), and at tt the run build/outbuf/base_tt of commit dd4da75 repeats them exactly.
 
 | case | duty (%) | delay sensitivity (ps/mV) | delay (ps) | power (mW) | off supply (nA) |
 |---|---|---|---|---|---|
@@ -77,6 +77,7 @@ Results with the circuit of commit f1de4d2 on the schematic, from `signoff sim s
 | ss_125C_1v71 | 48.3 (48.7) | 0.125 (0.122) | 297 (293) | 2.37 (2.37) | 20 (510) |
 | ff_n40C_1v89 | 49.0 (49.5) | 0.050 (0.054) | 201 (197) | 3.28 (3.29) | 0.29 (6) |
 | ss, -40 C, 1.71 V | 49.4 (51.0) | 0.132 (0.128) | 252 (249) | 2.26 (2.26) | not run |
+| ss, -40 C, 1.71 V, bias block's current | 46.8 (47.6) | 0.109 (0.107) | 277 (273) | 1.81 (1.81) | not run |
 | ff, 125 C, 1.71 V | 49.3 (51.7) | 0.091 (0.093) | 242 (236) | 2.84 (2.86) | 402 (15056) |
 
-The figures in parentheses are those before the header. Every row of the outbuf benches holds, and the off supply at the hot crossing falls 37 times. The delay sensitivity rises by 3 % at ss_125C_1v71 and at ss and -40 C and falls by 3 and 7 % at tt and ff, and the delay grows by about 4 ps. The duty falls by 0.4 to 0.7 points at the three corners, and by 1.6 and 2.4 points at the two crossings, where it had been above 50 %. We take that to be the header's average drop, which the driver sees and the replica on vdd does not, but no run has isolated it. At 1600 MHz, which is reported only, the duty reads 47.6 % at tt and 46.8 % at ss_125C_1v71.
+The figures in parentheses are those before the header. Every row of the outbuf benches holds, and the off supply at the hot crossing falls 37 times. The delay sensitivity rises by 3 % at ss_125C_1v71 and at ss and -40 C and falls by 3 and 7 % at tt and ff, and the delay grows by about 4 ps. The duty falls by 0.4 to 0.8 points at the three corners and with the bias block's 14.7 uA, and by 1.6 and 2.4 points at the two crossings with 20 uA, where it had been above 50 %. We take that to be the header's average drop, which the driver sees and the replica on vdd does not, but no run has isolated it. At 1600 MHz, which is reported only, the duty reads 47.6 % at tt, 46.8 % at ss_125C_1v71 and 44.7 % at ss and -40 C with 14.7 uA.
