@@ -24,7 +24,7 @@ With ramp inputs that start at one rail the coupled node took several of its 15 
 
 ## Self-biased driver idling at its switching point
 
-Without a ring signal the coupled node rests at the replica's level, so the driver sits at its switching point. With the bias off that would have cost milliamps and left clk at mid-rail. The replica's NMOS now returns through a 4 um NMOS gated by ibias: with the bias off vm rises to vdd and clk is held low. The outbuf_idle bench keeps this case as the outbuf_off_supply row. With the low-threshold driver (next section) it reads 28 nA at tt, 510 nA at ss_125C_1v71 and 6 nA at ff_n40C_1v89 on the schematic (build/outbuf/idle_CORNER). The standard-threshold driver gave 68 nA at ss_125C_1v71, so most of the rise there is the off low-threshold PMOS. The driver header of the last section brings these to 0.34, 20 and 0.29 nA. With the bias on and no ring signal, clk rests between 0.36 and 0.65 V and the block draws 1.5 to 2.1 mA, so the divider must be held in reset until the ring runs. The series device raises vm by a few tens of mV, which costs about half a point of duty.
+Without a ring signal the coupled node rests at the replica's level, so the driver sits at its switching point. With the bias off that would have cost milliamps and left clk at mid-rail. The replica's NMOS now returns through a 4 um NMOS gated by ibias: with the bias off vm rises to vdd and clk is held low. The outbuf_idle bench keeps this case as the outbuf_off_supply row. With the low-threshold driver (next section) it reads 28 nA at tt, 510 nA at ss_125C_1v71 and 6 nA at ff_n40C_1v89 on the schematic (build/outbuf/idle_CORNER). The standard-threshold driver gave 68 nA at ss_125C_1v71, so most of the rise there is the off low-threshold PMOS. The driver header of the last section brings these to 0.34, 20 and 0.29 nA. With the bias on and no ring signal, clk rests between 0.32 and 0.49 V and the block draws 1.4 to 2.1 mA at the three corners with the header (build/outbuf/a1_CORNER), so the divider must be held in reset until the ring runs. The series device raises vm by a few tens of mV, which costs about half a point of duty.
 
 ## Supply sensitivity at slow and cold
 
