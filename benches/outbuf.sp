@@ -7,7 +7,8 @@ outbuf testbench: duty, delay, supply sensitivity and power
 .param cmlo=0.45 cmhi=0.25 swlo=0.25 swhi=0.6
 
 * one copy: supply, drive through the ring's 1 kOhm loads, PMOS bias copy, and the
-* real divider (own supply vd, so that its power is not the buffer's) plus the pin
+* real divider and clock gate (own supply vd, so that their power is not the buffer's),
+* the gate open and loaded by the tile's pin
 .subckt drive vs vd per=1n cm=0.35 sw=0.25
 Vp sp vs sin({-cm} {sw/2} {1/per} 0 0 0)
 Vn sn vs sin({-cm} {sw/2} {1/per} 0 0 180)
@@ -18,7 +19,9 @@ XMd ib ib vs vs sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMo ibias ib vs vs sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdut vs 0 inp inn ibias clk outbuf
 Xdiv vd 0 clk 0 vd 0 vd 0 0 fb divider
-Cpin clk 0 50f
+Xgate vd 0 clk vd gclk clkgate
+Cw_clk clk 0 6f
+Cpin gclk 0 50f
 .ends drive
 
 * the same with the divider's clock input stage and its 90 fF in place of the whole divider
@@ -34,7 +37,9 @@ Xdut vs 0 inp inn ibias clk outbuf
 Xck0 clk ckb vd 0 divider_inv wn=1.0 wp=1.5
 Xck1 ckb ck vd 0 divider_inv wn=4.0 wp=6.0
 Cck ck 0 90f
-Cpin clk 0 50f
+Xgate vd 0 clk vd gclk clkgate
+Cw_clk clk 0 6f
+Cpin gclk 0 50f
 .ends drive_input
 
 * copies
