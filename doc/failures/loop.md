@@ -107,6 +107,6 @@ Three suspects were then measured at ss_125C_1v71 on the cells of that run (shor
 - The converter's input capacitance on vctrl is 67 to 73 fF from 0.9 to 1.3 V (AC at 2 MHz), so it does not grow above the window.
 - The pump's up and down currents at the trim of the run (code 18, 41.6 uA) are flat within 0.3 % up to 1.35 V, and the charge of a detector pulse grows by 41.2 fC per ns of phase error with no offset, so the pulsed pump gives its DC current there.
 - Releasing the preset at the high level kicks vctrl up by 27 mV (the PMOS switch's channel charge) and leaves 1.5 mV on the zero node once it has spread. The comparison starts the model from the run's own vctrl and zero at the first reference edge, so the model carries that kick.
-The DC check of the pump hid the cause. Measured as the detector drives it, with pulses of 1 and 4 ns whose difference leaves out the reset pulse, the pump at ss_125C_1v71 and trim 18 gives 40.7 uA up and 39.7 uA down against 41.6 uA at DC, 2 % and 5 % short. The down source loses most, because its cascode node is pulled about by the steering switch at each pulse. At the start of the settling run the loop corrects a 5 % fast oscillator with down pulses, so the transistor loop swung further out than the model did.
+The DC check of the pump hid the cause. Measured as the detector drives it, with pulses of 1 and 4 ns whose difference leaves out the reset pulse, the pump at ss_125C_1v71 and trim 18 gives 40.7 uA up and 39.7 uA down against 41.6 uA at DC, 2 % and 5 % short. The down source loses most; which node of it recovers slowly after each switching edge was not traced. At the start of the settling run the loop corrects a 5 % fast oscillator with down pulses, so the transistor loop swung further out than the model did.
 
 Fix: the model bench measures both ratios at every corner at the lock trim (benches/blocks.py, pump_pulses), the parameter file carries them (pump.pulse_ratio_up and pump.pulse_ratio_down), and the model's pump delivers its DC table times these ratios, in the time-domain loop and in the loop gain. The model bench at ss_125C_1v71 on the extracted ring (`signoff sim` after commit 29d2a9c, run folder build/lead/model_ss2) then reads 14.7 % at N = 20 against the settling run, from 34.7 %, with the bandwidth at 1.60 to 2.11 MHz, the margin at 58.8 degrees and the correction ratio of the ten transistor cycles at 1.00. The same ratios at tt_025C_1v80 are 0.976 and 0.979, and replayed on the settling runs of build/lead/model_tt they take the agreement there from 3.9 % to 2.2 % at N = 20 and from 7.7 % to 3.9 % at N = 10.
