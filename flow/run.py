@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""pll_ctrl through the stock OpenROAD flow on sky130hd."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+HERE = ROOT / "flow"
+SEED = 7
+CORES = 2
+TOOLS = ("make", "yosys", "openroad", "klayout")
+
+# The flow repairs the two corners. The crossings of the ranges (ss cold, ff hot) are
+# timed too, one view a session like the corners, and printed beside them.
+KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
+VIEWS = {
+    "slow": "ss_100C_1v60",
+    "fast": "ff_n40C_1v95",
+    "slow_cold": "ss_n40C_1v60",
+    "fast_hot": "ff_100C_1v95",
+}
+REPAIRED = ("slow", "fast")
+
+class FlowError(RuntimeError):
+    pass
+
+
+def number(pattern, text, what):
+    """The one number that pattern captures in text."""
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"{what}: expected one match of {pattern!r}, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise FlowError(f"{what}: {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise FlowError(f"{what}: {found[0]!r} is not finite")
+    return value
+
+
+def drc_count(report):
+    """Violations in a detailed-router DRC report (an empty report is clean)."""
+    count = 0
+    for line in report.splitlines():
+        if line.startswith("violation type:"):
+            count += 1
+        elif line.strip() and not line.startswith((" ", "\t")):
+            raise FlowError(f"DRC report: unexpected line {line!r}")
+    return count
+
+
+def antenna_count(log):
+    """Nets that break the antenna rule, from check_antennas' summary."""
+    return int(number(r"\[INFO ANT-0002\] Found (\d+) net violations", log, "antenna check"))
+
+
+def worst_slacks(log, view):
+    """Setup and hold slack in ns from one session of timing.tcl."""
+    setup = number(r"^worst setup (\S+)$", log, f"setup at {view}")
+    hold = number(r"^worst hold (\S+)$", log, f"hold at {view}")
+    # OpenSTA gives 1e30 s when no path is timed
+    for slack in (setup, hold):
+        if abs(slack) > 1e3:
+            raise FlowError(f"{view}: slack {slack} ns means no path was timed")
+    return setup, hold
+
+
+def clock_mhz(report, name):
+    """A clock's frequency from report_clock_properties."""
+    period = number(rf"^\s*{re.escape(name)}\s+(\S+)\s+\S+\s+\S+\s*$", report, f"clock {name}")
+    if period <= 0:
+        raise FlowError(f"clock {name}: period {period}")
+    return 1e3 / period
+
+
+def run(command, log, env, cwd):
+    with open(log, "w") as stream:
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=env, cwd=cwd)
+    if result.returncode != 0:
+        tail = Path(log).read_text(errors="replace").splitlines()[-30:]
+        raise FlowError(f"{command[0]} exited with {result.returncode}; end of {log}:\n" + "\n".join(tail))
+    return Path(log).read_text(errors="replace")
+
+
+def run_folder(argument):
+    folder = argument or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise FlowError("give a run folder, or run under signoff ($SIGNOFF_DIR)")
+    folder = Path(folder).resolve()
+    flow_home = Path(os.environ["FLOW_HOME"]).resolve()
+    if folder.is_relative_to(flow_home):
+        raise FlowError(f"{folder} is inside $FLOW_HOME")
+    if folder.is_relative_to(ROOT) and not folder.is_relative_to(ROOT / "build"):
+        raise FlowError(f"{folder} is among the sources; use a folder under build/")
+    return folder
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args()
+
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(name) or not Path(os.environ[name]).is_dir():
+            raise FlowError(f"${name} is not set to a folder")
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        raise FlowError("not on PATH: " + ", ".join(missing))
+    libs = {corner: Path(os.environ["PDK_ROOT"]) / KIT_LIB.format(view)
+            for corner, view in VIEWS.items()}
+    for lib in libs.values():
+        if not lib.is_file():
+            raise FlowError(f"missing Liberty {lib}")
+
+    # run-time copy of the design
+    folder = run_folder(args.folder)
+    design = folder / "design"
+    work = folder / "orfs"
+    for stale in (design, work):
+        shutil.rmtree(stale, ignore_errors=True)
+    (design / "rtl").mkdir(parents=True)
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise FlowError("no RTL in rtl/")
+    for source in sources:
+        shutil.copy(source, design / "rtl")
+    for name in ("config.mk", "pll_ctrl.sdc"):
+        shutil.copy(HERE / name, design)
+
+    # Yosys's abc can hang on a long TMPDIR, so it gets /tmp.
+    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(CORES), OR_SEED=str(SEED),
+               OMP_NUM_THREADS="1")
+    flow_make = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
+                 f"DESIGN_CONFIG={design / 'config.mk'}", f"WORK_HOME={work}"]
+
+    # config.mk must repair the views timed here
+    for corner in REPAIRED:
+        printed = run(flow_make + [f"print-{corner.upper()}_LIB_FILES"],
+                      folder / f"{corner}_libs.log", env, folder)
+        if str(libs[corner]) not in printed.split():
+            raise FlowError(f"config.mk repairs {corner} with another view than {VIEWS[corner]}")
+
+    # the flow
+    started = time.monotonic()
+    run(flow_make + ["finish"], folder / "flow.log", env, folder)
+    minutes = (time.monotonic() - started) / 60
+    results = work / "results/sky130hd/pll_ctrl/base"
+    reports = work / "reports/sky130hd/pll_ctrl/base"
+    final = results / "6_final.odb"
+    spef = results / "6_final.spef"
+    for path in (final, spef, reports / "6_finish.rpt"):  # the last report marks a finished flow
+        if not path.is_file():
+            raise FlowError(f"the flow left no {path.name}")
+
+    # routing and size
+    env_check = dict(env, FLOW_ODB=str(final), FLOW_DRC=str(folder / "final_drc.rpt"))
+    layout_log = run(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "layout.tcl")],
+                     folder / "layout.log", env_check, folder)
+    violations = drc_count((folder / "final_drc.rpt").read_text()) + antenna_count(layout_log)
+    area = number(r"^die area (\S+)$", layout_log, "die area")
+    cells = number(r"^cells (\d+)$", layout_log, "cell count")
+
+    # slack, one view a session
+    slack = {}
+    logs = {}
+    for corner, view in VIEWS.items():
+        env_view = dict(env, FLOW_ODB=str(final), FLOW_SPEF=str(spef),
+                        FLOW_SDC=str(design / "pll_ctrl.sdc"), FLOW_LIB=str(libs[corner]))
+        log = run(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "timing.tcl")],
+                  folder / f"timing_{view}.log", env_view, folder)
+        slack[corner] = worst_slacks(log, view)
+        logs[corner] = log
+
+    # the flow's own final report lists no clock periods
+    fb_mhz = clock_mhz(logs["slow"], "fb")
+
+    print(f"# flow took {minutes:.1f} minutes on {CORES} cores, seed {SEED}", file=sys.stderr)
+    print(f"route_violations = {violations}")
+    for corner, (setup, hold) in slack.items():
+        print(f"setup_slack_{corner}_ns = {setup:.4f}")
+        print(f"hold_slack_{corner}_ns = {hold:.4f}")
+    print(f"area_um2 = {area:.1f}")
+    print(f"cell_count = {cells:.0f}")
+    print(f"fb_clock_mhz = {fb_mhz:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)
