@@ -28,6 +28,7 @@ VIEWS = {
 }
 REPAIRED = ("slow", "fast")
 
+
 class FlowError(RuntimeError):
     pass
 
@@ -71,6 +72,17 @@ def worst_slacks(log, view):
         if abs(slack) > 1e3:
             raise FlowError(f"{view}: slack {slack} ns means no path was timed")
     return setup, hold
+
+
+def gray_skew(log, bits, view):
+    """Skew in ns of the Gray bus at its sampling flops, over every bit of the count."""
+    found = number(r"^gray bits (\d+)$", log, f"Gray bits at {view}")
+    if found != bits:
+        raise FlowError(f"{view}: {found:.0f} Gray sampling flops found, the RTL has {bits}")
+    skew = number(r"^gray skew (\S+)$", log, f"Gray skew at {view}")
+    if not 0 <= skew < 1e3:
+        raise FlowError(f"{view}: Gray skew {skew} ns")
+    return skew
 
 
 def clock_mhz(report, name):
@@ -130,6 +142,8 @@ def main():
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise FlowError("no RTL in rtl/")
+    top = (ROOT / "rtl/pll_ctrl.sv").read_text()
+    bits = int(number(r"COUNT_WIDTH\s*=\s*(\d+)", top, "fb count width"))
     for source in sources:
         shutil.copy(source, design / "rtl")
     for name in ("config.mk", "pll_ctrl.sdc"):
@@ -170,6 +184,7 @@ def main():
 
     # slack, one view a session
     slack = {}
+    skew = {}
     logs = {}
     for corner, view in VIEWS.items():
         env_view = dict(env, FLOW_ODB=str(final), FLOW_SPEF=str(spef),
@@ -177,6 +192,7 @@ def main():
         log = run(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "timing.tcl")],
                   folder / f"timing_{view}.log", env_view, folder)
         slack[corner] = worst_slacks(log, view)
+        skew[corner] = gray_skew(log, bits, view)
         logs[corner] = log
 
     # the flow's own final report lists no clock periods
@@ -187,6 +203,8 @@ def main():
     for corner, (setup, hold) in slack.items():
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
         print(f"hold_slack_{corner}_ns = {hold:.4f}")
+    for corner, value in skew.items():
+        print(f"gray_skew_{corner}_ns = {value:.4f}")
     print(f"area_um2 = {area:.1f}")
     print(f"cell_count = {cells:.0f}")
     print(f"fb_clock_mhz = {fb_mhz:.3f}")

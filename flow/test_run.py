@@ -66,3 +66,14 @@ def test_slacks_keep_their_sign_and_check():
         run.worst_slacks("worst setup nan\nworst hold 0.1200\n", "view")
     with pytest.raises(run.FlowError):
         run.worst_slacks("worst setup 1e+39\nworst hold 0.1200\n", "view")
+
+
+def test_gray_skew_needs_every_bit():
+    log = "gray bits 10\ngray skew 0.2574\n"
+    assert run.gray_skew(log, 10, "view") == 0.2574
+    with pytest.raises(run.FlowError):
+        run.gray_skew(log.replace("bits 10", "bits 9"), 10, "view")
+    with pytest.raises(run.FlowError):
+        run.gray_skew("gray bits 10\ngray skew -1e+30\n", 10, "view")
+    with pytest.raises(run.FlowError):
+        run.gray_skew("gray bits 10\n", 10, "view")

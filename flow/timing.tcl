@@ -14,5 +14,22 @@ foreach {name delay} {setup max hold min} {
   puts [format "worst %s %.4f" $name [expr {$slack * 1e9}]]
 }
 
+# The clock groups leave the Gray bus untimed, so we measure its skew at the sampling flops.
+# It must stay well under one fb period for the sample to be off by one count at most.
+set pins [get_pins -hierarchical {counter.sample[*]$_DFF_NN0_/D}]
+set earliest 1e30
+set latest -1e30
+foreach pin $pins {
+  foreach delay {min max} {
+    foreach path [find_timing_paths -unconstrained -through $pin -path_delay $delay] {
+      set arrival [get_property [lindex [get_property $path points] end] arrival]
+      set earliest [expr {min($earliest, $arrival)}]
+      set latest [expr {max($latest, $arrival)}]
+    }
+  }
+}
+puts "gray bits [llength $pins]"
+puts [format "gray skew %.4f" [expr {$latest - $earliest}]]
+
 report_checks -path_delay max -group_path_count 3 -digits 3
 report_checks -path_delay min -group_path_count 3 -digits 3

@@ -7,3 +7,13 @@ Every run below is `python3 flow/run.py` (or the same make command by hand) on p
 The first run by hand (OR_SEED 1) repaired the slow corner with ss_n40C_1v60, 45 % core utilisation and a placement density of 0.65. At 1.60 V the cold view is the slower one in the kit, so it looked like the safe choice for a corner that must cover -40 C. Repair after clock tree synthesis left -1.53 ns, and repair after global routing ran for 419 s without getting better than -2.7 ns, adding buffers until global routing failed on congestion (GRT-0116) at 54 % utilisation. The worst paths were the band choice in band_cal (state, table read, shared multiplier, preset level) at 20.5 ns against 20 ns, and the falling-edge sample of the Gray count through its decode into lock_detect, which has half a reference period (11.1 ns against 10 ns).
 
 We now time each corner with the nearest view on its safe side for the specification's corner: ss_100C_1v60 for ss at 125 C and 1.71 V (slower on every arc of the library, by the kit's own voltage and temperature slopes), and ff_n40C_1v95 for ff at -40 C and 1.89 V. The cold slow crossing is still timed, with ss_n40C_1v60, and printed beside the corners. Utilisation went down to 40 % and the placement density to 0.55.
+
+## No clock periods in the flow's final report
+
+The first run of flow/run.py stopped with "clock fb: expected one match", which is the wanted behaviour for a report that lacks the figure. The flow's 6_finish.rpt gives each clock's minimum period and skew but not its declared period. The script now takes fb's period from report_clock_properties in its own timing session on 6_final.odb at the slow corner, the same session that gives the slow slacks.
+
+## Setup missed at the cold slow crossing
+
+The signoff run of the flow bench after commit 5706714 (`signoff sim signoff/armoredring.toml flow`, routed layout with the flow's own RC extraction) meets both corners: setup 0.553 ns and hold 0.320 ns at ss_100C_1v60, setup 3.672 ns and hold 0.109 ns at ff_n40C_1v95, with no routing or antenna violation. At the cold slow crossing it gives -2.831 ns of setup slack with ss_n40C_1v60. That view is at 1.60 V, and the kit has no cold ss view between it and 1.76 V, so it is pessimistic for the crossing at 1.71 V, but it is the only one that is certain to cover it.
+
+The failing paths are in band_cal. The table read (a 16 to 1 multiplexer on the band index or the sequencer's query band) feeds the shared 9 by 9 multiplier and the comparison that loads best_numerator, 22.2 ns from the launching clock pin against a 20 ns period. Next come the paths from the falling-edge Gray sample through the Gray decode into lock_detect, which have half a reference period. They are the worst paths at the slow corner (0.553 ns). Both need a register in the RTL: one after the table read, and one on the rising edge after the Gray decode. Neither can be added from the flow.
