@@ -14,6 +14,8 @@ The first run of flow/run.py stopped with "clock fb: expected one match", which 
 
 ## Setup missed at the cold slow crossing
 
-The signoff run of the flow bench after commit 5706714 (`signoff sim signoff/armoredring.toml flow`, routed layout with the flow's own RC extraction) meets both corners: setup 0.553 ns and hold 0.320 ns at ss_100C_1v60, setup 3.672 ns and hold 0.109 ns at ff_n40C_1v95, with no routing or antenna violation. At the cold slow crossing it gives -2.831 ns of setup slack with ss_n40C_1v60. That view is at 1.60 V, and the kit has no cold ss view between it and 1.76 V, so it is pessimistic for the crossing at 1.71 V, but it is the only one that is certain to cover it.
+The signoff runs of the flow bench after commits 5706714 and baba7bf (`signoff sim signoff/armoredring.toml flow`, routed layout with the flow's own RC extraction) give the same figures and meet both corners: setup 0.553 ns and hold 0.320 ns at ss_100C_1v60, setup 3.672 ns and hold 0.109 ns at ff_n40C_1v95, with no routing or antenna violation. At the cold slow crossing it gives -2.831 ns of setup slack with ss_n40C_1v60. That view is at 1.60 V, and the kit has no cold ss view between it and 1.76 V, so it is pessimistic for the crossing at 1.71 V, but it is the only one that is certain to cover it.
 
 The failing paths are in band_cal. The table read (a 16 to 1 multiplexer on the band index or the sequencer's query band) feeds the shared 9 by 9 multiplier and the comparison that loads best_numerator, 22.2 ns from the launching clock pin against a 20 ns period. Next come the paths from the falling-edge Gray sample through the Gray decode into lock_detect, which have half a reference period. They are the worst paths at the slow corner (0.553 ns). Both need a register in the RTL: one after the table read, and one on the rising edge after the Gray decode. Neither can be added from the flow.
+
+Two runs by hand tried to close the crossing from the flow alone, both repairing with ss_n40C_1v60 as the slow view. The first is the congested run at the top of this note. The second used 40 % utilisation, a placement density of 0.55 and ABC_CLOCK_PERIOD_IN_PS = 8000 (OR_SEED 7). Synthesis gave the same netlist as before (3660 cells, 38,697 um2), so the tighter abc target changed nothing. Repair after clock tree synthesis left -1.47 ns, and repair after global routing was still between -2.1 and -2.4 ns after 620 iterations, when the run was stopped.
