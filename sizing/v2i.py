@@ -25,6 +25,14 @@ RING_TOTAL = 4.46e-3         # three stages, 8.0 mW from 1.8 V
 PAIR = 70e-6                 # both sides of the degenerated pair
 LINEAR_SHARE = 0.58          # fraction of one side's current steered at the window's ends
 CROSS_FLOOR = 25e-6          # fixed cross current
+REFERENCE = 10e-6            # XMpr into the steering centre
+
+# cascode under px
+CASCODE_GM_ID = 18
+# XMib drain above its source at tt. The table's vgs has no body effect, so the drain
+# reads about 25 mV lower in simulation, and 90 mV or more is left at ss and -40 C.
+PAIR_HEADROOM = 0.21
+LIFT_MIM_SIDE = 30.0
 
 # bias line filters
 FILTER_POLE = 25e3
@@ -82,6 +90,25 @@ def main():
     cross_mid = (1 - 0.5 * (SPLIT_LOW + SPLIT_HIGH)) * TOTAL
     print(f"fixed cross current from the split law {(cross_mid - half) * 1e6:.1f} uA; "
           f"held at {CROSS_FLOOR * 1e6:.0f} uA, {CROSS_FLOOR / UNIT:.0f} units")
+
+    # Cascode under the cross PMOS diode. Its drain is the only device capacitance on px
+    # beside the PMOS gates, so it is kept small, and its gate sits a resistor's drop
+    # above vr so that XMib keeps its drain some PAIR_HEADROOM above its source.
+    cross_high = half + steer + CROSS_FLOOR
+    w_cascode = gmid.width_for("nfet_01v8_lvt", 0.35, "tt", CASCODE_GM_ID, cross_mid)
+    vgs_cascode = gmid.lookup("nfet_01v8_lvt", 0.35, "tt", CASCODE_GM_ID)["vgs"]
+    vgs_pair = gmid.lookup("nfet_01v8_lvt", 0.35, "tt", gm_id)["vgs"]
+    r_lift = (PAIR_HEADROOM - vgs_pair + vgs_cascode) / REFERENCE
+    print(f"cascode lvt L=0.35: W {w_cascode:.1f} um at {cross_mid * 1e6:.0f} uA "
+          f"({cross_high * 1e6:.0f} uA at the window bottom), vgs {vgs_cascode:.3f} V")
+    print(f"cascode gate lift {r_lift / 1e3:.1f} kOhm, l = {res_length(r_lift):.1f} um")
+
+    # vn's MIM shorts the ripple that XMpr's drain and the cascode's overlap put on it,
+    # to well under the resistance behind vn at 100 MHz
+    c_lift = MIM_DENSITY * LIFT_MIM_SIDE ** 2
+    behind = r_lift + (VCENTRE - vgs) / (2 * UNIT)
+    print(f"cascode gate MIM {c_lift * 1e12:.1f} pF, {1 / (2 * math.pi * 100e6 * c_lift):.0f} Ohm at 100 MHz "
+          f"against {behind / 1e3:.0f} kOhm behind vn")
 
     # Sinks near gm/ID 21 saturate at about 4 kT/q, which the low source at the
     # window bottom still leaves them at ss and -40 C.
