@@ -776,29 +776,64 @@ def jitter_estimate(params, point, band_hz=JITTER_BAND_HZ, points=2001):
 
 # supply ripple
 
+def edge_transfer(part, fm_hz):
+    """Edge shift per volt of supply at fm (s/V, complex), H(s) = d + r / s + k s + sum b_i / (1 + s tau_i)."""
+    s = 2j * math.pi * fm_hz
+    response = part["delay_s_per_v"] + part["ramp_per_v"] / s + part["rate_s2_per_v"] * s
+    for size, tau in part["poles"]:
+        response += size / (1 + s * tau)
+    return complex(response)
+
+
+def ring_gain(params, fm_hz):
+    """The ring's supply gain G at fm: fractional frequency change per fractional supply change.
+
+    With a measured supply transfer, G = -vdd s H(s), because the ring's edges move by
+    minus the integral of its fractional frequency change. Without one it is the
+    parameter file's gain from fresh operating points, which carries no phase.
+    """
+    transfer = params.get("supply_transfer")
+    if transfer is None:
+        return complex(params["ring_supply_gain"])
+    return -params["vdd_v"] * 2j * math.pi * fm_hz * edge_transfer(transfer["ring"], fm_hz)
+
+
+def buffer_gain(params, fm_hz):
+    """The buffer's delay change per volt of supply at fm (s/V, complex)."""
+    transfer = params.get("supply_transfer")
+    if transfer is None:
+        return complex(params["buffer_delay_s_per_v"])
+    return edge_transfer(transfer["buffer"], fm_hz)
+
+
 def ripple_cycle_jitter(params, f0_hz, ripple_v, fm_hz):
     """Cycle-to-cycle jitter (s rms) of the open-loop ring under supply ripple of peak ripple_v.
 
-    Herzel and Razavi, section III, equation 7, with K_j = ring_supply_gain * f0 / vdd. The
+    Herzel and Razavi, section III, equation 7, with K_j = |G(fm)| f0 / vdd. The
     frequency is averaged over each cycle, which scales the period swing by sinc(pi fm / f0).
-    The gain is negative at some corners, and only its size matters here.
     """
-    gain_hz_v = abs(params["ring_supply_gain"]) * f0_hz / params["vdd_v"]
+    k_j = abs(ring_gain(params, fm_hz)) * f0_hz / params["vdd_v"]
     averaging = np.sinc(fm_hz / f0_hz)
-    return (ripple_v * gain_hz_v * abs(averaging) / f0_hz ** 2
+    return (ripple_v * k_j * abs(averaging) / f0_hz ** 2
             * math.sqrt(1 - math.cos(2 * math.pi * fm_hz / f0_hz)))
 
 
-def ripple_tie_amplitude(params, ripple_v, fm_hz):
-    """Peak time interval error (s) of clk under supply ripple of peak ripple_v at fm_hz.
+def edge_error(params, ripple_v, fm_hz):
+    """Peak edge error of clk under the ripple V_m cos(w_m t), as a phasor (s).
 
-    The ring's edges move by the integral of its frequency swing, which lags the ripple
-    by a quarter period, while the buffer's delay follows the ripple itself. The two
-    parts are therefore in quadrature and add as a root sum of squares.
+    The ring's frequency swings by V_m K_j (equation 2) and its edges move by minus the
+    integral of that over f0, a quarter period behind the swing. The buffer's delay
+    swing adds with its own phase. With the parameter file's gains, which have no phase,
+    the two parts are in quadrature.
     """
-    ring = abs(params["ring_supply_gain"]) * ripple_v / (params["vdd_v"] * 2 * math.pi * fm_hz)
-    buffer = abs(params["buffer_delay_s_per_v"]) * ripple_v
-    return math.hypot(ring, buffer)
+    w_m = 2 * math.pi * fm_hz
+    ring = -ripple_v * ring_gain(params, fm_hz) / (params["vdd_v"] * 1j * w_m)
+    return ring + ripple_v * buffer_gain(params, fm_hz)
+
+
+def ripple_tie_amplitude(params, ripple_v, fm_hz):
+    """Peak time interval error (s) of clk under supply ripple of peak ripple_v at fm_hz."""
+    return abs(edge_error(params, ripple_v, fm_hz))
 
 
 def ripple_clock_jitter(params, f0_hz, ripple_v, fm_hz):
@@ -806,8 +841,7 @@ def ripple_clock_jitter(params, f0_hz, ripple_v, fm_hz):
 
     A time interval error of peak A at fm gives second differences of peak
     4 A sin^2(pi fm / f0). With no buffer term this equals ripple_cycle_jitter, sinc
-    factor included. The quadrature holds only while the ring's gain follows the
-    supply without lag.
+    factor included.
     """
     share = math.sin(math.pi * fm_hz / f0_hz) ** 2
     return 2 * math.sqrt(2) * share * ripple_tie_amplitude(params, ripple_v, fm_hz)

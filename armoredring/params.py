@@ -14,6 +14,9 @@ TOP_KEYS = (
     "preset_levels_v", "bands", "other_temp_c", "bands_other_temp",
     "ring_supply_gain", "buffer_delay_s_per_v", "oscillator_lag_s", "pump", "filter", "pfd", "ring_noise",
 )
+OPTIONAL_KEYS = ("supply_transfer",)
+TRANSFER_PARTS = ("ring", "buffer")
+TRANSFER_KEYS = ("delay_s_per_v", "ramp_per_v", "rate_s2_per_v", "poles")
 PUMP_KEYS = ("icp_up_a", "icp_down_a", "mismatch_pct", "noise_white_a2_hz", "noise_flicker_a2")
 FILTER_KEYS = ("r_ohm", "c1_f", "c2_f", "vctrl_load_f")
 PFD_KEYS = ("reset_pulse_s",)
@@ -63,13 +66,13 @@ def _numbers(value, name, length=None, sign=None):
     return [_number(item, f"{name}[{i}]", sign) for i, item in enumerate(value)]
 
 
-def _object(value, name, keys):
+def _object(value, name, keys, optional=()):
     if not isinstance(value, dict):
         raise ParamsError(f"{name} must be an object, not {type(value).__name__}")
     missing = [key for key in keys if key not in value]
     if missing:
         raise ParamsError(f"{name} lacks {', '.join(missing)}")
-    unknown = sorted(set(value) - set(keys))
+    unknown = sorted(set(value) - set(keys) - set(optional))
     if unknown:
         raise ParamsError(f"{name} has unknown keys {', '.join(unknown)}")
     return value
@@ -107,11 +110,34 @@ def _bands(value, name, window):
     return bands
 
 
+# supply transfer
+
+def _transfer(value, name):
+    _object(value, name, TRANSFER_PARTS)
+    out = {}
+    for part in TRANSFER_PARTS:
+        where = f"{name}.{part}"
+        entry = _object(value[part], where, TRANSFER_KEYS)
+        poles = entry["poles"]
+        if not isinstance(poles, list):
+            raise ParamsError(f"{where}.poles must be a list, not {type(poles).__name__}")
+        out[part] = {
+            "delay_s_per_v": _number(entry["delay_s_per_v"], f"{where}.delay_s_per_v"),
+            "ramp_per_v": _number(entry["ramp_per_v"], f"{where}.ramp_per_v"),
+            "rate_s2_per_v": _number(entry["rate_s2_per_v"], f"{where}.rate_s2_per_v"),
+            "poles": [],
+        }
+        for i, pole in enumerate(poles):
+            size, tau = _numbers(pole, f"{where}.poles[{i}]", 2)
+            out[part]["poles"].append([size, _number(tau, f"{where}.poles[{i}] time constant", "positive")])
+    return out
+
+
 # whole file
 
 def validate(data):
     """Checked copy of a parameter dictionary, numbers as floats. Raises ParamsError."""
-    _object(data, "parameter file", TOP_KEYS)
+    _object(data, "parameter file", TOP_KEYS, OPTIONAL_KEYS)
     out = {}
 
     out["generator"] = _text(data["generator"], "generator")
@@ -140,6 +166,8 @@ def validate(data):
     out["ring_supply_gain"] = _number(data["ring_supply_gain"], "ring_supply_gain")
     out["buffer_delay_s_per_v"] = _number(data["buffer_delay_s_per_v"], "buffer_delay_s_per_v")
     out["oscillator_lag_s"] = _number(data["oscillator_lag_s"], "oscillator_lag_s", "positive")
+    if "supply_transfer" in data:
+        out["supply_transfer"] = _transfer(data["supply_transfer"], "supply_transfer")
 
     pump = _object(data["pump"], "pump", PUMP_KEYS)
     out["pump"] = {

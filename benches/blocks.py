@@ -14,7 +14,7 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from armoredring import measure as waveform  # noqa: E402
-from armoredring import ringfigures, spicedata  # noqa: E402
+from armoredring import jitter, ringfigures, spicedata  # noqa: E402
 from benches import ring, ringnoise  # noqa: E402
 
 REF_HZ = 50e6
@@ -72,6 +72,28 @@ LAG_SETTLE = 30e-9
 LAG_EDGE = 100e-12
 LAG_SOURCE_OHM = 10
 LAG_TIME_STEP = 20e-12
+
+# ring supply transfer: a supply ramp across the ripple's peak-to-peak swing
+TRANSFER_SWING = 20e-3
+TRANSFER_SETTLE = 300e-9
+TRANSFER_SETTLE_STEP = 20e-12
+TRANSFER_SETTLE_RELTOL = 1e-3
+TRANSFER_TIME_STEP = 2e-12
+TRANSFER_RELTOL = 1e-5
+TRANSFER_LEAD = 2e-9
+TRANSFER_BEFORE = 8e-9
+TRANSFER_AFTER = 120e-9
+TRANSFER_RISE = 3e-9
+TRANSFER_POLES = 3
+TRANSFER_TAU = (0.2e-9, 250e-9)
+SEPARATION = 1.5
+REFINED_STARTS = 16
+
+# nodes that a source drives in the ripple bench's circuit, left out of a snapshot
+DRIVEN = {"vdd", "en", "b0", "b1", "b2", "b3", "n0", "n1", "n2", "n3", "n4", "rst", "preset", "psel0", "psel1"}
+
+# clock loads beside the divider in the ripple bench's circuit: the clock pin
+PIN_LOAD = 50e-15
 
 # ngspice runs at once while measuring, each on one thread
 WORKERS = 3
@@ -295,6 +317,108 @@ def delay_slope(supplies, delays, times, period):
     rows = np.column_stack([np.ones_like(supplies), supplies - supplies.mean(), times - times.mean()])
     (_, slope, _), *_ = np.linalg.lstsq(rows, unwrapped, rcond=None)
     return float(slope)
+
+
+
+def ramp_columns(after, rise, taus, ramp, slope):
+    """Responses to a supply ramp of unit height and length rise, starting at after = 0.
+
+    One column a term of H(s) = d + r / s + k s + sum b_i / (1 + s tau_i): d, r, k, then
+    each pole. The k term moves the edges only while the supply slews, so the supply
+    must ramp over a few cycles rather than step for the fit to see it.
+    """
+    during = (after > 0) & (after < rise)
+    done = after >= rise
+    held = np.clip(after, 0, rise)
+    columns = [held / rise]
+    if ramp:
+        columns.append(np.where(done, after - rise / 2, held ** 2 / (2 * rise)))
+    if slope:
+        columns.append(during / rise)
+    for tau in taus:
+        late = np.clip(after - rise, 0, None)
+        rising = (held + tau * np.expm1(-held / tau)) / rise
+        falling = 1 - tau / rise * (np.exp(-late / tau) - np.exp(-np.clip(after, 0, None) / tau))
+        columns.append(np.where(done, falling, np.where(during, rising, 0.0)))
+    return columns
+
+
+def fit_step(times, values, start, rise, step_v, baseline, ramp, slope, poles=TRANSFER_POLES, bounds=TRANSFER_TAU):
+    """Transfer from the supply to values, fitted to their response to a supply ramp.
+
+    The supply ramps by step_v over rise from start. values are fitted as the given
+    baseline columns plus the ramp's response through H(s) = d + r / s + k s +
+    sum b_i / (1 + s tau_i), with no r term unless ramp is true and no k term unless slope
+    is true. The time constants are
+    searched on a grid and then refined, with the rest solved linearly at each trial.
+    Returns ({"delay_s_per_v": d, "ramp_per_v": r, "rate_s2_per_v": k, "poles": [[b_i, tau_i],
+    ...]}, residual rms).
+    """
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise BlocksError("a step fit needs matching times and values")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise BlocksError("a step fit's time or value is not finite")
+    if not (math.isfinite(step_v) and step_v != 0):
+        raise BlocksError(f"the supply step must be finite and non-zero, got {step_v}")
+    if not rise > 0:
+        raise BlocksError(f"the supply ramp must take some time, got {rise}")
+    after = times - start
+    before = int(np.count_nonzero(after <= 0))
+    wanted = len(baseline) + 1 + int(ramp) + int(slope) + poles
+    if before < 2 * len(baseline) or after.size - before < 4 * wanted:
+        raise BlocksError(f"{before} points before the step and {after.size - before} after are too few")
+    base = [np.asarray(column, dtype=float) for column in baseline]
+
+    def solve(log_taus):
+        rows = np.column_stack(base + ramp_columns(after, rise, np.exp(log_taus), ramp, slope))
+        # columns are scaled, because a ramp in seconds and a count differ by 1e9
+        norms = np.linalg.norm(rows, axis=0)
+        if not np.all(norms > 0):
+            raise BlocksError("a term of the step fit has no point to act on, such as no edge during the ramp")
+        solution, *_ = np.linalg.lstsq(rows / norms, values, rcond=None)
+        return solution / norms, values - rows @ (solution / norms)
+
+    low, high = np.log(bounds[0]), np.log(min(bounds[1], float(np.max(after))))
+    grid = np.linspace(low, high, 24)
+    starts = [np.array(chosen) for chosen in _tau_grid(grid, poles)]
+    ranked = sorted(starts, key=lambda trial: float(np.sum(solve(trial)[1] ** 2)))
+
+    # Two poles that meet leave a pair of huge terms that cancel, so the refinement
+    # keeps each time constant at least SEPARATION times the one below it.
+    def spread(q):
+        return np.cumsum(np.concatenate([q[:1], np.log(SEPARATION + np.exp(q[1:]))]))
+
+    top = np.log(np.exp(high - low) - SEPARATION) if poles > 1 else high
+    refined = []
+    for trial in ranked[:REFINED_STARTS]:
+        first = np.concatenate([trial[:1], np.log(np.clip(np.exp(np.diff(trial)) - SEPARATION, 1e-3, None))])
+        # residuals in picoseconds keep the solver's tolerances meaningful
+        refined.append(optimize.least_squares(
+            lambda q: solve(spread(q))[1] / 1e-12, first,
+            bounds=([low] + [-8.0] * (poles - 1), [high] + [top] * (poles - 1)), ftol=1e-12, xtol=1e-12, gtol=1e-12))
+    taus = np.exp(spread(min(refined, key=lambda result: result.cost).x))
+    solution, residual = solve(np.log(taus))
+    terms = list(solution[len(base):] / step_v)
+    delay = terms.pop(0)
+    ramp_term = terms.pop(0) if ramp else 0.0
+    rate = terms.pop(0) if slope else 0.0
+    return {
+        "delay_s_per_v": float(delay),
+        "ramp_per_v": float(ramp_term),
+        "rate_s2_per_v": float(rate),
+        "poles": [[float(b), float(tau)] for b, tau in zip(terms, taus)],
+    }, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def _tau_grid(grid, poles):
+    """Every set of poles from the grid, each at least two grid steps above the one before."""
+    if poles == 0:
+        return [[]]
+    sets = [[x] for x in grid]
+    for _ in range(poles - 1):
+        sets = [chosen + [x] for chosen in sets for x in grid if x > chosen[-1] + 1.5 * (grid[1] - grid[0])]
+    return sets
 
 
 def band_rows(found, bands, voltages):
@@ -609,6 +733,163 @@ def buffer_delay(corner, band, vctrl, f_lock):
     clk = waveform.crossings(t, data["clk"] - data["vbuf"] / 2, 0.0, "rising")
     times, supplies, delays = plateau_delays(rising, clk, plateaus, BUFFER_GUARD, period)
     return delay_slope(supplies, delays, times, period), list(map(float, delays))
+
+
+# ring supply transfer
+
+def top_wire_loads(nets):
+    """The top's estimated wire loads on the given nets, from spice/pll.spice."""
+    loads = {}
+    for line in (ROOT / "spice" / "pll.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("cw_") and words[2] == "vss" and words[1] in nets:
+            loads[words[1]] = words[3]
+    missing = sorted(set(nets) - set(loads))
+    if missing:
+        raise BlocksError(f"spice/pll.spice has no wire load on {', '.join(missing)}")
+    return loads
+
+
+def ripple_circuit(corner, band, vctrl, start):
+    """Open-loop oscillator of the ripple bench: bias, the filter holding vctrl, converter,
+    ring, buffer and divider, with the top's wire loads, but no supply source.
+
+    start maps nodes to voltages taken from a settled run; with None the ring is kicked
+    from a fixed state and vctrl set on the filter's capacitors.
+    """
+    vdd = corner.vdd
+    loads = top_wire_loads(["ibias_v2i", "ibias_buf", "iref", "vref", "vtm", "vtx", "op", "on", "clk", "fb",
+                            "vctrl"])
+    lines = [
+        "Ven en 0 {vdd}",
+        "Vpsel0 psel0 0 0",
+        "Vpsel1 psel1 0 0",
+        *code_lines("b", band, 4, vdd),
+        *code_lines("n", LOCK_DIVIDE, 5, vdd),
+        "Vrst rst 0 0",
+        "Vpreset preset 0 0",
+        "Xbias vdd 0 en psel0 psel1 ibias_v2i ibias_buf iref vref bias",
+        # the pump's iref diode
+        "XMiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+        "Xlpf vdd 0 vctrl preset vref lpf",
+        "Xv2i vdd 0 vctrl ibias_v2i vtm vtx v2i",
+        "Xring vdd 0 vtm vtx b0 b1 b2 b3 op on ring",
+        "Xbuf vdd 0 op on ibias_buf clk outbuf",
+        "Xdivider vdd 0 clk n0 n1 n2 n3 n4 rst fb divider",
+        f"Cfb fb 0 {FB_LOAD:g}",
+        f"Cpin clk 0 {PIN_LOAD:g}",
+        *[f"Cw_{net} {net} 0 {value}" for net, value in loads.items()],
+    ]
+    if start is None:
+        return lines + [
+            f".ic v(vctrl)={vctrl:.6g} v(xlpf.zero)={vctrl:.6g}",
+            ".ic v(xring.n1p)={vdd-0.45} v(xring.n1n)={vdd-0.15} v(xring.n2p)={vdd-0.3}"
+            " v(xring.n2n)={vdd-0.3} v(op)={vdd-0.15} v(on)={vdd-0.45}",
+        ]
+    return lines + [f".ic v({node})={value:.10g}" for node, value in start.items()]
+
+
+def read_snapshot(path):
+    """Node voltages at the last point of an ASCII raw file, driven nodes left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlocksError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    try:
+        variables = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BlocksError(f"{path}: not an ASCII raw file") from None
+    names = [line.split()[1:3] for line in lines[names_at:names_at + variables]]
+    tokens = " ".join(lines[values_at:]).split()
+    if len(tokens) != points * (variables + 1) or points < 1 or len(names) != variables:
+        raise BlocksError(f"{path}: {len(tokens)} values for {points} points of {variables} variables")
+    last = tokens[-variables:]
+    snapshot = {}
+    for (name, kind), token in zip(names, last):
+        if kind != "voltage" or not name.startswith("v(") or "#" in name:
+            continue
+        node = name[2:-1]
+        if node in DRIVEN:
+            continue
+        value = float(token)
+        if not math.isfinite(value):
+            raise BlocksError(f"{path}: {name} is not finite")
+        snapshot[node] = value
+    if "vctrl" not in snapshot or "xring.n1p" not in snapshot:
+        raise BlocksError(f"{path}: the snapshot lacks the ring or vctrl")
+    return snapshot
+
+
+def supply_transfer(corner, band, vctrl, f_lock):
+    """Edge response of the ring and the buffer to a supply step, as fitted transfers per volt.
+
+    The supply steps from the bottom to the top of the ripple's swing, so that the fit
+    sees the chord that ripple sees. The ripple reaches the tail lines and vctrl through
+    capacitance above the bias filters' pole, so the ring's gain from 10 to 300 MHz is
+    many times the gain of fresh operating points, and turns in phase. The run settles
+    at a coarse step first, as the ripple bench's runs do, and starts the fine run from
+    that state.
+    """
+    low, high = corner.vdd - TRANSFER_SWING, corner.vdd + TRANSFER_SWING
+    head = [f".include {corner.header}", f".include {corner.netlist}"]
+
+    settle = ["ring supply step, settling", *head, f"Vdd vdd 0 {low:.6g}",
+              *ripple_circuit(corner, band, vctrl, None)]
+    settle += [
+        f".options method=trap reltol={TRANSFER_SETTLE_RELTOL:g}",
+        ".control",
+        "set num_threads=1",
+        f"tran {TRANSFER_SETTLE_STEP:.4e} {TRANSFER_SETTLE:.4e} {TRANSFER_SETTLE - 2 * TRANSFER_SETTLE_STEP:.4e}"
+        f" {TRANSFER_SETTLE_STEP:.4e}",
+        "set filetype=ascii",
+        "write step_settled.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    corner.run("step_settle", settle)
+    start = read_snapshot(corner.folder / "step_settled.raw")
+
+    start_time = TRANSFER_LEAD + TRANSFER_BEFORE
+    stop = start_time + TRANSFER_AFTER
+    fine = ["ring supply step", *head,
+            f"Vdd vdd 0 pwl(0 {low:.6g} {start_time:.6e} {low:.6g} {start_time + TRANSFER_RISE:.6e} {high:.6g})",
+            *ripple_circuit(corner, band, vctrl, start)]
+    fine += [
+        f".options method=trap reltol={TRANSFER_RELTOL:g}",
+        ".control",
+        "set num_threads=1",
+        f"tran {TRANSFER_TIME_STEP:.4e} {stop:.4e} 0 {TRANSFER_TIME_STEP:.4e}",
+        "let diff = v(op) - v(on)",
+        "let clock = v(clk) - v(vdd) / 2",
+        "wrdata step.txt diff clock",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    corner.run("step", fine)
+    data = spicedata.read_wrdata(corner.folder / "step.txt", ["diff", "clock"])
+    return step_fits(data, start_time, TRANSFER_RISE, high - low, f_lock, stop)
+
+
+def step_fits(data, start, rise, step_v, f_lock, stop):
+    """Ring and buffer transfers from the step run's differential output and clock."""
+    edges = {}
+    for label, key in (("ring", "diff"), ("clk", "clock")):
+        found = jitter.edge_times(data["time"], data[key])
+        edges[label] = found[(found >= TRANSFER_LEAD) & (found <= stop - 1 / f_lock)]
+        if edges[label].size < 0.9 * (stop - TRANSFER_LEAD) * f_lock:
+            raise BlocksError(f"supply step: {edges[label].size} {label} edges in {stop * 1e9:.0f} ns")
+    ring_edges = edges["ring"]
+    count = np.arange(ring_edges.size, dtype=float)
+    ring, ring_rms = fit_step(ring_edges, ring_edges, start, rise, step_v, [np.ones_like(count), count],
+                              ramp=True, slope=False)
+    starts, delay = jitter.delays(ring_edges, edges["clk"], 1 / f_lock)
+    buffer, buffer_rms = fit_step(starts, delay, start, rise, step_v, [np.ones_like(starts)], ramp=False, slope=True)
+    return {"ring": ring, "buffer": buffer}, {"ring_rms_s": ring_rms, "buffer_rms_s": buffer_rms}
 
 
 # bias levels, pump, filter, converter and detector

@@ -43,13 +43,6 @@ SETTLE = 300e-9
 SETTLE_STEP = 20e-12
 SETTLE_RELTOL = 1e-3
 
-# nodes that a source drives, left out of the snapshot
-DRIVEN = {"vdd", "en", "b0", "b1", "b2", "b3", "n0", "n1", "n2", "n3", "n4", "rst", "preset", "psel0", "psel1"}
-
-# clock loads beside the divider: the detector's input on fb and the clock pin
-FB_LOAD = 10e-15
-PIN_LOAD = 50e-15
-
 WORKERS = 3
 
 
@@ -58,19 +51,6 @@ class RippleError(RuntimeError):
 
 
 # corner and operating point
-
-def top_wire_loads(nets):
-    """The top's estimated wire loads on the given nets, from spice/pll.spice."""
-    loads = {}
-    for line in (ROOT / "spice" / "pll.spice").read_text().splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0].lower().startswith("cw_") and words[2] == "vss" and words[1] in nets:
-            loads[words[1]] = words[3]
-    missing = sorted(set(nets) - set(loads))
-    if missing:
-        raise RippleError(f"spice/pll.spice has no wire load on {', '.join(missing)}")
-    return loads
-
 
 def lock_point(corner, oscillator):
     """Band that the controller picks for N = 20, and the vctrl that gives 1 GHz in it."""
@@ -94,43 +74,14 @@ def lock_point(corner, oscillator):
 
 def deck(corner, title, band, vctrl, fm_hz, amplitude, start):
     vdd = corner.vdd
-    loads = top_wire_loads(["ibias_v2i", "ibias_buf", "iref", "vref", "vtm", "vtx", "op", "on", "clk", "fb",
-                            "vctrl"])
     supply = f"sin({vdd:.6g} {amplitude:.6g} {fm_hz:.6g} 0 0 0)" if amplitude else f"{vdd:.6g}"
-    lines = [
+    return [
         title,
         f".include {corner.header}",
         f".include {corner.netlist}",
         f"Vdd vdd 0 {supply}",
-        "Ven en 0 {vdd}",
-        "Vpsel0 psel0 0 0",
-        "Vpsel1 psel1 0 0",
-        *blocks.code_lines("b", band, 4, vdd),
-        *blocks.code_lines("n", DIVIDE, 5, vdd),
-        "Vrst rst 0 0",
-        "Vpreset preset 0 0",
-        "Xbias vdd 0 en psel0 psel1 ibias_v2i ibias_buf iref vref bias",
-        # the pump's iref diode
-        "XMiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58",
-        "Xlpf vdd 0 vctrl preset vref lpf",
-        "Xv2i vdd 0 vctrl ibias_v2i vtm vtx v2i",
-        "Xring vdd 0 vtm vtx b0 b1 b2 b3 op on ring",
-        "Xbuf vdd 0 op on ibias_buf clk outbuf",
-        "Xdivider vdd 0 clk n0 n1 n2 n3 n4 rst fb divider",
-        f"Cfb fb 0 {FB_LOAD:g}",
-        f"Cpin clk 0 {PIN_LOAD:g}",
-        *[f"Cw_{net} {net} 0 {value}" for net, value in loads.items()],
+        *blocks.ripple_circuit(corner, band, vctrl, start),
     ]
-    if start is None:
-        # vctrl is held by the filter's capacitors from here on
-        lines += [
-            f".ic v(vctrl)={vctrl:.6g} v(xlpf.zero)={vctrl:.6g}",
-            ".ic v(xring.n1p)={vdd-0.45} v(xring.n1n)={vdd-0.15} v(xring.n2p)={vdd-0.3}"
-            " v(xring.n2n)={vdd-0.3} v(op)={vdd-0.15} v(on)={vdd-0.45}",
-        ]
-    else:
-        lines += [f".ic v({node})={value:.10g}" for node, value in start.items()]
-    return lines
 
 
 def run(corner, name, lines):
@@ -144,36 +95,10 @@ def run(corner, name, lines):
 
 def read_snapshot(path):
     """Node voltages at the last point of an ASCII raw file."""
-    path = Path(path)
-    if not path.is_file():
-        raise RippleError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
     try:
-        variables = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise RippleError(f"{path}: not an ASCII raw file") from None
-    names = [line.split()[1:3] for line in lines[names_at:names_at + variables]]
-    tokens = " ".join(lines[values_at:]).split()
-    if len(tokens) != points * (variables + 1) or points < 1 or len(names) != variables:
-        raise RippleError(f"{path}: {len(tokens)} values for {points} points of {variables} variables")
-    last = tokens[-variables:]
-    snapshot = {}
-    for (name, kind), token in zip(names, last):
-        if kind != "voltage" or not name.startswith("v(") or "#" in name:
-            continue
-        node = name[2:-1]
-        if node in DRIVEN:
-            continue
-        value = float(token)
-        if not math.isfinite(value):
-            raise RippleError(f"{path}: {name} is not finite")
-        snapshot[node] = value
-    if "vctrl" not in snapshot or "xring.n1p" not in snapshot:
-        raise RippleError(f"{path}: the snapshot lacks the ring or vctrl")
-    return snapshot
+        return blocks.read_snapshot(path)
+    except blocks.BlocksError as error:
+        raise RippleError(str(error)) from None
 
 
 def ripple_run(corner, name, band, vctrl, fm_hz, amplitude, window):
@@ -252,9 +177,15 @@ def main():
 
         jobs = {f"fm{fm / 1e6:g}": (fm, RIPPLE_V, PERIODS[fm] / fm) for fm in FM_HZ}
         jobs["floor"] = (TIE_HZ, 0.0, FLOOR_WINDOW)
-        # longest first, so that the gains fill the gap at the end of the 10 MHz lane
+        # longest first, so that the static gains fill the gap at the end
         order = ["fm10", "fm30", "floor", "fm100", "fm300"]
         seconds = {}
+
+        def step():
+            start = time.monotonic()
+            result = blocks.supply_transfer(corner, band, vctrl, f_lock)
+            seconds["step"] = time.monotonic() - start
+            return result
 
         def work(name):
             start = time.monotonic()
@@ -269,17 +200,19 @@ def main():
             return result
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            stepped = pool.submit(step)
             futures = {name: pool.submit(work, name) for name in order}
             measured_gains = pool.submit(gains)
             edges = {name: future.result() for name, future in futures.items()}
             static = measured_gains.result()
+            transfer, residuals = stepped.result()
     except (RippleError, blocks.BlocksError, ring.BenchError, jitter.JitterError, spicedata.SpiceDataError,
             model.ModelError, OSError, ValueError, KeyError) as error:
         print(f"ripple bench: {error}", file=sys.stderr)
         return 1
 
     try:
-        results = figures(corner, edges, static)
+        results = figures(corner, edges, static, transfer, residuals)
     except (RippleError, jitter.JitterError, ValueError) as error:
         print(f"ripple bench: {error}", file=sys.stderr)
         return 1
@@ -294,8 +227,9 @@ def main():
     return 0
 
 
-def figures(corner, edges, static):
+def figures(corner, edges, static, transfer, residuals):
     vdd = corner.vdd
+    measured_transfer = dict(static, supply_transfer=transfer)
     out = {}
 
     # numerical floor with no ripple
@@ -309,9 +243,11 @@ def figures(corner, edges, static):
     # time interval error at 100 MHz
     key = f"fm{TIE_HZ / 1e6:g}"
     tie = {label: jitter.tie_peak_to_peak(edges[key][label], TIE_HZ) for label in ("ring", "clk")}
-    predicted_tie = 2 * model.ripple_tie_amplitude(static, RIPPLE_V, TIE_HZ)
+    static_tie = 2 * model.ripple_tie_amplitude(static, RIPPLE_V, TIE_HZ)
+    predicted_tie = 2 * model.ripple_tie_amplitude(measured_transfer, RIPPLE_V, TIE_HZ)
     print(f"# TIE at {TIE_HZ / 1e6:g} MHz: {tie['ring'] * 1e12:.3f} ps peak to peak at the ring outputs, "
-          f"{tie['clk'] * 1e12:.3f} ps at clk; {predicted_tie * 1e12:.3f} ps from the static gains")
+          f"{tie['clk'] * 1e12:.3f} ps at clk; model {predicted_tie * 1e12:.3f} ps with the step's transfer, "
+          f"{static_tie * 1e12:.3f} ps with the static gains")
     out["tie_pp_ps"] = tie["clk"] * 1e12
     out["tie_ring_pp_ps"] = tie["ring"] * 1e12
 
@@ -319,7 +255,15 @@ def figures(corner, edges, static):
     print(f"# static gains: ring {static['ring_supply_gain']:.4f} %/% (fresh operating points at "
           f"{1 - blocks.SUPPLY_STEP:g} and {1 + blocks.SUPPLY_STEP:g} vdd), buffer "
           f"{static['buffer_delay_s_per_v'] * 1e12:.2f} ps/V (supply plateaus)")
-    pairs, shape = {}, {}
+    for label in ("ring", "buffer"):
+        part = transfer[label]
+        poles = ", ".join(f"{size * 1e12:.2f} ps/V at {tau * 1e9:.2f} ns" for size, tau in part["poles"])
+        print(f"# supply ramp of {2 * blocks.TRANSFER_SWING * 1e3:g} mV in {blocks.TRANSFER_RISE * 1e9:g} ns, "
+              f"{label} edges: {part['delay_s_per_v'] * 1e12:.3f} ps/V at once, "
+              f"{part['ramp_per_v'] * 1e3:.4f} ps/ns per V of drift, "
+              f"{part['rate_s2_per_v'] * 1e21:.3f} ps per V/ns of slope, "
+              f"poles {poles} (fit residual {residuals[label + '_rms_s'] * 1e15:.2f} fs rms)")
+    pairs, shape, flat = {}, {}, {}
     for fm in FM_HZ:
         key = f"fm{fm / 1e6:g}"
         clock = edges[key]["clk"]
@@ -327,30 +271,40 @@ def figures(corner, edges, static):
         fit = jitter.period_modulation(clock, fm)
         measured = jitter.cycle_to_cycle_of(fit, f0)
         raw = jitter.cycle_to_cycle_rms(clock)
-        predicted = model.ripple_clock_jitter(static, f0, RIPPLE_V, fm)
+        predicted = model.ripple_clock_jitter(measured_transfer, f0, RIPPLE_V, fm)
+        gain = model.ring_gain(measured_transfer, fm)
+        delay = model.buffer_gain(measured_transfer, fm)
+        static_predicted = model.ripple_clock_jitter(static, f0, RIPPLE_V, fm)
         fitted = fitted_gains(edges[key], fm, vdd)
         shaped = model.ripple_clock_jitter(fitted, f0, RIPPLE_V, fm)
         pairs[key] = (measured, predicted)
         shape[key] = (measured, shaped)
+        flat[key] = (measured, static_predicted)
         noise = fit.residual_rms * math.sqrt(2 / fit.count)
         print(f"# {fm / 1e6:g} MHz: clk at {f0 / 1e6:.2f} MHz, cycle-to-cycle {measured * 1e15:.2f} fs rms "
               f"from the period fit (period swing {fit.amplitude * 1e15:.2f} fs, fit noise {noise * 1e15:.2f} fs; "
               f"{raw * 1e15:.2f} fs from the raw periods); model {predicted * 1e15:.2f} fs, "
               f"{jitter.error_pct(measured, predicted):+.1f} %")
+        print(f"# {fm / 1e6:g} MHz: step transfer: ring {abs(gain):.4f} %/% at {np.degrees(np.angle(gain)):+.0f} deg, "
+              f"buffer {abs(delay) * 1e12:.2f} ps/V at {np.degrees(np.angle(delay)):+.0f} deg; static gains give "
+              f"{static_predicted * 1e15:.2f} fs, {jitter.error_pct(measured, static_predicted):+.1f} %")
         print(f"# {fm / 1e6:g} MHz: gains fitted at fm: ring {fitted['ring_supply_gain']:.4f} %/%, buffer "
               f"{fitted['buffer_delay_s_per_v'] * 1e12:.2f} ps/V; model with them {shaped * 1e15:.2f} fs, "
               f"{jitter.error_pct(measured, shaped):+.1f} %")
         out[f"cc_{fm / 1e6:g}mhz_fs"] = measured * 1e15
         out[f"cc_model_{fm / 1e6:g}mhz_fs"] = predicted * 1e15
+        out[f"ring_gain_model_{fm / 1e6:g}mhz"] = abs(gain)
         out[f"ring_gain_{fm / 1e6:g}mhz"] = fitted["ring_supply_gain"]
         out[f"buffer_{fm / 1e6:g}mhz_ps_per_v"] = fitted["buffer_delay_s_per_v"] * 1e12
 
     worst, error = jitter.worst_error(pairs)
     worst_shape, error_shape = jitter.worst_error(shape)
+    worst_flat, error_flat = jitter.worst_error(flat)
     print(f"# worst model error {error:+.1f} % at {worst}; {error_shape:+.1f} % at {worst_shape} with the gains "
-          f"fitted at each ripple frequency")
+          f"fitted at each ripple frequency; {error_flat:+.1f} % at {worst_flat} with the static gains")
     out["fm_error_pct"] = abs(error)
     out["fm_error_fitted_gains_pct"] = abs(error_shape)
+    out["fm_error_static_gains_pct"] = abs(error_flat)
     out["ring_supply_gain"] = static["ring_supply_gain"]
     out["buffer_delay_ps_per_v"] = static["buffer_delay_s_per_v"] * 1e12
     return out

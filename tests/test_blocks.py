@@ -3,21 +3,25 @@ import math
 import numpy as np
 import pytest
 
+from armoredring.model import edge_transfer
 from benches.blocks import (
     BlocksError,
     band_rows,
     crossing_point,
     delay_slope,
     edge_delay,
+    fit_step,
     fit_filter,
     fit_white_flicker,
     gray,
     plateau_delays,
     pulses,
+    read_snapshot,
     reset_pulse,
     ring_source,
     subcircuit_bodies,
     secant,
+    step_fits,
     worst_mismatch,
 )
 
@@ -286,3 +290,127 @@ def test_gray_order_visits_every_code_once_with_one_pin_a_step():
     codes = [gray(step) for step in range(32)]
     assert sorted(codes) == list(range(32))
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
+
+
+# supply ramp: fitted transfers of the ring's edges and the buffer's delay
+
+F0 = 1e9
+START = 10e-9
+RISE = 3e-9
+STEP_V = 40e-3
+RING = {"delay_s_per_v": 0.15e-12, "ramp_per_v": -0.02, "rate_s2_per_v": 0.0,
+        "poles": [[-1.2e-9, 3e-9], [-0.6e-9, 20e-9], [0.3e-9, 80e-9]]}
+BUFFER = {"delay_s_per_v": 20e-12, "ramp_per_v": 0.0, "rate_s2_per_v": 8e-21, "poles": [[-15e-12, 8e-9]]}
+
+
+def step_response(part, after):
+    """Smooth part of the response to a unit supply step: every term but the slope term."""
+    clipped = np.clip(after, 0, None)
+    shift = (after > 0) * (part["delay_s_per_v"] + part["ramp_per_v"] * clipped)
+    for size, tau in part["poles"]:
+        shift = shift + size * -np.expm1(-clipped / tau)
+    return shift
+
+
+def ramp_response(part, after):
+    """Response to the ramp of STEP_V over RISE, the step response averaged over the ramp numerically."""
+    delays = np.linspace(0, RISE, 4001)
+    smooth = np.trapezoid(step_response(part, after[:, None] - delays[None, :]), delays, axis=1) / RISE
+    slewing = part["rate_s2_per_v"] * ((after > 0) & (after < RISE)) / RISE
+    return STEP_V * (smooth + slewing)
+
+
+def ring_edges(part, stop=130e-9, start=2e-9):
+    """Ideal 1 GHz edges moved by the ramp's response, solved by fixed-point iteration."""
+    ideal = np.arange(start, stop, 1 / F0) + 0.37e-12
+    edges = ideal.copy()
+    for _ in range(20):
+        edges = ideal + ramp_response(part, edges - START)
+    return edges
+
+
+def close(fitted, known, tolerance):
+    for fm in (10e6, 30e6, 100e6, 300e6):
+        expected = edge_transfer(known, fm)
+        assert abs(edge_transfer(fitted, fm) - expected) <= tolerance * abs(expected), fm
+
+
+def test_step_fit_recovers_the_ring_transfer():
+    edges = ring_edges(RING)
+    count = np.arange(edges.size, dtype=float)
+    fitted, residual = fit_step(edges, edges, START, RISE, STEP_V, [np.ones_like(count), count], ramp=True, slope=False)
+    assert residual < 1e-16
+    close(fitted, RING, 0.01)
+
+
+def test_step_fit_recovers_the_buffer_transfer():
+    starts = np.arange(2e-9, 130e-9, 1 / F0) + 0.29e-9
+    delay = 95e-12 + ramp_response(BUFFER, starts - START)
+    fitted, _ = fit_step(starts, delay, START, RISE, STEP_V, [np.ones_like(starts)], ramp=False, slope=True)
+    close(fitted, BUFFER, 0.01)
+    assert fitted["ramp_per_v"] == 0.0
+
+
+def test_step_fit_divides_by_the_step_with_its_sign():
+    edges = ring_edges(RING)
+    count = np.arange(edges.size, dtype=float)
+    fitted, _ = fit_step(edges, edges, START, RISE, -STEP_V / 2, [np.ones_like(count), count], ramp=True, slope=False)
+    doubled = {"delay_s_per_v": -2 * RING["delay_s_per_v"], "ramp_per_v": -2 * RING["ramp_per_v"],
+               "rate_s2_per_v": -2 * RING["rate_s2_per_v"], "poles": [[-2 * size, tau] for size, tau in RING["poles"]]}
+    close(fitted, doubled, 0.01)
+
+
+def test_step_fit_refuses_bad_input():
+    edges = ring_edges(RING)
+    count = np.arange(edges.size, dtype=float)
+    base = [np.ones_like(count), count]
+    with pytest.raises(BlocksError):
+        fit_step(edges, edges, START, RISE, 0.0, base, ramp=True, slope=False)
+    with pytest.raises(BlocksError):
+        fit_step(edges, edges, START, 0.0, STEP_V, base, ramp=True, slope=False)
+    with pytest.raises(BlocksError):
+        fit_step(edges[:-1], edges, START, RISE, STEP_V, base, ramp=True, slope=False)
+    garbled = edges.copy()
+    garbled[40] = np.nan
+    with pytest.raises(BlocksError):
+        fit_step(garbled, garbled, START, RISE, STEP_V, base, ramp=True, slope=False)
+    # a slope term needs an edge during the ramp
+    with pytest.raises(BlocksError):
+        fit_step(edges, edges, START + 0.5e-9, 0.2e-9, STEP_V, base, ramp=True, slope=True)
+    # a step after the last edge leaves nothing to fit
+    with pytest.raises(BlocksError):
+        fit_step(edges, edges, 1e-6, RISE, STEP_V, base, ramp=True, slope=False)
+
+
+def waveform_of(edges, t):
+    """A sine whose rising zero crossings fall on the given edges."""
+    phase = np.interp(t, edges, np.arange(edges.size))
+    return np.sin(2 * np.pi * phase)
+
+
+def test_step_fits_separate_the_ring_from_the_buffer():
+    t = np.arange(0, 131e-9, 2e-12)
+    ring = ring_edges(RING, stop=140e-9, start=0.25e-9)
+    clock = ring + 95e-12 + ramp_response(BUFFER, ring - START)
+    data = {"time": t, "diff": waveform_of(ring, t), "clock": waveform_of(clock, t)}
+    fitted, residuals = step_fits(data, START, RISE, STEP_V, F0, 130e-9)
+    close(fitted["ring"], RING, 0.02)
+    close(fitted["buffer"], BUFFER, 0.02)
+    assert residuals["ring_rms_s"] < 1e-14
+
+
+def test_step_fits_miss_edges():
+    t = np.arange(0, 131e-9, 2e-12)
+    ring = ring_edges(RING, stop=140e-9, start=0.25e-9)
+    data = {"time": t, "diff": waveform_of(ring, t), "clock": np.where(t < 60e-9, waveform_of(ring, t), -1.0)}
+    with pytest.raises(BlocksError):
+        step_fits(data, START, RISE, STEP_V, F0, 130e-9)
+
+
+def test_snapshot_of_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(BlocksError):
+        read_snapshot(tmp_path / "missing.raw")
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text("Title: x\nNo. Variables: 3\n")
+    with pytest.raises(BlocksError):
+        read_snapshot(garbled)

@@ -570,3 +570,100 @@ def test_ripple_cycle_jitter_takes_the_gain_size(typical):
     rising = model.ripple_cycle_jitter(dict(typical, ring_supply_gain=0.03), 1e9, 20e-3, 100e6)
     falling = model.ripple_cycle_jitter(dict(typical, ring_supply_gain=-0.03), 1e9, 20e-3, 100e6)
     assert rising > 0 and falling == pytest.approx(rising, rel=1e-12)
+
+
+# ripple with a measured supply transfer: gains with phase
+
+def transfer(ring_delay=0.0, ramp=0.0, ring_poles=(), buffer_delay=0.0, buffer_poles=(), buffer_rate=0.0):
+    return {"ring": {"delay_s_per_v": ring_delay, "ramp_per_v": ramp, "rate_s2_per_v": 0.0,
+                     "poles": [list(p) for p in ring_poles]},
+            "buffer": {"delay_s_per_v": buffer_delay, "ramp_per_v": 0.0, "rate_s2_per_v": buffer_rate,
+                       "poles": [list(p) for p in buffer_poles]}}
+
+
+def test_edge_transfer_of_one_pole():
+    # b / (1 + j) at w tau = 1: half of b in size, 45 degrees behind
+    tau = 5e-9
+    fm = 1 / (2 * math.pi * tau)
+    h = model.edge_transfer({"delay_s_per_v": 0.0, "ramp_per_v": 0.0, "rate_s2_per_v": 0.0, "poles": [[2e-12, tau]]},
+                            fm)
+    assert abs(h) == pytest.approx(2e-12 / math.sqrt(2), rel=1e-12)
+    assert math.degrees(np.angle(h)) == pytest.approx(-45.0, abs=1e-9)
+
+
+def test_edge_transfer_of_a_slope_term_leads_by_a_quarter():
+    h = model.edge_transfer({"delay_s_per_v": 0.0, "ramp_per_v": 0.0, "rate_s2_per_v": 1e-20, "poles": []}, 100e6)
+    assert h == pytest.approx(2j * math.pi * 100e6 * 1e-20, rel=1e-12)
+
+
+def test_ring_gain_from_a_ramp_is_the_static_gain(typical):
+    # edges that drift by -g / vdd a second per volt: a flat, real gain g
+    params = dict(typical, vdd_v=1.8, supply_transfer=transfer(ramp=-0.3 / 1.8))
+    for fm in (10e6, 300e6):
+        assert model.ring_gain(params, fm) == pytest.approx(0.3, rel=1e-12)
+
+
+def test_ring_gain_of_a_settling_pole_rises_with_frequency(typical):
+    # H = b / (1 + s tau) gives G = -vdd s b / (1 + s tau), which tends to -vdd b / tau
+    tau, b = 4e-9, -1.6e-9
+    params = dict(typical, vdd_v=1.8, supply_transfer=transfer(ring_poles=[(b, tau)]))
+    corner = 1 / (2 * math.pi * tau)
+    gain = model.ring_gain(params, corner)
+    assert abs(gain) == pytest.approx(1.8 * -b / tau / math.sqrt(2), rel=1e-12)
+    assert math.degrees(np.angle(gain)) == pytest.approx(45.0, abs=1e-9)
+    assert abs(model.ring_gain(params, 1e12)) == pytest.approx(1.8 * -b / tau, rel=1e-3)
+
+
+@pytest.mark.parametrize("ring_delay, buffer_delay, total", [
+    (3e-12, 2e-12, 5e-12), (3e-12, -2e-12, 1e-12), (-2e-12, 3e-12, 1e-12), (0.0, -4e-12, 4e-12)])
+def test_edge_errors_in_phase_add_as_numbers(typical, ring_delay, buffer_delay, total):
+    params = dict(typical, supply_transfer=transfer(ring_delay=ring_delay, buffer_delay=buffer_delay))
+    assert model.ripple_tie_amplitude(params, 20e-3, 100e6) == pytest.approx(20e-3 * total, rel=1e-12)
+
+
+def test_edge_errors_a_quarter_period_apart_add_in_quadrature(typical):
+    # the static case written as a transfer: a ramp for the ring, a flat delay for the buffer
+    params = dict(typical, vdd_v=1.8, supply_transfer=transfer(ramp=0.18 / 1.8, buffer_delay=40e-12))
+    ring = 0.18 * 20e-3 / (1.8 * 2 * math.pi * 100e6)
+    assert model.ripple_tie_amplitude(params, 20e-3, 100e6) == pytest.approx(math.hypot(ring, 0.8e-12), rel=1e-12)
+
+
+def phased_clock_edges(f0, swing_hz, gain_phase, delay_s, delay_phase, fm, count):
+    """clk edges for a supply cos(w t): ring frequency swing_hz cos(w t + gain_phase), buffer
+    delay delay_s cos(w t + delay_phase)."""
+    w = 2 * math.pi * fm
+    edges = [0.0]
+    for k in range(1, count):
+        t = edges[-1] + 1 / f0
+        for _ in range(6):
+            cycles = f0 * t + swing_hz / w * (math.sin(w * t + gain_phase) - math.sin(gain_phase))
+            t -= (cycles - k) / (f0 + swing_hz * math.cos(w * t + gain_phase))
+        edges.append(t)
+    edges = np.array(edges)
+    return edges + delay_s * np.cos(w * edges + delay_phase)
+
+
+@pytest.mark.parametrize("fm", [10e6, 100e6, 300e6])
+@pytest.mark.parametrize("b, buffer, rate", [(-2e-10, 100e-12, 0.0), (-2e-10, -100e-12, 5e-20),
+                                             (2e-10, 150e-12, -5e-20)])
+def test_ripple_clock_jitter_with_phases_against_an_edge_train(typical, fm, b, buffer, rate):
+    f0, ripple, vdd, tau, tau_buffer = 1e9, 20e-3, 1.8, 4e-9, 2e-9
+    params = dict(typical, vdd_v=vdd, supply_transfer=transfer(ring_poles=[(b, tau)], buffer_rate=rate,
+                                                               buffer_poles=[(buffer, tau_buffer)]))
+    # the same transfers written out independently
+    s = 2j * math.pi * fm
+    gain = -vdd * s * b / (1 + s * tau)
+    delay = buffer / (1 + s * tau_buffer) + rate * s
+    edges = phased_clock_edges(f0, abs(gain) * f0 / vdd * ripple, np.angle(gain), abs(delay) * ripple,
+                               np.angle(delay), fm, 1200 if fm < 5e7 else 400)
+    measured = math.sqrt(np.mean(np.square(np.diff(edges, 2))))
+    assert model.ripple_clock_jitter(params, f0, ripple, fm) == pytest.approx(measured, rel=0.01)
+
+
+def test_ripple_cycle_jitter_takes_the_transfer_gain(typical):
+    tau, b = 4e-9, -1.6e-9
+    params = dict(typical, vdd_v=1.8, supply_transfer=transfer(ring_poles=[(b, tau)]))
+    flat = dict(typical, vdd_v=1.8, ring_supply_gain=abs(model.ring_gain(params, 100e6)))
+    flat.pop("supply_transfer", None)
+    assert model.ripple_cycle_jitter(params, 1e9, 20e-3, 100e6) == pytest.approx(
+        model.ripple_cycle_jitter(flat, 1e9, 20e-3, 100e6), rel=1e-12)

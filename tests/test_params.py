@@ -177,3 +177,36 @@ def test_band_tables(tmp_path, typical):
     for i, (data, message) in enumerate(cases):
         with pytest.raises(ParamsError, match=message):
             load(write(tmp_path / f"p{i}.json", data))
+
+
+# optional supply transfer
+
+TRANSFER = {
+    "ring": {"delay_s_per_v": 1.5e-13, "ramp_per_v": -0.02, "rate_s2_per_v": 2e-21,
+             "poles": [[-1.2e-9, 3e-9], [-6e-10, 2e-8]]},
+    "buffer": {"delay_s_per_v": 2e-11, "ramp_per_v": 0, "rate_s2_per_v": 0, "poles": [[-1.5e-11, 8e-9]]},
+}
+
+
+def test_supply_transfer_is_optional_and_loads(tmp_path, typical):
+    assert "supply_transfer" not in load(TYPICAL)
+    typical["supply_transfer"] = copy.deepcopy(TRANSFER)
+    params = load(write(tmp_path / "p.json", typical))
+    assert params["supply_transfer"]["ring"]["poles"][1] == [-6e-10, 2e-8]
+    assert params["supply_transfer"]["buffer"]["ramp_per_v"] == 0.0
+
+
+@pytest.mark.parametrize("change, name", [
+    (lambda t: t.pop("buffer"), "lacks buffer"),
+    (lambda t: t["ring"].pop("poles"), "lacks poles"),
+    (lambda t: t["ring"]["poles"].append([1e-9]), r"poles\[2\] must hold 2"),
+    (lambda t: t["ring"]["poles"][0].__setitem__(1, -3e-9), "time constant must be positive"),
+    (lambda t: t["buffer"].__setitem__("delay_s_per_v", "20 ps"), "must be a number"),
+    (lambda t: t["ring"].__setitem__("gain", 0.7), "unknown keys gain"),
+])
+def test_bad_supply_transfer(tmp_path, typical, change, name):
+    transfer = copy.deepcopy(TRANSFER)
+    change(transfer)
+    typical["supply_transfer"] = transfer
+    with pytest.raises(ParamsError, match=name):
+        load(write(tmp_path / "p.json", typical))
