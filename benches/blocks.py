@@ -319,7 +319,6 @@ def delay_slope(supplies, delays, times, period):
     return float(slope)
 
 
-
 def ramp_columns(after, rise, taus, ramp, slope):
     """Responses to a supply ramp of unit height and length rise, starting at after = 0.
 
@@ -348,11 +347,11 @@ def fit_step(times, values, start, rise, step_v, baseline, ramp, slope, poles=TR
 
     The supply ramps by step_v over rise from start. values are fitted as the given
     baseline columns plus the ramp's response through H(s) = d + r / s + k s +
-    sum b_i / (1 + s tau_i), with no r term unless ramp is true and no k term unless slope
-    is true. The time constants are
-    searched on a grid and then refined, with the rest solved linearly at each trial.
-    Returns ({"delay_s_per_v": d, "ramp_per_v": r, "rate_s2_per_v": k, "poles": [[b_i, tau_i],
-    ...]}, residual rms).
+    sum b_i / (1 + s tau_i), with no r term unless ramp is true and no k term unless
+    slope is true. The time constants are searched on a grid, the best starts are
+    refined, and the rest is solved linearly at each trial. Returns
+    ({"delay_s_per_v": d, "ramp_per_v": r, "rate_s2_per_v": k, "poles": [[b_i, tau_i], ...]},
+    residual rms).
     """
     times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
     if times.ndim != 1 or times.shape != values.shape:
@@ -412,7 +411,7 @@ def fit_step(times, values, start, rise, step_v, baseline, ramp, slope, poles=TR
 
 
 def _tau_grid(grid, poles):
-    """Every set of poles from the grid, each at least two grid steps above the one before."""
+    """Every set of poles from the grid, each more than one and a half steps above the one before."""
     if poles == 0:
         return [[]]
     sets = [[x] for x in grid]
@@ -826,12 +825,14 @@ def read_snapshot(path):
 def supply_transfer(corner, band, vctrl, f_lock):
     """Edge response of the ring and the buffer to a supply step, as fitted transfers per volt.
 
-    The supply steps from the bottom to the top of the ripple's swing, so that the fit
-    sees the chord that ripple sees. The ripple reaches the tail lines and vctrl through
+    The supply ramps from the bottom to the top of the ripple's swing, so that the fit
+    sees the chord that ripple sees. Ripple reaches the tail lines and vctrl through
     capacitance above the bias filters' pole, so the ring's gain from 10 to 300 MHz is
     many times the gain of fresh operating points, and turns in phase. The run settles
     at a coarse step first, as the ripple bench's runs do, and starts the fine run from
-    that state.
+    that state. The ramp takes three cycles, because the buffer's delay also follows the
+    supply's slope, which a sharp step shows to no edge. The ring's fit has no slope
+    term, since three edges on the ramp cannot tell it from its fastest pole.
     """
     low, high = corner.vdd - TRANSFER_SWING, corner.vdd + TRANSFER_SWING
     head = [f".include {corner.header}", f".include {corner.netlist}"]
