@@ -25,3 +25,42 @@ With C2 nearly nil, a 200 ps phase step left the time-domain loop 0.95 % of the 
 ## Pump flicker scaled like its white noise
 
 The pump's flicker density was first scaled by its on-time share d, as white noise is. Flicker barely changes during one pulse, so gating passes d² of it, and d is 0.015 here. The model now scales white by d and flicker by d².
+
+## FM prediction under supply ripple
+
+The ripple bench compares the model's cycle-to-cycle jitter under 20 mV of supply ripple at 10, 30, 100 and 300 MHz with its transistor runs (fm_error_pct, at most 20 %). With the supply gains as the parameter file defines them, the model read 66 to 95 % low, and fm_error_pct was 94.6, 92.0 and 89.8 % at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 on the schematic ring and 89.7 % at tt_025C_1v80 on the extracted ring. The file's ring gain comes from fresh operating points at 0.99 and 1.01 of vdd, where the ring's own supply path and the paths through the converter and the bias nearly cancel. Above the bias filters' pole the ripple reaches vtm, vtx and vctrl through capacitance instead, so from 10 to 300 MHz the ring's gain is 7 to 70 times the DC figure and turns by more than 150 degrees. The model also added the ring's and the buffer's edge errors in quadrature, which holds only while both gains are flat and real.
+
+### What was built
+
+The model now takes the ring's and the buffer's supply transfers from a block measurement of their own, blocks.supply_transfer, which the ripple bench runs at its corner beside its ripple runs. The circuit is the ripple bench's open-loop oscillator (bias, the filter holding vctrl, converter, ring, buffer and divider, with the top's wire loads). It settles at vdd - 20 mV, and the supply then ramps to vdd + 20 mV over 3 ns, so the fit sees the chord across the ripple's whole swing. The ring's edges and the delay from each ring edge to the next clk edge are recorded for 120 ns after the ramp.
+
+Each part is fitted as an edge shift per volt of supply,
+
+H(s) = d + r / s + k s + b1 / (1 + s tau1) + b2 / (1 + s tau2) + b3 / (1 + s tau3),
+
+with the time constants found by a grid search and refined from the best sixteen starts, and the rest solved linearly. The ring's gain is then G(s) = -vdd s H(s), because its edges move by minus the integral of its fractional frequency change. The r term carries the ring's slow drift and is zero for the buffer. The k term follows the supply's slope and is kept for the buffer alone. In the model, the ring's edge error at fm is -V_m G / (vdd j w_m) and the buffer's is V_m H_buffer, and the two are added as phasors. With the file's static gains, which have no phase, the same sum gives the old root sum of squares. The parameter file takes the transfers as an optional key, supply_transfer, so the model bench and the test cases stay as they were.
+
+We chose a ramp over sinusoids at a few frequencies for two reasons. A single run of 130 ns gives the whole transfer as a few time constants, so the model evaluates a low-order transfer at the ripple frequencies rather than reading its gains at them. It also costs about a third of the ripple runs' simulated time (130 ns against some 320 ns at the same 2 ps step).
+
+### Why a ramp and not a step
+
+In a first trial the supply stepped by 20 mV in 100 ps (a hand-edited copy of the ripple bench's zero-ripple deck at tt_025C_1v80 on the schematic ring, started from that run's settled state, in build/fmmodel/dev). The ring's fit agreed with the ripple runs' gains within 2.5 % from 10 to 300 MHz once it had three poles, but the buffer's read 6.9 ps/V at 300 MHz against 21.7 ps/V in the ripple run. Part of the buffer's delay follows the supply's slope, and a sharp step shows that slope to no clk edge. With a 3 ns ramp, three edges fall on the slope, and the buffer read 21.3, 14.6, 14.4 and 22.3 ps/V against 21.9, 13.1, 13.5 and 21.7 ps/V in the ripple runs. The same slope term on the ring cannot be told from its fastest pole with three edges on the ramp, and it put the ring's gain at 300 MHz 36 % high, so the ring's fit leaves it out. The model then came within 0.3, 0.5, 0.7 and 2.2 % of the transistors at 10, 30, 100 and 300 MHz in that trial.
+
+Two poles were too few for the ring. After the ramp its period first lengthens for about 3 ns, overshoots, and recovers over some 20 ns, and a slower drift follows. With two poles the fit read 2.4 times the ripple run's gain at 300 MHz.
+
+### Figures
+
+At tt_025C_1v80 on the extracted ring the model now agrees with the transistors within 4.6 % (fm_error_pct), against 89.7 % with the static gains in the same run. The run was `signoff sim signoff/armoredring.toml ripple --corner tt_025C_1v80` at commit ee3872c, held to two cores beside other work. Signoff stopped the bench at its 45-minute limit once the supply ramp, the 10 MHz and the 30 MHz runs had finished. The zero-ripple, 100 MHz and 300 MHz runs and the static gains were then finished from the bench's own decks and functions (ripple_run, static_gains), and the figures come from ripple.figures on those results.
+
+| ripple | transistors | model, supply-ramp transfer | model, static gains | ring gain from the ramp | ring gain fitted at fm | buffer from the ramp | buffer fitted at fm |
+|---|---|---|---|---|---|---|---|
+| 10 MHz | 93.8 fs | 93.4 fs (-0.3 %) | 27.1 fs (-71.0 %) | 0.192 %/% at -125 deg | 0.192 %/% | 21.8 ps/V | 21.9 ps/V |
+| 30 MHz | 775.8 fs | 772.9 fs (-0.4 %) | 83.3 fs (-89.3 %) | 0.526 %/% at -154 deg | 0.528 %/% | 12.0 ps/V | 13.1 ps/V |
+| 100 MHz | 3274 fs | 3277 fs (+0.1 %) | 337 fs (-89.7 %) | 0.681 %/% at +134 deg | 0.682 %/% | 14.0 ps/V | 13.0 ps/V |
+| 300 MHz | 7297 fs | 7635 fs (+4.6 %) | 1574 fs (-78.4 %) | 0.685 %/% at +90 deg | 0.689 %/% | 26.3 ps/V | 21.6 ps/V |
+
+The time interval error at 100 MHz reads 23.9 ps peak to peak at clk, and the model gives 24.3 ps from the ramp's transfers.
+
+### Cost
+
+The supply-ramp measurement is the bench's longest run. In the run above it took 37 minutes of wall time (7 to settle, 30 for the 130 ns fine run), against 29 minutes for the 10 MHz run, with three ngspice runs sharing two cores. It adds about a third to the bench's simulated time, and the bench no longer finishes inside its 45-minute limit on two cores. On three free cores it should stay inside, but that has not been run.
