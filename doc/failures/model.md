@@ -61,6 +61,17 @@ At tt_025C_1v80 on the extracted ring the model now agrees with the transistors 
 
 The time interval error at 100 MHz reads 23.9 ps peak to peak at clk, and the model gives 24.3 ps from the ramp's transfers.
 
+The ripple bench has not yet been run at ss_125C_1v71 or ff_n40C_1v89 with this change. As a cross-check, blocks.supply_transfer was run at commit 6c29037 on the schematic netlists, band and lock voltage of the earlier ripple bench runs at those corners (doc/failures/ripple.md, run folders run_ss and run_ff), from a script outside the bench, and the model was compared with the cycle-to-cycle jitter that those runs printed. These are schematic figures.
+
+| ripple | ss transistors | ss model | ff transistors | ff model |
+|---|---|---|---|---|
+| 10 MHz | 61.1 fs | 61.5 fs (+0.8 %) | 103.4 fs | 102.6 fs (-0.8 %) |
+| 30 MHz | 540.9 fs | 542.9 fs (+0.4 %) | 876.6 fs | 871.9 fs (-0.5 %) |
+| 100 MHz | 2920 fs | 2922 fs (+0.1 %) | 4139 fs | 4147 fs (+0.2 %) |
+| 300 MHz | 9033 fs | 9866 fs (+9.2 %) | 8500 fs | 8303 fs (-2.3 %) |
+
+At ss the buffer's delay swing is large (78 to 114 ps/V from the ramp) and lies within 30 to 70 degrees of the ring's part at 100 and 300 MHz, so the phasor sum matters there. With the gains fitted at each ripple frequency and added in quadrature, the same run had read 17 % low at 300 MHz. The 9.2 % left at 300 MHz is the largest error we have seen with the ramp's transfers. The buffer's slope term is the least certain part of the fit, because only three edges fall on the ramp.
+
 ### Cost
 
 The supply-ramp measurement is the bench's longest run. In the run above it took 37 minutes of wall time (7 to settle, 30 for the 130 ns fine run), against 29 minutes for the 10 MHz run, with three ngspice runs sharing two cores. It adds about a third to the bench's simulated time, and the bench no longer finishes inside its 45-minute limit on two cores. On three free cores it should stay inside, but that has not been run.
