@@ -70,7 +70,7 @@ The ripple bench has not yet been run at ss_125C_1v71 or ff_n40C_1v89 with this 
 | 100 MHz | 2920 fs | 2922 fs (+0.1 %) | 4139 fs | 4147 fs (+0.2 %) |
 | 300 MHz | 9033 fs | 9866 fs (+9.2 %) | 8500 fs | 8303 fs (-2.3 %) |
 
-At ss the buffer's delay swing is large (78 to 114 ps/V from the ramp) and lies within 30 to 70 degrees of the ring's part at 100 and 300 MHz, so the phasor sum matters there. With the gains fitted at each ripple frequency and added in quadrature, the same run had read 17 % low at 300 MHz. The 9.2 % left at 300 MHz is the largest error we have seen with the ramp's transfers. The buffer's slope term is the least certain part of the fit, because only three edges fall on the ramp.
+At ss the buffer's delay swing is large (78 to 114 ps/V from the ramp) and lies 14 degrees from the ring's part at 100 MHz and 41 degrees at 300 MHz, so the phasor sum matters there. With the gains fitted at each ripple frequency and added in quadrature, the same run had read 17 % low at 300 MHz. The 9.2 % left at 300 MHz is the largest error we have seen with the ramp's transfers. The buffer's slope term is the least certain part of the fit, because only three edges fall on the ramp.
 
 ### Cost
 
