@@ -14,15 +14,15 @@ TOP_KEYS = (
     "preset_levels_v", "bands", "other_temp_c", "bands_other_temp",
     "ring_supply_gain", "buffer_delay_s_per_v", "oscillator_lag_s", "pump", "filter", "pfd", "ring_noise",
 )
-OPTIONAL_KEYS = ("supply_transfer",)
-TRANSFER_PARTS = ("ring", "buffer")
-TRANSFER_KEYS = ("delay_s_per_v", "ramp_per_v", "rate_s2_per_v", "poles")
 PUMP_KEYS = ("icp_up_a", "icp_down_a", "mismatch_pct", "noise_white_a2_hz", "noise_flicker_a2")
 FILTER_KEYS = ("r_ohm", "c1_f", "c2_f", "vctrl_load_f")
 PFD_KEYS = ("reset_pulse_s",)
 RING_NOISE_KEYS = (
     "f0_hz", "band", "vctrl_v", "qmax_c", "isf_rms", "isf_dc", "nodes", "white_a2_hz", "flicker_a2",
 )
+OPTIONAL_KEYS = ("supply_transfer",)
+TRANSFER_PARTS = ("ring", "buffer")
+TRANSFER_KEYS = ("delay_s_per_v", "ramp_per_v", "rate_s2_per_v", "poles")
 
 
 class ParamsError(ValueError):
