@@ -92,7 +92,7 @@ REFINED_STARTS = 16
 # nodes that a source drives in the ripple bench's circuit, left out of a snapshot
 DRIVEN = {"vdd", "en", "b0", "b1", "b2", "b3", "n0", "n1", "n2", "n3", "n4", "rst", "preset", "psel0", "psel1"}
 
-# clock loads beside the divider in the ripple bench's circuit: the clock pin
+# the tile's clock pin, behind the open clock gate as in the top
 PIN_LOAD = 50e-15
 
 # ngspice runs at once while measuring, each on one thread
@@ -709,7 +709,8 @@ def buffer_delay(corner, band, vctrl, f_lock):
         *[f"Vdivide_n{k} n{k} 0 {vdd * ((LOCK_DIVIDE >> k) & 1):g}" for k in range(5)],
         "Vdivide_rst rst 0 0",
         "Xdivider vbuf 0 clk n0 n1 n2 n3 n4 rst fb divider",
-        "Cpin clk 0 50f",
+        "Xclkgate vbuf 0 clk en clk_out clkgate",
+        f"Cpin clk_out 0 {PIN_LOAD:g}",
         f"Cfb fb 0 {FB_LOAD:g}",
         *[f"Cw_{net} {net} 0 {value:g}" for net, value in TOP_LOADS.items()],
         ".ic v(xring.n1p)={vdd-0.45} v(xring.n1n)={vdd-0.15} v(xring.n2p)={vdd-0.3}"
@@ -776,7 +777,8 @@ def ripple_circuit(corner, band, vctrl, start):
         "Xbuf vdd 0 op on ibias_buf clk outbuf",
         "Xdivider vdd 0 clk n0 n1 n2 n3 n4 rst fb divider",
         f"Cfb fb 0 {FB_LOAD:g}",
-        f"Cpin clk 0 {PIN_LOAD:g}",
+        "Xclkgate vdd 0 clk en clk_out clkgate",
+        f"Cpin clk_out 0 {PIN_LOAD:g}",
         *[f"Cw_{net} {net} 0 {value}" for net, value in loads.items()],
     ]
     if start is None:
