@@ -206,6 +206,9 @@ def main():
           f"with them stopped; {beats:.2f} beats in the {WINDOW * 1e9:.0f} ns window")
     print(f"# with the aggressors stopped: {stopped['clk_tie_pp_s'] * 1e15:.1f} fs peak to peak at clk, "
           f"{stopped['ring_tie_pp_s'] * 1e15:.1f} fs at the ring outputs, over {FLOOR_WINDOW * 1e9:.0f} ns")
+    print(f"# with the aggressors running: {running['clk_tie_pp_s'] * 1e12:.2f} ps peak to peak at clk, "
+          f"{running['ring_tie_pp_s'] * 1e12:.2f} ps at the ring outputs; bounce {running['vdd_pp_v'] * 1e3:.0f} mV "
+          f"on vdd and {running['vss_pp_v'] * 1e3:.0f} mV on vss, peak to peak")
     for name, value in corner.seconds.items():
         print(f"# {name}: {value:.0f} s")
     # a floor near the figure would leave the figure not the aggressors' own
