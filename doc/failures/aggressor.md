@@ -12,7 +12,7 @@ The bench now runs each case once from the ripple bench's initial guesses, at th
 
 ## The clock's floor is the buffer settling (unmet)
 
-With the aggressors stopped, clk shows 8.29 ps of peak-to-peak error over its 20 ns window, while the ring outputs show 0.68 ps (tt_025C_1v80, extracted ring, `signoff sim` after commit ac960f1, build/aggressor/tt). clk runs at 1003.99 MHz there against 1001.37 MHz at the ring outputs, so the buffer's delay is still moving by some 50 ps over the window. Its self-bias settles with about 27 ns, and the 20 ns lead leaves most of that. With the aggressors running the clock's error has the same bowl shape under the beat. The bench fails, because the floor is not under a tenth of the figure, and prints no aggressor.tie_pp_s.
+With the aggressors stopped, clk shows 8.29 ps of peak-to-peak error over its 20 ns window, while the ring outputs show 0.68 ps (tt_025C_1v80, extracted ring, `signoff sim` after commit ac960f1, build/aggressor/tt). At ss_125C_1v71 it is 14.7 ps at clk and 0.68 ps at the ring outputs (commit 8c622d6, build/aggressor/ss). clk runs at 1003.99 MHz there against 1001.37 MHz at the ring outputs, so the buffer's delay is still moving by some 50 ps over the window. Its self-bias settles with about 27 ns, and the 20 ns lead leaves most of that. With the aggressors running the clock's error has the same bowl shape under the beat. The bench fails, because the floor is not under a tenth of the figure, and prints no aggressor.tie_pp_s.
 
 Not mended yet. A lead of about 150 ns, five of the buffer's time constants, would add some 12 minutes to each run at the measuring step. A restart from a settled state would cost far less, once the fast restart above is understood.
 
@@ -31,8 +31,9 @@ The aggressor bench puts ten pad drivers beside the open-loop ring and buffer, w
 | corner | run | vdd bounce | vss bounce | error at ring outputs | error at clk | clk floor, drivers stopped |
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | `signoff sim` after commit ac960f1, build/aggressor/tt | 761 mV | 615 mV | 13.4 ps | 30.3 ps | 8.3 ps |
+| ss_125C_1v71 | `signoff sim` after commit 8c622d6, build/aggressor/ss | 482 mV | 371 mV | 6.6 ps | 47.2 ps | 14.7 ps |
 
-Bounces and errors are peak to peak, from transistors with the extracted ring. The ss_125C_1v71 and ff_n40C_1v89 corners were not run yet.
+Bounces and errors are peak to peak, from transistors with the extracted ring. The ff_n40C_1v89 corner was not run yet.
 
-The stretch row's 20 ps is not met, and the figure is not clean. The shared pins carry the drivers' charging current with nothing on chip to supply it, so the rails bounce by more than a third of the supply. The ring outputs take 13.4 ps of error from that. The clock adds the buffer's delay shift under the bounce, but also the buffer's own settling, which leaves 8.3 ps at clk with the drivers stopped. The bench therefore fails its floor check and prints no figure until a longer settling lead goes in. A neighbour clock closer to 1 GHz would give more. In open loop the error grows as the inverse of the beat frequency, so a beat of 2.5 MHz, just above the loop's bandwidth, would give about ten times these figures (from this scaling, not simulated). Separate supply pins or on-chip decoupling for the ring, converter and buffer are the first things to try.
+The stretch row's 20 ps is not met, and the figure is not clean. The shared pins carry the drivers' charging current with nothing on chip to supply it, so the rails bounce by more than a third of the supply. The ring outputs take 13.4 ps of error from that at tt and 6.6 ps at ss. The clock adds the buffer's delay shift under the bounce, but also the buffer's own settling, which leaves 8.3 and 14.7 ps at clk with the drivers stopped. The ring's floor is 0.68 ps at both corners. The bench therefore fails its floor check and prints no figure until a longer settling lead goes in. A neighbour clock closer to 1 GHz would give more. In open loop the error grows as the inverse of the beat frequency, so a beat of 2.5 MHz, just above the loop's bandwidth, would give about ten times these figures (from this scaling, not simulated). Separate supply pins or on-chip decoupling for the ring, converter and buffer are the first things to try.
 
