@@ -5,7 +5,7 @@ CORNER ?= tt_025C_1v80
 CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build deps test loop loop-slow model logic ring bench signoff sizing plots clean layout
+.PHONY: all build deps test loop loop-slow model logic flow aggressor ring bench signoff sizing plots clean layout
 
 all: build test
 
@@ -41,6 +41,14 @@ model:
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# the controller through the stock OpenROAD flow, timed at its slow and fast views
+flow:
+	signoff sim $(CONFIG) flow
+
+# the aggressor bench at the three corners, outside CI (about 20 minutes a corner)
+aggressor:
+	for corner in $(CORNERS); do signoff sim benches/aggressor_sweep.toml aggressor --corner $$corner --out build/aggressor/$$corner || exit 1; done
 
 signoff:
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
