@@ -48,7 +48,7 @@ flow:
 
 # the aggressor bench at the three corners, outside CI (about 20 minutes a corner)
 aggressor:
-	for corner in $(CORNERS); do signoff sim benches/aggressor_sweep.toml aggressor --corner $$corner --out build/aggressor/$$corner || exit 1; done
+	status=0; for corner in $(CORNERS); do signoff sim benches/aggressor_sweep.toml aggressor --corner $$corner --out build/aggressor/$$corner || status=1; done; exit $$status
 
 signoff:
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
