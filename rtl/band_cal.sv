@@ -4,8 +4,7 @@
 // Gray counter. Calibration stores each band's count at the low and the high end
 // of the window (f x 160 ns with the divider at 10), and a choice scans the
 // counted bands for the one that holds the target count with the largest
-// margin min(target / low, high / target), with one shared multiplier. The scan
-// reads the table through a register, so each band costs one fetch cycle more.
+// margin min(target / low, high / target), with one shared multiplier.
 
 module band_cal #(
     parameter int WIDTH = 10
@@ -89,7 +88,7 @@ module band_cal #(
 
     // choice
     typedef enum logic [2:0] {
-        IDLE, SQUARE, FETCH, SCAN, SIDE, LEFT, RIGHT
+        IDLE, SQUARE, SCAN, SIDE, LEFT, RIGHT
     } choose_state_t;
 
     choose_state_t state;
@@ -104,26 +103,13 @@ module band_cal #(
 
     // one read port, shared by the scan and the sequencer's queries
     logic [3:0] read_band;
-    logic [8:0] read_low, read_high;
 
     assign read_band  = state == IDLE ? query_band : index;
-    assign read_low   = low_table[read_band];
-    assign read_high  = high_table[read_band];
-    assign query_low  = read_low;
-    assign query_high = read_high;
+    assign scan_low   = low_table[read_band];
+    assign scan_high  = high_table[read_band];
+    assign query_low  = scan_low;
+    assign query_high = scan_high;
     assign product    = factor_a * factor_b;
-
-    // The table read and the multiplier do not fit one reference period at slow
-    // and cold devices, so the scan works on a registered copy of the read port.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            scan_low  <= '0;
-            scan_high <= '0;
-        end else begin
-            scan_low  <= read_low;
-            scan_high <= read_high;
-        end
-    end
 
     always_comb begin
         case (state)
@@ -160,17 +146,14 @@ module band_cal #(
                     target_square <= product;
                     state         <= SCAN;
                 end
-                FETCH: state <= SCAN;
                 SCAN:
                     if (scan_low <= target && target <= scan_high)
                         state <= SIDE;
                     else if (index == fastest_band) begin
                         choose_done <= 1'b1;
                         state       <= IDLE;
-                    end else begin
+                    end else
                         index <= index - 4'd1;
-                        state <= FETCH;
-                    end
 
                 // margin is target / low below the band's geometric centre, else high / target
                 SIDE: begin
@@ -200,7 +183,7 @@ module band_cal #(
                         state       <= IDLE;
                     end else begin
                         index <= index - 4'd1;
-                        state <= FETCH;
+                        state <= SCAN;
                     end
                 end
                 default: state <= IDLE;

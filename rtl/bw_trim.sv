@@ -4,8 +4,7 @@
 // puts the crossover at 2 MHz, Icp = 2 pi 2 MHz N / (0.93 14 kOhm Kvco). With
 // Kvco given as the band's count span over the window (counts of f x 160 ns
 // over 0.65 V), code >= c + 1 exactly when 256 span <= N THRESHOLD[c], and a
-// five-step successive approximation finds the code. Each step takes two cycles,
-// one for the table and the product and one for the comparison.
+// five-step successive approximation finds the code.
 
 module bw_trim (
     input  logic       clk,
@@ -56,33 +55,26 @@ module bw_trim (
 
     logic [4:0]  bit_mask;
     logic [5:0]  trial;
-    logic [14:0] product, product_q;
-    logic        busy, compare;
+    logic [14:0] product;
+    logic        busy;
 
     assign trial   = {1'b0, code} + {1'b0, bit_mask};
     assign product = n * threshold(trial[4:0] - 5'd1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code      <= 5'd16;
-            bit_mask  <= 5'd0;
-            busy      <= 1'b0;
-            compare   <= 1'b0;
-            product_q <= '0;
-            done      <= 1'b0;
+            code     <= 5'd16;
+            bit_mask <= 5'd0;
+            busy     <= 1'b0;
+            done     <= 1'b0;
         end else begin
             done <= 1'b0;
             if (start) begin
                 code     <= 5'd0;
                 bit_mask <= 5'd16;
                 busy     <= 1'b1;
-                compare  <= 1'b0;
-            end else if (busy && !compare) begin
-                product_q <= product;
-                compare   <= 1'b1;
             end else if (busy) begin
-                compare <= 1'b0;
-                if (trial <= 6'd31 && {span, 8'd0} <= {2'b0, product_q})
+                if (trial <= 6'd31 && {span, 8'd0} <= {2'b0, product})
                     code <= trial[4:0];
                 bit_mask <= bit_mask >> 1;
                 if (bit_mask == 5'd1) begin

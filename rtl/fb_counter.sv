@@ -46,13 +46,6 @@ module fb_counter #(
         return value;
     endfunction
 
-    // The decode gets half a period from the falling edge, and the count's users a
-    // whole one from this register.
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            count <= '0;
-        else
-            count <= gray_to_binary(sample_sync);
-    end
+    assign count = gray_to_binary(sample_sync);
 
 endmodule
