@@ -50,7 +50,8 @@ First review
      - Gray counter clocked by fb, sampled on the falling ref edge through two flops,
        fb declared as a 200 MHz clock in the flow.
      - Logic bench cases with fb 4 % and 10 % high and low, at 100 MHz, and phase-aligned
-       with 1 ns of jitter; reset test with fb held low. The flow's fb clock is not built yet.
+       with 1 ns of jitter; reset test with fb held low. The flow bench declares fb as a
+       200 MHz clock, asynchronous to ref, and prints it from the routed design's timing.
    * - DR5
      - During preset the detector and pump still run, so calibration counts a frequency
        pulled by up to 12 %.
@@ -87,14 +88,14 @@ First review
      - risks ripple TIE
      - Buffer of current-mode stages with res_high_po loads and one short CMOS driver,
        budget split in quadrature.
-     - Output-buffer bench (delay change per mV of supply). Ripple bench not built yet.
+     - Output-buffer bench (delay change per mV of supply), and the ripple bench.
    * - DR10
      - Equation 7 of Herzel and Razavi uses instantaneous frequency, so at 300 MHz ripple
        it reads 16.5 % high, and at 10 MHz the answer is near the numerical floor.
      - risks FM model agreement
      - Cycle-averaged FM expression, ripple bench at 2 ps maximum step and reltol 1e-5.
      - The model's cycle-averaged expression, tested against a numerically solved edge
-       train. The ripple bench is not built yet.
+       train, and the ripple bench at every corner.
    * - DR11
      - CI was budgeted at 45 minutes against the 30 aimed at.
      - minor
@@ -151,8 +152,8 @@ Second review
      - risks the tile
      - A glitch-free gate after the divider tap, closed before any preset or band change and
        opened once lock is declared. The clock stops during a retune.
-     - The controller's gate enable and its order are checked by the logic bench. The gate
-       cell is not built yet.
+     - The controller's gate enable and its order are checked by the logic bench, and the
+       gate cell by the clock gate bench at every corner.
 
 Review of the first closed loop
 -------------------------------

@@ -1,4 +1,5 @@
-"""Writes the results table of README.md from a signoff run's values.csv."""
+"""Writes the results tables of README.md (every row) and doc/datasheet.md (the specification's rows)
+from a signoff run's values.csv."""
 import argparse
 import csv
 import datetime
@@ -85,6 +86,11 @@ RUNS = {
     "loop.step_error_pct": ("model against {netlist}", "loop bench, whole transistor loop"),
     "logic.failures": ("RTL in Icarus against the model", "logic bench"),
     "logic.reset_unknowns": ("RTL in Icarus", "logic bench, reset test"),
+    "flow.route_violations": ("RTL, routed by the stock flow", "flow bench"),
+    "flow.setup_slack_slow_ns": ("RTL, routed by the stock flow", "flow bench, ss_100C_1v60 view"),
+    "flow.hold_slack_slow_ns": ("RTL, routed by the stock flow", "flow bench, ss_100C_1v60 view"),
+    "flow.setup_slack_fast_ns": ("RTL, routed by the stock flow", "flow bench, ff_n40C_1v95 view"),
+    "flow.hold_slack_fast_ns": ("RTL, routed by the stock flow", "flow bench, ff_n40C_1v95 view"),
 }
 
 
@@ -101,17 +107,24 @@ def read_values(run):
                 number = float(record["value"])
             except ValueError:
                 continue
-            values.setdefault(record["row"], []).append((record["where"], number, record["netlist"]))
+            values.setdefault(record["row"], {})[record["where"]] = (number, record["netlist"])
     return values
 
 
-def table(runs, label):
-    """A later run's rows replace an earlier run's."""
+def merged(runs):
+    """A later run's figure of a row at a corner replaces an earlier run's there."""
     values = {}
     for run in runs:
-        values.update(read_values(run))
-    config = ROOT / "signoff" / "armoredring.toml"
+        for row, places in read_values(run).items():
+            values.setdefault(row, {}).update(places)
+    return {row: [(where, number, netlist) for where, (number, netlist) in places.items()]
+            for row, places in values.items()}
+
+
+def table(runs, label, config):
+    values = merged(runs)
     rows = rows_of(config)
+    config = ROOT / "signoff" / "armoredring.toml"
     extracted = drawn_benches(config)
     pending = pending_keys()
     lines = [
@@ -145,7 +158,7 @@ def table(runs, label):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", action="append",
-                        help="the spec folder of a signoff run; repeat it, and a later run's rows win")
+                        help="the spec folder of a signoff run; repeat it, and a later run's figure of a row at a corner wins")
     parser.add_argument("--label", default=None, help="how the run is named in the table")
     arguments = parser.parse_args()
     runs = [pathlib.Path(run) for run in arguments.run or [ROOT / "build" / "signoff" / "armoredring" / "spec"]]
@@ -154,13 +167,17 @@ def main():
             sys.exit(f"{run / 'values.csv'} is missing: run signoff first")
     stamp = datetime.datetime.fromtimestamp((runs[0] / "values.csv").stat().st_mtime, datetime.timezone.utc)
     label = arguments.label or f"the signoff run of {stamp:%Y-%m-%d %H:%M} UTC"
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit("README.md has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table(runs, label) + "\n" + END + tail)
+    targets = {
+        ROOT / "README.md": ROOT / "signoff" / "armoredring.toml",
+        ROOT / "doc" / "datasheet.md": ROOT / "signoff" / "armoredring.limits.toml",
+    }
+    for path, config in targets.items():
+        text = path.read_text()
+        if BEGIN not in text or END not in text:
+            sys.exit(f"{path.relative_to(ROOT)} has no results markers")
+        head, rest = text.split(BEGIN, 1)
+        _, tail = rest.split(END, 1)
+        path.write_text(head + BEGIN + "\n" + table(runs, label, config) + "\n" + END + tail)
 
 
 if __name__ == "__main__":

@@ -20,4 +20,4 @@ Lock is judged from a running difference between the fb count and the reference 
 
 ## Clock gate
 
-The output buffer drives the divider and the tile's clock pin. During a preset, a band search or a calibration the output frequency can be well above 1000 MHz (band 0 reaches 2.53 GHz at the top of the window at ff_n40C_1v89, ring bench on the schematic). The tile's clock is therefore taken through a glitch-free gate after the divider tap. The gate is closed before any preset or band change and opened only once lock is declared, so the clock stops during a retune. The gate enable is built in the controller. The gate cell itself is not built yet.
+The output buffer drives the divider and the tile's clock pin. During a preset, a band search or a calibration the output frequency can be well above 1000 MHz (band 0 reaches 2.53 GHz at the top of the window at ff_n40C_1v89, ring bench on the schematic). The tile's clock is therefore taken through a glitch-free gate after the divider tap. The gate is closed before any preset or band change and opened only once lock is declared, so the clock stops during a retune. The gate enable comes from the controller, and the gate cell (spice/clkgate.spice) synchronises it to the clock and opens or closes only while the clock is low.

@@ -19,3 +19,11 @@ The signoff runs of the flow bench after commits 5706714 and baba7bf (`signoff s
 The failing paths are in band_cal. The table read (a 16 to 1 multiplexer on the band index or the sequencer's query band) feeds the shared 9 by 9 multiplier and the comparison that loads best_numerator, 22.2 ns from the launching clock pin against a 20 ns period. Next come the paths from the falling-edge Gray sample through the Gray decode into lock_detect, which have half a reference period. They are the worst paths at the slow corner (0.553 ns). Both need a register in the RTL: one after the table read, and one on the rising edge after the Gray decode. Neither can be added from the flow.
 
 Two runs by hand tried to close the crossing from the flow alone, both repairing with ss_n40C_1v60 as the slow view. The first is the congested run at the top of this note. The second used 40 % utilisation, a placement density of 0.55 and ABC_CLOCK_PERIOD_IN_PS = 8000 (OR_SEED 7). Synthesis gave the same netlist as before (3660 cells, 38,697 um2), so the tighter abc target changed nothing. Repair after clock tree synthesis left -1.47 ns, and repair after global routing was still between -2.1 and -2.4 ns after 620 iterations, when the run was stopped.
+
+## Registers for the cold crossing in the RTL (three attempts, reverted)
+
+Three registers then went into the RTL, one at a time, each checked by the logic bench (0 failures) and by the flow bench (`signoff sim signoff/armoredring.toml flow`, OR_SEED 7):
+1. band_cal read its table through a register, with one fetch cycle a band in the scan. Together with the next change, the cold crossing improved from -2.83 to -1.41 ns (after commit a67e95c, build/lead/flow2). The worst path moved to bw_trim's successive approximation, from the trial code through the threshold table and the product into the code.
+2. fb_counter decoded the Gray sample into a rising-edge register, so that lock_detect no longer had half a period after the falling-edge sample. The slow view's setup slack rose from 0.553 to 1.263 ns in the same run.
+3. bw_trim registered its product, two cycles a step (after commit af420f8, build/lead/flow3). The cold crossing fell back to -2.35 ns, now on the sequencer's one-count check, from the search state through the table's query port and the check's arithmetic into the sequencer's state.
+Both netlists also gave the final DRC recheck one and two NS Metal violations on li1 (1 and 2 in flow.route_violations), which the router's own last pass did not report, so the binding row flow_violations was missed. The RTL went back to the version that routed clean (commit 0d6889f), and the cold crossing stays at -2.83 ns. It is timed with ss_n40C_1v60, 0.11 V below the lowest supply of the specification, because the kit has no cold ss view between 1.60 and 1.76 V. Closing it needs a register in each of the three paths above and a flow whose final check stays clean with them.

@@ -36,6 +36,87 @@ Not mended, because the circuits are outside this bench. What we would try, in t
 3. A MIM from vtm and vtx to vss lowers the coupled ripple but adds to the oscillator's lag behind vctrl and costs phase margin, so it must be traded against the loop rows.
 4. Judge the ring's supply sensitivity with supply ripple at 10 to 300 MHz as well as with fresh operating points, so that the figure the model takes is the one ripple sees.
 
+The attempts below found the main path elsewhere, in the converter's cross-current mirror.
+
+## Attempts on ripple_tie
+
+### Where the ripple enters
+
+Each trial was first judged on a screening deck, a short form of the ripple bench's 100 MHz run at tt_025C_1v80 on the extracted ring (band 2, vctrl 0.993 V). It has the bench's circuit without the divider (15 fF on clk in its place), settles for 200 ns at a 20 ps step and then measures three ripple periods at the 2 ps step and reltol 1e-5, with the bench's own edge and TIE code. For the trials below a block or a device group was moved to a quiet 1.8 V supply while the rest kept the ripple. The screening decks and their results stay in the working folder and are not committed. On the unchanged circuit the deck reads 23.66 ps at the ring outputs, against 23.81 ps in the bench's run, so it ranks trials well enough.
+
+| trial (screening deck, tt_025C_1v80) | TIE at the ring outputs, peak to peak |
+|---|---|
+| unchanged | 23.7 ps |
+| ripple on the converter's supply alone | 20.5 ps |
+| ripple on every supply but the converter's | 3.1 ps |
+| XMpx and XMpo on a quiet supply | 7.3 ps |
+| XMpb, XMpr, XMpt and XCfp on a quiet supply | 25.5 ps |
+| XMpt without its drain junction | 23.9 ps |
+| XMpo without its drain junction | 23.2 ps |
+| XMib and XMsx without their drain junctions | 18.1 ps |
+
+The converter's own supply therefore gives nearly all of the error, and within it the cross-current mirror XMpx and XMpo. Its gate node px had the drains of XMib and XMsx on it, whose junctions and gate-drain overlaps are all capacitance to quiet nodes. When vdd moves, px must move with it, so XMpx delivers that capacitance's charging current on top of its DC current, and XMpo copies it into the vtx diode at 1:1. The ring's frequency falls as its cross current rises, so this path acts in full. The main path through XMpt, whose drain junction was the first suspect, hardly matters, and its share partly cancels the rest (25.5 ps with it quiet). A PMOS mirror gate with capacitance to vss is the same fault as a mirror gate filtered to vss.
+
+### Attempt 1: PMOS cascodes on XMpt and XMpo (reverted)
+
+PMOS cascodes (w=5 l=0.5, six fingers for vtm and two for vtx) were placed between XMpt, XMpo and the two diodes. Their gate was held at vss through 200 kOhm of res_high_po and to vdd by a 9.8 pF MIM, so that it follows the supply above about 80 kHz and the sources' drain junctions and overlaps no longer face the ripple. The screening deck read 22.3 ps against 23.7 ps, with the oscillator 2.3 % faster at the same vctrl. The drains of XMpt and XMpo are not where the ripple enters, so the gain is small. The cascode also takes headroom that the PMOS sources do not have, because pfet_01v8 at these densities needs a source-gate voltage of 1.27 V at tt (pb sits at 0.53 V), and at 1.71 V and -40 C the source and its cascode would share about 0.6 V. The change was reverted without a bench run.
+
+### Attempt 2: NMOS cascode under px (kept)
+
+An lvt cascode XMnc (w=20 l=0.35) was placed between px and the drains of XMib and XMsx (node pn), so that the only device capacitance left on px was the cascode's small drain and the PMOS gates. Its gate vn sat 30 kOhm of res_high_po above vr in XMpr's 10 uA, and a 1.8 pF MIM held vn (and through the resistor vr) against XMpr's drain junction and the cascode's overlap. vr and its current stayed as they were. XMib kept 0.18 V across it at tt, 0.14 V at ss and -40 C with vctrl at 0.6 V and 0.09 V with vctrl at 1.25 V, where it carries least current and runs in weak inversion (4 kT/q is 80 mV at -40 C). The cascode kept 0.20 to 0.22 V there (screening settles at ss_125C_1v71 with -40 C and 1.71 V). pn has no slow node and px lost capacitance, so the oscillator's lag behind vctrl should not have grown, but the model bench that measures it was not run on this change. The screening deck read 7.7 ps at tt and 9.7 ps at ff_n40C_1v89 (band 5, vctrl 0.9 V), against 23.7 and 30.4 ps before.
+
+The ripple bench on the extracted ring confirms it at the worst corner. The row's other two corners were not run on the bench.
+
+| figure at ff_n40C_1v89 | before, schematic ring | attempt 2, extracted ring |
+|---|---|---|
+| TIE at clk, 100 MHz, peak to peak | 30.0 ps | 8.58 ps |
+| TIE at the ring outputs | 30.2 ps | 9.58 ps |
+| ring gain at 10 MHz | 0.222 %/% | 0.041 %/% |
+| ring gain at 30 MHz | 0.623 %/% | 0.114 %/% |
+| ring gain at 100 MHz | 0.929 %/% | 0.285 %/% |
+| ring gain at 300 MHz | 0.926 %/% | 0.521 %/% |
+| ring gain at DC | -0.059 %/% | -0.019 %/% |
+
+The right-hand column is one ripple bench run, `signoff sim signoff/armoredring.toml ripple --corner ff_n40C_1v89 --out build/converter/att1_ripple_ff -j 2` on the circuit of commit 39d24bf (band 5 at 0.962 V). It took 40 minutes beside other work on the machine. The screening deck at tt_025C_1v80 reads 7.7 ps at the ring outputs with the change, against 23.7 ps without it.
+
+With the ring's part down to a third, the buffer's delay swing is no longer small beside it. fm_model_agreement at ff reads 75.2 % from the DC gains (89.8 % before), and 30.2 % with the gains fitted at each ripple frequency (13.7 % before), so the quadrature sum of the ring's and the buffer's parts now matters more than it did (see the section on quadrature below).
+
+The ring bench at ss_125C_1v71 (`signoff sim signoff/armoredring.toml ring --corner ss_125C_1v71 --samples 0 --out build/converter/att2_ring_ss -j 2`, same circuit, extracted ring) held every row at ss_125C_1v71 itself but made the cold crossing worse. The earlier figures come from a ring bench run at ss_125C_1v71 on the same extracted ring before the change.
+
+| ring bench figure | ss_125C_1v71 before | ss_125C_1v71 with the cascode | ss at -40 C before | ss at -40 C with the cascode |
+|---|---|---|---|---|
+| kvco_ratio_max | 1.234 | 1.235 | 1.429 | 1.484 |
+| band 0 Kvco, top slice | | | 474 MHz/V | 460 MHz/V |
+| tuning_min_pct | 30.8 | 30.7 | 47.8 | 47.3 |
+| step_max_pct | 15.3 | 15.3 | 15.9 | 15.8 |
+| overlap_min_pct | 50.9 | 50.9 | 66.6 | 66.3 |
+| supply_sens_max | 0.033 | 0.053 | 0.076 | 0.028 |
+| fmin_mhz | 215.3 | 217.7 | 230.5 | 234.2 |
+| fmax_mhz (band 0 reach) | 1051.0 | 1060.7 | 1269.9 | 1284.0 |
+| swing_min_v | 0.417 | 0.413 | 0.227 | 0.223 |
+
+At -40 C and vctrl 1.25 V, XMib carries its least current with 0.09 V across it instead of about 0.33 V, and its threshold rises with the lower drain voltage. A DC sweep of the converter at ss_125C_1v71, -40 C and 1.71 V, with an 80 um tail on each line, shows the cross tail current falling by 12.0 uA over the top 50 mV slice against 12.4 uA before, 3 % less, which is the fall of band 0's top-slice gain above. The cascode was first reverted for that reason. It is kept in the end, because ripple_tie is a binding row of the specification, which the cascode meets with room at its worst corner, while the Kvco linearity at the cold crossing is a budget of the architecture that was already missed and moves from 1.43 to 1.48. The loop's rows that the linearity protects (bandwidth for every N with the local gain, phase margin) are judged by the model at the corners. The runs of the kept circuit are listed after attempt 3.
+
+### Attempt 3: more headroom for XMib under the cascode (not run on the bench)
+
+To give XMib its drain voltage back, the cascode gate was lifted further (40, 45, 50 and 60 kOhm above vr instead of 30), XMsx was moved back onto px, and XMpx and XMpo were doubled in width to raise px. The same DC sweep judged each. The top slice came to 12.1 to 12.2 uA against 12.4 uA before every change, and the whole curve stayed 1 to 6 uA low. At 60 kOhm the cascode's gate would sit about 0.6 V above vr, which by the operating point at 30 kOhm takes the cascode out of saturation at tt, so it would stop shielding px. With the cascode gate held by an ideal source in the sweep (XMpr back on vr), the top slice comes back to 12.4 uA only with the gate at 1.25 V or more at -40 C. There the cascode has left saturation at that crossing, and at tt it would keep under 0.1 V, so it would no longer shield px where the ripple row is judged. Taken from XMpr through a resistor, that gate voltage also starves XMpr and moves vr. None of these restores the cold crossing, so none went to the ring bench.
+
+The third item of the list above, a MIM from vtm and vtx to vss, was not tried. The converter's own path through px is the one to close, and a MIM on vtx would have to be large enough to add to the oscillator's lag, which costs phase margin.
+
+A way to meet ripple_tie without the cost at the cold crossing would be a cascode whose drain voltage on XMib is set at every corner rather than from vr, or a steering centre re-fitted with the cascode in place. Neither was tried.
+
+### The kept circuit
+
+The kept converter (commit a67e95c on main, with the clock gate and its pin on clk as in the top) was run on the extracted ring as follows.
+
+| run | corner | figures |
+|---|---|---|
+| ripple bench, build/lead/ripple_tt2 | tt_025C_1v80 | TIE at clk 7.04 ps (ring outputs 7.58 ps), fm_error_pct 16.4 %, worst at 300 MHz where the model reads 16 % low; ring gain 0.053, 0.067, 0.222 and 0.433 %/% at 10, 30, 100 and 300 MHz |
+| ring bench, build/lead/ring_tt and build/lead/ring_ff | tt_025C_1v80, ff_n40C_1v89 and their crossing rows | every binding ring row held; Kvco max/min 1.222 at tt and 1.209 at ff, 1.256 at ff, 125 C and 1.71 V |
+| model bench, build/lead/model_ff | ff_n40C_1v89 | bandwidth 1.91 to 2.36 MHz, phase margin 57.6 degrees, step agreement 3.4 %, relock 9.1 us |
+
+The ripple bench at tt took 42 minutes beside three other benches, most of it in the new supply-ramp run. The ripple bench at ss_125C_1v71 and the model bench at tt_025C_1v80 and ss_125C_1v71 were not run on the kept circuit before the clean-clone CI run.
+
 ## Model prediction from the DC gains (design, unmet)
 
 The model's frequency-modulation prediction uses the gains as the parameter file defines them, measured in the same bench run (the DC row of the table above). It reads 66 to 95 % under the transistors at every ripple frequency and corner, and fm_error_pct is 94.6, 92.0 and 89.8 % at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89, worst at 30 MHz each time. The cause is the ring gain above. The same model with the gains fitted at each ripple frequency in the same runs agrees within 3.5 % at tt, 17.0 % at ss and 13.7 % at ff (printed as fm_error_fitted_gains_pct). That shows that the cycle averaging holds and that nearly all of the miss is the gain. The model needs either a ring whose gain is flat with frequency or a supply gain measured at the ripple frequencies.
