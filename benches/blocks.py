@@ -1110,6 +1110,18 @@ def converter_load(corner, band, vctrl):
     return values["vctrl_load_f"]
 
 
+def detector_and_pump(code, vdd, bias_enable):
+    """Bias, detector and pump at a trim code, the pump's output held at mid-window."""
+    return [
+        f"Xbias vdd 0 {bias_enable} 0 0 ibias_v2i ibias_buf iref vref bias",
+        *bias_loads(),
+        *code_lines("t", code, 5, vdd),
+        "Xpfd vdd 0 en ref fb up upb dn dnb pfd",
+        "Xcp vdd 0 en iref up upb dn dnb t0 t1 t2 t3 t4 out cp",
+        "Vhold out 0 " + f"{MID:g}",
+    ]
+
+
 def detector_pulse(corner, code):
     """Reset pulse of the detector with ref and fb aligned, loaded by the pump."""
     vdd = corner.vdd
@@ -1125,12 +1137,7 @@ def detector_pulse(corner, code):
         "Venin eni 0 pulse(0 {vdd} 0.5n 100p 100p 1 2)",
         f"Ren eni en {SOURCE_OHM}",
         "Vbias_en bias_en 0 {vdd}",
-        "Xbias vdd 0 bias_en 0 0 ibias_v2i ibias_buf iref vref bias",
-        *bias_loads(),
-        *code_lines("t", code, 5, vdd),
-        "Xpfd vdd 0 en ref fb up upb dn dnb pfd",
-        "Xcp vdd 0 en iref up upb dn dnb t0 t1 t2 t3 t4 out cp",
-        "Vhold out 0 " + f"{MID:g}",
+        *detector_and_pump(code, vdd, "bias_en"),
         ".options method=trap",
         ".control",
         "set num_threads=1",
@@ -1146,7 +1153,7 @@ def detector_pulse(corner, code):
 
 
 # The pump's charge per detector pulse grows more slowly than its DC current: at
-# ss_125C_1v71 the down source gave 6 % less while it switched, which the model must
+# ss_125C_1v71 the down source gave 5 % less while it switched, which the model must
 # carry. Each pulse is one reference period with fb moved by its offset, and the charge
 # difference between a short and a long offset cancels the reset pulse.
 PULSE_OFFSETS = (0.0, 1e-9, 4e-9, -1e-9, -4e-9)
@@ -1170,12 +1177,7 @@ def pump_pulses(corner, code):
         f"Rref refi ref {SOURCE_OHM}",
         f"Rfb fbi fb {SOURCE_OHM}",
         "Ven en 0 {vdd}",
-        "Xbias vdd 0 en 0 0 ibias_v2i ibias_buf iref vref bias",
-        *bias_loads(),
-        *code_lines("t", code, 5, vdd),
-        "Xpfd vdd 0 en ref fb up upb dn dnb pfd",
-        "Xcp vdd 0 en iref up upb dn dnb t0 t1 t2 t3 t4 out cp",
-        "Vhold out 0 " + f"{MID:g}",
+        *detector_and_pump(code, vdd, "en"),
         ".options method=trap",
         ".control",
         "set num_threads=1",
