@@ -155,7 +155,7 @@ Each bench is a plain ngspice deck or a Python command bench under benches/, wit
 | flow | Python (OpenROAD flow) | pll_ctrl | the controller through the stock sky130hd flow: route and antenna violations, setup and hold slack at the slow and fast views and at both crossings, area, cells | 17 to 20 min on 2 cores, no corner |
 | clkgate | deck | clkgate | shortest pulses at the gated clock against the ungated one with the enable stepped through a clock period at 1.2 GHz, pulse count, delay, power | under a minute alone |
 | spur | Python | all but clkgate | reference spur at the band, gain, lock voltage and trim that the loop takes | 6 to 7 min alone, the same a mismatch sample |
-| ripple | Python | bias, v2i, ring, outbuf, divider, lpf | time interval error under 20 mV of supply ripple at 100 MHz, cycle-to-cycle jitter at 10 to 300 MHz against the model | 12 to 15 min alone on the schematic ring, over 20 min in a sign-off run |
+| ripple | Python | bias, v2i, ring, outbuf, divider, lpf | time interval error under 20 mV of supply ripple at 100 MHz, cycle-to-cycle jitter at 10 to 300 MHz against the model | 42 min at tt_025C_1v80 beside three other benches; over 90 min a corner with the three corners side by side in a sign-off run |
 | logic | Python (cocotb on Icarus) | pll_ctrl | self-checking controller bench around the model, reset test | 3 to 4 min, no corner |
 | model | Python | all nine | block parameters with the oscillator's lag, the model's figures, relock through the RTL, settling run, ten transistor cycles | 38 to 40 min, 17 to 24 min alone |
 | loop | Python | all nine | whole transistor loop at 1000 MHz from the preset path, at tt_025C_1v80 | 65 min |
@@ -193,7 +193,7 @@ make deps test
 | `make flow` | the controller through the stock OpenROAD flow, with its slack and violations | 17 to 20 min |
 | `make aggressor` | aggressor bench at the three corners, outside CI | about 60 min |
 | `make bench BENCH=name CORNER=c` | any bench at one corner | see the bench table |
-| `make signoff` | `signoff run` on every configuration in signoff/ | about 90 min on 8 cores |
+| `make signoff` | `signoff run` on every configuration in signoff/ | over two hours on 8 cores |
 | `make test` | pytest (measurement code, model, controller's relock runner, the flow's report readers) | 40 s |
 | `make plots` | redraws the datasheet plots from the latest ring, loop and model runs | seconds |
 
