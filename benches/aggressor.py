@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 from armoredring import jitter, model, spicedata  # noqa: E402
 from benches import blocks, ring, ripple  # noqa: E402
 
-CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+sys.path.insert(0, str(ROOT / "sizing"))
+from gmid import kit_path  # noqa: E402
 
 # Each aggressor steps up by 4, the ratio that the kit's own sizes offer from inv_1 to
 # inv_16, its largest inverter. 2 pF is some 140 times inv_16's input, so the last stage
@@ -59,13 +60,7 @@ class AggressorError(RuntimeError):
 # decks
 
 def cell_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise AggressorError("PDK_ROOT is not set")
-    path = Path(root) / CELLS
-    if not path.is_file():
-        raise AggressorError(f"{path}: no such file")
-    return path
+    return Path(kit_path("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice"))
 
 
 def on_chip(lines, vdd):

@@ -12,6 +12,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))
+from gmid import kit_path  # noqa: E402
+
 HERE = ROOT / "flow"
 SEED = 7
 CORES = 2
@@ -19,7 +22,6 @@ TOOLS = ("make", "yosys", "openroad", "klayout")
 
 # The flow repairs the two corners. The crossings of the ranges (ss cold, ff hot) are
 # timed too, one view a session like the corners, and printed beside them.
-KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 VIEWS = {
     "slow": "ss_100C_1v60",
     "fast": "ff_n40C_1v95",
@@ -126,11 +128,8 @@ def main():
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         raise FlowError("not on PATH: " + ", ".join(missing))
-    libs = {corner: Path(os.environ["PDK_ROOT"]) / KIT_LIB.format(view)
+    libs = {corner: Path(kit_path("libs.ref", "sky130_fd_sc_hd", "lib", f"sky130_fd_sc_hd__{view}.lib"))
             for corner, view in VIEWS.items()}
-    for lib in libs.values():
-        if not lib.is_file():
-            raise FlowError(f"missing Liberty {lib}")
 
     # run-time copy of the design
     folder = run_folder(args.folder)
