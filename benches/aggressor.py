@@ -119,7 +119,8 @@ def aggressor_lines(vdd, running):
 
 
 def deck(corner, title, band, vctrl, running, start):
-    lines = on_chip(ripple.deck(corner, title, band, vctrl, ripple.TIE_HZ, 0.0, start), corner.vdd)
+    lines = on_chip(ripple.deck(corner, title, band, vctrl, ripple.TIE_HZ, 0.0, start, whole_divider=True),
+                    corner.vdd)
     return [*lines, f".include {cell_library()}", *aggressor_lines(corner.vdd, running)]
 
 

@@ -89,6 +89,14 @@ TRANSFER_TAU = (0.2e-9, 250e-9)
 SEPARATION = 1.5
 REFINED_STARTS = 16
 
+# The divider as its clock sees it: its clock buffer from spice/divider.spice, with the
+# ten flops' clock gates on ck as the 90 fF that the divider's comment gives them. Where
+# the supply is an ideal source, the rest of the divider reaches the ring and buffer
+# through nothing, while its TSPC nodes cost a transient run about three times the time
+# (10 ns of the ripple deck at tt_025C_1v80: 63 s with the whole divider and 22 s with
+# its input stage; clk's period agreed within 1 ppm and its edges within 2 fs).
+DIVIDER_CK_LOAD = 90e-15
+
 # nodes that a source drives in the ripple bench's circuit, left out of a snapshot
 DRIVEN = {"vdd", "en", "b0", "b1", "b2", "b3", "n0", "n1", "n2", "n3", "n4", "rst", "preset", "psel0", "psel1"}
 
@@ -524,6 +532,23 @@ def bias_loads():
 
 # oscillator
 
+def divider_input(supply):
+    """The divider's clock input stage on clk, from supply, with its flops as a load."""
+    stage = []
+    for line in (ROOT / "spice" / "divider.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("xck0", "xck1"):
+            nodes = {"clk": "clk", "ckb": "divider_ckb", "ck": "divider_ck", "vdd": supply, "vss": "0"}
+            try:
+                stage.append(" ".join([f"Xdivider_{words[0][1:].lower()}", *(nodes[w] for w in words[1:5]),
+                                       *words[5:]]))
+            except KeyError as error:
+                raise BlocksError(f"spice/divider.spice: '{line}' has an unknown node {error}") from None
+    if len(stage) != 2:
+        raise BlocksError(f"spice/divider.spice: found {len(stage)} of the two clock buffer lines Xck0 and Xck1")
+    return stage + [f"Cdivider_ck divider_ck 0 {DIVIDER_CK_LOAD:g}"]
+
+
 class Oscillator:
     """The ring bench's sweep, with the top's wire loads and, at the lock point, the divider.
 
@@ -533,6 +558,7 @@ class Oscillator:
     need source stepping, and it took a table point from 1.2 to 4.6 s, so the tables
     run with the buffer's clock-pin load alone and the lock point runs with the
     divider. The notes give the frequency that the divider moves at the lock point.
+    Transient runs that time the ring take the divider's input stage alone ("input").
     vctrl comes straight from a source, because the converter's input draws no DC
     current, so the filter's R would move no point of a static table.
     """
@@ -545,7 +571,8 @@ class Oscillator:
                    "Xdivider vdd 0 clk n0 n1 n2 n3 n4 rst fb divider",
                    f"Cfb fb 0 {FB_LOAD:g}"]
         self.netlists = {}
-        for name, lines in (("wires", wires), ("divider", wires + divider)):
+        for name, lines in (("wires", wires), ("divider", wires + divider),
+                            ("input", wires + divider_input("vdd"))):
             path = corner.folder / f"oscillator_{name}.spice"
             path.write_text("\n".join([f".include {corner.netlist}", *lines]) + "\n")
             self.netlists[name] = str(path)
@@ -644,7 +671,7 @@ def oscillator_lag(corner, oscillator, band, vctrl):
     lines = [
         "oscillator lag behind a vctrl step",
         f".include {corner.header}",
-        f".include {oscillator.netlists['divider']}",
+        f".include {oscillator.netlists['input']}",
         "Vdd vdd 0 {vdd}",
         f"Vctrl vctrl_source 0 PWL(0 {low:.6g} {up:.6e} {low:.6g} {up + LAG_EDGE:.6e} {high:.6g} "
         f"{down:.6e} {high:.6g} {down + LAG_EDGE:.6e} {low:.6g})",
@@ -706,12 +733,9 @@ def buffer_delay(corner, band, vctrl, f_lock):
         "Xv2i vdd 0 vctrl ibias_v2i vtm vtx v2i",
         "Xring vdd 0 vtm vtx b0 b1 b2 b3 op on ring",
         "Xbuf vbuf 0 op on ibias_buf clk outbuf",
-        *[f"Vdivide_n{k} n{k} 0 {vdd * ((LOCK_DIVIDE >> k) & 1):g}" for k in range(5)],
-        "Vdivide_rst rst 0 0",
-        "Xdivider vbuf 0 clk n0 n1 n2 n3 n4 rst fb divider",
+        *divider_input("vbuf"),
         "Xclkgate vbuf 0 clk en clk_out clkgate",
         f"Cpin clk_out 0 {PIN_LOAD:g}",
-        f"Cfb fb 0 {FB_LOAD:g}",
         *[f"Cw_{net} {net} 0 {value:g}" for net, value in TOP_LOADS.items()],
         ".ic v(xring.n1p)={vdd-0.45} v(xring.n1n)={vdd-0.15} v(xring.n2p)={vdd-0.3}"
         " v(xring.n2n)={vdd-0.3} v(op)={vdd-0.15} v(on)={vdd-0.45}",
@@ -750,16 +774,21 @@ def top_wire_loads(nets):
     return loads
 
 
-def ripple_circuit(corner, band, vctrl, start):
+def ripple_circuit(corner, band, vctrl, start, whole_divider=False):
     """Open-loop oscillator of the ripple bench: bias, the filter holding vctrl, converter,
     ring, buffer and divider, with the top's wire loads, but no supply source.
 
     start maps nodes to voltages taken from a settled run; with None the ring is kicked
-    from a fixed state and vctrl set on the filter's capacitors.
+    from a fixed state and vctrl set on the filter's capacitors. The divider is its input
+    stage alone, which is all of it that an ideal supply lets reach the ring and buffer;
+    a deck whose supply has an impedance asks for the whole divider, whose current
+    then moves the rail.
     """
     vdd = corner.vdd
-    loads = top_wire_loads(["ibias_v2i", "ibias_buf", "iref", "vref", "vtm", "vtx", "op", "on", "clk", "fb",
-                            "vctrl"])
+    nets = ["ibias_v2i", "ibias_buf", "iref", "vref", "vtm", "vtx", "op", "on", "clk", "vctrl"]
+    loads = top_wire_loads(nets + ["fb"] if whole_divider else nets)
+    divider = (["Xdivider vdd 0 clk n0 n1 n2 n3 n4 rst fb divider", f"Cfb fb 0 {FB_LOAD:g}"] if whole_divider
+               else divider_input("vdd"))
     lines = [
         "Ven en 0 {vdd}",
         "Vpsel0 psel0 0 0",
@@ -775,8 +804,7 @@ def ripple_circuit(corner, band, vctrl, start):
         "Xv2i vdd 0 vctrl ibias_v2i vtm vtx v2i",
         "Xring vdd 0 vtm vtx b0 b1 b2 b3 op on ring",
         "Xbuf vdd 0 op on ibias_buf clk outbuf",
-        "Xdivider vdd 0 clk n0 n1 n2 n3 n4 rst fb divider",
-        f"Cfb fb 0 {FB_LOAD:g}",
+        *divider,
         "Xclkgate vdd 0 clk en clk_out clkgate",
         f"Cpin clk_out 0 {PIN_LOAD:g}",
         *[f"Cw_{net} {net} 0 {value}" for net, value in loads.items()],
@@ -1209,7 +1237,7 @@ def pulsed_currents(charges):
 
 # the whole corner
 
-def measure(env, notes=None):
+def measure(env, notes=None, loop_only=False):
     """The parameter file's contents at the corner that env names.
 
     notes, if given, is filled with what was found on the way (bands in use,
@@ -1217,6 +1245,10 @@ def measure(env, notes=None):
     measurements run in two stages of up to WORKERS ngspice runs at once, each
     run on one thread: what needs only the band picks beside the tuning curves
     and lock point, then what needs the lock point.
+
+    loop_only leaves out what the loop's step response does not read (the other
+    temperature's table, the ring's supply gain and noise, the buffer's delay), for a
+    bench that runs the loop alone; the result then fails the parameter file's check.
     """
     from armoredring import model
 
@@ -1282,15 +1314,21 @@ def measure(env, notes=None):
                                       corner.folder / "ringnoise", corner.vdd, band, vlock)
             return gain, pull, ring_noise
 
-        def buffer_and_load():
-            delay = corner.timed("buffer", buffer_delay, corner, band, vlock, flock)
-            lag = corner.timed("lag", oscillator_lag, corner, oscillator, band, vlock)
-            return delay, lag, corner.timed("converter", converter_load, corner, band, vlock)
+        def lag_and_load():
+            return (corner.timed("lag", oscillator_lag, corner, oscillator, band, vlock),
+                    corner.timed("converter", converter_load, corner, band, vlock))
 
-        others, locked, buffered = (pool.submit(work) for work in (other_table, at_lock, buffer_and_load))
-        data["bands_other_temp"], other_used, scale = others.result()
-        data["ring_supply_gain"], divider_ppm, data["ring_noise"] = locked.result()
-        (data["buffer_delay_s_per_v"], delays), (data["oscillator_lag_s"], lags), load = buffered.result()
+        def buffer_and_load():
+            return corner.timed("buffer", buffer_delay, corner, band, vlock, flock), *lag_and_load()
+
+        if loop_only:
+            (data["oscillator_lag_s"], lags), load = pool.submit(lag_and_load).result()
+            other_used, scale, divider_ppm, delays = set(), float("nan"), float("nan"), []
+        else:
+            others, locked, buffered = (pool.submit(work) for work in (other_table, at_lock, buffer_and_load))
+            data["bands_other_temp"], other_used, scale = others.result()
+            data["ring_supply_gain"], divider_ppm, data["ring_noise"] = locked.result()
+            (data["buffer_delay_s_per_v"], delays), (data["oscillator_lag_s"], lags), load = buffered.result()
         levels, (up, down, worst, worst_mid), (white, flicker), (r, c1, c2), (pulse, widths), pulsed = charged.result()
 
     data["preset_levels_v"] = levels

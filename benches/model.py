@@ -448,15 +448,24 @@ def free_run_edges(env, choice, divide, start=None):
 
 # block parameters and the model
 
-def measure_parameters(env):
-    """Block measurements at this corner into params.json, checked by the loader."""
+def measure_parameters(env, loop_only=False):
+    """Block measurements at this corner into params.json, checked by the loader.
+
+    loop_only measures what the loop's step response reads and no more, into
+    params_loop.json, which the loader's check would refuse as incomplete.
+    """
     notes = {}
     started = time.monotonic()
-    data = blocks.measure(os.environ, notes)
+    data = blocks.measure(os.environ, notes, loop_only=loop_only)
     wall = time.monotonic() - started
     for piece, seconds in notes.get("seconds", {}).items():
         print(f"# block measurement, {piece}: {seconds:.0f} s")
     print(f"# block measurement: {wall:.0f} s wall time in all")
+    if loop_only:
+        (env["dir"] / "params_loop.json").write_text(json_text(data))
+        print("# block measurement for the loop alone: no other temperature's table, ring supply gain, "
+              "ring noise or buffer delay (params_loop.json, unchecked)")
+        return data, False
     path = env["dir"] / "params.json"
     try:
         params_module.dump(data, path)
@@ -794,7 +803,7 @@ def main(argv):
         raise BenchError("usage: model.py model|loop")
     started = time.monotonic()
     env = environment()
-    params, complete = measure_parameters(env)
+    params, complete = measure_parameters(env, loop_only=argv[1] == "loop")
     if argv[1] == "model":
         result = model_figures(env, params, complete)
         relock_figure(env, complete)

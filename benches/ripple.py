@@ -72,7 +72,7 @@ def lock_point(corner, oscillator):
 
 # decks
 
-def deck(corner, title, band, vctrl, fm_hz, amplitude, start):
+def deck(corner, title, band, vctrl, fm_hz, amplitude, start, whole_divider=False):
     vdd = corner.vdd
     supply = f"sin({vdd:.6g} {amplitude:.6g} {fm_hz:.6g} 0 0 0)" if amplitude else f"{vdd:.6g}"
     return [
@@ -80,7 +80,7 @@ def deck(corner, title, band, vctrl, fm_hz, amplitude, start):
         f".include {corner.header}",
         f".include {corner.netlist}",
         f"Vdd vdd 0 {supply}",
-        *blocks.ripple_circuit(corner, band, vctrl, start),
+        *blocks.ripple_circuit(corner, band, vctrl, start, whole_divider),
     ]
 
 
