@@ -29,6 +29,10 @@ COUNT_S = 160e-9
 # placeholder for the lpf's transmission gate. It is small against R, so R*C1 sets the settling.
 PRESET_SWITCH_OHM = 500.0
 
+# Below this |1 + lam tau| a filter mode and the oscillator's lag are taken as equal:
+# the general form would divide a cancelling difference by it.
+RESONANT_SHARE = 1e-6
+
 
 class ModelError(ValueError):
     pass
@@ -237,33 +241,43 @@ class _Segment:
         return self.b * total
 
     def _terms(self, tau):
-        """vctrl as C + R t + sum of E exp(lam t), each E scaled for a pole of tau behind it."""
+        """vctrl as C + R t + sum of E exp(lam t), each E scaled for a pole of tau behind it.
+
+        A mode whose rate equals the pole's (lam tau = -1) has no such scaling, and is
+        returned apart: through the pole it gives E (t / tau) exp(-t / tau).
+        """
         level = self.b * sum(self.const)
         slope = self.b * sum(self.ramp)
-        terms = []
+        terms, resonant = [], []
         for e, lam in zip(self.exp, self.lam):
             if e:
                 gain = 1 + lam * tau
-                if abs(gain) < 1e-9:
-                    gain = 1e-9
-                terms.append((self.b * e / gain, lam))
-        return level, slope, terms
+                if abs(gain) < RESONANT_SHARE:
+                    resonant.append(self.b * e)
+                else:
+                    terms.append((self.b * e / gain, lam))
+        return level, slope, terms, resonant
 
     def lagged(self, t, start, tau):
         """vctrl through one pole of tau, from start at the segment's beginning."""
-        level, slope, terms = self._terms(tau)
+        level, slope, terms, resonant = self._terms(tau)
         decay = math.exp(-t / tau)
         value = start * decay + level * (1 - decay) + slope * (t - tau * (1 - decay))
         for amplitude, lam in terms:
             value += amplitude * (math.exp(lam * t) - decay)
+        for amplitude in resonant:
+            value += amplitude * (t / tau) * decay
         return value
 
     def lagged_integral(self, t, start, tau):
-        level, slope, terms = self._terms(tau)
+        level, slope, terms, resonant = self._terms(tau)
+        decay = math.exp(-t / tau)
         rise = -math.expm1(-t / tau)
         total = start * tau * rise + level * (t - tau * rise) + slope * (t * t / 2 - tau * t + tau * tau * rise)
         for amplitude, lam in terms:
             total += amplitude * (math.expm1(lam * t) / lam - tau * rise)
+        for amplitude in resonant:
+            total += amplitude * tau * (rise - (t / tau) * decay)
         return total
 
 

@@ -549,6 +549,28 @@ def test_lagged_control_against_integrated_pole(typical):
     assert segment.lagged(0.0, start, tau) == pytest.approx(start, abs=1e-12)
 
 
+def test_lagged_control_with_the_pole_on_a_filter_mode(typical):
+    # the lag equal to a filter mode's time constant, exactly and a hair either side
+    segment = model._Filter(typical).segment(0.90, 0.93, 36e-6, False, 0.925)
+    lam = min(lam for lam in segment.lam if lam < 0)
+    tau, start, stop = -1 / lam, 0.95, 3 / -lam
+    t = np.linspace(0, stop, 300001)
+    level = np.empty_like(t)
+    level[0] = start
+    for k in range(1, t.size):
+        dt = t[k] - t[k - 1]
+        drive = segment.vctrl(0.5 * (t[k] + t[k - 1]))
+        level[k] = drive + (level[k - 1] - drive) * math.exp(-dt / tau)
+    assert segment.lagged(stop, start, tau) == pytest.approx(level[-1], abs=1e-7)
+    assert segment.lagged_integral(stop, start, tau) == pytest.approx(np.trapezoid(level, t), rel=1e-7)
+
+    # the general form just outside the threshold meets the exact one on a straight line
+    for read in (segment.lagged, segment.lagged_integral):
+        sides = [read(stop, start, tau * (1 + share)) for share in (-2e-6, 2e-6)]
+        assert read(stop, start, tau) == pytest.approx(sum(sides) / 2, rel=1e-9)
+        assert read(stop, start, tau * (1 + 1e-7)) == pytest.approx(read(stop, start, tau), rel=1e-6)
+
+
 # ripple at clk: the ring's frequency modulation and the buffer's delay
 
 def clock_edges(f0, swing_hz, fm, delay_s_per_v, ripple, count):
