@@ -865,8 +865,11 @@ def ripple_clock_jitter(params, f0_hz, ripple_v, fm_hz):
 
 # figures
 
-def loop_rows(params):
-    """One row a value of N from 10 to 20 at this corner, with the corner's own table."""
+def loop_rows(params, jitter=True):
+    """One row a value of N from 10 to 20 at this corner, with the corner's own table.
+
+    Without jitter the rows leave out the noise estimate, which needs the ring's noise.
+    """
     rows = []
     for n in range(N_MIN, N_MAX + 1):
         point = operating_point(params, n)
@@ -877,14 +880,31 @@ def loop_rows(params):
         except ModelError:
             f_s, margin_s = math.nan, math.nan
         window = [crossover(params, n, icp, k) for k in point["kvco_window_hz_v"]]
-        jitter = jitter_estimate(params, point)
         rows.append({
             **point, "crossover_hz": f_c, "margin_deg": margin,
             "sampled_crossover_hz": f_s, "sampled_margin_deg": margin_s,
             "window_crossover_hz": [w[0] for w in window], "window_margin_deg": [w[1] for w in window],
-            "jitter_s": jitter,
         })
+        if jitter:
+            rows[-1]["jitter_s"] = jitter_estimate(params, point)
     return rows
+
+
+def loop_figures(rows):
+    """Bandwidth and phase margin over every N (model)."""
+    lock_bw = [row["crossover_hz"] for row in rows]
+    all_bw = lock_bw + [f for row in rows for f in row["window_crossover_hz"]]
+    lock_pm = [row["margin_deg"] for row in rows]
+    all_pm = lock_pm + [m for row in rows for m in row["window_margin_deg"]]
+    return {
+        "bw_min_mhz": min(all_bw) / 1e6,
+        "bw_max_mhz": max(all_bw) / 1e6,
+        "pm_min_deg": min(all_pm),
+        "bw_lock_min_mhz": min(lock_bw) / 1e6,
+        "bw_lock_max_mhz": max(lock_bw) / 1e6,
+        "pm_lock_min_deg": min(lock_pm),
+        "pm_sampled_min_deg": float(np.min([row["sampled_margin_deg"] for row in rows])),
+    }
 
 
 def figures(params, rows=None):
@@ -895,25 +915,15 @@ def figures(params, rows=None):
     The *_lock figures hold the lock voltage alone, and the sampled margin is printed beside.
     """
     rows = loop_rows(params) if rows is None else rows
-    lock_bw = [row["crossover_hz"] for row in rows]
-    all_bw = lock_bw + [f for row in rows for f in row["window_crossover_hz"]]
-    lock_pm = [row["margin_deg"] for row in rows]
-    all_pm = lock_pm + [m for row in rows for m in row["window_margin_deg"]]
     worst = max(rows, key=lambda row: row["jitter_s"]["total"])
     at_20 = next(row for row in rows if row["n"] == N_MAX)
 
-    result = {
-        "bw_min_mhz": min(all_bw) / 1e6,
-        "bw_max_mhz": max(all_bw) / 1e6,
-        "pm_min_deg": min(all_pm),
-        "bw_lock_min_mhz": min(lock_bw) / 1e6,
-        "bw_lock_max_mhz": max(lock_bw) / 1e6,
-        "pm_lock_min_deg": min(lock_pm),
-        "pm_sampled_min_deg": float(np.min([row["sampled_margin_deg"] for row in rows])),
+    result = loop_figures(rows)
+    result.update({
         "rj_rms_ps": worst["jitter_s"]["total"] * 1e12,
         "rj_worst_n": worst["n"],
         "rj_n20_ps": at_20["jitter_s"]["total"] * 1e12,
-    }
+    })
     for name in SOURCES:
         result[f"rj_{name}_ps"] = worst["jitter_s"][name] * 1e12
     return result

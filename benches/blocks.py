@@ -1237,7 +1237,7 @@ def pulsed_currents(charges):
 
 # the whole corner
 
-def measure(env, notes=None, loop_only=False):
+def measure(env, notes=None, loop_only=False, loop_check=None):
     """The parameter file's contents at the corner that env names.
 
     notes, if given, is filled with what was found on the way (bands in use,
@@ -1249,6 +1249,9 @@ def measure(env, notes=None, loop_only=False):
     loop_only leaves out what the loop's step response does not read (the other
     temperature's table, the ring's supply gain and noise, the buffer's delay), for a
     bench that runs the loop alone; the result then fails the parameter file's check.
+    loop_check, if given, takes the entries that the loop's figures read and returns
+    what misses; if anything does, the rest is left out in the same way, and notes
+    holds the misses under loop_misses.
     """
     from armoredring import model
 
@@ -1318,29 +1321,40 @@ def measure(env, notes=None, loop_only=False):
             return (corner.timed("lag", oscillator_lag, corner, oscillator, band, vlock),
                     corner.timed("converter", converter_load, corner, band, vlock))
 
-        def buffer_and_load():
-            return corner.timed("buffer", buffer_delay, corner, band, vlock, flock), *lag_and_load()
+        def loop_entries():
+            (data["oscillator_lag_s"], lags), load = lagged.result()
+            levels, (up, down, worst, worst_mid), (white, flicker), (r, c1, c2), (pulse, widths), pulsed = \
+                charged.result()
+            data["preset_levels_v"] = levels
+            data["pump"] = {"icp_up_a": up, "icp_down_a": down, "mismatch_pct": worst[2],
+                            "noise_white_a2_hz": white, "noise_flicker_a2": flicker,
+                            "pulse_ratio_up": pulsed[0] / up[trim], "pulse_ratio_down": pulsed[1] / down[trim]}
+            data["filter"] = {"r_ohm": r, "c1_f": c1, "c2_f": c2, "vctrl_load_f": load}
+            data["pfd"] = {"reset_pulse_s": pulse}
+            return lags, worst, worst_mid, widths
 
-        if loop_only:
-            (data["oscillator_lag_s"], lags), load = pool.submit(lag_and_load).result()
+        # The loop's figures need the lock point's lag beside the pump and filter; with a
+        # check given, the rest waits for them, so that a loop already out of its window
+        # costs no noise, other-temperature or buffer runs.
+        lagged = pool.submit(lag_and_load)
+        misses = []
+        if loop_check is not None:
+            loop_entries()
+            misses = loop_check(data)
+        if loop_only or misses:
             other_used, scale, divider_ppm, delays = set(), float("nan"), float("nan"), []
         else:
-            others, locked, buffered = (pool.submit(work) for work in (other_table, at_lock, buffer_and_load))
+            others, locked = pool.submit(other_table), pool.submit(at_lock)
+            buffered = pool.submit(corner.timed, "buffer", buffer_delay, corner, band, vlock, flock)
             data["bands_other_temp"], other_used, scale = others.result()
             data["ring_supply_gain"], divider_ppm, data["ring_noise"] = locked.result()
-            (data["buffer_delay_s_per_v"], delays), (data["oscillator_lag_s"], lags), load = buffered.result()
-        levels, (up, down, worst, worst_mid), (white, flicker), (r, c1, c2), (pulse, widths), pulsed = charged.result()
-
-    data["preset_levels_v"] = levels
-    data["pump"] = {"icp_up_a": up, "icp_down_a": down, "mismatch_pct": worst[2],
-                    "noise_white_a2_hz": white, "noise_flicker_a2": flicker,
-                    "pulse_ratio_up": pulsed[0] / up[trim], "pulse_ratio_down": pulsed[1] / down[trim]}
-    data["filter"] = {"r_ohm": r, "c1_f": c1, "c2_f": c2, "vctrl_load_f": load}
-    data["pfd"] = {"reset_pulse_s": pulse}
+            data["buffer_delay_s_per_v"], delays = buffered.result()
+        lags, worst, worst_mid, widths = loop_entries()
 
     if notes is None:
         return data
     notes.update({
+        "loop_misses": misses,
         "cal_fail": [n for n in DIVIDES if n not in picks],
         "bands_in_use": sorted(used),
         "bands_in_use_other_temp": sorted(other_used),

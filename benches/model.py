@@ -448,19 +448,27 @@ def free_run_edges(env, choice, divide, start=None):
 
 # block parameters and the model
 
-def measure_parameters(env, loop_only=False):
+def measure_parameters(env, loop_only=False, loop_check=None):
     """Block measurements at this corner into params.json, checked by the loader.
 
     loop_only measures what the loop's step response reads and no more, into
-    params_loop.json, which the loader's check would refuse as incomplete.
+    params_loop.json, which the loader's check would refuse as incomplete. loop_check
+    goes to blocks.measure; what it found missed is printed, and nothing after it is
+    measured.
     """
     notes = {}
     started = time.monotonic()
-    data = blocks.measure(os.environ, notes, loop_only=loop_only)
+    data = blocks.measure(os.environ, notes, loop_only=loop_only, loop_check=loop_check)
     wall = time.monotonic() - started
     for piece, seconds in notes.get("seconds", {}).items():
         print(f"# block measurement, {piece}: {seconds:.0f} s")
     print(f"# block measurement: {wall:.0f} s wall time in all")
+    if notes.get("loop_misses"):
+        (env["dir"] / "params_incomplete.json").write_text(json_text(data))
+        print("# the model's loop misses its window before the ring's noise, the other temperature's "
+              "table and the buffer are measured, so they and every run after them are left out: "
+              + "; ".join(notes["loop_misses"]))
+        return data, False
     if loop_only:
         (env["dir"] / "params_loop.json").write_text(json_text(data))
         print("# block measurement for the loop alone: no other temperature's table, ring supply gain, "
@@ -514,6 +522,23 @@ def loop_window(path=LIMITS):
     if missing:
         raise BenchError(f"{path} has no row on model.{', model.'.join(missing)}")
     return window
+
+
+class EarlyLoopCheck:
+    """blocks.measure's check: the model's bandwidth and margin from the entries measured so far."""
+
+    def __init__(self, window):
+        self.window = window
+        self.misses = []
+
+    def __call__(self, data):
+        result = model.loop_figures(model.loop_rows(data, jitter=False))
+        self.misses = loop_misses(result, self.window)
+        if self.misses:
+            print("# model's loop, from the tuning table, pump, filter, detector and lag alone")
+            for name in LOOP_FIGURES:
+                print(f"{name} = {result[name]:.6g}")
+        return self.misses
 
 
 def loop_misses(result, window):
@@ -803,23 +828,26 @@ def main(argv):
         raise BenchError("usage: model.py model|loop")
     started = time.monotonic()
     env = environment()
-    params, complete = measure_parameters(env, loop_only=argv[1] == "loop")
-    if argv[1] == "model":
-        result = model_figures(env, params, complete)
-        relock_figure(env, complete)
-
-        # A loop that the model already shows out of its window is not worth 15 minutes
-        # of transistor runs, so its settling and cycle rows go unmeasured and fail.
-        misses = loop_misses(result, loop_window()) if result else []
-        if misses:
-            print("# settling run and ten transistor cycles not run, because the model's loop misses: "
-                  + "; ".join(misses))
-            failures = []
-        else:
-            failures = model_bench(env, params)
-    else:
+    failures = []
+    if argv[1] == "loop":
+        params, _ = measure_parameters(env, loop_only=True)
         whole_loop(env, params)
-        failures = []
+    else:
+        window = loop_window()
+        early = EarlyLoopCheck(window)
+        params, complete = measure_parameters(env, loop_check=early)
+        if not early.misses:
+            result = model_figures(env, params, complete)
+            relock_figure(env, complete)
+
+            # A loop that the model already shows out of its window is not worth 15 minutes
+            # of transistor runs, so its settling and cycle rows go unmeasured and fail.
+            misses = loop_misses(result, window) if result else []
+            if misses:
+                print("# settling run and ten transistor cycles not run, because the model's loop misses: "
+                      + "; ".join(misses))
+            else:
+                failures = model_bench(env, params)
     print(f"# {env['corner']}: {time.monotonic() - started:.0f} s wall time")
     for failure in failures:
         print(f"model bench: {failure}", file=sys.stderr)

@@ -533,10 +533,8 @@ def test_choose_trims_from_counts_at_the_worse_phase(typical):
         model.counted_trim(10, 568e6, 430e6)
 
 
-def test_lagged_control_against_integrated_pole(typical):
-    # a pump-on segment of the filter, its vctrl through a 6.5 ns pole by small Euler steps
-    segment = model._Filter(typical).segment(0.90, 0.93, 36e-6, False, 0.925)
-    tau, start, stop = 6.5e-9, 0.95, 30e-9
+def stepped_through_pole(segment, tau, start, stop):
+    """vctrl of the segment through one pole of tau, by small exact-decay steps."""
     t = np.linspace(0, stop, 300001)
     level = np.empty_like(t)
     level[0] = start
@@ -544,6 +542,14 @@ def test_lagged_control_against_integrated_pole(typical):
         dt = t[k] - t[k - 1]
         drive = segment.vctrl(0.5 * (t[k] + t[k - 1]))
         level[k] = drive + (level[k - 1] - drive) * math.exp(-dt / tau)
+    return t, level
+
+
+def test_lagged_control_against_integrated_pole(typical):
+    # a pump-on segment of the filter, its vctrl through a 6.5 ns pole
+    segment = model._Filter(typical).segment(0.90, 0.93, 36e-6, False, 0.925)
+    tau, start, stop = 6.5e-9, 0.95, 30e-9
+    t, level = stepped_through_pole(segment, tau, start, stop)
     assert segment.lagged(stop, start, tau) == pytest.approx(level[-1], abs=1e-7)
     assert segment.lagged_integral(stop, start, tau) == pytest.approx(np.trapezoid(level, t), rel=1e-7)
     assert segment.lagged(0.0, start, tau) == pytest.approx(start, abs=1e-12)
@@ -554,13 +560,7 @@ def test_lagged_control_with_the_pole_on_a_filter_mode(typical):
     segment = model._Filter(typical).segment(0.90, 0.93, 36e-6, False, 0.925)
     lam = min(lam for lam in segment.lam if lam < 0)
     tau, start, stop = -1 / lam, 0.95, 3 / -lam
-    t = np.linspace(0, stop, 300001)
-    level = np.empty_like(t)
-    level[0] = start
-    for k in range(1, t.size):
-        dt = t[k] - t[k - 1]
-        drive = segment.vctrl(0.5 * (t[k] + t[k - 1]))
-        level[k] = drive + (level[k - 1] - drive) * math.exp(-dt / tau)
+    t, level = stepped_through_pole(segment, tau, start, stop)
     assert segment.lagged(stop, start, tau) == pytest.approx(level[-1], abs=1e-7)
     assert segment.lagged_integral(stop, start, tau) == pytest.approx(np.trapezoid(level, t), rel=1e-7)
 

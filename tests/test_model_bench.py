@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -19,6 +21,7 @@ from benches.model import (
 )
 
 PERIOD = 20e-9
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def clock(frequency, stop, start=0.0):
@@ -314,3 +317,34 @@ def test_loop_window_without_its_rows_fails(tmp_path):
         model_bench.loop_window(limits)
     with pytest.raises(model_bench.BenchError, match="cannot be read"):
         model_bench.loop_window(tmp_path / "none.toml")
+
+
+# the model bench's early look at the loop
+
+def partial_params():
+    # what blocks.measure holds when the check runs: no ring noise, other table or buffer
+    data = json.loads((CASES / "params_tt_025C_1v80.json").read_text())
+    for name in ("ring_noise", "bands_other_temp", "ring_supply_gain", "buffer_delay_s_per_v", "supply_transfer"):
+        data.pop(name, None)
+    return data
+
+
+def test_early_loop_check_passes_the_measured_loop(capsys):
+    check = model_bench.EarlyLoopCheck(model_bench.loop_window())
+    assert check(partial_params()) == []
+    assert check.misses == []
+    assert capsys.readouterr().out == ""
+
+
+def test_early_loop_check_sees_half_the_pump(capsys):
+    data = partial_params()
+    data["pump"]["icp_up_a"] = [value / 2 for value in data["pump"]["icp_up_a"]]
+    data["pump"]["icp_down_a"] = [value / 2 for value in data["pump"]["icp_down_a"]]
+    check = model_bench.EarlyLoopCheck(model_bench.loop_window())
+    misses = check(data)
+    assert "bw_min_mhz" in [text.split()[0] for text in misses]
+    printed = capsys.readouterr().out
+    assert "bw_min_mhz = " in printed and "pm_min_deg = " in printed
+    full = model_bench.model.loop_figures(model_bench.model.loop_rows(partial_params(), jitter=False))
+    halved = float(printed.split("bw_min_mhz = ")[1].split()[0])
+    assert halved < 0.8 * full["bw_min_mhz"]
