@@ -307,10 +307,9 @@ class Loop:
         self.reset_pulse_s = params["pfd"]["reset_pulse_s"]
         self.vdd_v = params["vdd_v"]
         self._filter = _Filter(params)
-        self._curves = {
-            name: [TuningCurve(entry) for entry in band_table(params, name)]
-            for name in ("corner", "other")
-        }
+        # the loop bench's parameters hold the corner's table alone
+        tables = ("corner", "other") if "bands_other_temp" in params else ("corner",)
+        self._curves = {name: [TuningCurve(entry) for entry in band_table(params, name)] for name in tables}
 
         self.lag_s = params["oscillator_lag_s"]
         self.time_s = 0.0
@@ -353,8 +352,10 @@ class Loop:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
                 raise ModelError(f"{name} must be an integer in {low} to {high}, not {value!r}")
-        if self.table not in self._curves:
+        if self.table not in ("corner", "other"):
             raise ModelError(f"table must be 'corner' or 'other', not {self.table!r}")
+        if self.table not in self._curves:
+            raise ModelError("the parameters hold no table for the other end of the temperature range")
 
     def _curve(self):
         return self._curves[self.table][self.band]

@@ -716,3 +716,14 @@ def test_ripple_cycle_jitter_takes_the_transfer_gain(typical):
     flat.pop("supply_transfer", None)
     assert model.ripple_cycle_jitter(params, 1e9, 20e-3, 100e6) == pytest.approx(
         model.ripple_cycle_jitter(flat, 1e9, 20e-3, 100e6), rel=1e-12)
+
+
+def test_loop_on_the_corner_table_alone(typical):
+    # the loop bench measures no other-temperature table
+    params = {name: value for name, value in typical.items() if name != "bands_other_temp"}
+    loop = model.Loop(params, n=20, band=2, trim=9, vctrl=0.95)
+    loop.cycle()
+    assert loop.time_s > 0
+    loop.table = "other"
+    with pytest.raises(ModelError, match="other end of the temperature range"):
+        loop.cycle()
