@@ -1246,9 +1246,10 @@ def measure(env, notes=None, loop_only=False, loop_check=None):
     run on one thread: what needs only the band picks beside the tuning curves
     and lock point, then what needs the lock point.
 
-    loop_only leaves out what the loop's step response does not read (the other
-    temperature's table, the ring's supply gain and noise, the buffer's delay), for a
-    bench that runs the loop alone; the result then fails the parameter file's check.
+    loop_only leaves out what the loop's step response at N = 20 does not read (the
+    other temperature's table, the ring's supply gain and noise, the buffer's delay, the
+    curves and pump window of the bands that other values of N use), for a bench that
+    runs that loop alone; the result then fails the parameter file's check.
     loop_check, if given, takes the entries that the loop's figures read and returns
     what misses; if anything does, the rest is left out in the same way, and notes
     holds the misses under loop_misses.
@@ -1275,9 +1276,10 @@ def measure(env, notes=None, loop_only=False, loop_check=None):
     picks = bands_in_use(model, data, "corner")
     if LOCK_DIVIDE not in picks:
         raise BlocksError(f"no band holds N = {LOCK_DIVIDE} at {corner.name}")
-    used = {band for band, *_ in picks.values()}
     band, trim, _, _ = picks[LOCK_DIVIDE]
-    codes = sorted({pick[1] for pick in picks.values()})
+    measured = {LOCK_DIVIDE: picks[LOCK_DIVIDE]} if loop_only else picks
+    used = {band for band, *_ in measured.values()}
+    codes = sorted({pick[1] for pick in measured.values()})
     target = LOCK_DIVIDE * REF_HZ
 
     def tuning():

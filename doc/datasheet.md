@@ -208,7 +208,7 @@ The random-jitter estimate misses the specification's 15 ps. It reads 22.0 ps rm
 
 ## Supply ripple
 
-The ripple bench runs the open-loop ring and buffer at 1 GHz on transistors, with the divider and the open clock gate as the clock's load and vctrl held by the filter's own capacitors, and puts a 20 mV sine on their common supply. With the ripple at 100 MHz the clock's time interval error is 7.04 ps peak to peak at tt_025C_1v80 (`signoff sim` after commit 57a6d73, extracted ring) and 8.58 ps at ff_n40C_1v89 (commit 39d24bf), against the specification's 20 ps.
+The ripple bench runs the open-loop ring and buffer at 1 GHz on transistors, with the divider's clock input stage and the open clock gate as the clock's load and vctrl held by the filter's own capacitors, and puts a 20 mV sine on their common supply. The rest of the divider is left out, because with an ideal supply it reaches the ring and buffer through nothing, and it tripled the cost of every time point. With the ripple at 100 MHz the clock's time interval error is 7.04 ps peak to peak at tt_025C_1v80 (`signoff sim` after commit 57a6d73, extracted ring) and 8.58 ps at ff_n40C_1v89 (commit 39d24bf), against the specification's 20 ps.
 
 The supply reached the ring mostly through the converter's cross-current mirror. Its gate px carried the drains of the input pair and the floor source, whose capacitance to vss turned supply ripple into current that the mirror copied into the tail line vtx, and the error was 23.9 ps at tt and 30 ps at ff. An lvt cascode under px now keeps those drains off it. The cascode costs headroom at the top of the window at ss and -40 C, where the Kvco ratio rose from 1.43 to 1.48 (listed in the pending list with its attempts).
 
