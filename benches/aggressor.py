@@ -118,10 +118,37 @@ def aggressor_lines(vdd, running):
     return lines
 
 
+def balanced_kick(lines):
+    """The ring's starting kick with op and on set level, at the kick's own level for n2.
+
+    The buffer then starts balanced, so its coupling capacitor holds the charge that it
+    holds while the ring runs. Each side of a symmetric pair carries half its tail current
+    on average, so o3n's mean is its balanced level, and ga's is vm.
+    """
+    kicks = [k for k, line in enumerate(lines)
+             if line.startswith(".ic ") and " v(op)=" in line and " v(on)=" in line]
+    if len(kicks) != 1:
+        raise AggressorError(f"the deck has {len(kicks)} lines that set both v(op) and v(on)")
+    words = lines[kicks[0]].split()
+    try:
+        levels = dict(word.split("=", 1) for word in words[1:])
+    except ValueError:
+        raise AggressorError(f"'{lines[kicks[0]]}' is not a list of node levels") from None
+    level = levels.get("v(xring.n2p)")
+    if level is None or level != levels.get("v(xring.n2n)"):
+        raise AggressorError(f"'{lines[kicks[0]]}' leaves no ring stage level")
+    levels["v(op)"] = levels["v(on)"] = level
+    return [*lines[:kicks[0]], " ".join([".ic", *(f"{node}={value}" for node, value in levels.items())]),
+            *lines[kicks[0] + 1:]]
+
+
 def deck(corner, title, band, vctrl, running, start):
     lines = on_chip(ripple.deck(corner, title, band, vctrl, ripple.TIE_HZ, 0.0, start, whole_divider=True),
                     corner.vdd)
-    return [*lines, f".include {cell_library()}", *aggressor_lines(corner.vdd, running)]
+    # The ripple bench's kick leaves o3n at one end of its swing, and ga's coupling
+    # capacitor then starts some 0.4 V from its running charge. The self-bias takes about
+    # 27 ns to remove that, which moved clk by 50 ps over the floor's window.
+    return [*balanced_kick(lines), f".include {cell_library()}", *aggressor_lines(corner.vdd, running)]
 
 
 def analysis(options, commands):

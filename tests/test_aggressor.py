@@ -145,6 +145,40 @@ def test_deck_without_supply_fails():
         aggressor.on_chip([line for line in DECK if not line.startswith("Vdd")], 1.71)
 
 
+KICK = [
+    "ripple bench floor",
+    ".ic v(vctrl)=0.99 v(xlpf.zero)=0.99",
+    ".ic v(xring.n1p)={vdd-0.45} v(xring.n1n)={vdd-0.15} v(xring.n2p)={vdd-0.3} v(xring.n2n)={vdd-0.3}"
+    " v(op)={vdd-0.15} v(on)={vdd-0.45}",
+    "Xbuf vdd vss op on ibias_buf clk outbuf",
+]
+
+
+def test_kick_leaves_the_buffer_balanced():
+    kicked = aggressor.balanced_kick(KICK)
+    assert kicked[:2] == KICK[:2] and kicked[3:] == KICK[3:]
+    levels = dict(word.split("=") for word in kicked[2].split()[1:])
+    assert levels == {"v(xring.n1p)": "{vdd-0.45}", "v(xring.n1n)": "{vdd-0.15}", "v(xring.n2p)": "{vdd-0.3}",
+                      "v(xring.n2n)": "{vdd-0.3}", "v(op)": "{vdd-0.3}", "v(on)": "{vdd-0.3}"}
+
+
+@pytest.mark.parametrize("kick", [
+    ".ic v(xring.n1p)=1.35 v(xring.n2p)=1.5 v(xring.n2n)=1.4 v(op)=1.65 v(on)=1.35",
+    ".ic v(xring.n1p)=1.35 v(op)=1.65 v(on)=1.35",
+    ".ic v(xring.n2p)=1.5 v(xring.n2n)=1.5 v(xring.n1p) 1.35 v(op)=1.65 v(on)=1.35",
+])
+def test_kick_without_a_level_stage_fails(kick):
+    with pytest.raises(aggressor.AggressorError):
+        aggressor.balanced_kick([KICK[0], kick])
+
+
+def test_deck_without_one_kick_fails():
+    with pytest.raises(aggressor.AggressorError):
+        aggressor.balanced_kick(KICK[:2])
+    with pytest.raises(aggressor.AggressorError):
+        aggressor.balanced_kick(KICK + [KICK[2]])
+
+
 def test_aggressors_taper_into_their_pads():
     lines = aggressor.aggressor_lines(1.8, True)
     stages = [line for line in lines if line.startswith("Xa")]
