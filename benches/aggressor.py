@@ -41,12 +41,12 @@ AGGRESSOR_HZ = ripple.TARGET_HZ + BEAT_HZ
 WINDOW = 1 / BEAT_HZ
 FLOOR_WINDOW = 20e-9
 
-# Each run starts from the ripple bench's initial guesses and settles at the measuring
-# step for 20 ns before its window. A restart from the node voltages of a coarse settling
-# run, as the ripple bench does it, left this deck running 3 % fast, so it is not used
-# here. The ring is then within 0.05 % of its settled frequency, and the rest of its
-# drift adds well under a picosecond over one window. The window has 200 steps a cycle,
-# enough for an error of tens of picoseconds.
+# Each run starts from the ripple bench's initial guesses, with the buffer balanced, and
+# settles at the measuring step for 20 ns before its window. A restart from the node
+# voltages of a coarse settling run, as the ripple bench does it, left this deck running
+# 3 % fast, so it is not used here. The ring and clk are then within 0.05 % of their
+# settled frequency, and the rest of their drift adds under a picosecond over one window.
+# The window has 200 steps a cycle, enough for an error of tens of picoseconds.
 LEAD = 20e-9
 MAX_STEP = 5e-12
 RELTOL = 1e-4
@@ -145,9 +145,9 @@ def balanced_kick(lines):
 def deck(corner, title, band, vctrl, running, start):
     lines = on_chip(ripple.deck(corner, title, band, vctrl, ripple.TIE_HZ, 0.0, start, whole_divider=True),
                     corner.vdd)
-    # The ripple bench's kick leaves o3n at one end of its swing, and ga's coupling
-    # capacitor then starts some 0.4 V from its running charge. The self-bias takes about
-    # 27 ns to remove that, which moved clk by 50 ps over the floor's window.
+    # The ripple bench's kick leaves o3n at one end of its swing, so ga's coupling
+    # capacitor would start some 0.4 V from its running charge. The self-bias takes tens
+    # of nanoseconds to remove that, and clk's edges moved by some 50 ps over the floor's window.
     return [*balanced_kick(lines), f".include {cell_library()}", *aggressor_lines(corner.vdd, running)]
 
 
