@@ -1,9 +1,10 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from benches import aggressor
+from benches import aggressor, blocks
 
 F0 = 1e9
 BEAT = 25e6
@@ -170,6 +171,15 @@ def test_kick_leaves_the_buffer_balanced():
 def test_kick_without_a_level_stage_fails(kick):
     with pytest.raises(aggressor.AggressorError):
         aggressor.balanced_kick([KICK[0], kick])
+
+
+def test_blocks_kick_is_balanced():
+    lines = blocks.ripple_circuit(SimpleNamespace(vdd=1.71), 2, 0.95, None, whole_divider=True)
+    kicked = [line for line in aggressor.balanced_kick(lines) if "v(op)=" in line]
+    assert len(kicked) == 1
+    levels = dict(word.split("=") for word in kicked[0].split()[1:])
+    assert levels["v(op)"] == levels["v(on)"] == levels["v(xring.n2p)"]
+    assert levels["v(xring.n1p)"] != levels["v(xring.n1n)"]
 
 
 def test_deck_without_one_kick_fails():
