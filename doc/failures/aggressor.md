@@ -8,13 +8,21 @@ The first version copied the ripple bench's scheme. It settled for 320 ns at a 2
 
 The second version settled for 320 ns with the aggressors stopped (9 minutes with the machine fully loaded) and restarted from there. The restarted ring ran 3 % fast. Its period fell from 989 ps to 970.6 ps within 8 ns of the restart and stayed there for the 20 ns window, while the settling deck itself ran at 999.7 to 1000.2 ps for 200 ns without a restart. Trial restarts with the package inductors shorted, with the codes driven from ground as in the ripple bench, or without the aggressors' nodes in the starting point all ran fast in the same way. The ripple bench's own deck with the stopped aggressors added restarted at 998.7 ps, as it should. Our deck restarted from the ripple bench's snapshot drifted from 999 to 994 ps in 7 ns. The cause was not found. The difference that is left is the on-chip ground behind the package, which the starting point leaves free.
 
-The bench now runs each case once from the ripple bench's initial guesses, at the measuring step throughout, with a 20 ns lead before the window. The window is one beat (40 ns) at a 5 ps maximum step and a reltol of 1e-4, which gives 200 steps a cycle. At reltol 1e-5 a 10 ns trial took 84 s of analysis against 49 s. In the 200 ns trial without a restart the ring's period moved by 0.3 ps from 10 to 40 ns and by less than 0.1 ps a period after that. The floor run measures what this drift and the IP's own bounce leave, and the bench fails if that floor is not under a tenth of the figure.
+The bench now runs each case once from the ripple bench's initial guesses, with the buffer balanced (next entry), at the measuring step throughout, with a 20 ns lead before the window. The window is one beat (40 ns) at a 5 ps maximum step and a reltol of 1e-4, which gives 200 steps a cycle. At reltol 1e-5 a 10 ns trial took 84 s of analysis against 49 s. In the 200 ns trial without a restart the ring's period moved by 0.3 ps from 10 to 40 ns and by less than 0.1 ps a period after that. The floor run measures what this drift and the IP's own bounce leave, and the bench fails if that floor is not under a tenth of the figure.
 
-## The clock's floor is the buffer settling (unmet)
+## The clock's floor was the buffer settling
 
-With the aggressors stopped, clk shows 8.29 ps of peak-to-peak error over its 20 ns window, while the ring outputs show 0.68 ps (tt_025C_1v80, extracted ring, `signoff sim` after commit ac960f1, build/aggressor/tt). At ss_125C_1v71 it is 14.7 ps at clk and 0.68 ps at the ring outputs (commit 8c622d6, build/aggressor/ss). clk runs at 1003.99 MHz there against 1001.37 MHz at the ring outputs, so the buffer's delay is still moving by some 50 ps over the window. Its self-bias settles with about 27 ns, and the 20 ns lead leaves most of that. With the aggressors running the clock's error has the same bowl shape under the beat. The bench fails, because the floor is not under a tenth of the figure, and prints no aggressor.tie_pp_s.
+With the aggressors stopped, clk showed 8.29 ps of peak-to-peak error over its 20 ns window, while the ring outputs showed 0.68 ps (tt_025C_1v80, extracted ring, `signoff sim` after commit ac960f1). At ss_125C_1v71 it was 14.7 ps at clk and 0.68 ps at the ring outputs (commit 8c622d6). Averaged over 5 ns in the tt run's traces, clk's period rose from 977 ps after 7 ns to 997 ps after 32 ns, while the ring's stayed at 998.6 ps, so the buffer's delay was still moving by some 50 ps over the window. With the aggressors running the clock's error had the same drift under the beat. The bench failed its floor check and printed no aggressor.tie_pp_s.
 
-Not mended yet. A lead of about 150 ns, five of the buffer's time constants, would add some 12 minutes to each run at the measuring step. A restart from a settled state would cost far less, once the fast restart above is understood.
+The cause was the ring's starting kick, which the bench took from the ripple bench. It sets op 0.3 V above on, so the operating point at the start has every stage of the buffer switched to one side. At tt_025C_1v80 o3n started at 0.96 V, near the bottom of its 0.88 V swing, against 1.39 V with the buffer balanced (the starting points printed in the logs of the floor runs before and after the fix). ga sits at vm through the self-bias resistor, so the coupling capacitor between o3n and ga started 0.43 V from the charge that it holds while the ring runs. The self-bias (about 50 kOhm onto that capacitor, a corner near 8 MHz) takes tens of nanoseconds to remove the difference, and the 20 ns lead left most of it in the window.
+
+The bench now sets op and on level at the start, at the level that the kick gives n2, and keeps the kick on the first stage, from which the ring starts just as well. The buffer then starts balanced. On average each side of a symmetric pair carries half its tail current, so o3n's mean while the ring runs is its balanced level, and ga's mean is vm. The coupling capacitor thus starts at its running charge. This costs no run time. We did not try the other two ways. A lead long enough for the self-bias to settle, about 150 ns, would have added some 24 minutes to each of the two runs at the measuring step, which took 11 s a nanosecond here. A restart from a settled snapshot would have been cheap, but it still runs fast for the cause that was not found (above).
+
+With the fix, the floor is 0.43 ps at clk and 0.80 ps at the ring outputs at tt_025C_1v80, and clk's period settles with the ring's, to 998.6 ps from 12 ns on. The floor at clk is 0.65 ps at ss_125C_1v71 and 0.58 ps at ff_n40C_1v89, and the bench passes its floor check at all three corners (table below). The clock's error with the drivers running fell from 30.3 to 18.4 ps at tt and from 47.2 to 11.2 ps at ss. The runs before the fix also predate the converter's cascode and other circuit changes (the lock point at tt moved from 0.993 to 0.966 V of vctrl), so not all of that change is the settling.
+
+## The clock misses 20 ps at ff_n40C_1v89 (unmet)
+
+At ff_n40C_1v89 clk shows 28.1 ps of peak-to-peak error with the drivers running, against the stretch row's 20 ps, and the ring outputs 24.3 ps (run in the table below). The drivers are strongest there, and vdd bounces by 983 mV on the shared pin. The ring's own phase takes most of the error, so a faster or stiffer buffer would not mend it. The fix lies outside the bench, in separate supply pins or on-chip decoupling for the ring, converter and buffer, and neither has been tried.
 
 ## A deck with nothing between the rails stopped at its first step
 
@@ -26,14 +34,14 @@ inv_16 is the kit's largest inverter, and 2 pF is about 140 times its input. At 
 
 ## Datasheet paragraph
 
-The aggressor bench puts ten pad drivers beside the open-loop ring and buffer, which run at the N = 20 lock point with the divider as load and vctrl held by the filter's own capacitors. Each driver is a taper of the kit's inv_1, inv_4 and inv_16 driving 2 pF through 1 nH. All ten switch together at 1025 MHz from one source with 60 ps edges through 200 ohm, so they beat with the 1 GHz ring at 25 MHz, far above the loop's bandwidth, and the 40 ns window holds one beat. The IP and the drivers share one package pin for vdd and one for vss (1 nH and 0.1 ohm each). No on-chip decoupling is assumed, because the IP has none of its own, and the substrate is not modelled.
+The aggressor bench puts ten pad drivers beside the open-loop ring and buffer, which run at the N = 20 lock point with the divider as load and vctrl held by the filter's own capacitors. Each driver is a taper of the kit's inv_1, inv_4 and inv_16 driving 2 pF through 1 nH. All ten switch together at 1025 MHz from one source with 60 ps edges through 200 ohm, so they beat with the 1 GHz ring at 25 MHz, far above the loop's bandwidth. The 40 ns window holds one beat, or 0.95 to 1.02 of it with the ring's own frequency at each corner. The IP and the drivers share one package pin for vdd and one for vss (1 nH and 0.1 ohm each). No on-chip decoupling is assumed, because the IP has none of its own, and the substrate is not modelled.
 
 | corner | run | vdd bounce | vss bounce | error at ring outputs | error at clk | clk floor, drivers stopped |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | `signoff sim` after commit ac960f1, build/aggressor/tt | 761 mV | 615 mV | 13.4 ps | 30.3 ps | 8.3 ps |
-| ss_125C_1v71 | `signoff sim` after commit 8c622d6, build/aggressor/ss | 482 mV | 371 mV | 6.6 ps | 47.2 ps | 14.7 ps |
+| tt_025C_1v80 | `signoff sim` after commit ab27167, build/aggr/tt_025C_1v80 | 711 mV | 673 mV | 14.8 ps | 18.4 ps | 0.43 ps |
+| ss_125C_1v71 | `signoff sim` after commit ab27167, build/aggr/ss_125C_1v71 | 449 mV | 404 mV | 7.5 ps | 11.2 ps | 0.65 ps |
+| ff_n40C_1v89 | `signoff sim` after commit d4bed2a, build/aggr/ff_n40C_1v89 | 983 mV | 910 mV | 24.3 ps | 28.1 ps | 0.58 ps |
 
-Bounces and errors are peak to peak, from transistors with the extracted ring. The ff_n40C_1v89 corner was not run yet.
+Bounces and errors are peak to peak, from transistors with the extracted ring and the other blocks from their schematics. With the drivers stopped, clk's error is under a tenth of the figure at every corner, so the figures are the drivers' own.
 
-The stretch row's 20 ps is not met, and the figure is not clean. The shared pins carry the drivers' charging current with nothing on chip to supply it, so the rails bounce by more than a third of the supply. The ring outputs take 13.4 ps of error from that at tt and 6.6 ps at ss. The clock adds the buffer's delay shift under the bounce, but also the buffer's own settling, which leaves 8.3 and 14.7 ps at clk with the drivers stopped. The ring's floor is 0.68 ps at both corners. The bench therefore fails its floor check and prints no figure until a longer settling lead goes in. A neighbour clock closer to 1 GHz would give more. In open loop the error grows as the inverse of the beat frequency, so a beat of 2.5 MHz, just above the loop's bandwidth, would give about ten times these figures (from this scaling, not simulated). Separate supply pins or on-chip decoupling for the ring, converter and buffer are the first things to try.
-
+The stretch row's 20 ps is met at tt_025C_1v80 and ss_125C_1v71 but not at ff_n40C_1v89, where clk shows 28.1 ps. The shared pins carry the drivers' charging current with nothing on chip to supply it, and at ff, where the drivers are strongest, vdd bounces by 983 mV, half the supply. Most of the error is the ring's own (24.3 ps at ff), and the buffer's delay shift under the bounce adds the rest. A neighbour clock closer to 1 GHz would give more. In open loop the ring's share grows as the inverse of the beat frequency, so a beat of 2.5 MHz, just above the loop's bandwidth, would give about ten times the ring's figures (from this scaling, not simulated). Separate supply pins or on-chip decoupling for the ring, converter and buffer are the first things to try.
