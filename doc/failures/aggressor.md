@@ -1,6 +1,6 @@
 # Aggressor bench: failures and the datasheet record
 
-The aggressor bench runs the open-loop ring and buffer at 1 GHz, with the same blocks and loads as the ripple bench, beside ten pad drivers that share the package's supply and ground pins with them. Each entry below gives what was seen, the cause and the fix. Trial decks were run in a scratch folder at tt_025C_1v80, built from the bench's own decks with the extracted ring.
+The aggressor bench runs the open-loop ring and buffer at 1 GHz, with the same blocks and loads as the ripple bench, beside ten pad drivers that share the package's supply and ground pins with them. Each entry below gives what was seen, the cause and the fix. Trial decks were built from the bench's own decks with the extracted ring and run in a scratch folder, at tt_025C_1v80 unless an entry says otherwise.
 
 ## Settling with the aggressors switching took too long
 
@@ -22,9 +22,9 @@ With the fix, the floor is 0.43 ps at clk and 0.80 ps at the ring outputs at tt_
 
 ## The clock misses 20 ps at ff_n40C_1v89 (unmet)
 
-At ff_n40C_1v89 clk shows 28.1 ps of peak-to-peak error with the drivers running, against the stretch row's 20 ps, and the ring outputs 24.3 ps (run in the table below). The drivers are strongest there, and vdd bounces by 983 mV on the shared pin. The ring's own phase takes most of the error, so a faster or stiffer buffer would not mend it. The fix lies outside the bench, in separate supply pins or on-chip decoupling for the ring, converter and buffer, and neither has been tried.
+At ff_n40C_1v89 clk shows 28.1 ps of peak-to-peak error with the drivers running, against the stretch row's 20 ps, and the ring outputs 24.3 ps (run in the table below). The drivers are strongest there, and vdd bounces by 983 mV on the shared pin. The ring outputs alone would miss the row even behind a perfect buffer, so a faster or stiffer buffer would not mend it. The fix lies outside the bench, in separate supply pins or on-chip decoupling for the ring, converter and buffer, and neither has been tried.
 
-A trial deck ran the bench's ff deck with the drivers running for two beats (to 101.5 ns, build/aggr/trial_twobeats, plain ngspice on the netlists of the ff run). The first beat gave 26.9 ps at clk and 23.7 ps at the ring outputs, the second 24.2 and 23.9 ps, and both beats together 27.6 and 26.2 ps. The error's shape repeats from one beat to the next, so the window holds no settling that the floor run would miss. The bench's own run read 28.1 ps over the same first beat, in a deck that differs only in its stop time, so a single figure carries 1 to 2 ps of numerical spread. Every beat is above 20 ps at ff.
+A trial deck ran the bench's ff deck with the drivers running for two beats (to 101.5 ns, build/aggr/trial_twobeats, plain ngspice on the netlists of the ff run). The first beat gave 26.9 ps at clk and 23.7 ps at the ring outputs, the second 24.2 and 23.9 ps, and both beats together 27.6 and 26.2 ps. The error's shape repeats from one beat to the next within a few picoseconds, so little settling is left in the window. The bench's own run read 28.1 ps over the same first beat, in a deck that differs only in its stop time, so a single figure carries 1 to 2 ps of numerical spread. Every beat is above 20 ps at ff.
 
 ## A deck with nothing between the rails stopped at its first step
 
