@@ -41,12 +41,12 @@ AGGRESSOR_HZ = ripple.TARGET_HZ + BEAT_HZ
 WINDOW = 1 / BEAT_HZ
 FLOOR_WINDOW = 20e-9
 
-# Each run starts from the ripple bench's initial guesses and settles at the measuring
-# step for 20 ns before its window. A restart from the node voltages of a coarse settling
-# run, as the ripple bench does it, left this deck running 3 % fast, so it is not used
-# here. The ring is then within 0.05 % of its settled frequency, and the rest of its
-# drift adds well under a picosecond over one window. The window has 200 steps a cycle,
-# enough for an error of tens of picoseconds.
+# Each run starts from the ripple bench's initial guesses, with the buffer balanced, and
+# settles at the measuring step for 20 ns before its window. A restart from the node
+# voltages of a coarse settling run, as the ripple bench does it, left this deck running
+# 3 % fast, so it is not used here. The ring and clk are then within 0.05 % of their
+# settled frequency, and the rest of their drift adds under a picosecond over one window.
+# The window has 200 steps a cycle, enough for an error of tens of picoseconds.
 LEAD = 20e-9
 MAX_STEP = 5e-12
 RELTOL = 1e-4
@@ -118,10 +118,37 @@ def aggressor_lines(vdd, running):
     return lines
 
 
+def balanced_kick(lines):
+    """The ring's starting kick with op and on set level, at the kick's own level for n2.
+
+    The buffer then starts balanced, so its coupling capacitor holds the charge that it
+    holds while the ring runs. Each side of a symmetric pair carries half its tail current
+    on average, so o3n's mean is its balanced level, and ga's is vm.
+    """
+    kicks = [k for k, line in enumerate(lines)
+             if line.startswith(".ic ") and " v(op)=" in line and " v(on)=" in line]
+    if len(kicks) != 1:
+        raise AggressorError(f"the deck has {len(kicks)} lines that set both v(op) and v(on)")
+    words = lines[kicks[0]].split()
+    try:
+        levels = dict(word.split("=", 1) for word in words[1:])
+    except ValueError:
+        raise AggressorError(f"'{lines[kicks[0]]}' is not a list of node levels") from None
+    level = levels.get("v(xring.n2p)")
+    if level is None or level != levels.get("v(xring.n2n)"):
+        raise AggressorError(f"'{lines[kicks[0]]}' leaves no ring stage level")
+    levels["v(op)"] = levels["v(on)"] = level
+    return [*lines[:kicks[0]], " ".join([".ic", *(f"{node}={value}" for node, value in levels.items())]),
+            *lines[kicks[0] + 1:]]
+
+
 def deck(corner, title, band, vctrl, running, start):
     lines = on_chip(ripple.deck(corner, title, band, vctrl, ripple.TIE_HZ, 0.0, start, whole_divider=True),
                     corner.vdd)
-    return [*lines, f".include {cell_library()}", *aggressor_lines(corner.vdd, running)]
+    # The ripple bench's kick leaves o3n at one end of its swing, so ga's coupling
+    # capacitor would start some 0.4 V from its running charge. The self-bias takes tens
+    # of nanoseconds to remove that, and clk's edges moved by some 50 ps over the floor's window.
+    return [*balanced_kick(lines), f".include {cell_library()}", *aggressor_lines(corner.vdd, running)]
 
 
 def analysis(options, commands):
