@@ -159,7 +159,7 @@ Each bench is a plain ngspice deck or a Python command bench under benches/, wit
 | logic | Python (cocotb on Icarus) | pll_ctrl | self-checking controller bench around the model, reset test | 3 to 4 min, no corner |
 | model | Python | all nine | block parameters with the oscillator's lag, the model's figures, relock through the RTL, settling run, ten transistor cycles | 38 to 40 min, 17 to 24 min alone |
 | loop | Python | all nine | whole transistor loop at 1000 MHz from the preset path, at tt_025C_1v80 | 65 min |
-| aggressor | Python (`make aggressor`, outside CI) | bias, v2i, ring (extracted), outbuf, divider, lpf, clkgate, ten kit inverter tapers | clk's time interval error beside ten pad drivers on shared 1 nH supply pins | 18 to 20 min alone |
+| aggressor | Python (`make aggressor`, outside CI) | bias, v2i, ring (extracted), outbuf, divider, lpf, clkgate, ten kit inverter tapers | clk's time interval error beside ten pad drivers on shared 1 nH supply pins | 20 to 25 min a corner |
 | ring_alone | deck (signoff/ring.toml) | ring (extracted) | band 0 at the top and band 15 at the bottom of the window with converter-sized tail diodes | under a minute |
 
 The times are those of the clean-clone CI run of commit 7ba9c9c, with the other benches running beside each one, unless marked alone (one `signoff sim` at a time).
@@ -191,7 +191,7 @@ make deps test
 | `make ring CORNER=c` | ring bench at one corner, with the crossing rows that name it | 7 to 21 min |
 | `make logic` | the controller's self-checking bench and reset test | 3 to 4 min |
 | `make flow` | the controller through the stock OpenROAD flow, with its slack and violations | 17 to 20 min |
-| `make aggressor` | aggressor bench at the three corners, outside CI | about 60 min |
+| `make aggressor` | aggressor bench at the three corners, outside CI | about 70 min |
 | `make bench BENCH=name CORNER=c` | any bench at one corner | see the bench table |
 | `make signoff` | `signoff run` on every configuration in signoff/ | over two hours on 8 cores |
 | `make test` | pytest (measurement code, model, controller's relock runner, the flow's report readers) | 40 s |

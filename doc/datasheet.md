@@ -216,14 +216,17 @@ The model predicts the ring's cycle-to-cycle jitter under ripple from the ring's
 
 ## Aggressor bench
 
-The aggressor bench (benches/aggressor.py, run by `make aggressor` outside CI) puts ten pad drivers beside the open-loop ring and buffer at the N = 20 lock point, with the divider and the open clock gate as the clock's load and vctrl held by the filter's own capacitors. Each driver is a taper of the kit's inv_1, inv_4 and inv_16 (Heydari, Analysis of DLL Jitter Due to Substrate Noise) driving 2 pF through a 1 nH package inductance. All ten switch together at 1025 MHz, so they beat with the ring at 25 MHz, far above the loop's bandwidth, and the 40 ns window holds one beat. The IP and the drivers share one package pin for vdd and one for vss (1 nH and 0.1 ohm each). No on-chip decoupling is assumed, because the IP has none of its own, and the substrate is not modelled.
+The aggressor bench (benches/aggressor.py, run by `make aggressor` outside CI) puts ten pad drivers beside the open-loop ring and buffer at the N = 20 lock point, with the whole divider and the open clock gate as the clock's load and vctrl held by the filter's own capacitors. Each driver is a taper of the kit's inv_1, inv_4 and inv_16 (Heydari, Analysis of DLL Jitter Due to Substrate Noise) driving 2 pF through a 1 nH package inductance. All ten switch together at 1025 MHz from one source with 60 ps edges through 200 ohm, so they beat with the ring at 25 MHz, far above the loop's bandwidth, and the 40 ns window holds one beat. The IP and the drivers share one package pin for vdd and one for vss (1 nH and 0.1 ohm each). No on-chip decoupling is assumed, because the IP has none of its own, and the substrate is not modelled.
 
-| corner | vdd bounce | vss bounce | error at the ring outputs | error at clk | clk with the drivers stopped |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 761 mV | 615 mV | 13.4 ps | 30.3 ps | 8.3 ps |
-| ss_125C_1v71 | 482 mV | 371 mV | 6.6 ps | 47.2 ps | 14.7 ps |
+| corner | run | vdd bounce | vss bounce | error at the ring outputs | error at clk | clk with the drivers stopped |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | `signoff sim` after commit ab27167 | 711 mV | 673 mV | 14.8 ps | 18.4 ps | 0.43 ps |
+| ss_125C_1v71 | `signoff sim` after commit ab27167 | 449 mV | 404 mV | 7.5 ps | 11.2 ps | 0.65 ps |
+| ff_n40C_1v89 | `signoff sim` after commit d4bed2a | 983 mV | 910 mV | 24.3 ps | 28.1 ps | 0.58 ps |
 
-Bounces and errors are peak to peak, from transistors with the extracted ring, by `signoff sim` of the bench after commits ac960f1 (tt) and 8c622d6 (ss), before the converter's cascode went in. The ff_n40C_1v89 corner was not run. The specification's 20 ps (a stretch row) is not met, and the figure is not clean. With nothing on chip to supply the drivers' charging current, the shared pins let the rails bounce by a third of the supply, which moves the ring by 13.4 ps at tt. The clock's figure also holds the buffer's own settling over the bench's 20 ns lead (8.3 and 14.7 ps with the drivers stopped), so the bench fails its floor check and prints no figure until a longer lead goes in. An integrator should give the ring, converter and buffer their own supply pins or on-chip decoupling, which are also the first things we would try.
+Bounces and errors are peak to peak, from transistors with the extracted ring and the other blocks from their schematics. With the drivers stopped, clk's error is under a tenth of the figure at every corner, so the figures are the drivers' own.
+
+The specification's 20 ps (a stretch row) is met at tt_025C_1v80 and ss_125C_1v71 but not at ff_n40C_1v89. There the drivers are strongest, and with nothing on chip to supply their charging current vdd bounces by 983 mV, half the supply. Most of the error is the ring's own (24.3 ps at ff), and the buffer's delay shift under the bounce adds the rest. A neighbour clock closer to 1 GHz would give more, because in open loop the ring's share grows as the inverse of the beat frequency. An integrator should give the ring, converter and buffer their own supply pins or on-chip decoupling, which are also the first things we would try.
 
 ## Ring layout
 
