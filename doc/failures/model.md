@@ -72,6 +72,16 @@ The ripple bench has not yet been run at ss_125C_1v71 or ff_n40C_1v89 with this 
 
 At ss the buffer's delay swing is large (78 to 114 ps/V from the ramp) and lies 14 degrees from the ring's part at 100 MHz and 41 degrees at 300 MHz, so the phasor sum matters there. With the gains fitted at each ripple frequency and added in quadrature, the same run had read 17 % low at 300 MHz. The 9.2 % left at 300 MHz is the largest error we have seen with the ramp's transfers. The buffer's slope term is the least certain part of the fit, because only three edges fall on the ramp.
 
+### On the final circuit
+
+With the converter's cascode and the clock gate in, and the divider's clock input stage as the clock's load, the ripple bench reads these at the three corners (`signoff sim` on the extracted ring, after commit e8f99a9 at tt and commit b5c47ff at ss and ff). The model is within the specification's 20 % at every corner, worst at ff_n40C_1v89 and 300 MHz.
+
+| corner | fm_error_pct | worst ripple frequency | tie_pp_ps |
+|---|---|---|---|
+| tt_025C_1v80 | 16.4 | 300 MHz | 7.04 |
+| ss_125C_1v71 | 4.8 | 30 MHz | 8.49 |
+| ff_n40C_1v89 | 17.9 | 300 MHz | 8.37 |
+
 ### Cost
 
 The supply-ramp measurement is the bench's longest run. In the run above it took 37 minutes of wall time (7 to settle, 30 for the 130 ns fine run), against 29 minutes for the 10 MHz run, with three ngspice runs sharing two cores. It adds about a third to the bench's simulated time, and the bench no longer finishes inside its 45-minute limit on two cores. On three free cores it should stay inside, but that has not been run.
