@@ -155,10 +155,10 @@ Each bench is a plain ngspice deck or a Python command bench under benches/, wit
 | flow | Python (OpenROAD flow) | pll_ctrl | the controller through the stock sky130hd flow: route and antenna violations, setup and hold slack at the slow and fast views and at both crossings, area, cells | 17 to 20 min on 2 cores, no corner |
 | clkgate | deck | clkgate | shortest pulses at the gated clock against the ungated one with the enable stepped through a clock period at 1.2 GHz, pulse count, delay, power | under a minute alone |
 | spur | Python | all but clkgate | reference spur at the band, gain, lock voltage and trim that the loop takes | 6 to 7 min alone, the same a mismatch sample |
-| ripple | Python | bias, v2i, ring, outbuf, divider, lpf | time interval error under 20 mV of supply ripple at 100 MHz, cycle-to-cycle jitter at 10 to 300 MHz against the model | 42 min at tt_025C_1v80 beside three other benches; over 90 min a corner with the three corners side by side in a sign-off run |
+| ripple | Python | bias, v2i, ring, outbuf, the divider's clock input stage, lpf, clkgate | time interval error under 20 mV of supply ripple at 100 MHz, cycle-to-cycle jitter at 10 to 300 MHz against the model | 18 min at tt_025C_1v80 beside the loop bench, 47 and 50 min at ss_125C_1v71 and ff_n40C_1v89 side by side with other runs (load 13 on 8 cores) |
 | logic | Python (cocotb on Icarus) | pll_ctrl | self-checking controller bench around the model, reset test | 3 to 4 min, no corner |
-| model | Python | all nine | block parameters with the oscillator's lag, the model's figures, relock through the RTL, settling run, ten transistor cycles | 38 to 40 min, 17 to 24 min alone |
-| loop | Python | all nine | whole transistor loop at 1000 MHz from the preset path, at tt_025C_1v80 | 65 min |
+| model | Python | all nine | block parameters with the oscillator's lag, the model's figures, relock through the RTL, settling run, ten transistor cycles; stops after the lag if the model's loop already misses its window | 52 min at tt_025C_1v80 beside other runs (load 13 on 8 cores), 17 to 24 min alone |
+| loop | Python | all nine | whole transistor loop at 1000 MHz from the preset path, at tt_025C_1v80, after measuring what its model reads (tuning table, the N = 20 band's curve, pump, filter, detector, lag) | 87 min beside other runs (load 10 to 14 on 8 cores), of which 4 to 10 min measuring |
 | aggressor | Python (`make aggressor`, outside CI) | bias, v2i, ring (extracted), outbuf, divider, lpf, clkgate, ten kit inverter tapers | clk's time interval error beside ten pad drivers on shared 1 nH supply pins | 20 to 25 min a corner |
 | ring_alone | deck (signoff/ring.toml) | ring (extracted) | band 0 at the top and band 15 at the bottom of the window with converter-sized tail diodes | under a minute |
 
@@ -184,7 +184,7 @@ make deps test
 
 | target | what it runs | run time |
 |---|---|---|
-| `make loop` | loop bench at tt_025C_1v80 | 40 to 65 min |
+| `make loop` | loop bench at tt_025C_1v80 | 40 to 90 min |
 | `make loop-slow` | loop bench at ss_125C_1v71 with the extracted ring; exits non-zero while a row there misses | 77 min |
 | `make layout` | the ring's GDS into build/layout/ring.gds (part of `make build`) | under a second |
 | `make model CORNER=c` | model bench at one corner | 17 to 24 min |

@@ -1,0 +1,22 @@
+# Sign-off run time
+
+## CI over its two hours
+
+CI on commit 6e548d9 did not finish within its 7200 s. The clean-clone run of commit 96b13d8, which has the same benches, shows where the time went. After 97 minutes the rows' phase was still running: the whole transistor loop at tt_025C_1v80 was in its locked run, the ripple bench's three corners had each taken 80 minutes or more, and the model bench took 45 to 58 minutes a corner against its 60-minute limit. Every bench ran several times slower than alone, because the benches together started far more ngspice runs than the machine has cores. Three things made that work larger than it needed to be.
+
+The transient decks that time the ring on an ideal supply carried the whole divider as the clock's load. These are the ripple bench's seven runs a corner (its supply-ramp run included), and the buffer-delay and lag runs of the model and loop benches. The divider's TSPC nodes switch at 1 GHz and made every time point about three times as costly. With an ideal supply, the only part of the divider that reaches the ring and buffer is its clock input, so those decks now load clk with the divider's clock buffer from spice/divider.spice and 90 fF on its output for the ten flops (benches/blocks.divider_input). In 10 ns of the ripple deck at tt_025C_1v80 the run took 22 s instead of 63 s, clk's period agreed within 1 ppm and its edges within 2 fs. The aggressor bench keeps the whole divider, because its supply comes through the package and the divider's current moves the rails there.
+
+The loop bench measured the complete parameter file, including the ring's noise, the other temperature's table, the ring's supply gain and the buffer's delay. The loop's step response reads none of them, so the loop bench now measures the tuning table, pump, filter, detector, preset levels and lag only (params_loop.json).
+
+The pump fault halves Icp, and signoff reruns the model bench with it at every corner, two corners at a time, which took about 25 minutes. The model bench now measures the lock point's lag right after the tuning table, works out the model's bandwidth and phase margin as soon as the pump, filter and lag are in, and stops there if the loop is already outside its window. The ring's noise, the other temperature's table, the buffer and every run after them are then left out, and their rows fail as not measured.
+
+## Results
+
+| bench | corner | before | after | figures |
+|---|---|---|---|---|
+| ripple | tt_025C_1v80 | 2515 s (commit 57a6d73, beside three benches) | 1062 s (commit e8f99a9, beside the loop bench and three helpers' runs) | tie_pp_ps 7.041 and 7.040, fm_error_pct 16.39 and 16.37, buffer delay 46.38 and 46.44 ps/V |
+| model, pump fault | tt_025C_1v80 | the whole bench | 401 s (commit 04eee69 with tests/faults/cp_half_mirror.patch) | bw_min_mhz 0.956, pm_min_deg 53.0 |
+| model | tt_025C_1v80 | block measurement 2624 s (commit 96b13d8, clean-clone CI run) | 772 s (commit 04eee69, beside other runs at a load of 13) | bw_lock_min_mhz 1.891, pm_lock_min_deg 59.76 and rj_ring_ps 22.04 in both; the whole bench 52 minutes |
+| loop | tt_025C_1v80 | block measurement 1459 s, then 68 minutes or more of locked run (commit 96b13d8, clean-clone CI run, unfinished) | block measurement 572 s (commit 7d0df4b) and 244 s (commit e53dc0b, the N = 20 band's curve alone); the whole bench 87 minutes at a load of 10 to 14 | phase_wander_ps 1.74, freq_error_ppm 1.93, power_mw 12.73, step_error_pct 6.04; the same band, trim, preset and stop time in both measurements |
+
+All runs are `signoff sim` with the extracted ring.
