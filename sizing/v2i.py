@@ -14,7 +14,7 @@ VMID = 0.5 * (VLOW + VHIGH)
 
 # The steering is centred below mid-window, so it compresses toward the top of the
 # window, where the ring's own gain rises as the cross pair turns off.
-VCENTRE = 0.75
+VCENTRE = 0.735
 SPLIT_LOW, SPLIT_HIGH = 0.62, 0.82
 
 # currents
@@ -48,10 +48,18 @@ SHEET = 325.0
 HEAD = 345.8
 WIDTH = 0.35
 
+# res_xhigh_po, w = 0.35 um, from two lengths simulated at tt
+XHIGH_PER_UM = 7379.0
+XHIGH_OFFSET = -264.0
+
 
 def res_length(ohms, width=WIDTH):
     head = HEAD / (width + 0.1558)
     return (ohms - head) * width / SHEET - 0.247
+
+
+def xhigh_length(ohms):
+    return (ohms - XHIGH_OFFSET) / XHIGH_PER_UM
 
 
 def main():
@@ -74,15 +82,19 @@ def main():
     r_s = r_eff - 2 / gm
     print(f"Rs {r_s / 1e3:.1f} kOhm, l = {res_length(r_s):.1f} um")
 
-    # Reference: 10 uA through res_high_po above an lvt diode of the pair's size. The
-    # diode's vgs falls with temperature while I*R rises at ss_125C, so the level
-    # moves less than I*R alone. At 10 uA the 48 um diode sits deeper in weak inversion
-    # than the table reaches; its operating point reads 35 mV under the table's vgs at
-    # gm/ID 21, hence the offset.
-    vgs = gmid.lookup("nfet_01v8_lvt", 0.35, "tt", gm_id)["vgs"] - 0.035
+    # Reference: 10 uA through a resistor above a diode. The constant-gm current rises
+    # about 1.4 times from -40 C to 125 C, so the pair's tails grow while the steered
+    # current stays near (vctrl - vr) / Rs, and the pair compresses less at the top of
+    # the window when hot. The centre must therefore fall with temperature. A
+    # regular-threshold diode in weak inversion carries most of the level and falls
+    # about 0.7 mV/K. The resistor's drop follows the bias current, so it is kept
+    # small and made of res_xhigh_po, whose value barely moves with temperature.
+    gm_id_centre = 23
+    w_centre = gmid.width_for("nfet_01v8", 0.5, "tt", gm_id_centre, 2 * UNIT)
+    vgs = gmid.lookup("nfet_01v8", 0.5, "tt", gm_id_centre)["vgs"]
     r_ref = (VCENTRE - vgs) / (2 * UNIT)
-    print(f"reference diode vgs {vgs:.3f} V at tt")
-    print(f"Rref {r_ref / 1e3:.1f} kOhm, l = {res_length(r_ref):.1f} um")
+    print(f"reference diode L=0.5: W {w_centre:.1f} um, vgs {vgs:.3f} V at tt")
+    print(f"Rref {r_ref / 1e3:.1f} kOhm, res_xhigh_po l = {xhigh_length(r_ref):.2f} um")
 
     # The split law alone asks for about 20 uA of fixed cross current. We hold 30 uA,
     # because the ring's frequency rises ever faster as its cross current falls, and

@@ -24,12 +24,14 @@ XCfn ibias_lp vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110  ; 24 pF
 XRfp pb pb_lp vss sky130_fd_pr__res_high_po w=0.35 l=464  ; 431 kOhm with 14.8 pF
 XCfp pb_lp vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=80  ; 12.8 pF to vdd, the sources' rail
 
-* Steering centre: 10 uA through res_high_po on top of an lvt diode. It does not move
-* with vdd, and the diode's fall with temperature offsets the rise of I*R at ss_125C.
-XRr vr vq vss sky130_fd_pr__res_high_po w=0.35 l=31  ; 0.75 V at tt, below mid-window, so the steering compresses at the top where the ring's gain rises
+* Steering centre: 10 uA through a short res_xhigh_po on top of a regular-threshold
+* diode. The centre must fall with temperature, because the constant-gm currents rise
+* when hot and the pair then compresses less at the top of the window. So the diode
+* carries most of the level and the resistor, whose drop follows the bias current, little.
+XRr vr vq vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.64  ; 19 kOhm, 0.735 V at tt, below mid-window, so the steering compresses at the top where the ring's gain rises
 XRv vn vr vss sky130_fd_pr__res_high_po w=0.35 l=31.4  ; 30 kOhm, lifts the cascode gate 0.3 V above vr
 XCv vn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF, holds vn and vr against XMpr's drain and the cascode's overlap
-XMq vq vq vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMq vq vq vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; gm/ID near 23, 0.54 V at tt falling about 0.7 mV/K
 
 * degenerated lvt pair; the vctrl side drains straight to vdd to keep headroom at 1.25 V
 XMia vdd vctrl sa vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; shortest lvt at low density, for the least vgs at 0.6 V and -40 C
