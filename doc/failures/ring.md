@@ -119,7 +119,35 @@ At ss and -40 C the vctrl-side sink was not the main loss of linearity once the 
 | F1 | 35 uA sinks, 25 uA floor, 13.4 kOhm, 31 um resistor | 1.257 | 1.42 | |
 | final | F1 with 80 um tails | 1.234 | 1.43 | least swing 0.221 V and Kvco up to 0.71 of f per volt at ss and -40 C |
 
-At the fast process at 125 C and 1.71 V the final netlists read 1.246, with 420 to 1971 MHz covered, 40.5 % least overlap and 24.8 % least tuning (ring bench on the schematic, commit 6f544bd), so ring_kvco_linearity_ff_hot and the range rows there are met. No single steering centre meets 1.25 at both ends of the temperature range with this ring, because the ring's frequency against cross current bends more at 125 C than at -40 C. ring_kvco_linearity_ss_cold stays unmet at 1.43. A converter whose compression follows temperature (for example a centre from a PTAT reference) was not tried.
+At the fast process at 125 C and 1.71 V the final netlists read 1.246, with 420 to 1971 MHz covered, 40.5 % least overlap and 24.8 % least tuning (ring bench on the schematic, commit 6f544bd), so ring_kvco_linearity_ff_hot and the range rows there are met. No single steering centre meets 1.25 at both ends of the temperature range with this ring, because the ring's frequency against cross current bends more at 125 C than at -40 C. ring_kvco_linearity_ss_cold stays unmet at 1.43. A centre that falls with temperature is treated in the next section.
+
+## Kvco linearity at the fast hot crossing
+
+On the extracted ring with the converter's cascode, the fast process at 125 C and 1.71 V read a largest Kvco ratio of 1.256 against 1.25 (ring bench, build/kvco/base_ffhot, commit e8f99a9). Kvco rose steadily across the window in every slow band, from 167 to 210 MHz/V in band 15, and did not fall in the top slices as it does at the other conditions.
+
+We split the gain into the converter's part and the ring's part. A DC sweep of the bias, converter, extracted ring and buffer (circuit of commit e8f99a9) gives the cross current (XMdx) against vctrl, and the tuning curves of the ring bench runs in the table give the ring's slope against that current (at ss_125C_1v71 the curves of the run before the cascode, build/lead/ring_ss). The ring's own slope rises 1.23 to 1.43 times across the window in band 15 at every condition, so the converter must compress toward the top by a similar amount. Whether it does depends on how close XMib comes to cutting off at 1.25 V:
+
+| condition | converter diodes, total | XMib at 1.25 V | converter gain in the top slice, relative to its largest | Kvco ratio (ring bench, extracted, with the cascode) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 178 uA | 7.4 uA | 0.90 | 1.222 |
+| ss_125C_1v71 | 191 uA | 14.8 uA | 0.97 | 1.235 |
+| ff_n40C_1v89 | 181 uA | 3.5 uA | 0.77 | 1.209 |
+| ff, 125 C, 1.71 V | 254 uA | 20.9 uA | 0.98 | 1.256 |
+| ss, -40 C | 126 uA | 1.2 uA | 0.61 | 1.484 |
+
+The Kvco ratios come from build/lead/ring_tt and ring_ff, build/converter/att2_ring_ss and build/kvco/base_ffhot.
+
+The constant-gm current rises about 1.4 times from -40 C to 125 C at the fast process and 1.5 times at the slow one. The pair's sinks, the cross floor and the diodes all follow it, but the steered current stays near (vctrl - vr) / Rs. At the hot crossing the sinks carry 50 uA a side and XMib still has 21 uA at the top of the window, so the converter's gain is flat within 3 % and the ring's own rise shows through in full. The centre hardly moved between the conditions (0.745 to 0.777 V), because the fall of the lvt diode's vgs with temperature (about 0.74 mV/K) was cancelled by the rise of its 10 uA times the res_high_po above it.
+
+To choose a change we predicted the Kvco ratio from DC sweeps alone, taking each condition's tuning curves from the runs above as frequency against the cross-current share. The prediction reads 1.254 at the hot crossing on the unchanged circuit (1.256 on the bench). Moving the centre by a fixed offset showed that the hot crossing wants it 0.06 V or more lower, ff_n40C_1v89 and the cold crossing want it no lower, and tt_025C_1v80 and ss_125C_1v71 take either. A fixed change in the same direction (a lower centre, narrower sinks or a shorter Rs) helps the hot crossing only by compressing ff_n40C_1v89 and the cold crossing further: the predictions read 1.31, 1.74 and 1.96 at ff_n40C_1v89. These were DC screenings and were not run on the bench. A centre that falls with temperature fits every condition, so that is what we built.
+
+| attempt | change | ff, 125 C, 1.71 V | corners and cold crossing | kept | run folders, commit |
+|---|---|---|---|---|---|
+| 1 | steering centre from a regular-threshold diode (nfet_01v8, 96/0.5, gm/ID near 23) under 19 kOhm of res_xhigh_po, 0.735 V at tt | 1.227 | 1.211 at tt_025C_1v80, 1.205 at ss_125C_1v71, 1.211 at ff_n40C_1v89 and 1.395 at ss and -40 C, against 1.222, 1.235, 1.209 and 1.484 before | yes | build/kvco/att1_ffhot, att1_tt, att1_ss, att1_ss_samples and att1_ff, circuit of commit 5f3a80d |
+
+In attempt 1 the diode carries 0.54 V of the 0.735 V level, and the resistor, whose drop follows the bias current, only 0.19 V instead of 0.31 V. res_xhigh_po also barely moves with temperature, while a res_high_po of that size rises about 9 % from -40 C to 125 C. The centre now reads 0.692 V at the hot crossing, 0.747 V at ff_n40C_1v89, 0.757 V at the cold crossing, 0.714 V at ss_125C_1v71 and 0.732 V at tt_025C_1v80 (DC operating points). The prediction for the bench was 1.226 at the hot crossing and 1.36 at the cold one. This replaces the lvt diode of the fix for the mid-window level at ss_125C above.
+
+The change costs supply sensitivity. The old centre rose 1.75 mV for a 1 % higher supply at tt, because the bias current follows the supply, and the extra cross current it steered offset part of the ring's own rise. The new one rises 1.16 mV, so the worst band reads 0.01 to 0.05 %/% more: 0.055 at tt_025C_1v80 (0.016 before), 0.094 at ss_125C_1v71 (0.053), 0.048 at ff_n40C_1v89 (0.040), 0.103 at the hot crossing (0.062) and 0.073 at the cold one (0.028). The five mismatch samples at tt_025C_1v80 read 0.049 to 0.064 %/%. Every figure stays under the specification's 0.25 %/% and its stretch of 0.12 %/%. The least tuning at ss_125C_1v71 fell from 30.7 % to 29.8 %, and band 0 there now reaches 1089 MHz at 1.25 V instead of 1061 MHz.
 
 ## Supply sensitivity with the loads at their low corner
 
