@@ -147,7 +147,9 @@ To choose a change we predicted the Kvco ratio from DC sweeps alone, taking each
 
 In attempt 1 the diode carries 0.54 V of the 0.735 V level, and the resistor, whose drop follows the bias current, only 0.19 V instead of 0.31 V. res_xhigh_po also barely moves with temperature, while a res_high_po of that size rises about 9 % from -40 C to 125 C. The centre now reads 0.692 V at the hot crossing, 0.747 V at ff_n40C_1v89, 0.757 V at the cold crossing, 0.714 V at ss_125C_1v71 and 0.732 V at tt_025C_1v80 (DC operating points). The prediction for the bench was 1.226 at the hot crossing and 1.36 at the cold one. This replaces the lvt diode of the fix for the mid-window level at ss_125C above.
 
-The change costs supply sensitivity. The old centre rose 1.75 mV for a 1 % higher supply at tt, because the bias current follows the supply, and the extra cross current it steered offset part of the ring's own rise. The new one rises 1.16 mV, so the worst band reads 0.01 to 0.05 %/% more: 0.055 at tt_025C_1v80 (0.016 before), 0.094 at ss_125C_1v71 (0.053), 0.048 at ff_n40C_1v89 (0.040), 0.103 at the hot crossing (0.062) and 0.073 at the cold one (0.028). The five mismatch samples at tt_025C_1v80 read 0.049 to 0.064 %/%. Every figure stays under the specification's 0.25 %/% and its stretch of 0.12 %/%. The least tuning at ss_125C_1v71 fell from 30.7 % to 29.8 %, and band 0 there now reaches 1089 MHz at 1.25 V instead of 1061 MHz.
+The change costs supply sensitivity. The old centre rose 1.75 mV for a 1 % higher supply at tt, because the bias current follows the supply, and the extra cross current it steered offset part of the ring's own rise. The new one rises 1.16 mV, so the worst band reads 0.01 to 0.05 %/% more: 0.055 at tt_025C_1v80 (0.016 before), 0.094 at ss_125C_1v71 (0.053), 0.048 at ff_n40C_1v89 (0.040), 0.103 at the hot crossing (0.062) and 0.073 at the cold one (0.028). The five mismatch samples read 0.049 to 0.064 %/% at tt_025C_1v80, 0.083 to 0.110 %/% at ss_125C_1v71 and 0.041 to 0.054 %/% at ff_n40C_1v89. Every figure stays under the specification's 0.25 %/% and its stretch of 0.12 %/%. The least tuning at ss_125C_1v71 fell from 30.7 % to 29.8 %, and band 0 there now reaches 1089 MHz at 1.25 V instead of 1061 MHz.
+
+Every other ring row holds. The least tuning reads 37.7, 29.8 and 45.1 %, the largest step 14.8, 15.0 and 14.4 % and the least overlap 60.8, 50.1 and 67.9 % at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89. The bands cover 232 to 1279 MHz with 66.8 % least overlap at the cold crossing and 404 to 1744 MHz with 50.7 % at the hot one. ring_reach_top stays unmet at 1089 MHz. The least swing is 0.224 V at the cold crossing (0.223 V before) and 0.252 V at ff_n40C_1v89. Each signoff run was stopped once the cases that carry rows had finished, because the overridden corner also ran combinations that are no row (tt at the crossings' temperatures, and repeats of ss_125C_1v71 and ff_n40C_1v89 at 1.71 V), so these figures are read from each case's bench output in its run folder.
 
 ## Supply sensitivity with the loads at their low corner
 
