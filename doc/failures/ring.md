@@ -149,7 +149,7 @@ In attempt 1 the diode carries 0.54 V of the 0.735 V level, and the resistor, wh
 
 The change costs supply sensitivity. The old centre rose 1.75 mV for a 1 % higher supply at tt, because the bias current follows the supply, and the extra cross current it steered offset part of the ring's own rise. The new one rises 1.16 mV, so the worst band reads 0.01 to 0.05 %/% more: 0.055 at tt_025C_1v80 (0.016 before), 0.094 at ss_125C_1v71 (0.053), 0.048 at ff_n40C_1v89 (0.040), 0.103 at the hot crossing (0.062) and 0.073 at the cold one (0.028). The five mismatch samples read 0.049 to 0.064 %/% at tt_025C_1v80, 0.083 to 0.110 %/% at ss_125C_1v71 and 0.041 to 0.054 %/% at ff_n40C_1v89. Every figure stays under the specification's 0.25 %/% and its stretch of 0.12 %/%. The least tuning at ss_125C_1v71 fell from 30.7 % to 29.8 %, and band 0 there now reaches 1089 MHz at 1.25 V instead of 1061 MHz.
 
-Every other ring row holds. The least tuning reads 37.7, 29.8 and 45.1 %, the largest step 14.8, 15.0 and 14.4 % and the least overlap 60.8, 50.1 and 67.9 % at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89. The bands cover 232 to 1279 MHz with 66.8 % least overlap at the cold crossing and 404 to 1744 MHz with 50.7 % at the hot one. ring_reach_top stays unmet at 1089 MHz. The least swing is 0.224 V at the cold crossing (0.223 V before) and 0.252 V at ff_n40C_1v89. Each signoff run was stopped once the cases that carry rows had finished, because the overridden corner also ran combinations that are no row (tt at the crossings' temperatures, and repeats of ss_125C_1v71 and ff_n40C_1v89 at 1.71 V), so these figures are read from each case's bench output in its run folder.
+Every other ring row holds. The least tuning reads 37.7, 29.8 and 45.1 %, the largest step 14.8, 15.0 and 14.4 % and the least overlap 60.8, 50.1 and 67.9 % at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89. The bands cover 232 to 1279 MHz with 66.8 % least overlap at the cold crossing and 404 to 1744 MHz with 50.7 % at the hot one. ring_reach_top stays unmet at 1089 MHz. The least swing is 0.224 V at the cold crossing (0.223 V before) and 0.252 V at ff_n40C_1v89. Each signoff run was stopped once the cases that carry rows had finished, because the overridden corner also ran combinations that are no row (tt at the crossings' temperatures, ff at -40 C and 1.71 V, and repeats of the slow cases at 1.71 V), so these figures are read from each case's bench output in its run folder.
 
 ## Supply sensitivity with the loads at their low corner
 
