@@ -20,12 +20,19 @@ SPLIT_LOW, SPLIT_HIGH = 0.62, 0.82
 # currents
 IBIAS = 20e-6
 UNIT = 5e-6                  # one sink unit
-TOTAL = 180e-6               # vtm plus vtx diode current
+TOTAL = 180e-6               # vtm plus vtx diode current, referred to the steering pair
 RING_TOTAL = 4.46e-3         # three stages, 8.0 mW from 1.8 V
 PAIR = 70e-6                 # both sides of the degenerated pair
 LINEAR_SHARE = 0.58          # fraction of one side's current steered at the window's ends
 CROSS_FLOOR = 25e-6          # fixed cross current
 REFERENCE = 10e-6            # XMpr into the steering centre
+
+# The diode branch (XMpt, XMpo, XMdm, XMdx, XMcx) runs at four times the pair-side
+# current, at the same length and density. Every tail copies the branch's own 1/f
+# noise, and the wider branch brings it down by four in power at the same tail current.
+BRANCH_SCALE = 4
+PMOS_UNIT = 10e-6            # XMpb, XMpr and XMpt fingers, w = 10 l = 2
+CROSS_UNITS = 6              # XMpx fingers, w = 5 l = 0.5
 
 # cascode under px
 CASCODE_GM_ID = 18
@@ -38,9 +45,9 @@ LIFT_MIM_SIDE = 30.0
 FILTER_POLE = 25e3
 MIM_DENSITY = 2e-15          # F/um^2, cap_mim_m3_1
 SINK_MIM_SIDE = 110.0
-PMOS_MIM_SIDE = 80.0
+PMOS_MIM_SIDE = 60.0
 SINK_GATE_WIDTH = 19 * 16.0  # XMsa, XMsb, XMsx at L = 1
-PMOS_GATE_WIDTH = 19 * 10.0  # XMpt, XMpr at L = 2
+PMOS_GATE_WIDTH = (BRANCH_SCALE * TOTAL / PMOS_UNIT + 1) * 10.0  # XMpt, XMpr at L = 2
 KT = 1.380649e-23 * 300
 
 # res_high_po, w = 0.35 um
@@ -116,12 +123,20 @@ def main():
     print(f"sink unit L=1: W {w_sink:.1f} um for {UNIT * 1e6:.0f} uA")
 
     # diodes: same length as the 80 um tails, scaled by the current ratio
-    ratio = RING_TOTAL / 3 / TOTAL
-    print(f"tail to diode ratio {ratio:.2f}, diode W {80 / ratio:.2f} um at L = 1")
+    branch = BRANCH_SCALE * TOTAL
+    ratio = RING_TOTAL / 3 / branch
+    print(f"tail to diode ratio {ratio:.2f}, diode W {80 / ratio:.2f} um at L = 1, "
+          f"{BRANCH_SCALE} fingers of {80 / ratio / BRANCH_SCALE:.2f} um")
+    print(f"XMpt {branch / PMOS_UNIT:.0f} fingers for {branch * 1e6:.0f} uA")
 
-    # PMOS diode of the cross current, wide for headroom above the pair
+    # PMOS diode of the cross current, wide for headroom above the pair; XMpo copies it
+    # BRANCH_SCALE times into the vtx diode
     w_px = gmid.width_for("pfet_01v8", 0.5, "tt", 12, cross_mid)
-    print(f"cross PMOS L=0.5: W {w_px:.1f} um at {cross_mid * 1e6:.0f} uA")
+    print(f"cross PMOS L=0.5: W {w_px:.1f} um at {cross_mid * 1e6:.0f} uA, "
+          f"XMpo {BRANCH_SCALE * CROSS_UNITS} fingers")
+    extra = (BRANCH_SCALE - 1) * (TOTAL + cross_mid)
+    print(f"branch scale {BRANCH_SCALE}: {extra * 1e6:.0f} uA more from vdd at mid-window, "
+          f"{extra * 1.8 * 1e3:.2f} mW at 1.8 V")
 
     # Bias line filters. The pole sits far below the 1.4 to 2.6 MHz loop bandwidth and
     # must be the same on both lines: the bias's noise reaches vtm through pb and vtx

@@ -11,7 +11,7 @@ XMsx pn ibias_lp vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=5 ad=4.64 as=4.64 pd
 * PMOS reference, 10 uA a unit
 XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMpr vn pb_lp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMpt vtm pb_lp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 180 uA, sum of the two diodes
+XMpt vtm pb_lp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=72 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 720 uA, sum of the two diodes
 
 * bias line filters, both poles near 25 kHz
 * The bias's own noise reaches vtm through pb and vtx through the sinks, and the two
@@ -21,8 +21,8 @@ XMpt vtm pb_lp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=18 ad=2.9 as=2.9 pd=20
 * about 85 us to settle at ss_125C_1v71, so the sequencer must wait that long.
 XRfn ibias ibias_lp vss sky130_fd_pr__res_high_po w=0.35 l=267  ; 249 kOhm with 25.6 pF, smaller than on pb because its noise reaches vtx uncancelled
 XCfn ibias_lp vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110  ; 24 pF
-XRfp pb pb_lp vss sky130_fd_pr__res_high_po w=0.35 l=464  ; 431 kOhm with 14.8 pF
-XCfp pb_lp vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=80  ; 12.8 pF to vdd, the sources' rail
+XRfp pb pb_lp vss sky130_fd_pr__res_high_po w=0.35 l=465  ; 432 kOhm with 14.7 pF
+XCfp pb_lp vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60  ; 7.2 pF to vdd, the sources' rail, beside 7.5 pF of XMpt and XMpr gates
 
 * Steering centre: 10 uA through res_high_po on top of an lvt diode. It does not move
 * with vdd, and the diode's fall with temperature offsets the rise of I*R at ss_125C.
@@ -36,18 +36,20 @@ XMia vdd vctrl sa vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 
 XMib pn vr sb vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XRs sa sb vss sky130_fd_pr__res_high_po w=0.35 l=13.5  ; 13.4 kOhm, +-20 uA over the window
 
-* cross current: reference-side current plus 25 uA, mirrored 1:1 into the vtx diode
+* cross current: reference-side current plus 25 uA, mirrored 1:4 into the vtx diode
 * px must see no capacitance to vss. Any that it has draws a copy of the supply's
 * slope through XMpx, and XMpo passes it to vtx; the drains of XMib and XMsx set the
 * ring's ripple jitter before they were cascoded.
 XMnc px vn pn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; gm/ID near 18 at 50 uA, a small drain on px
 XMpx px px vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; gm/ID 12, holds px near 0.7 V above the pair
-XMpo vtx px vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdx vtx vtx vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=1 ad=2.804 as=2.804 pd=19.92 ps=19.92  ; same L as the tails, 9.67/80 of their width
+XMpo vtx px vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; four times XMpx, like the whole diode branch
+XMdx vtx vtx vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=1 m=4 ad=2.804 as=2.804 pd=19.92 ps=19.92  ; same L as the tails, 38.7/80 of their width
 
-* main current: 180 uA less a copy of the cross current, so the sum stays fixed
-XMcx vtm vtx vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=1 ad=2.804 as=2.804 pd=19.92 ps=19.92
-XMdm vtm vtm vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=1 ad=2.804 as=2.804 pd=19.92 ps=19.92  ; same L as the tails, 9.67/80 of their width
+* main current: 720 uA less a copy of the cross current, so the sum stays fixed.
+* The whole branch runs at four times the pair's current, so every tail copies
+* its 1/f noise at a quarter of the power that a 1:1 branch would give.
+XMcx vtm vtx vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=1 m=4 ad=2.804 as=2.804 pd=19.92 ps=19.92
+XMdm vtm vtm vss vss sky130_fd_pr__nfet_01v8 w=9.67 l=1 m=4 ad=2.804 as=2.804 pd=19.92 ps=19.92  ; same L as the tails, 38.7/80 of their width
 
 * wire loads
 Cw_pb pb vss 3f
