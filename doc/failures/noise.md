@@ -118,7 +118,66 @@ The sequencer waits 64 reference cycles (1.28 us) after pwr_en before the cold c
 
 XMdx, XMdm, XMcx and the ring's tails were tried at L = 1.5 um with 1.5 times the width (2.25 times the gate area at the same mirror ratio), without the filter, on a copy of commit b4f91be at tt_025C_1v80, band 3 at 0.979 V. The estimate was -52.0 (-52.6) dBc/Hz at 100 kHz and -78.5 (-77.8) dBc/Hz at 1 MHz, and 26.1 ps of random jitter (model estimate). The line gains moved (2.77 and -3.37 GHz/V against 3.26 and -2.92), and the bias core's cancellation with them, so it came back at 17 to 23 % of the sum. It was not kept: it changes the ring's tails, so the ring bench rows at the three corners and the vtm and vtx poles must be rerun first, and they were not.
 
+### Wider diode branch
 
-### Next: a smaller mirror ratio into the tails (analysis, not run)
+Every tail copies the converter's diode branch (XMdm, XMdx and XMcx, fed by XMpt and XMpo), and with 240 um of tail on 9.67 um of diode each line copied it about 24.8 times. We widened the whole branch four times at the same length and current density. XMpt went from 18 to 72 fingers (720 uA), XMpo from 6 to 24 fingers, so the cross-current mirror is now 1:4, and XMdm, XMdx and XMcx from one to four fingers of 9.67 um. The branch's own 1/f current grows four times while its gain into the tails falls four times, so its noise at the tails falls by four in power. The steering pair, XMpx, the sinks and the filters are unchanged, and they reach the tails with the same gain as before. XMpt's gates add 5.5 pF to the PMOS bias line, so that line's MIM went from 12.8 to 7.2 pF to hold its 25 kHz pole. Four is the largest factor that the power limit leaves room for (see the cost below). The sizes come from sizing/v2i.py, and the change is commit 2af5308.
 
-Every tail copies the diode branch of the converter (XMdm, XMdx, XMcx, with XMpt and XMpo feeding them) at about 24.8 times, because the three stages' 240 um of tail hangs on 9.67 um of diode. Widening that whole branch k times at the same length and current density keeps the tail currents and cuts the branch's own 1/f noise at the tails by k in power, since the branch's current noise grows as k while the mirror's gain falls as 1/k. The sinks, the reference and the filter resistors reach the tails through the same mirror and stay where they are. With the shares above (the control diodes 59 to 64 % of the ring's noise at 1 MHz), k = 4 would take the estimate from about 23 ps to about 17 ps, still over 15, for about 1 mW more from the supply, and it would cut the oscillator's lag behind vctrl by about k as well. The sinks' and the filter resistors' share has to come down too before the row can be met.
+Every device of the branch scales by exactly four, so the operating point does not move. At tt_025C_1v80, vtm and vtx agree to seven digits with the old converter at vctrl of 0.6 and 1.25 V, and the N = 20 lock point in band 2 moved from 0.9658 to 0.9643 V.
+
+The runs follow the method of the filtered lines, on the extracted ring (build/layout/ring.gds). A scratch configuration with a command bench of bias, v2i, ring and outbuf calls `measure_noise` in benches/ringnoise.py, run by `signoff sim ... -j 1`, at the N = 20 lock points of the clean-clone CI run of commit 96b13d8, whose circuits are those of commit e8f99a9. The old converter ran as a copy of spice/v2i.spice at e8f99a9 (run folder build/rj/base_tt), the new one at commit 2af5308 (build/rj/k4_tt, k4_ss and k4_ff). The random-jitter estimate comes from `python3 -m armoredring.model` on the parameter file of that CI run's model bench at each corner with the new ring_noise entry put in, worst over N = 10 to 20. The phase noise is an estimate at 1 GHz from the fitted parameters, with the direct level in parentheses.
+
+| corner, lock point | converter | L at 100 kHz (dBc/Hz) | L at 1 MHz (dBc/Hz) | random jitter, estimate (ps) | ring's part (ps) |
+|---|---|---|---|---|---|
+| tt_025C_1v80, band 2 at 0.966 V | old | -51.6 (-51.4) | -79.5 (-79.4) | 22.3 at N = 10 | 22.2 |
+| | wider branch | -54.6 (-53.8) | -82.1 (-82.2) | 16.7 at N = 10 | 16.6 |
+| ss_125C_1v71, band 0 at 1.101 V | old (CI run) | -53.8 | -81.1 | 20.7 at N = 12 | 20.5 |
+| | wider branch | -57.1 (-56.5) | -83.9 (-83.9) | 15.3 at N = 12 | 15.1 |
+| ff_n40C_1v89, band 5 at 0.962 V | old (CI run) | -50.5 | -78.9 | 21.2 at N = 16 | 21.1 |
+| | wider branch | -53.4 (-52.3) | -81.6 (-81.8) | 15.8 at N = 16 | 15.7 |
+
+The old figures at ss_125C_1v71 and ff_n40C_1v89 come from the CI run's own ring_noise entries, which were measured the same way (its parameter file keeps no direct level). On the committed typical parameter file (tests/cases/params_tt_025C_1v80.json, schematic ring, band 3) the same two ring_noise entries give 22.4 and 16.8 ps. The oscillator's lag behind vctrl falls with the wider branch (below), and with the measured lag put in as well the typical estimate is 16.4 ps and the least phase margin rises from 59.5 to 61.1 degrees. The checks held in every run: Gamma moved by under 1 % of its peak when the kick doubled, the on kicks matched to 0.5 to 2.6 %, and the held stage predicted the vtm and vtx nudges at 1.09 to 1.21 and 0.98 to 1.03. The fit missed by 17 % at its worst point at tt_025C_1v80 and 23 % at ff_n40C_1v89, against 6 % with the old converter, because the filter resistors' noise, which falls above its 25 kHz pole, now carries a larger share at 100 kHz. A corner took 271 to 348 s on one thread.
+
+The table splits the weighted sum of each run by path at tt_025C_1v80. The sum itself fell by 2.4 dB at 100 kHz and 2.9 dB at 1 MHz.
+
+| path | 100 kHz, old | 100 kHz, wider | 1 MHz, old | 1 MHz, wider |
+|---|---|---|---|---|
+| control diodes XMdx, XMdm, XMcx | 52.5 % | 22.2 % | 56.7 % | 26.8 % |
+| filter resistors XRfn, XRfp | 26.5 % | 45.1 % | 1.8 % | 3.4 % |
+| drains of the sinks XMsa, XMsb, XMsx | 11.4 % | 19.6 % | 22.7 % | 43.7 % |
+| cross-current mirror XMpx, XMpo | 4.9 % | 5.3 % | 10.8 % | 12.9 % |
+| bias core, XMd, XMpt and XMpr | 2.2 % | 3.7 % | 3.6 % | 4.9 % |
+| reference sink and its diode | 0.8 % | 1.2 % | 0.0 % | 0.0 % |
+| rest of the converter | 0.3 % | 0.4 % | 1.3 % | 2.6 % |
+| the ring's own devices | 1.5 % | 2.5 % | 3.0 % | 5.7 % |
+
+The control diodes' own noise fell 4.1 times in power at both offsets, as the analysis expected. At ss_125C_1v71 and ff_n40C_1v89 the split is alike: the sink drains give 42 to 47 % at 1 MHz and the filter resistors 40 to 49 % at 100 kHz.
+
+The cost, from scratch runs of bias, converter, ring and buffer at tt_025C_1v80 (build/rj/base_extra_tt and k4_extra_tt), with the lag measured by `oscillator_lag` in benches/blocks.py at the N = 20 lock point:
+
+| figure | old | wider branch |
+|---|---|---|
+| converter supply current at vctrl 0.6 V, at lock, at 1.25 V | 361, 346, 334 uA | 1087, 1018, 966 uA |
+| converter power at lock | 0.62 mW | 1.83 mW |
+| oscillator lag behind a vctrl step | 5.84 ns | 3.30 ns |
+
+The loop bench's 12.45 mW at tt_025C_1v80 (clean-clone CI run of commit 7ba9c9c) plus the 1.21 mW gives about 13.7 mW against the specification's 14 mW. The loop bench was not rerun with the change. The ring bench at tt_025C_1v80 with the wider branch (`signoff sim signoff/armoredring.toml ring --corner tt_025C_1v80 --out build/rj/k4_ring_tt -j 2`, commit 2af5308) gives every row within 0.3 % of the CI run of commit 96b13d8 except the supply sensitivity. That rose from 0.016 to 0.061 %/% (0.057 to 0.064 over the five mismatch samples, 0.013 to 0.020 before), in every band alike, against 0.25 and the stretch row's 0.12. The static operating points are the same, so we think the change comes from the oscillating ring's own pull on vtm and vtx, which the stronger diodes now resist better. This was not traced further. The bench was not run at ss_125C_1v71 (0.053 %/% before) or ff_n40C_1v89 or at the crossings.
+
+With --corner tt_025C_1v80 the two crossing rows ran with the typical process at -40 C and at 125 C and 1.71 V, which are not the crossings. They gave Kvco ratios of 1.316 and 1.232 against 1.25, and no run of the old converter there exists to compare with.
+
+The wider XMpo puts four times its gate-drain overlap on px, and px must see as little capacitance to quiet nodes as it can, because XMpx charges it when the supply moves (see the ripple bench's failure notes). A short form of the ripple bench's 100 MHz run (its `ripple_run` alone, 20 mV at 100 MHz, band 5 at 0.962 V at ff_n40C_1v89, the worst corner, extracted ring) gives 11.55 ps peak to peak at clk and 10.93 ps at the ring outputs with the wider branch (build/rj/k4_tie_ff), against 8.37 and 9.57 ps with the old converter (build/rj/base_tie_ff). That is still under the specification's 20 ps. The whole ripple bench, and with it the model's agreement on cycle-to-cycle jitter, was not rerun, nor was the 100 MHz run at the other two corners.
+
+The change is kept. It takes 5.4 to 5.6 ps off the estimate at every corner and cuts the oscillator's lag from 5.8 to 3.3 ns, and at tt_025C_1v80 the ring rows hold, the supply sensitivity included. The price is 1.2 mW, which leaves about 0.3 mW under the power limit by the estimate above, and 3 ps more ripple error at ff_n40C_1v89. Every bench that simulates the converter moves a little and must be rerun at every corner, and the loop bench's power must confirm the estimate.
+
+### What is still needed
+
+The estimate is still over 15 ps at every corner, worst at tt_025C_1v80 (16.7 ps). Scaling the fitted ring_noise terms in that parameter file shows what the model needs: half the flicker term alone gives 15.0 ps, 0.7 of the white term alone 15.2 ps, and 0.8 of both 15.0 ps. The ring's phase noise must therefore come down by about another 1 dB over the band.
+
+Two more changes were tried on scratch copies of the converter at commit 2af5308, at tt_025C_1v80 on the same lock point, and neither is in the design:
+
+| trial | L at 100 kHz (dBc/Hz) | L at 1 MHz (dBc/Hz) | random jitter, estimate (ps) |
+|---|---|---|---|
+| wider branch (commit 2af5308) | -54.6 (-53.8) | -82.1 (-82.2) | 16.7 |
+| and XMd, XMsp and the sinks at L = 2 um, W = 23.9 um a unit (build/rj/sinks_tt) | -55.3 (-54.3) | -82.5 (-82.6) | 16.2 |
+| and both filter resistors halved, with MIMs of 46 and 22 pF to hold the poles (build/rj/sinksfilt_tt) | -56.0 (-55.5) | -82.8 (-82.7) | 16.0 (15.7 with the measured lag) |
+
+By the gm/ID tables the sinks' 1/f noise falls about three times at L = 2 um, but at 1 MHz their noise is mostly shot noise, 2qI at the current they carry, which no sizing at that current changes, so they still give 39 % of the sum there. Halving the filter resistors at the same poles takes their share at 100 kHz from 50 to 34 %, for about 40 pF more MIM. What is left at 1 MHz is the converter's own current noise: sinks 39 %, control diodes 30 %, cross-current mirror 15 %. The shot noise falls only as the converter's current rises, and the diodes' 1/f noise falls further only with longer diodes and tails, which the second attempt found to move the line gains and the bias core's cancellation with them. The most direct way to the last 1 dB is the whole converter, pair side included, at about 1.25 times its current. That is about 0.45 mW more, and by the estimate above it would take the loop past the specification's 14 mW. Within the power limit the row therefore needs power taken from another block, or a ring that gets more of its range from the bank and less from its tail current, so that the line gains of 2.7 and -3.5 GHz/V fall.
