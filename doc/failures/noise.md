@@ -160,13 +160,13 @@ The cost, from scratch runs of bias, converter, ring and buffer at tt_025C_1v80 
 | converter power at lock | 0.62 mW | 1.83 mW |
 | oscillator lag behind a vctrl step | 5.84 ns | 3.30 ns |
 
-The loop bench's 12.45 mW at tt_025C_1v80 (clean-clone CI run of commit 7ba9c9c) plus the 1.21 mW gives about 13.7 mW against the specification's 14 mW. The loop bench was not rerun with the change. The ring bench at tt_025C_1v80 with the wider branch (`signoff sim signoff/armoredring.toml ring --corner tt_025C_1v80 --out build/rj/k4_ring_tt -j 2`, commit 2af5308) gives every row within 0.3 % of the CI run of commit 96b13d8 except the supply sensitivity. That rose from 0.016 to 0.061 %/% (0.057 to 0.064 over the five mismatch samples, 0.013 to 0.020 before), in every band alike, against 0.25 and the stretch row's 0.12. The static operating points are the same, so we think the change comes from the oscillating ring's own pull on vtm and vtx, which the stronger diodes now resist better. This was not traced further. At ss_125C_1v71 (build/rj/k4_ring_ss, same command) every row is within 0.2 % of that CI run except the supply sensitivity, 0.067 %/% against 0.053 (0.058 to 0.069 over five mismatch samples). The two rows already missed there are unchanged: band 0 reaches 1060 MHz against 1061, and at the slow and cold crossing (ss_125C_1v71 at -40 C) the Kvco ratio is 1.494, against 1.484 in the run on commit 39d24bf, with a supply sensitivity of 0.072 %/%. The bench was not run at ff_n40C_1v89 or at its crossing.
+The loop bench's 12.45 mW at tt_025C_1v80 (clean-clone CI run of commit 7ba9c9c) plus the 1.21 mW gives about 13.7 mW against the specification's 14 mW. The loop bench was not rerun with the change. The ring bench at tt_025C_1v80 with the wider branch (`signoff sim signoff/armoredring.toml ring --corner tt_025C_1v80 --out build/rj/k4_ring_tt -j 2`, commit 2af5308) gives every row within 0.3 % of the CI run of commit 96b13d8 except the supply sensitivity. That rose from 0.016 to 0.061 %/% (0.057 to 0.064 over the five mismatch samples, 0.013 to 0.020 before), in every band alike, against 0.25 and the stretch row's 0.12. The static operating points are the same, so we think the change comes from the oscillating ring's own pull on vtm and vtx, which the stronger diodes now resist better. This was not traced further. At ss_125C_1v71 (build/rj/k4_ring_ss, same command) every row is within 0.2 % of that CI run except the supply sensitivity, 0.067 %/% against 0.053 (0.058 to 0.069 over five mismatch samples). The two rows already missed there are unchanged: band 0 reaches 1060 MHz against 1061, and at the slow and cold crossing (ss_125C_1v71 at -40 C) the Kvco ratio is 1.494, against 1.484 in the run on commit 39d24bf, with a supply sensitivity of 0.072 %/%. At ff_n40C_1v89 (build/rj/k4_ring_ff, without the mismatch samples) every row is within 0.7 % of the run on commit a67e95c, which had the same converter before this change, except the supply sensitivity, 0.061 %/% against 0.040. At the fast and hot crossing (125 C, 1.71 V) the Kvco ratio is 1.254, against 1.256 there, so that row is still missed by a hair, and the supply sensitivity is 0.080 %/% against 0.062.
 
 With --corner tt_025C_1v80 the two crossing rows also ran with the typical process, at -40 C and at 125 C and 1.71 V, which are not the crossings. They gave Kvco ratios of 1.316 and 1.232 against 1.25, and there is no run of the old converter there to compare with.
 
 The wider XMpo puts four times its gate-drain overlap on px, and px must see as little capacitance to quiet nodes as it can, because XMpx charges it when the supply moves (see the ripple bench's failure notes). A short form of the ripple bench's 100 MHz run (its `ripple_run` alone, 20 mV at 100 MHz, band 5 at 0.962 V at ff_n40C_1v89, the worst corner, extracted ring) gives 11.55 ps peak to peak at clk and 10.93 ps at the ring outputs with the wider branch (build/rj/k4_tie_ff), against 8.37 and 9.57 ps with the old converter (build/rj/base_tie_ff). That is still under the specification's 20 ps. The whole ripple bench, and with it the model's agreement on cycle-to-cycle jitter, was not rerun, nor was the 100 MHz run at the other two corners.
 
-The change is kept. It takes 5.4 to 5.6 ps off the estimate at every corner and cuts the oscillator's lag from 5.8 to 3.3 ns, and at tt_025C_1v80 and ss_125C_1v71 the ring rows hold, the supply sensitivity included, with the two misses at ss_125C_1v71 as they were. The price is 1.2 mW, which leaves about 0.3 mW under the power limit by the estimate above, and 3 ps more ripple error at ff_n40C_1v89. Every bench that simulates the converter moves a little and must be rerun at every corner, and the loop bench's power must confirm the estimate.
+The change is kept. It takes 5.4 to 5.6 ps off the estimate at every corner and cuts the oscillator's lag from 5.8 to 3.3 ns, and at all three corners the ring rows hold, the supply sensitivity included, with the three misses already listed as they were. The price is 1.2 mW, which leaves about 0.3 mW under the power limit by the estimate above, and 3 ps more ripple error at ff_n40C_1v89. Every bench that simulates the converter moves a little and must be rerun at every corner, and the loop bench's power must confirm the estimate.
 
 ### What is still needed
 
