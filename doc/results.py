@@ -125,7 +125,8 @@ def table(runs, label, config):
     values = merged(runs)
     rows = rows_of(config)
     config = ROOT / "signoff" / "armoredring.toml"
-    extracted = drawn_benches(config)
+    # the aggressor bench runs outside CI from a configuration of its own
+    extracted = drawn_benches(config) | drawn_benches(ROOT / "benches" / "aggressor_sweep.toml")
     pending = pending_keys()
     lines = [
         f"Figures from {label}. The source column says whether a figure comes from the model, the schematic or an extracted layout, and the run column which bench and run made it.",

@@ -20,3 +20,5 @@ The pump fault halves Icp, and signoff reruns the model bench with it at every c
 | loop | tt_025C_1v80 | block measurement 1459 s, then 68 minutes or more of locked run (commit 96b13d8, clean-clone CI run, unfinished) | block measurement 572 s (commit 7d0df4b) and 244 s (commit e53dc0b, the N = 20 band's curve alone); the whole bench 87 minutes at a load of 10 to 14 | phase_wander_ps 1.74, freq_error_ppm 1.93, power_mw 12.73, step_error_pct 6.04; the same band, trim, preset and stop time in both measurements |
 
 All runs are `signoff sim` with the extracted ring.
+
+The clean-clone CI run of commit d791f49, with the steering centre's change to the converter in as well, took 81 minutes in all (4845 s): 70 minutes for the rows, 10 for the three faults (the pump fault's model bench stopping after the lag at each corner) and a few seconds for the ring's own configuration. The whole transistor loop at tt_025C_1v80 set the rows' time at 63 minutes, about 5 of them measuring; its locked run is 2.3 us at a 20 ps step on one thread, and it started 5.5 minutes after the rows did. Beside it the model bench took 44 to 49 minutes a corner and the ripple bench 30 to 34. The specification aims at 30 minutes, so the item stays on the pending list.
