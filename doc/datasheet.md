@@ -194,25 +194,25 @@ Figures from the clean-clone CI run of commit d791f49 (every bench that CI runs)
 
 Every lock run starts as a retune does: the band that the controller's rule picks from the measured reach table, the pump trim from N and that band's gain, the preset level applied through the bias's vref and the filter's preset switch, release, and the loop enabled between feedback edges with the first reference edge about 1 ns ahead.
 
-The figures in this section come from the clean-clone CI run of commit 7ba9c9c, with the ring extracted and the other blocks from their schematics. The whole loop on transistors locked at 1000 MHz at tt_025C_1v80 from the mid preset (band 2, 3.5 % slow by the table). Over the last microsecond of its 2.42 us run the reference-to-feedback phase moved 1.55 ps peak to peak, the output frequency was 1.54 ppm from 1000 MHz, and the supply power was 12.45 mW (loop bench). The model's phase-step response follows this run within 16.7 %. At every corner the model bench's settling run (oscillator and divider behavioural, fitted to the corner's measured tuning curve, the bias, detector, pump and filter on transistors) locked at N = 20 and N = 10 within 4.70 ps and 4.95 ppm, and ten cycles of the whole transistor loop started in lock gave exactly N clock edges per feedback period and a correction 1.09 to 1.20 times the model's from a 100 ps offset. In that run the model followed the settling run within 10.9 % at tt_025C_1v80 and 12.0 % at ff_n40C_1v89, but 34.7 % at ss_125C_1v71. There the loop starts from the high preset 5 % fast and corrects with down pulses, and the pump's down source delivers 5 % less charge in a detector pulse than its DC current says. The model now takes the pump's current as the detector's pulses deliver it, measured at every corner, and the model bench reads 14.7 % at ss_125C_1v71 and 3.4 % at ff_n40C_1v89 on the extracted ring (`signoff sim` after commits 29d2a9c and a67e95c, the latter with the converter's cascode), with a phase margin of 58.8 and 57.6 degrees there.
+The figures in this section come from the clean-clone CI run of commit d791f49, with the ring extracted and the other blocks from their schematics. The whole loop on transistors locked at 1000 MHz at tt_025C_1v80 from the mid preset (band 2, trim 9, preset 0.926 V against a lock voltage of 0.932 V by the table). Over the last microsecond of its 2.04 us run the reference-to-feedback phase moved 2.33 ps peak to peak, the output frequency was 2.62 ppm from 1000 MHz, and the supply power was 12.73 mW (loop bench). The model's phase-step response follows this run within 1.8 %. At every corner the model bench's settling run (oscillator and divider behavioural, fitted to the corner's measured tuning curve, the bias, detector, pump and filter on transistors) locked at N = 20 and N = 10 within 5.35 ps and 5.31 ppm, and ten cycles of the whole transistor loop started in lock gave exactly N clock edges per feedback period and a correction 1.02 to 1.24 times the model's from a 100 ps offset. The model follows the settling run within 4.0 % at tt_025C_1v80, 10.7 % at ss_125C_1v71 and 3.7 % at ff_n40C_1v89. It takes the pump's current as the detector's pulses deliver it, which the model bench measures at every corner, because at ss_125C_1v71 the pump's down source delivers 5 % less charge in a detector pulse than its DC current says, and a model with the DC current was 34.7 % off there.
 
-The whole transistor loop also ran once at ss_125C_1v71 with the extracted ring (`make loop-slow`, after commit ef4a8c1). It locked from the high preset in band 0, and over the last microsecond of its 3.24 us run the phase moved 3.02 ps peak to peak and the output was 3.96 ppm below 1000 MHz, with 12.05 mW from the supply. The model of that time, with the pump's DC current, was 44.0 % off that run; the run was not repeated with the pulsed pump in the model.
+The whole transistor loop also ran once at ss_125C_1v71 with the extracted ring (`make loop-slow`, after commit ef4a8c1). It locked from the high preset in band 0, and over the last microsecond of its 3.24 us run the phase moved 3.02 ps peak to peak and the output was 3.96 ppm below 1000 MHz, with 12.05 mW from the supply. The model of that time, with the pump's DC current, was 44.0 % off that run, and the run was not repeated with the pulsed pump in the model.
 
-The model gives a crossover of 1.65 to 2.39 MHz over every N and corner, including the local gain across the window, a phase margin of at least 57.8 degrees, and a worst relock of 8.82 us to 100 ppm and 20 ps with the controller's RTL closed around it, the stale-table case included. The oscillator's lag behind vctrl is measured by the model bench at each corner from a 50 mV vctrl step: 6.15 ns at tt_025C_1v80, 7.12 ns at ss_125C_1v71 and 4.97 ns at ff_n40C_1v89.
+The model gives a crossover of 1.62 to 2.36 MHz over every N and corner, including the local gain across the window, a phase margin of at least 57.6 degrees, and a worst relock of 8.56 us to 100 ppm and 20 ps with the controller's RTL closed around it, the stale-table case included. The oscillator's lag behind vctrl is measured by the model bench at each corner from a 50 mV vctrl step: 5.80 ns at tt_025C_1v80, 6.71 ns at ss_125C_1v71 and 5.11 ns at ff_n40C_1v89.
 
 ## Phase noise and random jitter (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every phase-noise and random-jitter figure here is an estimate. The ring's phase noise comes from its impulse sensitivity function, taken from 32 small charge kicks into one output in a single transient against an unkicked run, and from the device noise that `.noise` gives at 16 bias points through the cycle, combined by Hajimiri and Lee's relation. The converter's and the bias's noise reaches all six tails at once through vtm and vtx, so it is taken from `.noise` on those lines and turned into frequency noise with the ring's measured gain on each line. The model carries each source (ring, pump, filter resistor, and stated floors for the reference, divider and buffer) through the corner's own error or noise transfer and integrates from 10 kHz to 25 MHz at the output.
 
-The random-jitter estimate misses the specification's 15 ps. It reads 22.0 ps rms at tt_025C_1v80, 20.2 at ss_125C_1v71 and 23.1 at ff_n40C_1v89 (model bench, clean-clone CI run of commit 7ba9c9c, extracted ring), nearly all of it the ring's. The extracted ring's wiring raises its charge swing, so the estimate is 1 to 4 ps lower than on the schematic ring. Most of what remains is 1/f noise in the converter's control-path diodes (XMdx, XMdm, XMcx), which every tail copies at once. The attempts are recorded with the ring-noise notes in doc/failures.
+The random-jitter estimate misses the specification's 15 ps. It reads 22.2 ps rms at tt_025C_1v80, 20.1 at ss_125C_1v71 and 21.1 at ff_n40C_1v89 (model bench, clean-clone CI run of commit d791f49, extracted ring), nearly all of it the ring's. Most of it is the converter's own current noise, which every tail copies at once: 1/f noise in the control-path diodes (XMdx, XMdm, XMcx), shot noise of the sinks and the bias-line filter resistors. A converter whose diode branch is four times wider reached 15.3 to 16.7 ps for 1.2 mW more, which the power limit leaves too little room for, so it is not in the design. The attempts are recorded with the ring-noise notes in doc/failures.
 
 ## Supply ripple
 
-The ripple bench runs the open-loop ring and buffer at 1 GHz on transistors, with the divider's clock input stage and the open clock gate as the clock's load and vctrl held by the filter's own capacitors, and puts a 20 mV sine on their common supply. The rest of the divider is left out, because with an ideal supply it reaches the ring and buffer through nothing, and it tripled the cost of every time point. With the ripple at 100 MHz the clock's time interval error is 7.04 ps peak to peak at tt_025C_1v80 (`signoff sim` after commit 57a6d73, extracted ring) and 8.58 ps at ff_n40C_1v89 (commit 39d24bf), against the specification's 20 ps.
+The ripple bench runs the open-loop ring and buffer at 1 GHz on transistors, with the divider's clock input stage and the open clock gate as the clock's load and vctrl held by the filter's own capacitors, and puts a 20 mV sine on their common supply. The rest of the divider is left out, because with an ideal supply it reaches the ring and buffer through nothing, and it tripled the cost of every time point. With the ripple at 100 MHz the clock's time interval error is 6.95 ps peak to peak at tt_025C_1v80, 8.40 ps at ss_125C_1v71 and 8.34 ps at ff_n40C_1v89 (clean-clone CI run of commit d791f49, extracted ring), against the specification's 20 ps.
 
-The supply reached the ring mostly through the converter's cross-current mirror. Its gate px carried the drains of the input pair and the floor source, whose capacitance to vss turned supply ripple into current that the mirror copied into the tail line vtx, and the error was 23.9 ps at tt and 30 ps at ff. An lvt cascode under px now keeps those drains off it. The cascode costs headroom at the top of the window at ss and -40 C, where the Kvco ratio rose from 1.43 to 1.48 (listed in the pending list with its attempts).
+The supply reached the ring mostly through the converter's cross-current mirror. Its gate px carried the drains of the input pair and the floor source, whose capacitance to vss turned supply ripple into current that the mirror copied into the tail line vtx, and the error was 23.9 ps at tt and 30 ps at ff. An lvt cascode under px now keeps those drains off it. The cascode costs headroom at the top of the window at ss and -40 C, where the Kvco ratio rose from 1.43 to 1.48. The steering centre that now falls with temperature brought it back to 1.40, still over 1.25 (listed in the pending list with its attempts).
 
-The model predicts the ring's cycle-to-cycle jitter under ripple from the ring's and the buffer's supply transfers, which a supply-ramp run of the same circuit measures at each corner, evaluated with their phases at 10, 30, 100 and 300 MHz and averaged over each cycle (the sinc(pi fm/f0) factor). At tt_025C_1v80 it agrees with the transistors within 16.4 %, worst at 300 MHz. With the DC supply gain of the parameter file alone it would read 86 % low. The bench's numerical floor, cycle-to-cycle jitter with no ripple, is 0.08 fs.
+The model predicts the ring's cycle-to-cycle jitter under ripple from the ring's and the buffer's supply transfers, which a supply-ramp run of the same circuit measures at each corner, evaluated with their phases at 10, 30, 100 and 300 MHz and averaged over each cycle (the sinc(pi fm/f0) factor). It agrees with the transistors within 16.8 % at tt_025C_1v80, 9.8 % at ss_125C_1v71 and 18.4 % at ff_n40C_1v89, worst at 300 MHz at tt and ff (same CI run). With the DC supply gain of the parameter file alone it would be 67 to 69 % low at tt and ff and 442 % high at ss. The bench's numerical floor, cycle-to-cycle jitter with no ripple, is 0.04 to 0.30 fs.
 
 ## Aggressor bench
 
