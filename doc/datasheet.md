@@ -321,7 +321,7 @@ The reference and the pump. The bias is a constant-gm core, the pump's current i
 
 ## Plots
 
-The plots are redrawn by doc/plots.py from the runs at tt_025C_1v80 of the clean-clone CI run of commit 7ba9c9c, which their titles name.
+The plots are redrawn by doc/plots.py from the runs at tt_025C_1v80 of the clean-clone CI run of commit d791f49, which their titles name.
 
 ![Tuning curves of the sixteen bands, ring bench, ring extracted, tt_025C_1v80](plots/tuning_curves.png)
 
