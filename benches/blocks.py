@@ -1339,9 +1339,9 @@ def measure(env, notes=None, loop_only=False, loop_check=None):
         # check given, the rest waits for them, so that a loop already out of its window
         # costs no noise, other-temperature or buffer runs.
         lagged = pool.submit(lag_and_load)
-        misses = []
+        misses, entries = [], None
         if loop_check is not None:
-            loop_entries()
+            entries = loop_entries()
             misses = loop_check(data)
         if loop_only or misses:
             other_used, scale, divider_ppm, delays = set(), float("nan"), float("nan"), []
@@ -1351,7 +1351,7 @@ def measure(env, notes=None, loop_only=False, loop_check=None):
             data["bands_other_temp"], other_used, scale = others.result()
             data["ring_supply_gain"], divider_ppm, data["ring_noise"] = locked.result()
             data["buffer_delay_s_per_v"], delays = buffered.result()
-        lags, worst, worst_mid, widths = loop_entries()
+        lags, worst, worst_mid, widths = entries or loop_entries()
 
     if notes is None:
         return data

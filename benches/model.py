@@ -833,21 +833,14 @@ def main(argv):
         params, _ = measure_parameters(env, loop_only=True)
         whole_loop(env, params)
     else:
-        window = loop_window()
-        early = EarlyLoopCheck(window)
+        # A loop that the model already shows out of its window is not worth the noise,
+        # relock and transistor runs, so the measurement stops there and their rows fail.
+        early = EarlyLoopCheck(loop_window())
         params, complete = measure_parameters(env, loop_check=early)
         if not early.misses:
-            result = model_figures(env, params, complete)
+            model_figures(env, params, complete)
             relock_figure(env, complete)
-
-            # A loop that the model already shows out of its window is not worth 15 minutes
-            # of transistor runs, so its settling and cycle rows go unmeasured and fail.
-            misses = loop_misses(result, window) if result else []
-            if misses:
-                print("# settling run and ten transistor cycles not run, because the model's loop misses: "
-                      + "; ".join(misses))
-            else:
-                failures = model_bench(env, params)
+            failures = model_bench(env, params)
     print(f"# {env['corner']}: {time.monotonic() - started:.0f} s wall time")
     for failure in failures:
         print(f"model bench: {failure}", file=sys.stderr)
