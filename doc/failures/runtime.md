@@ -22,3 +22,9 @@ The pump fault halves Icp, and signoff reruns the model bench with it at every c
 All runs are `signoff sim` with the extracted ring.
 
 The clean-clone CI run of commit d791f49, with the steering centre's change to the converter in as well, took 81 minutes in all (4845 s): 70 minutes for the rows, 10 for the three faults (the pump fault's model bench stopping after the lag at each corner) and a few seconds for the ring's own configuration. The whole transistor loop at tt_025C_1v80 set the rows' time at 63 minutes, about 5 of them measuring; its locked run is 2.3 us at a 20 ps step on one thread, and it started 5.5 minutes after the rows did. Beside it the model bench took 44 to 49 minutes a corner and the ripple bench 30 to 34. The specification aims at 30 minutes, so the item stays on the pending list.
+
+## Why 30 minutes is out of reach
+
+Three attempts were made, each on the bench that held the run time at the time: the divider's input stage in place of the whole divider in the ring-timing decks, the loop bench's own short measurement, and the model bench's early stop on a loop outside its window. Their effect on each bench is in the table above. They landed together, so the whole-CI figures belong to all three: 81 minutes in the clean-clone run of commit d791f49 and 58 minutes in that of commit 7a8cfdc, against more than two hours before.
+
+What is left is set by the specification's own transistor lock run. The whole loop at tt_025C_1v80 must run from its preset until the phase has settled, which is 2.3 us of simulated time at a 20 ps step, on one thread. The loop bench that carries it took 63 minutes in the clean-clone run of commit d791f49 (its locked run started 5.5 minutes in) and 44 minutes in that of commit 7a8cfdc. The architecture's budget for it was about 40 minutes on one thread. Every other bench runs beside it, so CI cannot finish in less than that run. The item stays on the pending list with the 58 minutes of the last run as its best figure.
