@@ -1,6 +1,6 @@
-* armoredring top: the nine leaf cells and the wires between them
+* armoredring top: the ten leaf cells and the wires between them
 .subckt pll vdd vss ref pwr_en loop_en preset psel0 psel1 b0 b1 b2 b3 n0 n1 n2 n3 n4
-+ t0 t1 t2 t3 t4 rst clk fb vctrl gate_en clk_out
++ t0 t1 t2 t3 t4 rst clk fb vctrl gate_en clk_out vlow vhigh
 
 * bias and tuning
 xbias vdd vss pwr_en psel0 psel1 ibias_v2i ibias_buf iref vref bias
@@ -18,6 +18,9 @@ xdivider vdd vss clk n0 n1 n2 n3 n4 rst fb divider
 xpfd vdd vss loop_en ref fb up upb dn dnb pfd
 xcp vdd vss loop_en iref up upb dn dnb t0 t1 t2 t3 t4 vctrl cp
 xlpf vdd vss vctrl preset vref lpf
+
+* vctrl outside the control window, for the controller's lock decision
+xvwindow vdd vss pwr_en vctrl vlow vhigh vwindow
 
 * estimated wire loads between blocks
 Cw_ibias_v2i ibias_v2i vss 8f
@@ -37,4 +40,6 @@ Cw_upb upb vss 2f
 Cw_dn dn vss 2f
 Cw_dnb dnb vss 2f
 Cw_vctrl vctrl vss 10f
+Cw_vlow vlow vss 10f
+Cw_vhigh vhigh vss 10f
 .ends pll
