@@ -16,6 +16,8 @@ from armoredring.params import ParamsError, load
 N_MIN, N_MAX = 10, 20
 CONTROLLER_WINDOW_V = (0.6, 1.25)
 CONTROLLER_PRESET_V = (0.925, 0.6, 1.25, 0.925)
+# window comparator's taps on its own string, as fractions of vdd (spice/vwindow.spice)
+WINDOW_TRIP_FRACTIONS = (6 / 24, 19 / 24)
 CAL_STOP_HZ = 1000e6
 TRIM_BANDWIDTH_HZ = 2e6
 TRIM_GAIN = 0.93
@@ -359,6 +361,11 @@ class Loop:
 
     def _curve(self):
         return self._curves[self.table][self.band]
+
+    def window_bits(self):
+        """The window comparator's outputs (vlow, vhigh) for vctrl at the end of the last period."""
+        low, high = (fraction * self.vdd_v for fraction in WINDOW_TRIP_FRACTIONS)
+        return int(self.vctrl_v < low), int(self.vctrl_v > high)
 
     def _current(self):
         if not self.loop_en:

@@ -84,6 +84,8 @@ class Plant:
 
         dut = self.dut
         dut.fb.value = 0
+        dut.vlow.value = 0
+        dut.vhigh.value = 0
         while True:
             dut.ref_clk.value = 1
             await Timer(1, "ps")
@@ -97,6 +99,9 @@ class Plant:
             loop.div_rst = bool(self.controls["div_rst"])
             loop.n = max(self.controls["n"], 2)
             edges = loop.cycle()
+            # the window comparator is powered down with the bias
+            low, high = loop.window_bits() if self.controls["pwr_en"] else (0, 0)
+            dut.vlow.value, dut.vhigh.value = low, high
             if self.fb_source is not None:
                 edges = self.fb_source(self.period)
             for watch in list(self.watchers):

@@ -32,3 +32,8 @@ export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.55
+
+# One site of padding each side of every cell in detailed placement. Without it the
+# final DRC recheck found an NS Metal on li1 at a dfstp_1's Q pin beside its neighbour,
+# which the router's own last pass did not report.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

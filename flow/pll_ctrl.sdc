@@ -18,6 +18,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $bus_inputs
 set_input_delay -clock ref -max 4.0 $bus_inputs
 set_input_delay -clock ref -min 1.0 $bus_inputs
 
+# vlow and vhigh come from the window comparator on vctrl, asynchronous to ref, and each
+# reaches only the first of two synchroniser flops.
+set window_inputs [get_ports {vlow vhigh}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $window_inputs
+set_input_delay -clock ref 0.0 $window_inputs
+set_false_path -from $window_inputs
+
 # analog controls, status and read data, all leaving on ref
 set_load 0.02 [all_outputs]
 set_output_delay -clock ref -max 4.0 [all_outputs]

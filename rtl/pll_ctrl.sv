@@ -5,6 +5,10 @@ module pll_ctrl (
     input  logic        rst_n,
     input  logic        fb,
 
+    // vctrl below and above the control window, from the window comparator
+    input  logic        vlow,
+    input  logic        vhigh,
+
     // register bus
     input  logic [2:0]  addr,
     input  logic [15:0] wdata,
@@ -29,6 +33,7 @@ module pll_ctrl (
 );
 
     localparam int COUNT_WIDTH = 10;
+    localparam int OUTSIDE     = 4;
 
     // reset, asserted at once and released on the reference
     logic [1:0] reset_sync;
@@ -59,6 +64,9 @@ module pll_ctrl (
     logic [4:0] trim_n, trim_code;
     logic [8:0] trim_span;
     logic       count_locked;
+    logic       lock_enable;
+    logic       declared;
+    logic       in_window, left_window;
 
     fb_counter #(.WIDTH(COUNT_WIDTH)) counter (
         .fb      (fb),
@@ -119,6 +127,7 @@ module pll_ctrl (
         .trim_done     (trim_done),
         .trim_code     (trim_code),
         .locked        (locked),
+        .railed        (left_window),
         .band          (band),
         .icp           (icp),
         .loop_en       (loop_en),
@@ -165,15 +174,48 @@ module pll_ctrl (
         .done  (trim_done)
     );
 
+    // vctrl window, synchronised to the reference
+    // A loop railed just outside its band slips too rarely for the count to see, so
+    // vctrl outside the window for OUTSIDE cycles in a row holds the detector off,
+    // which the sequencer takes as a loss of lock.
+    logic [1:0] low_sync, high_sync;
+    logic [$clog2(OUTSIDE+1)-1:0] outside_cycles;
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            low_sync       <= 2'b00;
+            high_sync      <= 2'b00;
+            outside_cycles <= '0;
+        end else begin
+            low_sync  <= {low_sync[0], vlow};
+            high_sync <= {high_sync[0], vhigh};
+            if (in_window)
+                outside_cycles <= '0;
+            else if (!left_window)
+                outside_cycles <= outside_cycles + 1'b1;
+        end
+    end
+    assign in_window   = !low_sync[1] && !high_sync[1];
+    assign left_window = outside_cycles == $bits(outside_cycles)'(OUTSIDE);
+
+    assign lock_enable = loop_en && !left_window;
+
     lock_detect #(.WIDTH(COUNT_WIDTH)) lock (
         .clk      (ref_clk),
         .rst_n    (reset_n),
-        .enable   (loop_en),
+        .enable   (lock_enable),
         .fb_count (fb_count),
         .locked   (count_locked)
     );
 
-    // the detector's flag clears a cycle after the loop opens
-    assign locked = count_locked && loop_en;
+    // Lock is first declared only in a cycle with vctrl inside the window. The flag
+    // clears with the loop or the window at once, as the detector's own clears a cycle late.
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            declared <= 1'b0;
+        else
+            declared <= count_locked && lock_enable && (declared || in_window);
+    end
+    assign locked = declared && count_locked && lock_enable;
 
 endmodule

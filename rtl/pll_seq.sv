@@ -13,7 +13,8 @@ module pll_seq #(
     parameter int STARTUP = 5000,
     parameter int PRESET  = 60,
     parameter int TIMEOUT = 256,
-    parameter int PROVE   = 16384
+    parameter int PROVE   = 16384,
+    parameter int DOUBT   = 512
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -50,8 +51,9 @@ module pll_seq #(
     input  logic       trim_done,
     input  logic [4:0] trim_code,
 
-    // lock
+    // lock, and vctrl held outside the control window
     input  logic       locked,
+    input  logic       railed,
 
     // analog controls
     output logic [3:0] band,
@@ -99,6 +101,7 @@ module pll_seq #(
     logic        hold;
     logic        was_locked;
     logic [1:0]  strikes;
+    logic        doubted;
     logic [$clog2(PROVE)-1:0] held;
 
     logic        goal_valid;
@@ -160,6 +163,7 @@ module pll_seq #(
             goal_known   <= 1'b0;
             was_locked   <= 1'b0;
             strikes      <= '0;
+            doubted      <= 1'b0;
             held         <= '0;
             next_band    <= 4'd15;
             next_psel    <= PSEL_MID;
@@ -287,6 +291,7 @@ module pll_seq #(
                         hold       <= 1'b0;
                         was_locked <= 1'b0;
                         strikes    <= '0;
+                        doubted    <= 1'b0;
                         trim_start <= 1'b1;
                         waiting    <= 1'b0;
                         timer      <= 13'(PRESET);
@@ -367,15 +372,19 @@ module pll_seq #(
                     // would reload the timer. A lock lost within PROVE cycles may have been
                     // a slip too slow for the detector to see, so the third such loss in a
                     // row gives up instead of searching again.
+                    // After a lock lost to the window the gate waits DOUBT cycles of lock,
+                    // because a loop that still can't reach climbs to the rail from the
+                    // preset level and is declared locked on its way there.
                     LOOP: begin
-                        gate_en <= locked && !pending_cal && !hold;
+                        gate_en <= locked && !pending_cal && !hold && !(doubted && held < DOUBT);
                         if (locked) begin
                             busy       <= 1'b0;
                             bisected   <= 1'b0;
                             was_locked <= 1'b1;
-                            if (&held)
+                            if (&held) begin
                                 strikes <= '0;
-                            else
+                                doubted <= 1'b0;
+                            end else
                                 held <= held + 1'b1;
                         end else
                             held <= '0;
@@ -394,6 +403,8 @@ module pll_seq #(
                             end else begin
                                 if (was_locked && !(&held))
                                     strikes <= strikes + 2'd1;
+                                if (was_locked && railed)
+                                    doubted <= 1'b1;
                                 waiting <= 1'b0;
                                 state   <= BISECT_SETTLE;
                             end

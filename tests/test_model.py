@@ -727,3 +727,15 @@ def test_loop_on_the_corner_table_alone(typical):
     loop.table = "other"
     with pytest.raises(ModelError, match="other end of the temperature range"):
         loop.cycle()
+
+
+# window comparator bits
+
+def test_window_bits_follow_vctrl_against_the_taps(typical):
+    loop = Loop(typical, n=20, band=8, trim=16, vctrl=0.925)
+    low, high = (fraction * typical["vdd_v"] for fraction in model.WINDOW_TRIP_FRACTIONS)
+    assert low < 0.6 and high > 1.25
+    for vctrl, bits in ((0.925, (0, 0)), (0.6, (0, 0)), (1.25, (0, 0)),
+                        (low - 0.01, (1, 0)), (high + 0.01, (0, 1)), (0.0, (1, 0)), (typical["vdd_v"], (0, 1))):
+        loop.vctrl_v = vctrl
+        assert loop.window_bits() == bits

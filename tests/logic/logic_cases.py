@@ -10,7 +10,7 @@ from pathlib import Path
 
 import cocotb
 
-from armoredring.model import calibration_table, choose, trim_code
+from armoredring.model import WINDOW_TRIP_FRACTIONS, calibration_table, choose, trim_code
 from armoredring.params import load
 from armoredring.relock import (
 
@@ -845,3 +845,80 @@ async def loss_after_forced_bisection(dut, case, tasks):
     params = scaled(base, factor, "bands_other_temp")
     await loss_after_stale_retune(dut, case, params, tasks,
                                   f"the retune to 15 made no bisection with the table {factor:.3f} times slow")
+
+
+def drifted(params, target_hz, factor):
+    """Every band of the corner's table limited to factor x target_hz, so that no vctrl reaches
+    the target: a ceiling for factor < 1 (vctrl rails high), a floor for factor > 1 (rails low)."""
+    limit = factor * target_hz
+    bands = []
+    for entry in params["bands"]:
+        v, f = list(entry["vctrl_v"]), list(entry["f_hz"])
+        points = sorted(set(v) | {0.0, params["vdd_v"]})
+        limited = [min(float(_extrapolate(v, f, x)), limit) if factor < 1
+                   else max(float(_extrapolate(v, f, x)), limit) for x in points]
+        bands.append({**entry, "vctrl_v": points, "f_hz": limited})
+    params = copy.deepcopy(params)
+    params["bands_other_temp"] = bands
+    return params
+
+
+def _extrapolate(xs, ys, x):
+    """Linear in the table's first or last piece outside it, as the model's tuning curve."""
+    i = min(max(sum(x >= x0 for x0 in xs) - 1, 0), len(xs) - 2)
+    return ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i])
+
+
+@logic_case
+async def drift_outside_band(dut, case, tasks):
+    """After lock the bands drift 400 ppm and 0.5 % short of the target, and 400 ppm past it,
+    so vctrl rails: the gate must close before the first slip could be seen and never reopen."""
+    base = typical()
+    for goal, factor in ((17, 1 - 400e-6), (13, 0.995), (15, 1 + 400e-6)):
+        params = drifted(base, goal * base["ref_hz"], factor)
+        plant = await start(dut, case, tasks, params)
+        if not await cold_lock(dut, case, plant):
+            tasks.pop().cancel()
+            continue
+        meter = RelockMeter(plant)
+        await retune(dut, case, plant, meter, goal, params)
+        label = f"bands at {factor:.4f} x N = {goal}"
+
+        # the oscillator drifts and vctrl rails
+        plant.lock_rule.enabled = False
+        history = History()
+        plant.watchers.append(history)
+        seen = {"gate": 0, "reopened": 0, "closed": False}
+
+        def watch(p):
+            gate = p.controls["gate_en"]
+            seen["gate"] += gate
+            seen["reopened"] += gate and seen["closed"]
+            seen["closed"] = seen["closed"] or not gate
+
+        plant.watchers.append(watch)
+        drift = plant.period
+        plant.loop.table = "other"
+        closed = await wait_for(dut, plant, lambda p: not p.controls["gate_en"], periods(20.0))
+        case.figures[f"gate_closed_after_drift_us_{goal}"] = round((plant.period - drift) * PERIOD_S * 1e6, 2)
+        case.check(closed, f"{label}: gate still open 20 us after the drift")
+        railed = plant.loop.vctrl_v
+        low, high = (fraction * params["vdd_v"] for fraction in WINDOW_TRIP_FRACTIONS)
+        case.check(not low <= railed <= high, f"{label}: vctrl at {railed:.3f} V when the gate closed")
+
+        # the search bisects and then gives up with the gate held closed
+        failed = await wait_for(dut, plant, lambda p: p.controls["cal_fail"], periods(100.0))
+        case.check(failed, f"{label}: no cal_fail 100 us after the drift")
+        case.figures[f"cal_fail_after_drift_us_{goal}"] = round((plant.period - drift) * PERIOD_S * 1e6, 1)
+        case.check(history.mid_probes >= 4, f"{label}: {history.mid_probes} mid-window probes before cal_fail")
+        await wait_for(dut, plant, lambda p: False, periods(60.0))
+        case.check(not seen["reopened"], f"{label}: gate reopened for {seen['reopened']} periods after the drift")
+        case.check(not plant.controls["locked"], f"{label}: locked with vctrl at {plant.loop.vctrl_v:.3f} V")
+
+        # a write of N after the oscillator has come back relocks
+        plant.watchers.remove(watch)
+        plant.watchers.remove(history)
+        plant.loop.table = "corner"
+        plant.lock_rule.enabled = True
+        await retune(dut, case, plant, RelockMeter(plant), 20, params, picks=False)
+        tasks.pop().cancel()

@@ -1,4 +1,4 @@
-// Reset test: every output of pll_ctrl known after reset, fb held low
+// Reset test: every output of pll_ctrl known after reset, fb and the window bits held low
 `timescale 1ns / 1ps
 
 module reset_tb;
@@ -6,6 +6,8 @@ module reset_tb;
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        fb = 1'b0;
+    logic        vlow = 1'b0;
+    logic        vhigh = 1'b0;
     logic [2:0]  addr = '0;
     logic [15:0] wdata = '0;
     logic        we = 1'b0;
