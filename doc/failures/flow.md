@@ -27,3 +27,7 @@ Three registers then went into the RTL, one at a time, each checked by the logic
 2. fb_counter decoded the Gray sample into a rising-edge register, so that lock_detect no longer had half a period after the falling-edge sample. The slow view's setup slack rose from 0.553 to 1.263 ns in the same run.
 3. bw_trim registered its product, two cycles a step (after commit af420f8, build/lead/flow3). The cold crossing fell back to -2.35 ns, now on the sequencer's one-count check, from the search state through the table's query port and the check's arithmetic into the sequencer's state.
 Both netlists also gave the final DRC recheck one and two NS Metal violations on li1 (1 and 2 in flow.route_violations), which the router's own last pass did not report, so the binding row flow_violations was missed. The RTL went back to the version that routed clean (commit 0d6889f), and the cold crossing stays at -2.83 ns. It is timed with ss_n40C_1v60, 0.11 V below the lowest supply of the specification, because the kit has no cold ss view between 1.60 and 1.76 V. Closing it needs a register in each of the three paths above and a flow whose final check stays clean with them.
+
+## An li1 violation after the window inputs went in
+
+With the window comparator's inputs vlow and vhigh and their synchronisers in the RTL, the flow bench gave one NS Metal violation on li1 at the final DRC recheck, at the Q pin of the dfstp_1 that holds the sequencer's next_band[0], on the cell's edge beside its neighbour (`signoff sim signoff/armoredring.toml flow -j 2`, build/window/flow1, RTL not committed). The router's own last pass reported none. OR_SEED 11 in place of 7 gave the same layout and the same violation (build/window/flow2), so the seed does not reach this flow. The detailed placement now pads every cell by one site on each side (CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1 in flow/config.mk), and the RTL and flow of commit 05619e0 route with no violation (build/window/flow3). Its figures are setup 0.655 ns and hold 0.276 ns at ss_100C_1v60, setup 3.715 ns and hold 0.104 ns at ff_n40C_1v95, -2.085 ns of setup at the cold slow crossing (ss_n40C_1v60) and 3.705 ns at the hot fast one, 3,923 cells and a 99,559 um2 die.

@@ -45,3 +45,12 @@ The bisected flag was cleared only by a new retune, so a loss of lock long after
 ## Model trim from exact band ends
 
 The model's choose() set the trim from the exact window-end frequencies, while the RTL sets it from counts that each read floor or ceil. For a band of 430 to 568 MHz at N = 10 the RTL can set code 16, 14 or 13 and the model gave 14, and over a few bands this moves the crossover by up to 6.9 %, more than a trim step. choose() now forms every span the counts can read and keeps the code furthest from the exact current, so the bandwidth and margin rows are taken at the worse count phase. On tests/cases/params_typical.json (model) the N = 20 row moves from code 8 to code 9, and the crossover over the locked range moves from 1.95 to 2.05 MHz to 1.89 to 2.12 MHz.
+
+## A loop drifted outside its band declared locked between slips
+
+A loop whose band can't reach N times the reference any more, for example after the die has warmed, pumps vctrl to a rail and runs 400 ppm off. It slips one fb cycle every 2500 reference cycles, which a 128-cycle count can't see, so the detector declared lock between slips, the gate opened, and only the third short lock raised cal_fail. The window comparator now tells the controller when vctrl is outside the control window. Its two outputs are synchronised to the reference by two flops each, and vctrl outside the window for four cycles in a row holds the lock detector off, which the sequencer takes as a loss of lock. Lock is declared only in a cycle with vctrl inside the window.
+
+That alone still opened the gate. After the loss the controller bisects and closes the loop from the mid preset, and the count held still for 128 cycles while vctrl was still climbing toward the rail. In the drift_outside_band case below the gate reopened for 316 periods in all at 400 ppm (the case alone on the RTL before the wait below went in, not committed). After a lock lost to the window the gate now waits for 512 cycles (10.2 us) of lock, and a loss in that time is one more strike. The same case run once with the bands 100 and 200 ppm below the target and 100 ppm above it (a copy of the case outside the bench, build/window/probe) also never reopened the gate. An ordinary retune and a loss seen by the count open the gate as before.
+
+The drift_outside_band case locks at N = 17, 13 and 15, then limits every band of the oscillator to 400 ppm and 0.5 % below the target and 400 ppm above it, so vctrl rails high, high and low. The gate closes 3.08, 1.58 and 3.76 us after the drift, never reopens, and cal_fail follows after a bisection 24.8, 11.8 and 14.0 us after it. With the plant's window bits held low the same case fails (build/window/case_drift_nowindow): the gate stays open for the 20 us the case waits after the drift at 400 ppm either way, and it reopens for 2161, 142 and 1198 periods. The slow_slip_gives_up case now reads 22.5 us of open gate at 400 ppm, against 107.1 us with the window bits held low (build/window/case_slip_window and case_slip_nowindow). It drives fb from its own source, so the band that the search chooses from those counts need not hold the model's oscillator, whose vctrl can then rail. The case still passes on the count alone. These figures come from `signoff sim signoff/armoredring.toml logic -j 1` (build/window/logic2, model, RTL in Icarus) after commit 05619e0. The planted fault tests/faults/logic_window_lock.patch on that RTL still fails the logic bench with 16 failures (build/window/logic_fault). The relock sweep on tests/cases/params_tt_025C_1v80.json gives 8.84 us at worst on the RTL of commit 05619e0 and on that of commit c12ab3e, before the window (`python3 -m armoredring.relock`, build/window/relock_tt and build/window/relock_tt_main).
+
