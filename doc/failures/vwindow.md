@@ -10,7 +10,7 @@ Because the window's ends are fixed voltages and the taps are ratios of vdd, a 5
 | ss_125C_1v71 | 1.350 / 1.342 V | 0.422 / 0.430 V | 38.8 ns | 5.99 uA / 0.49 nA | 2.07 fF |
 | ff_n40C_1v89 | 1.488 / 1.485 V | 0.468 / 0.474 V | 28.3 ns | 8.84 uA / 0.13 nA | 2.04 fF |
 
-The figures come from `signoff sim signoff/armoredring.toml vwindow --corner CORNER -j 1` after commit d63f06e (run folders build/window/vw3_tt_025C_1v80, build/window/vw3_ss_125C_1v71 and build/window/vw3_ff_n40C_1v89, schematic). The trip points are read on a ramp of 1 V per 50 us, and the delay runs from a 1 ns step of vctrl between mid-window and a rail. Over the twelve runs at -40 and 125 C and 1.71 and 1.89 V, the high trip point lies between 1.324 V (ff_n40C_1v89 at -40 C and 1.71 V) and 1.493 V, and the low one between 0.422 V and 0.475 V (ss_125C_1v71 at -40 C and 1.89 V). The least room between the high trip point and the supply is 0.360 V, at 125 C and 1.71 V. The bench draws no DC current from vctrl between 0 V and the supply, which the kit's models give without gate current. The load of 2.0 to 2.1 fF is the two input gates at mid-window (0.2 % of C2). The sizing script's bound for the whole gate area is 6.75 fF.
+The figures come from `signoff sim signoff/armoredring.toml vwindow --corner CORNER -j 1` after commit d63f06e (run folders build/window/vw3_tt_025C_1v80, build/window/vw3_ss_125C_1v71 and build/window/vw3_ff_n40C_1v89, schematic). The trip points are read on a ramp of 1 V per 50 us, and the delay runs from a 1 ns step of vctrl between mid-window and a rail. Over the twelve runs at -40 and 125 C and 1.71 and 1.89 V, the high trip point lies between 1.324 V (ff_n40C_1v89 at -40 C and 1.71 V) and 1.493 V, and the low one between 0.422 V and 0.475 V (ss_125C_1v71 at -40 C and 1.89 V). The least room between the high trip point and the supply is 0.360 V, at 125 C and 1.71 V. The bench draws no DC current from vctrl between 0 V and the supply, which the kit's models give without gate current. The load of 2.0 to 2.1 fF is the two input gates at mid-window (0.2 % of C2). The sizing script's bound for the whole gate area is 6.75 fF. Ten mismatch samples at tt_025C_1v80 (`signoff sim signoff/armoredring.toml vwindow --corner tt_025C_1v80 --samples 10 -j 1`, build/window/vw_mc, after commit a6c1c75) moved the high trip point by -16 to +3 mV and the low one by -13 to +26 mV from the nominal run, inside the 50 mV allowed for mismatch.
 
 No hysteresis was added. vctrl moves slowly against the comparators' 40 ns, the ramps toggled each output exactly once at every corner, and the controller only acts on an output that holds for four reference cycles.
 
