@@ -11,7 +11,7 @@ armoredring is a tile clock generator IP for SKY130: an integer-N charge-pump PL
  pll_ctrl (SystemVerilog, clocked by ref): band, trim, n, preset, psel, enables, gate_en, lock, cal_fail
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, sized by the scripts under sizing/ from gm/ID and delay tables swept in ngspice. The controller pll_ctrl (rtl/) calibrates the bands at power-up, retunes on every write of N, sets the pump trim from N and the band's measured gain, and judges lock from a running count. A phase-domain model (armoredring/model.py) takes its parameters from block simulations at each corner and gives the loop's bandwidth, phase margin, phase noise by source and a random-jitter estimate, and closes the controller's RTL around itself for the relock time. The whole loop locks at 1000 MHz on transistors at typical from the design's own preset path. At every corner the specification's two runs stand in for it: a settling run with the oscillator and divider behavioural and the rest on transistors, and ten reference cycles of the whole transistor loop started in lock. The ring with its bank is drawn by a short gdstk script (layout/ring.py), signed off alone for DRC, LVS and extraction (signoff/ring.toml), and every bench simulates its extraction. The tile's clock leaves through a glitch-free gate that the controller keeps closed while it retunes, and the controller goes through the kit's stock OpenROAD flow by one short script (flow/run.py). The rows still missed and the parts not built yet stand in signoff/pending with their reasons.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, sized by the scripts under sizing/ from gm/ID and delay tables swept in ngspice. The controller pll_ctrl (rtl/) calibrates the bands at power-up, retunes on every write of N, sets the pump trim from N and the band's measured gain, and judges lock from a running count and a window comparator on vctrl. A phase-domain model (armoredring/model.py) takes its parameters from block simulations at each corner and gives the loop's bandwidth, phase margin, phase noise by source and a random-jitter estimate, and closes the controller's RTL around itself for the relock time. The whole loop locks at 1000 MHz on transistors at typical from the design's own preset path. At every corner the specification's two runs stand in for it: a settling run with the oscillator and divider behavioural and the rest on transistors, and ten reference cycles of the whole transistor loop started in lock. The ring with its bank is drawn by a short gdstk script (layout/ring.py), signed off alone for DRC, LVS and extraction (signoff/ring.toml), and every bench simulates its extraction. The tile's clock leaves through a glitch-free gate that the controller keeps closed while it retunes, and the controller goes through the kit's stock OpenROAD flow by one short script (flow/run.py). The rows still missed and the parts not built yet stand in signoff/pending with their reasons.
 
 ## Results
 
@@ -154,11 +154,12 @@ Each bench is a plain ngspice deck or a Python command bench under benches/, wit
 | lpf | deck | lpf | phase lead, preset switch | under a minute |
 | flow | Python (OpenROAD flow) | pll_ctrl | the controller through the stock sky130hd flow: route and antenna violations, setup and hold slack at the slow and fast views and at both crossings, area, cells | 18 min on 2 cores, no corner |
 | clkgate | deck | clkgate | shortest pulses at the gated clock against the ungated one with the enable stepped through a clock period at 1.2 GHz, pulse count, delay, power | under a minute |
-| spur | Python | all but clkgate | reference spur at the band, gain, lock voltage and trim that the loop takes | 6 to 12 min, 6 to 7 min a mismatch sample |
+| vwindow | deck | vwindow | trip points on a slow vctrl ramp at every corner and at -40 and 125 C with 1.71 and 1.89 V, delay to each rail, current on and off, load and DC current on vctrl | 15 s (alone) |
+| spur | Python | all but clkgate and vwindow | reference spur at the band, gain, lock voltage and trim that the loop takes | 6 to 12 min, 6 to 7 min a mismatch sample |
 | ripple | Python | bias, v2i, ring, outbuf, the divider's clock input stage, lpf, clkgate | time interval error under 20 mV of supply ripple at 100 MHz, cycle-to-cycle jitter at 10 to 300 MHz against the model | 30 to 34 min |
 | logic | Python (cocotb on Icarus) | pll_ctrl | self-checking controller bench around the model, reset test | 3 min, no corner |
-| model | Python | all nine | block parameters with the oscillator's lag, the model's figures, relock through the RTL, settling run, ten transistor cycles; stops after the lag if the model's loop already misses its window | 44 to 49 min, 17 to 24 min alone |
-| loop | Python | all nine | whole transistor loop at 1000 MHz from the preset path, at tt_025C_1v80, after measuring what its model reads (tuning table, the N = 20 band's curve, pump, filter, detector, lag) | 63 min, of which about 5 min measuring |
+| model | Python | all ten | block parameters with the oscillator's lag, the model's figures, relock through the RTL, settling run, ten transistor cycles; stops after the lag if the model's loop already misses its window | 44 to 49 min, 17 to 24 min alone |
+| loop | Python | all ten | whole transistor loop at 1000 MHz from the preset path, at tt_025C_1v80, after measuring what its model reads (tuning table, the N = 20 band's curve, pump, filter, detector, lag) | 63 min, of which about 5 min measuring |
 | aggressor | Python (`make aggressor`, outside CI) | bias, v2i, ring (extracted), outbuf, divider, lpf, clkgate, ten kit inverter tapers | clk's time interval error beside ten pad drivers on shared 1 nH supply pins | 20 to 25 min a corner |
 | ring_alone | deck (signoff/ring.toml) | ring (extracted) | band 0 at the top and band 15 at the bottom of the window with converter-sized tail diodes | under a minute |
 

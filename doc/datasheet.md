@@ -30,6 +30,7 @@ The oscillator follows vctrl about 6 ns late, because its tail lines settle thro
 | cp | current-steering pump, cascoded sources, dump node held by a follower, 5-bit geometric trim | about 3.9 % steps over 3.04 to 1 |
 | lpf | R in series with C1, C2 in shunt, transmission-gate preset switch | C1 as twelve MIM squares |
 | clkgate | enable synchroniser, latch transparent while clk is low, AND with clk | between the divider tap and the tile's clock pin |
+| vwindow | two comparators on vctrl with trip points at 6/24 and 19/24 of vdd from their own res_high_po string | powered with pwr_en, both outputs low when off; 2 fF and no DC path on vctrl |
 
 ## Pins
 
@@ -52,6 +53,8 @@ The oscillator follows vctrl about 6 ns late, because its tail lines settle thro
 | clk_out | out | gated clock to the tile |
 | fb | out | divided clock, for the controller's frequency count |
 | vctrl | analog | control voltage, for observation |
+| vlow | out | vctrl below the control window (under 6/24 of vdd), CMOS, low with pwr_en low |
+| vhigh | out | vctrl above the control window (over 19/24 of vdd), CMOS, low with pwr_en low |
 
 pll_ctrl drives every digital input of this table.
 
@@ -62,6 +65,7 @@ pll_ctrl drives every digital input of this table.
 | ref_clk | in | 1 | 50 MHz reference, clocks all the logic |
 | rst_n | in | 1 | asynchronous reset, active low, released on the reference |
 | fb | in | 1 | divider output, up to 200 MHz, asynchronous to ref_clk |
+| vlow, vhigh | in | 1 each | from the window comparator, asynchronous to ref_clk, two synchronising flops each |
 | addr | in | 3 | register address |
 | wdata | in | 16 | write data |
 | we | in | 1 | write enable |
@@ -124,11 +128,11 @@ A write of N during a calibration is stored and read back at once, and the retun
 
 ### Lock and loss of lock
 
-Lock is judged from the running difference between the fb count and a reference cycle count, which is never cleared. Lock is declared once that difference has stayed the same for 128 cycles (2.56 us), and any change after that is a loss of lock. An oscillator off by 0.8 % or more slips a cycle within every 128, so it is never declared locked (2 % off slips every 50 cycles). A slow frequency step that the loop tracks without slipping a cycle is not a loss of lock. A loss of lock closes the gate and starts the bisection search above.
+Lock is judged from the running difference between the fb count and a reference cycle count, which is never cleared, and from a window comparator on vctrl. Lock is declared once that difference has stayed the same for 128 cycles (2.56 us) with vctrl inside the window, and any change after that is a loss of lock. An oscillator off by 0.8 % or more slips a cycle within every 128, so it is never declared locked (2 % off slips every 50 cycles). A loop that can't reach its target pumps vctrl to a rail, and vctrl outside the window for four reference cycles in a row is also a loss of lock. A loop railed just outside its band is therefore lost long before its first slip (3.1 us after a drift to 400 ppm in the model, where the slip would take 2500 cycles). The comparator trips at 6/24 and 19/24 of vdd, which lie between 0.42 and 0.48 V and between 1.32 and 1.49 V over the corners and crossings (vwindow bench, schematic, after commit d63f06e), outside the 0.6 to 1.25 V in which every lock point lies. A slow frequency step that the loop tracks without slipping a cycle or railing is not a loss of lock. A loss of lock closes the gate and starts the bisection search above. After a loss seen by the window, the gate opens only once lock has held for 512 cycles (10.2 us), because a loop that still can't reach climbs from the preset level toward the rail and would be declared locked on its way.
 
 ### Calibration failure
 
-cal_fail is raised at once, and the loop is left exactly as it was, when N is outside 10 to 20 or no counted band reaches it. Such an N is read back from DIVIDE but never becomes the goal, so a later search tunes to the last N that a band held. The search also gives up with cal_fail after a time-out that follows a bisection with no lock in between, and after a third loss of lock in a row that each came less than 16384 cycles (328 us) after lock was declared. The second case catches a loop railed just outside its band, which slips a cycle too rarely for the lock detector (every 2500 cycles at 400 ppm). A lock that holds for 16384 cycles clears that count. After giving up, the loop is left running and the gate stays closed until the next write of N.
+cal_fail is raised at once, and the loop is left exactly as it was, when N is outside 10 to 20 or no counted band reaches it. Such an N is read back from DIVIDE but never becomes the goal, so a later search tunes to the last N that a band held. The search also gives up with cal_fail after a time-out that follows a bisection with no lock in between, and after a third loss of lock in a row that each came less than 16384 cycles (328 us) after lock was declared. The second case catches a loop whose band can't reach the target. The window loses it at once, the gate stays closed through the short locks that follow, and cal_fail comes 12 to 25 us after the drift in the model (logic bench case drift_outside_band). A lock that holds for 16384 cycles clears that count. After giving up, the loop is left running and the gate stays closed until the next write of N.
 
 ### Clock gate
 
@@ -295,15 +299,15 @@ pll_ctrl goes through the kit's stock OpenROAD flow for sky130hd by one short sc
 
 | figure | value |
 |---|---|
-| die | 315 by 315 um (99,247 um2), 40 % core utilisation |
-| standard cells | 3,947, 44,446 um2, not counting 10,156 fill and tap cells |
+| die | 315.5 by 315.5 um (99,559 um2), 40 % core utilisation |
+| standard cells | 3,923, 44,340 um2, not counting 11,810 fill and tap cells |
 | route and antenna violations | 0 |
-| setup and hold slack, ss_100C_1v60 | 0.553 ns and 0.320 ns |
-| setup and hold slack, ff_n40C_1v95 | 3.672 ns and 0.109 ns |
-| setup slack, cold crossing (ss_n40C_1v60) | -2.83 ns |
-| setup slack, hot crossing (ff_100C_1v95) | 3.65 ns |
+| setup and hold slack, ss_100C_1v60 | 0.655 ns and 0.276 ns |
+| setup and hold slack, ff_n40C_1v95 | 3.715 ns and 0.104 ns |
+| setup slack, cold crossing (ss_n40C_1v60) | -2.09 ns |
+| setup slack, hot crossing (ff_100C_1v95) | 3.70 ns |
 
-The figures come from `signoff sim` of the flow bench after commit 0d6889f (build/lead/flow4), routed with the flow's own RC extraction, and two earlier runs on the same RTL after commit baba7bf gave the same figures. The cold crossing misses setup in the band choice (table read, shared multiplier and comparison), at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
+The figures come from `signoff sim` of the flow bench after commit 05619e0 (build/window/flow3, 7.8 minutes on 2 cores), routed with the flow's own RC extraction. Detailed placement pads every cell by one site, because without it the final DRC recheck flow's own final DRC recheck found one spacing violation on li1 beside a flip-flop of the sequencer. The cold crossing misses setup in the band choice (table read, shared multiplier and comparison), at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
 
 ## What changed from the 0.6 um, 3 V design
 
