@@ -8,10 +8,16 @@ that are not given keep the sizes of spice/ring.spice: rl (load length), wm and 
 (main and cross pair widths), tw and tm (tail finger width and count), fixed and unit
 (MIM sides), sw and swbig (bank switch width a unit for bits 0 and 1, and for bits 2
 and 3), bres (bank midpoint resistor). Results go to build/dev/ring/variants/NAME.
+
+v2i=FILE takes another converter, and ring=FILE the ring subcircuit from another
+netlist in place of the sizes (a signoff run folder's cells.spice holds the extracted
+ring). passives=low or high and temp=T move the header's resistor and capacitor corner
+and its temperature, which the signoff configuration's at key cannot set.
 """
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -71,17 +77,48 @@ def ring(q):
     return "\n".join(lines) + "\n"
 
 
+def ring_from(path):
+    lines, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(".subckt ring "):
+            inside = True
+        if inside:
+            lines.append(line)
+        if inside and line.startswith(".ends ring"):
+            return "\n".join(lines) + "\n"
+    sys.exit(f"{path} holds no ring subcircuit")
+
+
+def moved_header(text, passives, temp):
+    out = []
+    for line in text.splitlines():
+        if passives and ("parameters_res_" in line or "parameters_cap_" in line or "/rescap/res_" in line):
+            line = re.sub(r"(res|cap)_(high|low|nom|typical)", rf"\1_{passives}", line)
+        if temp is not None and line.startswith(".temp"):
+            line = f".temp {temp}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def main():
     source, name, bands, *settings = sys.argv[1:]
     source = Path(source)
     header = source / "header.spice"
     if not header.exists():
         sys.exit(f"{header} does not exist")
-    sizes, converter = dict(SIZES), ROOT / "spice/v2i.spice"
+    sizes, converter, drawn, passives, temp = dict(SIZES), ROOT / "spice/v2i.spice", None, None, None
     for setting in settings:
         key, value = setting.split("=", 1)
         if key == "v2i":
             converter = Path(value)
+        elif key == "ring":
+            drawn = Path(value)
+        elif key == "passives":
+            if value not in ("low", "high"):
+                sys.exit("passives must be low or high")
+            passives = value
+        elif key == "temp":
+            temp = float(value)
         elif key not in sizes:
             sys.exit(f"unknown size {key}")
         else:
@@ -90,15 +127,20 @@ def main():
 
     folder = ROOT / "build/dev/ring/variants" / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ring.spice").write_text(ring(sizes))
+    (folder / "ring.spice").write_text(ring_from(drawn) if drawn else ring(sizes))
     parts = [ROOT / "spice/bias.spice", converter, folder / "ring.spice", ROOT / "spice/outbuf.spice"]
     (folder / "cells.spice").write_text("".join(part.read_text() for part in parts))
 
     text = header.read_text()
+    if passives or temp is not None:
+        text = moved_header(text, passives, temp)
+        header = folder / "header.spice"
+        header.write_text(text)
     vdd = next(line.split("=")[1] for line in text.splitlines() if line.startswith(".param vdd"))
     process = next(line for line in text.splitlines() if "parameters_fet_" in line).split("parameters_fet_")[1][:2]
     env = dict(os.environ, SIGNOFF_HEADER=str(header.resolve()), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd, SIGNOFF_PROCESS=process, RING_BANDS=bands,
+               SIGNOFF_TEMP=next(line.split()[1] for line in text.splitlines() if line.startswith(".temp")),
                SIGNOFF_SEED="", OMP_NUM_THREADS="1")
     done = subprocess.run([sys.executable, str(ROOT / "benches/ring.py")], env=env, cwd=ROOT)
     sys.exit(done.returncode)
