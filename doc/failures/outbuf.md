@@ -81,3 +81,20 @@ Results with the circuit of commit f1de4d2 on the schematic, from `signoff sim s
 | ff, 125 C, 1.71 V | 49.3 (51.7) | 0.091 (0.093) | 242 (236) | 2.84 (2.86) | 402 (15056) |
 
 The figures in parentheses are those before the header. Every row of the outbuf benches holds, and the off supply at the hot crossing falls 37 times. The delay sensitivity rises by 3 % at ss_125C_1v71 and at ss and -40 C and falls by 3 and 7 % at tt and ff, and the delay grows by about 4 ps. The duty falls by 0.4 to 0.8 points at the three corners and with the bias block's 14.7 uA, and by 1.6 and 2.4 points at the two crossings with 20 uA, where it had been above 50 %. We take that to be the header's average drop, which the driver sees and the replica on vdd does not, but no run has isolated it. At 1600 MHz, which is reported only, the duty reads 47.6 % at tt, 46.8 % at ss_125C_1v71 and 44.7 % at ss and -40 C with 14.7 uA.
+
+## Ring swing at ss and -40 C
+
+The ring's least single-ended swing at ss, -40 C and 1.71 V is 0.224 V, against the 0.25 V the buffer was designed for. It is least at the top of the window in bands 3 to 9, and in band 8 at 1.25 V it reads 0.2244 V at 555.6 MHz, with the outputs' common mode 0.209 V under vdd (ring bench on the extracted ring in bands 3 to 9, `RING_BANDS=3,4,5,6,7,8,9 signoff sim signoff/armoredring.toml ring --corner ss_125C_1v71 --at temp=-40 --samples 0 --out build/cross/swing_ssc -j 1`, circuit of commit c12ab3e). We ran the buffer at that point in two ways, both on the schematic of the buffer, divider and clock gate.
+
+The outbuf bench can take the swing, but not from `signoff sim --at swlo=0.224`. signoff puts that parameter ahead of the deck, and the deck's own `.param` line that follows wins, so that run (build/cross/outbuf_ssc_sw224) read the bench at its usual 0.25 V. We therefore edited the `.param` line in the deck that signoff wrote there and ran it with ngspice (build/cross/outbuf_sw/cm0.45.sp and cm0.209.sp), once at the bench's low common mode and once at the ring's own.
+
+The buffer was also driven by the extracted ring itself, in band 8 at 1.25 V, with the bias block, converter and ring of the ring bench and the bench's load (real divider, clock gate and 50 fF pin). Its bias then comes from the bias block, 14.7 uA at this crossing. The coupled node settles from the operating point with a time constant near 28 ns, so the scratch decks (build/cross/buf_ring/b08_up.sp and b08_down.sp, not kept in the project) run 300 ns. They read duty and delay over 170 to 200 ns and step the supply 1 % up or down at 200 ns. The stepped delay is that of the first rising clk edge after 201 ns, and the settled one is averaged over 280 to 300 ns, about three time constants after the step. The delay is taken from the ring's differential zero crossing to clk at half supply.
+
+| case | drive | duty (%) | rising delay (ps) | delay sensitivity (ps/mV) | run |
+|---|---|---|---|---|---|
+| outbuf bench as in the rows | 0.25 V at 0.45 V under vdd, 20 uA | 49.26 | 223.9 | 0.087 | build/cross/outbuf_ssc_sw224 |
+| outbuf bench, ring's least swing | 0.224 V at 0.45 V under vdd, 20 uA | 49.26 | 224.0 | 0.087 | build/cross/outbuf_sw/cm0.45 |
+| outbuf bench, ring's swing and common mode | 0.224 V at 0.209 V under vdd, 20 uA | 49.21 | 224.0 | 0.088 | build/cross/outbuf_sw/cm0.209 |
+| driven by the ring, band 8, 1.25 V, 555.6 MHz | 0.2255 V from the ring, 14.7 uA | 48.7 | 254.6 | 0.077 settled, 0.037 stepped | build/cross/buf_ring |
+
+The bench figures are those the rows read (duty farthest from 50 % over 500 to 1200 MHz, worse of the settled and stepped sensitivity), and the driven case has one frequency only. Every figure is inside the rows' 45 to 55 % and 0.2 ps/mV, so the buffer holds its rows with the ring's least swing and that case is closed. The delay stays under the 340 ps that the ripple budget allows the buffer.
