@@ -154,3 +154,44 @@ Every other ring row holds. The least tuning reads 37.7, 29.8 and 45.1 %, the la
 ## Supply sensitivity with the loads at their low corner
 
 The passives crossing (slow transistors at 125 C and 1.71 V with res_high_po and MIM at their low corner, ring bench on the schematic with the corner's header edited) read a supply sensitivity of 0.21 to 0.27 %/% in every band of ring F1, against 0.07 to 0.11 %/% at ss_125C_1v71. The low-corner resistors raise the constant-gm bias current (8.5 mA from the supply at mid-window against 6.5 mA at ss_125C_1v71, operating point of the final netlists), so the tails ran at a higher density. At gm/ID near 4.2 they needed about 0.45 V, more than the main pair's common source left them at 1.71 V, and their current followed the supply. The tails are now ten 8 um fingers (gm/ID near 5.5) and the converter's diodes 9.67 um, so the mirror ratio, the current and the diode node's pole are unchanged. In a trial of bands 0 and 2 the crossing then read 0.09 and 0.12 %/% (eight fingers gave 0.14 and 0.18), and ss_125C_1v71 read 0.01 %/%. The final ring reads 0.06 to 0.10 %/% at that crossing (ring bench on the schematic, sizing/ring_variant.py with the ss_125C_1v71 header taken to the low resistor and capacitor corner). Its band edges overlap by 42 % or more and cover 389 to 1818 MHz, but its least tuning is 24.4 % and its largest Kvco ratio 1.256, against the 28 % and 1.25 that the corners are held to. The other passives crossing, fast transistors at -40 C and 1.89 V with the resistors and MIM at their high corner, reads 257 to 1639 MHz with 62 % least overlap, 50.9 % least tuning and 0.135 %/% supply sensitivity, but a largest Kvco ratio of 1.315, Kvco up to 0.73 of f per volt at mid-window, and a least swing of 0.250 V (same bench and method). The signoff configuration's at key sets temperature, supply and parameters, not the resistor and capacitor corner, so neither case is a row.
+
+## The passives crossings with the falling steering centre
+
+The two passives crossings were run again on the circuit of commit c12ab3e, which has the steering centre of commit 5f3a80d, and this time on the extracted ring. sizing/ring_variant.py (commit 51b946d) now takes the ring subcircuit from a signoff run folder (`ring=`) and moves the header's resistor and capacitor corner and its temperature (`passives=`, `temp=`), so the header is no longer edited by hand. The extracted ring and the slow header come from the ring bench run at ss and -40 C (build/cross/swing_ssc, see "Least swing at ss and -40 C" below), and the fast header from `signoff sim signoff/armoredring.toml outbuf_idle --corner ff_n40C_1v89 --out build/cross/hdr_ff`. Each case ran all 16 bands:
+
+    python3 sizing/ring_variant.py build/cross/swing_ssc/spec/ring/ss_125C_1v71_temp_-40.0 x_ss_125C_1v71_plow 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 ring=build/cross/swing_ssc/spec/ring/ss_125C_1v71_temp_-40.0/cells.spice passives=low temp=125
+    python3 sizing/ring_variant.py build/cross/hdr_ff x_ff_n40C_1v89_phigh 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 ring=build/cross/swing_ssc/spec/ring/ss_125C_1v71_temp_-40.0/cells.spice passives=high
+
+| row | limit | ss, 125 C, 1.71 V, low passives | ff, -40 C, 1.89 V, high passives |
+|---|---|---|---|
+| range_low | at most 500 MHz | 376.3 | 241.5 |
+| range_high | at least 1000 MHz | 1595 | 1376 |
+| band_overlap | at least 15 % | 51.1 | 65.9 |
+| supply_sensitivity | at most 0.25 %/% (stretch 0.12) | 0.185 | 0.052 |
+| ring_band_tuning | at least 28 % | 25.2 (missed) | 49.5 |
+| ring_band_step | at most 22 % | 12.6 | 16.8 |
+| ring_kvco_linearity | at most 1.25 | 1.227 | 1.318 (missed) |
+| ring_reach_top | at least 1250 MHz | 1595 | 1376 |
+| least swing | 0.25 V, the buffer's design point | 0.384 V | 0.253 V |
+| Kvco over f at mid-window | | 0.41 per volt | 0.71 per volt |
+
+Run folders are build/dev/ring/variants/x_ss_125C_1v71_plow and x_ff_n40C_1v89_phigh (schematic converter, bias and buffer, extracted ring). Every row of the specification holds at both crossings. The supply sensitivity at the slow one is over the stretch goal, in every band (0.16 to 0.19 %/%), against 0.06 to 0.10 %/% on the schematic before commit 5f3a80d. The slow crossing misses the least tuning, in band 0 alone (bands 2 to 15 read 28.0 % or more), and the fast one misses the Kvco linearity, in band 0 (1.318) and narrowly in bands 5, 10 and 15 (1.25 to 1.26), where the top two slices fall from 743 to 564 MHz/V.
+
+A DC sweep of the bias and converter under each header (build/cross/dc/screen.py, a scratch script, not kept in the project) shows where this comes from. The bias currents follow the resistor corner nearly as 1/R here, as the steered current does: the diodes' total is 1.36 times that of ss_125C_1v71 at the slow crossing, for a res_high_po 1.34 times lower. The cross current therefore still moves by 13.8 % of that total across the window, against 14.1 % at ss_125C_1v71, and the tuning is lost in the ring, whose band 0 moves less for the same share with its loads and MIMs at their low corner. At the fast crossing the share is also kept (20.0 % against 19.7 % at ff_n40C_1v89), but XMib is left with 1.7 uA at 1.25 V against 3.6 uA, so the converter's gain in the top slice falls to 0.69 of its largest against 0.78.
+
+We made three attempts on the converter alone, each screened first by that DC sweep (the Kvco predicted from each crossing's tuning curves above, scaled slice by slice by the converter's change, as in the previous section) and then on the ring bench at both crossings with sizing/ring_variant.py and `v2i=` (extracted ring). Each attempt's converter is a copy of spice/v2i.spice with XMsa and XMsb at 8 units (40 uA), XMsx at 4 or 5 units (20 or 25 uA) and XRs 11.72 or 13.5 um long (11.8 or 13.4 kOhm), kept under build/cross/att1, att2 and att4 and not in the project. Runs with bands 0, 5, 10 and 15 alone give no overlap or step figure.
+
+| attempt | converter | slow crossing: tuning, Kvco ratio, supply sensitivity | fast crossing: Kvco ratio, least swing | run folders under build/dev/ring/variants |
+|---|---|---|---|---|
+| none | 35 uA sinks, 25 uA floor, 13.4 kOhm | 25.2 %, 1.227, 0.185 %/% | 1.318, 0.253 V | x_ss_125C_1v71_plow, x_ff_n40C_1v89_phigh |
+| 1 | 40 uA sinks, 20 uA floor, 11.8 kOhm (more steering, same centre split) | 29.0 %, 1.275, 0.187 %/% | 1.287, 0.242 V | a1_ss_plow, a1_ff_phigh (four bands) |
+| 2 | 40 uA sinks, 20 uA floor, 13.4 kOhm (less compression at the top) | 25.8 %, 1.268, 0.181 %/% (four bands) | 1.240, 0.248 V | a2_ss_plow (four bands), a2_ff_phigh |
+| 3 | 40 uA sinks, 25 uA floor, 11.8 kOhm | 29.6 %, 1.261, 0.146 %/% (four bands) | 1.296, 0.255 V (four bands) | a4_ss_plow, a4_ff_phigh |
+
+Attempt 1 buys the tuning at the slow crossing, but the slow bands' Kvco then rises across the whole window (1.275 in band 15). Attempt 2 mends the fast crossing, but it takes away the compression that the slow crossing's slow bands need (1.268) and adds little tuning there. Attempt 3 keeps the 25 uA floor, which holds the cross current at the top of the window (57 uA at the slow crossing) and brings the supply sensitivity there down to 0.146 %/%, but the slow bands still rise to 1.261 and the fast crossing reads 1.296. The DC screening had predicted 1.235 and 1.234 at the slow crossing for attempts 1 and 3, because it keeps each slice's ring gain from the unchanged run. The ring's own gain moves when the steering widens, so that screening cannot stand in for the bench here. No attempt meets both crossings, so none was run at the three corners with signoff and the converter is unchanged. Attempt 2 also flattens the converter's top slice at ff_n40C_1v89 from 0.78 to 0.88 of its largest, and the ring bench there (four bands, build/dev/ring/variants/a2_ff_n40C_1v89) reads 1.274 against the 1.211 that ring_kvco_linearity reads at that corner in the clean-clone CI run of commit d791f49, whose converter is the same.
+
+The two crossings pull the converter in opposite directions. The slow one needs more steering without losing the compression at the top that its slow bands rely on, and the fast one needs less compression. A steering centre that rises with the resistor corner, as the present one falls with temperature, would give that, but it was not tried. Neither crossing is a row, because the signoff configuration's at key cannot set the resistor and capacitor corner.
+
+## Least swing at ss and -40 C
+
+The ring bench at ss_125C_1v71 taken to -40 C, on the extracted ring in bands 3 to 9 (`RING_BANDS=3,4,5,6,7,8,9 signoff sim signoff/armoredring.toml ring --corner ss_125C_1v71 --at temp=-40 --samples 0 --out build/cross/swing_ssc -j 1`, circuit of commit c12ab3e), reads a least single-ended swing of 0.224 V at the top of the window, 0.224 to 0.228 V in every band there, and 0.31 V at 0.6 V. That is under the 0.25 V the output buffer was designed for, but it is a design point, not a row. The buffer was run there with the outbuf bench at that swing and driven by the ring itself at band 8 and 1.25 V, and it holds its duty and delay-sensitivity rows (48.7 % and 0.077 ps/mV when driven by the ring). The runs are given in "Ring swing at ss and -40 C" of Output buffer: failures met during design, and with them this case is closed.
