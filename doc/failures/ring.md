@@ -157,7 +157,7 @@ The passives crossing (slow transistors at 125 C and 1.71 V with res_high_po and
 
 ## The passives crossings with the falling steering centre
 
-The two passives crossings were run again on the circuit of commit c12ab3e, which has the steering centre of commit 5f3a80d, and this time on the extracted ring. sizing/ring_variant.py (commit 51b946d) now takes the ring subcircuit from a signoff run folder (`ring=`) and moves the header's resistor and capacitor corner and its temperature (`passives=`, `temp=`), so the header is no longer edited by hand. The extracted ring and the slow header come from the ring bench run at ss and -40 C (build/cross/swing_ssc, see "Least swing at ss and -40 C" below), and the fast header from `signoff sim signoff/armoredring.toml outbuf_idle --corner ff_n40C_1v89 --out build/cross/hdr_ff`. Each case ran all 16 bands:
+The two passives crossings were run again on the circuit of commit c12ab3e, which has the steering centre of commit 5f3a80d, and this time on the extracted ring. sizing/ring_variant.py (commit 51b946d) now takes the ring subcircuit from a signoff run folder (`ring=`) and moves the header's resistor and capacitor corner and its temperature (`passives=`, `temp=`), so the header is no longer edited by hand. The extracted ring and the slow header come from the ring bench run at ss and -40 C (build/cross/swing_ssc, see "Least swing at ss and -40 C" below), and the fast header is the header part of the deck that `signoff sim signoff/armoredring.toml outbuf_idle --corner ff_n40C_1v89 --out build/cross/hdr_ff` wrote, copied to build/cross/hdr_ff/header.spice. Each case ran all 16 bands:
 
     python3 sizing/ring_variant.py build/cross/swing_ssc/spec/ring/ss_125C_1v71_temp_-40.0 x_ss_125C_1v71_plow 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 ring=build/cross/swing_ssc/spec/ring/ss_125C_1v71_temp_-40.0/cells.spice passives=low temp=125
     python3 sizing/ring_variant.py build/cross/hdr_ff x_ff_n40C_1v89_phigh 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 ring=build/cross/swing_ssc/spec/ring/ss_125C_1v71_temp_-40.0/cells.spice passives=high
