@@ -319,7 +319,7 @@ MIM in place of junction capacitance. The paper shows that supply and substrate 
 
 res_high_po loads. The paper's 1 kOhm loads become res_high_po resistors of about 370 ohm, whose value does not move with the supply or the swing as a PMOS load's would. Their spread over the corners (together with the devices') moves f = 1/RC by 1.65 to 1.85 times between the slow and the fast corner, which the bands absorb. The pump's reference current is a fraction of vdd across a res_high_po matched to the filter's R, so Icp R, and with it the loop's bandwidth, does not follow the resistor's spread.
 
-Bands and tail steering. The paper's ring runs at one frequency. Ours must cover 500 to 1000 MHz at every corner, so the fixed load gains a 4-bit binary MIM bank, and each band tunes by at least 28 % by steering tail current from the main pair into a cross-coupled pair, which cancels part of the load conductance. The converter keeps the sum of the two tail currents constant, so the swing holds across the window.
+Bands and tail steering. The paper's ring runs at one frequency. Ours must cover 500 to 1000 MHz at every corner, so the fixed load gains a 4-bit binary MIM bank, and each band tunes by at least 28 % at the three corners (band 0 tunes 25.2 % with the slow transistors at 125 C and 1.71 V and the passives at their low corner, ring_variant run on the extracted ring at commit c12ab3e) by steering tail current from the main pair into a cross-coupled pair, which cancels part of the load conductance. The converter keeps the sum of the two tail currents constant, so the swing holds across the window.
 
 The reference and the pump. The bias is a constant-gm core, the pump's current is trimmed by 5 bits from N and the band's measured gain, and the loop's bandwidth is therefore set by calibration rather than by the process. vctrl is referenced to vss, so supply noise reaches the ring mainly through the ring itself, the converter and the bias.
 
