@@ -241,7 +241,71 @@ def margins(table):
             "late_peak_db": magnitude[k:].max()}
 
 
+# Trial variants for the crossings, as exact replacements on spice/bias.spice. A variant
+# is written under build/ and simulated through a scratch configuration.
+OUT_V2I = "Xmo_v2i ibias_v2i vp vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=2 ad=8.265 as=8.265 pd=57.58 ps=57.58"
+OUT_BUF = "Xmo_buf ibias_buf vp vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=2 ad=8.265 as=8.265 pd=57.58 ps=57.58"
+SOURCE_B5 = "Xb5 vref vp vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=2 ad=24.94 as=24.94 pd=172.58 ps=172.58  ; 60 uA source, covers the filter's peak current"
+
+CTAT_CELL = """* CTAT share, Vgs over R
+* Low-threshold PMOS on pc, because two regular PMOS gate drops and the vgs leave
+* no headroom at 1.71 V and -40 C.
+Xmc_pd pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmc_pm dc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmc_f pc dc gc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmc_g dc gc vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrc gc vss vss sky130_fd_pr__res_high_po w=0.35 l=250  ; 250 kOhm, about 2 uA from a weak-inversion vgs
+Xmc_load stc enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmc_sense stc gc vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmc_kick dc stcb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmc_off stc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmc_invp stcb stc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmc_invn stcb stc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpd_pc pc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpd_dc dc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw_pc pc vss 2f
+Cw_dc dc vss 2f
+Cw_gc gc vss 2f
+Cw_stc stc vss 2f
+Cw_stcb stcb vss 2f
+
+"""
+
+VARIANTS = {
+    # outputs and the buffer's source from the level loop's pass device, v0 over the string
+    "vr": [
+        (OUT_V2I, "Xmo_v2i ibias_v2i gv vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58  ; 1.94 times the level string's v0/17R"),
+        (OUT_BUF, "Xmo_buf ibias_buf gv vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58"),
+        (SOURCE_B5, "Xb5 vref gv vdd vdd sky130_fd_pr__pfet_01v8 w=77 l=2 ad=22.33 as=22.33 pd=154.58 ps=154.58  ; 48 uA source from the V/R line, covers the filter's peak current"),
+    ],
+    # constant-gm share plus a vgs/R share, for the outputs and the buffer's source
+    "ctat": [
+        ("* bias outputs\n", CTAT_CELL + "* bias outputs\n"),
+        (OUT_V2I, "Xmo_v2i ibias_v2i vp vdd vdd sky130_fd_pr__pfet_01v8 w=9.8 l=2 ad=2.842 as=2.842 pd=20.18 ps=20.18  ; constant-gm share, 0.37\nXmc_v2i ibias_v2i pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=86.9 l=2 ad=25.2 as=25.2 pd=174.4 ps=174.4"),
+        (OUT_BUF, "Xmo_buf ibias_buf vp vdd vdd sky130_fd_pr__pfet_01v8 w=9.8 l=2 ad=2.842 as=2.842 pd=20.18 ps=20.18\nXmc_buf ibias_buf pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=86.9 l=2 ad=25.2 as=25.2 pd=174.4 ps=174.4"),
+        (SOURCE_B5, "Xb5 vref vp vdd vdd sky130_fd_pr__pfet_01v8 w=20.1 l=2 ad=5.829 as=5.829 pd=40.78 ps=40.78\nXb5c vref pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=178 l=2 ad=51.62 as=51.62 pd=356.6 ps=356.6"),
+    ],
+}
+
+
+def variant(name, text):
+    """spice/bias.spice text with one trial variant's replacements applied."""
+    for old, new in VARIANTS[name]:
+        if text.count(old) != 1:
+            raise ValueError(f"variant {name}: {old.splitlines()[0]!r} found {text.count(old)} times")
+        text = text.replace(old, new)
+    return text
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--variant"]:
+        name, target = sys.argv[2:4]
+        os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
+        with open(os.path.join(ROOT, "spice", "bias.spice")) as handle:
+            text = variant(name, handle.read())
+        with open(target, "w") as handle:
+            handle.write(text)
+        sys.exit(0)
     print(f"14 kOhm filter resistor, w=1.41: l = {res_length(1.41, 14000):.2f} um")
     print(f"string unit 4.62 kOhm, w=1.41: l = {res_length(1.41, 4620):.2f} um")
     print(f"divider unit 40 kOhm, w=0.35: l = {res_length(0.35, 40000):.2f} um")
