@@ -278,6 +278,11 @@ VARIANTS = {
         (OUT_BUF, "Xmo_buf ibias_buf gv vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58"),
         (SOURCE_B5, "Xb5 vref gv vdd vdd sky130_fd_pr__pfet_01v8 w=77 l=2 ad=22.33 as=22.33 pd=154.58 ps=154.58  ; 48 uA source from the V/R line, covers the filter's peak current"),
     ],
+    # ibias_buf and the buffer's source from the V/R line, ibias_v2i left on the core
+    "buf": [
+        (OUT_BUF, "Xmo_buf ibias_buf gv vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58"),
+        (SOURCE_B5, "Xb5 vref gv vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; 45 uA source from the V/R line, covers the filter's peak current"),
+    ],
     # constant-gm share plus a vgs/R share, for the outputs and the buffer's source
     "ctat": [
         ("* bias outputs\n", CTAT_CELL + "* bias outputs\n"),
