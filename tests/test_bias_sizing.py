@@ -26,4 +26,4 @@ def test_vr_variant_feeds_outputs_from_the_pass_device_gate():
 
 def test_variant_refuses_a_missing_line():
     with pytest.raises(ValueError):
-        bias.variant("vr", CELL.replace(bias.SOURCE_B5, ""))
+        bias.variant("vr", CELL.replace(bias.OUT_V2I, ""))
