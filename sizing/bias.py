@@ -295,30 +295,8 @@ VARIANTS = {
 
 # The cell took variant "buf". These lines take it back to the cell the variants were
 # written against, so that every trial can still be rebuilt exactly as it was run.
-KEPT = [
-    ("* bias: constant-gm ibias_v2i, V/R ibias_buf and pump reference, buffered preset level\n",
-     "* bias: constant-gm currents, V/R pump reference, buffered preset level\n"),
-    ("* ibias_buf mirrors the level loop's pass device (v0 over 17 string units), so it\n"
-     "* follows 1/R alone and stays within 16 to 24 uA at the crossings. ibias_v2i stays\n"
-     "* on the core, because the converter's top-slice compression rests on its size.\n", ""),
-    ("Xmo_buf ibias_buf gv vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58"
-     "  ; 1.94 times the pass device, 19.2 uA at tt", OUT_BUF),
-    (VARIANTS["buf"][1][1], SOURCE_B5),
-]
-
-
-def base(text):
-    """The cell as it stood before the crossing trials."""
-    for new, old in KEPT:
-        if text.count(new) != 1:
-            raise ValueError(f"kept line {new.splitlines()[0]!r} found {text.count(new)} times")
-        text = text.replace(new, old)
-    return text
-
-
 def variant(name, text):
     """spice/bias.spice text with one trial variant's replacements applied."""
-    text = base(text)
     for old, new in VARIANTS[name]:
         if text.count(old) != 1:
             raise ValueError(f"variant {name}: {old.splitlines()[0]!r} found {text.count(old)} times")

@@ -1,4 +1,4 @@
-* bias: constant-gm ibias_v2i, V/R ibias_buf and pump reference, buffered preset level
+* bias: constant-gm currents, V/R pump reference, buffered preset level
 .subckt bias vdd vss en psel0 psel1 ibias_v2i ibias_buf iref vref
 
 * enable
@@ -32,11 +32,8 @@ Xpd_vd vd enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 Xpd_vref vref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias outputs
-* ibias_buf mirrors the level loop's pass device (v0 over 17 string units), so it
-* follows 1/R alone and stays within 16 to 24 uA at the crossings. ibias_v2i stays
-* on the core, because the converter's top-slice compression rests on its size.
 Xmo_v2i ibias_v2i vp vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=2 ad=8.265 as=8.265 pd=57.58 ps=57.58
-Xmo_buf ibias_buf gv vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58  ; 1.94 times the pass device, 19.2 uA at tt
+Xmo_buf ibias_buf vp vdd vdd sky130_fd_pr__pfet_01v8 w=28.5 l=2 ad=8.265 as=8.265 pd=57.58 ps=57.58
 
 * iref divider, 9/20 of vdd
 * The fraction sits 3.6 % under Icp R's centre, so that iref stays inside 7.5 to
@@ -190,7 +187,7 @@ Xbm1 h1 h1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 Xbm2 g2 h1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbcb vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; one eighth of the cascode, leaves about 0.25 V across bf1 and bf2
 Xbcs vpc vn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 5 uA
-Xb5 vref gv vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; 45 uA source from the V/R line, covers the filter's peak current
+Xb5 vref vp vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=2 ad=24.94 as=24.94 pd=172.58 ps=172.58  ; 60 uA source, covers the filter's peak current
 Xb6 vref g2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xrz g2 cz vss sky130_fd_pr__res_high_po w=1.41 l=18.87
 Xcc cz vref sky130_fd_pr__cap_mim_m3_1 w=45 l=45  ; 4 pF, 2 pF rang at ff_n40C through the lpf switch

@@ -51,7 +51,7 @@ We tried three changes to the outputs. Each trial cell is written from spice/bia
 | before | constant-gm outputs | 14.71, 28.43, 29.29, 14.82 | the same | 20.05, 21.35, 20.43 | 252, 455, 466, 285 | 0.962, 1.298 | currents and power at the crossings | band 0 1089 MHz and Kvco ratio 1.211 or less at the corners | the section above and the CI run of d791f49, c12ab3e |
 | 1, vr | ibias_v2i, ibias_buf (31/2 each) and the buffer's source Xb5 (77/2, 48 uA) mirror the level loop's pass device, so they carry v0 over the string | 17.74, 21.13, 22.49, 16.83 | the same | 19.24, 16.29, 23.00 | 262, 374, 388, 288 and 326, 283, 392 | 0.961, 1.298 | none | Kvco ratio 1.269 at ss_125C_1v71, missed | build/vr/a1/bias_CASE and ring_ss_125C_1v71, 90d7033 |
 | 2, ctat | outputs and Xb5 (40 uA) are 37 % constant-gm and 63 % vgs/R from a self-biased cell (nfet 20/1 in weak inversion across 250 kOhm, about 2 uA, lvt PMOS mirror) | 18.06, 21.13, 22.95, 16.95 | the same | 19.58, 16.76, 22.97 | 262, 368, 384, 322 and 325, 282, 388 | 0.961, 1.298 | pin sensitivity 3.16 % at ss, -40 C, off current 141 nA at ff, 125 C | not run | build/vr/a2/bias_CASE, 90d7033 |
-| 3, buf | ibias_buf and Xb5 (72/2, 45 uA) on the V/R line as in attempt 1, ibias_v2i left on the core | 14.71, 28.43, 29.29, 14.82 | 17.74, 21.13, 22.49, 16.83 | 20.05, 21.35, 20.45 and 19.24, 16.29, 23.00 | 252, 381, 393, 279 and 322, 288, 380 | 0.961, 1.298 | ibias_v2i at the crossings | every row as before at all three corners | build/vr/a3/bias_CASE and ring_CORNER, 5146d27, kept in 99741fe |
+| 3, buf | ibias_buf and Xb5 (72/2, 45 uA) on the V/R line as in attempt 1, ibias_v2i left on the core | 14.71, 28.43, 29.29, 14.82 | 17.74, 21.13, 22.49, 16.83 | 20.05, 21.35, 20.45 and 19.24, 16.29, 23.00 | 252, 381, 393, 279 and 322, 288, 380 | 0.961, 1.298 | ibias_v2i at the crossings | every row as before at all three corners | build/vr/a3/bias_CASE and ring_CORNER, 5146d27; placed in the cell by 99741fe and taken out again |
 
 The crossings are listed as ss, -40 C, high passives, then ff, 125 C, 1.71 V, low, then ss, 125 C, low, then ff, -40 C, 1.89 V, high. The supply rows stay within 0.33 uA of the nominal current in every attempt, and every settling, stray, start-up and iref row held at all seven cases. The slowest settling was 1.03 us at ss_125C_1v71 in attempt 2, against 1.2 us. The two level misses at ss, 125 C with low passives (mid 0.961 V, high 1.298 V) stayed in every attempt.
 
@@ -59,6 +59,8 @@ Attempt 1 holds every current and power row at the crossings, and the level loop
 
 The same limit holds for any current set by res_high_po. The sheet resistance moves 1.33 times between the resistor corners at one process and temperature (5526 and 4144 ohm a string unit at ss and 125 C, DC operating point), while the rows allow 1.5. With the low-resistor crossing at most at 24 uA, ss_125C_1v71 gets at most 18 uA, 16 % under what the converter is centred on. A weighted sum of the V/R current and the constant-gm one that keeps 2.5 % from each limit at every case gives at most 17.0 uA there (DC operating points of attempt 1 and the earlier cell). Attempt 2 gives 16.8 uA, so we did not run the ring bench on it, and its lvt mirrors also miss the pin and off rows. Holding ibias_v2i at the crossings therefore needs a converter whose top-slice compression does not rest on the size of its bias current.
 
-Attempt 3 keeps the converter's current and mends the rest, and it is now the cell. ibias_buf and the power row hold at every crossing. The ring bench gives the same figures as the CI run at all three corners (`signoff sim` through build/vr/ring_a3.toml, run folders build/vr/a3/ring_CORNER). At ss_125C_1v71 band 0 reaches 1089 MHz, the least tuning is 29.8 % and the Kvco ratio 1.204, and the two pending rows read 1089 MHz and 1.395 as before. At ff_n40C_1v89 the Kvco ratio is 1.212 and 1.227 at the hot crossing. The run at tt also evaluated the crossing rows at tt, which are no rows of the specification there. The preset bench (schematic) holds at ss_125C_1v71 with a settling of 0.48 us and a tap hold of 0.97 mV, and at ff_n40C_1v89 with 0.23 us and 0.59 mV. At tt_025C_1v80 it reads 0.34 us and 0.61 mV. The output buffer's own bench drives it from 20 uA, so we ran its duty and delay rows once at ss_125C_1v71 with 16.3 uA in its place (scratch copy of the deck, run folder build/vr/a3/outbuf_16u3_ss_125C_1v71, schematic). The duty read 45.9 % against 45 to 55 % and the delay sensitivity 0.064 ps/mV.
+Attempt 3 keeps the converter's current and mends the rest: ibias_buf and the power row hold at every crossing. The ring bench gives the same figures as the CI run at all three corners (`signoff sim` through build/vr/ring_a3.toml, run folders build/vr/a3/ring_CORNER). At ss_125C_1v71 band 0 reaches 1089 MHz, the least tuning is 29.8 % and the Kvco ratio 1.204, and the two pending rows read 1089 MHz and 1.395 as before. At ff_n40C_1v89 the Kvco ratio is 1.212 and 1.227 at the hot crossing. The run at tt also evaluated the crossing rows at tt, which are no rows of the specification there. The preset bench (schematic) holds at ss_125C_1v71 with a settling of 0.48 us and a tap hold of 0.97 mV, and at ff_n40C_1v89 with 0.23 us and 0.59 mV. At tt_025C_1v80 it reads 0.34 us and 0.61 mV. The output buffer's own bench drives it from 20 uA, so we ran its duty and delay rows once at ss_125C_1v71 with 16.3 uA in its place (scratch copy of the deck, run folder build/vr/a3/outbuf_16u3_ss_125C_1v71, schematic). The duty read 45.9 % against 45 to 55 % and the delay sensitivity 0.064 ps/mV.
+
+Attempt 3 is not in the cell. It takes the buffer's current at ss_125C_1v71 from 21.35 to 16.29 uA, which leaves the buffer's duty 0.9 % inside its limit there, and the buffer's own bench, the loop, model, ripple, spur and aggressor benches did not run with it. The crossing itself would still miss on ibias_v2i. We kept the margin at the corners instead, so spice/bias.spice is the cell of the first table, and `python3 sizing/bias.py --variant buf FILE` writes attempt 3 again.
 
 None of the attempts moves the two level misses, because v0 itself rises to 0.816 V at ss, 125 C with low passives, against 0.791 V at ss_125C_1v71. Both of its parts rise at the low resistor corner: the diode's vgs by 18 mV as its current grows 1.37 times, and the drop on the eight PTAT units by 7 mV, since the core current is not quite 1/R (DC operating points of attempt 1). A core in deeper weak inversion would make the PTAT part independent of R, but it changes every tail that the core feeds, and we did not try it.
