@@ -41,13 +41,13 @@ AGGRESSOR_HZ = ripple.TARGET_HZ + BEAT_HZ
 WINDOW = 1 / BEAT_HZ
 FLOOR_WINDOW = 20e-9
 
-# Each run starts from the ripple bench's initial guesses, with the buffer balanced, and
-# settles at the measuring step for 20 ns before its window. A restart from the node
-# voltages of a coarse settling run, as the ripple bench does it, left this deck running
-# 3 % fast, so it is not used here. The ring and clk are then within 0.05 % of their
-# settled frequency, and the rest of their drift adds under a picosecond over one window.
-# The window has 200 steps a cycle, enough for an error of tens of picoseconds.
-LEAD = 20e-9
+# Each run starts from the ripple bench's initial guesses, with the buffer balanced and the
+# ring's kick moved to its balanced level, and settles at the measuring step for 30 ns
+# before its window. A restart from the node voltages of a coarse settling run, as the
+# ripple bench does it, left this deck running 3 % fast, so it is not used here. The ring
+# and clk are then within 0.05 % of their settled frequency. The window has 200 steps a
+# cycle, enough for an error of a few picoseconds.
+LEAD = 30e-9
 MAX_STEP = 5e-12
 RELTOL = 1e-4
 TRACES = ("op", "on", "clk", "vdd", "vss")
@@ -121,12 +121,13 @@ def aggressor_lines(vdd, running):
     return lines
 
 
-def balanced_kick(lines):
+def balanced_kick(lines, centre=None):
     """The ring's starting kick with op and on set level, at the kick's own level for n2.
 
     The buffer then starts balanced, so its coupling capacitor holds the charge that it
     holds while the ring runs. Each side of a symmetric pair carries half its tail current
-    on average, so o3n's mean is its balanced level, and ga's is vm.
+    on average, so o3n's mean is its balanced level, and ga's is vm. Given a centre, the
+    whole kick moves so that n2, op and on start there.
     """
     kicks = [k for k, line in enumerate(lines)
              if line.startswith(".ic ") and " v(op)=" in line and " v(on)=" in line]
@@ -140,18 +141,51 @@ def balanced_kick(lines):
     level = levels.get("v(xring.n2p)")
     if level is None or level != levels.get("v(xring.n2n)"):
         raise AggressorError(f"'{lines[kicks[0]]}' leaves no ring stage level")
+
+    if centre is not None:
+        shift = f"-({level.strip('{}')})+{centre:.6g}"
+        levels = {node: f"{{{value.strip('{}')}{shift}}}" if node.startswith("v(xring.") else value
+                  for node, value in levels.items()}
+        level = f"{centre:.6g}"
+        levels["v(xring.n2p)"] = levels["v(xring.n2n)"] = level
     levels["v(op)"] = levels["v(on)"] = level
     return [*lines[:kicks[0]], " ".join([".ic", *(f"{node}={value}" for node, value in levels.items())]),
             *lines[kicks[0] + 1:]]
 
 
-def deck(corner, title, band, vctrl, running, start):
+def balanced_centre(corner, band, vctrl):
+    """The ring outputs' level at the balanced operating point, which is their mean while it runs.
+
+    The bank's MIMs then start at their running charge. From the ripple bench's fixed
+    kick they started some 65 mV off at ff_n40C_1v89, and the switched-off bits, whose
+    plates go to vss through 75 kOhm, took tens of nanoseconds to follow, so the ring's
+    period crept by 0.2 ps over the floor's window.
+    """
+    lines = [line for line in deck(corner, "aggressor bench balanced point", band, vctrl, False, None)
+             if not (line.startswith(".ic ") and " v(op)=" in line)]
+    lines += analysis(f"reltol={RELTOL:g}", [f"tran {MAX_STEP:.4e} {MAX_STEP:.4e}",
+                                             "let centre = v(op)[0]", "let other = v(on)[0]",
+                                             'echo "centre = $&centre"', 'echo "other = $&other"'])
+    path = corner.folder / "centre.sp"
+    path.write_text("\n".join(lines) + "\n")
+    try:
+        text = spicedata.run_deck(path, corner.folder / "centre.log", corner.folder)
+        values = spicedata.values_from_text(text, ["centre", "other"], str(path))
+    except spicedata.SpiceDataError as error:
+        raise AggressorError(str(error)) from None
+    if not abs(values["centre"] - values["other"]) < 1e-3:
+        raise AggressorError(f"the ring's balanced point is not level: op {values['centre']:.4f} V, "
+                             f"on {values['other']:.4f} V")
+    return values["centre"]
+
+
+def deck(corner, title, band, vctrl, running, start, centre=None):
     lines = on_chip(ripple.deck(corner, title, band, vctrl, ripple.TIE_HZ, 0.0, start, whole_divider=True),
                     corner.vdd)
     # The ripple bench's kick leaves o3n at one end of its swing, so ga's coupling
     # capacitor would start some 0.4 V from its running charge. The self-bias takes tens
     # of nanoseconds to remove that, and clk's edges moved by some 50 ps over the floor's window.
-    return [*balanced_kick(lines), f".include {cell_library()}", f".include {DECAP}", "Xdecap vdd vss decap",
+    return [*balanced_kick(lines, centre), f".include {cell_library()}", f".include {DECAP}", "Xdecap vdd vss decap",
             *aggressor_lines(corner.vdd, running)]
 
 
@@ -160,9 +194,9 @@ def analysis(options, commands):
             "quit", ".endc", ".end"]
 
 
-def window_run(corner, name, band, vctrl, running, window):
+def window_run(corner, name, band, vctrl, running, window, centre):
     stop = LEAD + window + ripple.TAIL
-    lines = deck(corner, f"aggressor bench {name}", band, vctrl, running, None)
+    lines = deck(corner, f"aggressor bench {name}", band, vctrl, running, None, centre)
     lines += analysis(f"reltol={RELTOL:g}", [
         f"tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e}",
         f"wrdata {name}.txt {' '.join(f'v({node})' for node in TRACES)}"])
@@ -219,9 +253,11 @@ def main():
         print(f"# band {band}, vctrl {vctrl:.5f} V for {f_lock / 1e6:.2f} MHz with the divider at "
               f"{corner.name}; aggressors at {AGGRESSOR_HZ / 1e6:.1f} MHz", flush=True)
 
-        traces = corner.timed("floor", window_run, corner, "floor", band, vctrl, False, FLOOR_WINDOW)
+        centre = corner.timed("balanced point", balanced_centre, corner, band, vctrl)
+        print(f"# ring outputs start at {centre:.4f} V, their balanced level", flush=True)
+        traces = corner.timed("floor", window_run, corner, "floor", band, vctrl, False, FLOOR_WINDOW, centre)
         stopped = traces_figures(traces, LEAD, FLOOR_WINDOW, ripple.TARGET_HZ)
-        traces = corner.timed("aggressors", window_run, corner, "aggressors", band, vctrl, True, WINDOW)
+        traces = corner.timed("aggressors", window_run, corner, "aggressors", band, vctrl, True, WINDOW, centre)
         running = traces_figures(traces, LEAD, WINDOW, ripple.TARGET_HZ)
     except (AggressorError, ripple.RippleError, blocks.BlocksError, ring.BenchError, jitter.JitterError,
             spicedata.SpiceDataError, model.ModelError, OSError, ValueError, KeyError) as error:
