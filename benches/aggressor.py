@@ -161,10 +161,12 @@ def balanced_centre(corner, band, vctrl):
     plates go to vss through 75 kOhm, took tens of nanoseconds to follow, so the ring's
     period crept by 0.2 ps over the floor's window.
     """
+    # An operating point alone ignores .ic, so this deck holds vctrl with a source. A
+    # transient from the unkicked ring stopped at its first step (timestep too small on vdd).
     lines = [line for line in deck(corner, "aggressor bench balanced point", band, vctrl, False, None)
-             if not (line.startswith(".ic ") and " v(op)=" in line)]
-    lines += analysis(f"reltol={RELTOL:g}", [f"tran {MAX_STEP:.4e} {MAX_STEP:.4e}",
-                                             "let centre = v(op)[0]", "let other = v(on)[0]",
+             if not line.startswith(".ic ")]
+    lines.append(f"Vhold vctrl 0 {vctrl:.6g}")
+    lines += analysis(f"reltol={RELTOL:g}", ["op", "let centre = v(op)", "let other = v(on)",
                                              'echo "centre = $&centre"', 'echo "other = $&other"'])
     path = corner.folder / "centre.sp"
     path.write_text("\n".join(lines) + "\n")

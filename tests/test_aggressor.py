@@ -163,6 +163,15 @@ def test_kick_leaves_the_buffer_balanced():
                       "v(xring.n2n)": "{vdd-0.3}", "v(op)": "{vdd-0.3}", "v(on)": "{vdd-0.3}"}
 
 
+def test_kick_moves_to_the_centre():
+    kicked = aggressor.balanced_kick(KICK, 1.62)
+    levels = dict(word.split("=") for word in kicked[2].split()[1:])
+    assert levels["v(op)"] == levels["v(on)"] == levels["v(xring.n2p)"] == levels["v(xring.n2n)"] == "1.62"
+    volts = {node: eval(value.strip("{}").replace("vdd", "1.8")) for node, value in levels.items()}
+    assert volts["v(xring.n1p)"] == pytest.approx(1.47)
+    assert volts["v(xring.n1n)"] == pytest.approx(1.77)
+
+
 @pytest.mark.parametrize("kick", [
     ".ic v(xring.n1p)=1.35 v(xring.n2p)=1.5 v(xring.n2n)=1.4 v(op)=1.65 v(on)=1.35",
     ".ic v(xring.n1p)=1.35 v(op)=1.65 v(on)=1.35",
