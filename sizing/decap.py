@@ -34,10 +34,11 @@ MIM_GROW = 0.15
 MIM_SIDE = 30.0
 # capm side, its 0.84 um spacing and the plates' enclosures, rounded up
 MIM_PITCH = 32.0
-# Each bottom plate is fed along one edge, so its own resistance is about a third of a
-# square of its metal. Leave it in: an ideal 100 pF between the rails stops ngspice at
-# the drivers' first edge (timestep too small on vdd).
-PLATE_LENGTH = MIM_SIDE / 3
+# Each layer reaches its rail through a strap of its bottom plate's metal, 1 um wide and
+# 10 um long (about 0.4 Ohm, 7 mOhm for the whole array). With only the plates' own
+# 10 mOhm in series, ngspice stopped at a driver's edge (timestep too small on vdd).
+STRAP_WIDTH = 1.0
+STRAP_LENGTH = 10.0
 
 
 def run(deck, name):
@@ -91,9 +92,9 @@ def write_cell(count, value, charge):
              "",
              f"* {value * 1e12:.0f} pF: {DRIVERS} pad drivers draw {charge * 1e12:.1f} pC a cycle at ff, "
              f"{DROOP * 1e3:.0f} mV of droop",
-             f"* each bottom plate in series, a third of a square of its metal"]
+             f"* each layer through a {STRAP_WIDTH:g} by {STRAP_LENGTH:g} um strap of its bottom plate's metal"]
     size = f"w={MIM_SIDE:g} l={MIM_SIDE:g}"
-    plate = f"w={MIM_SIDE:g} l={PLATE_LENGTH:g}"
+    plate = f"w={STRAP_WIDTH:g} l={STRAP_LENGTH:g}"
     for index in range(count):
         lines += [f"Xlow{index} vdd low{index} sky130_fd_pr__cap_mim_m3_1 {size}",
                   f"Rlow{index} low{index} vss sky130_fd_pr__res_generic_m3 {plate}",
