@@ -25,9 +25,9 @@ AGGRESSORS = 10
 PIN_HENRY = 1e-9
 PIN_LOAD = 2e-12
 
-# One package pin each for vdd and vss, shared by the IP and the aggressors. The IP's own
-# decoupling (spice/decap.spice, placed in the top) sits between the on-chip rails, and
-# nothing else is added there. The substrate carries nothing: every body is tied to the
+# One package pin each for vdd and vss, shared by the IP and the aggressors. No on-chip
+# decoupling is added, because the IP has none of its own, so only the devices and wires
+# sit between the on-chip rails. The substrate carries nothing: every body is tied to the
 # on-chip vss, so the ground bounce reaches the bodies directly, and no substrate
 # resistance or coupling from the pads is modelled.
 PACKAGE_HENRY = 1e-9
@@ -51,9 +51,6 @@ LEAD = 30e-9
 MAX_STEP = 5e-12
 RELTOL = 1e-4
 TRACES = ("op", "on", "clk", "vdd", "vss")
-
-# the top's decoupling, which the blocks' decks leave out
-DECAP = ROOT / "spice" / "decap.spice"
 
 
 class AggressorError(RuntimeError):
@@ -161,8 +158,8 @@ def balanced_centre(corner, band, vctrl):
     plates go to vss through 75 kOhm, took tens of nanoseconds to follow, so the ring's
     period crept by 0.2 ps over the floor's window.
     """
-    # An operating point alone ignores .ic, so this deck holds vctrl with a source. A
-    # transient from the unkicked ring stopped at its first step (timestep too small on vdd).
+    # An operating point alone ignores .ic, so this deck holds vctrl with a source. With the
+    # trial decoupling, a transient from the unkicked ring stopped at its first step.
     lines = [line for line in deck(corner, "aggressor bench balanced point", band, vctrl, False, None)
              if not line.startswith(".ic ")]
     lines.append(f"Vhold vctrl 0 {vctrl:.6g}")
@@ -187,8 +184,7 @@ def deck(corner, title, band, vctrl, running, start, centre=None):
     # The ripple bench's kick leaves o3n at one end of its swing, so ga's coupling
     # capacitor would start some 0.4 V from its running charge. The self-bias takes tens
     # of nanoseconds to remove that, and clk's edges moved by some 50 ps over the floor's window.
-    return [*balanced_kick(lines, centre), f".include {cell_library()}", f".include {DECAP}", "Xdecap vdd vss decap",
-            *aggressor_lines(corner.vdd, running)]
+    return [*balanced_kick(lines, centre), f".include {cell_library()}", *aggressor_lines(corner.vdd, running)]
 
 
 def analysis(options, commands):

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -213,3 +214,21 @@ def test_aggressors_taper_into_their_pads():
 def test_window_holds_one_beat():
     assert aggressor.AGGRESSOR_HZ / aggressor.BEAT_HZ == pytest.approx(41)
     assert aggressor.WINDOW * aggressor.BEAT_HZ == pytest.approx(1.0)
+
+
+# decoupling
+
+def test_decap_sits_between_the_rails():
+    lines = (Path(__file__).resolve().parent.parent / "spice" / "decap.spice").read_text().splitlines()
+    assert ".subckt decap vdd vss" in lines
+    devices = [line.split() for line in lines if line.startswith(("X", "R"))]
+    capacitors = [words for words in devices if words[3].startswith("sky130_fd_pr__cap_mim_m3_")]
+    straps = {words[1]: words for words in devices if words[0].startswith("R")}
+    assert len(capacitors) > 40 and len(straps) == len(capacitors)
+    area = 0.0
+    for words in capacitors:
+        size = dict(word.split("=") for word in words[4:])
+        area += float(size["w"]) * float(size["l"])
+        ends = {words[1], words[2], *straps[words[2]][1:3]}
+        assert ends == {"vdd", "vss", words[2]}
+    assert 2e-15 * area == pytest.approx(105e-12, rel=0.05)
