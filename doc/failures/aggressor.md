@@ -41,7 +41,7 @@ The cell was placed between the on-chip rails of the bench's deck alone, not in 
 | 1, tt | the same | 0.030 mm2 | 647 mV (11.2 mV) | 0.98 ps | 0.96 ps | 0.21 ps, check failed | build/decap/att1c_tt | 96bd1cc |
 | 1, ss | the same | 0.030 mm2 | 350 mV (6.9 mV) | 0.41 ps | 0.71 ps | 0.34 ps, check failed | build/decap/att1c_ss | 96bd1cc |
 
-At ff_n40C_1v89 the decoupling brings clk's error from 28.1 to 2.50 ps, and the bench prints it, since its floor is under a tenth of it. The rails still move by some 950 mV against board ground, but together: between them the IP sees about 20 mV. At tt_025C_1v80 the error falls from 18.4 to 0.96 ps, but the floor of 0.21 ps is more than a tenth of that, so the bench fails its floor check and prints no figure. At ss_125C_1v71 it falls from 11.2 to 0.71 ps against a floor of 0.34 ps, and the check fails there too. The floor with the bank settled (entry below) is no longer a drift. The ring's period wanders by a few hundredths of a picosecond from cycle to cycle, and neither a cubic fit through the samples nor a quadratic fit over the window takes it out. The tt floor deck run again at a reltol of 1e-5 read 0.215 ps (build/decap/trial_tt_reltol, plain ngspice on the netlists of the tt run), so it is not the integration's tolerance either. The 20 ns window holds exactly one count of the divider at N = 20, so the floor may be the divider's own current and load repeating with its count, but we did not confirm it.
+At ff_n40C_1v89 the decoupling brings clk's error from 28.1 to 2.50 ps, and the bench prints it, since its floor is under a tenth of it. The rails still move by some 950 mV against board ground, but together: between them the IP sees about 20 mV. At tt_025C_1v80 the error falls from 18.4 to 0.96 ps, but the floor of 0.21 ps is more than a tenth of that, so the bench fails its floor check and prints no figure. At ss_125C_1v71 it falls from 11.2 to 0.71 ps against a floor of 0.34 ps, and the check fails there too. The floor with the bank settled (entry below) is no longer a drift. The ring's period wanders by a few hundredths of a picosecond from cycle to cycle, and neither a cubic fit through the samples nor a quadratic fit over the window takes it out. The tt decks run again at a reltol of 1e-5 read a floor of 0.215 ps and 0.94 ps at clk with the drivers running (build/decap/trial_tt_reltol, plain ngspice on the netlists of the tt run), so the floor is not the integration's tolerance either. The 20 ns window holds exactly one count of the divider at N = 20, so the floor may be the divider's own current and load repeating with its count, but we did not confirm it.
 
 The cell is therefore not placed in the top, and the bench runs without it. The row stays as it was, met at tt and ss and missed at ff (table in the datasheet paragraph below, from the bench before its kick was centred). Attempts 2 and 3 were not made. The first one cut the error at ff by a factor of 11, and what keeps it out of the design is the bench's floor at the corners that already meet the row, not the drivers. A local supply behind a series element would add a drop from the ring's headroom to reach the same end.
 
