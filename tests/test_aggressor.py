@@ -223,7 +223,7 @@ def test_decap_sits_between_the_rails():
     assert ".subckt decap vdd vss" in lines
     devices = [line.split() for line in lines if line.startswith(("X", "R"))]
     capacitors = [words for words in devices if words[3].startswith("sky130_fd_pr__cap_mim_m3_")]
-    straps = {words[1]: words for words in devices if words[0].startswith("R")}
+    straps = {words[1]: words for words in devices if "__res_" in words[3]}
     assert len(capacitors) > 40 and len(straps) == len(capacitors)
     area = 0.0
     for words in capacitors:
