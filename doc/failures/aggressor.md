@@ -22,7 +22,7 @@ With the fix, the floor is 0.43 ps at clk and 0.80 ps at the ring outputs at tt_
 
 ## The clock misses 20 ps at ff_n40C_1v89 (unmet)
 
-At ff_n40C_1v89 clk shows 28.1 ps of peak-to-peak error with the drivers running, against the stretch row's 20 ps, and the ring outputs 24.3 ps (run in the table below). The drivers are strongest there, and vdd bounces by 983 mV on the shared pin. The ring outputs alone would miss the row even behind a perfect buffer, so a faster or stiffer buffer would not mend it. The fix lies outside the bench, in separate supply pins or on-chip decoupling for the ring, converter and buffer. On-chip decoupling has been tried (next section) and brings the error under the row at ff, but the bench cannot resolve what is left at tt_025C_1v80.
+At ff_n40C_1v89 clk shows 28.1 ps of peak-to-peak error with the drivers running, against the stretch row's 20 ps, and the ring outputs 24.3 ps (run in the table below). The drivers are strongest there, and vdd bounces by 983 mV on the shared pin. The ring outputs alone would miss the row even behind a perfect buffer, so a faster or stiffer buffer would not mend it. The fix lies outside the bench, in separate supply pins or on-chip decoupling for the ring, converter and buffer. On-chip decoupling has been tried (next section). Damped, it brings the error to 2.59 ps at ff and 1.61 ps at tt_025C_1v80, and it has not been run at ss_125C_1v71.
 
 A trial deck ran the bench's ff deck with the drivers running for two beats (to 101.5 ns, build/aggr/trial_twobeats, plain ngspice on the netlists of the ff run). The first beat gave 26.9 ps at clk and 23.7 ps at the ring outputs, the second 24.2 and 23.9 ps, and both beats together 27.6 and 26.2 ps. The error's shape repeats from one beat to the next within a few picoseconds, so little settling is left in the window. The bench's own run read 28.1 ps over the same first beat, in a deck that differs only in its stop time, so a single figure carries 1 to 2 ps of numerical spread. Every beat is above 20 ps at ff.
 
@@ -40,10 +40,14 @@ The cell was placed between the on-chip rails of the bench's deck alone, not in 
 | 1, ff | each layer through a 1 by 10 um strap (0.4 ohm) | 0.030 mm2 | 949 mV (20.4 mV) | 2.63 ps | 2.50 ps | 0.22 ps | build/decap/att1c_ff | 96bd1cc |
 | 1, tt | the same | 0.030 mm2 | 647 mV (11.2 mV) | 0.98 ps | 0.96 ps | 0.21 ps, check failed | build/decap/att1c_tt | 96bd1cc |
 | 1, ss | the same | 0.030 mm2 | 350 mV (6.9 mV) | 0.41 ps | 0.71 ps | 0.34 ps, check failed | build/decap/att1c_ss | 96bd1cc |
+| 2, ff | each layer through 126 ohm of res_generic_po, 2.2 ohm for the cell | 0.030 mm2 | 940 mV (42.2 mV) | 2.76 ps | 2.59 ps | 0.14 ps | build/decap/att2_ff | 52a564e |
+| 2, tt | the same | 0.030 mm2 | 644 mV (27.3 mV) | 1.66 ps | 1.61 ps | 0.13 ps | build/decap/att2_tt | 52a564e |
 
 At ff_n40C_1v89 the decoupling brings clk's error from 28.1 to 2.50 ps, and the bench prints it, since its floor is under a tenth of it. The rails still move by some 950 mV against board ground, but together: between them the IP sees about 20 mV. At tt_025C_1v80 the error falls from 18.4 to 0.96 ps, but the floor of 0.21 ps is more than a tenth of that, so the bench fails its floor check and prints no figure. At ss_125C_1v71 it falls from 11.2 to 0.71 ps against a floor of 0.34 ps, and the check fails there too. The floor with the bank settled (entry below) is no longer a drift. The ring's period wanders by a few hundredths of a picosecond from cycle to cycle, and neither a cubic fit through the samples nor a quadratic fit over the window takes it out. The tt decks run again at a reltol of 1e-5 read a floor of 0.215 ps and 0.94 ps at clk with the drivers running (build/decap/trial_tt_reltol, plain ngspice on the netlists of the tt run), so the floor is not the integration's tolerance either. The 20 ns window holds exactly one count of the divider at N = 20, so the floor may be the divider's own current and load repeating with its count, but we did not confirm it.
 
-The cell is therefore not placed in the top, and the bench runs without it. The row stays as it was, met at tt and ss and missed at ff (table in the datasheet paragraph below, from the bench before its kick was centred). Attempts 2 and 3 were not made. The first one cut the error at ff by a factor of 11, and what keeps it out of the design is the bench's floor at the corners that already meet the row, not the drivers. A local supply behind a series element would add a drop from the ring's headroom to reach the same end.
+Without the decoupling the floor at ff is 0.075 ps (entry on the floor below), a third of its value with it, so the cell seems to ring with the package at 347 MHz under the IP's own current. The second attempt damps it. Each layer reaches its rail through 126 ohm of res_generic_po (w = 2 um, l = 5.26 um), so the cell has 2.2 ohm in series, half of sqrt(L/C) with both package pins. This raises the rails' impedance at 1 GHz, and so the error, but the floor fell further, to 0.14 ps at ff and 0.13 ps at tt. clk's error is 2.59 ps at ff_n40C_1v89 and 1.61 ps at tt_025C_1v80, and the bench passes its floor check and prints both. The run at ss_125C_1v71 was not made before the end of this work.
+
+The cell is not placed in the top, and the bench runs without it, because the second attempt has not been run at ss_125C_1v71, and the top's other decks have not been run with it. The row stays as it was, met at tt and ss and missed at ff (table in the datasheet paragraph below, from the bench before its kick was centred). A third attempt was not made. The second one is the candidate, once ss_125C_1v71 passes. A local supply behind a series element would add a drop from the ring's headroom to reach the same end.
 
 The ideal capacitors stopped ngspice at the drivers' first edge with "Timestep too small; trouble with node vdd", and so did a trial with gear integration. In the last step that converged both rails had jumped by some 33 mV together, and we did not look further. Each layer's own 10 mOhm in series let the first edge through, but a later run stopped at the sixth edge (4.9 ns). Each layer now reaches its rail through a strap of its bottom plate's metal, 1 um wide and 10 um long, about 7 mOhm for the whole cell, which costs nothing at 1 GHz.
 
@@ -51,7 +55,7 @@ The ideal capacitors stopped ngspice at the drivers' first edge with "Timestep t
 
 With the error down to 2 ps, the floor of 0.55 ps at ff_n40C_1v89 (run b1a986b above) was no longer under a tenth of the figure. A trial floor deck of 80 ns (build/decap/trial, plain ngspice on that run's netlists) showed the ring's period still creeping from 997.93 to 998.31 ps between 20 and 70 ns, while vctrl, the converter's outputs and the bias stood still. The ring's outputs run at a mean of vdd - 0.234 V at ff, but the kick started them at vdd - 0.3 V, so every bank MIM started 66 mV from its running charge. The plates of the switched-off bits go to vss through about 75 kOhm of res_xhigh_po, which takes tens of nanoseconds to remove that. A trial that started those plates at their running charge held the period within 0.1 ps from 20 ns on.
 
-The bench now finds the ring's balanced level from an operating point of the same deck without the kick, with vctrl held by a source in that deck alone, and moves the whole kick so that n2, op and on start there. Each side of a symmetric pair carries half its tail current on average, so this is the outputs' running mean (1.6565 V at ff, against means of 1.655 and 1.657 V on op and on in the trial). The lead before the window is now 30 ns. The floor fell to 0.22 ps at ff and 0.21 ps at tt.
+The bench now finds the ring's balanced level from an operating point of the same deck without the kick, with vctrl held by a source in that deck alone, and moves the whole kick so that n2, op and on start there. Each side of a symmetric pair carries half its tail current on average, so this is the outputs' running mean (1.6565 V at ff, against means of 1.655 and 1.657 V on op and on in the trial). The lead before the window is now 30 ns. The floor with the decoupling fell to 0.22 ps at ff and 0.21 ps at tt. Without it, the bench in this form reads 26.6 ps at clk and 21.4 ps at the ring outputs at ff_n40C_1v89, with 977 mV of bounce on vdd and a floor of 0.075 ps (build/decap/final_ff, after commit 4000039), against 28.1 and 24.3 ps from the bench before.
 
 ## A deck with nothing between the rails stopped at its first step
 
@@ -73,4 +77,4 @@ The aggressor bench puts ten pad drivers beside the open-loop ring and buffer, w
 
 Bounces and errors are peak to peak, from transistors with the extracted ring and the other blocks from their schematics. With the drivers stopped, clk's error is under a tenth of the figure at every corner, so the figures are the drivers' own.
 
-The stretch row's 20 ps is met at tt_025C_1v80 and ss_125C_1v71 but not at ff_n40C_1v89, where clk shows 28.1 ps. The shared pins carry the drivers' charging current with nothing on chip to supply it, and at ff, where the drivers are strongest, vdd bounces by 983 mV, half the supply. Most of the error is the ring's own (24.3 ps at ff), and the buffer's delay shift under the bounce adds the rest. A neighbour clock closer to 1 GHz would give more. In open loop the ring's share grows as the inverse of the beat frequency, so a beat of 2.5 MHz, just above the loop's bandwidth, would give about ten times the ring's figures (from this scaling, not simulated). A trial with 105 pF of stacked MIM between the IP's rails (0.030 mm2) brought clk's error to 2.50 ps at ff_n40C_1v89, 0.96 ps at tt_025C_1v80 and 0.71 ps at ss_125C_1v71. At tt and ss the bench's floor of 0.2 to 0.3 ps is more than a tenth of those figures, so the bench prints none there, and the cell is not part of the IP yet.
+The stretch row's 20 ps is met at tt_025C_1v80 and ss_125C_1v71 but not at ff_n40C_1v89, where clk shows 28.1 ps. The shared pins carry the drivers' charging current with nothing on chip to supply it, and at ff, where the drivers are strongest, vdd bounces by 983 mV, half the supply. Most of the error is the ring's own (24.3 ps at ff), and the buffer's delay shift under the bounce adds the rest. A neighbour clock closer to 1 GHz would give more. In open loop the ring's share grows as the inverse of the beat frequency, so a beat of 2.5 MHz, just above the loop's bandwidth, would give about ten times the ring's figures (from this scaling, not simulated). A trial with 105 pF of stacked MIM between the IP's rails (0.030 mm2), each layer behind 126 ohm of poly to damp its ring with the package, brought clk's error to 2.59 ps at ff_n40C_1v89 and 1.61 ps at tt_025C_1v80. It has not been run at ss_125C_1v71, so the cell is not part of the IP yet.
