@@ -49,7 +49,7 @@ Without the decoupling the floor at ff is 0.075 ps (entry on the floor below), a
 
 The cell is not placed in the top, and the bench runs without it, because the second attempt has not been run at ss_125C_1v71, and the top's other decks have not been run with it. The row stays as it was, met at tt and ss and missed at ff (table in the datasheet paragraph below, from the bench before its kick was centred). A third attempt was not made. The second one is the candidate, once ss_125C_1v71 passes. A local supply behind a series element would add a drop from the ring's headroom to reach the same end.
 
-The ideal capacitors stopped ngspice at the drivers' first edge with "Timestep too small; trouble with node vdd", and so did a trial with gear integration. In the last step that converged both rails had jumped by some 33 mV together, and we did not look further. Each layer's own 10 mOhm in series let the first edge through, but a later run stopped at the sixth edge (4.9 ns). Each layer now reaches its rail through a strap of its bottom plate's metal, 1 um wide and 10 um long, about 7 mOhm for the whole cell, which costs nothing at 1 GHz.
+The ideal capacitors stopped ngspice at the drivers' first edge with "Timestep too small; trouble with node vdd", and so did a trial with gear integration. In the last step that converged both rails had jumped by some 33 mV together, and we did not look further. Each layer's own 10 mOhm in series let the first edge through, but a later run stopped at the sixth edge (4.9 ns). In the first attempt's last runs each layer reached its rail through a strap of its bottom plate's metal, 1 um wide and 10 um long, about 7 mOhm for the whole cell, which costs nothing at 1 GHz. The second attempt's poly resistors take its place.
 
 ## The floor carried the bank's slow settling
 
