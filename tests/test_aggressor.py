@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -163,6 +164,15 @@ def test_kick_leaves_the_buffer_balanced():
                       "v(xring.n2n)": "{vdd-0.3}", "v(op)": "{vdd-0.3}", "v(on)": "{vdd-0.3}"}
 
 
+def test_kick_moves_to_the_centre():
+    kicked = aggressor.balanced_kick(KICK, 1.62)
+    levels = dict(word.split("=") for word in kicked[2].split()[1:])
+    assert levels["v(op)"] == levels["v(on)"] == levels["v(xring.n2p)"] == levels["v(xring.n2n)"] == "1.62"
+    volts = {node: eval(value.strip("{}").replace("vdd", "1.8")) for node, value in levels.items()}
+    assert volts["v(xring.n1p)"] == pytest.approx(1.47)
+    assert volts["v(xring.n1n)"] == pytest.approx(1.77)
+
+
 @pytest.mark.parametrize("kick", [
     ".ic v(xring.n1p)=1.35 v(xring.n2p)=1.5 v(xring.n2n)=1.4 v(op)=1.65 v(on)=1.35",
     ".ic v(xring.n1p)=1.35 v(op)=1.65 v(on)=1.35",
@@ -204,3 +214,21 @@ def test_aggressors_taper_into_their_pads():
 def test_window_holds_one_beat():
     assert aggressor.AGGRESSOR_HZ / aggressor.BEAT_HZ == pytest.approx(41)
     assert aggressor.WINDOW * aggressor.BEAT_HZ == pytest.approx(1.0)
+
+
+# decoupling
+
+def test_decap_sits_between_the_rails():
+    lines = (Path(__file__).resolve().parent.parent / "spice" / "decap.spice").read_text().splitlines()
+    assert ".subckt decap vdd vss" in lines
+    devices = [line.split() for line in lines if line.startswith(("X", "R"))]
+    capacitors = [words for words in devices if words[3].startswith("sky130_fd_pr__cap_mim_m3_")]
+    straps = {words[1]: words for words in devices if "__res_" in words[3]}
+    assert len(capacitors) > 40 and len(straps) == len(capacitors)
+    area = 0.0
+    for words in capacitors:
+        size = dict(word.split("=") for word in words[4:])
+        area += float(size["w"]) * float(size["l"])
+        ends = {words[1], words[2], *straps[words[2]][1:3]}
+        assert ends == {"vdd", "vss", words[2]}
+    assert 2e-15 * area == pytest.approx(105e-12, rel=0.05)
