@@ -52,6 +52,9 @@ MAX_STEP = 5e-12
 RELTOL = 1e-4
 TRACES = ("op", "on", "clk", "vdd", "vss")
 
+# the IP's own decoupling, which spice/pll.spice also places
+DECAP = ROOT / "spice" / "decap.spice"
+
 
 class AggressorError(RuntimeError):
     pass
@@ -184,7 +187,8 @@ def deck(corner, title, band, vctrl, running, start, centre=None):
     # The ripple bench's kick leaves o3n at one end of its swing, so ga's coupling
     # capacitor would start some 0.4 V from its running charge. The self-bias takes tens
     # of nanoseconds to remove that, and clk's edges moved by some 50 ps over the floor's window.
-    return [*balanced_kick(lines, centre), f".include {cell_library()}", *aggressor_lines(corner.vdd, running)]
+    return [*balanced_kick(lines, centre), f".include {cell_library()}", f".include {DECAP}", "Xdecap vdd vss decap",
+            *aggressor_lines(corner.vdd, running)]
 
 
 def analysis(options, commands):

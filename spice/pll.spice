@@ -1,4 +1,4 @@
-* armoredring top: the ten leaf cells and the wires between them
+* armoredring top: the eleven leaf cells and the wires between them
 .subckt pll vdd vss ref pwr_en loop_en preset psel0 psel1 b0 b1 b2 b3 n0 n1 n2 n3 n4
 + t0 t1 t2 t3 t4 rst clk fb vctrl gate_en clk_out vlow vhigh
 
@@ -21,6 +21,9 @@ xlpf vdd vss vctrl preset vref lpf
 
 * vctrl outside the control window, for the controller's lock decision
 xvwindow vdd vss pwr_en vctrl vlow vhigh vwindow
+
+* supply decoupling, damped against the package
+xdecap vdd vss decap
 
 * estimated wire loads between blocks
 Cw_ibias_v2i ibias_v2i vss 8f

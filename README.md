@@ -158,12 +158,12 @@ Each bench is a plain ngspice deck or a Python command bench under benches/, wit
 | spur | Python | all but clkgate and vwindow | reference spur at the band, gain, lock voltage and trim that the loop takes | 6 to 12 min, 6 to 7 min a mismatch sample |
 | ripple | Python | bias, v2i, ring, outbuf, the divider's clock input stage, lpf, clkgate | time interval error under 20 mV of supply ripple at 100 MHz, cycle-to-cycle jitter at 10 to 300 MHz against the model | 30 to 34 min |
 | logic | Python (cocotb on Icarus) | pll_ctrl | self-checking controller bench around the model, reset test | 3 min, no corner |
-| model | Python | all ten | block parameters with the oscillator's lag, the model's figures, relock through the RTL, settling run, ten transistor cycles; stops after the lag if the model's loop already misses its window | 44 to 49 min, 17 to 24 min alone |
-| loop | Python | all ten | whole transistor loop at 1000 MHz from the preset path, at tt_025C_1v80, after measuring what its model reads (tuning table, the N = 20 band's curve, pump, filter, detector, lag) | 63 min, of which about 5 min measuring |
-| aggressor | Python (`make aggressor`, outside CI) | bias, v2i, ring (extracted), outbuf, divider, lpf, clkgate, ten kit inverter tapers | clk's time interval error beside ten pad drivers on shared 1 nH supply pins | 20 to 25 min a corner |
+| model | Python | all eleven | block parameters with the oscillator's lag, the model's figures, relock through the RTL, settling run, ten transistor cycles; stops after the lag if the model's loop already misses its window | 44 to 49 min, 17 to 24 min alone |
+| loop | Python | all eleven | whole transistor loop at 1000 MHz from the preset path, at tt_025C_1v80, after measuring what its model reads (tuning table, the N = 20 band's curve, pump, filter, detector, lag) | 63 min, of which about 5 min measuring |
+| aggressor | Python (`make aggressor`, outside CI) | bias, v2i, ring (extracted), outbuf, divider, lpf, clkgate, decap, ten kit inverter tapers | clk's time interval error beside ten pad drivers on shared 1 nH supply pins | 12 to 17 min a corner |
 | ring_alone | deck (signoff/ring.toml) | ring (extracted) | band 0 at the top and band 15 at the bottom of the window with converter-sized tail diodes | under a minute |
 
-The times are those of the clean-clone CI run of commit d791f49, with the other benches running beside each one, unless marked alone (one `signoff sim` at a time). The aggressor bench's are from `signoff sim` runs beside other work.
+The times are those of the clean-clone CI run of commit d791f49, with the other benches running beside each one, unless marked alone (one `signoff sim` at a time). The aggressor bench's are from the `signoff sim` runs after commit 52a564e, each with a few other runs beside it.
 
 ## Tools
 
@@ -192,7 +192,7 @@ make deps test
 | `make ring CORNER=c` | ring bench at one corner, with the crossing rows that name it | 7 to 21 min |
 | `make logic` | the controller's self-checking bench and reset test | 3 to 4 min |
 | `make flow` | the controller through the stock OpenROAD flow, with its slack and violations | 17 to 20 min |
-| `make aggressor` | aggressor bench at the three corners, outside CI | about 70 min |
+| `make aggressor` | aggressor bench at the three corners, outside CI | about 45 min |
 | `make bench BENCH=name CORNER=c` | any bench at one corner | see the bench table |
 | `make signoff` | `signoff run` on every configuration in signoff/ | 81 min on 8 cores |
 | `make test` | pytest (measurement code, model, controller's relock runner, the flow's report readers) | 40 s |

@@ -30,6 +30,7 @@ The oscillator follows vctrl about 6 ns late, because its tail lines settle thro
 | cp | current-steering pump, cascoded sources, dump node held by a follower, 5-bit geometric trim | about 3.9 % steps over 3.04 to 1 |
 | lpf | R in series with C1, C2 in shunt, transmission-gate preset switch | C1 as twelve MIM squares |
 | clkgate | enable synchroniser, latch transparent while clk is low, AND with clk | between the divider tap and the tile's clock pin |
+| decap | 105 pF of stacked MIM between vdd and vss, 2.2 ohm in series | 0.030 mm2, damped against the package's inductance |
 | vwindow | two comparators on vctrl with trip points at 6/24 and 19/24 of vdd from their own res_high_po string | powered with pwr_en, both outputs low when off; 2 fF and no DC path on vctrl |
 
 ## Pins
@@ -220,17 +221,17 @@ The model predicts the ring's cycle-to-cycle jitter under ripple from the ring's
 
 ## Aggressor bench
 
-The aggressor bench (benches/aggressor.py, run by `make aggressor` outside CI) puts ten pad drivers beside the open-loop ring and buffer at the N = 20 lock point, with the whole divider and the open clock gate as the clock's load and vctrl held by the filter's own capacitors. Each driver is a taper of the kit's inv_1, inv_4 and inv_16 (Heydari, Analysis of DLL Jitter Due to Substrate Noise) driving 2 pF through a 1 nH package inductance. All ten switch together at 1025 MHz from one source with 60 ps edges through 200 ohm, so they beat with the ring at 25 MHz, far above the loop's bandwidth, and the 40 ns window holds one beat. The IP and the drivers share one package pin for vdd and one for vss (1 nH and 0.1 ohm each). No on-chip decoupling is assumed, because the IP has none of its own, and the substrate is not modelled.
+The aggressor bench (benches/aggressor.py, run by `make aggressor` outside CI) puts ten pad drivers beside the open-loop ring and buffer at the N = 20 lock point, with the whole divider and the open clock gate as the clock's load and vctrl held by the filter's own capacitors. Each driver is a taper of the kit's inv_1, inv_4 and inv_16 (Heydari, Analysis of DLL Jitter Due to Substrate Noise) driving 2 pF through a 1 nH package inductance. All ten switch together at 1025 MHz from one source with 60 ps edges through 200 ohm, so they beat with the ring at 25 MHz, far above the loop's bandwidth, and the 40 ns window holds one beat. The IP and the drivers share one package pin for vdd and one for vss (1 nH and 0.1 ohm each). The IP's own decoupling cell sits between its rails, and the substrate is not modelled.
 
 | corner | run | vdd bounce | vss bounce | error at the ring outputs | error at clk | clk with the drivers stopped |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | `signoff sim` after commit ab27167 | 711 mV | 673 mV | 14.8 ps | 18.4 ps | 0.43 ps |
-| ss_125C_1v71 | `signoff sim` after commit ab27167 | 449 mV | 404 mV | 7.5 ps | 11.2 ps | 0.65 ps |
-| ff_n40C_1v89 | `signoff sim` after commit d4bed2a | 983 mV | 910 mV | 24.3 ps | 28.1 ps | 0.58 ps |
+| tt_025C_1v80 | `signoff sim` after commit 52a564e | 644 mV | 649 mV | 1.66 ps | 1.61 ps | 0.13 ps |
+| ss_125C_1v71 | `signoff sim` after commit 52a564e | 349 mV | 360 mV | 0.99 ps | 1.82 ps | 0.17 ps |
+| ff_n40C_1v89 | `signoff sim` after commit 52a564e | 940 mV | 943 mV | 2.76 ps | 2.59 ps | 0.14 ps |
 
-Bounces and errors are peak to peak, from transistors with the extracted ring and the other blocks from their schematics. With the drivers stopped, clk's error is under a tenth of the figure at every corner, so the figures are the drivers' own.
+Bounces are each rail's against board ground and errors are peak to peak, from transistors with the extracted ring and the other blocks from their schematics. With the drivers stopped, clk's error is under a tenth of the figure at every corner, so the figures are the drivers' own.
 
-The specification's 20 ps (a stretch row) is met at tt_025C_1v80 and ss_125C_1v71 but not at ff_n40C_1v89. There the drivers are strongest, and with nothing on chip to supply their charging current vdd bounces by 983 mV, half the supply. Most of the error is the ring's own (24.3 ps at ff), and the buffer's delay shift under the bounce adds the rest. A neighbour clock closer to 1 GHz would give more, because in open loop the ring's share grows as the inverse of the beat frequency. An integrator should give the ring, converter and buffer their own supply pins or on-chip decoupling, which are also the first things we would try.
+The specification's 20 ps (a stretch row) is met at every corner, with 2.59 ps at ff_n40C_1v89 the worst. Without the decoupling cell the same bench reads 26.6 ps at clk and 21.4 ps at the ring outputs at ff_n40C_1v89 (`signoff sim` after commit 4000039), because the shared pins then carry the drivers' charging current with nothing on chip to supply it. The cell is 105 pF of stacked MIM (cap_mim_m3_1 with cap_mim_m3_2 on the same 29 squares of 30 um, 0.030 mm2), sized by sizing/decap.py so that the rails sag by no more than 100 mV while it alone supplies the ten drivers' 10.3 pC of one cycle at ff. Each layer reaches its rail through 126 ohm of poly, so the cell has 2.2 ohm in series, half of sqrt(L/C) with both package pins. That damps its resonance with the package at 347 MHz, which without the resistors tripled the bench's floor. The rails still move by up to 940 mV against board ground, but together, and the IP sees about 42 mV between them. A neighbour clock closer to 1 GHz would give more error, because in open loop the ring's share grows as the inverse of the beat frequency.
 
 ## Ring layout
 

@@ -22,7 +22,7 @@ With the fix, the floor is 0.43 ps at clk and 0.80 ps at the ring outputs at tt_
 
 ## The clock misses 20 ps at ff_n40C_1v89 (unmet)
 
-At ff_n40C_1v89 clk shows 28.1 ps of peak-to-peak error with the drivers running, against the stretch row's 20 ps, and the ring outputs 24.3 ps (run in the table below). The drivers are strongest there, and vdd bounces by 983 mV on the shared pin. The ring outputs alone would miss the row even behind a perfect buffer, so a faster or stiffer buffer would not mend it. The fix lies outside the bench, in separate supply pins or on-chip decoupling for the ring, converter and buffer. On-chip decoupling has been tried (next section). Damped, it brings the error to 2.59 ps at ff and 1.61 ps at tt_025C_1v80, and it has not been run at ss_125C_1v71.
+At ff_n40C_1v89 clk shows 28.1 ps of peak-to-peak error with the drivers running, against the stretch row's 20 ps, and the ring outputs 24.3 ps (`signoff sim` after commit d4bed2a). The drivers are strongest there, and vdd bounces by 983 mV on the shared pin. The ring outputs alone would miss the row even behind a perfect buffer, so a faster or stiffer buffer would not mend it. The fix lies outside the bench, in separate supply pins or on-chip decoupling for the ring, converter and buffer. On-chip decoupling has been tried (next section). Damped, it brings the error to 2.59 ps at ff and 1.61 ps at tt_025C_1v80, and it has not been run at ss_125C_1v71.
 
 A trial deck ran the bench's ff deck with the drivers running for two beats (to 101.5 ns, build/aggr/trial_twobeats, plain ngspice on the netlists of the ff run). The first beat gave 26.9 ps at clk and 23.7 ps at the ring outputs, the second 24.2 and 23.9 ps, and both beats together 27.6 and 26.2 ps. The error's shape repeats from one beat to the next within a few picoseconds, so little settling is left in the window. The bench's own run read 28.1 ps over the same first beat, in a deck that differs only in its stop time, so a single figure carries 1 to 2 ps of numerical spread. Every beat is above 20 ps at ff.
 
@@ -42,12 +42,13 @@ The cell was placed between the on-chip rails of the bench's deck alone, not in 
 | 1, ss | the same | 0.030 mm2 | 350 mV (6.9 mV) | 0.41 ps | 0.71 ps | 0.34 ps, check failed | build/decap/att1c_ss | 96bd1cc |
 | 2, ff | each layer through 126 ohm of res_generic_po, 2.2 ohm for the cell | 0.030 mm2 | 940 mV (42.2 mV) | 2.76 ps | 2.59 ps | 0.14 ps | build/decap/att2_ff | 52a564e |
 | 2, tt | the same | 0.030 mm2 | 644 mV (27.3 mV) | 1.66 ps | 1.61 ps | 0.13 ps | build/decap/att2_tt | 52a564e |
+| 2, ss | the same | 0.030 mm2 | 349 mV | 0.99 ps | 1.82 ps | 0.17 ps | build/decap/att2_ss | 52a564e |
 
 At ff_n40C_1v89 the decoupling brings clk's error from 28.1 to 2.50 ps, and the bench prints it, since its floor is under a tenth of it. The rails still move by some 950 mV against board ground, but together: between them the IP sees about 20 mV. At tt_025C_1v80 the error falls from 18.4 to 0.96 ps, but the floor of 0.21 ps is more than a tenth of that, so the bench fails its floor check and prints no figure. At ss_125C_1v71 it falls from 11.2 to 0.71 ps against a floor of 0.34 ps, and the check fails there too. The floor with the bank settled (entry below) is no longer a drift. The ring's period wanders by a few hundredths of a picosecond from cycle to cycle, and neither a cubic fit through the samples nor a quadratic fit over the window takes it out. The tt decks run again at a reltol of 1e-5 read a floor of 0.215 ps and 0.94 ps at clk with the drivers running (build/decap/trial_tt_reltol, plain ngspice on the netlists of the tt run), so the floor is not the integration's tolerance either. The 20 ns window holds exactly one count of the divider at N = 20, so the floor may be the divider's own current and load repeating with its count, but we did not confirm it.
 
-Without the decoupling the floor at ff is 0.075 ps (entry on the floor below), a third of its value with it, so the cell seems to ring with the package at 347 MHz under the IP's own current. The second attempt damps it. Each layer reaches its rail through 126 ohm of res_generic_po (w = 2 um, l = 5.26 um), so the cell has 2.2 ohm in series, half of sqrt(L/C) with both package pins. This raises the rails' impedance at 1 GHz, and so the error, but the floor fell further, to 0.14 ps at ff and 0.13 ps at tt. clk's error is 2.59 ps at ff_n40C_1v89 and 1.61 ps at tt_025C_1v80, and the bench passes its floor check and prints both. The run at ss_125C_1v71 was not made before the end of this work.
+Without the decoupling the floor at ff is 0.075 ps (entry on the floor below), a third of its value with it, so the cell seems to ring with the package at 347 MHz under the IP's own current. The second attempt damps it. Each layer reaches its rail through 126 ohm of res_generic_po (w = 2 um, l = 5.26 um), so the cell has 2.2 ohm in series, half of sqrt(L/C) with both package pins. This raises the rails' impedance at 1 GHz, and so the error, but the floor fell further, to 0.14 ps at ff and 0.13 ps at tt. clk's error is 2.59 ps at ff_n40C_1v89 and 1.61 ps at tt_025C_1v80, and the bench passes its floor check and prints both. At ss_125C_1v71 it reads 1.82 ps with a floor of 0.17 ps (run in a separate checkout of commit 52a564e, same command, 734 s), so the row is met at every corner.
 
-The cell is not placed in the top, and the bench runs without it, because the second attempt has not been run at ss_125C_1v71, and the top's other decks have not been run with it. The row stays as it was, met at tt and ss and missed at ff (table in the datasheet paragraph below, from the bench before its kick was centred). A third attempt was not made. The second one is the candidate, once ss_125C_1v71 passes. A local supply behind a series element would add a drop from the ring's headroom to reach the same end.
+The second attempt is now part of the IP. spice/pll.spice places the cell between vdd and vss, so every deck built on the top (the model and loop benches) carries it, and the aggressor bench places it on the on-chip rails beside the blocks it wires itself. The model bench's free-run deck on the top with the cell, at ff_n40C_1v89, gave the same clk period within 0.25 ps as without it (plain ngspice on the netlists of `signoff sim` after commit 0c3dcfc, build/lead/decap_top). The ripple and spur benches wire their blocks on an ideal supply and leave the cell out, where it would only draw current from the source. A local supply behind a series element was the other candidate, and it would take a drop from the ring's headroom.
 
 The ideal capacitors stopped ngspice at the drivers' first edge with "Timestep too small; trouble with node vdd", and so did a trial with gear integration. In the last step that converged both rails had jumped by some 33 mV together, and we did not look further. Each layer's own 10 mOhm in series let the first edge through, but a later run stopped at the sixth edge (4.9 ns). In the first attempt's last runs each layer reached its rail through a strap of its bottom plate's metal, 1 um wide and 10 um long, about 7 mOhm for the whole cell, which costs nothing at 1 GHz. The second attempt's poly resistors take its place.
 
@@ -64,17 +65,3 @@ A trial deck with the package but without the aggressors stopped at the first ti
 ## The pads swing only 0.4 V
 
 inv_16 is the kit's largest inverter, and 2 pF is about 140 times its input. At 1025 MHz it moves its pad between 0 and 0.40 V (trial deck, 20 to 30 ns after the start), and the pads sit near ground because the NMOS is stronger than the high-threshold PMOS. This is the aggressor that the specification names, so it is kept. A full-swing pad at this frequency would need several inv_16 in parallel, which would disturb the rails more.
-
-## Datasheet paragraph
-
-The aggressor bench puts ten pad drivers beside the open-loop ring and buffer, which run at the N = 20 lock point with the divider as load and vctrl held by the filter's own capacitors. Each driver is a taper of the kit's inv_1, inv_4 and inv_16 driving 2 pF through 1 nH. All ten switch together at 1025 MHz from one source with 60 ps edges through 200 ohm, so they beat with the 1 GHz ring at 25 MHz, far above the loop's bandwidth. The 40 ns window holds one beat, or 0.95 to 1.02 of it with the ring's own frequency at each corner. The IP and the drivers share one package pin for vdd and one for vss (1 nH and 0.1 ohm each). No on-chip decoupling is assumed, because the IP has none of its own, and the substrate is not modelled.
-
-| corner | run | vdd bounce | vss bounce | error at ring outputs | error at clk | clk floor, drivers stopped |
-|---|---|---|---|---|---|---|
-| tt_025C_1v80 | `signoff sim` after commit ab27167, build/aggr/tt_025C_1v80 | 711 mV | 673 mV | 14.8 ps | 18.4 ps | 0.43 ps |
-| ss_125C_1v71 | `signoff sim` after commit ab27167, build/aggr/ss_125C_1v71 | 449 mV | 404 mV | 7.5 ps | 11.2 ps | 0.65 ps |
-| ff_n40C_1v89 | `signoff sim` after commit d4bed2a, build/aggr/ff_n40C_1v89 | 983 mV | 910 mV | 24.3 ps | 28.1 ps | 0.58 ps |
-
-Bounces and errors are peak to peak, from transistors with the extracted ring and the other blocks from their schematics. With the drivers stopped, clk's error is under a tenth of the figure at every corner, so the figures are the drivers' own.
-
-The stretch row's 20 ps is met at tt_025C_1v80 and ss_125C_1v71 but not at ff_n40C_1v89, where clk shows 28.1 ps. The shared pins carry the drivers' charging current with nothing on chip to supply it, and at ff, where the drivers are strongest, vdd bounces by 983 mV, half the supply. Most of the error is the ring's own (24.3 ps at ff), and the buffer's delay shift under the bounce adds the rest. A neighbour clock closer to 1 GHz would give more. In open loop the ring's share grows as the inverse of the beat frequency, so a beat of 2.5 MHz, just above the loop's bandwidth, would give about ten times the ring's figures (from this scaling, not simulated). A trial with 105 pF of stacked MIM between the IP's rails (0.030 mm2), each layer behind 126 ohm of poly to damp its ring with the package, brought clk's error to 2.59 ps at ff_n40C_1v89 and 1.61 ps at tt_025C_1v80. It has not been run at ss_125C_1v71, so the cell is not part of the IP yet.
