@@ -25,11 +25,10 @@ AGGRESSORS = 10
 PIN_HENRY = 1e-9
 PIN_LOAD = 2e-12
 
-# One package pin each for vdd and vss, shared by the IP and the aggressors. No on-chip
-# decoupling is added, because the IP has none of its own, so only the devices and wires
-# sit between the on-chip rails. The substrate carries nothing: every body is tied to the
-# on-chip vss, so the ground bounce reaches the bodies directly, and no substrate
-# resistance or coupling from the pads is modelled.
+# One package pin each for vdd and vss, shared by the IP and the aggressors. Between the
+# on-chip rails sit the IP's own decoupling cell, its devices and its wires. The substrate
+# carries nothing: every body is tied to the on-chip vss, so the ground bounce reaches the
+# bodies directly, and no substrate resistance or coupling from the pads is modelled.
 PACKAGE_HENRY = 1e-9
 PACKAGE_OHM = 0.1
 
