@@ -161,7 +161,7 @@ def balanced_centre(corner, band, vctrl):
     period crept by 0.2 ps over the floor's window.
     """
     # An operating point alone ignores .ic, so this deck holds vctrl with a source. With the
-    # trial decoupling, a transient from the unkicked ring stopped at its first step.
+    # decoupling cell, a transient from the unkicked ring stopped at its first step.
     lines = [line for line in deck(corner, "aggressor bench balanced point", band, vctrl, False, None)
              if not line.startswith(".ic ")]
     lines.append(f"Vhold vctrl 0 {vctrl:.6g}")
