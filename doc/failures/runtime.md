@@ -25,6 +25,6 @@ The clean-clone CI run of commit d791f49, with the steering centre's change to t
 
 ## Why 30 minutes is out of reach
 
-Three attempts were made, each on the bench that held the run time at the time: the divider's input stage in place of the whole divider in the ring-timing decks, the loop bench's own short measurement, and the model bench's early stop on a loop outside its window. Their effect on each bench is in the table above. They landed together, so the whole-CI figures belong to all three: 81 minutes in the clean-clone run of commit d791f49 and 58 minutes in that of commit 7a8cfdc, against more than two hours before.
+Three attempts were made, each on the bench that held the run time at the time: the divider's input stage in place of the whole divider in the ring-timing decks, the loop bench's own short measurement, and the model bench's early stop on a loop outside its window. Their effect on each bench is in the table above. They landed together, so the whole-CI figures belong to all three: 81 minutes in the clean-clone run of commit d791f49, 58 minutes in that of commit 7a8cfdc and 60 minutes in that of commit 74bbab1, against more than two hours before.
 
-What is left is set by the specification's own transistor lock run. The whole loop at tt_025C_1v80 must run from its preset until the phase has settled, which is 2.3 us of simulated time at a 20 ps step, on one thread. The loop bench that carries it took 63 minutes in the clean-clone run of commit d791f49 (its locked run started 5.5 minutes in) and 44 minutes in that of commit 7a8cfdc. The architecture's budget for it was about 40 minutes on one thread. Every other bench runs beside it, so CI cannot finish in less than that run. The item stays on the pending list with the 58 minutes of the last run as its best figure.
+What is left is set by the specification's own transistor lock run. The whole loop at tt_025C_1v80 must run from its preset until the phase has settled, which is 2.3 us of simulated time at a 20 ps step, on one thread. The loop bench that carries it took 63 minutes in the clean-clone run of commit d791f49 (its locked run started 5.5 minutes in) 44 minutes in that of commit 7a8cfdc and 45 minutes in that of commit 74bbab1. The architecture's budget for it was about 40 minutes on one thread. Every other bench runs beside it, so CI cannot finish in less than that run. The item stays on the pending list with 58 minutes as its best figure.
