@@ -8,15 +8,15 @@ The first version copied the ripple bench's scheme. It settled for 320 ns at a 2
 
 The second version settled for 320 ns with the aggressors stopped (9 minutes with the machine fully loaded) and restarted from there. The restarted ring ran 3 % fast. Its period fell from 989 ps to 970.6 ps within 8 ns of the restart and stayed there for the 20 ns window, while the settling deck itself ran at 999.7 to 1000.2 ps for 200 ns without a restart. Trial restarts with the package inductors shorted, with the codes driven from ground as in the ripple bench, or without the aggressors' nodes in the starting point all ran fast in the same way. The ripple bench's own deck with the stopped aggressors added restarted at 998.7 ps, as it should. Our deck restarted from the ripple bench's snapshot drifted from 999 to 994 ps in 7 ns. The cause was not found. The difference that is left is the on-chip ground behind the package, which the starting point leaves free.
 
-The bench now runs each case once from the ripple bench's initial guesses, with the buffer balanced (next entry), at the measuring step throughout, with a 20 ns lead before the window. The window is one beat (40 ns) at a 5 ps maximum step and a reltol of 1e-4, which gives 200 steps a cycle. At reltol 1e-5 a 10 ns trial took 84 s of analysis against 49 s. In the 200 ns trial without a restart the ring's period moved by 0.3 ps from 10 to 40 ns and by less than 0.1 ps a period after that. The floor run measures what this drift and the IP's own bounce leave, and the bench fails if that floor is not under a tenth of the figure.
+The bench now runs each case once from the ripple bench's initial guesses, with the buffer balanced (next entry), at the measuring step throughout, with 20 ns of settling before the window. The window is one beat (40 ns) at a 5 ps maximum step and a reltol of 1e-4, which gives 200 steps a cycle. At reltol 1e-5 a 10 ns trial took 84 s of analysis against 49 s. In the 200 ns trial without a restart the ring's period moved by 0.3 ps from 10 to 40 ns and by less than 0.1 ps a period after that. The floor run measures what this drift and the IP's own bounce leave, and the bench fails if that floor is not under a tenth of the figure.
 
 ## The clock's floor was the buffer settling
 
 With the aggressors stopped, clk showed 8.29 ps of peak-to-peak error over its 20 ns window, while the ring outputs showed 0.68 ps (tt_025C_1v80, extracted ring, `signoff sim` after commit ac960f1). At ss_125C_1v71 it was 14.7 ps at clk and 0.68 ps at the ring outputs (commit 8c622d6). Averaged over 5 ns in the tt run's traces, clk's period rose from 977 ps after 7 ns to 997 ps after 32 ns, while the ring's stayed at 998.6 ps, so the buffer's delay was still moving by some 50 ps over the window. With the aggressors running the clock's error had the same drift under the beat. The bench failed its floor check and printed no aggressor.tie_pp_s.
 
-The cause was the ring's starting kick, which the bench took from the ripple bench. It sets op 0.3 V above on, so the operating point at the start has every stage of the buffer switched to one side. At tt_025C_1v80 o3n started at 0.96 V, near the bottom of its 0.88 V swing, against 1.39 V with the buffer balanced (the starting points printed in the logs of the floor runs before and after the fix). ga sits at vm through the self-bias resistor, so the coupling capacitor between o3n and ga started 0.43 V from the charge that it holds while the ring runs. The self-bias (about 50 kOhm onto that capacitor, a corner near 8 MHz) takes tens of nanoseconds to remove the difference, and the 20 ns lead left most of it in the window.
+The cause was the ring's starting kick, which the bench took from the ripple bench. It sets op 0.3 V above on, so the operating point at the start has every stage of the buffer switched to one side. At tt_025C_1v80 o3n started at 0.96 V, near the bottom of its 0.88 V swing, against 1.39 V with the buffer balanced (the starting points printed in the logs of the floor runs before and after the fix). ga sits at vm through the self-bias resistor, so the coupling capacitor between o3n and ga started 0.43 V from the charge that it holds while the ring runs. The self-bias (about 50 kOhm onto that capacitor, a corner near 8 MHz) takes tens of nanoseconds to remove the difference, and the 20 ns of settling left most of it in the window.
 
-The bench now sets op and on level at the start, at the level that the kick gives n2, and keeps the kick on the first stage, from which the ring starts just as well. The buffer then starts balanced. On average each side of a symmetric pair carries half its tail current, so o3n's mean while the ring runs is its balanced level, and ga's mean is vm. The coupling capacitor thus starts at its running charge. This costs no run time. We did not try the other two ways. A lead long enough for the self-bias to settle, about 150 ns, would have added some 24 minutes to each of the two runs at the measuring step, which took 11 s a nanosecond here. A restart from a settled snapshot would have been cheap, but it still runs fast for the cause that was not found (above).
+The bench now sets op and on level at the start, at the level that the kick gives n2, and keeps the kick on the first stage, from which the ring starts just as well. The buffer then starts balanced. On average each side of a symmetric pair carries half its tail current, so o3n's mean while the ring runs is its balanced level, and ga's mean is vm. The coupling capacitor thus starts at its running charge. This costs no run time. We did not try the other two ways. A settling time long enough for the self-bias, about 150 ns, would have added some 24 minutes to each of the two runs at the measuring step, which took 11 s a nanosecond here. A restart from a settled snapshot would have been cheap, but it still runs fast for the cause that was not found (above).
 
 With the fix, the floor is 0.43 ps at clk and 0.80 ps at the ring outputs at tt_025C_1v80, and clk's period settles with the ring's, to 998.6 ps from 12 ns on. The floor at clk is 0.65 ps at ss_125C_1v71 and 0.58 ps at ff_n40C_1v89, and the bench passes its floor check at all three corners (table below). The clock's error with the drivers running fell from 30.3 to 18.4 ps at tt and from 47.2 to 11.2 ps at ss. The runs before the fix also predate the converter's cascode and other circuit changes (the lock point at tt moved from 0.993 to 0.966 V of vctrl), so not all of that change is the settling.
 
@@ -48,7 +48,7 @@ At ff_n40C_1v89 the decoupling brings clk's error from 28.1 to 2.50 ps, and the 
 
 Without the decoupling the floor at ff is 0.075 ps (entry on the floor below), a third of its value with it, so the cell seems to ring with the package at 347 MHz under the IP's own current. The second attempt damps it. Each layer reaches its rail through 126 ohm of res_generic_po (w = 2 um, l = 5.26 um), so the cell has 2.2 ohm in series, half of sqrt(L/C) with both package pins. This raises the rails' impedance at 1 GHz, and so the error, but the floor fell further, to 0.14 ps at ff and 0.13 ps at tt. clk's error is 2.59 ps at ff_n40C_1v89 and 1.61 ps at tt_025C_1v80, and the bench passes its floor check and prints both. At ss_125C_1v71 it reads 1.82 ps with a floor of 0.17 ps (run in a separate checkout of commit 52a564e, same command, 734 s), so the row is met at every corner.
 
-The second attempt is now part of the IP. spice/pll.spice places the cell between vdd and vss, so every deck built on the top (the model and loop benches) carries it, and the aggressor bench places it on the on-chip rails beside the blocks it wires itself. The model bench's free-run deck on the top with the cell, at ff_n40C_1v89, gave the same clk period within 0.25 ps as without it (plain ngspice on the netlists of `signoff sim` after commit 0c3dcfc, build/lead/decap_top). The ripple and spur benches wire their blocks on an ideal supply and leave the cell out, where it would only draw current from the source. A local supply behind a series element was the other candidate, and it would take a drop from the ring's headroom.
+The second attempt is now part of the IP. spice/pll.spice places the cell between vdd and vss, so every deck built on the top (the model and loop benches) carries it, and the aggressor bench places it on the on-chip rails beside the blocks it wires itself. The model bench's free-run deck on the top with the cell, at ff_n40C_1v89, gave the same clk period within 0.25 ps as without it (plain ngspice on the netlists of `signoff sim` after commit 0c3dcfc, build/checks/decap_top). The ripple and spur benches wire their blocks on an ideal supply and leave the cell out, where it would only draw current from the source. A local supply behind a series element was the other candidate, and it would take a drop from the ring's headroom.
 
 The ideal capacitors stopped ngspice at the drivers' first edge with "Timestep too small; trouble with node vdd", and so did a trial with gear integration. In the last step that converged both rails had jumped by some 33 mV together, and we did not look further. Each layer's own 10 mOhm in series let the first edge through, but a later run stopped at the sixth edge (4.9 ns). In the first attempt's last runs each layer reached its rail through a strap of its bottom plate's metal, 1 um wide and 10 um long, about 7 mOhm for the whole cell, which costs nothing at 1 GHz. The second attempt's poly resistors take its place.
 
@@ -56,7 +56,7 @@ The ideal capacitors stopped ngspice at the drivers' first edge with "Timestep t
 
 With the error down to 2 ps, the floor of 0.55 ps at ff_n40C_1v89 (run b1a986b above) was no longer under a tenth of the figure. A trial floor deck of 80 ns (build/decap/trial, plain ngspice on that run's netlists) showed the ring's period still creeping from 997.93 to 998.31 ps between 20 and 70 ns, while vctrl, the converter's outputs and the bias stood still. The ring's outputs run at a mean of vdd - 0.234 V at ff, but the kick started them at vdd - 0.3 V, so every bank MIM started 66 mV from its running charge. The plates of the switched-off bits go to vss through about 75 kOhm of res_xhigh_po, which takes tens of nanoseconds to remove that. A trial that started those plates at their running charge held the period within 0.1 ps from 20 ns on.
 
-The bench now finds the ring's balanced level from an operating point of the same deck without the kick, with vctrl held by a source in that deck alone, and moves the whole kick so that n2, op and on start there. Each side of a symmetric pair carries half its tail current on average, so this is the outputs' running mean (1.6565 V at ff, against means of 1.655 and 1.657 V on op and on in the trial). The lead before the window is now 30 ns. The floor with the decoupling fell to 0.22 ps at ff and 0.21 ps at tt. Without it, the bench in this form reads 26.6 ps at clk and 21.4 ps at the ring outputs at ff_n40C_1v89, with 977 mV of bounce on vdd and a floor of 0.075 ps (build/decap/final_ff, after commit 4000039), against 28.1 and 24.3 ps from the bench before.
+The bench now finds the ring's balanced level from an operating point of the same deck without the kick, with vctrl held by a source in that deck alone, and moves the whole kick so that n2, op and on start there. Each side of a symmetric pair carries half its tail current on average, so this is the outputs' running mean (1.6565 V at ff, against means of 1.655 and 1.657 V on op and on in the trial). The settling time before the window is now 30 ns. The floor with the decoupling fell to 0.22 ps at ff and 0.21 ps at tt. Without it, the bench in this form reads 26.6 ps at clk and 21.4 ps at the ring outputs at ff_n40C_1v89, with 977 mV of bounce on vdd and a floor of 0.075 ps (build/decap/final_ff, after commit 4000039), against 28.1 and 24.3 ps from the bench before.
 
 ## A deck with nothing between the rails stopped at its first step
 
