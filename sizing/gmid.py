@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -201,6 +202,19 @@ def sweep_deck(corner, output, noise_output):
         ".end",
     ]
     return "\n".join(lines) + "\n", instances, vectors, noise_vectors
+
+
+def measure(deck, folder, name):
+    """Runs a sizing deck in folder and returns the 'name = value' lines that it prints."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                            cwd=folder, env={"OMP_NUM_THREADS": "1", "PATH": "/usr/bin:/bin:/usr/local/bin"})
+    values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M))
+    if result.returncode != 0 or not values:
+        sys.exit(f"ngspice failed on {path}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return {key: float(value) for key, value in values.items()}
 
 
 def noise_names(name, index):

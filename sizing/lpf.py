@@ -3,8 +3,6 @@
 
 import math
 import pathlib
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -29,18 +27,6 @@ RON_MAX = 2e3
 CORNERS = [("tt", 27, 1.80), ("ss", 125, 1.71), ("ff", -40, 1.89), ("ss", -40, 1.71), ("ff", 125, 1.71)]
 # lvt NMOS width; the PMOS is three times as wide
 WIDTHS = [8, 16, 24, 32, 40]
-
-
-def run(deck, name):
-    RUN.mkdir(parents=True, exist_ok=True)
-    path = RUN / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=RUN, env={"OMP_NUM_THREADS": "1", "PATH": "/usr/bin:/bin:/usr/local/bin"})
-    values = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    if result.returncode != 0 or not values:
-        sys.exit(f"ngspice failed on {path}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return {key: float(value) for key, value in values.items()}
 
 
 def unit_count():
@@ -76,7 +62,7 @@ echo "cbody = $&cbody"
 .endc
 .end
 """
-    values = run(deck, "resistor")
+    values = gmid.measure(deck, RUN, "resistor")
     return unit_count(), values["r"], values["cbody"]
 
 
@@ -99,7 +85,7 @@ def switch_sweep(corner, temp, vdd):
                   "let ron = (v(vctrl) - v(vref)) / 10u", "let worst = vecmax(ron)",
                   f"echo \"ron_{width} = $&worst\""]
     lines += [".endc", ".end", ""]
-    values = run("\n".join(lines), f"switch_{corner}_{temp}")
+    values = gmid.measure("\n".join(lines), RUN, f"switch_{corner}_{temp}")
     return {width: values[f"ron_{width}"] for width in WIDTHS}
 
 
