@@ -11,6 +11,10 @@ class MeasureError(ValueError):
     pass
 
 
+class NotSettled(MeasureError):
+    pass
+
+
 def _trace(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -79,6 +83,53 @@ def frequency(edges):
     if edges.size < 2:
         raise MeasureError(f"frequency needs two edges, got {edges.size}")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+@dataclass(frozen=True)
+class SettledFrequency:
+    first: float
+    second: float
+    residual: float
+
+    @property
+    def value(self):
+        return self.second
+
+
+def settle_ratio(half, tau):
+    """What a quantity settling as exp(-t / tau) still lacks after two windows of length
+    half, as a multiple of the change between their means."""
+    if not (half > 0 and tau > 0):
+        raise MeasureError(f"window half {half} and time constant {tau} must be positive")
+    x = math.exp(-half / tau)
+    return x / (1 - x)
+
+
+def settled_frequency(edges, t_start, t_stop, tau, tolerance):
+    """Frequency of an edge train once its slowest node (time constant tau) has settled.
+
+    The window from t_start to t_stop is split into halves. If the frequency settles as
+    exp(-t / tau), the second half's mean lacks settle_ratio times the change between the
+    halves' means, and that residual, relative to the second half, must be within
+    tolerance. A trace that stops early raises, so a figure is never read short.
+    """
+    _window(t_start, t_stop)
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance must be positive, got {tolerance}")
+    edges = _edges(edges)
+    half = (t_stop - t_start) / 2
+    means = []
+    for start in (t_start, t_start + half):
+        inside = edges[(edges >= start) & (edges <= start + half)]
+        if inside.size < 3:
+            raise MeasureError(f"{inside.size} edges between {start:.4g} and {start + half:.4g} s, need three")
+        means.append(frequency(inside))
+    first, second = means
+    residual = abs(first - second) * settle_ratio(half, tau) / second
+    if residual > tolerance:
+        raise NotSettled(f"frequency still moving: {first:.7g} then {second:.7g} Hz, {residual:.2e} short "
+                         f"of settled with a {tau * 1e9:.3g} ns time constant (tolerance {tolerance:.1e})")
+    return SettledFrequency(first, second, residual)
 
 
 @dataclass(frozen=True)

@@ -27,9 +27,10 @@ CURVE_POINTS = 7
 TEMPERATURE_SPLIT = 42.5
 TEMPERATURE_ENDS = (-40.0, 125.0)
 
-# cycles measured a point, after the ring bench's three of settling
-CYCLES = 3
-SUPPLY_CYCLES = 8
+# reading tolerances of an oscillator point (ring bench): band tables, and points whose
+# frequencies are differenced or must hit a target
+TABLE = ring.TABLE
+FINE = ring.FINE
 
 # ring supply gain and buffer delay
 SUPPLY_STEP = 0.01
@@ -581,14 +582,14 @@ class Oscillator:
         self.headers = {"corner": corner.header, "other": str(other)}
 
     def sweep(self, table, name, requests, guesses=None, load="wires"):
-        """{(band, vctrl, supply): f} for (band, vctrl, supply, cycles) requests."""
+        """{(band, vctrl, supply): f} for (band, vctrl, supply, tolerance) requests."""
         folder = self.corner.folder / name
         folder.mkdir(exist_ok=True)
         points, keys = [], {}
-        for band, vctrl, supply, cycles in requests:
+        for band, vctrl, supply, tolerance in requests:
             guess = (guesses or {}).get((band, vctrl)) or ring.expected(band, vctrl)
             tag = f"v{vctrl:.5f}_s{supply:.3f}"
-            points.append(ring.Point(band, tag, vctrl, supply, cycles, guess))
+            points.append(ring.Point(band, tag, vctrl, supply, tolerance, guess))
             keys[band, tag] = (band, vctrl, supply)
         try:
             found, _ = ring.sweep(points, self.corner.vdd, self.headers[table], self.netlists[load], folder)
@@ -598,7 +599,7 @@ class Oscillator:
 
 
 def window_ends(oscillator, table, name, guesses=None, load="wires"):
-    requests = [(band, v, 1.0, CYCLES) for band in BANDS for v in WINDOW]
+    requests = [(band, v, 1.0, TABLE) for band in BANDS for v in WINDOW]
     found = oscillator.sweep(table, name, requests, guesses, load)
     return {(band, v): f for (band, v, _), f in found.items()}
 
@@ -614,7 +615,7 @@ def add_curves(oscillator, table, name, found, bands):
     ends, close enough that no point needs a second run.
     """
     inner = [v for v in curve_voltages() if v not in WINDOW]
-    requests = [(band, v, 1.0, CYCLES) for band in sorted(bands) for v in inner]
+    requests = [(band, v, 1.0, TABLE) for band in sorted(bands) for v in inner]
     if not requests:
         return found
     guesses = {(band, v): float(np.interp(v, WINDOW, [found[band, end] for end in WINDOW]))
@@ -642,7 +643,7 @@ def lock_point(oscillator, row, target, load="divider"):
     counter = iter(range(LOCK_TRIES + 1))
 
     def evaluate(v):
-        found = oscillator.sweep("corner", f"lock{next(counter)}", [(row["band"], v, 1.0, SUPPLY_CYCLES)],
+        found = oscillator.sweep("corner", f"lock{next(counter)}", [(row["band"], v, 1.0, FINE)],
                                  {(row["band"], v): target}, load)
         return found[row["band"], v, 1.0]
 
@@ -650,7 +651,7 @@ def lock_point(oscillator, row, target, load="divider"):
 
 
 def supply_gain(oscillator, band, vctrl, target):
-    requests = [(band, vctrl, supply, SUPPLY_CYCLES) for supply in (1.0, 1 + SUPPLY_STEP, 1 - SUPPLY_STEP)]
+    requests = [(band, vctrl, supply, FINE) for supply in (1.0, 1 + SUPPLY_STEP, 1 - SUPPLY_STEP)]
     found = oscillator.sweep("corner", "supply", requests, {(band, vctrl): target}, "divider")
     nominal, plus, minus = (found[band, vctrl, s] for s in (1.0, 1 + SUPPLY_STEP, 1 - SUPPLY_STEP))
     alone = oscillator.sweep("corner", "no_divider", requests[:1], {(band, vctrl): target})[band, vctrl, 1.0]
@@ -1303,7 +1304,7 @@ def measure(env, notes=None, loop_only=False, loop_check=None):
         # the same at the other end of the temperature range, beside what needs the lock point
         def other_table():
             here = float(np.interp(MID, data["bands"][0]["vctrl_v"], data["bands"][0]["f_hz"]))
-            probe = corner.timed("other", oscillator.sweep, "other", "probe", [(0, MID, 1.0, CYCLES)],
+            probe = corner.timed("other", oscillator.sweep, "other", "probe", [(0, MID, 1.0, TABLE)],
                                  {(0, MID): here})
             scale = probe[0, MID, 1.0] / here
             guesses = {key: f * scale for key, f in found.items()}

@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -24,17 +25,39 @@ STEPS_PER_CYCLE = 50
 # The full grid in all 16 bands took over 8 minutes a corner on one idle core.
 KVCO_BANDS = (0, 5, 10, 15)
 
-# Every point is its own short transient from its own operating point, because the
-# converter's tail-gate nodes take about 10 ns to settle after a vctrl step. A few ring
-# nodes are preset near the limit cycle, so the ring settles within two periods.
-SETTLE = 3
-WINDOW = 3
-SUPPLY_WINDOW = 8
+# Settling. Every point is its own transient from its own operating point, where the
+# ring sits balanced, so the bank's MIMs hold their running charge from the start; a
+# short charge kick starts it. Once the ring swings, the mean of the converter's tail
+# lines (vtm, vtx) shifts by about a millivolt, which moves the frequency by some
+# 3000 ppm and settles with a time constant of 3.6 to 4.6 ns at the three corners in
+# bands 0 and 15 (trial decks of the ring bench's circuit, 80 to 200 ns long). The
+# bank's midpoints behind their 75 kOhm settle over 30 to 50 ns, but move the
+# frequency by 40 ppm at most (ss_125C_1v71), the same way in the three supply runs.
+# Each point is read over a window after a settling time, both set by the tail lines'
+# time constant; measure.settled_frequency bounds what is left from the change across
+# the window and fails a point that has not settled, which then runs once more with
+# twice the settling time.
+TAIL_TAU = 5e-9
+TIME_SCALE = float(os.environ.get("RING_TIME_SCALE", "1"))
 
-# Expected frequencies, only for the time step and run length: band 0 top at tt, each
-# process's speed and share of the top left at the window's low end, and 1/f growth
-# per bank code (tt_025C_1v80 sweeps). A point whose guess was off by more than the
-# margins below is run once more with its measured frequency.
+# tolerances on a point's frequency, relative: the tables and Kvco slices, and runs
+# whose frequencies are differenced (supply runs, 2e-5 each keeps the sensitivity
+# within 0.002 %/%)
+TABLE = 1e-4
+FINE = 2e-5
+SETTLE_TAUS = {TABLE: 3, FINE: 4}
+WINDOW_TAUS = {TABLE: 2, FINE: 3}
+
+# each half of the window holds at least this many cycles, for the reading's own precision
+HALF_CYCLES = 4
+
+# the kick, about 6 fC into op and out of on
+KICK = "pwl(0 0 10p 100u 60p 100u 70p 0)"
+
+# Expected frequencies, only for the time step: band 0 top at tt, each process's speed
+# and share of the top left at the window's low end, and 1/f growth per bank code
+# (tt_025C_1v80 sweeps). A point whose guess was off by more than the margins below is
+# run once more with its measured frequency.
 TOP_GUESS = 1.7e9
 SPEED = {"ss": 0.70, "tt": 1.0, "ff": 1.47}
 BOTTOM_SHARE = {"ss": 0.78, "tt": 0.74, "ff": 0.70}
@@ -43,7 +66,10 @@ CORNER_TEMP = {"ss": 125.0, "tt": 25.0, "ff": -40.0}
 SPEED_PER_KELVIN = 0.0013
 BOTTOM_PER_KELVIN = 0.0006
 FAST_MARGIN = 1.12
-SLOW_MARGIN = 1.15
+SLOW_MARGIN = 1.3
+
+# ngspice runs at once in the bench's own sweep
+WORKERS = 3
 
 # bank and tuning together at typical: the range, the corner spread of 1/RC and an
 # allowance for wiring and models
@@ -66,16 +92,25 @@ class Point:
     tag: str
     vctrl: float
     supply: float
-    window: int
+    tolerance: float
     guess: float
+    settle_scale: float = 1.0
 
     @property
     def name(self):
         return f"b{self.band:02d}_{self.tag}"
 
+    @property
+    def settle(self):
+        return SETTLE_TAUS[self.tolerance] * TAIL_TAU * TIME_SCALE * self.settle_scale
+
+    @property
+    def window(self):
+        return max(WINDOW_TAUS[self.tolerance] * TAIL_TAU * TIME_SCALE, 2 * HALF_CYCLES * SLOW_MARGIN / self.guess)
+
     def timing(self):
         """Time step and stop time."""
-        return 1 / (STEPS_PER_CYCLE * FAST_MARGIN * self.guess), (SETTLE + self.window) * SLOW_MARGIN / self.guess
+        return 1 / (STEPS_PER_CYCLE * FAST_MARGIN * self.guess), self.settle + self.window
 
 
 def expected(band, vctrl):
@@ -96,14 +131,14 @@ def plan(bands, sample):
     for band in bands:
         if not sample:
             grid = VCTRL if band in KVCO_BANDS else (VCTRL[0], VCTRL[-1])
-            points += [Point(band, f"v{v:.3f}", v, 1.0, WINDOW, expected(band, v)) for v in grid]
+            points += [Point(band, f"v{v:.3f}", v, 1.0, TABLE, expected(band, v)) for v in grid]
         for tag, supply in (("mid", 1.0), ("plus", 1 + SUPPLY_STEP), ("minus", 1 - SUPPLY_STEP)):
-            points.append(Point(band, tag, MID, supply, SUPPLY_WINDOW, expected(band, MID)))
+            points.append(Point(band, tag, MID, supply, FINE, expected(band, MID)))
     return points
 
 
 def oscillator_lines():
-    """Bias, converter, ring and buffer on vctrl and b0 to b3, started near the limit cycle."""
+    """Bias, converter, ring and buffer on vctrl and b0 to b3, kicked from the balanced point."""
     return [
         "Ven en 0 {vdd}",
         "Xbias vdd 0 en 0 0 ibias_v2i ibias_buf iref vref bias",
@@ -114,9 +149,8 @@ def oscillator_lines():
         # the pump's iref diode and the filter on vref
         "XMiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58",
         "Cvref vref 0 2p",
-        # a snapshot near the limit cycle
-        ".ic v(xring.n1p)={vdd-0.45} v(xring.n1n)={vdd-0.15} v(xring.n2p)={vdd-0.3}"
-        " v(xring.n2n)={vdd-0.3} v(op)={vdd-0.15} v(on)={vdd-0.45}",
+        f"Ikick_op 0 op {KICK}",
+        f"Ikick_on on 0 {KICK}",
     ]
 
 
@@ -155,10 +189,10 @@ def deck(points, vdd, header, netlist, folder, suffix):
     return "\n".join(lines) + "\n"
 
 
-def simulate(points, vdd, header, netlist, folder, suffix):
-    path = folder / f"ring_sweep{suffix}.sp"
+def simulate(points, vdd, header, netlist, folder, suffix, share=""):
+    path = folder / f"ring_sweep{suffix}{share}.sp"
     path.write_text(deck(points, vdd, header, netlist, folder, suffix))
-    log = folder / f"ring_sweep{suffix}.log"
+    log = folder / f"ring_sweep{suffix}{share}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT,
                               env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -166,50 +200,73 @@ def simulate(points, vdd, header, netlist, folder, suffix):
         raise BenchError(f"ngspice failed, see {log}")
 
 
+def simulate_shared(points, vdd, header, netlist, folder, suffix, workers):
+    """The points split over up to workers decks, run at once."""
+    shares = [points[k::workers] for k in range(workers) if points[k::workers]]
+    if len(shares) == 1:
+        simulate(points, vdd, header, netlist, folder, suffix)
+        return
+    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+        runs = [pool.submit(simulate, share, vdd, header, netlist, folder, suffix, f"_{k}")
+                for k, share in enumerate(shares)]
+        for run in runs:
+            run.result()
+
+
 class Retry(Exception):
-    def __init__(self, message, guess):
+    def __init__(self, message, point):
         super().__init__(message)
-        self.guess = guess
+        self.point = point
 
 
 def point_frequency(folder, point, suffix):
+    """Settled frequency of one point, and the swing on op over its window."""
     path = folder / f"{point.name}{suffix}.txt"
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 4:
         raise BenchError(f"{path}: unexpected shape {data.shape}")
     t, diff, output = data[:, 0], data[:, 1], data[:, 3]
     step, stop = point.timing()
+    if t[-1] < stop * 0.999:
+        raise BenchError(f"{path}: the run stopped at {t[-1]:.4g} s, before {stop:.4g} s")
     edges = measure.crossings(t, diff, 0.0, "rising")
-    settled = edges[edges >= SETTLE / (SETTLE + point.window) * stop]
 
-    # a guess that was off: rerun with the frequency that the whole trace shows
-    if settled.size < 3:
-        guess = measure.frequency(edges) if edges.size >= 2 else point.guess / 2
-        raise Retry(f"{path}: {settled.size} edges after settling", guess)
-    f = measure.frequency(settled)
+    # a guess that was off: rerun with the frequency that the window shows
+    inside = edges[edges >= point.settle]
+    if inside.size < 2 * HALF_CYCLES:
+        guess = measure.frequency(inside) if inside.size >= 2 else point.guess / 2
+        raise Retry(f"{path}: {inside.size} edges after settling", replace(point, guess=guess))
+    f = measure.frequency(inside)
     if 1 / (f * step) < STEPS_PER_CYCLE * 0.999:
-        raise Retry(f"{path}: {1 / (f * step):.1f} steps a cycle, fewer than {STEPS_PER_CYCLE}", f)
-    swing = np.ptp(output[t >= settled[0]])
-    return f, swing
+        raise Retry(f"{path}: {1 / (f * step):.1f} steps a cycle, fewer than {STEPS_PER_CYCLE}",
+                    replace(point, guess=f))
+
+    try:
+        reading = measure.settled_frequency(edges, point.settle, stop, TAIL_TAU, point.tolerance)
+    except measure.NotSettled as slow:
+        raise Retry(f"{path}: {slow}", replace(point, settle_scale=2 * point.settle_scale)) from None
+    swing = np.ptp(output[t >= point.settle])
+    return reading.value, swing
 
 
-def sweep(points, vdd, header, netlist, folder):
-    """Frequency of every point, with one more run for points whose guess was off."""
-    simulate(points, vdd, header, netlist, folder, "")
+def sweep(points, vdd, header, netlist, folder, workers=1):
+    """Settled frequency of every point, with one more run for points whose guess was off
+    or that had not settled."""
+    simulate_shared(points, vdd, header, netlist, folder, "", workers)
     found, swing, again = {}, {}, []
     for point in points:
         try:
             found[point.band, point.tag], swing[point.band, point.tag] = point_frequency(folder, point, "")
         except Retry as retry:
             print(f"# {retry}, run again", flush=True)
-            again.append(replace(point, guess=retry.guess))
+            again.append(retry.point)
     if again:
-        simulate(again, vdd, header, netlist, folder, "_again")
+        simulate_shared(again, vdd, header, netlist, folder, "_again", workers)
         for point in again:
             try:
                 found[point.band, point.tag], swing[point.band, point.tag] = point_frequency(folder, point, "_again")
             except Retry as retry:
-                raise BenchError(f"{retry} on the second run, no steady oscillation") from None
+                raise BenchError(f"{retry} on the second run") from None
     return found, swing
 
 
@@ -285,7 +342,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        found, swing = sweep(plan(bands, sample), vdd, header, netlist, folder)
+        found, swing = sweep(plan(bands, sample), vdd, header, netlist, folder, WORKERS)
         write_tables(folder, found, bands, sample)
         if sample:
             print(f"# mismatch sample {os.environ['SIGNOFF_SEED']}: mid-window supply runs alone")

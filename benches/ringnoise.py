@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from armoredring import isf, spicedata  # noqa: E402
 from armoredring import measure as waves  # noqa: E402
+from benches import ring as ring_bench  # noqa: E402
 
 # kick train
 STEPS_PER_CYCLE = 100
@@ -28,12 +29,14 @@ PULSE = 0.01
 EDGE = 0.0025
 LINEARITY_MAX = 0.1
 
-# The converter's tail-gate nodes take about 10 ns to settle, so the kicks start later.
+# The converter's tail lines settle with a time constant of about 5 ns once the ring
+# swings (ring bench), so the kicks start later and the probe runs read the period as
+# the ring bench reads a supply run.
 WARMUP = 25e-9
 WARMUP_CYCLES = 12
-PROBE_STOP = 30e-9
 PROBE_STEP = 10e-12
-PROBE_SETTLED = 18e-9
+PROBE_SETTLED = ring_bench.SETTLE_TAUS[ring_bench.FINE] * ring_bench.TAIL_TAU
+PROBE_STOP = PROBE_SETTLED + ring_bench.WINDOW_TAUS[ring_bench.FINE] * ring_bench.TAIL_TAU
 
 # bias points and .noise sweep
 BIAS_POINTS = 16
@@ -163,7 +166,7 @@ def oscillator(header, netlist, vdd, band, vctrl, start=True):
         "Cclk clk 0 50f",
     ]
     if start:
-        lines += [f".ic v(op)={vdd - 0.15:.4f} v(on)={vdd - 0.45:.4f}", ".options method=trap"]
+        lines += [f"Ikick_op 0 op {ring_bench.KICK}", f"Ikick_on on 0 {ring_bench.KICK}", ".options method=trap"]
     return lines
 
 
@@ -200,14 +203,16 @@ def probe_runs(header, netlist, folder, vdd, band, vctrl):
     for name in NUDGES:
         data = spicedata.read_wrdata(folder / f"{name}.txt", ["diff", "v(vtm)", "v(vtx)"], single_scale=True)
         rising = waves.crossings(data["time"], data["diff"], 0.0, "rising")
+        try:
+            reading = waves.settled_frequency(rising, PROBE_SETTLED, PROBE_STOP, ring_bench.TAIL_TAU,
+                                              ring_bench.FINE)
+        except waves.MeasureError as error:
+            raise BenchError(f"{name} run: {error}") from None
         rising = rising[rising >= PROBE_SETTLED]
-        if rising.size < 3:
-            raise BenchError(f"{rising.size} rising edges after {PROBE_SETTLED * 1e9:.0f} ns in the {name} run; "
-                             "no steady oscillation")
         whole = (data["time"] >= rising[0]) & (data["time"] <= rising[-1])
         span = rising[-1] - rising[0]
         means = [np.trapezoid(data[v][whole], data["time"][whole]) / span for v in ("v(vtm)", "v(vtx)")]
-        found[name] = (1 / waves.frequency(rising), *means)
+        found[name] = (1 / reading.value, *means)
     return found
 
 

@@ -54,7 +54,7 @@ class RippleError(RuntimeError):
 
 def lock_point(corner, oscillator):
     """Band that the controller picks for N = 20, and the vctrl that gives 1 GHz in it."""
-    requests = [(band, v, 1.0, blocks.CYCLES) for band in blocks.BANDS for v in blocks.WINDOW]
+    requests = [(band, v, 1.0, blocks.TABLE) for band in blocks.BANDS for v in blocks.WINDOW]
     shares = [requests[k::WORKERS] for k in range(WORKERS)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         parts = pool.map(lambda k: oscillator.sweep("corner", f"ends{k}", shares[k]), range(WORKERS))

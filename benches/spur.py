@@ -37,7 +37,7 @@ def lock_setting(corner):
     vlock, flock, _ = blocks.lock_point(oscillator, table["bands"][band], target, load="wires")
 
     sides = [vlock - KVCO_STEP, vlock + KVCO_STEP]
-    found = oscillator.sweep("corner", "gain", [(band, v, 1.0, blocks.SUPPLY_CYCLES) for v in sides],
+    found = oscillator.sweep("corner", "gain", [(band, v, 1.0, blocks.FINE) for v in sides],
                              {(band, v): target for v in sides})
     kvco = float(ringfigures.kvco(sides, [found[band, v, 1.0] for v in sides])[0])
     return band, trim, vlock, flock, kvco

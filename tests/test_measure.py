@@ -5,6 +5,7 @@ import pytest
 
 from armoredring.measure import (
     MeasureError,
+    NotSettled,
     average_power_mw,
     crossings,
     edges_in,
@@ -13,6 +14,8 @@ from armoredring.measure import (
     period_stats,
     phase_error_ps,
     phase_wander_ps,
+    settle_ratio,
+    settled_frequency,
     step_lag,
     worst,
 )
@@ -249,3 +252,73 @@ def test_step_lag_with_empty_window_fails():
     edges = lagged_train(0.98e9, 1.02e9, 80e-9, 6.5e-9, 200e-9)
     with pytest.raises(MeasureError, match="after the step"):
         step_lag(edges, 80e-9, (30e-9, 79e-9), (210e-9, 260e-9))
+
+
+# settled frequency
+
+def settling_edges(f_final, start_error, tau, stop):
+    """Rising edges of an oscillator whose frequency settles as f_final (1 + start_error exp(-t / tau))."""
+    t = np.linspace(0, stop, 400001)
+    phase = f_final * (t + start_error * tau * (1 - np.exp(-t / tau)))
+    cycles = np.arange(1, int(phase[-1]))
+    return np.interp(cycles, phase, t)
+
+
+def test_settle_ratio_of_one_time_constant():
+    x = math.exp(-1)
+    assert settle_ratio(5e-9, 5e-9) == pytest.approx(x / (1 - x))
+    assert settle_ratio(10e-9, 5e-9) < settle_ratio(5e-9, 5e-9)
+
+
+@pytest.mark.parametrize("start_error", [-3e-3, 3e-3])
+def test_settled_frequency_reads_the_final_value(start_error):
+    f, tau = 1.3e9, 4e-9
+    edges = settling_edges(f, start_error, tau, 40e-9)
+    reading = settled_frequency(edges, 20e-9, 40e-9, tau, 1e-5)
+    assert reading.value == pytest.approx(f, rel=1e-5)
+    assert reading.residual <= 1e-5
+
+    # the halves move toward the final value from the side it started on
+    assert np.sign(reading.first - reading.second) == np.sign(start_error)
+
+
+@pytest.mark.parametrize("start_error", [-3e-3, 3e-3])
+def test_settled_frequency_fails_a_trace_stopped_early(start_error):
+    f, tau = 1.3e9, 4e-9
+    edges = settling_edges(f, start_error, tau, 12e-9)
+    with pytest.raises(NotSettled, match="still moving"):
+        settled_frequency(edges, 4e-9, 12e-9, tau, 1e-5)
+
+
+def test_settled_frequency_never_passes_low():
+    f, tau, tolerance = 500e6, 5e-9, 1e-4
+    edges = settling_edges(f, -5e-3, tau, 80e-9)
+    passed = 0
+    for start in np.arange(2e-9, 40e-9, 2e-9):
+        for window in (12e-9, 20e-9, 30e-9):
+            try:
+                reading = settled_frequency(edges, start, start + window, tau, tolerance)
+            except NotSettled:
+                continue
+            passed += 1
+            assert f * (1 - tolerance) <= reading.value <= f * (1 + 1e-9)
+    assert 0 < passed < 60
+
+
+def test_settled_frequency_of_a_steady_train():
+    edges = np.arange(1, 40) * 1e-9
+    reading = settled_frequency(edges, 5e-9, 35e-9, 5e-9, 1e-6)
+    assert reading.value == pytest.approx(1e9, rel=1e-12)
+    assert reading.residual == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("edges, start, stop, tau, tolerance, message", [
+    (np.arange(1, 10) * 1e-9, 1e-9, 4.5e-9, 5e-9, 1e-4, "need three"),
+    (np.arange(1, 40) * 1e-9, 5e-9, 5e-9, 5e-9, 1e-4, "empty window"),
+    (np.arange(1, 40) * 1e-9, 5e-9, 35e-9, 0.0, 1e-4, "must be positive"),
+    (np.arange(1, 40) * 1e-9, 5e-9, 35e-9, 5e-9, 0.0, "tolerance must be positive"),
+    ([3e-9, 2e-9, 4e-9, 5e-9], 1e-9, 5e-9, 5e-9, 1e-4, "strictly increasing"),
+])
+def test_settled_frequency_refuses_bad_input(edges, start, stop, tau, tolerance, message):
+    with pytest.raises(MeasureError, match=message):
+        settled_frequency(edges, start, stop, tau, tolerance)
