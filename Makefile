@@ -5,7 +5,7 @@ CORNER ?= tt_025C_1v80
 CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build deps test loop loop-slow model logic flow aggressor ring bench signoff sizing plots clean layout
+.PHONY: all build deps test loop loop-slow model logic flow aggressor ring ring-settle bench signoff sizing plots clean layout
 
 all: build test
 
@@ -35,6 +35,12 @@ loop-slow:
 
 ring:
 	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+# the ring bench, then again with every settling time and window twice as long; each row must agree within 5 %
+ring-settle: layout
+	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/ring_settle/$(CORNER)_x1
+	RING_TIME_SCALE=2 signoff sim $(CONFIG) ring --corner $(CORNER) --out build/ring_settle/$(CORNER)_x2
+	$(PYTHON) benches/ring_agreement.py build/ring_settle/$(CORNER)_x1 build/ring_settle/$(CORNER)_x2
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import ring
+from benches import ring, ring_agreement
 
 
 def write_point(folder, point, f_final, start_error, tau, stop):
@@ -73,3 +73,50 @@ def test_garbled_trace_fails(tmp_path):
     (tmp_path / f"{point.name}.txt").write_text("0 1\n1 2\n")
     with pytest.raises(ring.BenchError, match="unexpected shape"):
         ring.point_frequency(tmp_path, point, "")
+
+
+# agreement of a run with one twice as long
+
+def write_run(folder, variant, lines):
+    log = folder / "spec" / "ring" / variant / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("# band 0: notes\n" + "\n".join(lines) + "\n")
+
+
+def test_row_figures_come_from_the_rows():
+    names = ring_agreement.row_figures()
+    assert {"supply_sens_max", "fmin_mhz", "kvco_ratio_max"} <= names
+    assert "span_needed" not in names
+
+
+@pytest.mark.parametrize("long_value, agree", [(0.0740, True), (0.0700, True), (0.0800, False), (0.0650, False)])
+def test_runs_agree_within_five_percent(tmp_path, long_value, agree):
+    write_run(tmp_path / "x1", "tt_025C_1v80", ["supply_sens_max = 0.0710", "fmin_mhz = 400", "span_needed = 4.5"])
+    write_run(tmp_path / "x2", "tt_025C_1v80", [f"supply_sens_max = {long_value}", "fmin_mhz = 401",
+                                                 "span_needed = 9"])
+    rows, ok = ring_agreement.compare(tmp_path / "x1", tmp_path / "x2", {"supply_sens_max", "fmin_mhz"})
+    assert ok is agree
+    assert [row[1] for row in rows] == ["fmin_mhz", "supply_sens_max"]
+
+
+def test_a_figure_missing_from_one_run_fails(tmp_path):
+    write_run(tmp_path / "x1", "tt_025C_1v80", ["supply_sens_max = 0.0710", "fmin_mhz = 400"])
+    write_run(tmp_path / "x2", "tt_025C_1v80", ["fmin_mhz = 400"])
+    with pytest.raises(ring_agreement.AgreementError, match="missing"):
+        ring_agreement.compare(tmp_path / "x1", tmp_path / "x2", {"supply_sens_max", "fmin_mhz"})
+
+
+def test_other_variants_or_no_run_fail(tmp_path):
+    write_run(tmp_path / "x1", "tt_025C_1v80", ["fmin_mhz = 400"])
+    write_run(tmp_path / "x2", "ss_125C_1v71", ["fmin_mhz = 400"])
+    with pytest.raises(ring_agreement.AgreementError, match="differ"):
+        ring_agreement.compare(tmp_path / "x1", tmp_path / "x2", {"fmin_mhz"})
+    with pytest.raises(ring_agreement.AgreementError, match="no ring run"):
+        ring_agreement.compare(tmp_path / "x1", tmp_path / "none", {"fmin_mhz"})
+
+
+def test_garbled_figure_fails(tmp_path):
+    write_run(tmp_path / "x1", "tt_025C_1v80", ["fmin_mhz = 4o0"])
+    write_run(tmp_path / "x2", "tt_025C_1v80", ["fmin_mhz = 400"])
+    with pytest.raises(ring_agreement.AgreementError, match="not a number"):
+        ring_agreement.compare(tmp_path / "x1", tmp_path / "x2", {"fmin_mhz"})
