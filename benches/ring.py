@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -68,8 +69,10 @@ BOTTOM_PER_KELVIN = 0.0006
 FAST_MARGIN = 1.12
 SLOW_MARGIN = 1.3
 
-# ngspice runs at once in the bench's own sweep
-WORKERS = 3
+# ngspice runs at once in the bench's own sweep. Sign-off already runs one bench run a
+# core, so more than one here only slows the whole-loop run beside it; RING_WORKERS
+# splits a lone run while designing.
+WORKERS = int(os.environ.get("RING_WORKERS", "1"))
 
 # bank and tuning together at typical: the range, the corner spread of 1/RC and an
 # allowance for wiring and models
@@ -125,15 +128,32 @@ def expected(band, vctrl):
     return speed * TOP_GUESS * share / (1 + BANK_UNIT * band)
 
 
-def plan(bands, sample):
-    """Points in run order. A mismatch sample needs the mid-window supply runs alone."""
+def crossing():
+    """True where the run's temperature or supply is not its corner's own (the `at` rows)."""
+    match = re.fullmatch(r"[a-z]+_(n?)(\d+)C_(\d)v(\d+)", os.environ.get("SIGNOFF_CORNER", ""))
+    if not match:
+        return False
+    temp = float(match[2]) * (-1 if match[1] else 1)
+    vdd = float(f"{match[3]}.{match[4]}")
+    return (abs(float(os.environ.get("SIGNOFF_TEMP", temp)) - temp) > 0.01
+            or abs(float(os.environ.get("SIGNOFF_VDD", vdd)) - vdd) > 1e-4)
+
+
+def plan(bands, sample, supply=True):
+    """Points in run order. A mismatch sample needs the mid-window supply runs alone, and
+    a crossing, whose rows read the range, overlap and Kvco, none of the supply runs.
+
+    The mid point only scales the supply sensitivity, so the table's tolerance does for it.
+    """
     points = []
     for band in bands:
         if not sample:
             grid = VCTRL if band in KVCO_BANDS else (VCTRL[0], VCTRL[-1])
             points += [Point(band, f"v{v:.3f}", v, 1.0, TABLE, expected(band, v)) for v in grid]
-        for tag, supply in (("mid", 1.0), ("plus", 1 + SUPPLY_STEP), ("minus", 1 - SUPPLY_STEP)):
-            points.append(Point(band, tag, MID, supply, FINE, expected(band, MID)))
+        points.append(Point(band, "mid", MID, 1.0, TABLE, expected(band, MID)))
+        if supply:
+            for tag, step in (("plus", SUPPLY_STEP), ("minus", -SUPPLY_STEP)):
+                points.append(Point(band, tag, MID, 1 + step, FINE, expected(band, MID)))
     return points
 
 
@@ -277,10 +297,10 @@ def supply_figures(found, bands):
     return nominal, plus, minus, ringfigures.supply_sensitivity(plus, minus, nominal, SUPPLY_STEP)
 
 
-def figures(found, bands):
+def figures(found, bands, supply=True):
     low = np.array([found[b, f"v{VCTRL[0]:.3f}"] for b in bands])
     high = np.array([found[b, f"v{VCTRL[-1]:.3f}"] for b in bands])
-    nominal, _, _, sensitivity = supply_figures(found, bands)
+    nominal = np.array([found[b, "mid"] for b in bands])
     out = {
         "fmin_mhz": min(low.min(), high.min(), nominal.min()) / 1e6,
         "fmax_mhz": max(low.max(), high.max(), nominal.max()) / 1e6,
@@ -289,7 +309,8 @@ def figures(found, bands):
         out["overlap_min_pct"] = ringfigures.overlap_pct(low, high).min()
         out["step_max_pct"] = ringfigures.step_pct(nominal).max()
     out["tuning_min_pct"] = ringfigures.tuning_pct(low, high).min()
-    out["supply_sens_max"] = ringfigures.worst_magnitude(sensitivity)
+    if supply:
+        out["supply_sens_max"] = ringfigures.worst_magnitude(supply_figures(found, bands)[3])
     out["span_needed"] = ringfigures.span_needed(*RANGE, CORNER_SPREAD, SPAN_MARGIN)
     out["span_available"] = ringfigures.span_available(high[0], low[-1])
     if REACH_BAND in bands:
@@ -311,12 +332,13 @@ def figures(found, bands):
     return out, swept
 
 
-def write_tables(folder, found, bands, sample):
-    nominal, plus, minus, sensitivity = supply_figures(found, bands)
-    with open(folder / "ring_supply.csv", "w") as csv:
-        csv.write("band,f_nominal_hz,f_plus_hz,f_minus_hz,sens_pct_per_pct\n")
-        for row in zip(bands, nominal, plus, minus, sensitivity):
-            csv.write("{},{:.6e},{:.6e},{:.6e},{:.4f}\n".format(*row))
+def write_tables(folder, found, bands, sample, supply=True):
+    if supply:
+        nominal, plus, minus, sensitivity = supply_figures(found, bands)
+        with open(folder / "ring_supply.csv", "w") as csv:
+            csv.write("band,f_nominal_hz,f_plus_hz,f_minus_hz,sens_pct_per_pct\n")
+            for row in zip(bands, nominal, plus, minus, sensitivity):
+                csv.write("{},{:.6e},{:.6e},{:.6e},{:.4f}\n".format(*row))
     if sample:
         return
     with open(folder / "ring_tuning.csv", "w") as csv:
@@ -339,11 +361,14 @@ def main():
         return 2
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     bands = [int(b) for b in os.environ.get("RING_BANDS", "").split(",") if b] or list(BANDS)
+    supply = sample or not crossing()
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        found, swing = sweep(plan(bands, sample), vdd, header, netlist, folder, WORKERS)
-        write_tables(folder, found, bands, sample)
+        found, swing = sweep(plan(bands, sample, supply), vdd, header, netlist, folder, WORKERS)
+        write_tables(folder, found, bands, sample, supply)
+        if not supply:
+            print("# a crossing of the ranges: no supply runs, so no supply sensitivity")
         if sample:
             print(f"# mismatch sample {os.environ['SIGNOFF_SEED']}: mid-window supply runs alone")
             results = {"supply_sens_max": ringfigures.worst_magnitude(supply_figures(found, bands)[3])}
@@ -353,7 +378,7 @@ def main():
                 print(f"# band {band}: {found[band, low] / 1e6:.1f} to {found[band, high] / 1e6:.1f} MHz, "
                       f"{found[band, 'mid'] / 1e6:.1f} MHz at {MID} V; op swing {swing[band, low]:.3f} "
                       f"and {swing[band, high]:.3f} V at the window ends")
-            results, swept = figures(found, bands)
+            results, swept = figures(found, bands, supply)
             results["swing_min_v"] = min(value for (_, tag), value in swing.items() if tag.startswith("v"))
             if "reach_top_mhz" in results:
                 print(f"# band {REACH_BAND} reaches {results['reach_top_mhz']:.1f} MHz at {VCTRL[-1]} V, "

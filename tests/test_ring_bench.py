@@ -120,3 +120,34 @@ def test_garbled_figure_fails(tmp_path):
     write_run(tmp_path / "x2", "tt_025C_1v80", ["fmin_mhz = 400"])
     with pytest.raises(ring_agreement.AgreementError, match="not a number"):
         ring_agreement.compare(tmp_path / "x1", tmp_path / "x2", {"fmin_mhz"})
+
+
+@pytest.mark.parametrize("corner, temp, vdd, expected", [
+    ("ss_125C_1v71", "125", "1.71", False),
+    ("ss_125C_1v71", "-40", "1.71", True),
+    ("ff_n40C_1v89", "-40", "1.89", False),
+    ("ff_n40C_1v89", "125", "1.71", True),
+    ("tt_025C_1v80", "25", "1.8", False),
+])
+def test_crossing_is_told_from_the_corner_name(monkeypatch, corner, temp, vdd, expected):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    assert ring.crossing() is expected
+
+
+def test_unknown_corner_name_keeps_the_supply_runs(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert ring.crossing() is False
+
+
+def test_plan_leaves_supply_runs_out_at_a_crossing_only():
+    full = {p.tag for p in ring.plan([0], sample=False)}
+    crossing = {p.tag for p in ring.plan([0], sample=False, supply=False)}
+    sample = {p.tag for p in ring.plan([0], sample=True)}
+    assert {"mid", "plus", "minus"} <= full
+    assert "mid" in crossing and not {"plus", "minus"} & crossing
+    assert sample == {"mid", "plus", "minus"}
+    tolerances = {p.tag: p.tolerance for p in ring.plan([0], sample=True)}
+    assert tolerances == {"mid": ring.TABLE, "plus": ring.FINE, "minus": ring.FINE}
