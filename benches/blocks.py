@@ -592,7 +592,7 @@ class Oscillator:
             points.append(ring.Point(band, tag, vctrl, supply, tolerance, guess))
             keys[band, tag] = (band, vctrl, supply)
         try:
-            found, _ = ring.sweep(points, self.corner.vdd, self.headers[table], self.netlists[load], folder)
+            found, *_ = ring.sweep(points, self.corner.vdd, self.headers[table], self.netlists[load], folder)
         except (ring.BenchError, waveform.MeasureError, OSError, ValueError) as error:
             raise BlocksError(f"oscillator sweep {name}: {error}") from None
         return {keys[key]: f for key, f in found.items()}

@@ -158,12 +158,14 @@ def plan(bands, sample, supply=True):
 
 
 def oscillator_lines():
-    """Bias, converter, ring and buffer on vctrl and b0 to b3, kicked from the balanced point."""
+    """Bias, converter, ring and buffer on vctrl and b0 to b3, kicked from the balanced point.
+    The converter and ring draw their supply through Vosc, which reads their current."""
     return [
         "Ven en 0 {vdd}",
         "Xbias vdd 0 en 0 0 ibias_v2i ibias_buf iref vref bias",
-        "Xv2i vdd 0 vctrl ibias_v2i vtm vtx v2i",
-        "Xring vdd 0 vtm vtx b0 b1 b2 b3 op on ring",
+        "Vosc vdd vdd_osc 0",
+        "Xv2i vdd_osc 0 vctrl ibias_v2i vtm vtx v2i",
+        "Xring vdd_osc 0 vtm vtx b0 b1 b2 b3 op on ring",
         "Xbuf vdd 0 op on ibias_buf clk outbuf",
         "Cclk clk 0 50f",
         # the pump's iref diode and the filter on vref
@@ -202,7 +204,7 @@ def deck(points, vdd, header, netlist, folder, suffix):
             f"alter Vdd dc={vdd * point.supply:.6g}",
             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
             "let diff = v(op) - v(on)",
-            f"wrdata {folder}/{point.name}{suffix}.txt diff v(op)",
+            f"wrdata {folder}/{point.name}{suffix}.txt diff v(op) i(Vosc)",
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end"]
@@ -240,12 +242,13 @@ class Retry(Exception):
 
 
 def point_frequency(folder, point, suffix):
-    """Settled frequency of one point, and the swing on op over its window."""
+    """Settled frequency of one point, with the swing on op and the mean current of the
+    converter and ring over its window."""
     path = folder / f"{point.name}{suffix}.txt"
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 4:
+    if data.ndim != 2 or data.shape[1] != 6:
         raise BenchError(f"{path}: unexpected shape {data.shape}")
-    t, diff, output = data[:, 0], data[:, 1], data[:, 3]
+    t, diff, output, current = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     step, stop = point.timing()
     if t[-1] < stop * 0.999:
         raise BenchError(f"{path}: the run stopped at {t[-1]:.4g} s, before {stop:.4g} s")
@@ -265,29 +268,33 @@ def point_frequency(folder, point, suffix):
         reading = measure.settled_frequency(edges, point.settle, stop, TAIL_TAU, point.tolerance)
     except measure.NotSettled as slow:
         raise Retry(f"{path}: {slow}", replace(point, settle_scale=2 * point.settle_scale)) from None
-    swing = np.ptp(output[t >= point.settle])
-    return reading.value, swing
+    inside = t >= point.settle
+    swing = np.ptp(output[inside])
+    mean_current = np.trapezoid(current[inside], t[inside]) / np.ptp(t[inside])
+    return reading.value, swing, mean_current
 
 
 def sweep(points, vdd, header, netlist, folder, workers=1):
     """Settled frequency of every point, with one more run for points whose guess was off
     or that had not settled."""
     simulate_shared(points, vdd, header, netlist, folder, "", workers)
-    found, swing, again = {}, {}, []
+    found, swing, current, again = {}, {}, {}, []
     for point in points:
+        key = point.band, point.tag
         try:
-            found[point.band, point.tag], swing[point.band, point.tag] = point_frequency(folder, point, "")
+            found[key], swing[key], current[key] = point_frequency(folder, point, "")
         except Retry as retry:
             print(f"# {retry}, run again", flush=True)
             again.append(retry.point)
     if again:
         simulate_shared(again, vdd, header, netlist, folder, "_again", workers)
         for point in again:
+            key = point.band, point.tag
             try:
-                found[point.band, point.tag], swing[point.band, point.tag] = point_frequency(folder, point, "_again")
+                found[key], swing[key], current[key] = point_frequency(folder, point, "_again")
             except Retry as retry:
                 raise BenchError(f"{retry} on the second run") from None
-    return found, swing
+    return found, swing, current
 
 
 def supply_figures(found, bands):
@@ -365,7 +372,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        found, swing = sweep(plan(bands, sample, supply), vdd, header, netlist, folder, WORKERS)
+        found, swing, current = sweep(plan(bands, sample, supply), vdd, header, netlist, folder, WORKERS)
         write_tables(folder, found, bands, sample, supply)
         if not supply:
             print("# a crossing of the ranges: no supply runs, so no supply sensitivity")
@@ -380,6 +387,12 @@ def main():
                       f"and {swing[band, high]:.3f} V at the window ends")
             results, swept = figures(found, bands, supply)
             results["swing_min_v"] = min(value for (_, tag), value in swing.items() if tag.startswith("v"))
+
+            # converter and ring at mid-window in the band nearest the range's top
+            nearest = min(bands, key=lambda b: abs(found[b, "mid"] - RANGE[1]))
+            results["osc_power_mw"] = current[nearest, "mid"] * vdd * 1e3
+            print(f"# converter and ring draw {results['osc_power_mw']:.3f} mW in band {nearest} at {MID} V, "
+                  f"{found[nearest, 'mid'] / 1e6:.1f} MHz")
             if "reach_top_mhz" in results:
                 print(f"# band {REACH_BAND} reaches {results['reach_top_mhz']:.1f} MHz at {VCTRL[-1]} V, "
                       f"{results['reach_over_range']:.3f} times {RANGE[1] / 1e6:.0f} MHz")

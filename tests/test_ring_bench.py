@@ -12,7 +12,7 @@ def write_point(folder, point, f_final, start_error, tau, stop):
     phase = f_final * (t + start_error * tau * (1 - np.exp(-t / tau)))
     diff = 0.4 * np.sin(2 * np.pi * phase)
     op = 1.5 + diff / 2
-    np.savetxt(folder / f"{point.name}.txt", np.column_stack((t, diff, t, op)))
+    np.savetxt(folder / f"{point.name}.txt", np.column_stack((t, diff, t, op, t, np.full_like(t, 2e-3))))
 
 
 def supply_point(f):
@@ -25,9 +25,10 @@ def test_point_is_read_at_its_settled_frequency(tmp_path, start_error):
     point = supply_point(f)
     _, stop = point.timing()
     write_point(tmp_path, point, f, start_error, ring.TAIL_TAU * 0.9, stop)
-    value, swing = ring.point_frequency(tmp_path, point, "")
+    value, swing, current = ring.point_frequency(tmp_path, point, "")
     assert value == pytest.approx(f, rel=ring.FINE)
     assert swing == pytest.approx(0.4, rel=0.01)
+    assert current == pytest.approx(2e-3)
 
 
 def test_slow_point_runs_again_with_twice_the_settling(tmp_path):

@@ -195,3 +195,24 @@ The two crossings pull the converter in opposite directions. The slow one needs 
 ## Least swing at ss and -40 C
 
 The ring bench at ss_125C_1v71 taken to -40 C, on the extracted ring in bands 3 to 9 (`RING_BANDS=3,4,5,6,7,8,9 signoff sim signoff/armoredring.toml ring --corner ss_125C_1v71 --at temp=-40 --samples 0 --out build/cross/swing_ssc -j 1`, circuit of commit c12ab3e), reads a least single-ended swing of 0.224 V at the top of the window, 0.224 to 0.228 V in every band there, and 0.31 V at 0.6 V. That is under the 0.25 V the output buffer was designed for, but it is a design point, not a row. The buffer was run there with the outbuf bench at that swing and driven by the ring itself at band 8 and 1.25 V, and it holds its duty and delay-sensitivity rows (48.7 % and 0.077 ps/mV when driven by the ring). The runs are given in "Ring swing at ss and -40 C" of Output buffer: failures met during design, and with them this case is closed.
+
+## Supply runs read before the converter's tail lines had settled
+
+The bench timed each point by a count of cycles, so in the fast bands a supply run ended after a few nanoseconds (band 0 at tt_025C_1v80 stopped at 8.55 ns with 11 edges), and it preset the ring's nodes by `.ic` to levels taken at the nominal supply. The plus and minus runs therefore started from different distances to their limit cycles, and the difference between them was still rising when the run ended. The bench read 0.0245 %/% for band 0 at tt_025C_1v80, where the settled figure is 0.071.
+
+We looked for the slow node with trial decks of the bench's circuit, 80 to 200 ns long, in bands 0 and 15 at the three corners (build/settle/k_*.sp, commit 7a98470's netlist). It is the converter's pair of tail lines (vtm, vtx). Once the ring swings, their mean moves by about a millivolt through the tails' drain overlap, which moves the frequency by some 3000 ppm, and this settles with a time constant of 3.6 to 4.6 ns. The bank's midpoints behind their 75 to 90 kOhm settle over 30 to 50 ns but move the frequency by 40 ppm at most (ss_125C_1v71), and the same way in the plus, mid and minus runs. The filters on the bias lines (ibias_lp, pb_lp) did not move in any of these runs.
+
+Every point now starts from its own operating point, where the ring sits balanced, and is started by a charge kick of about 6 fC into op and out of on. It is read by time, not cycles. The settling time and window are set by a 5 ns tail-line time constant: 3 and 2 time constants for a table point (tolerance 1e-4), 4 and 3 for a supply run (2e-5 each, which keeps the sensitivity within 0.002 %/%). measure.settled_frequency takes the two halves of the window, bounds what is left from the change between them, and raises on a point that has not settled, which runs once more with twice the settling time. A trace that stops before its window ends fails the bench. The model, ripple, spur and ring-noise benches read their oscillator points through the same code.
+
+| corner | run | supply_sens_max (%/%) | kvco_ratio_max | fmin_mhz | fmax_mhz | overlap_min_pct | tuning_min_pct | wall time |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | times as set | 0.07096 | 1.2086 | 303.1 | 1508 | | | 613 s |
+| tt_025C_1v80 | twice as long | 0.07090 | 1.2088 | 303.1 | 1508 | | | 920 s |
+| ss_125C_1v71 | times as set | 0.07733 | 1.2032 | 226.05 | 1088.55 | 50.3 | 29.8 | 615 s |
+| ss_125C_1v71 | twice as long | 0.07717 | 1.2030 | 226.05 | 1088.55 | 50.3 | 29.8 | 734 s |
+| ff_n40C_1v89 | times as set | 0.09292 | 1.2120 | 402.4 | 2069 | 67.7 | 45.0 | 662 s |
+| ff_n40C_1v89 | twice as long | 0.09292 | 1.2121 | 402.4 | 2069 | 67.7 | 45.0 | 764 s |
+
+These are the ring bench's own runs at each corner's nominal temperature and supply, with RING_TIME_SCALE=2 for the longer one (extracted ring, commit 7a98470, the three-stage output buffer, three ngspice runs at once). The widest difference between the two on any row is 0.22 %, the supply sensitivity at ss_125C_1v71, against the 5 % allowed. At ss_125C_1v71 ten of band 0's supply runs needed the second, longer settling. The worst supply sensitivity is now 0.0929 %/% at ff_n40C_1v89, where the old bench read 0.0938 at ss_125C_1v71 as its worst, so both rows still hold, the 0.12 stretch row included. `make ring-settle CORNER=c` repeats the comparison at a corner (benches/ring_agreement.py, which exits non-zero if any row differs by more than 5 %).
+
+Read by time, a corner is about 3700 ns of ring time at 50 steps a cycle, and under sign-off the bench now runs one ngspice process at a time, beside the other benches' runs. A crossing runs no supply points, since its rows read only the range, overlap and Kvco, and the mid point of each band takes the table's tolerance, because it only scales the supply sensitivity.
