@@ -24,7 +24,7 @@ The oscillator follows vctrl about 6 ns late, because its tail lines settle thro
 | ring | three differential stages with res_high_po loads and a cross-coupled pair, 4-bit binary MIM bank | tuned by steering tail current from the cross-coupled pair into the main pair; drawn and extracted |
 | v2i | vctrl to the two tail-gate voltages vtm and vtx | degenerated lvt pair, fixed sum of the two currents, steering centre from a standard-threshold diode under a res_xhigh_po, which falls with temperature so that the compression at the top of the window follows the ring, static bias lines low-passed near 25 kHz, lvt cascode that keeps supply ripple off the cross-current mirror |
 | bias | constant-gm core with start-up, iref as 9/20 of vdd over a res_high_po matched to the filter's, buffered preset vref | psel 0 and 3 mid-window, 1 low end, 2 high end |
-| outbuf | three current-mode stages with res_high_po loads, AC coupling into one lvt CMOS driver | drives the divider and the clock gate; a standard-threshold header cuts the driver's leakage with the bias off |
+| outbuf | two current-mode stages with res_high_po loads, AC coupling into one lvt CMOS driver | drives the divider and the clock gate; a standard-threshold header cuts the driver's leakage with the bias off |
 | divider | TSPC down-counter that loads N - 1, with registered terminal count and borrows | fb retimed by clk, divides exactly by N at 1.8 GHz at every corner |
 | pfd | tristate detector from static flops with a delayed reset | en low holds both flops in reset |
 | cp | current-steering pump, cascoded sources, dump node held by a follower, 5-bit geometric trim | about 3.9 % steps over 3.04 to 1 |

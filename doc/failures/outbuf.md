@@ -98,3 +98,68 @@ The buffer was also driven by the extracted ring itself, in band 8 at 1.25 V, wi
 | driven by the ring, band 8, 1.25 V, 555.6 MHz | 0.2255 V from the ring, 14.7 uA | 48.7 | 254.6 | 0.077 settled, 0.037 stepped | build/cross/buf_ring |
 
 The bench figures are those the rows read (duty farthest from 50 % over 500 to 1200 MHz, worse of the settled and stepped sensitivity), and the driven case has one frequency only. Every figure is inside the rows' 45 to 55 % and 0.2 ps/mV, so the buffer holds its rows with the ring's least swing and that case is closed. The delay stays under the 340 ps that the ripple budget allows the buffer.
+
+## Power at 1 GHz
+
+The three-stage buffer (100, 300 and 800 uA) drew 2.67 mW at tt_025C_1v80, 2.16 mW of it in the current-mode stages, while its rows held with wide margin (0.085 ps/mV, 49 % duty). The outbuf_power row now allows 1.2 mW. The buffer keeps the first stage (100 uA, 0.4 V swing, 0.33 V shift through XR1c) and drops the third, so a second stage of 240 uA drives the coupling capacitor directly. The driver shrinks to 4/16 um of low-threshold devices at 0.35 um, which lets a smaller coupling MIM keep the same share of the swing. The header, the replica enable and the vx decapacitor stay as described above.
+
+The attempts were sized in a trimmed copy of the outbuf bench (copies a, ap, am, sp, sm at 1 GHz, c at 500 MHz, e and f at 1200 MHz, every copy with the divider's input stage as load and a 20 uA source that is a parameter), run with ngspice on the schematic in build/dev. It reads within 0.05 points of the full bench's duty at tt. The cases are the three corners, ss at -40 C and 1.71 V with 20 uA (ssc) and with the bias block's 14.7 uA (ssci), and ff at 125 C and 1.71 V with low passives (ffh). In the tables, duty e and f are the 1200 MHz copies at the smallest and the largest swing.
+
+### Attempt 1: 100 and 240 uA stages, 0.88 V swing, replica of the driver's ratio
+
+The second stage had 0.88 V of swing (3.67 kOhm, w = 0.69, l = 6.66), the coupling MIM XCa was 11 by 11 um, the balance MIM XCb 5 by 5 um, XRg w = 0.35, l = 56, the header 33 um in two fingers of 16.5 um and the vx MIM 16 by 16 um. The replica was 0.42/1.68 um, the driver's own ratio. The full bench at tt (`signoff sim signoff/armoredring.toml outbuf outbuf_idle --corner tt_025C_1v80 -j 4`, commit 87c37f0, build/outbuf_runs/a1_tt_025C_1v80, schematic) read 1.071 mW, 0.093 ps/mV and 44.5 % duty, so outbuf_duty already missed at tt. The rising clk edge came 42 ps after the falling one (265 against 223 ps).
+
+| case | duty a (%) | duty e (%) | duty f (%) | duty c (%) | rising delay (ps) | falling delay (ps) | stepped sensitivity (ps/mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 45.8 | 44.5 | 45.3 | 47.7 | 265 | 223 | 0.093 |
+| ssci | 42.9 | 40.7 | 40.5 | 46.7 | 299 | 228 | 0.156 |
+| ss_125C_1v71 | 42.9 | 40.8 | 42.8 | 46.4 | 317 | 246 | 0.027 |
+| ff_n40C_1v89 | 47.4 | 46.6 | 46.8 | 48.4 | 222 | 195 | 0.120 |
+
+Even at 500 MHz the duty stayed under 48 %, so the high phase is short by an offset between vm and the level at which the driver actually switches, not by slow edges alone.
+
+### Attempt 2: header, vx decapacitor and the second stage's swing
+
+With the driver's rising edge drawing its charge through the header, a weak header or a small vx MIM lowers the PMOS's source during the edge. We widened both and raised the second stage's swing, at ssci:
+
+| change from attempt 1 | duty a (%) | duty e (%) | duty f (%) | rising delay (ps) | stepped sensitivity (ps/mV) |
+|---|---|---|---|---|---|
+| none | 42.9 | 40.7 | 40.5 | 299 | 0.156 |
+| vx MIM 24 by 24 um | 43.1 | 41.0 | 40.8 | 296 | 0.153 |
+| and header 66 um in four fingers | 44.0 | 42.2 | 42.0 | 292 | 0.144 |
+| vx MIM 24 um, driver PMOS 20 um, replica 0.42/2.1 | 41.9 | 39.4 | 39.3 | 308 | 0.163 |
+| vx MIM 24 um, header 66 um, 1.0 V swing (XR2a and XR2b l = 7.72) | 44.5 | 42.7 | 42.4 | 297 | 0.125 |
+
+Each helped by about a point, and a wider PMOS, with its replica scaled alike, made things worse, because it loads ga and shrinks the swing against the same offset. A header of 264 um with a 40 um vx MIM, as a check of how much the header can give, read 43.4 to 45.3 % at ssci and 50.0 to 50.8 % at ffh, so the header accounts for only about one point at ssci.
+
+### Attempt 3: replica ratio and its enable switch (kept)
+
+The replica sets vm where its own output sits at half supply, but its NMOS returns through the enable switch XMre. At the lowest bias XMre's gate is only the mirror's gate voltage, so its drop raises vm above the driver's switching point, and the driver then holds clk low for longer. We widened XMre and gave the replica's PMOS a little less than the driver's ratio, which puts vm just under the driver's switching point. Starting from the last row of attempt 2 (1.0 V swing, 66 um header, 24 um vx MIM):
+
+| change | case | duty a (%) | duty e (%) | duty f (%) | duty c (%) |
+|---|---|---|---|---|---|
+| replica PMOS 1.47 um (ratio 3.5) | ssci | 46.9 | 45.6 | 45.3 | 48.9 |
+| | tt | 49.9 | 49.5 | 49.9 | 50.1 |
+| | ffh | 52.8 | 53.0 | 53.4 | 51.7 |
+| replica PMOS 1.26 um (ratio 3.0) | ssci | 49.8 | 49.1 | 48.8 | 50.4 |
+| | tt | 52.9 | 53.1 | 53.5 | 51.8 |
+| replica PMOS 1.40 um, XCa 13 um, XCb 6 um | ssci | 48.1 | 46.9 | 46.6 | 49.6 |
+| | ff_n40C_1v89 | 52.4 | 52.5 | 52.7 | 51.4 |
+| | ffh | 54.3 | 54.8 | 54.9 | 52.7 |
+| XMre 16 um, replica of the driver's ratio | ssci | 46.6 | 45.2 | 44.9 | 48.7 |
+| | ffh | 51.6 | 51.6 | 52.2 | 51.0 |
+| XMre 16 um, replica PMOS 1.47 um | ssci | 48.9 | 48.1 | 47.8 | 50.0 |
+| | ffh | 55.6 | 56.3 | 56.2 | 53.5 |
+
+The skew moves every case by about the same few points, so it cannot narrow the spread of about 7 points between ssci and ffh. It only centres it. The kept circuit has XMre at 16 um and the replica's PMOS at 1.58 um (ratio 3.76, 6 % short of the driver's), with XCa at 13 um so that the driver's gate takes 12 % of the swing:
+
+| case | duty a (%) | duty e (%) | duty f (%) | duty c (%) | rising delay (ps) | falling delay (ps) | stepped sensitivity (ps/mV) | power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 50.4 | 50.0 | 50.4 | 50.4 | 253 | 256 | 0.070 | 1.07 |
+| ssci | 47.9 | 46.8 | 46.5 | 49.6 | 283 | 263 | 0.118 | 0.76 |
+| ss_125C_1v71 | 47.6 | 46.5 | 48.0 | 49.2 | 304 | 280 | 0.002 | 1.02 |
+| ff_n40C_1v89 | 52.3 | 52.4 | 52.5 | 51.3 | 208 | 231 | 0.096 | 1.16 |
+| ssc | 50.6 | 50.0 | 50.2 | 50.7 | 257 | 263 | 0.040 | 0.87 |
+| ffh | 53.5 | 53.8 | 54.1 | 52.2 | 228 | 263 | 0.096 | 1.30 |
+
+These trimmed runs had XCb at 6 um. The committed circuit takes the sizing script's 5 um, and the full bench below ran on that. With the bias block's 14.7 uA the 1200 MHz copies now read 46.5 % against 40.5 % in attempt 1, and ffh, the other end, reads 54.1 %. Both sit 0.9 to 1.5 points inside the 45 to 55 % of the duty rows, so the spread itself is what is left to improve.
