@@ -163,3 +163,31 @@ The skew moves every case by about the same few points, so it cannot narrow the 
 | ffh | 53.5 | 53.8 | 54.1 | 52.2 | 228 | 263 | 0.096 | 1.30 |
 
 These trimmed runs had XCb at 6 um. The committed circuit takes the sizing script's 5 um, and the full bench below ran on that. With the bias block's 14.7 uA the 1200 MHz copies now read 46.5 % against 40.5 % in attempt 1, and ffh, the other end, reads 54.1 %. Both sit 0.9 to 1.5 points inside the 45 to 55 % of the duty rows, so the spread itself is what is left to improve.
+
+Results of the outbuf and outbuf_idle benches with the circuit of commit 9ed012b on the schematic, from `signoff sim signoff/armoredring.toml outbuf outbuf_idle --corner CORNER -j 4 --out build/outbuf_runs/CORNER`. Each run also evaluates the rows that carry `at` at its own corner, so the cold crossing is the ss_125C_1v71 run's copy at -40 C and the hot crossing of the idle bench is the ff_n40C_1v89 run's copy at 125 C and 1.71 V. The 14.7 uA case (x_ssci) is the ss run's deck at -40 C with both bias sources set to 14.7 uA, and ffh (x_ffh) is the ff run's deck at 125 C and 1.71 V, both run with ngspice in build/outbuf_runs.
+
+| case | duty (%) | duty at 1600 MHz (%) | delay sensitivity (ps/mV) | rising delay (ps) | falling delay (ps) | power (mW) | off supply (nA) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 51.2 | 49.0 | 0.072 | 252 | 256 | 1.070 | 0.15 |
+| ss_125C_1v71 | 47.5 | 44.9 | 0.081 | 304 | 288 | 0.900 | 11.0 |
+| ff_n40C_1v89 | 52.2 | 52.0 | 0.099 | 206 | 226 | 1.347 | 0.10 |
+| ss, -40 C, 1.71 V | 51.8 | 49.4 | 0.079 | 258 | 270 | 0.773 | not run |
+| ss, -40 C, 1.71 V, 14.7 uA | 47.5 | 44.7 | 0.091 | 284 | 271 | 0.649 | not run |
+| ff, 125 C, 1.71 V | 54.5 | 55.1 | 0.097 | 230 | 268 | 1.143 | 224 |
+
+Every row of the two benches holds. The power row applies at the typical corner only, and ff_n40C_1v89's 1.35 mW is shown for the budget. The duty at ff, 125 C and 1.71 V is the least margin, 0.5 points under the 55 % that the duty rows would give there, although no row runs the outbuf bench at that crossing. With the bias on and no ring signal clk now rests at 0.64 V at tt, 0.43 V at ss_125C_1v71 and 0.91 V at ff_n40C_1v89 (idle_clk_v), because vm sits under the driver's switching point, and the divider must still be held in reset until the ring runs.
+
+The netlist also runs on the kit's binned library (libs.tech/ngspice/sky130.lib.spice), whose bins end at 100 um of width. An operating-point deck of the idle bench's circuit (build/outbuf_runs/binned, ngspice, commit 9ed012b) read 702.9 uA with the bias on and 0.143 nA with it off at tt, 580.3 uA and 7.39 nA at ss and 125 C, and 889.1 uA and 0.095 nA at ff and -40 C, with no model that could not be found. The same deck on the combined library gave the idle bench's 694.4 uA and 0.146 nA at tt.
+
+### Clock edges at the clock gate and the divider
+
+The clkgate and divider benches drive clk from a pulse with 60 ps edges through two kit inverters, not from this buffer. Their rows hold at the three corners with the circuit of commit 9ed012b (`signoff sim signoff/armoredring.toml clkgate divider --corner CORNER -j 4`, build/outbuf_runs/gate_div_CORNER). A trimmed deck with both benches' sources and loads beside two copies of the buffer with the whole divider and clock gate as load (build/dev/edge_body.sp, ngspice, schematic) compared the 10 to 90 % edges:
+
+| case | buffer rising (ps) | buffer falling (ps) | clock gate bench rising (ps) | divider bench rising (ps) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 217 to 224 | 184 to 197 | 54 | 151 |
+| ss_125C_1v71 | 244 to 271 | 219 to 242 | 67 | 177 |
+| ff_n40C_1v89 | 202 to 204 | 179 to 188 | 44 | 127 |
+| ss, -40 C, 1.71 V, 14.7 uA | 207 to 213 | 164 to 169 | 64 | 195 |
+
+The falling edges of the two bench sources read 45 to 53 ps and 87 to 111 ps at ss_125C_1v71 and at ss and -40 C, and the deck's measure missed them at tt and ff. The buffer's edges are three to four times slower than the clock gate bench's and up to twice the divider bench's, so neither bench's source represents clk from this buffer. Both benches' sources would need the buffer's edge rate, or the buffer itself, before their rows speak for the buffer's clock.
