@@ -1,5 +1,5 @@
 clock gate at 1.2 GHz, en toggled at 16 phases of clk: pulse widths, delay, power and pulse count
-.param fclk=1.2e9 tedge=60p cycles=8
+.param fclk=1.2e9 cycles=8
 
 * supplies
 * The cell has its own supply, so its power is read alone.
@@ -7,13 +7,17 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdrv vdrv 0 {vdd}
 
-* clock source: a pulse through 1 kOhm into two kit inverters
-Vsrc src 0 pulse(0 {vdd} 0.3n {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
-Rsrc src srcin 1k
-Xs1n s1 srcin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xs1p s1 srcin vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xs2n clk s1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xs2p clk s1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* clock source: the output buffer on its own supply, driven as the ring drives it
+* (sines through the ring's 1 kOhm loads at the lowest common mode and smallest swing,
+* where its edges are slowest), with its 20 uA bias copy
+Vp sp vdrv sin(-0.45 0.125 {fclk} 0 0 0)
+Vn sn vdrv sin(-0.45 0.125 {fclk} 0 0 180)
+Rp sp inp 1k
+Rn sn inn 1k
+Iref ib 0 20u
+XMd ib ib vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo ibias ib vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf vdrv 0 inp inn ibias clk outbuf
 
 * the divider's clock input beside the gate on clk, and the top's wire
 Xdivn divck clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,6 +1,5 @@
 divider count at 1.2 and 1.8 GHz for N = 10, 15 and 20, fb delay, power at 1 GHz
 .param fclk=1.2e9 code=10
-.param tedge=60p
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 
@@ -9,12 +8,18 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdrv vdrv 0 {vdd}
 
-* clock source: pulse into a kit inverter pair, clk pin also loaded by the tile's 50 fF
-Vsrc src 0 pulse(0 {vdd} 0.3n {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
-Xs1n s1 src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xs1p s1 src vdrv vdrv sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xs2n clk s1 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xs2p clk s1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* clock source: the output buffer on its own supply, driven as the ring drives it
+* (sines through the ring's 1 kOhm loads at the lowest common mode and smallest swing,
+* where its edges are slowest), with its 20 uA bias copy
+Vp sp vdrv sin(-0.45 0.125 {fclk} 0 0 0)
+Vn sn vdrv sin(-0.45 0.125 {fclk} 0 0 180)
+Rp sp inp 1k
+Rn sn inn 1k
+Iref ib 0 20u
+XMd ib ib vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo ibias ib vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbuf vdrv 0 inp inn ibias clk outbuf
+* clk pin also loaded by the tile's 50 fF
 Cpin clk 0 50f
 
 * code and reset

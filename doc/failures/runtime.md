@@ -23,6 +23,12 @@ All runs are `signoff sim` with the extracted ring.
 
 The clean-clone CI run of commit d791f49, with the steering centre's change to the converter in as well, took 81 minutes in all (4845 s): 70 minutes for the rows, 10 for the three faults (the pump fault's model bench stopping after the lag at each corner) and a few seconds for the ring's own configuration. The whole transistor loop at tt_025C_1v80 set the rows' time at 63 minutes, about 5 of them measuring; its locked run is 2.3 us at a 20 ps step on one thread, and it started 5.5 minutes after the rows did. Beside it the model bench took 44 to 49 minutes a corner and the ripple bench 30 to 34. The specification aims at 30 minutes, so the item stays on the pending list.
 
+## CI over its two hours with the settled ring bench
+
+CI on commit 7a98470, the first with the ring bench reading every point after the converter's tail lines have settled, did not finish within its 7200 s. Read by time, a ring bench corner is about 3700 ns of ring time against roughly a third of that before, and each ring run still split its points over three ngspice processes. Sign-off already runs one bench run a core, and the ring bench alone has ten runs (three corners, two crossings and five mismatch samples), so the machine carried far more processes than cores, and the whole-loop run beside them, which sets CI's length, got a fraction of a core. The model, ripple and spur benches read their oscillator points the same way and grew with it.
+
+The ring bench now runs one ngspice process a run (RING_WORKERS splits a lone run while designing). A crossing runs no supply points, since its rows read none, and the mid point of each band takes the table's tolerance. A run on one core took 10.4 minutes at ss_125C_1v71 and 9.3 at its cold crossing, with two runs side by side (commit 7f59ac6, `signoff sim ... ring --corner ss_125C_1v71 --samples 0 -j 2`), and the model bench took 22 minutes at tt_025C_1v80 beside four ring runs (commit 7f59ac6).
+
 ## Why 30 minutes is out of reach
 
 Three attempts were made, each on the bench that held the run time at the time: the divider's input stage in place of the whole divider in the ring-timing decks, the loop bench's own short measurement, and the model bench's early stop on a loop outside its window. Their effect on each bench is in the table above. They landed together, so the whole-CI figures belong to all three: 81 minutes in the clean-clone run of commit d791f49, 58 minutes in that of commit 7a8cfdc and 60 minutes in that of commit 74bbab1, against more than two hours before.
