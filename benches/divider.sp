@@ -8,17 +8,13 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdrv vdrv 0 {vdd}
 
-* clock source: the output buffer on its own supply, driven as the ring drives it
-* (sines through the ring's 1 kOhm loads at the lowest common mode and smallest swing,
-* where its edges are slowest), with its 20 uA bias copy
-Vp sp vdrv sin(-0.45 0.125 {fclk} 0 0 0)
-Vn sn vdrv sin(-0.45 0.125 {fclk} 0 0 180)
-Rp sp inp 1k
-Rn sn inn 1k
-Iref ib 0 20u
-XMd ib ib vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMo ibias ib vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbuf vdrv 0 inp inn ibias clk outbuf
+* clock source: straight ramps as slow as the output buffer's slowest edges (10 to 90 %
+* in 271 ps rising and 242 ps falling at ss_125C_1v71, outbuf bench), cut to fit the
+* half period at 1.8 GHz. The buffer itself is not the source, because it stops swinging
+* rail to rail above about 1.6 GHz at ss_125C_1v71, where the ring tops out at 1.09 GHz.
+.param trise={min(340p, 0.5/fclk-20p)} tfall={min(300p, 0.5/fclk-20p)}
+Vsrc src 0 pulse(0 {vdd} 0.3n {trise} {tfall} {0.5/fclk-(trise+tfall)/2} {1/fclk})
+Rsrc src clk 100
 * clk pin also loaded by the tile's 50 fF
 Cpin clk 0 50f
 
@@ -105,6 +101,17 @@ let trelease = 0.3e-9 + 2.7 * period
 meas tran fbreset max v(fb) from=0 to=$&trelease
 let fb_reset_max_v = fbreset
 echo "fb_reset_max_v = $&fb_reset_max_v"
+* clk's 10 to 90 % edges, to set against the buffer's
+let low = 0.1 * mean(v(vdd))
+let high = 0.9 * mean(v(vdd))
+meas tran rise10 when v(clk)=$&low rise=3
+meas tran rise90 when v(clk)=$&high rise=3
+meas tran fall90 when v(clk)=$&high fall=3
+meas tran fall10 when v(clk)=$&low fall=3
+let clk_rise_ps = (rise90 - rise10) * 1e12
+let clk_fall_ps = (fall10 - fall90) * 1e12
+echo "clk_rise_ps = $&clk_rise_ps"
+echo "clk_fall_ps = $&clk_fall_ps"
 meas tran idd avg i(vdd) from=$&t2 to=$&t3
 let power_mw = -idd * mean(v(vdd)) * 1e3
 echo "power_mw = $&power_mw"
