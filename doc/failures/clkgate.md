@@ -11,3 +11,13 @@ The sizing script now sweeps the NAND's PMOS and the driver's NMOS on the simula
 The first count row expected exactly 8 gclk pulses from each 8-period enable window. At tt_025C_1v80 the windows at 2/16 and 3/16 of a period gave 9, with every pulse full width. The TSPC flop takes a rising d even shortly after ck rises, because its first stage pulls x low through an unclocked NMOS, while a falling d must settle before the edge. An enable edge at those phases is therefore sampled one clk edge earlier when it rises than when it falls, and the synchronised window is one period longer. This is sampling, not a swallowed or extra pulse.
 
 The bench now counts, for each window, the clk edges between the edges of the enable as the first flop sampled it (xdut.s1), and requires exactly that many gclk pulses. A separate row keeps each sampled window within one clk edge of the 8 periods. With the latch bypassed in a scratch copy of the cell, the same bench reported 16 extra pulses and a shortest high pulse of 0.35 of clk's at tt_025C_1v80, so the rows still see a gate that cuts a pulse.
+
+## Clock source faster than the output buffer
+
+The bench drove clk through two kit inverters with 44 to 67 ps edges, three to four times faster than the two-stage output buffer's 184 to 271 ps. It now takes clk from the buffer itself, driven as the ring drives it (sines through the ring's 1 kOhm loads at the lowest common mode and the smallest swing, where its edges are slowest) with its 20 uA bias copy, on the source's own supply. Every row holds at the three corners (`signoff sim signoff/armoredring.toml clkgate --corner C`, commit a76b551, schematic):
+
+| corner | shortest high pulse ratio | shortest low pulse ratio | pulse errors | window errors |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1.046 | 0.962 | 0 | 0 |
+| ss_125C_1v71 | 1.017 | 0.987 | 0 | 0 |
+| ff_n40C_1v89 | 1.048 | 0.957 | 0 | 0 |

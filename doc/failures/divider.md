@@ -41,3 +41,13 @@ Divider bench on the schematic at 1.8 GHz (`signoff sim signoff/armoredring.toml
 The planted fault that loads N fails both count rows (N + 1 counts at 1.2 and 1.8 GHz, ss_125C_1v71).
 
 The development bisection, rerun at ss_125C_1v71 on the same schematic (N = 10 and 20, 25 MHz steps), divides at 1.95 GHz and fails at 1.975 GHz, so the row's rate sits about 8 % under the divider's limit at the slow corner.
+
+## Clock source faster than the output buffer
+
+The bench drove clk through two kit inverters, whose edges (10 to 90 %) were 127 to 195 ps, while the two-stage output buffer gives 184 to 271 ps. The divider's input stage had therefore never seen clk as slow as the buffer makes it. The bench now drives clk from straight ramps of 340 ps rising and 300 ps falling (272 and 240 ps from 10 to 90 %), as slow as the buffer's slowest edges at ss_125C_1v71, shortened at 1.8 GHz to fit the half period. We did not use the buffer itself, because it stops swinging rail to rail above about 1.6 GHz at ss_125C_1v71, where the ring tops out at 1.09 GHz, and the 1.8 GHz rate is there for the divider's margin. With these edges every row holds at the three corners (`signoff sim signoff/armoredring.toml divider --corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89`, commit 2c10e74, schematic):
+
+| corner | count error at 1.2 and 1.8 GHz | shortest fb pulse at 1.2 / 1.8 GHz (periods) | power (mW) |
+|---|---|---|---|
+| tt_025C_1v80 | 0 | 1.081 / 1.124 | 0.670 |
+| ss_125C_1v71 | 0 | 1.130 / 1.216 | 0.625 |
+| ff_n40C_1v89 | 0 | 1.050 / 1.076 | 0.727 |
