@@ -272,3 +272,52 @@ arithmetic in Python. The faults below were each shown by such a run.
      - wrong figure
      - The model quantises the counts as the RTL does.
      - Model bandwidth and margin rows at every corner.
+
+Review of the calibrated loop
+-----------------------------
+
+A reading of the netlists, benches and records, with the model run on the typical
+parameter file and decks written apart from the project's benches, found the faults
+below among others that are not mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R4.3
+     - The output buffer drew 2.67 mW at 1 GHz and tt_025C_1v80, 21 % of the IP, 2.16 mW
+       of it in three current-mode stages, while its rows held with wide margin
+       (0.085 ps/mV against 0.2, 49 % duty).
+     - power the converter needs
+     - Two current-mode stages of 100 and 240 uA, a low-threshold 4/16 driver, a replica
+       6 % short of the driver's ratio and a wider replica enable, 1.07 mW at
+       tt_025C_1v80. The buffer's own power row now allows 1.2 mW.
+     - Outbuf bench at every corner and crossing (commit 9ed012b); clock gate bench driven
+       by the buffer and divider bench driven at the buffer's slowest edges, at every
+       corner (commits a76b551 and 2c10e74); ripple bench at every corner and the whole
+       loop at tt_025C_1v80 in the clean-clone CI run; aggressor bench at the three
+       corners (``make aggressor``).
+   * - R4.6
+     - The ring bench read each point after a count of cycles, so band 0's supply runs
+       ended at 8.55 ns while the converter's tail lines were still settling, and band 0
+       read 0.0245 %/% at tt_025C_1v80 against 0.071 settled.
+     - wrong figure
+     - Every point starts balanced with a charge kick and is read by time, after three or
+       four 5 ns time constants of the tail lines (the slowest node that moves the
+       frequency), with a settled-frequency check that reruns a point still moving.
+     - Ring bench at every corner, its crossings and mismatch samples; the same corners
+       with every settling time doubled agree within 0.26 % on every row
+       (``make ring-settle``); tests with synthetic traces that settle slowly.
+   * - R4.7
+     - The buffer's header XMh was one 123 um finger, wider than the kit's binned models
+       cover.
+     - portability
+     - The header is four fingers of 16.5 um, and no device of the buffer is wider than
+       the bins.
+     - An operating point of the buffer on the kit's binned library at three corners
+       (commit 9ed012b), and the outbuf bench.
