@@ -159,16 +159,16 @@ Each bench is a plain ngspice deck or a Python command bench under benches/, wit
 
 | bench | kind | blocks | what it measures | run time a corner |
 |---|---|---|---|---|
-| ring | Python | bias, v2i, ring (extracted), outbuf | band edges, overlap, tuning, steps, Kvco in 50 mV slices, supply sensitivity, band 0's reach, the crossings | 11 to 22 min, 4 to 8 min a mismatch sample, 10 to 14 min a crossing |
+| ring | Python | bias, v2i, ring (extracted), outbuf | band edges, overlap, tuning, steps, Kvco in 50 mV slices, supply sensitivity, band 0's reach, the crossings, the converter's and ring's power, every point read once the converter's tail lines have settled | 10 to 13 min on one core alone, 4.5 to 5 min a mismatch sample, 7 to 9 min a crossing |
 | bias | deck | bias | currents, iref, preset levels, settling, start-up, power | 5 to 6 min |
 | preset | deck | bias, pfd, cp, lpf | vctrl held at the preset level with the loop disabled, every trim code | 3 min |
 | outbuf, outbuf_idle | deck | outbuf | duty, delay sensitivity, power, supply current with the bias off | 8 to 10 min, under a minute |
-| divider | deck | divider | clock edges per fb period at 1.2 and 1.8 GHz, fb width, power | 2 min |
+| divider | deck | divider | clock edges per fb period at 1.2 and 1.8 GHz with clk as slow as the buffer's slowest edges, fb width, clk's edges, power | 2 min |
 | pfd | deck | pfd | reset pulse, gain near zero, skew, disabled outputs | under a minute |
 | cp | deck | cp | trim steps and span, up/down mismatch, leakage, net charge | 0.5 to 1.5 min |
 | lpf | deck | lpf | phase lead, preset switch | under a minute |
 | flow | Python (OpenROAD flow) | pll_ctrl | the controller through the stock sky130hd flow: route and antenna violations, setup and hold slack at the slow and fast views and at both crossings, area, cells | 18 min on 2 cores, no corner |
-| clkgate | deck | clkgate | shortest pulses at the gated clock against the ungated one with the enable stepped through a clock period at 1.2 GHz, pulse count, delay, power | under a minute |
+| clkgate | deck | outbuf, clkgate | shortest pulses at the gated clock against the ungated one with the enable stepped through a clock period at 1.2 GHz, clk from the output buffer, pulse count, delay, power | under a minute |
 | vwindow | deck | vwindow | trip points on a slow vctrl ramp at every corner and at -40 and 125 C with 1.71 and 1.89 V, delay to each rail, current on and off, load and DC current on vctrl | 15 s (alone) |
 | spur | Python | all but clkgate and vwindow | reference spur at the band, gain, lock voltage and trim that the loop takes | 6 to 12 min, 6 to 7 min a mismatch sample |
 | ripple | Python | bias, v2i, ring, outbuf, the divider's clock input stage, lpf, clkgate | time interval error under 20 mV of supply ripple at 100 MHz, cycle-to-cycle jitter at 10 to 300 MHz against the model | 30 to 34 min |
@@ -204,7 +204,8 @@ make deps test
 | `make loop-slow` | loop bench at ss_125C_1v71 with the extracted ring; exits non-zero while a row there misses | 77 min |
 | `make layout` | the ring's GDS into build/layout/ring.gds (part of `make build`) | under a second |
 | `make model CORNER=c` | model bench at one corner | 17 to 24 min |
-| `make ring CORNER=c` | ring bench at one corner, with the crossing rows that name it | 7 to 21 min |
+| `make ring CORNER=c` | ring bench at one corner, with the crossing rows that name it and, at tt_025C_1v80, the mismatch samples | 10 to 13 min |
+| `make ring-settle CORNER=c` | the same twice, the second time with every settling time and window doubled, and a check that every row agrees within 5 % | about 40 min |
 | `make logic` | the controller's self-checking bench and reset test | 3 to 4 min |
 | `make flow` | the controller through the stock OpenROAD flow, with its slack and violations | 17 to 20 min |
 | `make aggressor` | aggressor bench at the three corners, outside CI | about 45 min |

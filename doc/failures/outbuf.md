@@ -181,7 +181,7 @@ The netlist also runs on the kit's binned library (libs.tech/ngspice/sky130.lib.
 
 ### Clock edges at the clock gate and the divider
 
-The clkgate and divider benches drive clk from a pulse with 60 ps edges through two kit inverters, not from this buffer. Their rows hold at the three corners with the circuit of commit 9ed012b (`signoff sim signoff/armoredring.toml clkgate divider --corner CORNER -j 4`, build/outbuf_runs/gate_div_CORNER). A trimmed deck with both benches' sources and loads beside two copies of the buffer with the whole divider and clock gate as load (build/dev/edge_body.sp, ngspice, schematic) compared the 10 to 90 % edges:
+The clkgate and divider benches drove clk from a pulse with 60 ps edges through two kit inverters, not from this buffer. Their rows hold at the three corners with the circuit of commit 9ed012b (`signoff sim signoff/armoredring.toml clkgate divider --corner CORNER -j 4`, build/outbuf_runs/gate_div_CORNER). A trimmed deck with both benches' sources and loads beside two copies of the buffer with the whole divider and clock gate as load (build/dev/edge_body.sp, ngspice, schematic) compared the 10 to 90 % edges:
 
 | case | buffer rising (ps) | buffer falling (ps) | clock gate bench rising (ps) | divider bench rising (ps) |
 |---|---|---|---|---|
@@ -190,4 +190,4 @@ The clkgate and divider benches drive clk from a pulse with 60 ps edges through 
 | ff_n40C_1v89 | 202 to 204 | 179 to 188 | 44 | 127 |
 | ss, -40 C, 1.71 V, 14.7 uA | 207 to 213 | 164 to 169 | 64 | 195 |
 
-The falling edges of the two bench sources read 45 to 53 ps and 87 to 111 ps at ss_125C_1v71 and at ss and -40 C, and the deck's measure missed them at tt and ff. The buffer's edges are three to four times slower than the clock gate bench's and up to twice the divider bench's, so neither bench's source represents clk from this buffer. Both benches' sources would need the buffer's edge rate, or the buffer itself, before their rows speak for the buffer's clock.
+The falling edges of the two bench sources read 45 to 53 ps and 87 to 111 ps at ss_125C_1v71 and at ss and -40 C, and the deck's measure missed them at tt and ff. The buffer's edges are three to four times slower than the clock gate bench's and up to twice the divider bench's, so neither bench's source represents clk from this buffer. Both benches now take clk as slow as this buffer gives it. The clock gate bench is driven by the buffer itself, and the divider bench by straight ramps as slow as the buffer's slowest edges, because the buffer stops swinging rail to rail above about 1.6 GHz at ss_125C_1v71 and the divider's rows run at 1.8 GHz ("Clock source faster than the output buffer" in the clock gate's and the divider's design notes).

@@ -213,6 +213,16 @@ Every point now starts from its own operating point, where the ring sits balance
 | ff_n40C_1v89 | times as set | 0.09292 | 1.2120 | 402.4 | 2069 | 67.7 | 45.0 | 662 s |
 | ff_n40C_1v89 | twice as long | 0.09292 | 1.2121 | 402.4 | 2069 | 67.7 | 45.0 | 764 s |
 
-These are the ring bench's own runs at each corner's nominal temperature and supply, with RING_TIME_SCALE=2 for the longer one (extracted ring, commit 7a98470, the three-stage output buffer, three ngspice runs at once). The widest difference between the two on any row is 0.22 %, the supply sensitivity at ss_125C_1v71, against the 5 % allowed. At ss_125C_1v71 ten of band 0's supply runs needed the second, longer settling. The worst supply sensitivity is now 0.0929 %/% at ff_n40C_1v89, where the old bench read 0.0938 at ss_125C_1v71 as its worst, so both rows still hold, the 0.12 stretch row included. `make ring-settle CORNER=c` repeats the comparison at a corner (benches/ring_agreement.py, which exits non-zero if any row differs by more than 5 %).
+These are the ring bench's own runs at each corner's nominal temperature and supply, with RING_TIME_SCALE=2 for the longer one (extracted ring, commit 7a98470, the three-stage output buffer, three ngspice runs at once). The widest difference between the two on any row is 0.22 %, the supply sensitivity at ss_125C_1v71, against the 5 % allowed. At ss_125C_1v71 ten of band 0's supply runs needed the second, longer settling.
 
-Read by time, a corner is about 3700 ns of ring time at 50 steps a cycle, and under sign-off the bench now runs one ngspice process at a time, beside the other benches' runs. A crossing runs no supply points, since its rows read only the range, overlap and Kvco, and the mid point of each band takes the table's tolerance, because it only scales the supply sensitivity.
+The comparison was repeated with the bench as it now stands, where the crossings and mismatch samples run as sign-off runs them (`signoff sim signoff/armoredring.toml ring --corner c` with and without RING_TIME_SCALE=2, then benches/ring_agreement.py on the two folders; `--samples 0` at ss and ff). The ss and ff runs are on commit 7f59ac6 with the three-stage buffer, the tt runs on commit 9c24977 with the two-stage buffer.
+
+| corner | supply_sens_max (%/%) | kvco_ratio_max | fmin_mhz | fmax_mhz | overlap_min_pct | tuning_min_pct | widest difference at twice the time |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80, with its five mismatch samples and both crossings | 0.0709 (samples 0.0669 to 0.0818) | 1.2088 | 303.1 | 1508 | 60.6 | 37.6 | 0.255 %, sample 5's supply sensitivity |
+| ss_125C_1v71, with its cold crossing | 0.0773 | 1.2030 | 226.2 | 1088.8 | 50.3 | 29.8 | 0.189 %, supply sensitivity |
+| ff_n40C_1v89, with its hot crossing | 0.0938 | 1.2126 | 402.4 | 2068.6 | 67.7 | 45.0 | 0.037 %, the hot crossing's Kvco ratio |
+
+The worst supply sensitivity is 0.0938 %/% at ff_n40C_1v89, where the old bench read 0.0938 at ss_125C_1v71 as its worst, so both rows still hold, the 0.12 stretch row included. The mismatch samples read up to 0.0818 %/%, against 0.0635 with the old timing. The cold crossing at ss reads a Kvco ratio of 1.401, which stays on the pending list. `make ring-settle CORNER=c` repeats the comparison at a corner (benches/ring_agreement.py exits non-zero if any row differs by more than 5 %).
+
+Read by time, a corner is about 3700 ns of ring time at 50 steps a cycle, and under sign-off the bench now runs one ngspice process at a time, beside the other benches' runs. On one core a corner took 10.4 to 12.6 minutes, a crossing 6.8 to 9.3 and a mismatch sample 4.5 to 5.1 (the runs above). A crossing runs no supply points, since its rows read only the range, overlap and Kvco, and the mid point of each band takes the table's tolerance, because it only scales the supply sensitivity.
