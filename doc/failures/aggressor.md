@@ -65,3 +65,7 @@ A trial deck with the package but without the aggressors stopped at the first ti
 ## The pads swing only 0.4 V
 
 inv_16 is the kit's largest inverter, and 2 pF is about 140 times its input. At 1025 MHz it moves its pad between 0 and 0.40 V (trial deck, 20 to 30 ns after the start), and the pads sit near ground because the NMOS is stronger than the high-threshold PMOS. This is the aggressor that the specification names, so it is kept. A full-swing pad at this frequency would need several inv_16 in parallel, which would disturb the rails more.
+
+## vctrl started at 0.65 V at ff_n40C_1v89 with the two-stage buffer
+
+With the two-stage output buffer, `make aggressor` at commit 9c24977 read 2.58 ps at tt_025C_1v80 and 2.37 ps at ss_125C_1v71, but stopped at ff_n40C_1v89 with 17 ring edges in the floor's 20 ns window. The ring ran at 800 MHz instead of 1000. At that corner the operating point with the whole divider on the buffer's idle clk defeated gmin and source stepping, and ngspice fell back to a transient operating point, which dropped the `.ic` that holds vctrl on the filter's capacitors, so vctrl started at 0.65 V instead of 0.956 V. Removing the ring's starting levels or changing the convergence options (gmin, itl1, itl6, srcsteps, reltol, rshunt) did not make the operating point converge. Each run now holds vctrl with a source through a switch that opens 1 ps into the run. In the same deck at ff_n40C_1v89 the fallback still runs, but vctrl starts at 0.956 V and the ring's outputs at their balanced level.
