@@ -187,16 +187,14 @@ def deck(corner, title, band, vctrl, running, start, centre=None):
     # capacitor would start some 0.4 V from its running charge. The self-bias takes tens
     # of nanoseconds to remove that, and clk's edges moved by some 50 ps over the floor's window.
     return [*balanced_kick(lines, centre), f".include {cell_library()}", f".include {DECAP}", "Xdecap vdd vss decap",
-            *aggressor_lines(corner.vdd, running), *vctrl_hold(vctrl, corner.vdd)]
+            *aggressor_lines(corner.vdd, running), *vctrl_hold(vctrl, corner.vdd),
+            *blocks.clk_hold(corner.vdd, "vss")]
 
 
 def vctrl_hold(vctrl, vdd):
-    """vctrl held by a source through a switch that opens 1 ps into the run.
-
-    At ff_n40C_1v89 the two-stage buffer's idle clk with the whole divider defeats gmin and
-    source stepping, and ngspice's transient operating point that follows drops the .ic on
-    vctrl, which then started at 0.65 V. A source holds it through either way.
-    """
+    """vctrl held by a source through a switch that opens 1 ps into the run, so that it
+    starts where the lock point put it even if the operating point falls back to a
+    transient one, which drops the .ic (blocks.clk_hold)."""
     return [f"Vhold_control hold_control 0 pwl(0 {vdd:g} 1p 0)",
             f"Vhold_source vctrl_hold 0 {vctrl:.6g}",
             "Shold vctrl vctrl_hold hold_control 0 vctrl_switch",

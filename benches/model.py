@@ -420,6 +420,7 @@ def top_deck(env, title, name, choice, divide, stop, *, preset_release=None,
         "Xpin2p pinout pinb tile_vdd tile_vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 "
         "ad=4.64 as=4.64 pd=32.58 ps=32.58",
         "Cpinout pinout vss 200f",
+        *blocks.clk_hold(vdd, "vss"),
         f".ic {' '.join(initial)}",
         *control_block(stop, TOP_VECTORS, name),
     ]
