@@ -153,6 +153,22 @@ The rows come from the specification's locked limits and from the project's own 
 
 The whole transistor loop also ran once at ss_125C_1v71 with the extracted ring (`make loop-slow`, `signoff sim` after commit ef4a8c1, 65 minutes for the loop itself). It started as a retune does, in band 0 from the high preset level (1.258 V, 5 % fast by the table), and locked. Over the last microsecond of its 3.24 us run the phase moved 3.02 ps peak to peak, the output was 3.96 ppm below 1000 MHz, and the supply power was 12.05 mW. The model of that time, which took the pump's DC current, was 44.0 % off this run. The model now takes the current that the detector's pulses deliver (doc/failures/loop.md), and this run was not repeated since.
 
+### Power by block
+
+The whole loop locked at 1000 MHz at tt_025C_1v80 draws 11.14 mW (loop bench, clean-clone CI run of commit 8c4ca0c, against 12.75 mW with the three-stage output buffer). The block benches of the same run give its parts at the same corner, each at its own operating point:
+
+| block | power (mW) | bench and operating point |
+|---|---|---|
+| converter and ring | 8.47 | ring bench, band 2 at 0.925 V, 992.5 MHz |
+| output buffer | 1.07 | outbuf bench, 1 GHz, with its 20 uA bias copy |
+| divider | 0.67 | divider bench, N = 20 at 1 GHz |
+| clock gate, open | 0.43 | clock gate bench, 1.2 GHz |
+| bias | 0.35 | bias bench |
+| window comparator | 0.01 | vwindow bench, 7.2 uA |
+| detector, pump, filter and the rest | 0.14 | the whole loop less the rows above |
+
+All figures are from the schematics with the ring extracted. The converter and ring draw three quarters of the IP's power.
+
 ## Benches
 
 Each bench is a plain ngspice deck or a Python command bench under benches/, with its rows in a signoff fragment beside it. Run times are wall times on one thread of the 8-core CI machine with the other benches running beside it.

@@ -139,17 +139,31 @@ cal_fail is raised at once, and the loop is left exactly as it was, when N is ou
 
 The tile's clock stops during every calibration and retune. During a preset or a band search the oscillator can run far from N times the reference (band 0 reaches 2 GHz at the top of the window at ff_n40C_1v89), so the tile takes its clock through a glitch-free gate after the divider tap. The controller closes gate_en one reference cycle before any band or preset change and opens it one cycle after lock is declared. The cell synchronises gate_en to clk with two flops, holds it in a latch that is transparent only while clk is low, and ANDs the latch with clk, so the gate opens and closes only while clk is low and never cuts or adds a pulse. The first pulse at clk_out follows the enable by two to three clk periods.
 
-The clock gate bench (benches/clkgate.sp) drives the gate on the schematic with a 1.2 GHz clock and steps gate_en through 16 phases of one clock period in both directions, with the tile's clock pin (a kit clkbuf_16 behind 50 fF of wire) as load. The table gives the shortest pulses at clk_out against the ungated clock's, the delay from clk to clk_out and the supply power at 1.2 GHz, from `signoff sim` of that bench after commit c6618d1. In every window at every corner the pulse count at clk_out matched the enable as the synchroniser sampled it, with no pulse missing or added.
+The clock gate bench (benches/clkgate.sp) drives the gate on the schematic with a 1.2 GHz clock from the output buffer itself, driven as the ring drives it at the lowest common mode and the smallest swing, where its edges are slowest. It steps gate_en through 16 phases of one clock period in both directions, with the tile's clock pin (a kit clkbuf_16 behind 50 fF of wire) as load. The table gives the shortest pulses at clk_out against the ungated clock's, the delay from clk to clk_out and the gate's supply power at 1.2 GHz, from the clean-clone CI run of commit 8c4ca0c. In every window at every corner the pulse count at clk_out matched the enable as the synchroniser sampled it, with no pulse missing or added. The crossings were run only with the earlier source of two kit inverters (after commit c6618d1), whose edges were three to four times faster than the buffer's, and are not repeated here.
 
 | corner | shortest high, ratio | shortest low, ratio | delay rise / fall | power open / closed |
 |---|---|---|---|---|
-| tt_025C_1v80 | 1.013 | 0.991 | 123 / 127 ps | 434 / 168 uW |
-| ss_125C_1v71 | 0.999 | 1.006 | 159 / 157 ps | 397 / 157 uW |
-| ff_n40C_1v89 | 1.011 | 0.992 | 95 / 98 ps | 473 / 183 uW |
-| ss_125C_1v71 at -40 C | 1.023 | 0.979 | 154 / 162 ps | 385 / 145 uW |
-| ff_n40C_1v89 at 125 C and 1.71 V | 1.007 | 0.997 | 123 / 124 ps | 403 / 163 uW |
+| tt_025C_1v80 | 1.046 | 0.962 | 145 / 161 ps | 427 / 167 uW |
+| ss_125C_1v71 | 1.017 | 0.987 | 189 / 194 ps | 392 / 156 uW |
+| ff_n40C_1v89 | 1.048 | 0.957 | 112 / 130 ps | 468 / 181 uW |
 
-The gate needs a rail-to-rail clock, which the output buffer gives. At 1 GHz and the typical corner it draws 0.36 mW while open and 0.14 mW while closed.
+The gate needs a rail-to-rail clock, which the output buffer gives.
+
+## Power
+
+At 1000 MHz and tt_025C_1v80 the locked loop draws 11.14 mW from vdd (loop bench, whole loop on transistors, clean-clone CI run of commit 8c4ca0c). The block benches of the same run give the parts:
+
+| block | power (mW) | bench and operating point |
+|---|---|---|
+| converter and ring | 8.47 | ring bench, band 2 at 0.925 V, 992.5 MHz |
+| output buffer | 1.07 | outbuf bench, 1 GHz, with its 20 uA bias copy |
+| divider | 0.67 | divider bench, N = 20 at 1 GHz |
+| clock gate, open | 0.43 | clock gate bench, 1.2 GHz |
+| bias | 0.35 | bias bench |
+| window comparator | 0.01 | vwindow bench |
+| detector, pump, filter and the rest | 0.14 | the whole loop less the rows above |
+
+The figures are from the schematics with the ring extracted. The output buffer has two current-mode stages of 100 and 240 uA and a low-threshold 4/16 driver, and it took 2.67 mW with the three stages it had before.
 
 ## Results
 
