@@ -8,10 +8,11 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdrv vdrv 0 {vdd}
 
-* clock source: straight ramps as slow as the output buffer's slowest edges (10 to 90 %
-* in 271 ps rising and 242 ps falling at ss_125C_1v71, outbuf bench), cut to fit the
-* half period at 1.8 GHz. The buffer itself is not the source, because it stops swinging
-* rail to rail above about 1.6 GHz at ss_125C_1v71, where the ring tops out at 1.09 GHz.
+* clock source: straight ramps as slow as the slowest edges of the two-stage output buffer
+* that was tried (10 to 90 % in 271 ps rising and 242 ps falling at ss_125C_1v71), slower
+* than the three-stage buffer's, cut to fit the half period at 1.8 GHz. No buffer is the
+* source, because the two-stage one stopped swinging rail to rail above about 1.6 GHz at
+* ss_125C_1v71, where the ring tops out at 1.09 GHz.
 .param trise={min(340p, 0.5/fclk-20p)} tfall={min(300p, 0.5/fclk-20p)}
 Vsrc src 0 pulse(0 {vdd} 0.3n {trise} {tfall} {0.5/fclk-(trise+tfall)/2} {1/fclk})
 Rsrc src clk 100

@@ -290,18 +290,17 @@ below among others that are not mended yet.
      - Fix or reason for none
      - Covered by
    * - R4.3
-     - The output buffer drew 2.67 mW at 1 GHz and tt_025C_1v80, 21 % of the IP, 2.16 mW
-       of it in three current-mode stages, while its rows held with wide margin
+     - The output buffer draws 2.67 mW at 1 GHz and tt_025C_1v80, 21 % of the IP, 2.16 mW
+       of it in three current-mode stages, while its rows hold with wide margin
        (0.085 ps/mV against 0.2, 49 % duty).
      - power the converter needs
-     - Two current-mode stages of 100 and 240 uA, a low-threshold 4/16 driver, a replica
-       6 % short of the driver's ratio and a wider replica enable, 1.07 mW at
-       tt_025C_1v80. The buffer's own power row now allows 1.2 mW.
-     - Outbuf bench at every corner and crossing (commit 9ed012b); clock gate bench driven
-       by the buffer and divider bench driven at the buffer's slowest edges, at every
-       corner (commits a76b551 and 2c10e74); ripple bench at every corner and the whole
-       loop at tt_025C_1v80 in the clean-clone CI run; aggressor bench at the three
-       corners (``make aggressor``).
+     - Not mended yet. A buffer of two current-mode stages (100 and 240 uA) with a
+       low-threshold 4/16 driver drew 1.07 mW and held its own rows, but broke the ripple
+       bench's model agreement and the model bench's ten transistor cycles, so it is not in
+       the design and the item stands in ``signoff/pending``.
+     - Outbuf bench at every corner and crossing (commit 9ed012b); the clean-clone CI run of
+       commit 8c4ca0c, which found the faults; aggressor bench at the three corners
+       (commit 9a22ace).
    * - R4.6
      - The ring bench read each point after a count of cycles, so band 0's supply runs
        ended at 8.55 ns while the converter's tail lines were still settling, and band 0
@@ -317,7 +316,7 @@ below among others that are not mended yet.
      - The buffer's header XMh was one 123 um finger, wider than the kit's binned models
        cover.
      - portability
-     - The header is four fingers of 16.5 um, and no device of the buffer is wider than
-       the bins.
-     - An operating point of the buffer on the kit's binned library at three corners
-       (commit 9ed012b), and the outbuf bench.
+     - The header is six fingers of 20.5 um, so no device of the buffer is wider than the
+       bins.
+     - An operating point of the buffer on the kit's binned library at tt, ss and ff with no
+       missing model (commit f2cd84e), and the outbuf bench.

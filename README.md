@@ -155,19 +155,18 @@ The whole transistor loop also ran once at ss_125C_1v71 with the extracted ring 
 
 ### Power by block
 
-The whole loop locked at 1000 MHz at tt_025C_1v80 draws 11.14 mW (loop bench, clean-clone CI run of commit 8c4ca0c, against 12.75 mW with the three-stage output buffer). The block benches of the same run give its parts at the same corner, each at its own operating point:
+The whole loop locked at 1000 MHz at tt_025C_1v80 draws 12.75 mW (loop bench, clean-clone CI run of commit 74bbab1). The block benches at the same corner split it as below (schematics, ring extracted).
 
-| block | power (mW) | bench and operating point |
+| block | power (mW) | bench, operating point and run |
 |---|---|---|
-| converter and ring | 8.47 | ring bench, band 2 at 0.925 V, 992.5 MHz |
-| output buffer | 1.07 | outbuf bench, 1 GHz, with its 20 uA bias copy |
-| divider | 0.67 | divider bench, N = 20 at 1 GHz |
-| clock gate, open | 0.43 | clock gate bench, 1.2 GHz |
-| bias | 0.35 | bias bench |
-| window comparator | 0.01 | vwindow bench, 7.2 uA |
-| detector, pump, filter and the rest | 0.14 | the whole loop less the rows above |
+| converter and ring | 8.47 | ring bench, band 2 at 0.925 V, 992.5 MHz, clean-clone CI run of commit 8c4ca0c |
+| output buffer | 2.67 | outbuf bench, 1 GHz, with its 20 uA bias copy, clean-clone CI run of commit 74bbab1 |
+| divider | 0.67 | divider bench, N = 20 at 1 GHz, clean-clone CI run of commit 8c4ca0c |
+| clock gate, open | 0.43 | clock gate bench, 1.2 GHz, commit f2cd84e |
+| bias | 0.35 | bias bench, clean-clone CI run of commit 8c4ca0c |
+| window comparator | 0.01 | vwindow bench, clean-clone CI run of commit 8c4ca0c |
+| detector, pump, filter and the rest | 0.15 | the whole loop less the rows above |
 
-All figures are from the schematics with the ring extracted. The converter and ring draw three quarters of the IP's power.
 
 ## Benches
 

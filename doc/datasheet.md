@@ -24,7 +24,7 @@ The oscillator follows vctrl about 6 ns late, because its tail lines settle thro
 | ring | three differential stages with res_high_po loads and a cross-coupled pair, 4-bit binary MIM bank | tuned by steering tail current from the cross-coupled pair into the main pair; drawn and extracted |
 | v2i | vctrl to the two tail-gate voltages vtm and vtx | degenerated lvt pair, fixed sum of the two currents, steering centre from a standard-threshold diode under a res_xhigh_po, which falls with temperature so that the compression at the top of the window follows the ring, static bias lines low-passed near 25 kHz, lvt cascode that keeps supply ripple off the cross-current mirror |
 | bias | constant-gm core with start-up, iref as 9/20 of vdd over a res_high_po matched to the filter's, buffered preset vref | psel 0 and 3 mid-window, 1 low end, 2 high end |
-| outbuf | two current-mode stages with res_high_po loads, AC coupling into one lvt CMOS driver | drives the divider and the clock gate; a standard-threshold header cuts the driver's leakage with the bias off |
+| outbuf | three current-mode stages with res_high_po loads, AC coupling into one lvt CMOS driver | drives the divider and the clock gate; a standard-threshold header cuts the driver's leakage with the bias off |
 | divider | TSPC down-counter that loads N - 1, with registered terminal count and borrows | fb retimed by clk, divides exactly by N at 1.8 GHz at every corner |
 | pfd | tristate detector from static flops with a delayed reset | en low holds both flops in reset |
 | cp | current-steering pump, cascoded sources, dump node held by a follower, 5-bit geometric trim | about 3.9 % steps over 3.04 to 1 |
@@ -139,31 +139,31 @@ cal_fail is raised at once, and the loop is left exactly as it was, when N is ou
 
 The tile's clock stops during every calibration and retune. During a preset or a band search the oscillator can run far from N times the reference (band 0 reaches 2 GHz at the top of the window at ff_n40C_1v89), so the tile takes its clock through a glitch-free gate after the divider tap. The controller closes gate_en one reference cycle before any band or preset change and opens it one cycle after lock is declared. The cell synchronises gate_en to clk with two flops, holds it in a latch that is transparent only while clk is low, and ANDs the latch with clk, so the gate opens and closes only while clk is low and never cuts or adds a pulse. The first pulse at clk_out follows the enable by two to three clk periods.
 
-The clock gate bench (benches/clkgate.sp) drives the gate on the schematic with a 1.2 GHz clock from the output buffer itself, driven as the ring drives it at the lowest common mode and the smallest swing, where its edges are slowest. It steps gate_en through 16 phases of one clock period in both directions, with the tile's clock pin (a kit clkbuf_16 behind 50 fF of wire) as load. The table gives the shortest pulses at clk_out against the ungated clock's, the delay from clk to clk_out and the gate's supply power at 1.2 GHz, from the clean-clone CI run of commit 8c4ca0c. In every window at every corner the pulse count at clk_out matched the enable as the synchroniser sampled it, with no pulse missing or added. The crossings were run only with the earlier source of two kit inverters (after commit c6618d1), whose edges were three to four times faster than the buffer's, and are not repeated here.
+The clock gate bench (benches/clkgate.sp) drives the gate on the schematic with a 1.2 GHz clock from the output buffer itself, driven as the ring drives it at the lowest common mode and the smallest swing. It steps gate_en through 16 phases of one clock period in both directions, with the tile's clock pin (a kit clkbuf_16 behind 50 fF of wire) as load. The table gives the shortest pulses at clk_out against the ungated clock's, the delay from clk to clk_out and the gate's supply power at 1.2 GHz, from `signoff sim signoff/armoredring.toml clkgate --corner c` at commit f2cd84e. In every window at every corner the pulse count at clk_out matched the enable as the synchroniser sampled it, with no pulse missing or added. The crossings were run only with the bench's earlier source of two kit inverters (after commit c6618d1) and are not repeated here.
 
 | corner | shortest high, ratio | shortest low, ratio | delay rise / fall | power open / closed |
 |---|---|---|---|---|
-| tt_025C_1v80 | 1.046 | 0.962 | 145 / 161 ps | 427 / 167 uW |
-| ss_125C_1v71 | 1.017 | 0.987 | 189 / 194 ps | 392 / 156 uW |
-| ff_n40C_1v89 | 1.048 | 0.957 | 112 / 130 ps | 468 / 181 uW |
+| tt_025C_1v80 | 1.032 | 0.973 | 133 / 144 ps | 429 / 167 uW |
+| ss_125C_1v71 | 1.013 | 0.986 | 172 / 177 ps | 392 / 156 uW |
+| ff_n40C_1v89 | 1.029 | 0.975 | 104 / 114 ps | 469 / 181 uW |
 
 The gate needs a rail-to-rail clock, which the output buffer gives.
 
 ## Power
 
-At 1000 MHz and tt_025C_1v80 the locked loop draws 11.14 mW from vdd (loop bench, whole loop on transistors, clean-clone CI run of commit 8c4ca0c). The block benches of the same run give the parts:
+At 1000 MHz and tt_025C_1v80 the locked loop draws 12.75 mW from vdd (loop bench, whole loop on transistors, clean-clone CI run of commit 74bbab1). The block benches give the parts at the same corner, each at its own operating point and from the run named beside it:
 
-| block | power (mW) | bench and operating point |
+| block | power (mW) | bench, operating point and run |
 |---|---|---|
-| converter and ring | 8.47 | ring bench, band 2 at 0.925 V, 992.5 MHz |
-| output buffer | 1.07 | outbuf bench, 1 GHz, with its 20 uA bias copy |
-| divider | 0.67 | divider bench, N = 20 at 1 GHz |
-| clock gate, open | 0.43 | clock gate bench, 1.2 GHz |
-| bias | 0.35 | bias bench |
-| window comparator | 0.01 | vwindow bench |
-| detector, pump, filter and the rest | 0.14 | the whole loop less the rows above |
+| converter and ring | 8.47 | ring bench, band 2 at 0.925 V, 992.5 MHz, clean-clone CI run of commit 8c4ca0c |
+| output buffer | 2.67 | outbuf bench, 1 GHz, with its 20 uA bias copy, clean-clone CI run of commit 74bbab1 |
+| divider | 0.67 | divider bench, N = 20 at 1 GHz, clean-clone CI run of commit 8c4ca0c |
+| clock gate, open | 0.43 | clock gate bench, 1.2 GHz, commit f2cd84e |
+| bias | 0.35 | bias bench, clean-clone CI run of commit 8c4ca0c |
+| window comparator | 0.01 | vwindow bench, clean-clone CI run of commit 8c4ca0c |
+| detector, pump, filter and the rest | 0.15 | the whole loop less the rows above |
 
-The figures are from the schematics with the ring extracted. The output buffer has two current-mode stages of 100 and 240 uA and a low-threshold 4/16 driver, and it took 2.67 mW with the three stages it had before.
+The figures are from the schematics with the ring extracted. The converter and ring take two thirds of the power and the output buffer a fifth. A two-stage buffer of 1.07 mW held its own rows but not the ripple bench's model agreement or the model bench's ten transistor cycles, so it is not in the design (Output buffer: failures met during design).
 
 ## Results
 

@@ -14,10 +14,13 @@ The bench now counts, for each window, the clk edges between the edges of the en
 
 ## Clock source faster than the output buffer
 
-The bench drove clk through two kit inverters with 44 to 67 ps edges, three to four times faster than the two-stage output buffer's 184 to 271 ps. It now takes clk from the buffer itself, driven as the ring drives it (sines through the ring's 1 kOhm loads at the lowest common mode and the smallest swing, where its edges are slowest) with its 20 uA bias copy, on the source's own supply. Every row holds at the three corners (`signoff sim signoff/armoredring.toml clkgate --corner C`, commit a76b551, schematic):
+The bench drove clk through two kit inverters with 44 to 67 ps edges, three to four times faster than the 184 to 271 ps of a two-stage output buffer that was tried. It now takes clk from the output buffer itself, driven as the ring drives it (sines through the ring's 1 kOhm loads at the lowest common mode and the smallest swing, where its edges are slowest) with its 20 uA bias copy, on the source's own supply. Every row holds at the three corners with the two-stage buffer (commit a76b551, in the clean-clone CI run of commit 8c4ca0c) and with the three-stage buffer of the design (`signoff sim signoff/armoredring.toml clkgate --corner c`, commit f2cd84e, schematic):
 
-| corner | shortest high pulse ratio | shortest low pulse ratio | pulse errors | window errors |
-|---|---|---|---|---|
-| tt_025C_1v80 | 1.046 | 0.962 | 0 | 0 |
-| ss_125C_1v71 | 1.017 | 0.987 | 0 | 0 |
-| ff_n40C_1v89 | 1.048 | 0.957 | 0 | 0 |
+| corner | buffer | shortest high pulse ratio | shortest low pulse ratio | pulse errors | window errors |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | three stages | 1.032 | 0.973 | 0 | 0 |
+| ss_125C_1v71 | three stages | 1.013 | 0.986 | 0 | 0 |
+| ff_n40C_1v89 | three stages | 1.029 | 0.975 | 0 | 0 |
+| tt_025C_1v80 | two stages | 1.046 | 0.962 | 0 | 0 |
+| ss_125C_1v71 | two stages | 1.017 | 0.987 | 0 | 0 |
+| ff_n40C_1v89 | two stages | 1.048 | 0.957 | 0 | 0 |

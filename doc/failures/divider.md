@@ -44,7 +44,7 @@ The development bisection, rerun at ss_125C_1v71 on the same schematic (N = 10 a
 
 ## Clock source faster than the output buffer
 
-The bench drove clk through two kit inverters, whose edges (10 to 90 %) were 127 to 195 ps, while the two-stage output buffer gives 184 to 271 ps. The divider's input stage had therefore never seen clk as slow as the buffer makes it. The bench now drives clk from straight ramps of 340 ps rising and 300 ps falling (272 and 240 ps from 10 to 90 %), as slow as the buffer's slowest edges at ss_125C_1v71, shortened at 1.8 GHz to fit the half period. We did not use the buffer itself, because it stops swinging rail to rail above about 1.6 GHz at ss_125C_1v71, where the ring tops out at 1.09 GHz, and the 1.8 GHz rate is there for the divider's margin. With these edges every row holds at the three corners (`signoff sim signoff/armoredring.toml divider --corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89`, commit 2c10e74, schematic):
+The bench drove clk through two kit inverters, whose edges (10 to 90 %) were 127 to 195 ps, while the two-stage output buffer that was tried gave 184 to 271 ps. The divider's input stage had therefore never seen clk that slow. The bench now drives clk from straight ramps of 340 ps rising and 300 ps falling (272 and 240 ps from 10 to 90 %), as slow as that buffer's slowest edges at ss_125C_1v71 and slower than the three-stage buffer's, shortened at 1.8 GHz to fit the half period. We did not use a buffer itself, because the two-stage one stops swinging rail to rail above about 1.6 GHz at ss_125C_1v71, where the ring tops out at 1.09 GHz, and the 1.8 GHz rate is there for the divider's margin. With these edges every row holds at the three corners (`signoff sim signoff/armoredring.toml divider --corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89`, commit 2c10e74, schematic):
 
 | corner | count error at 1.2 and 1.8 GHz | shortest fb pulse at 1.2 / 1.8 GHz (periods) | power (mW) |
 |---|---|---|---|

@@ -191,3 +191,13 @@ The clkgate and divider benches drove clk from a pulse with 60 ps edges through 
 | ss, -40 C, 1.71 V, 14.7 uA | 207 to 213 | 164 to 169 | 64 | 195 |
 
 The falling edges of the two bench sources read 45 to 53 ps and 87 to 111 ps at ss_125C_1v71 and at ss and -40 C, and the deck's measure missed them at tt and ff. The buffer's edges are three to four times slower than the clock gate bench's and up to twice the divider bench's, so neither bench's source represents clk from this buffer. Both benches now take clk as slow as this buffer gives it. The clock gate bench is driven by the buffer itself, and the divider bench by straight ramps as slow as the buffer's slowest edges, because the buffer stops swinging rail to rail above about 1.6 GHz at ss_125C_1v71 and the divider's rows run at 1.8 GHz ("Clock source faster than the output buffer" in the clock gate's and the divider's design notes).
+
+### The two-stage buffer in the whole flow (not in the design)
+
+The two-stage buffer above (commit 9ed012b) went through the clean-clone CI run of commit 8c4ca0c. Its own rows held there, and the whole loop at tt_025C_1v80 drew 11.14 mW against 12.75 mW with three stages. Three things broke elsewhere:
+
+- The ripple bench's agreement between the model's cycle-to-cycle jitter under supply ripple and the transistors (fm_model_agreement) read 24.4 to 41.1 % at the three corners, 41.1 % at ss_125C_1v71, against 20 % (18.4 % with three stages).
+- At ff_n40C_1v89 the operating point of every deck with the buffer's idle clk on the whole divider failed gmin and source stepping, and ngspice's transient fallback dropped the `.ic` on vctrl. The model bench's ten-cycle run hung there for its whole 90 minutes, and the aggressor bench started at 800 MHz. Holding clk low through a switch that opens 1 ps into the run (blocks.clk_hold, commit 9a22ace) makes the operating point converge. The model bench at ff_n40C_1v89 then ran whole, with exactly N clock edges in every period of the ten cycles and a correction 1.33 times the model's (`signoff sim signoff/armoredring.toml model --corner ff_n40C_1v89 --samples 0`, commit 9a22ace, 45 minutes), and the aggressor bench read 2.66, 2.38 and 4.12 ps at the three corners (`signoff sim benches/aggressor_sweep.toml aggressor --corner c`, commit 9a22ace).
+- At ss_125C_1v71 the model bench's free run before the ten cycles saw one fb edge after reset where it needs two. The top starts the ring from 0.3 V of differential preset, so the coupling capacitor starts far from its running charge, and with the smaller swing the driver probably does not toggle until the self-bias has recovered. This was not confirmed by a run.
+
+The buffer is therefore back to three stages on main, with the header split into six fingers of 20.5 um (an operating point on the kit's binned library at tt, ss and ff ran with no missing model, build/outbuf_binned, commit f2cd84e). The two-stage buffer stays on the branch outbuf, and its power row (1.2 mW) stays on the pending list until the three faults above are mended and a whole CI run holds.

@@ -29,6 +29,8 @@ CI on commit 7a98470, the first with the ring bench reading every point after th
 
 The ring bench now runs one ngspice process a run (RING_WORKERS splits a lone run while designing). A crossing runs no supply points, since its rows read none, and the mid point of each band takes the table's tolerance. A run on one core took 10.4 minutes at ss_125C_1v71 and 9.3 at its cold crossing, with two runs side by side (commit 7f59ac6, `signoff sim ... ring --corner ss_125C_1v71 --samples 0 -j 2`), and the model bench took 22 minutes at tt_025C_1v80 beside four ring runs (commit 7f59ac6).
 
+The clean-clone CI run of commit 8c4ca0c, with these changes and a two-stage output buffer, took 7830 s, of which 6920 s for the rows and 15 minutes for the faults. It is no measure of the bench work, because the model bench at ff_n40C_1v89 hung for its whole 90 minutes in ngspice's transient operating point (doc/failures/outbuf.md). Every other row had its figure 84 minutes after CI started, and the whole transistor loop's locked run took 2550 s of that. The buffer is back to three stages and the operating point is mended (commit 9a22ace), but no whole CI run has been made since.
+
 ## Why 30 minutes is out of reach
 
 Three attempts were made, each on the bench that held the run time at the time: the divider's input stage in place of the whole divider in the ring-timing decks, the loop bench's own short measurement, and the model bench's early stop on a loop outside its window. Their effect on each bench is in the table above. They landed together, so the whole-CI figures belong to all three: 81 minutes in the clean-clone run of commit d791f49, 58 minutes in that of commit 7a8cfdc and 60 minutes in that of commit 74bbab1, against more than two hours before.
