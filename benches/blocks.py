@@ -518,9 +518,10 @@ def clk_hold(vdd, ground="0"):
     """clk pulled to ground through 100 Ohm by a switch that opens 1 ps into the run.
 
     With the ring balanced at the operating point the buffer leaves clk at its driver's
-    switching point, and at ff_n40C_1v89 that point with the divider or the clock gate on
-    clk defeats gmin and source stepping. ngspice then falls back to a transient operating
-    point, which drops every .ic and, on the whole top, did not finish in 90 minutes.
+    switching point. With a two-stage buffer that was tried, that point at ff_n40C_1v89 with
+    the divider or the clock gate on clk defeated gmin and source stepping, and ngspice fell
+    back to a transient operating point, which drops every .ic and, on the whole top, did
+    not finish in 90 minutes.
     """
     return [f"Vclk_hold_control clk_hold_control 0 pwl(0 {vdd:g} 1p 0)",
             f"Sclk_hold clk {ground} clk_hold_control 0 clk_hold_switch",
