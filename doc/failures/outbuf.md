@@ -200,4 +200,4 @@ The two-stage buffer above (commit 9ed012b) went through the clean-clone CI run 
 - At ff_n40C_1v89 the operating point of every deck with the buffer's idle clk on the whole divider failed gmin and source stepping, and ngspice's transient fallback dropped the `.ic` on vctrl. The model bench's ten-cycle run hung there for its whole 90 minutes, and the aggressor bench started at 800 MHz. Holding clk low through a switch that opens 1 ps into the run (blocks.clk_hold, commit 9a22ace) makes the operating point converge. The model bench at ff_n40C_1v89 then ran whole, with exactly N clock edges in every period of the ten cycles and a correction 1.33 times the model's (`signoff sim signoff/armoredring.toml model --corner ff_n40C_1v89 --samples 0`, commit 9a22ace, 45 minutes), and the aggressor bench read 2.66, 2.38 and 4.12 ps at the three corners (`signoff sim benches/aggressor_sweep.toml aggressor --corner c`, commit 9a22ace).
 - At ss_125C_1v71 the model bench's free run before the ten cycles saw one fb edge after reset where it needs two. The top starts the ring from 0.3 V of differential preset, so the coupling capacitor starts far from its running charge, and with the smaller swing the driver probably does not toggle until the self-bias has recovered. This was not confirmed by a run.
 
-The buffer is therefore back to three stages on main, with the header split into six fingers of 20.5 um (an operating point on the kit's binned library at tt, ss and ff ran with no missing model, build/outbuf_binned, commit f2cd84e). The two-stage buffer stays on the branch outbuf, and its power row (1.2 mW) stays on the pending list until the three faults above are mended and a whole CI run holds.
+With the three-stage buffer and clk held for the first picosecond, the model bench at ss_125C_1v71 ran whole, with exactly N clock edges in every period of the ten cycles, a correction 1.04 times the model's and every built row met (`signoff sim signoff/armoredring.toml model --corner ss_125C_1v71 --samples 0`, commit 0aa75e9). The buffer is therefore back to three stages on main, with the header split into six fingers of 20.5 um (an operating point on the kit's binned library at tt, ss and ff ran with no missing model, build/outbuf_binned, commit f2cd84e). The two-stage buffer stays on the branch outbuf, and its power row (1.2 mW) stays on the pending list until the three faults above are mended and a whole CI run holds.
