@@ -192,13 +192,11 @@ def deck(corner, title, band, vctrl, running, start, centre=None):
 
 
 def vctrl_hold(vctrl, vdd):
-    """vctrl held by a source through a switch that opens 1 ps into the run, so that it
-    starts where the lock point put it even if the operating point falls back to a
-    transient one, which drops the .ic (blocks.clk_hold)."""
-    return [f"Vhold_control hold_control 0 pwl(0 {vdd:g} 1p 0)",
-            f"Vhold_source vctrl_hold 0 {vctrl:.6g}",
-            "Shold vctrl vctrl_hold hold_control 0 vctrl_switch",
-            f".model vctrl_switch sw vt={vdd / 2:g} vh=0 ron=1 roff=1e15"]
+    """vctrl held by a source for the first picosecond, so that it starts where the lock
+    point put it even if the operating point falls back to a transient one, which drops
+    the .ic (blocks.clk_hold)."""
+    return [f"Vvctrl_source vctrl_source 0 {vctrl:.6g}",
+            *blocks.held_at_start("vctrl_hold", "vctrl", "vctrl_source", 1, vdd)]
 
 
 def analysis(options, commands):

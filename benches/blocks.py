@@ -514,8 +514,16 @@ class Corner:
         return result
 
 
+def held_at_start(name, node, other, ohm, vdd):
+    """node tied to other through ohm by a switch that opens 1 ps into the run, so that the
+    operating point sees it held."""
+    return [f"V{name}_control {name}_control 0 pwl(0 {vdd:g} 1p 0)",
+            f"S{name} {node} {other} {name}_control 0 {name}_switch",
+            f".model {name}_switch sw vt={vdd / 2:g} vh=0 ron={ohm:g} roff=1e15"]
+
+
 def clk_hold(vdd, ground="0"):
-    """clk pulled to ground through 100 Ohm by a switch that opens 1 ps into the run.
+    """clk pulled to ground through 100 Ohm for the first picosecond.
 
     With the ring balanced at the operating point the buffer leaves clk at its driver's
     switching point. With a two-stage buffer that was tried, that point at ff_n40C_1v89 with
@@ -523,9 +531,7 @@ def clk_hold(vdd, ground="0"):
     back to a transient operating point, which drops every .ic and, on the whole top, did
     not finish in 90 minutes.
     """
-    return [f"Vclk_hold_control clk_hold_control 0 pwl(0 {vdd:g} 1p 0)",
-            f"Sclk_hold clk {ground} clk_hold_control 0 clk_hold_switch",
-            f".model clk_hold_switch sw vt={vdd / 2:g} vh=0 ron=100 roff=1e15"]
+    return held_at_start("clk_hold", "clk", ground, 100, vdd)
 
 
 def code_lines(prefix, value, width, vdd):
