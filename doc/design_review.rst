@@ -296,11 +296,16 @@ below among others that are not mended yet.
      - power the converter needs
      - Not mended yet. A buffer of two current-mode stages (100 and 240 uA) with a
        low-threshold 4/16 driver drew 1.07 mW and held its own rows, but broke the ripple
-       bench's model agreement and the model bench's ten transistor cycles, so it is not in
-       the design and the item stands in ``signoff/pending``.
+       bench's model agreement and the model bench's ten transistor cycles. Starting the
+       ring with its outputs level mended the ten cycles. A filter on the buffer's bias
+       mirror cut its time interval error under ripple by 23 to 52 %, but the model
+       agreement still missed at 300 MHz (28.6 to 65.0 % against 20), where the buffer's
+       delay swing nearly cancels the ring's. The buffer therefore stays at three stages,
+       and the item stands in ``signoff/pending`` after four attempts.
      - Outbuf bench at every corner and crossing (commit 9ed012b); the clean-clone CI run of
        commit 8c4ca0c, which found the faults; aggressor bench at the three corners
-       (commit 9a22ace).
+       (commit 9a22ace); ripple bench at the three corners and model bench at
+       ss_125C_1v71 on the branch lean (commit 69923bf).
    * - R4.6
      - The ring bench read each point after a count of cycles, so band 0's supply runs
        ended at 8.55 ns while the converter's tail lines were still settling, and band 0

@@ -201,3 +201,39 @@ The two-stage buffer above (commit 9ed012b) went through the clean-clone CI run 
 - At ss_125C_1v71 the model bench's free run before the ten cycles saw one fb edge after reset where it needs two. The top starts the ring from 0.3 V of differential preset, so the coupling capacitor starts far from its running charge, and with the smaller swing the driver probably does not toggle until the self-bias has recovered. This was not confirmed by a run.
 
 With the three-stage buffer and clk held for the first picosecond, the model bench at ss_125C_1v71 ran whole, with exactly N clock edges in every period of the ten cycles, a correction 1.04 times the model's and every built row met (`signoff sim signoff/armoredring.toml model --corner ss_125C_1v71 --samples 0`, commit 0aa75e9). The buffer is therefore back to three stages on main, with the header split into six fingers of 20.5 um (an operating point on the kit's binned library at tt, ss and ff ran with no missing model, build/outbuf_binned, commit f2cd84e). The two-stage buffer stays on the branch outbuf, and its power row (1.2 mW) stays on the pending list until the three faults above are mended and a whole CI run holds.
+
+### Attempt 4: the two-stage buffer's supply response under ripple (not in the design)
+
+This attempt took up the two faults that kept the two-stage buffer out: fm_model_agreement and the model bench's free run at ss_125C_1v71. The circuit is on the branch lean (commit 69923bf).
+
+**Where the agreement was lost.** From the ripple runs of the clean-clone CI run of commit 8c4ca0c, we fitted the ring's time interval error and the buffer's delay at each ripple frequency as phasors and added them. The sum gives the measured clk cycle-to-cycle jitter within 0.2 % at every corner and frequency, except at ss_125C_1v71 and 30 MHz (-11 %), where the two parts cancel. The model's form (the ring's edge error plus the buffer's delay, then second differences) therefore holds, and the miss lies in the supply transfers that the model takes from the 3 ns supply ramp. Those transfers agree with the fitted phasors within 4 % at 10 to 100 MHz. At 300 MHz the ring's reads 8 to 13 % low and the buffer's 9 to 31 % high. At ss_125C_1v71 and 30 MHz the ring's part is 1.69 ps at -72 degrees and the buffer's 1.59 ps at 103 degrees. They leave 0.17 ps, so a few percent on either part moves the figure by tens of percent.
+
+**What moves the buffer's delay.** We ran the ripple bench's open-loop oscillator at ss_125C_1v71 and 30 MHz with changed copies of the buffer (scratch decks in build/lean/dev, schematic, ngspice):
+
+| copy | buffer's delay swing (ps, 20 mV ripple) | phase (deg) |
+|---|---|---|
+| as 9ed012b, bias from the bias block | 1.58 | 103 |
+| an ideal 20 uA into the bias diode | 0.91 | -116 |
+| the driver's source held by an ideal source | 6.20 | -94 |
+
+Most of the buffer's part at ss came from the bias block's current, which follows the ripple above its own filters and which each tail copies into the stages' common mode. The driver's own speed-up with the supply opposes the larger offset of the coupled node. That node takes the current-mode output's common mode, which follows vdd one for one, while the driver's switching point follows about half of it.
+
+**Bias filter.** A 99 kOhm res_high_po strip and a 32 by 32 um MIM (0.79 MHz) now sit between the bias diode and the mirror gates (sizing/outbuf.py). The ripple bench on that circuit (`signoff sim signoff/armoredring.toml ripple --corner CORNER --samples 0 -j 3`, build/lean/ripple_CORNER, schematic with the ring extracted) read:
+
+| corner | TIE at 100 MHz (ps) | TIE without the filter (ps), CI run of 8c4ca0c | model error 10 to 100 MHz (%) | model error 300 MHz (%) | fm_model_agreement (%) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 2.81 | 5.90 | within 1.5 | +65.0 | 65.0 |
+| ss_125C_1v71 | 7.50 | 9.75 | within 6.1 | +33.5 | 33.5 |
+| ff_n40C_1v89 | 5.71 | 7.48 | within 2.5 | +28.6 | 28.6 |
+
+The clock's time interval error under ripple falls by 23 to 52 %, and at 300 MHz its cycle-to-cycle jitter falls from 3.5 ps to 0.96 ps at tt_025C_1v80. The cancellation at 30 MHz is gone. With a clean bias, however, the buffer's delay follows the supply by 124 to 168 ps/V at 10 to 300 MHz at tt and ff (28 to 104 ps/V at ss), nearly opposite the ring's part at 300 MHz, so at tt and ff clk's error there is again a small difference of two large parts. The step transfers' misses at 300 MHz then set the figure.
+
+**Other routes tried.** Each is a single trial at the named point.
+- On top of the filter, a MIM from the coupled node to vss (8, 11 and 14 um) lowers the share of the ripple that reaches the driver's gate. It lowers the signal by the same share, so the driver slowed to 367 to 475 ps and its delay followed the supply by 528 to 2158 ps/V at tt and 300 MHz.
+- A 1 ns supply ramp instead of 3 ns, refitted from a rerun of the step deck of commit 8c4ca0c (build/stepfast), left the ring's part at 300 MHz 13 % low at tt. At ss_125C_1v71 the fit no longer held, with the ring's gain at 10 MHz 44 % high.
+- Four poles in the ring's fit instead of three cut its residual from 54 to 7 fs. The ring's part at 300 MHz was still 7 to 11 % low.
+- The ring's error at 300 MHz is the same on its rising and its falling differential crossings (within 1.3 %), so it is not a term that changes sign over the ring's cycle. Its cause was not found.
+
+**Free run at ss.** The model and loop top now starts the ring from a kick on its first stage, with op, on and the second stage level (benches/model.py on the branch). The buffer then starts balanced, and its coupling capacitor holds its running charge. The model bench at ss_125C_1v71 with the buffer of commit 9ed012b and this start met every built row: ten cycles with 0 count error, a correction 1.01 times the model's, and step_model_agreement 10.8 % (`signoff sim signoff/armoredring.toml model --corner ss_125C_1v71 --samples 0 -j 2`, build/lean/model_ss). That fault was therefore the start, as suspected.
+
+**Result.** The buffer stays at three stages, and outbuf_power_lean stays on the pending list. The agreement at 300 MHz needs one of two things. One is a supply transfer, for the ring and the buffer alike, that is measured up to 300 MHz by a stimulus other than the bench's own sine, such as short supply pulses at several phases of the ring's cycle. The other is a stage between the current-mode output and the driver whose common mode does not follow vdd, so that the buffer's part stays well under the ring's. Both are larger than this attempt, and neither was run.
