@@ -52,7 +52,7 @@ logic:
 flow:
 	signoff sim $(CONFIG) flow
 
-# the aggressor bench at the three corners, outside CI (12 to 17 minutes a corner)
+# the aggressor bench at the three corners, outside CI (11 to 17 minutes a corner)
 aggressor:
 	status=0; for corner in $(CORNERS); do signoff sim benches/aggressor_sweep.toml aggressor --corner $$corner --out build/aggressor/$$corner || status=1; done; exit $$status
 

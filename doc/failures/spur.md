@@ -27,3 +27,7 @@ The first .noise run named the holding source as its input, which has no AC valu
 ## Schematic ring reported as extracted
 
 The parameter file says whether the ring was simulated from its schematic. The first check looked for the text of spice/ring.spice in the bench's netlist, but the netlist carries the subcircuits with comments dropped and children first, so it never matched. The check now compares the element lines of every subcircuit that the ring's schematic defines.
+
+## Residual charge left in one mismatch sample (open)
+
+In the clean-clone CI run of commit 1aeea9c, mismatch sample 2 at tt_025C_1v80 read -50.3 dBc. The other four samples and the three corners read -77.9 to -76.8 dBc, and the same sample read -65.9 dBc in the run of commit 74bbab1. That sample's run left 2.20 fC a cycle of residual charge after the offset search, against under 0.03 fC in the others. vctrl drifted by 1.33 mV/us there against about -0.3 mV/us, and the 50 MHz ripple was 557 uV against about 25 uV (build/signoff/armoredring/spec/spur/tt_025C_1v80_sample_2/command.log of that run). So the search for the offset that leaves no net charge probably did not converge in that sample, and the figure is not the locked loop's. The row still holds with 15 dB to spare. This was not analysed further, and no bench change has been made.
