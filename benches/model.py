@@ -379,7 +379,15 @@ def top_deck(env, title, name, choice, divide, stop, *, preset_release=None,
     and let go then; with start = (vctrl, vzero) the filter starts there instead."""
     vdd = env["vdd"]
     band, trim, psel = choice["band"], choice["trim"], choice["psel"]
-    initial = [f"v(xpll.op)={vdd - 0.2:g}", f"v(xpll.on)={vdd - 0.5:g}"]
+    # The ring starts from a kick on its first stage with its outputs level, so that the
+    # buffer starts balanced and its coupling capacitor holds the charge it holds while
+    # the ring runs. From a kick on the outputs themselves the two-stage buffer's coupled
+    # node started half its swing off, and its driver stayed quiet until the self-bias
+    # had recovered (tens of ns at ss_125C_1v71).
+    level = f"{vdd - 0.3:g}"
+    initial = [f"v(xpll.xring.n1p)={vdd - 0.45:g}", f"v(xpll.xring.n1n)={vdd - 0.15:g}",
+               f"v(xpll.xring.n2p)={level}", f"v(xpll.xring.n2n)={level}",
+               f"v(xpll.op)={level}", f"v(xpll.on)={level}"]
     if start is not None:
         initial += [f"v(vctrl)={start[0]:.6f}", f"v(xpll.xlpf.zero)={start[1]:.6f}"]
     if preset_release is None:

@@ -19,10 +19,12 @@ IBIAS = 20e-6
 UNIT = (2.0, 1.0)
 
 # stages: tail current, pair width, load and shift resistance targets
+# The second stage's 1.0 V is what the driver's gate needs at the lowest bias, where the
+# swing falls to 0.74 V; at ss and 125 C its low side leaves the pair in triode, which only
+# slows the settled half.
 STAGES = [
     {"name": "stage 1", "current": 100e-6, "pair_w": 2.0, "swing": 0.40, "shift": 0.33, "res_w": 0.35},
-    {"name": "stage 2", "current": 300e-6, "pair_w": 6.0, "swing": 0.60, "shift": 0.327, "res_w": 0.69},
-    {"name": "stage 3", "current": 800e-6, "pair_w": 12.0, "swing": 0.88, "shift": 0.0, "res_w": 0.69},
+    {"name": "stage 2", "current": 240e-6, "pair_w": 6.0, "swing": 1.00, "shift": 0.0, "res_w": 0.69},
 ]
 
 # ring side
@@ -30,34 +32,46 @@ RING_CM_LOW = 0.45
 RING_SWING_LOW = 0.25
 INPUT_CAP_MAX = 10e-15
 
-# coupling and self-bias: the driver's (wn, wp), its length and the replica's scale
+# coupling and self-bias: the driver's (wn, wp), its length and the replica
 # The driver and replica are low-threshold devices at their 0.35 um minimum length,
 # because with standard ones Vtn + |Vtp| comes close to vdd at ss and -40 C and the
 # driver's delay then follows the supply. The tables hold no low-threshold PMOS, so its
 # gate capacitance is the standard PMOS's interpolated to 0.35 um (same oxide).
-DRIVER = (8.0, 28.0)
+DRIVER = (4.0, 16.0)
 DRIVER_L = 0.35
-REPLICA_SCALE = 19
-# We accept 17 % of swing lost to the driver's gate and keep the 14 um MIM. The 19 um
-# one that 10 % asks for changed the delay by 1 ps and the sensitivity by 0.006 ps/mV
-# in a trial at ss and -40 C.
-COUPLING_LOSS = 0.17
-HIGHPASS_MAX = 10e6
+REPLICA_WN = 0.42
+# The replica's PMOS is 6 % short of the driver's ratio. A matched replica left the rising
+# edge late and the duty near 43 % at ss, -40 C and the lowest bias; the skew puts vm a
+# little under the driver's own switching point and centres the duty between that case
+# and ff at 125 C.
+REPLICA_SKEW = 0.94
+COUPLING_LOSS = 0.12
+HIGHPASS_MAX = 7.4e6
 MIM_CAP_PER_UM2 = 2e-15
 MILLER = 0.3
 
 # driver header and its gate
-# The clk node's effective load is fitted from trial decks at ss and -40 C, where a 56 um
-# and a 112 um header added 11 and 5.4 ps to the rising edge. The decapacitor under the
-# header supplies the edge's charge, so it is ten times that load.
+# The clk node's effective load is the 190 fF fitted from trial decks of the 28/8 driver,
+# kept as an upper bound for the 16/4 one. The header is allowed 10 ps of added RC and
+# is split into fingers of at most 16.5 um. The decapacitor under it supplies the edge's
+# charge and is six times that load.
 CLK_LOAD = 190e-15
-HEADER_DELAY = 5e-12
+HEADER_DELAY = 10e-12
 HEADER_L = 0.15
-HEADER_FINGER_MAX = 21
-DECAP_RATIO = 10
+HEADER_FINGER = 16.5
+DECAP_RATIO = 6
 ENABLE_PULLDOWN = (4.0, 1.0)
 ENABLE_PULLUP = (0.42, 4.0)
 LOWEST_BIAS = 14.7e-6
+# The replica's enable switch sits in series with its NMOS, so its drop raises vm. At
+# 4 um it cost about 2.5 points of duty at ss, -40 C and the lowest bias; 16 um is used.
+REPLICA_ENABLE = (16.0, 0.15)
+
+# bias filter between the bias diode and the mirror gates: its corner sits more than a
+# decade under the lowest supply-ripple frequency that the ripple bench applies (10 MHz),
+# and its resistor, carrying no DC current, is a long res_high_po strip
+BIAS_FILTER_CORNER = 0.8e6
+BIAS_FILTER_L = 98
 
 # res_high_po: head and body from the kit's model, nominal corner
 HEAD_SHEET = 345.8312
@@ -66,6 +80,11 @@ BODY_SHEET = 325.0
 
 def effective_width(w):
     return w - 0.001 - 0.0672 * max(0.69 - w, 0.0)
+
+
+def resistance_for(length, w):
+    weff = effective_width(w)
+    return HEAD_SHEET / (weff + 0.1558) + BODY_SHEET * (length + 0.247) / weff
 
 
 def length_for(r, w):
@@ -92,6 +111,12 @@ def main():
     print("tail mirrors (unit w = %.1f um, l = %.1f um)" % UNIT)
     for stage in STAGES:
         print("  %s: %.0f uA, %d units" % (stage["name"], stage["current"] * 1e6, round(stage["current"] / IBIAS)))
+
+    ohm = resistance_for(BIAS_FILTER_L, 0.35)
+    side = math.ceil(math.sqrt(1 / (2 * math.pi * BIAS_FILTER_CORNER * ohm) / MIM_CAP_PER_UM2))
+    cap = side * side * MIM_CAP_PER_UM2
+    print("bias filter: w = 0.35, l = %d (%.0f kohm), MIM %d x %d um (%.2f pF), corner %.2f MHz" % (
+        BIAS_FILTER_L, ohm / 1e3, side, side, cap * 1e12, 1 / (2 * math.pi * ohm * cap) / 1e6))
 
     print("resistors")
     for stage in STAGES:
@@ -135,7 +160,8 @@ def main():
     print("driver gate %.1f fF, coupling MIM %d x %d um (%.0f fF)" % (
         gate * 1e15, side, side, side * side * MIM_CAP_PER_UM2 * 1e15))
     print("self-bias resistor at least %.0f kohm, w = 0.35, l = %.0f" % (bias / 1e3, length_for(bias, 0.35)))
-    print("replica inverter: wn = %.2f, wp = %.2f" % (max(wn / REPLICA_SCALE, 0.42), wp / REPLICA_SCALE))
+    print("replica inverter: wn = %.2f, wp = %.2f (driver ratio %.2f, replica %.2f); enable w = %.0f, l = %.2f" % (
+        REPLICA_WN, round(REPLICA_WN * wp / wn * REPLICA_SKEW, 2), wp / wn, wp / wn * REPLICA_SKEW, *REPLICA_ENABLE))
     # the driver's drain swings against its gate, so the other output is balanced
     # against the coupling cap in series with the gate and its Miller part
     balance = 1 / (1 / (side * side * MIM_CAP_PER_UM2) + 1 / (gate * (1 + MILLER)))
@@ -144,12 +170,11 @@ def main():
 
     # header: its average resistance over the first 0.3 V of drop, slow corner, gate at vss
     ohm_um = 0.3 / density_at(PFET, HEADER_L, "ss", VDD["ss"], vds=0.3)
-    width = math.ceil(math.log(2) * CLK_LOAD * ohm_um / HEADER_DELAY)
+    fingers = math.ceil(math.log(2) * CLK_LOAD * ohm_um / HEADER_DELAY / HEADER_FINGER)
+    width = fingers * HEADER_FINGER
     decap = math.ceil(math.sqrt(DECAP_RATIO * CLK_LOAD / MIM_CAP_PER_UM2))
-    print("driver header w = %d um, l = %.2f (%.0f ohm at ss, %.1f ps on the rising edge)" % (
-        width, HEADER_L, ohm_um / width, math.log(2) * CLK_LOAD * ohm_um / width * 1e12))
-    fingers = math.ceil(width / HEADER_FINGER_MAX)
-    print("  as %d fingers of %.3g um, within the kit's model bins" % (fingers, width / fingers))
+    print("driver header %d fingers of %.1f um, l = %.2f (%.0f ohm at ss, %.1f ps on the rising edge)" % (
+        fingers, HEADER_FINGER, HEADER_L, ohm_um / width, math.log(2) * CLK_LOAD * ohm_um / width * 1e12))
     print("header decapacitor MIM %d x %d um (%.0f fF)" % (decap, decap, decap * decap * MIM_CAP_PER_UM2 * 1e15))
 
     # header gate: the pull-down mirrors ibias and must beat the always-on pull-up
