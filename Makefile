@@ -3,6 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/armoredring.toml
 CORNER ?= tt_025C_1v80
 CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+RING_GDS := build/layout/ring.gds
 export OMP_NUM_THREADS := 1
 
 .PHONY: all build deps test loop loop-slow model logic flow aggressor ring ring-settle bench signoff sizing plots clean layout
@@ -13,8 +14,13 @@ all: build test
 build: layout
 	$(PYTHON) sizing/gmid.py --check
 
+# always redrawn, as the layout fault's build in signoff/ring.toml expects
 layout:
 	$(PYTHON) layout/ring.py
+
+# the drawn ring, which every bench that simulates the ring extracts
+$(RING_GDS): layout/ring.py
+	$(PYTHON) layout/ring.py $@
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,26 +29,27 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, for example: make bench BENCH=divider CORNER=ss_125C_1v71
-bench:
+bench: $(RING_GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-loop:
+loop: $(RING_GDS)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the whole transistor loop at the slow corner, with the ring as extracted (about 45 minutes)
-loop-slow:
+# the whole transistor loop at the slow corner, with the ring as extracted (65 minutes for
+# the loop itself in the signoff sim run after commit ef4a8c1)
+loop-slow: $(RING_GDS)
 	signoff sim $(CONFIG) loop --corner ss_125C_1v71 --out build/loop_slow
 
-ring:
+ring: $(RING_GDS)
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
 # the ring bench, then again with every settling time and window twice as long; each row must agree within 5 %
-ring-settle: layout
+ring-settle: $(RING_GDS)
 	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/ring_settle/$(CORNER)_x1
 	RING_TIME_SCALE=2 signoff sim $(CONFIG) ring --corner $(CORNER) --out build/ring_settle/$(CORNER)_x2
 	$(PYTHON) benches/ring_agreement.py build/ring_settle/$(CORNER)_x1 build/ring_settle/$(CORNER)_x2
 
-model:
+model: $(RING_GDS)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 logic:
@@ -53,10 +60,10 @@ flow:
 	signoff sim $(CONFIG) flow
 
 # the aggressor bench at the three corners, outside CI (11 to 17 minutes a corner)
-aggressor:
+aggressor: $(RING_GDS)
 	status=0; for corner in $(CORNERS); do signoff sim benches/aggressor_sweep.toml aggressor --corner $$corner --out build/aggressor/$$corner || status=1; done; exit $$status
 
-signoff:
+signoff: $(RING_GDS)
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 sizing:

@@ -4,6 +4,7 @@ import argparse
 import bisect
 import csv
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -14,10 +15,12 @@ from armoredring.params import ParamsError, load
 
 # controller constants
 N_MIN, N_MAX = 10, 20
+CONTROLLER_REF_HZ = 50e6
 CONTROLLER_WINDOW_V = (0.6, 1.25)
 CONTROLLER_PRESET_V = (0.925, 0.6, 1.25, 0.925)
 # window comparator's taps on its own string, as fractions of vdd (spice/vwindow.spice)
 WINDOW_TRIP_FRACTIONS = (6 / 24, 19 / 24)
+CONTROLLER_MID_V = 0.925
 CAL_STOP_HZ = 1000e6
 TRIM_BANDWIDTH_HZ = 2e6
 TRIM_GAIN = 0.93
@@ -124,9 +127,15 @@ def choose(params, n, table="corner"):
     if isinstance(n, bool) or not isinstance(n, int) or not N_MIN <= n <= N_MAX:
         return None
     f_target = n * params["ref_hz"]
-    low_v, high_v = CONTROLLER_WINDOW_V
-    span_v = high_v - low_v
+    best = _best(params, f_target, table)
+    if best is None:
+        return None
+    band, f_low, f_high = best
+    psel, v_target = _preset_for(f_target, f_low, f_high)
+    return band, counted_trim(n, f_low, f_high), psel, v_target
 
+
+def _best(params, f_target, table):
     best = None
     for band, f_low, f_high in calibration_table(params, table):
         if not f_low <= f_target <= f_high:
@@ -134,15 +143,82 @@ def choose(params, n, table="corner"):
         margin = min(f_target / f_low, f_high / f_target)
         if best is None or margin > best[0]:
             best = (margin, band, f_low, f_high)
+    return None if best is None else best[1:]
+
+
+def choice_at(params, f_target, table):
+    """Band and psel that the table's choice gives for a target frequency, or None."""
+    best = _best(params, f_target, table)
     if best is None:
         return None
-    _, band, f_low, f_high = best
+    band, f_low, f_high = best
+    return band, _preset_for(f_target, f_low, f_high)[0]
 
-    v_target = low_v + span_v * (f_target - f_low) / (f_high - f_low)
+
+def _reach(params, band, table):
+    curve = TuningCurve(band_table(params, table)[band])
+    low_v, high_v = params["window_v"]
+    return curve.frequency(low_v), curve.frequency(high_v)
+
+
+def _inside(f_target, f_low, f_high):
+    """The retune's test on a band's fresh ends: the target a sixteenth of the span inside."""
+    margin = (f_high - f_low) / 16
+    return f_low + margin <= f_target <= f_high - margin
+
+
+def _preset_for(f_target, f_low, f_high):
+    low_v, high_v = CONTROLLER_WINDOW_V
+    v_target = low_v + (high_v - low_v) * (f_target - f_low) / (f_high - f_low)
     levels = CONTROLLER_PRESET_V
-    psel = min(range(len(levels)), key=lambda k: (abs(levels[k] - v_target), k))
-    trim = counted_trim(n, f_low, f_high)
-    return band, trim, psel, v_target
+    return min(range(len(levels)), key=lambda k: (abs(levels[k] - v_target), k)), v_target
+
+
+def _bisect(params, f_target, calibrated, running):
+    """The band that the controller's search at mid-window ends on."""
+    counted = calibration_table(params, calibrated)
+    stored = {band: f_high - f_low for band, f_low, f_high in counted}
+    fastest = counted[-1][0]
+    code, bit = 15, 8
+    band = code & ~bit
+    while True:
+        span = stored.get(band, 0.0)
+        f_mid = TuningCurve(band_table(params, running)[band]).frequency(CONTROLLER_MID_V)
+        fast = band < fastest or f_mid + span / 8 > f_target + span / 2
+        if bit == 1:
+            return code if fast else band
+        band, code = (code if fast else band) & ~(bit >> 1), (code if fast else band)
+        bit >>= 1
+
+
+def retune(params, n, calibrated="corner", running="corner"):
+    """Band, trim, psel, target voltage and path of a retune to N, by the controller's rule, or None.
+
+    The band is chosen from the table counted on `calibrated`, and counted again at both window
+    ends on `running`. A target outside the fresh reach rescales the table by the ratio of the
+    band's stored to fresh centres and chooses again; a second miss searches at mid-window. The
+    trim comes from the fresh ends of the band that the loop closes on.
+    """
+    first = choose(params, n, calibrated)
+    if first is None:
+        return None
+    f_target = n * params["ref_hz"]
+    band, _, psel, _ = first
+    path = "table"
+    f_low, f_high = _reach(params, band, running)
+    if not _inside(f_target, f_low, f_high):
+        stored = {b: (low, high) for b, low, high in calibration_table(params, calibrated)}
+        scale = sum(stored[band]) / (f_low + f_high)
+        second = choice_at(params, f_target * scale, calibrated)
+        if second is not None and second[0] != band:
+            band, psel = second
+            path = "rescaled"
+            f_low, f_high = _reach(params, band, running)
+        if path != "rescaled" or not _inside(f_target, f_low, f_high):
+            band, psel, path = _bisect(params, f_target, calibrated, running), 0, "search"
+            f_low, f_high = _reach(params, band, running)
+    _, v_target = _preset_for(f_target, f_low, f_high)
+    return band, counted_trim(n, f_low, f_high), psel, v_target, path
 
 
 def counted_trim(n, f_low, f_high):
@@ -569,11 +645,17 @@ def pump_current(params, trim):
 
 
 def operating_point(params, n, table="corner"):
-    """Band, trim and preset from the controller's table, lock voltage and gain from the corner's."""
-    choice = choose(params, n, table)
+    """Band, trim and preset by the controller's retune on a table counted on `table`, with
+    lock voltage and gain from the corner's own curves."""
+    choice = retune(params, n, calibrated=table)
     if choice is None:
         raise ModelError(f"{params['corner']}: N = {n} has no band (cal_fail)")
-    band, trim, psel, v_target = choice
+    band, trim, psel, v_target, path = choice
+    return point_for(params, n, band, trim, psel, v_target, path)
+
+
+def point_for(params, n, band, trim, psel, v_target=math.nan, path="given"):
+    """The loop's operating point at N in a given band and trim, on the corner's curves."""
 
     entry = params["bands"][band]
     f0 = n * params["ref_hz"]
@@ -587,7 +669,7 @@ def operating_point(params, n, table="corner"):
         raise ParamsError(f"bands[{band}] is used at N = {n} but has {used} points in the window")
 
     return {
-        "n": n, "band": band, "trim": trim, "psel": psel, "v_target": v_target,
+        "n": n, "band": band, "trim": trim, "psel": psel, "v_target": v_target, "path": path,
         "v_preset": params["preset_levels_v"][psel], "v_lock": v_lock, "f0_hz": f0,
         "kvco_hz_v": kvco_at(entry, v_lock), "kvco_window_hz_v": kvco_window(params, entry),
         "icp_a": pump_current(params, trim),
@@ -873,46 +955,55 @@ def ripple_clock_jitter(params, f0_hz, ripple_v, fm_hz):
 
 # figures
 
-def loop_rows(params, jitter=True):
-    """One row a value of N from 10 to 20 at this corner, with the corner's own table.
+def loop_rows(params, jitter=True, table="corner"):
+    """One row a value of N from 10 to 20 at this corner, after a retune on the table counted
+    on `table` ("other" for a die that crossed the temperature range since power-up).
 
     Without jitter the rows leave out the noise estimate, which needs the ring's noise.
     """
-    rows = []
-    for n in range(N_MIN, N_MAX + 1):
-        point = operating_point(params, n)
-        icp = point["icp_a"]
-        f_c, margin = crossover(params, n, icp, point["kvco_hz_v"])
-        try:
-            f_s, margin_s = sampled_crossover(params, n, icp, point["kvco_hz_v"])
-        except ModelError:
-            f_s, margin_s = math.nan, math.nan
-        window = [crossover(params, n, icp, k) for k in point["kvco_window_hz_v"]]
-        rows.append({
-            **point, "crossover_hz": f_c, "margin_deg": margin,
-            "sampled_crossover_hz": f_s, "sampled_margin_deg": margin_s,
-            "window_crossover_hz": [w[0] for w in window], "window_margin_deg": [w[1] for w in window],
-        })
-        if jitter:
-            rows[-1]["jitter_s"] = jitter_estimate(params, point)
-    return rows
+    return [loop_row(params, operating_point(params, n, table), jitter) for n in range(N_MIN, N_MAX + 1)]
+
+
+def loop_row(params, point, jitter=True):
+    """Crossover and margin at the lock voltage and at the band's least and largest gain."""
+    n = point["n"]
+    icp = point["icp_a"]
+    f_c, margin = crossover(params, n, icp, point["kvco_hz_v"])
+    try:
+        f_s, margin_s = sampled_crossover(params, n, icp, point["kvco_hz_v"])
+    except ModelError:
+        f_s, margin_s = math.nan, math.nan
+    window = [crossover(params, n, icp, k) for k in point["kvco_window_hz_v"]]
+    row = {
+        **point, "crossover_hz": f_c, "margin_deg": margin,
+        "sampled_crossover_hz": f_s, "sampled_margin_deg": margin_s,
+        "window_crossover_hz": [w[0] for w in window], "window_margin_deg": [w[1] for w in window],
+    }
+    if jitter:
+        row["jitter_s"] = jitter_estimate(params, point)
+    return row
 
 
 def loop_figures(rows):
     """Bandwidth and phase margin over every N (model)."""
     lock_bw = [row["crossover_hz"] for row in rows]
-    all_bw = lock_bw + [f for row in rows for f in row["window_crossover_hz"]]
     lock_pm = [row["margin_deg"] for row in rows]
-    all_pm = lock_pm + [m for row in rows for m in row["window_margin_deg"]]
-    return {
-        "bw_min_mhz": min(all_bw) / 1e6,
-        "bw_max_mhz": max(all_bw) / 1e6,
-        "pm_min_deg": min(all_pm),
+    result = drift_figures(rows, "")
+    result.update({
         "bw_lock_min_mhz": min(lock_bw) / 1e6,
         "bw_lock_max_mhz": max(lock_bw) / 1e6,
         "pm_lock_min_deg": min(lock_pm),
         "pm_sampled_min_deg": float(np.min([row["sampled_margin_deg"] for row in rows])),
-    }
+    })
+    return result
+
+
+def drift_figures(rows, tag="_drift"):
+    """Least and greatest bandwidth and least margin over the rows, lock voltage and window."""
+    bandwidth = [f for row in rows for f in (row["crossover_hz"], *row["window_crossover_hz"])]
+    margin = [m for row in rows for m in (row["margin_deg"], *row["window_margin_deg"])]
+    return {f"bw{tag}_min_mhz": min(bandwidth) / 1e6, f"bw{tag}_max_mhz": max(bandwidth) / 1e6,
+            f"pm{tag}_min_deg": min(margin)}
 
 
 def figures(params, rows=None):
@@ -924,16 +1015,14 @@ def figures(params, rows=None):
     """
     rows = loop_rows(params) if rows is None else rows
     worst = max(rows, key=lambda row: row["jitter_s"]["total"])
-    at_20 = next(row for row in rows if row["n"] == N_MAX)
+    at_1ghz = next(row for row in rows if row["n"] == N_MAX)
 
     result = loop_figures(rows)
-    result.update({
-        "rj_rms_ps": worst["jitter_s"]["total"] * 1e12,
-        "rj_worst_n": worst["n"],
-        "rj_n20_ps": at_20["jitter_s"]["total"] * 1e12,
-    })
+    result["rj_rms_ps"] = at_1ghz["jitter_s"]["total"] * 1e12
     for name in SOURCES:
-        result[f"rj_{name}_ps"] = worst["jitter_s"][name] * 1e12
+        result[f"rj_{name}_ps"] = at_1ghz["jitter_s"][name] * 1e12
+    result["rj_worst_ps"] = worst["jitter_s"]["total"] * 1e12
+    result["rj_worst_n"] = worst["n"]
     return result
 
 
@@ -979,26 +1068,48 @@ def main(argv=None):
                         help="write phase noise by source for N = 20 here, and for the worst N beside it")
     args = parser.parse_args(argv)
 
+    if args.noise_csv:
+        folder = Path(args.noise_csv).resolve().parent
+        if not folder.is_dir() or not os.access(folder, os.W_OK):
+            print(f"error: --noise-csv {args.noise_csv}: {folder} is not a writable folder", file=sys.stderr)
+            return 1
     try:
         params = load(args.params)
+        if abs(params["ref_hz"] / CONTROLLER_REF_HZ - 1) > 1e-6:
+            raise ModelError(f"ref_hz is {params['ref_hz'] / 1e6:g} MHz, but the controller counts and "
+                             f"trims for a {CONTROLLER_REF_HZ / 1e6:g} MHz reference")
         rows = loop_rows(params)
         result = figures(params, rows)
     except (ParamsError, ModelError) as error:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"error: {args.params}: {error}", file=sys.stderr)
         return 1
 
     for line in _table(params, rows):
         print(line)
-    print("# rj_* are random-jitter estimates from simulated sensitivities and device noise")
+    print("# rj_* are random-jitter estimates from simulated sensitivities and device noise; "
+          "rj_rms_ps is the specification's, at N = 20 (1000 MHz)")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if "bands_other_temp" in params:
+        try:
+            drift = drift_figures(loop_rows(params, jitter=False, table="other"))
+        except (ParamsError, ModelError) as error:
+            print(f"# bw_drift_* and pm_drift_min_deg not computed: {error}")
+        else:
+            print("# after a retune on the table of the other end of the temperature range")
+            for name, value in drift.items():
+                print(f"{name} = {value:.6g}")
 
     if args.noise_csv:
         path = Path(args.noise_csv)
-        written = [write_noise_csv(params, path, N_MAX)]
-        if result["rj_worst_n"] != N_MAX:
-            worst = path.with_name(f"{path.stem}_n{result['rj_worst_n']}{path.suffix}")
-            written.append(write_noise_csv(params, worst, result["rj_worst_n"]))
+        worst = path.with_name(f"{path.stem}_n{result['rj_worst_n']}{path.suffix}")
+        try:
+            written = [write_noise_csv(params, path, N_MAX)]
+            if result["rj_worst_n"] != N_MAX:
+                written.append(write_noise_csv(params, worst, result["rj_worst_n"]))
+        except OSError as error:
+            print(f"error: --noise-csv {args.noise_csv}: {error}", file=sys.stderr)
+            return 1
         for item in written:
             print(f"# phase noise estimate by source written to {item}")
     return 0

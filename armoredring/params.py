@@ -7,7 +7,8 @@ from pathlib import Path
 
 BAND_COUNT = 16
 TRIM_COUNT = 32
-SOURCES = ("schematic", "extracted")
+# a bench writes schematic or extracted; made-up marks a test input typed in by hand
+SOURCES = ("schematic", "extracted", "made-up")
 
 TOP_KEYS = (
     "generator", "corner", "source", "vdd_v", "temp_c", "ref_hz", "window_v",

@@ -208,10 +208,39 @@ class RelockMeter:
         return (self.last_bad + 1 - self.start) * PERIOD_PS * 1e-6
 
 
-async def relock(dut, plant, meter, goal, hold_us=3.0, limit_us=40.0):
+class GateMeter:
+    """Largest frequency error of the tile clock, each reference period averaged, while the
+    gate is open, and the time from each write of N to the gate's opening."""
+
+    def __init__(self, plant):
+        self.plant = plant
+        self.worst_ppm = 0.0
+        self.open_us = []
+        self.written = None
+        self.closed = False
+        plant.watchers.append(self.watch)
+
+    def arm(self):
+        self.written = self.plant.period
+        self.closed = False
+
+    def watch(self, plant):
+        if not plant.controls["gate_en"]:
+            self.closed = True
+            return
+        # the old lock keeps the gate open while the band is chosen
+        if self.written is not None and self.closed:
+            self.open_us.append((plant.period - self.written) * PERIOD_PS * 1e-6)
+            self.written = None
+        self.worst_ppm = max(self.worst_ppm, abs(plant.loop.frequency_error_ppm))
+
+
+async def relock(dut, plant, meter, goal, hold_us=3.0, limit_us=40.0, gate=None):
     """Write N = goal and return the relock time in us, or inf if it never settled."""
     await bus_write(dut, DIVIDE, goal)
     meter.arm(goal)
+    if gate is not None:
+        gate.arm()
     periods = int(limit_us * 1e6 / PERIOD_PS)
 
     # the old lock holds while the band is chosen
@@ -264,14 +293,19 @@ try:
 
             plant.watchers.append(switch)
             meter = RelockMeter(plant)
+            gate = GateMeter(plant)
             walk = every_pair()
-            times, picks = {}, {}
+            times, picks, closed = {}, {}, []
             for previous, goal in zip(walk, walk[1:]):
-                times[f"{previous}->{goal}"] = await relock(dut, plant, meter, goal)
+                times[f"{previous}->{goal}"] = await relock(dut, plant, meter, goal, gate=gate)
                 c = plant.controls
                 picks.setdefault(str(goal), []).append([c["band"], c["icp"], c["psel"]])
+                if gate.written is not None:
+                    closed.append(f"{previous}->{goal}")
             results["cases"][name] = {"cold_lock": True, "relock_us": times, "picks": picks,
-                                      "unknown_outputs": plant.unknown}
+                                      "unknown_outputs": plant.unknown,
+                                      "gate_error_ppm": gate.worst_ppm, "gate_open_us": gate.open_us,
+                                      "gate_never_opened": closed}
             task.cancel()
         Path(os.environ["ARMOREDRING_RESULTS"]).write_text(json.dumps(results, indent=1))
 
@@ -316,6 +350,13 @@ def run(runner, workdir, module, env, paths=()):
 
 
 def relock_max_us(params_path, workdir):
+    """Worst relock time over both cases, inf if a cold start never locked."""
+    return relock_figures(params_path, workdir)["relock_max_us"]
+
+
+def relock_figures(params_path, workdir):
+    """Worst relock time, largest frequency error with the gate open and latest gate opening
+    over both cases, from one run of the RTL around the model."""
     from armoredring.params import load
 
     load(params_path)
@@ -331,14 +372,26 @@ def relock_max_us(params_path, workdir):
     if failed or not results_path.exists():
         raise RelockError(f"the relock run failed; see {workdir / 'sim.log'}")
     results = json.loads(results_path.read_text())
-    worst = 0.0
+    figures = {"relock_max_us": 0.0, "gate_error_ppm": 0.0, "gate_open_max_us": 0.0}
     for case in results["cases"].values():
         if not case["cold_lock"]:
-            return math.inf
+            return dict.fromkeys(figures, math.inf)
         if case["unknown_outputs"]:
             raise RelockError("pll_ctrl drove unknown outputs during the relock run")
-        worst = max([worst, *case["relock_us"].values()])
-    return worst
+        if case["gate_never_opened"]:
+            raise RelockError(f"the gate never opened after {', '.join(case['gate_never_opened'])}")
+        figures["relock_max_us"] = max([figures["relock_max_us"], *case["relock_us"].values()])
+        figures["gate_error_ppm"] = max(figures["gate_error_ppm"], case["gate_error_ppm"])
+        figures["gate_open_max_us"] = max([figures["gate_open_max_us"], *case["gate_open_us"]])
+    return figures
+
+
+def stale_picks(workdir):
+    """Every (band, trim, psel) that the RTL settled on for each N in the last relock run in
+    workdir, on the table taken at the other end of the temperature range, as {n: set}."""
+    results = json.loads((Path(workdir) / "relock.json").read_text())
+    return {int(goal): {tuple(pick) for pick in seen}
+            for goal, seen in results["cases"]["stale"]["picks"].items()}
 
 
 def rtl_picks(workdir):
@@ -359,14 +412,15 @@ def main(argv=None):
     parser.add_argument("workdir")
     args = parser.parse_args(argv)
     try:
-        value = relock_max_us(args.params, args.workdir)
+        figures = relock_figures(args.params, args.workdir)
     except (RelockError, ValueError, OSError) as error:
         print(f"relock: {error}", file=sys.stderr)
         return 1
-    if not math.isfinite(value):
-        print("relock: a retune never locked", file=sys.stderr)
+    if not math.isfinite(figures["relock_max_us"]):
+        print("relock: a cold start never locked", file=sys.stderr)
         return 1
-    print(f"relock_max_us = {value:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
     return 0
 
 

@@ -1332,7 +1332,15 @@ def measure(env, notes=None, loop_only=False, loop_check=None):
             rows = dict(data, bands_other_temp=band_rows(other_ends, BANDS, WINDOW))
             other_used = used | {b for b, *_ in bands_in_use(model, rows, "other").values()}
             other = corner.timed("other", add_curves, oscillator, "other", "other_curves", other_ends, other_used)
-            return band_rows(other, BANDS, WINDOW), other_used, scale
+
+            # Bands that a retune on this stale table closes on at this corner, and their
+            # neighbours: a count one unit off can fail a band's fresh test and pick the next.
+            retunes = [model.retune(rows, divide, calibrated="other") for divide in DIVIDES]
+            drift_used = {picked[0] + step for picked in retunes if picked is not None
+                          for step in (-1, 0, 1) if 0 <= picked[0] + step < len(BANDS)}
+            drifted = corner.timed("drift", add_curves, oscillator, "corner", "drift_curves", found,
+                                   drift_used - used)
+            return band_rows(other, BANDS, WINDOW), other_used, scale, drifted, drift_used
 
         def at_lock():
             gain, pull = corner.timed("supply", supply_gain, oscillator, band, vlock, flock)
@@ -1366,10 +1374,12 @@ def measure(env, notes=None, loop_only=False, loop_check=None):
             misses = loop_check(data)
         if loop_only or misses:
             other_used, scale, divider_ppm, delays = set(), float("nan"), float("nan"), []
+            drift_used = set()
         else:
             others, locked = pool.submit(other_table), pool.submit(at_lock)
             buffered = pool.submit(corner.timed, "buffer", buffer_delay, corner, band, vlock, flock)
-            data["bands_other_temp"], other_used, scale = others.result()
+            data["bands_other_temp"], other_used, scale, drifted, drift_used = others.result()
+            data["bands"] = band_rows(drifted, BANDS, WINDOW)
             data["ring_supply_gain"], divider_ppm, data["ring_noise"] = locked.result()
             data["buffer_delay_s_per_v"], delays = buffered.result()
         lags, worst, worst_mid, widths = entries or loop_entries()
@@ -1381,6 +1391,7 @@ def measure(env, notes=None, loop_only=False, loop_check=None):
         "cal_fail": [n for n in DIVIDES if n not in picks],
         "bands_in_use": sorted(used),
         "bands_in_use_other_temp": sorted(other_used),
+        "bands_in_use_after_drift": sorted(drift_used),
         "lock_band": band,
         "lock_trim": trim,
         "lock_vctrl_v": vlock,

@@ -491,16 +491,20 @@ def json_text(data):
     return json.dumps(data, indent=1, default=float) + "\n"
 
 
+ROWS = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "rj_rms_ps")
+
+
 def model_figures(env, params, complete):
     if not complete:
         print("# model figures missing: the parameter file is incomplete")
-        return
+        return None
     result = model.figures(params)
-    print("# model, from this corner's block measurements (rj figures are random-jitter estimates)")
-    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "rj_rms_ps"):
+    print("# model, from this corner's block measurements (rj figures are random-jitter estimates; "
+          "rj_rms_ps is N = 20, 1000 MHz)")
+    for name in ROWS:
         print(f"{name} = {result[name]:.6g}")
     for name, value in result.items():
-        if name not in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "rj_rms_ps"):
+        if name not in ROWS:
             print(f"# {name} = {value:.6g}")
     model.write_noise_csv(params, env["dir"] / "phase_noise.csv", SETTLE_DIVIDES[0])
     return result
@@ -548,17 +552,44 @@ def loop_misses(result, window):
             for name in LOOP_FIGURES if not window[name][0] <= result[name] <= window[name][1]]
 
 
-def relock_figure(env, complete):
+def relock_figure(env, params, complete):
+    """Relock, the gate's opening and the loop after a stale-table retune, from the RTL around
+    the model. The drift rows cover the model's rule and every code that the RTL settled on."""
     if not complete:
-        print("# relock_max_us missing: the parameter file is incomplete")
+        print("# relock_max_us, gate_error_ppm and the drift rows missing: the parameter file is incomplete")
         return
     started = time.monotonic()
-    value = relock.relock_max_us(env["dir"] / "params.json", env["dir"] / "relock")
-    print(f"# model with the controller's logic: {time.monotonic() - started:.0f} s wall time")
-    if not math.isfinite(value):
-        print("# relock_max_us missing: cold calibration never locked in the relock run")
+    workdir = env["dir"] / "relock"
+    try:
+        figures = relock.relock_figures(env["dir"] / "params.json", workdir)
+    except relock.RelockError as error:
+        print(f"# relock_max_us and gate_error_ppm missing: {error}")
         return
-    print(f"relock_max_us = {value:.6g}")
+    print(f"# model with the controller's logic: {time.monotonic() - started:.0f} s wall time")
+    if not math.isfinite(figures["relock_max_us"]):
+        print("# relock_max_us and gate_error_ppm missing: cold calibration never locked in the relock run")
+        return
+    print(f"relock_max_us = {figures['relock_max_us']:.6g}")
+    print("# largest error of the tile clock over a reference period with the gate open, either table")
+    print(f"gate_error_ppm = {figures['gate_error_ppm']:.6g}")
+    print(f"# latest gate opening after a write of N: {figures['gate_open_max_us']:.3f} us")
+
+    try:
+        rows = model.loop_rows(params, jitter=False, table="other")
+        rule = {(row["n"], row["band"], row["trim"]) for row in rows}
+        for n, picks in sorted(relock.stale_picks(workdir).items()):
+            for band, trim, psel in sorted(picks):
+                if (n, band, trim) not in rule:
+                    print(f"# N = {n}: the RTL settled on band {band}, trim {trim}; the model's rule on "
+                          f"{next(row['band'] for row in rows if row['n'] == n)}, "
+                          f"{next(row['trim'] for row in rows if row['n'] == n)}")
+                    rows.append(model.loop_row(params, model.point_for(params, n, band, trim, psel), jitter=False))
+    except (model.ModelError, params_module.ParamsError) as error:
+        print(f"# drift rows missing: {error}")
+        return
+    print("# model after a retune on the table of the other end of the temperature range")
+    for name, value in model.drift_figures(rows).items():
+        print(f"{name} = {value:.6g}")
 
 
 def retune_choice(params, divide):
@@ -840,7 +871,7 @@ def main(argv):
         params, complete = measure_parameters(env, loop_check=early)
         if not early.misses:
             model_figures(env, params, complete)
-            relock_figure(env, complete)
+            relock_figure(env, params, complete)
             failures = model_bench(env, params)
     print(f"# {env['corner']}: {time.monotonic() - started:.0f} s wall time")
     for failure in failures:

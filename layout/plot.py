@@ -42,7 +42,7 @@ def main():
     # title as a text shape in a scratch layer of the loaded copy
     title = f"ring layout from commit {commit}, {box.width():.0f} x {box.height():.0f} um"
     title_layer = layout.layer(*TITLE_LAYER)
-    top.shapes(title_layer).insert(db.DText(title, db.DTrans(box.left, box.top + 3.0)))
+    top.shapes(title_layer).insert(db.DText(title, db.DTrans(box.left + 2.0, box.top + 3.0)))
 
     view.load_layer_props(layer_properties)
     view.add_missing_layers()
@@ -54,7 +54,7 @@ def main():
             node.fill_color = 0x000000
     view.set_config("background-color", "#ffffff")
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", f"{box.width() / len(title) * 1.2:.2f}")
+    view.set_config("default-text-size", f"{box.width() / len(title) * 1.05:.2f}")
     view.set_config("text-font", "1")
     view.set_config("text-color", "#000000")
     view.set_config("apply-text-trans", "true")

@@ -1,5 +1,6 @@
-"""Layout of the ring oscillator cell (spice/ring.spice), written to build/layout/ring.gds."""
+"""Layout of the ring oscillator cell (spice/ring.spice), written to build/layout/ring.gds or a given path."""
 
+import argparse
 import datetime
 import pathlib
 import sys
@@ -327,8 +328,12 @@ def stage(xc, cf_top_side):
         rect("urpm", xc + side * near, lowest - 0.2, xc + side * far, highest + 0.2)
 
 
-def main():
-    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/ring.gds")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("out", nargs="?", default="build/layout/ring.gds", type=pathlib.Path,
+                        help="GDS to write (default build/layout/ring.gds)")
+    out = parser.parse_args(argv).out
+
     # Left feeds left and right feeds right, so the middle stage has its op on the right
     # and its fixed MIM is drawn mirrored.
     for index, xc in enumerate(CENTRES):
@@ -362,12 +367,20 @@ def main():
     label("met4", "op", CENTRES[2] - TRUNK, LOAD_Y + 1.08)
     label("met4", "on", CENTRES[2] + TRUNK, LOAD_Y + 1.08)
 
-    out.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("armoredring", unit=1e-6, precision=1e-9)
     library.add(cell)
-    # a fixed header date, so that a rebuild gives the same bytes
-    library.write_gds(out, timestamp=datetime.datetime(1970, 1, 1))
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        # a fixed header date, so that a rebuild gives the same bytes
+        library.write_gds(out, timestamp=datetime.datetime(1970, 1, 1))
+    except FileExistsError:
+        print(f"ring.py: cannot write {out}: {out.parent} is not a folder", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"ring.py: cannot write {out}: {error.strerror or error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -2,16 +2,19 @@
 //
 // After power-up we calibrate every band from the slowest upward at both ends of
 // the control window, then retune to the N in the register. A retune chooses the
-// band and preset from the table, presets vctrl, checks the frequency with one
-// count and closes the loop between fb edges. A failed check, a lock time-out or a
-// loss of lock bisects the bands at mid-window with four counts and keeps the
-// stored gain. A write of N while the loop is open restarts the band choice.
+// band from the table, counts it again at both window ends, sets the pump trim from
+// that fresh span, presets vctrl and closes the loop between fb edges. A target
+// outside the fresh reach rescales the table by what the counts show and chooses
+// once more; a second miss, a lock time-out or a loss of lock bisects the bands at
+// mid-window. The clock gate opens only after lock has held for OPEN cycles.
 
 module pll_seq #(
     // The converter's filtered bias lines take about 84 us to settle within 0.1 % at
     // ss_125C_1v71 after pwr_en, so the first count waits 100 us.
     parameter int STARTUP = 5000,
     parameter int PRESET  = 60,
+    parameter int SWING   = 20,
+    parameter int OPEN    = 64,
     parameter int TIMEOUT = 256,
     parameter int PROVE   = 16384,
     parameter int DOUBT   = 512
@@ -78,8 +81,8 @@ module pll_seq #(
     localparam int GUARD = 4;
 
     typedef enum logic [3:0] {
-        OFF, POWER, CAL_SETTLE, CAL_COUNT, IDLE, CHOOSE, GATE, SETTLE, CHECK,
-        BISECT_SETTLE, BISECT_COUNT, TRIM, RELEASE, LOOP
+        OFF, POWER, CAL_SETTLE, CAL_COUNT, IDLE, CHOOSE, GATE, END_SETTLE, END_COUNT, JUDGE,
+        RESCALE, BISECT_SETTLE, BISECT_COUNT, TRIM, RELEASE, LOOP
     } state_t;
 
     state_t      state;
@@ -104,36 +107,43 @@ module pll_seq #(
     logic        doubted;
     logic [$clog2(PROVE)-1:0] held;
 
+    // fresh ends of the band under test, and the rescaled target
+    logic [8:0]  fresh_low;
+    logic [8:0]  fresh_high;
+    logic        second_end;
+    logic [1:0]  final_psel;
+    logic        rescaled;
+    logic        trimmed;
+    logic [9:0]  stale_sum;
+    logic [9:0]  divisor;
+    logic [9:0]  remainder;
+    logic [17:0] quotient;
+    logic [4:0]  divide_step;
+    logic [10:0] trial_remainder;
+
     logic        goal_valid;
-    logic [11:0] check_level;
-    logic [11:0] check_estimate;
-    logic [11:0] check_margin;
-    logic        check_pass;
+    logic [8:0]  stored_span;
+    logic [9:0]  fresh_margin;
+    logic [9:0]  goal_count;
+    logic        fresh_pass;
     logic        probe_fast;
     logic        open_loop;
 
-    assign goal_valid    = n_target >= 5'd10 && n_target <= 5'd20;
-    assign choose_target = {1'b0, request, 3'b000};
-    assign query_band    = band;
-    assign trim_n        = goal;
-    assign trim_span     = query_high > query_low ? query_high - query_low : 9'd0;
+    assign goal_valid   = n_target >= 5'd10 && n_target <= 5'd20;
+    assign query_band   = band;
+    assign trim_n       = goal;
+    assign trim_span    = fresh_high > fresh_low ? fresh_high - fresh_low : 9'd0;
+    assign stored_span  = query_high > query_low ? query_high - query_low : 9'd0;
+    assign fresh_margin = {5'b0, trim_span[8:4]};
+    assign goal_count   = {2'b0, goal, 3'b000};
 
-    assign check_margin = {7'b0, trim_span[8:4]};
+    // The target must lie a sixteenth of the fresh span inside both fresh ends. A
+    // target any closer is searched for again at once, because a loop that rails
+    // instead would cost a lock time-out first.
+    assign fresh_pass = goal_count >= {1'b0, fresh_low} + fresh_margin
+                     && goal_count + fresh_margin <= {1'b0, fresh_high};
 
-    // The check shifts the band's stored reach by the offset that the count shows
-    // at the preset level and passes if the target still lies inside it, a sixteenth
-    // of the span from either end. A target any closer is bisected at once, because a
-    // loop that rails instead would cost a lock time-out first.
-    always_comb begin
-        case (psel)
-            PSEL_LOW:  check_level = {3'b0, query_low};
-            PSEL_HIGH: check_level = {3'b0, query_high};
-            default:   check_level = ({3'b0, query_low} + {3'b0, query_high}) >> 1;
-        endcase
-        check_estimate = {4'b0, goal, 3'b000} + check_level - {2'b0, count_value, 1'b0};
-        check_pass = $signed(check_estimate) >= $signed({3'b0, query_low} + check_margin)
-                  && $signed(check_estimate) + $signed(check_margin) <= $signed({3'b0, query_high});
-    end
+    assign trial_remainder = {remainder[9:0], quotient[17]};
 
     // A probe band is too fast when the low end of its reach, estimated from its
     // mid-window count and its stored span as in the check, is not an eighth of the
@@ -143,10 +153,11 @@ module pll_seq #(
     // counted one is too fast without a look at its count, as the divider may drop
     // pulses there.
     assign probe_fast = band < fastest_band
-                     || {2'b0, count_value, 1'b0} + {5'b0, trim_span[8:3]} > {4'b0, goal, 3'b000} + {4'b0, trim_span[8:1]};
+                     || {2'b0, count_value, 1'b0} + {5'b0, stored_span[8:3]} > {4'b0, goal, 3'b000} + {4'b0, stored_span[8:1]};
 
-    assign open_loop = state == CHOOSE || state == GATE || state == SETTLE || state == CHECK
-                    || state == BISECT_SETTLE || state == BISECT_COUNT || state == TRIM;
+    assign open_loop = state == CHOOSE || state == GATE || state == END_SETTLE || state == END_COUNT
+                    || state == JUDGE || state == RESCALE || state == BISECT_SETTLE
+                    || state == BISECT_COUNT || state == TRIM;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -171,6 +182,18 @@ module pll_seq #(
             probe_bit    <= '0;
             bisected     <= 1'b0;
             hold         <= 1'b0;
+            fresh_low    <= '0;
+            fresh_high   <= '0;
+            second_end   <= 1'b0;
+            final_psel   <= PSEL_MID;
+            rescaled     <= 1'b0;
+            trimmed      <= 1'b0;
+            stale_sum    <= '0;
+            divisor      <= '0;
+            remainder    <= '0;
+            quotient     <= '0;
+            divide_step  <= '0;
+            choose_target <= 9'd160;
             fastest_band <= 4'd0;
             store_band   <= 4'd15;
             count_start  <= 1'b0;
@@ -198,8 +221,10 @@ module pll_seq #(
             trim_start   <= 1'b0;
             if (timer != 0)
                 timer <= timer - 1'b1;
-            if (trim_done)
-                icp <= trim_code;
+            if (trim_done) begin
+                icp     <= trim_code;
+                trimmed <= 1'b1;
+            end
 
             if (!enable) begin
                 state   <= OFF;
@@ -260,7 +285,17 @@ module pll_seq #(
                     CHOOSE: begin
                         if (!locked)
                             gate_en <= 1'b0;
-                        if (choose_done) begin
+                        if (choose_done && rescaled) begin
+                            // the rescaled table's pick, or a search if it names the band just counted
+                            if (choose_found && choose_band != band) begin
+                                next_band <= choose_band;
+                                next_psel <= choose_psel;
+                                state     <= GATE;
+                            end else begin
+                                waiting <= 1'b0;
+                                state   <= BISECT_SETTLE;
+                            end
+                        end else if (choose_done) begin
                             if (choose_found) begin
                                 goal       <= request;
                                 goal_known <= 1'b1;
@@ -283,7 +318,7 @@ module pll_seq #(
                     end
                     GATE: begin
                         band       <= next_band;
-                        psel       <= next_psel;
+                        final_psel <= next_psel;
                         preset     <= 1'b1;
                         loop_en    <= 1'b0;
                         n          <= COUNT_DIVIDE;
@@ -292,23 +327,68 @@ module pll_seq #(
                         was_locked <= 1'b0;
                         strikes    <= '0;
                         doubted    <= 1'b0;
-                        trim_start <= 1'b1;
                         waiting    <= 1'b0;
-                        timer      <= 13'(PRESET);
-                        state      <= SETTLE;
+                        start_ends(next_psel);
                     end
-                    SETTLE:
+
+                    // the band's gain, from counts at both window ends, the final level's last
+                    END_SETTLE:
                         if (timer == 0) begin
-                            count_window <= SHORT_WINDOW;
+                            count_window <= LONG_WINDOW;
                             count_start  <= 1'b1;
-                            state        <= CHECK;
+                            state        <= END_COUNT;
                         end
-                    CHECK:
+                    END_COUNT:
                         if (count_done) begin
-                            if (check_pass)
-                                state <= RELEASE;
+                            if (psel == PSEL_HIGH)
+                                fresh_high <= count_value;
                             else
-                                state <= BISECT_SETTLE;
+                                fresh_low <= count_value;
+                            if (!second_end) begin
+                                second_end <= 1'b1;
+                                psel       <= psel == PSEL_HIGH ? PSEL_LOW : PSEL_HIGH;
+                                timer      <= 13'(SWING);
+                                state      <= END_SETTLE;
+                            end else begin
+                                stale_sum <= {1'b0, query_low} + {1'b0, query_high};
+                                state     <= JUDGE;
+                            end
+                        end
+                    JUDGE:
+                        if (fresh_pass || bisected) begin
+                            trim_start <= 1'b1;
+                            trimmed    <= 1'b0;
+                            if (psel != final_psel) begin
+                                psel  <= final_psel;
+                                timer <= 13'(PRESET);
+                            end
+                            state <= TRIM;
+                        end else if (!rescaled && fresh_high > fresh_low) begin
+                            // target x stored / fresh centre, for a second choice on the stale table
+                            rescaled    <= 1'b1;
+                            divisor     <= {1'b0, fresh_low} + {1'b0, fresh_high};
+                            remainder   <= '0;
+                            quotient    <= {15'(stale_sum) * 15'(goal), 3'b000};
+                            divide_step <= 5'd18;
+                            state       <= RESCALE;
+                        end else begin
+                            waiting <= 1'b0;
+                            state   <= BISECT_SETTLE;
+                        end
+                    RESCALE:
+                        if (divide_step != 0) begin
+                            if (trial_remainder >= {1'b0, divisor}) begin
+                                remainder <= 10'(trial_remainder - {1'b0, divisor});
+                                quotient  <= {quotient[16:0], 1'b1};
+                            end else begin
+                                remainder <= 10'(trial_remainder);
+                                quotient  <= {quotient[16:0], 1'b0};
+                            end
+                            divide_step <= divide_step - 5'd1;
+                        end else begin
+                            choose_target <= |quotient[17:9] ? 9'h1FF : quotient[8:0];
+                            choose_start  <= 1'b1;
+                            state         <= CHOOSE;
                         end
 
                     // bisection at mid-window
@@ -341,8 +421,8 @@ module pll_seq #(
                             waiting <= 1'b0;
                             if (probe_bit == 4'd1) begin
                                 band       <= probe_fast ? probe_code : band;
-                                trim_start <= 1'b1;
-                                state      <= TRIM;
+                                final_psel <= PSEL_MID;
+                                start_ends(PSEL_MID);
                             end else begin
                                 band       <= (probe_fast ? probe_code : band) & ~(probe_bit >> 1);
                                 probe_code <= probe_fast ? probe_code : band;
@@ -351,7 +431,7 @@ module pll_seq #(
                             end
                         end
                     TRIM:
-                        if (trim_done)
+                        if ((trimmed || trim_done) && timer == 0)
                             state <= RELEASE;
 
                     // The divider restarts with the loop, so the first fb edge
@@ -376,7 +456,8 @@ module pll_seq #(
                     // because a loop that still can't reach climbs to the rail from the
                     // preset level and is declared locked on its way there.
                     LOOP: begin
-                        gate_en <= locked && !pending_cal && !hold && !(doubted && held < DOUBT);
+                        gate_en <= locked && held >= $bits(held)'(OPEN) && !pending_cal && !hold
+                                && !(doubted && held < $bits(held)'(DOUBT));
                         if (locked) begin
                             busy       <= 1'b0;
                             bisected   <= 1'b0;
@@ -457,12 +538,23 @@ module pll_seq #(
         if (!goal_valid)
             cal_fail <= 1'b1;
         else begin
-            busy         <= 1'b1;
-            cal_fail     <= 1'b0;
-            request      <= n_target;
-            choose_start <= 1'b1;
-            state        <= CHOOSE;
+            busy          <= 1'b1;
+            cal_fail      <= 1'b0;
+            request       <= n_target;
+            rescaled      <= 1'b0;
+            choose_target <= {1'b0, n_target, 3'b000};
+            choose_start  <= 1'b1;
+            state         <= CHOOSE;
         end
+    endtask
+
+    // The far end from the final level is counted first, so that vctrl ends nearest it.
+    task automatic start_ends(input logic [1:0] level);
+        psel       <= level == PSEL_LOW ? PSEL_HIGH : PSEL_LOW;
+        preset     <= 1'b1;
+        second_end <= 1'b0;
+        timer      <= 13'(SWING);
+        state      <= END_SETTLE;
     endtask
 
 endmodule

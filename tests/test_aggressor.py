@@ -229,6 +229,11 @@ def test_decap_sits_between_the_rails():
     for words in capacitors:
         size = dict(word.split("=") for word in words[4:])
         area += float(size["w"]) * float(size["l"])
-        ends = {words[1], words[2], *straps[words[2]][1:3]}
-        assert ends == {"vdd", "vss", words[2]}
+        inner = ({words[1], words[2]} - {"vdd", "vss"}).pop()
+        ends = {words[1], words[2], *straps[inner][1:3]}
+        assert ends == {"vdd", "vss", inner}
+
+        # top plate first: the stack's shared met4 is m3_1's capm and m3_2's bottom plate
+        shared = words[1] if words[3].endswith("m3_1") else words[2]
+        assert shared == "vdd"
     assert 2e-15 * area == pytest.approx(105e-12, rel=0.05)

@@ -1,5 +1,6 @@
 import copy
 import csv
+import json
 import math
 import time
 from pathlib import Path
@@ -242,7 +243,9 @@ def test_figures_on_typical(typical):
     assert result["pm_min_deg"] <= result["pm_lock_min_deg"]
     assert result["pm_sampled_min_deg"] < result["pm_lock_min_deg"]
     assert 10 <= result["rj_worst_n"] <= 20
-    assert result["rj_rms_ps"] >= result["rj_n20_ps"]
+    assert result["rj_worst_ps"] >= result["rj_rms_ps"]
+    at_1ghz = model.jitter_estimate(typical, model.operating_point(typical, 20))["total"]
+    assert result["rj_rms_ps"] == pytest.approx(at_1ghz * 1e12, rel=1e-9)
     sources = [result[f"rj_{name}_ps"] for name in model.SOURCES]
     assert result["rj_rms_ps"] == pytest.approx(math.sqrt(sum(x * x for x in sources)), rel=1e-9)
 
@@ -326,8 +329,71 @@ def test_command_line(tmp_path, capsys):
     assert model.main([str(CASES / "params_garbled.json")]) == 1
 
 
+def test_command_line_errors_name_their_cause(tmp_path, capsys, typical):
+    assert model.main([str(TYPICAL), "--noise-csv", str(tmp_path / "absent" / "pn.csv")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "absent" in captured.err and "Traceback" not in captured.err
+
+    fast = dict(json.loads(TYPICAL.read_text()), ref_hz=100e6)
+    path = tmp_path / "fast.json"
+    path.write_text(json.dumps(fast))
+    assert model.main([str(path)]) == 1
+    error = capsys.readouterr().err
+    assert str(path) in error and "100 MHz" in error and "50 MHz" in error
+
+
+# retune on fresh counts
+
+def test_retune_on_its_own_table_matches_the_choice(typical):
+    for n in range(10, 21):
+        band, trim, psel, _, path = model.retune(typical, n)
+        assert (band, trim, psel) == model.choose(typical, n)[:3] and path == "table"
+
+
+def test_retune_trims_from_the_running_gain(typical):
+    # the table counted with every band's gain 1.4 times the running one, same centres
+    params = with_bands(typical, [(1150e6, 1450e6), (900e6, 1150e6), (700e6, 900e6)])
+    params["bands_other_temp"] = with_bands(typical, [(1090e6, 1510e6), (860e6, 1190e6), (660e6, 940e6)])["bands"]
+    for n in (15, 20):
+        band, trim, _, _, _ = model.retune(params, n, calibrated="other")
+        low, high = (band_ends(params, band))
+        assert trim == model.counted_trim(n, low, high)
+        assert trim != model.choose(params, n, "other")[1]
+
+
+def band_ends(params, band):
+    entry = params["bands"][band]
+    return float(np.interp(0.6, entry["vctrl_v"], entry["f_hz"])), float(np.interp(1.25, entry["vctrl_v"], entry["f_hz"]))
+
+
+def test_retune_rescales_a_fast_table(typical):
+    # counted 25 % fast: band 1 holds 1000 MHz on the table, band 0 does as the die runs now
+    running = [(900e6, 1250e6), (700e6, 960e6), (560e6, 760e6)]
+    params = with_bands(typical, running)
+    params["bands_other_temp"] = with_bands(typical, [(1.25 * low, 1.25 * high) for low, high in running])["bands"]
+    band, _, _, v_target, path = model.retune(params, 20, calibrated="other")
+    assert (band, path) == (0, "rescaled") and 0.6 < v_target < 1.25
+
+
+def test_retune_searches_when_the_rescale_misses(typical):
+    running = [(1500e6, 1900e6), (900e6, 1200e6), (600e6, 800e6)]
+    params = with_bands(typical, running)
+    # the table puts 1000 MHz in band 2, which runs slower than that, and its ratio points at band 0
+    params["bands_other_temp"] = with_bands(typical, [(1300e6, 1700e6), (1100e6, 1400e6), (850e6, 1150e6)])["bands"]
+    band, _, psel, _, path = model.retune(params, 20, calibrated="other")
+    assert path == "search" and band == 1 and psel == 0
+
+
+def test_drift_figures_cover_the_window(typical):
+    rows = model.loop_rows(typical, jitter=False, table="other")
+    drift = model.drift_figures(rows)
+    assert set(drift) == {"bw_drift_min_mhz", "bw_drift_max_mhz", "pm_drift_min_deg"}
+    assert drift["bw_drift_min_mhz"] <= min(row["crossover_hz"] for row in rows) / 1e6
+    assert drift["pm_drift_min_deg"] <= min(row["margin_deg"] for row in rows)
+
+
 def test_cal_fail_stops_the_figures(typical):
-    slow = with_bands(typical, [(500e6, 800e6)])
+    slow = with_bands(typical, [(450e6, 830e6)])
     with pytest.raises(ModelError, match="N = 17 has no band"):
         model.figures(slow)
 

@@ -24,7 +24,9 @@ def write(path, data):
 
 def test_typical_loads_as_floats():
     params = load(TYPICAL)
-    assert params["corner"] == "tt_025C_1v80"
+    assert params["corner"] == "made_up_typical"
+    assert params["source"] == "made-up"
+    assert params["generator"].startswith("made-up test input")
     assert params["filter"]["r_ohm"] == 14e3
     assert params["pump"]["icp_up_a"][0] == pytest.approx(27.4e-6)
     assert params["pump"]["icp_up_a"][31] / params["pump"]["icp_up_a"][0] == pytest.approx(3.037, rel=1e-4)

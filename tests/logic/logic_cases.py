@@ -10,7 +10,9 @@ from pathlib import Path
 
 import cocotb
 
-from armoredring.model import WINDOW_TRIP_FRACTIONS, calibration_table, choose, trim_code
+from armoredring.model import (
+    COUNT_S, WINDOW_TRIP_FRACTIONS, TuningCurve, calibration_table, choice_at, choose, trim_code,
+)
 from armoredring.params import load
 from armoredring.relock import (
 
@@ -23,6 +25,9 @@ STARTUP_CYCLES = 5000
 
 PERIOD_S = PERIOD_PS * 1e-12
 RELOCK_LIMIT_US = 15.0
+GATE_LIMIT_PPM = 100.0
+PROBE_CYCLES = 40
+OPEN_CYCLES = 64
 LOCK_LIMIT_US = 40.0
 COLD_LIMIT_US = 600.0
 PSEL_LEVELS = (0.925, 0.6, 1.25, 0.925)
@@ -110,6 +115,23 @@ class GateRule:
             self.case.check(before["locked"], f"gate open without lock at period {plant.period}")
 
 
+class GateOpenRule:
+    """The tile clock is within GATE_LIMIT_PPM in every reference period with the gate open.
+    It rests while the lock rule does, as a case then moves the oscillator under a closed loop."""
+
+    def __init__(self, case):
+        self.case = case
+        self.worst_ppm = 0.0
+
+    def __call__(self, plant):
+        if plant.lock_rule.enabled and plant.controls["gate_en"]:
+            error = abs(plant.loop.frequency_error_ppm)
+            self.worst_ppm = max(self.worst_ppm, error)
+            self.case.figures["gate_error_max_ppm"] = round(self.worst_ppm, 3)
+            self.case.check(error <= GATE_LIMIT_PPM,
+                            f"gate open at {plant.loop.frequency_error_ppm:.0f} ppm, period {plant.period}")
+
+
 class LockRule:
     """Lock is only declared with the oscillator near N times the reference."""
 
@@ -126,7 +148,11 @@ class LockRule:
 
 
 class History:
-    """Bands visited and bisections made since the last clear."""
+    """Bands visited and mid-window probes made since the last clear.
+
+    A probe is a stay of at least one short count (40 cycles) on one band at mid-window with the
+    loop open. A probe on the band already in use shows no band change, so stays are counted.
+    """
 
     def __init__(self):
         self.clear()
@@ -134,6 +160,7 @@ class History:
     def clear(self):
         self.bands = []
         self.mid_probes = 0
+        self.stay = None
 
     def calibration(self, length):
         """The bands visited from the first visit of band 15 on."""
@@ -144,8 +171,13 @@ class History:
         c = plant.controls
         if not self.bands or self.bands[-1] != c["band"]:
             self.bands.append(c["band"])
-            if c["preset"] and c["psel"] == 0 and not c["loop_en"]:
-                self.mid_probes += 1
+        at_mid = c["preset"] and c["psel"] == 0 and not c["loop_en"]
+        if at_mid and self.stay is not None and self.stay[0] == c["band"]:
+            self.stay[1] += 1
+        else:
+            self.stay = [c["band"], 1] if at_mid else None
+        if self.stay is not None and self.stay[1] == PROBE_CYCLES:
+            self.mid_probes += 1
 
 
 def at_next_preset(plant, action):
@@ -220,6 +252,7 @@ async def start(dut, case, tasks, params, table="corner", lock_rule=True):
     rule.enabled = lock_rule
     plant.watchers.append(rule)
     plant.lock_rule = rule
+    plant.watchers.append(GateOpenRule(case))
     tasks.append(cocotb.start_soon(plant.run()))
     await reset(dut)
     return plant
@@ -258,6 +291,19 @@ def pick_problems(params, n, table, controls):
     if psel != nearest and not near_edge:
         problems.append(f"N = {n}: psel {psel} for {v_target:.3f} V, nearest is {nearest}")
     return problems
+
+
+def fresh_trim_problems(params, n, running, controls):
+    """The trim must follow the gain of the band that the loop closed on, as the oscillator
+    runs now, within one code for the count phase."""
+    curve = TuningCurve(params["bands" if running == "corner" else "bands_other_temp"][controls["band"]])
+    low, high = curve.frequency(0.6), curve.frequency(1.25)
+    codes = [trim_code(n, span / COUNT_S / 0.65) for span in (
+        math.floor(high * COUNT_S) - math.ceil(low * COUNT_S), math.ceil(high * COUNT_S) - math.floor(low * COUNT_S))]
+    if not min(codes) - 1 <= controls["icp"] <= max(codes) + 1:
+        return [f"N = {n}: trim {controls['icp']} on band {controls['band']}, its fresh gain gives "
+                f"{min(codes)} to {max(codes)}"]
+    return []
 
 
 async def retune(dut, case, plant, meter, goal, params, table="corner", picks=True):
@@ -328,6 +374,56 @@ async def stale_table(dut, case, tasks):
         await retune(dut, case, plant, meter, goal, params, picks=False)
         loop = plant.loop
         case.check(abs(loop.frequency_error_ppm) <= 100, f"N = {goal}: {loop.frequency_error_ppm:.0f} ppm")
+        for problem in fresh_trim_problems(params, goal, "other", plant.controls):
+            case.check(False, problem)
+
+
+@logic_case
+async def calibrated_at_other_temperature(dut, case, tasks):
+    """Calibration on the other end of the temperature range, every N on the corner's own
+    curves: each retune must close on a band that holds N and trim from its fresh gain."""
+    params = typical()
+    plant = await start(dut, case, tasks, params, table="other")
+    if not await cold_lock(dut, case, plant):
+        return
+    at_next_preset(plant, lambda p: setattr(p.loop, "table", "corner"))
+    meter = RelockMeter(plant)
+    for goal in range(10, 21):
+        await retune(dut, case, plant, meter, goal, params, picks=False)
+        for problem in fresh_trim_problems(params, goal, "corner", plant.controls):
+            case.check(False, problem)
+
+
+@logic_case
+async def rescale_then_search(dut, case, tasks):
+    """After calibration the band chosen for N = 15 runs 20 % slow and the band that the
+    rescaled table then points at runs 30 % fast, so neither holds 750 MHz and the retune must
+    end in a search. Relock here takes three band counts and a search, beyond the 15 us of a
+    temperature drift."""
+    params = typical()
+    band = choose(params, 15)[0]
+    pointed = choice_at(params, 750e6 / 0.8, "corner")[0]
+    params["bands_other_temp"] = copy.deepcopy(params["bands"])
+    for moved, factor in ((band, 0.8), (pointed, 1.3)):
+        entry = params["bands_other_temp"][moved]
+        entry["f_hz"] = [factor * f for f in entry["f_hz"]]
+    plant = await start(dut, case, tasks, params)
+    history = History()
+    plant.watchers.append(history)
+    if not await cold_lock(dut, case, plant):
+        return
+    at_next_preset(plant, lambda p: setattr(p.loop, "table", "other"))
+    meter = RelockMeter(plant)
+    history.clear()
+    time_us = await relock(dut, plant, meter, 15, limit_us=LOCK_LIMIT_US)
+    case.figures["relock_us"] = round(time_us, 2)
+    c = plant.controls
+    case.check(math.isfinite(time_us) and c["gate_en"] and not c["cal_fail"], "no lock after the search")
+    case.check(history.mid_probes >= 4, f"{history.mid_probes} mid-window probes, no search")
+    low, high = (TuningCurve(params["bands_other_temp"][c["band"]]).frequency(v) for v in (0.6, 1.25))
+    case.check(low <= 750e6 <= high, f"ended on band {c['band']}, which does not hold 750 MHz")
+    for problem in fresh_trim_problems(params, 15, "other", c):
+        case.check(False, problem)
 
 
 @logic_case
@@ -510,8 +606,8 @@ async def loss_of_lock(dut, case, tasks):
     await wait_for(dut, plant, lambda p: False, 1)
     case.check(not plant.controls["gate_en"], "gate open after a loss of lock")
     back = await wait_for(dut, plant, lambda p: p.controls["locked"], periods(15.0))
-    await wait_for(dut, plant, lambda p: False, 1)
-    case.check(back and plant.controls["gate_en"], "no recovery after missing fb edges")
+    opened = back and await wait_for(dut, plant, lambda p: p.controls["gate_en"], OPEN_CYCLES + 2)
+    case.check(opened, "no recovery after missing fb edges")
 
     # a 20 % step of the oscillator slips cycles, so the loop is lost and found again
     plant.lock_rule.enabled = False

@@ -12,7 +12,7 @@ The ring with its bank is drawn and extracted, and every bench simulates the ext
                 |                                                                     v
                 +------------ fb <--------- divider (n[4:0], rst) <-------------------+
  bias: constant-gm currents for v2i and outbuf, V/R pump reference iref, buffered preset vref
- pll_ctrl (rtl/, clocked by ref): band, trim, n, preset, psel, enables, gate_en, lock and cal_fail
+ pll_ctrl (rtl/, clocked by ref): band, trim, n, preset, psel, enables, gate_en, locked and cal_fail
 ```
 
 The loop is type II and third order, with R = 14 kOhm, C1 = 21 pF and C2 = 1.0 pF (b = C1/C2 = 21). The crossover sits near 0.93 Icp R Kvco / (2 pi N), and the controller sets the pump current from N and the gain it measured in the chosen band so that the crossover lands near 2 MHz. vctrl is referenced to vss and used between 0.6 and 1.25 V at every corner. The ring's gain at mid-window is 0.49 to 0.57 of f per volt at tt_025C_1v80, 0.40 to 0.47 at ss_125C_1v71 and 0.60 to 0.69 at ff_n40C_1v89 (ring bench, schematic), and the pump trim absorbs that spread.
@@ -99,9 +99,40 @@ The bus is synchronous to the reference. A write takes effect on the rising edge
 | 3 | SETTING | read only | 3:0: band, 5:4: psel, 10:6: icp, 15:11: n | | codes driven to the analog blocks |
 | 4 | COUNT | read only | 8:0: count | 0 | fb count of the last window |
 
+### Reference input
+
+ref drives the detector and clocks pll_ctrl (ref_clk), so it has to suit both. Every bench and the model run at exactly 50 MHz with 50 % duty, and the table gives what the design needs of the source and what each limit rests on.
+
+| parameter | requirement | based on |
+|---|---|---|
+| frequency | 50 MHz | the controller's counts and waits: a long window of 80 cycles reads 8N for N times the reference, and the power-up wait of 5000 cycles is 100 us |
+| accuracy | within 1 % | clk_out is exactly N times ref, so the tile's clock inherits the reference's error in ppm. The band choice, lock detector and pump trim work in reference cycles, and the crossover stays at 1/25 of the reference. The nearest limits lie about 7 % above 50 MHz: the controller's worst setup path (below) and band 0 at ss_125C_1v71, whose top leaves 1072 MHz as the highest target a sixteenth of its span inside (model bench parameter files of the clean-clone CI run of commit 6fa5e60, extracted ring). The lowest band at ff_n40C_1v89 sets the limit below, 17 % under 50 MHz. |
+| duty cycle | 47 to 53 % | the detector uses rising edges only, but the controller samples fb on the falling edge, and its worst setup path runs from a falling-edge flop to a rising-edge one with 0.65 ns to spare in its 10 ns half period at the ss_100C_1v60 view (flow bench, clean-clone CI run of commit 6fa5e60). The low phase must therefore last at least 9.35 ns. No bench or view runs another duty, so the lower limit is taken as the mirror of the upper. |
+| level | CMOS, 0 to vdd | the detector's static flops and the controller's clock tree |
+| rise and fall time | at most 150 ps (10 to 90 %) | the detector, spur and loop benches drive ref with 60 to 100 ps ramps through 200 ohm, and the controller's timing takes a 0.15 ns clock transition |
+| phase noise | white floor at most -145 dBc/Hz from 10 kHz to 25 MHz, about 1.3 ps rms over that band | the reference floor in the model, which adds 0.50 to 0.56 ps rms at clk_out to the random-jitter estimate against the ring's 20 to 22 ps (model estimate on the same parameter files) |
+| period jitter | well under 0.25 ns peak | the setup uncertainty in the controller's timing constraints |
+
+### Output load
+
+clk_out is driven by the clock gate's last inverter (4.5 um NMOS and 6.75 um PMOS), which sizing/clkgate.py sizes at a stage effort of 4.2 for the tile's clock pin. clk is the output buffer's CMOS driver, and its load is kept to the divider and the gate, because the divider's count at 1.8 GHz and the buffer's duty were measured with those edges.
+
+| output | sized for | load in the benches |
+|---|---|---|
+| clk_out | one sky130_fd_sc_hd__clkbuf_16 input behind 50 fF of wire, 58.9 fF in all | that clkbuf_16 behind 50 fF, its output on 200 fF of clock net (clock gate, loop and model benches); 50 fF alone in the outbuf, ripple and buffer-delay runs |
+| clk | the divider's clock input (about 90 fF), the clock gate's clk pin (held to 9 um of gate, about 11 fF) and 6 fF of top-level wire | the whole divider and the gate (outbuf, clock gate, loop and model benches) |
+
 ## Operation
 
 Every frequency is measured by counting fb edges against a window of reference cycles, with the divider set to 10. fb is counted in its own clock domain by a Gray counter and sampled on the falling reference edge through two flops, because in lock fb's edge sits on the rising one. A long window of 80 cycles (1.6 us) gives a count of f x 160 ns, so 1000 MHz reads 160 and the target for N reads 8N. A short window of 40 cycles gives half that.
+
+### Reset
+
+rst_n may be asserted and released at any time, with no relation to ref. Its assertion resets every flop of pll_ctrl at once. Its release reaches the reference-domain logic through two synchronising flops (reset_sync), so that logic leaves reset on the second rising ref edge after the release, or on the third when the release falls next to an edge, and ref must be running for it to do so. The fb counter leaves reset straight from the pin. fb is held low in reset (div_rst high), and an fb edge lost near a later release would only offset the count once, which does no harm, because every user of the count takes differences. The timing constraints leave rst_n itself untimed and time the synchroniser's output to every flop that it resets.
+
+The reset test (tests/logic/reset_tb.sv) holds rst_n low for three reference cycles, releases it at a falling ref edge, and checks that every output is known in reset and 20 cycles after the release. It never releases rst_n next to a rising edge, so the behaviour there rests on the synchroniser and is not tested.
+
+With no register write after reset, the controller powers up (CONTROL bit 0 resets to 1), calibrates, retunes to N = 20 (DIVIDE resets to 20), locks and opens the gate at 1000 MHz by itself.
 
 ### Power-up
 
@@ -109,7 +140,24 @@ After reset the controller raises pwr_en (CONTROL bit 0 resets to 1) and waits 5
 
 ### Cold calibration
 
-Calibration presets vctrl to the low and then the high end of the window (psel 1, then 2) in band 15, with the pump and detector disabled, waits 60 cycles (1.2 us) and takes a long count at each end. It then moves to band 14, and so on toward band 0, and stops after the first band whose low count is above 160. It never counts a band faster than needed, because the divider is not required to follow the top bands, which reach 2 GHz at ff_n40C_1v89. The table holds a low and a high count for each counted band, and the gain of a band is its high count minus its low count. A full calibration takes over 40 us and is made only at power-up or on a write of the recalibrate bit.
+Calibration presets vctrl to the low and then the high end of the window (psel 1, then 2) in band 15, with the pump and detector disabled, waits 60 cycles (1.2 us) and takes a long count at each end. It then moves to band 14, and so on toward band 0, and stops after the first band whose low count is above 160. It never counts a band faster than needed, because the divider is not required to follow the top bands, which reach 2 GHz at ff_n40C_1v89. The table holds a low and a high count for each counted band, and the gain of a band is its high count minus its low count. A full calibration takes 80 to 92 us (Start-up timing below) and is made only at power-up or on a write of the recalibrate bit.
+
+### Start-up timing
+
+The time from the release of rst_n to the first pulse at clk_out follows from the sequencer's constants (rtl/pll_seq.sv) and from the number of bands that calibration counts. A band takes 286 cycles: two ends, each a 60-cycle preset (PRESET), a long count of 80 cycles and three cycles to start the count and store it. Calibration stops after the first band whose low end counts above 160 (about 1006 MHz at the low preset level), so it counts every band at tt_025C_1v80 and ss_125C_1v71 and bands 15 to 2 at ff_n40C_1v89, by the model bench's parameter files of the clean-clone CI run of commit 6fa5e60 (extracted ring). Sixteen bands are the most it can count, so tt_025C_1v80 and ss_125C_1v71 give the longest start-up, about 202 us to the open gate.
+
+| step | rule | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| release to pwr_en | reset synchroniser and the first state | 3 cycles | 3 cycles | 3 cycles |
+| power-up wait | STARTUP, 5000 cycles | 5001 cycles (100.0 us) | 5001 cycles | 5001 cycles |
+| calibration | 286 cycles a band | 16 bands, 4576 cycles (91.5 us) | 16 bands, 4576 cycles (91.5 us) | 14 bands, 4004 cycles (80.1 us) |
+| retune to N = 20 | band choice, both ends counted again, preset at the chosen level, release | 300 cycles (6.0 us) | 294 cycles (5.9 us) | 304 cycles (6.1 us) |
+| lock declared | 128 cycles without a slip | 129 cycles (2.6 us) | 129 cycles | 129 cycles |
+| gate opens | OPEN, 64 cycles of lock | 65 cycles (1.3 us) | 65 cycles | 65 cycles |
+| release to gate_en | | 10074 cycles (201.5 us) | 10068 cycles (201.4 us) | 9506 cycles (190.1 us) |
+| first pulse at clk_out | the gate's synchroniser | 2 to 3 clk periods later | 2 to 3 clk periods later | 2 to 3 clk periods later |
+
+The cycle counts of each step come from the RTL with the retune's fresh counts (the change after commit 70e7195) closed around the model with those parameter files in Icarus (run folder build/newuser14/coldstart), where the loop locked at once without a search. A loop that has not locked 256 cycles after it was closed starts a search, which adds to these times. The logic bench's cold_start case waits for this lock on tests/cases/params_tt_025C_1v80.json (model bench output at tt_025C_1v80, schematic ring, 15 bands). In the same run folder it reached lock 194.4 us and the open gate 195.7 us after the release. In the clean-clone CI run of commit 6fa5e60, whose retune took a single short count, the whole case, including the 3 us that it holds after lock, ran 194.3 us of simulated time.
 
 ### Retune on a write of N
 
@@ -117,13 +165,15 @@ Each write of DIVIDE starts a retune, in these steps:
 
 1. Among the counted bands whose low and high counts hold 8N, the controller chooses the one with the largest margin min(8N / low, high / 8N). A tie goes to the slower band.
 2. It picks the preset nearest the target's voltage: low when the target lies in the lowest quarter of the band's counts, high in the top quarter, and mid otherwise.
-3. It closes the clock gate, then sets the band and the preset with the pump and detector disabled. The pump trim is computed during the 60-cycle preset.
-4. It takes one short count and shifts the band's stored reach by the offset that this count shows. The check passes when 8N still lies inside the shifted reach, at least a sixteenth of the band's span from either end.
+3. It closes the clock gate and sets the band with the pump and detector disabled. It then counts the band again at both window ends, each a long count 20 cycles after the preset level changes, the end farther from the chosen preset first. The two counts are the band's fresh reach, and their difference its fresh gain.
+4. The target passes when 8N lies inside the fresh reach, at least a sixteenth of the fresh span from either end. The pump trim is then computed from the fresh span, and vctrl is preset to the chosen level for 60 cycles (1.2 us) unless the second count was already taken there.
 5. It holds the divider in reset for one cycle with the new N loaded. The preset is then released and the loop enabled at the same edge, so the first fb edge follows the next reference edge by about one period.
 
-The pump trim is code = round(31 ln(Icp / 27.4 uA) / ln 3.037), clamped to 0 to 31, for Icp = 2 pi 2 MHz N / (0.93 x 14 kOhm x Kvco), with Kvco taken from the band's counts over 0.65 V. The RTL compares 256 times the count span with N times a 31-entry threshold table in five successive-approximation steps.
+The fresh counts make the trim follow the band's gain as the die runs now. The table from power-up holds its gains, and a die that crosses the temperature range after power-up would otherwise close its loop with a crossover between 1.1 and 3.7 MHz (model on the parameter files of the clean-clone CI run of commit 6fa5e60, the table taken at the other end of the range). With the fresh gain it stays inside the specification's 1.4 to 2.6 MHz (Results, drift rows). A retune without a search takes about 4.5 to 6 us from the write to the release, the longer when the loop closes from the mid preset.
 
-When the check fails, or lock has not come 256 cycles (5.12 us) after the loop was closed, the table is taken as stale (for example after the die warmed since power-up). The bands are then bisected at mid-window (psel 0) with four short counts, keeping the stored gains. Each probe estimates the low end of the band's reach as twice its count less half the band's stored span, and the band is too fast when that estimate is not an eighth of the span below 8N. The search ends on the fastest band that is not too fast. For example, with bands of 28 % tuning range 22 % apart and 500 MHz just below the low end of band 14 (500.2 MHz), the search ends on band 15, which spans 410 to 525 MHz.
+The pump trim is code = round(31 ln(Icp / 27.4 uA) / ln 3.037), clamped to 0 to 31, for Icp = 2 pi 2 MHz N / (0.93 x 14 kOhm x Kvco), with Kvco taken from the band's fresh counts over 0.65 V. The RTL compares 256 times the count span with N times a 31-entry threshold table in five successive-approximation steps.
+
+When the target lies outside the fresh reach, the table is taken as stale (for example after the die warmed since power-up). The controller scales the target by the ratio of the band's stored centre to its fresh centre (8N x (low + high) / (fresh low + fresh high), by an 18-step division), chooses again on the stored table with the scaled target, and counts the new band at both ends. A second miss, a choice of the same band, or no lock 256 cycles (5.12 us) after the loop was closed starts a search. The bands are then bisected at mid-window (psel 0) with four short counts. Each probe estimates the low end of the band's reach as twice its count less half the band's stored span, and the band is too fast when that estimate is not an eighth of the span below 8N. The search ends on the fastest band that is not too fast, whose ends are then counted for the trim. For example, with bands of 28 % tuning range 22 % apart and 500 MHz just below the low end of band 14 (500.2 MHz), the search ends on band 15, which spans 410 to 525 MHz.
 
 A write of N during a calibration is stored and read back at once, and the retune to it starts when the calibration ends. A write while a retune has the loop open restarts the band choice with the new N, since the gate is already closed.
 
@@ -137,7 +187,7 @@ cal_fail is raised at once, and the loop is left exactly as it was, when N is ou
 
 ### Clock gate
 
-The tile's clock stops during every calibration and retune. During a preset or a band search the oscillator can run far from N times the reference (band 0 reaches 2 GHz at the top of the window at ff_n40C_1v89), so the tile takes its clock through a glitch-free gate after the divider tap. The controller closes gate_en one reference cycle before any band or preset change and opens it one cycle after lock is declared. The cell synchronises gate_en to clk with two flops, holds it in a latch that is transparent only while clk is low, and ANDs the latch with clk, so the gate opens and closes only while clk is low and never cuts or adds a pulse. The first pulse at clk_out follows the enable by two to three clk periods.
+The tile's clock stops during every calibration and retune. During a preset or a band search the oscillator can run far from N times the reference (band 0 reaches 2 GHz at the top of the window at ff_n40C_1v89), so the tile takes its clock through a glitch-free gate after the divider tap. The controller closes gate_en one reference cycle before any band or preset change and opens it once lock has held for 64 cycles (1.28 us) after its declaration, so the tile is clocked only by a settled loop. Lock is declared after 128 cycles without a slip, and by then the model's loop has settled far inside 100 ppm. The extra 64 cycles leave room for a loop slower than the model's. The largest error of the tile clock over a reference period with the gate open is the specification's gate_open_frequency row (Results). The gate opens 10 to 15 us after a write of N. The cell synchronises gate_en to clk with two flops, holds it in a latch that is transparent only while clk is low, and ANDs the latch with clk, so the gate opens and closes only while clk is low and never cuts or adds a pulse. The first pulse at clk_out follows the enable by two to three clk periods.
 
 The clock gate bench (benches/clkgate.sp) drives the gate on the schematic with a 1.2 GHz clock from the output buffer itself, driven as the ring drives it at the lowest common mode and the smallest swing. It steps gate_en through 16 phases of one clock period in both directions, with the tile's clock pin (a kit clkbuf_16 behind 50 fF of wire) as load. The table gives the shortest pulses at clk_out against the ungated clock's, the delay from clk to clk_out and the gate's supply power at 1.2 GHz, from `signoff sim signoff/armoredring.toml clkgate --corner c` at commit f2cd84e. In every window at every corner the pulse count at clk_out matched the enable as the synchroniser sampled it, with no pulse missing or added. The crossings were run only with the bench's earlier source of two kit inverters (after commit c6618d1) and are not repeated here.
 
@@ -318,15 +368,15 @@ pll_ctrl goes through the kit's stock OpenROAD flow for sky130hd by one short sc
 
 | figure | value |
 |---|---|
-| die | 315.5 by 315.5 um (99,559 um2), 40 % core utilisation |
-| standard cells | 3,923, 44,340 um2, not counting 11,810 fill and tap cells |
+| die | 117,010 um2 |
+| standard cells | 4,607 |
 | route and antenna violations | 0 |
-| setup and hold slack, ss_100C_1v60 | 0.655 ns and 0.276 ns |
-| setup and hold slack, ff_n40C_1v95 | 3.715 ns and 0.104 ns |
-| setup slack, cold crossing (ss_n40C_1v60) | -2.09 ns |
-| setup slack, hot crossing (ff_100C_1v95) | 3.70 ns |
+| setup and hold slack, ss_100C_1v60 | 0.372 ns and 0.278 ns |
+| setup and hold slack, ff_n40C_1v95 | 3.695 ns and 0.106 ns |
+| setup slack, cold crossing (ss_n40C_1v60) | -1.97 ns |
+| setup slack, hot crossing (ff_100C_1v95) | 3.69 ns |
 
-The figures come from `signoff sim` of the flow bench after commit 05619e0 (build/window/flow3, 7.8 minutes on 2 cores), routed with the flow's own RC extraction. Detailed placement pads every cell by one site, because without it the final DRC recheck flow's own final DRC recheck found one spacing violation on li1 beside a flip-flop of the sequencer. The cold crossing misses setup in the band choice (table read, shared multiplier and comparison), at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
+The figures come from `signoff sim` of the flow bench on the RTL with the retune's fresh counts (build/dev14/flow, 6.8 minutes on 2 cores), routed with the flow's own RC extraction. Before them, after commit 05619e0, the die was 99,559 um2 with 3,923 cells and 0.655 ns of slow setup slack. The worst slow path is the half cycle from the fb count's falling-edge sample into the lock detector, and the cold crossing's is still the band choice. Detailed placement pads every cell by one site, because without it the final DRC recheck flow's own final DRC recheck found one spacing violation on li1 beside a flip-flop of the sequencer. The cold crossing misses setup in the band choice (table read, shared multiplier and comparison), at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
 
 ## What changed from the 0.6 um, 3 V design
 
@@ -344,7 +394,7 @@ The reference and the pump. The bias is a constant-gm core, the pump's current i
 
 ## Plots
 
-The plots are redrawn by doc/plots.py from the runs at tt_025C_1v80 of the clean-clone CI run of commit d791f49, which their titles name.
+The plots are redrawn by doc/plots.py from the runs at tt_025C_1v80 of the clean-clone CI run of commit 1aeea9c, which their titles name (`python3 doc/plots.py --build <that run's build folder> --commit 1aeea9c`). The lock transient's lower panel is the phase error over the last microsecond of the loop bench's run, from which the bench reads its 2.89 ps. The phase noise is drawn at N = 20, the specification's random jitter row, and its title gives the integral over the shaded 10 kHz to 25 MHz band.
 
 ![Tuning curves of the sixteen bands, ring bench, ring extracted, tt_025C_1v80](plots/tuning_curves.png)
 

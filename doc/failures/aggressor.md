@@ -43,14 +43,25 @@ The cell was placed between the on-chip rails of the bench's deck alone, not in 
 | 2, ff | each layer through 126 ohm of res_generic_po, 2.2 ohm for the cell | 0.030 mm2 | 940 mV (42.2 mV) | 2.76 ps | 2.59 ps | 0.14 ps | build/decap/att2_ff | 52a564e |
 | 2, tt | the same | 0.030 mm2 | 644 mV (27.3 mV) | 1.66 ps | 1.61 ps | 0.13 ps | build/decap/att2_tt | 52a564e |
 | 2, ss | the same | 0.030 mm2 | 349 mV | 0.99 ps | 1.82 ps | 0.17 ps | build/decap/att2_ss | 52a564e |
+| 2 as drawn, ff | the same, with m3_2's resistor on its cap2m plate (entry below) | 0.030 mm2 | 939 mV (42.5 mV) | 2.40 ps | 2.64 ps | 0.16 ps | build/aggressor/ff_n40C_1v89 | this change, on commit 70e7195 |
+| 2 as drawn, tt | the same | 0.030 mm2 | 644 mV (27.7 mV) | 1.66 ps | 1.53 ps | 0.12 ps | build/aggressor/tt_025C_1v80 | this change, on commit 70e7195 |
+| 2 as drawn, ss | the same | 0.030 mm2 | 350 mV (24.1 mV) | 1.03 ps | 1.79 ps | 0.16 ps | build/aggressor/ss_125C_1v71 | this change, on commit 70e7195 |
 
 At ff_n40C_1v89 the decoupling brings clk's error from 28.1 to 2.50 ps, and the bench prints it, since its floor is under a tenth of it. The rails still move by some 950 mV against board ground, but together: between them the IP sees about 20 mV. At tt_025C_1v80 the error falls from 18.4 to 0.96 ps, but the floor of 0.21 ps is more than a tenth of that, so the bench fails its floor check and prints no figure. At ss_125C_1v71 it falls from 11.2 to 0.71 ps against a floor of 0.34 ps, and the check fails there too. The floor with the bank settled (entry below) is no longer a drift. The ring's period wanders by a few hundredths of a picosecond from cycle to cycle, and neither a cubic fit through the samples nor a quadratic fit over the window takes it out. The tt decks run again at a reltol of 1e-5 read a floor of 0.215 ps and 0.94 ps at clk with the drivers running (build/decap/trial_tt_reltol, plain ngspice on the netlists of the tt run), so the floor is not the integration's tolerance either. The 20 ns window holds exactly one count of the divider at N = 20, so the floor may be the divider's own current and load repeating with its count, but we did not confirm it.
 
-Without the decoupling the floor at ff is 0.075 ps (entry on the floor below), a third of its value with it, so the cell seems to ring with the package at 347 MHz under the IP's own current. The second attempt damps it. Each layer reaches its rail through 126 ohm of res_generic_po (w = 2 um, l = 5.26 um), so the cell has 2.2 ohm in series, half of sqrt(L/C) with both package pins. This raises the rails' impedance at 1 GHz, and so the error, but the floor fell further, to 0.14 ps at ff and 0.13 ps at tt. clk's error is 2.59 ps at ff_n40C_1v89 and 1.61 ps at tt_025C_1v80, and the bench passes its floor check and prints both. At ss_125C_1v71 it reads 1.82 ps with a floor of 0.17 ps (run in a separate checkout of commit 52a564e, same command, 734 s), so the row is met at every corner.
+Without the decoupling the floor at ff is 0.075 ps (entry on the floor below), a third of its value with it, so the cell seems to ring with the package at 347 MHz under the IP's own current. The second attempt damps it. Each layer reaches vss from its outer plate through 126 ohm of res_generic_po (w = 2 um, l = 5.26 um), so the cell has 2.2 ohm in series, half of sqrt(L/C) with both package pins. This raises the rails' impedance at 1 GHz, and so the error, but the floor fell further, to 0.14 ps at ff and 0.13 ps at tt. clk's error is 2.59 ps at ff_n40C_1v89 and 1.61 ps at tt_025C_1v80, and the bench passes its floor check and prints both. At ss_125C_1v71 it reads 1.82 ps with a floor of 0.17 ps (run in a separate checkout of commit 52a564e, same command, 734 s), so the row is met at every corner.
 
 The second attempt is now part of the IP. spice/pll.spice places the cell between vdd and vss, so every deck built on the top (the model and loop benches) carries it, and the aggressor bench places it on the on-chip rails beside the blocks it wires itself. The model bench's free-run deck on the top with the cell, at ff_n40C_1v89, gave the same clk period within 0.25 ps as without it (plain ngspice on the netlists of `signoff sim` after commit 0c3dcfc, build/checks/decap_top). The ripple and spur benches wire their blocks on an ideal supply and leave the cell out, where it would only draw current from the source. A local supply behind a series element was the other candidate, and it would take a drop from the ring's headroom.
 
 The ideal capacitors stopped ngspice at the drivers' first edge with "Timestep too small; trouble with node vdd", and so did a trial with gear integration. In the last step that converged both rails had jumped by some 33 mV together, and we did not look further. Each layer's own 10 mOhm in series let the first edge through, but a later run stopped at the sixth edge (4.9 ns). In the first attempt's last runs each layer reached its rail through a strap of its bottom plate's metal, 1 um wide and 10 um long, about 7 mOhm for the whole cell, which costs nothing at 1 GHz. The second attempt's poly resistors take its place.
+
+## The stacked cell could not be drawn as netlisted
+
+The second attempt's cell had cap_mim_m3_1 with capm on vdd and its met3 plate on a resistor to vss, and cap_mim_m3_2 with cap2m on vss and its met4 plate on a resistor to vdd. The kit's subcircuits take the top plate first and the bottom plate second (capm and met3 for m3_1, cap2m and met4 for m3_2), and magic's extraction of the kit's generated cells lists them in the same order. On one footprint, m3_1's capm is contacted through via3 to the met4 that forms m3_2's bottom plate. Drawn that way, met4 is vdd and m3_2's 126 ohm is shorted, so half of the cell would have run undamped against the package, as in the first attempt.
+
+The shared met4 is now vdd for both layers, and each layer's resistor sits on its outer plate. m3_1 has capm on vdd and reaches vss from met3, and m3_2 has met4 on vdd and reaches vss from cap2m, which is contacted through via4 to met5. The sizes are unchanged (29 squares of 30 um, and 126 ohm of res_generic_po with w = 2 um and l = 5.26 um on each layer). One stacked pair of the kit's generated cells, drawn in a scratch folder (build/decap14/magic), passes magic's full DRC and extracts as `high vdd` for m3_2 and `vdd low` for m3_1, the nodes of the netlist. The generated m3_1 brings its met3 plate up to met4 through a via3 strip at one edge, which under m3_2's met4 plate shorts the lower layer, so the drawn cell has to leave that strip out. The pair has no resistors or routing yet, and the cell has no layout in the IP.
+
+Each m3_2 still sits in series with its own resistor between the rails, only in the other order, and neither model has a terminal to a third node, so the schematic behaves the same. `make aggressor`'s command, run at the three corners at once, gives the same figures as `make aggressor` on commit 1aeea9c, which the datasheet carries (rows 2 as drawn, table above). Between the rails the IP sees 42.5 mV at ff_n40C_1v89, 27.7 mV at tt_025C_1v80 and 24.1 mV at ss_125C_1v71 (read from each run's traces).
 
 ## The floor carried the bank's slow settling
 

@@ -1,6 +1,6 @@
 # Controller logic: failures met on the way
 
-Every run below is pll_ctrl in Icarus closed around the model's time-domain loop with tests/cases/params_typical.json (model, typical corner).
+Every run below is pll_ctrl in Icarus closed around the model's time-domain loop with tests/cases/params_typical.json (a made-up test input, not a measurement of the design) unless an entry names another parameter file.
 
 ## High counts stored against the next band
 
@@ -44,7 +44,7 @@ The bisected flag was cleared only by a new retune, so a loss of lock long after
 
 ## Model trim from exact band ends
 
-The model's choose() set the trim from the exact window-end frequencies, while the RTL sets it from counts that each read floor or ceil. For a band of 430 to 568 MHz at N = 10 the RTL can set code 16, 14 or 13 and the model gave 14, and over a few bands this moves the crossover by up to 6.9 %, more than a trim step. choose() now forms every span the counts can read and keeps the code furthest from the exact current, so the bandwidth and margin rows are taken at the worse count phase. On tests/cases/params_typical.json (model) the N = 20 row moves from code 8 to code 9, and the crossover over the locked range moves from 1.95 to 2.05 MHz to 1.89 to 2.12 MHz.
+The model's choose() set the trim from the exact window-end frequencies, while the RTL sets it from counts that each read floor or ceil. For a band of 430 to 568 MHz at N = 10 the RTL can set code 16, 14 or 13 and the model gave 14, and over a few bands this moves the crossover by up to 6.9 %, more than a trim step. choose() now forms every span the counts can read and keeps the code furthest from the exact current, so the bandwidth and margin rows are taken at the worse count phase. On tests/cases/params_typical.json (model, made-up test input) the N = 20 row moves from code 8 to code 9, and the crossover over the locked range moves from 1.95 to 2.05 MHz to 1.89 to 2.12 MHz.
 
 ## A loop drifted outside its band declared locked between slips
 
@@ -54,3 +54,17 @@ That alone still opened the gate. After the loss the controller bisects and clos
 
 The drift_outside_band case locks at N = 17, 13 and 15, then limits every band of the oscillator to 400 ppm and 0.5 % below the target and 400 ppm above it, so vctrl rails high, high and low. The gate closes 3.08, 1.58 and 3.76 us after the drift, never reopens, and cal_fail follows after a bisection 24.8, 11.8 and 14.0 us after it. With the plant's window bits held low the same case fails (build/window/case_drift_nowindow): the gate stays open for the 20 us the case waits after the drift at 400 ppm either way, and it reopens for 2161, 142 and 1198 periods. The slow_slip_gives_up case now reads 22.5 us of open gate at 400 ppm, against 107.1 us with the window bits held low (build/window/case_slip_window and case_slip_nowindow). It drives fb from its own source, so the band that the search chooses from those counts need not hold the model's oscillator, whose vctrl can then rail. The case still passes on the count alone. These figures come from `signoff sim signoff/armoredring.toml logic -j 1` (build/window/logic2, model, RTL in Icarus) after commit 05619e0. The planted fault tests/faults/logic_window_lock.patch on that RTL still fails the logic bench with 16 failures (build/window/logic_fault). The relock sweep on tests/cases/params_tt_025C_1v80.json gives 8.84 us at worst on the RTL of commit 05619e0 and on that of commit c12ab3e, before the window (`python3 -m armoredring.relock`, build/window/relock_tt and build/window/relock_tt_main).
 
+
+## Band gains from power-up after the die crossed the temperature range
+
+The controller set every retune's pump trim from the band spans counted at power-up. A die calibrated at one end of the temperature range and retuned at the other closed its loop with a crossover of 2.25 to 2.94 MHz at tt_025C_1v80 (table from 125 C), 1.09 to 1.31 MHz at ss_125C_1v71 (table from -40 C) and 2.92 to 3.67 MHz at ff_n40C_1v89 (table from 125 C), against the specification's 1.4 to 2.6 MHz (model on the parameter files of the clean-clone CI run of commit 6fa5e60, lock voltage and window ends). The converter's gain moves much more with temperature than the bands' centres do, so the old check count, which corrected the frequency only, could not see it.
+
+A retune now counts the chosen band again at both window ends, each a long count 20 cycles after the preset level changes, and sets the trim from that fresh span. The target must lie a sixteenth of the fresh span inside the fresh ends. If it does not, the target is scaled by the band's stored over fresh centre and chosen again on the stored table, and the new band is counted in the same way. A second miss searches as before, and the band the search ends on is counted at both ends for its trim. The model's retune follows the same rule (model.retune), and the model bench prints the loop after a retune on the other temperature's table for the bands that rule and the RTL pick (bw_drift_min_mhz, bw_drift_max_mhz, pm_drift_min_deg).
+
+The first model bench run of this rule at ss_125C_1v71 printed no drift rows. The RTL settled on band 4 in one retune to N = 11 and band 6 in another, where the model's rule gives band 5: band 5's fresh high end lies within a count of the sixteenth margin, so the count phase decides whether it passes, and the rescaled choice then depends on the counts too. Band 6 had no inner tuning points at the corner, so the row could not be taken. The bench now measures the curves of every band the model's rule picks after a drift and of its two neighbours (build/dev14/model_ss, then model_ss2, `signoff sim` at ss_125C_1v71).
+
+The counts cost time. A retune without a search now takes about 4.5 to 6 us from the write to the release (the RTL's cycle counts, 1.2 us more when the loop closes from the mid preset), against about 2.5 us, and the relock sweep's worst case went from 4.98 to 13.36 us at ss_125C_1v71, on the stale table, where the rescaled choice is taken (model with the RTL of this change, on the parameter files of the CI run of commit 6fa5e60). Four logic bench cases were written for a retune that searched on any stale table, and the rescale now finds their bands without a search: stale_table_bisection, bisection_near_band_edge, loss_after_bisection and loss_after_forced_bisection. They stay in as listed misses. The new case rescale_then_search slows the chosen band and speeds up the band the rescale points at, and it does end in a search, relocking in 21.6 us. The lock_timeout case now relocks in 22.7 us against its own 15 us, because the band is counted twice, before the loop closes and after the search. It is listed too.
+
+## Clock gate opened at the first lock declaration
+
+The gate opened one cycle after lock was declared, and the logic bench accepted up to 2000 ppm at lock, so nothing held the tile clock to a settled loop. The gate now opens once lock has held for 64 cycles (1.28 us) after the declaration, and the logic bench checks in every case that the tile clock is within 100 ppm in every reference period with the gate open. Lock is declared only after 128 cycles without a slip, which bounds the error to about one cycle in 128, so the bound alone is not enough, and the wait covers a loop slower than the model's. In the relock sweeps the largest error with the gate open was 8.5 ppm at ss_125C_1v71 with the gate opening at the declaration (a copy of the RTL with the wait set to 0, build/dev14/open0) and 0.12 ppm with the 64-cycle wait (model with the RTL of this change, on the parameter files of the CI run of commit 6fa5e60). The gate opens 10 to 15.2 us after a write of N.
