@@ -289,6 +289,19 @@ below among others that are not mended yet.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - R4.2
+     - The controller kept the band gains of power-up for every retune. With the table taken
+       at the other end of the temperature range the model put the crossover at 2.25 to
+       2.94 MHz at tt_025C_1v80, 1.09 to 1.31 MHz at ss_125C_1v71 and 2.92 to 3.67 MHz at
+       ff_n40C_1v89 (parameter files of the clean-clone CI run of commit 6fa5e60).
+     - misses bandwidth rows in ordinary use
+     - Each retune counts the chosen band at both window ends and trims from the fresh span;
+       a target outside the fresh reach rescales the table once before a search. Relock at
+       worst 13.36 us (ss_125C_1v71, stale table).
+     - Rows bandwidth_low_drift, bandwidth_high_drift and phase_margin_drift on the model bench
+       (1.60 to 2.08 MHz and 59.3 degrees at ss_125C_1v71, 1.88 to 2.33 MHz and 57.5 degrees at
+       ff_n40C_1v89, commit dcbfe1d); logic bench cases stale_table,
+       calibrated_at_other_temperature and rescale_then_search.
    * - R4.3
      - The output buffer draws 2.67 mW at 1 GHz and tt_025C_1v80, 21 % of the IP, 2.16 mW
        of it in three current-mode stages, while its rows hold with wide margin
@@ -306,6 +319,24 @@ below among others that are not mended yet.
        commit 8c4ca0c, which found the faults; aggressor bench at the three corners
        (commit 9a22ace); ripple bench at the three corners and model bench at
        ss_125C_1v71 on the branch lean (commit 69923bf).
+   * - R4.4
+     - The clock gate opened at the first lock declaration, and the logic bench accepted up
+       to 2000 ppm at lock.
+     - tile clocked off frequency after a retune
+     - The gate opens once lock has held for 64 cycles after its declaration.
+     - Row gate_open_frequency on the model bench (0.12 ppm at ss_125C_1v71, commit dcbfe1d);
+       the logic bench checks 100 ppm in every reference period with the gate open, in every
+       case.
+   * - R4.5
+     - The decoupling cell put cap_mim_m3_2's 126 Ohm between its met4 plate and vdd, while
+       that met4 also carries cap_mim_m3_1's capm on vdd in the stack, so a drawing as
+       netlisted would short the resistor.
+     - wrong figure once drawn (aggressor floor)
+     - met4 is the shared vdd plate, and m3_2's resistor sits between its cap2m (met5) plate
+       and vss, so each layer reaches vss through its own resistor on its outer plate.
+     - Aggressor bench at the three corners (1.53, 1.79 and 2.64 ps at clk, the same as before
+       to six digits, as the series branch only changed order); a test of the cell's
+       terminals.
    * - R4.6
      - The ring bench read each point after a count of cycles, so band 0's supply runs
        ended at 8.55 ns while the converter's tail lines were still settling, and band 0
@@ -325,3 +356,12 @@ below among others that are not mended yet.
        bins.
      - An operating point of the buffer on the kit's binned library at tt, ss and ff with no
        missing model (commit f2cd84e), and the outbuf bench.
+   * - R4.8
+     - On a fresh clone ``make deps loop``, the README's main command, stopped at once
+       because build/layout/ring.gds was missing.
+     - new user blocked
+     - Every target that simulates the ring depends on the drawn GDS, a file target of
+       layout/ring.py.
+     - A test that clones the committed tree and checks that ``make -n`` of each bench target
+       draws the layout before ``signoff sim``; tests of layout/ring.py's and the model's
+       command-line errors.

@@ -271,13 +271,13 @@ The figures in this section come from the clean-clone CI run of commit 1aeea9c, 
 
 The whole transistor loop also ran once at ss_125C_1v71 with the extracted ring (`make loop-slow`, after commit ef4a8c1). It locked from the high preset in band 0, and over the last microsecond of its 3.24 us run the phase moved 3.02 ps peak to peak and the output was 3.96 ppm below 1000 MHz, with 12.05 mW from the supply. The model of that time, with the pump's DC current, was 44.0 % off that run, and the run was not repeated with the pulsed pump in the model.
 
-The model gives a crossover of 1.62 to 2.37 MHz over every N and corner, including the local gain across the window, a phase margin of at least 57.6 degrees, and a worst relock of 8.58 us to 100 ppm and 20 ps with the controller's RTL closed around it, the stale-table case included. The oscillator's lag behind vctrl is measured by the model bench at each corner from a 50 mV vctrl step: 5.79 ns at tt_025C_1v80, 6.71 ns at ss_125C_1v71 and 5.10 ns at ff_n40C_1v89.
+The model gives a crossover of 1.62 to 2.37 MHz over every N and corner, including the local gain across the window, and a phase margin of at least 57.6 degrees (clean-clone CI run of commit 1aeea9c). After a retune on a table taken at the other end of the temperature range, with the trim from the fresh counts, it gives 1.60 to 2.08 MHz and at least 59.3 degrees at ss_125C_1v71, and 1.88 to 2.33 MHz and at least 57.5 degrees at ff_n40C_1v89, over the bands and trims that the model's retune rule and the RTL settled on (model bench, `signoff sim` on commit dcbfe1d, run folders build/dev14/model_ss2 and build/dev14/model_ff). With the controller's RTL closed around the model, the worst relock to 100 ppm and 20 ps is 13.36 us at ss_125C_1v71, on the stale table where the rescaled choice is taken, and 7.1 us at ff_n40C_1v89 (the same runs). At tt_025C_1v80 it is 7.38 us (`python3 -m armoredring.relock` on the RTL of commit dcbfe1d and the parameter file of the clean-clone CI run of commit 6fa5e60). The largest error of the tile clock over a reference period with the gate open is 0.12 ppm, at ss_125C_1v71, against the specification's 100 ppm. The oscillator's lag behind vctrl is measured by the model bench at each corner from a 50 mV vctrl step: 5.79 ns at tt_025C_1v80, 6.71 ns at ss_125C_1v71 and 5.10 ns at ff_n40C_1v89.
 
 ## Phase noise and random jitter (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every phase-noise and random-jitter figure here is an estimate. The ring's phase noise comes from its impulse sensitivity function, taken from 32 small charge kicks into one output in a single transient against an unkicked run, and from the device noise that `.noise` gives at 16 bias points through the cycle, combined by Hajimiri and Lee's relation. The converter's and the bias's noise reaches all six tails at once through vtm and vtx, so it is taken from `.noise` on those lines and turned into frequency noise with the ring's measured gain on each line. The model carries each source (ring, pump, filter resistor, and stated floors for the reference, divider and buffer) through the corner's own error or noise transfer and integrates from 10 kHz to 25 MHz at the output.
 
-The random-jitter estimate misses the specification's 15 ps. It reads 22.2 ps rms at tt_025C_1v80, 20.2 at ss_125C_1v71 and 20.9 at ff_n40C_1v89 (model bench, clean-clone CI run of commit 1aeea9c, extracted ring; the runs of commits d791f49 and 74bbab1 gave 20.1 and 21.1 at ss and ff), nearly all of it the ring's. Most of it is the converter's own current noise, which every tail copies at once: 1/f noise in the control-path diodes (XMdx, XMdm, XMcx), shot noise of the sinks and the bias-line filter resistors. A converter whose diode branch is four times wider reached 15.3 to 16.7 ps for 1.2 mW more, which the power limit leaves too little room for, so it is not in the design. The attempts are recorded with the ring-noise notes in doc/failures.
+The random-jitter estimate misses the specification's 15 ps. At N = 20 (1000 MHz), which is the specification's row and what the model prints as rj_rms_ps, it reads 20.9 ps rms at tt_025C_1v80, 19.0 at ss_125C_1v71 and 19.7 at ff_n40C_1v89 (model on the parameter files of the clean-clone CI run of commit 6fa5e60, extracted ring, which printed these as rj_n20_ps; 19.04 ps at ss_125C_1v71 in the model bench on commit dcbfe1d). The worst N reads 22.2 ps at tt_025C_1v80 (N = 10), 20.2 at ss_125C_1v71 (N = 14) and 20.9 at ff_n40C_1v89 (N = 16), printed as rj_worst_ps. Nearly all of it is the ring's. Most of it is the converter's own current noise, which every tail copies at once: 1/f noise in the control-path diodes (XMdx, XMdm, XMcx), shot noise of the sinks and the bias-line filter resistors. A converter whose diode branch is four times wider reached 15.3 to 16.7 ps for 1.2 mW more, which the power limit leaves too little room for, so it is not in the design. The attempts are recorded with the ring-noise notes in doc/failures.
 
 ## Supply ripple
 
@@ -299,7 +299,7 @@ The aggressor bench (benches/aggressor.py, run by `make aggressor` outside CI) p
 
 Bounces are each rail's against board ground and errors are peak to peak, from transistors with the extracted ring and the other blocks from their schematics. With the drivers stopped, clk's error is under a tenth of the figure at every corner, so the figures are the drivers' own.
 
-The specification's 20 ps (a stretch row) is met at every corner, with 2.64 ps at ff_n40C_1v89 the worst. Without the decoupling cell the same bench reads 26.6 ps at clk and 21.4 ps at the ring outputs at ff_n40C_1v89 (`signoff sim` after commit 4000039), because the shared pins then carry the drivers' charging current with nothing on chip to supply it. The cell is 105 pF of stacked MIM (cap_mim_m3_1 with cap_mim_m3_2 on the same 29 squares of 30 um, 0.030 mm2), sized by sizing/decap.py so that the rails sag by no more than 100 mV while it alone supplies the ten drivers' 10.3 pC of one cycle at ff. Each layer reaches its rail through 126 ohm of poly, so the cell has 2.2 ohm in series, half of sqrt(L/C) with both package pins. That damps its resonance with the package at 347 MHz, which without the resistors tripled the bench's floor. The rails still move by up to 940 mV against board ground, but together, and the IP sees about 42 mV between them. A neighbour clock closer to 1 GHz would give more error, because in open loop the ring's share grows as the inverse of the beat frequency.
+The specification's 20 ps (a stretch row) is met at every corner, with 2.64 ps at ff_n40C_1v89 the worst. The cell as it can be drawn (commit dcbfe1d) gives the same figures to six digits at the three corners (`signoff sim` of the aggressor bench, run folders build/aggressor/<corner>), because its change only swaps the order of each layer's series branch. Without the decoupling cell the same bench reads 26.6 ps at clk and 21.4 ps at the ring outputs at ff_n40C_1v89 (`signoff sim` after commit 4000039), because the shared pins then carry the drivers' charging current with nothing on chip to supply it. The cell is 105 pF of stacked MIM (cap_mim_m3_1 with cap_mim_m3_2 on the same 29 squares of 30 um, 0.030 mm2), sized by sizing/decap.py so that the rails sag by no more than 100 mV while it alone supplies the ten drivers' 10.3 pC of one cycle at ff. The two layers share met4 on vdd, and each reaches vss from its outer plate (met3 for cap_mim_m3_1, met5 for cap_mim_m3_2) through 126 ohm of poly, so the stack can be drawn as netlisted and the cell has 2.2 ohm in series, half of sqrt(L/C) with both package pins. That damps its resonance with the package at 347 MHz, which without the resistors tripled the bench's floor. The rails still move by up to 940 mV against board ground, but together, and the IP sees about 42 mV between them. A neighbour clock closer to 1 GHz would give more error, because in open loop the ring's share grows as the inverse of the beat frequency.
 
 ## Ring layout
 
@@ -376,7 +376,7 @@ pll_ctrl goes through the kit's stock OpenROAD flow for sky130hd by one short sc
 | setup slack, cold crossing (ss_n40C_1v60) | -1.97 ns |
 | setup slack, hot crossing (ff_100C_1v95) | 3.69 ns |
 
-The figures come from `signoff sim` of the flow bench on the RTL with the retune's fresh counts (build/dev14/flow, 6.8 minutes on 2 cores), routed with the flow's own RC extraction. Before them, after commit 05619e0, the die was 99,559 um2 with 3,923 cells and 0.655 ns of slow setup slack. The worst slow path is the half cycle from the fb count's falling-edge sample into the lock detector, and the cold crossing's is still the band choice. Detailed placement pads every cell by one site, because without it the final DRC recheck flow's own final DRC recheck found one spacing violation on li1 beside a flip-flop of the sequencer. The cold crossing misses setup in the band choice (table read, shared multiplier and comparison), at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
+The figures come from `signoff sim` of the flow bench on the RTL of commit dcbfe1d (build/dev14/flow, 6.8 minutes on 2 cores), routed with the flow's own RC extraction. Before them, after commit 05619e0, the die was 99,559 um2 with 3,923 cells and 0.655 ns of slow setup slack. The worst slow path is the half cycle from the fb count's falling-edge sample into the lock detector, and the cold crossing's is still the band choice. Detailed placement pads every cell by one site, because without it the final DRC recheck flow's own final DRC recheck found one spacing violation on li1 beside a flip-flop of the sequencer. The cold crossing misses setup in the band choice (table read, shared multiplier and comparison), at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
 
 ## What changed from the 0.6 um, 3 V design
 

@@ -43,9 +43,9 @@ The cell was placed between the on-chip rails of the bench's deck alone, not in 
 | 2, ff | each layer through 126 ohm of res_generic_po, 2.2 ohm for the cell | 0.030 mm2 | 940 mV (42.2 mV) | 2.76 ps | 2.59 ps | 0.14 ps | build/decap/att2_ff | 52a564e |
 | 2, tt | the same | 0.030 mm2 | 644 mV (27.3 mV) | 1.66 ps | 1.61 ps | 0.13 ps | build/decap/att2_tt | 52a564e |
 | 2, ss | the same | 0.030 mm2 | 349 mV | 0.99 ps | 1.82 ps | 0.17 ps | build/decap/att2_ss | 52a564e |
-| 2 as drawn, ff | the same, with m3_2's resistor on its cap2m plate (entry below) | 0.030 mm2 | 939 mV (42.5 mV) | 2.40 ps | 2.64 ps | 0.16 ps | build/aggressor/ff_n40C_1v89 | this change, on commit 70e7195 |
-| 2 as drawn, tt | the same | 0.030 mm2 | 644 mV (27.7 mV) | 1.66 ps | 1.53 ps | 0.12 ps | build/aggressor/tt_025C_1v80 | this change, on commit 70e7195 |
-| 2 as drawn, ss | the same | 0.030 mm2 | 350 mV (24.1 mV) | 1.03 ps | 1.79 ps | 0.16 ps | build/aggressor/ss_125C_1v71 | this change, on commit 70e7195 |
+| 2 as drawn, ff | the same, with m3_2's resistor on its cap2m plate (entry below) | 0.030 mm2 | 939 mV (42.5 mV) | 2.40 ps | 2.64 ps | 0.16 ps | build/aggressor/ff_n40C_1v89 | dcbfe1d (the cell as drawn; the runs were made on its working tree before the commit) |
+| 2 as drawn, tt | the same | 0.030 mm2 | 644 mV (27.7 mV) | 1.66 ps | 1.53 ps | 0.12 ps | build/aggressor/tt_025C_1v80 | dcbfe1d (the cell as drawn; the runs were made on its working tree before the commit) |
+| 2 as drawn, ss | the same | 0.030 mm2 | 350 mV (24.1 mV) | 1.03 ps | 1.79 ps | 0.16 ps | build/aggressor/ss_125C_1v71 | dcbfe1d (the cell as drawn; the runs were made on its working tree before the commit) |
 
 At ff_n40C_1v89 the decoupling brings clk's error from 28.1 to 2.50 ps, and the bench prints it, since its floor is under a tenth of it. The rails still move by some 950 mV against board ground, but together: between them the IP sees about 20 mV. At tt_025C_1v80 the error falls from 18.4 to 0.96 ps, but the floor of 0.21 ps is more than a tenth of that, so the bench fails its floor check and prints no figure. At ss_125C_1v71 it falls from 11.2 to 0.71 ps against a floor of 0.34 ps, and the check fails there too. The floor with the bank settled (entry below) is no longer a drift. The ring's period wanders by a few hundredths of a picosecond from cycle to cycle, and neither a cubic fit through the samples nor a quadratic fit over the window takes it out. The tt decks run again at a reltol of 1e-5 read a floor of 0.215 ps and 0.94 ps at clk with the drivers running (build/decap/trial_tt_reltol, plain ngspice on the netlists of the tt run), so the floor is not the integration's tolerance either. The 20 ns window holds exactly one count of the divider at N = 20, so the floor may be the divider's own current and load repeating with its count, but we did not confirm it.
 

@@ -63,8 +63,8 @@ A retune now counts the chosen band again at both window ends, each a long count
 
 The first model bench run of this rule at ss_125C_1v71 printed no drift rows. The RTL settled on band 4 in one retune to N = 11 and band 6 in another, where the model's rule gives band 5: band 5's fresh high end lies within a count of the sixteenth margin, so the count phase decides whether it passes, and the rescaled choice then depends on the counts too. Band 6 had no inner tuning points at the corner, so the row could not be taken. The bench now measures the curves of every band the model's rule picks after a drift and of its two neighbours (build/dev14/model_ss, then model_ss2, `signoff sim` at ss_125C_1v71).
 
-The counts cost time. A retune without a search now takes about 4.5 to 6 us from the write to the release (the RTL's cycle counts, 1.2 us more when the loop closes from the mid preset), against about 2.5 us, and the relock sweep's worst case went from 4.98 to 13.36 us at ss_125C_1v71, on the stale table, where the rescaled choice is taken (model with the RTL of this change, on the parameter files of the CI run of commit 6fa5e60). Four logic bench cases were written for a retune that searched on any stale table, and the rescale now finds their bands without a search: stale_table_bisection, bisection_near_band_edge, loss_after_bisection and loss_after_forced_bisection. They stay in as listed misses. The new case rescale_then_search slows the chosen band and speeds up the band the rescale points at, and it does end in a search, relocking in 21.6 us. The lock_timeout case now relocks in 22.7 us against its own 15 us, because the band is counted twice, before the loop closes and after the search. It is listed too.
+The counts cost time. A retune without a search now takes about 4.5 to 6 us from the write to the release (the RTL's cycle counts, 1.2 us more when the loop closes from the mid preset), against about 2.5 us, and the relock sweep's worst case went from 4.98 to 13.36 us at ss_125C_1v71, on the stale table, where the rescaled choice is taken (model with the RTL of commit dcbfe1d, on the parameter files of the clean-clone CI run of commit 6fa5e60). Four logic bench cases were written for a retune that searched on any stale table, and the rescale now finds their bands without a search: stale_table_bisection, bisection_near_band_edge, loss_after_bisection and loss_after_forced_bisection. They stay in as listed misses. The new case rescale_then_search slows the chosen band and speeds up the band the rescale points at, and it does end in a search, relocking in 21.6 us. The lock_timeout case now relocks in 22.7 us against its own 15 us, because the band is counted twice, before the loop closes and after the search. It is listed too.
 
 ## Clock gate opened at the first lock declaration
 
-The gate opened one cycle after lock was declared, and the logic bench accepted up to 2000 ppm at lock, so nothing held the tile clock to a settled loop. The gate now opens once lock has held for 64 cycles (1.28 us) after the declaration, and the logic bench checks in every case that the tile clock is within 100 ppm in every reference period with the gate open. Lock is declared only after 128 cycles without a slip, which bounds the error to about one cycle in 128, so the bound alone is not enough, and the wait covers a loop slower than the model's. In the relock sweeps the largest error with the gate open was 8.5 ppm at ss_125C_1v71 with the gate opening at the declaration (a copy of the RTL with the wait set to 0, build/dev14/open0) and 0.12 ppm with the 64-cycle wait (model with the RTL of this change, on the parameter files of the CI run of commit 6fa5e60). The gate opens 10 to 15.2 us after a write of N.
+The gate opened one cycle after lock was declared, and the logic bench accepted up to 2000 ppm at lock, so nothing held the tile clock to a settled loop. The gate now opens once lock has held for 64 cycles (1.28 us) after the declaration, and the logic bench checks in every case that the tile clock is within 100 ppm in every reference period with the gate open. Lock is declared only after 128 cycles without a slip, which bounds the error to about one cycle in 128, so the bound alone is not enough, and the wait covers a loop slower than the model's. In the relock sweeps the largest error with the gate open was 8.5 ppm at ss_125C_1v71 with the gate opening at the declaration (a copy of the RTL with the wait set to 0, build/dev14/open0) and 0.12 ppm with the 64-cycle wait (model with the RTL of commit dcbfe1d, on the parameter files of the clean-clone CI run of commit 6fa5e60). The gate opens 10 to 15.2 us after a write of N.
