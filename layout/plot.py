@@ -61,7 +61,7 @@ def main():
     view.set_config("grid-visible", "false")
     view.max_hier()
 
-    frame = db.DBox(box.left - 3.0, box.bottom - 3.0, box.right + 3.0, box.top + 10.0)
+    frame = db.DBox(box.left - 5.0, box.bottom - 3.0, box.right + 3.0, box.top + 10.0)
     height = int(args.width * frame.height() / frame.width())
     view.save_image_with_options(args.out, args.width, height, 0, 1, 0, frame, False)
     print(f"{args.out}: {args.width} x {height} px, commit {commit}")
