@@ -258,6 +258,19 @@ async def start(dut, case, tasks, params, table="corner", lock_rule=True):
     return plant
 
 
+async def stale_start(dut, case, tasks, params):
+    """Cold lock on the corner's table with the oscillator moved to the other table at the next
+    preset, as (plant, history, meter), or None if the cold start never locked."""
+    plant = await start(dut, case, tasks, params)
+    history = History()
+    plant.watchers.append(history)
+    if not await cold_lock(dut, case, plant):
+        return None
+    at_next_preset(plant, lambda p: setattr(p.loop, "table", "other"))
+    history.clear()
+    return plant, history, RelockMeter(plant)
+
+
 async def cold_lock(dut, case, plant):
     locked = await wait_for(dut, plant, lambda p: p.controls["locked"], periods(COLD_LIMIT_US))
     case.check(locked, "no lock after cold start")
@@ -407,14 +420,10 @@ async def rescale_then_search(dut, case, tasks):
     for moved, factor in ((band, 0.8), (pointed, 1.3)):
         entry = params["bands_other_temp"][moved]
         entry["f_hz"] = [factor * f for f in entry["f_hz"]]
-    plant = await start(dut, case, tasks, params)
-    history = History()
-    plant.watchers.append(history)
-    if not await cold_lock(dut, case, plant):
+    started = await stale_start(dut, case, tasks, params)
+    if started is None:
         return
-    at_next_preset(plant, lambda p: setattr(p.loop, "table", "other"))
-    meter = RelockMeter(plant)
-    history.clear()
+    plant, history, meter = started
     time_us = await relock(dut, plant, meter, 15, limit_us=LOCK_LIMIT_US)
     case.figures["relock_us"] = round(time_us, 2)
     c = plant.controls
@@ -430,13 +439,10 @@ async def rescale_then_search(dut, case, tasks):
 async def stale_table_bisection(dut, case, tasks):
     # other table 15 % slow, enough to fail the check count in every band
     params = scaled(typical(), 0.85, "bands_other_temp")
-    plant = await start(dut, case, tasks, params)
-    history = History()
-    plant.watchers.append(history)
-    if not await cold_lock(dut, case, plant):
+    started = await stale_start(dut, case, tasks, params)
+    if started is None:
         return
-    at_next_preset(plant, lambda p: setattr(p.loop, "table", "other"))
-    meter = RelockMeter(plant)
+    plant, history, meter = started
     bisections = 0
     for goal in (10, 15, 20, 12, 17):
         history.clear()
@@ -897,14 +903,10 @@ async def refused_n_then_loss(dut, case, tasks):
 
 async def loss_after_stale_retune(dut, case, params, tasks, premise):
     """Cold lock, a retune to N = 15 on the stale table (which must bisect), then a loss of lock."""
-    plant = await start(dut, case, tasks, params)
-    history = History()
-    plant.watchers.append(history)
-    if not await cold_lock(dut, case, plant):
+    started = await stale_start(dut, case, tasks, params)
+    if started is None:
         return
-    at_next_preset(plant, lambda p: setattr(p.loop, "table", "other"))
-    meter = RelockMeter(plant)
-    history.clear()
+    plant, history, meter = started
     await retune(dut, case, plant, meter, 15, params, picks=False)
     case.check(history.mid_probes >= 4, premise)
 
