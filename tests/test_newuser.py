@@ -38,7 +38,11 @@ def clone(tmp_path_factory):
 
 
 def dry_run(clone, target):
-    run = subprocess.run([tool("make"), "-n", *target.split()], cwd=clone, capture_output=True, text=True)
+    # under `make test` the parent make's flags would reach this one and print its directory
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    run = subprocess.run([tool("make"), "-n", "--no-print-directory", *target.split()], cwd=clone,
+                         capture_output=True, text=True, env=env)
     assert run.returncode == 0, f"make -n {target}: {run.stderr}"
     return run.stdout.splitlines()
 
