@@ -299,8 +299,8 @@ below among others that are not mended yet.
        a target outside the fresh reach rescales the table once before a search. Relock at
        worst 13.36 us (ss_125C_1v71, stale table).
      - Rows bandwidth_low_drift, bandwidth_high_drift and phase_margin_drift on the model bench
-       (1.60 to 2.08 MHz and 59.3 degrees at ss_125C_1v71, 1.88 to 2.33 MHz and 57.5 degrees at
-       ff_n40C_1v89, commit dcbfe1d); logic bench cases stale_table,
+       at every corner (1.60 to 2.33 MHz, at least 57.5 degrees, clean-clone CI run of commit
+       2952046); logic bench cases stale_table,
        calibrated_at_other_temperature and rescale_then_search.
    * - R4.3
      - The output buffer draws 2.67 mW at 1 GHz and tt_025C_1v80, 21 % of the IP, 2.16 mW
@@ -324,7 +324,8 @@ below among others that are not mended yet.
        to 2000 ppm at lock.
      - tile clocked off frequency after a retune
      - The gate opens once lock has held for 64 cycles after its declaration.
-     - Row gate_open_frequency on the model bench (0.12 ppm at ss_125C_1v71, commit dcbfe1d);
+     - Row gate_open_frequency on the model bench (0.12 ppm at worst, clean-clone CI run of
+       commit 2952046);
        the logic bench checks 100 ppm in every reference period with the gate open, in every
        case.
    * - R4.5
