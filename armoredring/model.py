@@ -20,7 +20,7 @@ CONTROLLER_WINDOW_V = (0.6, 1.25)
 CONTROLLER_PRESET_V = (0.925, 0.6, 1.25, 0.925)
 # window comparator's taps on its own string, as fractions of vdd (spice/vwindow.spice)
 WINDOW_TRIP_FRACTIONS = (6 / 24, 19 / 24)
-CONTROLLER_MID_V = 0.925
+CONTROLLER_MID_V = CONTROLLER_PRESET_V[0]
 CAL_STOP_HZ = 1000e6
 TRIM_BANDWIDTH_HZ = 2e6
 TRIM_GAIN = 0.93

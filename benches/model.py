@@ -576,13 +576,12 @@ def relock_figure(env, params, complete):
 
     try:
         rows = model.loop_rows(params, jitter=False, table="other")
-        rule = {(row["n"], row["band"], row["trim"]) for row in rows}
+        rule = {row["n"]: row for row in rows}
         for n, picks in sorted(relock.stale_picks(workdir).items()):
             for band, trim, psel in sorted(picks):
-                if (n, band, trim) not in rule:
+                if (band, trim) != (rule[n]["band"], rule[n]["trim"]):
                     print(f"# N = {n}: the RTL settled on band {band}, trim {trim}; the model's rule on "
-                          f"{next(row['band'] for row in rows if row['n'] == n)}, "
-                          f"{next(row['trim'] for row in rows if row['n'] == n)}")
+                          f"{rule[n]['band']}, {rule[n]['trim']}")
                     rows.append(model.loop_row(params, model.point_for(params, n, band, trim, psel), jitter=False))
     except (model.ModelError, params_module.ParamsError) as error:
         print(f"# drift rows missing: {error}")

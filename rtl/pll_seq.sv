@@ -309,8 +309,9 @@ module pll_seq #(
                                     state <= LOOP;
                                 else if (goal_known && request != goal) begin
                                     // the loop is open, so we go back to the last good N
-                                    request      <= goal;
-                                    choose_start <= 1'b1;
+                                    request       <= goal;
+                                    choose_target <= {1'b0, goal, 3'b000};
+                                    choose_start  <= 1'b1;
                                 end else
                                     state <= IDLE;
                             end

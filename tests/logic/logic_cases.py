@@ -901,6 +901,31 @@ async def refused_n_then_loss(dut, case, tasks):
                f"3 us after the recovery: {plant.loop.frequency_error_ppm:.0f} ppm")
 
 
+@logic_case
+async def refused_n_while_open(dut, case, tasks):
+    """A refused N written while a retune has the loop open sends it back to the last good N."""
+    full = typical()
+    top = max(e["f_hz"][-1] for e in full["bands"])
+    params = scaled(full, 0.99e9 / top)
+    plant = await start(dut, case, tasks, params)
+    await wait_for(dut, plant, lambda p: p.controls["cal_fail"], periods(COLD_LIMIT_US))
+    meter = RelockMeter(plant)
+    await retune(dut, case, plant, meter, 10, params)
+
+    # 15 is taken, then 20 arrives while its band's ends are counted
+    await bus_write(dut, DIVIDE, 15)
+    await wait_for(dut, plant, lambda p: False, periods(1.5))
+    case.check(not plant.controls["loop_en"], "the loop is not open 1.5 us after a write of 15")
+    await bus_write(dut, DIVIDE, 20)
+    back = await wait_for(dut, plant, lambda p: p.controls["locked"], periods(LOCK_LIMIT_US))
+    await wait_for(dut, plant, lambda p: False, periods(3.0))
+    c = plant.controls
+    case.check(back and c["n"] == 15 and c["gate_en"] and c["cal_fail"],
+               f"after a refused 20: locked {c['locked']}, n {c['n']}, gate {c['gate_en']}, cal_fail {c['cal_fail']}")
+    for problem in pick_problems(params, 15, "corner", c):
+        case.check(False, problem)
+
+
 async def loss_after_stale_retune(dut, case, params, tasks, premise):
     """Cold lock, a retune to N = 15 on the stale table (which must bisect), then a loss of lock."""
     started = await stale_start(dut, case, tasks, params)

@@ -376,7 +376,7 @@ pll_ctrl goes through the kit's stock OpenROAD flow for sky130hd by one short sc
 | setup slack, cold crossing (ss_n40C_1v60) | -1.97 ns |
 | setup slack, hot crossing (ff_100C_1v95) | 3.69 ns |
 
-The figures come from `signoff sim` of the flow bench on the RTL of commit dcbfe1d (build/dev14/flow, 6.8 minutes on 2 cores), routed with the flow's own RC extraction. Before them, after commit 05619e0, the die was 99,559 um2 with 3,923 cells and 0.655 ns of slow setup slack. The worst slow path is the half cycle from the fb count's falling-edge sample into the lock detector, and the cold crossing's is still the band choice. Detailed placement pads every cell by one site, because without it the final DRC recheck flow's own final DRC recheck found one spacing violation on li1 beside a flip-flop of the sequencer. The cold crossing misses setup in the band choice (table read, shared multiplier and comparison), at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
+The figures come from `signoff sim` of the flow bench on the RTL of commit dcbfe1d (build/dev14/flow, 6.8 minutes on 2 cores), routed with the flow's own RC extraction. Before them, after commit 05619e0, the die was 99,559 um2 with 3,923 cells and 0.655 ns of slow setup slack. The worst slow path is the half cycle from the fb count's falling-edge sample into the lock detector, and the cold crossing's is still the band choice. The RTL with the fix to the refused-N fallback (the commit after 04accd0) routed again with 0 violations, 0.226 and 0.268 ns of slow setup and hold slack, 3.718 and 0.097 ns fast, and -2.64 ns at the cold crossing (build/dev14/flow2), so the cold crossing moves by some 0.7 ns from one placement to the next. Detailed placement pads every cell by one site, because without it the final DRC recheck flow's own final DRC recheck found one spacing violation on li1 beside a flip-flop of the sequencer. The cold crossing misses setup in the band choice (table read, shared multiplier and comparison), at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
 
 ## What changed from the 0.6 um, 3 V design
 

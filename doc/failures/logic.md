@@ -65,6 +65,10 @@ The first model bench run of this rule at ss_125C_1v71 printed no drift rows. Th
 
 The counts cost time. A retune without a search now takes about 4.5 to 6 us from the write to the release (the RTL's cycle counts, 1.2 us more when the loop closes from the mid preset), against about 2.5 us, and the relock sweep's worst case went from 4.98 to 13.36 us at ss_125C_1v71, on the stale table, where the rescaled choice is taken (model with the RTL of commit dcbfe1d, on the parameter files of the clean-clone CI run of commit 6fa5e60). Four logic bench cases were written for a retune that searched on any stale table, and the rescale now finds their bands without a search: stale_table_bisection, bisection_near_band_edge, loss_after_bisection and loss_after_forced_bisection. They stay in as listed misses. The new case rescale_then_search slows the chosen band and speeds up the band the rescale points at, and it does end in a search, relocking in 21.6 us. The lock_timeout case now relocks in 22.7 us against its own 15 us, because the band is counted twice, before the loop closes and after the search. It is listed too.
 
+## A refused N during the retune's counts left the loop open
+
+With the fresh counts the band choice reads a target register (choose_target), which the rescale also writes, instead of the requested N directly. A refused N written while a retune had the loop open sent the choice back to the last good N, but left the target register on the refused N, so the second choice failed too and the sequencer went idle with the loop open. Reading the diff of rtl/pll_seq.sv found it. The new case refused_n_while_open (15 written, then 20 with no band 1.5 us later) failed on the RTL of commit 04accd0 with the loop open and n at 10, and passes once the fallback loads the target register with the last good N (build/dev14/one_before and one_after, the case alone in Icarus around the model).
+
 ## Clock gate opened at the first lock declaration
 
 The gate opened one cycle after lock was declared, and the logic bench accepted up to 2000 ppm at lock, so nothing held the tile clock to a settled loop. The gate now opens once lock has held for 64 cycles (1.28 us) after the declaration, and the logic bench checks in every case that the tile clock is within 100 ppm in every reference period with the gate open. Lock is declared only after 128 cycles without a slip, which bounds the error to about one cycle in 128, so the bound alone is not enough, and the wait covers a loop slower than the model's. In the relock sweeps the largest error with the gate open was 8.5 ppm at ss_125C_1v71 with the gate opening at the declaration (a copy of the RTL with the wait set to 0, build/dev14/open0) and 0.12 ppm with the 64-cycle wait (model with the RTL of commit dcbfe1d, on the parameter files of the clean-clone CI run of commit 6fa5e60). The gate opens 10 to 15.2 us after a write of N.
