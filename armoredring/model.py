@@ -174,21 +174,80 @@ def _preset_for(f_target, f_low, f_high):
     return min(range(len(levels)), key=lambda k: (abs(levels[k] - v_target), k)), v_target
 
 
-def _bisect(params, f_target, calibrated, running):
-    """The band that the controller's search at mid-window ends on."""
-    counted = calibration_table(params, calibrated)
-    stored = {band: f_high - f_low for band, f_low, f_high in counted}
+def _held_level(psel):
+    """Preset level that the two-end count leaves vctrl at: the low end for a low release
+    level, the high end for the others."""
+    return 1 if psel == 1 else 2
+
+
+def _level_v(params, level):
+    return params["preset_levels_v"][level]
+
+
+def _probe_fast(params, band, level, f_target, counted, running):
+    """The search's rule: too fast when the low end estimated from the count at the held level
+    and the stored span is not an eighth of that span below the target."""
+    stored = {b: f_high - f_low for b, f_low, f_high in counted}
+    if band < counted[-1][0]:
+        return True
+    span = stored[band]
+    f_level = TuningCurve(band_table(params, running)[band]).frequency(_level_v(params, level))
+    below = {1: 0.0, 0: span / 2, 3: span / 2, 2: span}[level]
+    return f_level - below + span / 8 > f_target
+
+
+def _search(params, f_target, counted, running, band, level, slower, good=None):
+    """Band that the search at the held level ends on, stepping from band: slower for a band
+    too fast, else faster, ending on the fastest band that is not too fast. good is a band kept
+    if the first faster step is too fast."""
     fastest = counted[-1][0]
-    code, bit = 15, 8
-    band = code & ~bit
-    while True:
-        span = stored.get(band, 0.0)
-        f_mid = TuningCurve(band_table(params, running)[band]).frequency(CONTROLLER_MID_V)
-        fast = band < fastest or f_mid + span / 8 > f_target + span / 2
-        if bit == 1:
-            return code if fast else band
-        band, code = (code if fast else band) & ~(bit >> 1), (code if fast else band)
-        bit >>= 1
+    if slower:
+        while band < 15:
+            band += 1
+            if not _probe_fast(params, band, level, f_target, counted, running):
+                return band
+        return band
+    good = band if good is None else good
+    while band > 0 and band - 1 >= fastest:
+        band -= 1
+        if _probe_fast(params, band, level, f_target, counted, running):
+            return good
+        good = band
+    return good
+
+
+def search_trim(params, n, band, level, counted_band, running):
+    """Trim, psel and target voltage after a search ending on band at the held level, from the
+    span of the band last counted at both ends scaled by the two bands' counts at that level.
+    Of the codes the count phases give, the one furthest from the exact gain's is kept."""
+    f_target = n * params["ref_hz"]
+    low, high = _reach(params, counted_band, running)
+    if band == counted_band:
+        return (counted_trim(n, low, high), *_preset_for(f_target, low, high))
+    f_end = TuningCurve(band_table(params, running)[band]).frequency(_level_v(params, level))
+    f_ref = {1: low, 2: high}.get(level, (low + high) / 2)
+    reads = [{math.floor(x + 1e-9), math.ceil(x - 1e-9)} for x in (low * COUNT_S, high * COUNT_S)]
+    short = {math.floor(f_end * COUNT_S / 2 + 1e-9), math.ceil(f_end * COUNT_S / 2 - 1e-9)}
+    spans = set()
+    for l in reads[0]:
+        for h in reads[1]:
+            ref2 = {1: 2 * l, 2: 2 * h}.get(level, l + h)
+            for c in short:
+                if h > l and ref2 > 0:
+                    spans.add(min((h - l) * 2 * c * 2 // ref2, 511))
+    span_v = CONTROLLER_WINDOW_V[1] - CONTROLLER_WINDOW_V[0]
+    span_hz = (high - low) * f_end / f_ref
+    codes = sorted({trim_code(n, span / COUNT_S / span_v) for span in spans if span > 0})
+    if not codes:
+        raise ModelError(f"band {counted_band} counts {reads[0]} to {reads[1]} give no span")
+    ideal = trim_current(n, span_hz / span_v)
+    trim = max(codes, key=lambda code: abs(math.log(TRIM_ICP0_A * TRIM_RATIO ** (code / 31) / ideal)))
+
+    # release level from the target's place in the estimated reach
+    below = {1: 0.0, 2: span_hz}.get(level, span_hz / 2)
+    f_low = f_end - below
+    psel, v_target = _preset_for(f_target, f_low, f_low + span_hz)
+    return trim, psel, v_target
 
 
 def retune(params, n, calibrated="corner", running="corner"):
@@ -196,8 +255,10 @@ def retune(params, n, calibrated="corner", running="corner"):
 
     The band is chosen from the table counted on `calibrated`, and counted again at both window
     ends on `running`. A target outside the fresh reach rescales the table by the ratio of the
-    band's stored to fresh centres and chooses again; a second miss searches at mid-window. The
-    trim comes from the fresh ends of the band that the loop closes on.
+    band's stored to fresh centres and chooses again. A second miss searches band by band from
+    the band last counted, at the level its count left vctrl at, toward the target its fresh
+    ends show, and trims from that band's span scaled by the counts. Otherwise the trim comes
+    from the fresh ends of the band that the loop closes on.
     """
     first = choose(params, n, calibrated)
     if first is None:
@@ -207,7 +268,8 @@ def retune(params, n, calibrated="corner", running="corner"):
     path = "table"
     f_low, f_high = _reach(params, band, running)
     if not _inside(f_target, f_low, f_high):
-        stored = {b: (low, high) for b, low, high in calibration_table(params, calibrated)}
+        counted = calibration_table(params, calibrated)
+        stored = {b: (low, high) for b, low, high in counted}
         scale = sum(stored[band]) / (f_low + f_high)
         second = choice_at(params, f_target * scale, calibrated)
         if second is not None and second[0] != band:
@@ -215,8 +277,11 @@ def retune(params, n, calibrated="corner", running="corner"):
             path = "rescaled"
             f_low, f_high = _reach(params, band, running)
         if path != "rescaled" or not _inside(f_target, f_low, f_high):
-            band, psel, path = _bisect(params, f_target, calibrated, running), 0, "search"
-            f_low, f_high = _reach(params, band, running)
+            level = _held_level(psel)
+            slower = f_target < f_low + (f_high - f_low) / 16
+            end = _search(params, f_target, counted, running, band, level, slower)
+            trim, psel, v_target = search_trim(params, n, end, level, band, running)
+            return end, trim, psel, v_target, "search"
     _, v_target = _preset_for(f_target, f_low, f_high)
     return band, counted_trim(n, f_low, f_high), psel, v_target, path
 

@@ -13,7 +13,8 @@ module lock_detect #(
     input  logic             rst_n,
     input  logic             enable,
     input  logic [WIDTH-1:0] fb_count,
-    output logic             locked
+    output logic             locked,
+    output logic             moved
 );
 
     logic [WIDTH-1:0] ref_count;
@@ -45,5 +46,7 @@ module lock_detect #(
             end
         end
     end
+
+    assign moved = enable && difference != last_difference;
 
 endmodule

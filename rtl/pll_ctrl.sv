@@ -64,6 +64,7 @@ module pll_ctrl (
     logic [4:0] trim_n, trim_code;
     logic [8:0] trim_span;
     logic       count_locked;
+    logic       slipped;
     logic       lock_enable;
     logic       declared;
     logic       in_window, left_window;
@@ -127,6 +128,7 @@ module pll_ctrl (
         .trim_done     (trim_done),
         .trim_code     (trim_code),
         .locked        (locked),
+        .slipped       (slipped),
         .railed        (left_window),
         .band          (band),
         .icp           (icp),
@@ -205,7 +207,8 @@ module pll_ctrl (
         .rst_n    (reset_n),
         .enable   (lock_enable),
         .fb_count (fb_count),
-        .locked   (count_locked)
+        .locked   (count_locked),
+        .moved    (slipped)
     );
 
     // Lock is first declared only in a cycle with vctrl inside the window. The flag

@@ -5,8 +5,10 @@
 // band from the table, counts it again at both window ends, sets the pump trim from
 // that fresh span, presets vctrl and closes the loop between fb edges. A target
 // outside the fresh reach rescales the table by what the counts show and chooses
-// once more; a second miss, a lock time-out or a loss of lock bisects the bands at
-// mid-window. The clock gate opens only after lock has held for OPEN cycles.
+// once more. A second miss searches band by band from the band just counted, in the
+// direction its fresh ends point, and a lock time-out or a loss of lock first counts
+// the band again at its release level. The clock gate opens only after lock has held
+// for OPEN cycles.
 
 module pll_seq #(
     // The converter's filtered bias lines take about 84 us to settle within 0.1 % at
@@ -54,8 +56,9 @@ module pll_seq #(
     input  logic       trim_done,
     input  logic [4:0] trim_code,
 
-    // lock, and vctrl held outside the control window
+    // lock, a change of the lock count, and vctrl held outside the control window
     input  logic       locked,
+    input  logic       slipped,
     input  logic       railed,
 
     // analog controls
@@ -80,9 +83,13 @@ module pll_seq #(
     localparam logic [8:0] TOP_COUNT = 9'd160;
     localparam int GUARD = 4;
 
+    // A loop still slipping after SLIP_WAIT cycles of closed loop is timed out at its
+    // second slip, because a loop that pulls in from the preset has stopped slipping by then.
+    localparam int SLIP_WAIT = 128;
+
     typedef enum logic [3:0] {
         OFF, POWER, CAL_SETTLE, CAL_COUNT, IDLE, CHOOSE, GATE, END_SETTLE, END_COUNT, JUDGE,
-        RESCALE, BISECT_SETTLE, BISECT_COUNT, TRIM, RELEASE, LOOP
+        RESCALE, SEARCH_SETTLE, SEARCH_COUNT, TRIM, RELEASE, LOOP
     } state_t;
 
     state_t      state;
@@ -98,9 +105,12 @@ module pll_seq #(
     logic        goal_known;
     logic [3:0]  next_band;
     logic [1:0]  next_psel;
-    logic [3:0]  probe_code;
-    logic [3:0]  probe_bit;
-    logic        bisected;
+    logic        searched;
+    logic        deciding;
+    logic        slower;
+    logic [3:0]  good_band;
+    logic [9:0]  good_count;
+    logic [1:0]  slips;
     logic        hold;
     logic        was_locked;
     logic [1:0]  strikes;
@@ -117,24 +127,38 @@ module pll_seq #(
     logic [9:0]  stale_sum;
     logic [9:0]  divisor;
     logic [9:0]  remainder;
-    logic [17:0] quotient;
+    logic [19:0] quotient;
     logic [4:0]  divide_step;
     logic [10:0] trial_remainder;
 
+    // trim span of a search, from the end band's probe
+    logic        probed_span;
+    logic [8:0]  search_span;
+
     logic        goal_valid;
+    logic [8:0]  fresh_span;
     logic [8:0]  stored_span;
     logic [9:0]  fresh_margin;
     logic [9:0]  goal_count;
     logic        fresh_pass;
+    logic        fresh_fast;
+    logic [9:0]  probe_count;
+    logic [9:0]  level_offset;
     logic        probe_fast;
+    logic        step_slower;
+    logic [9:0]  level_sum;
+    logic [9:0]  held_count;
+    logic [12:0] search_offset;
+    logic [1:0]  search_psel;
     logic        open_loop;
 
     assign goal_valid   = n_target >= 5'd10 && n_target <= 5'd20;
     assign query_band   = band;
     assign trim_n       = goal;
-    assign trim_span    = fresh_high > fresh_low ? fresh_high - fresh_low : 9'd0;
+    assign fresh_span   = fresh_high > fresh_low ? fresh_high - fresh_low : 9'd0;
+    assign trim_span    = probed_span ? search_span : fresh_span;
     assign stored_span  = query_high > query_low ? query_high - query_low : 9'd0;
-    assign fresh_margin = {5'b0, trim_span[8:4]};
+    assign fresh_margin = {5'b0, fresh_span[8:4]};
     assign goal_count   = {2'b0, goal, 3'b000};
 
     // The target must lie a sixteenth of the fresh span inside both fresh ends. A
@@ -142,22 +166,41 @@ module pll_seq #(
     // instead would cost a lock time-out first.
     assign fresh_pass = goal_count >= {1'b0, fresh_low} + fresh_margin
                      && goal_count + fresh_margin <= {1'b0, fresh_high};
+    assign fresh_fast = goal_count < {1'b0, fresh_low} + fresh_margin;
 
-    assign trial_remainder = {remainder[9:0], quotient[17]};
+    assign trial_remainder = {remainder[9:0], quotient[19]};
 
-    // A probe band is too fast when the low end of its reach, estimated from its
-    // mid-window count and its stored span as in the check, is not an eighth of the
-    // span below the target. The search ends on the fastest band that is not too fast.
-    // We take twice the check's margin because a stale table is off in gain as well as
-    // in frequency, and the estimate scales the stored span. A band beyond the last
+    // A probe band is too fast when the low end of its reach, estimated from its short
+    // count at the held level and its stored span, is not an eighth of the span below
+    // the target. The search ends on the fastest band that is not too fast. We take
+    // twice the check's margin because a stale table is off in gain as well as in
+    // frequency, and the estimate scales the stored span. A band beyond the last
     // counted one is too fast without a look at its count, as the divider may drop
     // pulses there.
-    assign probe_fast = band < fastest_band
-                     || {2'b0, count_value, 1'b0} + {5'b0, stored_span[8:3]} > {4'b0, goal, 3'b000} + {4'b0, stored_span[8:1]};
+    assign probe_count  = {count_value, 1'b0};
+    assign level_offset = psel == PSEL_HIGH ? {1'b0, stored_span}
+                        : psel == PSEL_LOW  ? 10'd0 : {2'b0, stored_span[8:1]};
+    assign probe_fast   = band < fastest_band
+                       || probe_count + {4'b0, stored_span[8:3]} > goal_count + level_offset;
+    assign step_slower  = deciding ? probe_fast : slower;
+
+    // The end band's span is the last two-end span times the ratio of the end band's
+    // count to that band's fresh count, both at the held level (twice each here).
+    assign level_sum = psel == PSEL_HIGH ? {fresh_high, 1'b0}
+                     : psel == PSEL_LOW  ? {fresh_low, 1'b0} : {1'b0, fresh_low} + {1'b0, fresh_high};
+    assign held_count = psel == PSEL_HIGH ? {1'b0, fresh_high} : {1'b0, fresh_low};
+
+    // release level of a search, from the target's place in the estimated reach
+    assign search_offset = {1'b0, goal_count, 2'b00} - {1'b0, good_count, 2'b00}
+                         + (psel == PSEL_HIGH ? {2'b0, search_span, 2'b00}
+                         :  psel == PSEL_LOW  ? 13'd0 : {3'b0, search_span, 1'b0});
+    assign search_psel = $signed(search_offset) < $signed({4'b0, search_span}) ? PSEL_LOW
+                       : $signed(search_offset) > $signed({4'b0, search_span} + {3'b0, search_span, 1'b0}) ? PSEL_HIGH
+                       : PSEL_MID;
 
     assign open_loop = state == CHOOSE || state == GATE || state == END_SETTLE || state == END_COUNT
-                    || state == JUDGE || state == RESCALE || state == BISECT_SETTLE
-                    || state == BISECT_COUNT || state == TRIM;
+                    || state == JUDGE || state == RESCALE || state == SEARCH_SETTLE
+                    || state == SEARCH_COUNT || state == TRIM;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -178,9 +221,14 @@ module pll_seq #(
             held         <= '0;
             next_band    <= 4'd15;
             next_psel    <= PSEL_MID;
-            probe_code   <= '0;
-            probe_bit    <= '0;
-            bisected     <= 1'b0;
+            searched     <= 1'b0;
+            deciding     <= 1'b0;
+            slower       <= 1'b0;
+            good_band    <= 4'd15;
+            good_count   <= '0;
+            slips        <= '0;
+            probed_span  <= 1'b0;
+            search_span  <= '0;
             hold         <= 1'b0;
             fresh_low    <= '0;
             fresh_high   <= '0;
@@ -291,10 +339,8 @@ module pll_seq #(
                                 next_band <= choose_band;
                                 next_psel <= choose_psel;
                                 state     <= GATE;
-                            end else begin
-                                waiting <= 1'b0;
-                                state   <= BISECT_SETTLE;
-                            end
+                            end else
+                                search_from_ends();
                         end else if (choose_done) begin
                             if (choose_found) begin
                                 goal       <= request;
@@ -323,7 +369,8 @@ module pll_seq #(
                         preset     <= 1'b1;
                         loop_en    <= 1'b0;
                         n          <= COUNT_DIVIDE;
-                        bisected   <= 1'b0;
+                        searched   <= 1'b0;
+                        probed_span <= 1'b0;
                         hold       <= 1'b0;
                         was_locked <= 1'b0;
                         strikes    <= '0;
@@ -356,7 +403,16 @@ module pll_seq #(
                             end
                         end
                     JUDGE:
-                        if (fresh_pass || bisected) begin
+                        if (probed_span) begin
+                            trim_start <= 1'b1;
+                            trimmed    <= 1'b0;
+                            final_psel <= search_psel;
+                            if (psel != search_psel) begin
+                                psel  <= search_psel;
+                                timer <= 13'(PRESET);
+                            end
+                            state <= TRIM;
+                        end else if (fresh_pass) begin
                             trim_start <= 1'b1;
                             trimmed    <= 1'b0;
                             if (psel != final_psel) begin
@@ -369,66 +425,62 @@ module pll_seq #(
                             rescaled    <= 1'b1;
                             divisor     <= {1'b0, fresh_low} + {1'b0, fresh_high};
                             remainder   <= '0;
-                            quotient    <= {15'(stale_sum) * 15'(goal), 3'b000};
+                            quotient    <= {15'(stale_sum) * 15'(goal), 5'b00000};
                             divide_step <= 5'd18;
                             state       <= RESCALE;
-                        end else begin
-                            waiting <= 1'b0;
-                            state   <= BISECT_SETTLE;
-                        end
+                        end else
+                            search_from_ends();
                     RESCALE:
                         if (divide_step != 0) begin
                             if (trial_remainder >= {1'b0, divisor}) begin
                                 remainder <= 10'(trial_remainder - {1'b0, divisor});
-                                quotient  <= {quotient[16:0], 1'b1};
+                                quotient  <= {quotient[18:0], 1'b1};
                             end else begin
                                 remainder <= 10'(trial_remainder);
-                                quotient  <= {quotient[16:0], 1'b0};
+                                quotient  <= {quotient[18:0], 1'b0};
                             end
                             divide_step <= divide_step - 5'd1;
+                        end else if (searched) begin
+                            search_span <= |quotient[19:9] ? 9'h1FF : quotient[8:0];
+                            probed_span <= 1'b1;
+                            state       <= JUDGE;
                         end else begin
                             choose_target <= |quotient[17:9] ? 9'h1FF : quotient[8:0];
                             choose_start  <= 1'b1;
                             state         <= CHOOSE;
                         end
 
-                    // bisection at mid-window
-                    BISECT_SETTLE: begin
-                        if (!waiting) begin
-                            gate_en    <= 1'b0;
-                            loop_en    <= 1'b0;
-                            preset     <= 1'b1;
-                            psel       <= PSEL_MID;
-                            n          <= COUNT_DIVIDE;
-                            bisected   <= 1'b1;
-                            was_locked <= 1'b0;
-                            probe_code <= 4'd15;
-                            probe_bit  <= 4'd8;
-                            waiting    <= 1'b1;
-                            timer      <= 13'(PRESET);
-                        end else if (timer == 0) begin
-                            band    <= probe_code & ~probe_bit;
-                            waiting <= 1'b0;
-                            timer   <= 13'(GUARD);
-                            state   <= BISECT_COUNT;
+                    // after a time-out, the band again at its release level
+                    SEARCH_SETTLE:
+                        if (timer == 0) begin
+                            timer <= 13'(GUARD);
+                            state <= SEARCH_COUNT;
                         end
-                    end
-                    BISECT_COUNT:
+
+                    // band by band at the held level, each a short count
+                    SEARCH_COUNT:
                         if (timer == 1 && !waiting) begin
                             count_window <= SHORT_WINDOW;
                             count_start  <= 1'b1;
                             waiting      <= 1'b1;
                         end else if (count_done) begin
-                            waiting <= 1'b0;
-                            if (probe_bit == 4'd1) begin
-                                band       <= probe_fast ? probe_code : band;
-                                final_psel <= PSEL_MID;
-                                start_ends(PSEL_MID);
-                            end else begin
-                                band       <= (probe_fast ? probe_code : band) & ~(probe_bit >> 1);
-                                probe_code <= probe_fast ? probe_code : band;
-                                probe_bit  <= probe_bit >> 1;
-                                timer      <= 13'(GUARD);
+                            waiting  <= 1'b0;
+                            deciding <= 1'b0;
+                            slower   <= step_slower;
+                            if (step_slower) begin
+                                if (!probe_fast || band == 4'd15)
+                                    end_search(band, probe_count);
+                                else
+                                    probe(band + 4'd1);
+                            end else if (!deciding && probe_fast)
+                                end_search(good_band, good_count);
+                            else begin
+                                good_band  <= band;
+                                good_count <= probe_count;
+                                if (band == 4'd0 || band - 4'd1 < fastest_band)
+                                    end_search(band, probe_count);
+                                else
+                                    probe(band - 4'd1);
                             end
                         end
                     TRIM:
@@ -445,6 +497,7 @@ module pll_seq #(
                             div_rst <= 1'b0;
                             preset  <= 1'b0;
                             loop_en <= 1'b1;
+                            slips   <= '0;
                             timer   <= 13'(TIMEOUT);
                             state   <= LOOP;
                         end
@@ -461,7 +514,7 @@ module pll_seq #(
                                 && !(doubted && held < $bits(held)'(DOUBT));
                         if (locked) begin
                             busy       <= 1'b0;
-                            bisected   <= 1'b0;
+                            searched   <= 1'b0;
                             was_locked <= 1'b1;
                             if (&held) begin
                                 strikes <= '0;
@@ -472,13 +525,16 @@ module pll_seq #(
                             held <= '0;
                         if (locked || hold)
                             timer <= 13'(TIMEOUT);
+                        if (slipped && !was_locked && slips != 2'd2
+                                && timer <= 13'(TIMEOUT - SLIP_WAIT))
+                            slips <= slips + 2'd1;
                         if (pending_cal) begin
                             if (!gate_en)
                                 start_calibration();
                         end else if (pending_n)
                             start_retune();
-                        else if (!locked && !hold && (was_locked || timer == 0)) begin
-                            if (bisected || (was_locked && strikes == 2'd2 && !(&held))) begin
+                        else if (!locked && !hold && (was_locked || timer == 0 || slips == 2'd2)) begin
+                            if (searched || (was_locked && strikes == 2'd2 && !(&held))) begin
                                 cal_fail <= 1'b1;
                                 hold     <= 1'b1;
                                 busy     <= 1'b0;
@@ -487,8 +543,7 @@ module pll_seq #(
                                     strikes <= strikes + 2'd1;
                                 if (was_locked && railed)
                                     doubted <= 1'b1;
-                                waiting <= 1'b0;
-                                state   <= BISECT_SETTLE;
+                                search_from_release();
                             end
                         end
                     end
@@ -547,6 +602,54 @@ module pll_seq #(
             choose_start  <= 1'b1;
             state         <= CHOOSE;
         end
+    endtask
+
+    // The search steps away from the band just counted, toward the target that its
+    // fresh ends show. A band too slow is kept as the end if the next one is too fast.
+    task automatic search_from_ends();
+        searched   <= 1'b1;
+        waiting    <= 1'b0;
+        deciding   <= 1'b0;
+        slower     <= fresh_fast;
+        good_band  <= band;
+        good_count <= held_count;
+        if (band == 4'd15 && fresh_fast || (band == 4'd0 || band - 4'd1 < fastest_band) && !fresh_fast)
+            end_search(band, held_count);
+        else if (fresh_fast)
+            probe(band + 4'd1);
+        else
+            probe(band - 4'd1);
+    endtask
+
+    // A time-out or a loss of lock presets vctrl to the release level, and the first
+    // probe of the band in use decides the direction.
+    task automatic search_from_release();
+        gate_en    <= 1'b0;
+        loop_en    <= 1'b0;
+        preset     <= 1'b1;
+        n          <= COUNT_DIVIDE;
+        searched   <= 1'b1;
+        was_locked <= 1'b0;
+        deciding   <= 1'b1;
+        waiting    <= 1'b0;
+        timer      <= 13'(PRESET);
+        state      <= SEARCH_SETTLE;
+    endtask
+
+    task automatic probe(input logic [3:0] next);
+        band  <= next;
+        timer <= 13'(GUARD);
+        state <= SEARCH_COUNT;
+    endtask
+
+    task automatic end_search(input logic [3:0] last, input logic [9:0] count);
+        band        <= last;
+        good_count  <= count;
+        divisor     <= level_sum;
+        remainder   <= '0;
+        quotient    <= {19'(fresh_span) * 19'(count), 1'b0};
+        divide_step <= 5'd20;
+        state       <= RESCALE;
     endtask
 
     // The far end from the final level is counted first, so that vctrl ends nearest it.
