@@ -184,22 +184,26 @@ def _level_v(params, level):
     return params["preset_levels_v"][level]
 
 
-def _probe_fast(params, band, level, f_target, counted, running):
-    """The search's rule: too fast when the low end estimated from the count at the held level
-    and the stored span is not an eighth of that span below the target."""
+def _probe(params, band, level, f_target, counted, running):
+    """The search's rule as (too fast, too slow): the band's reach estimated from the count at
+    the held level and the stored span must hold the target an eighth of that span inside."""
     stored = {b: f_high - f_low for b, f_low, f_high in counted}
     if band < counted[-1][0]:
-        return True
+        return True, False
     span = stored[band]
     f_level = TuningCurve(band_table(params, running)[band]).frequency(_level_v(params, level))
-    below = {1: 0.0, 0: span / 2, 3: span / 2, 2: span}[level]
-    return f_level - below + span / 8 > f_target
+    f_low = f_level - {1: 0.0, 0: span / 2, 3: span / 2, 2: span}[level]
+    return f_low + span / 8 > f_target, f_low + span - span / 8 < f_target
 
 
-def _search(params, f_target, counted, running, band, level, slower, good=None):
+def _probe_fast(params, band, level, f_target, counted, running):
+    return _probe(params, band, level, f_target, counted, running)[0]
+
+
+def _search(params, f_target, counted, running, band, level, slower):
     """Band that the search at the held level ends on, stepping from band: slower for a band
-    too fast, else faster, ending on the fastest band that is not too fast. good is a band kept
-    if the first faster step is too fast."""
+    too fast, to the first band that is not too fast, else faster, to the first band that is not
+    too slow, or the one before it if that is too fast."""
     fastest = counted[-1][0]
     if slower:
         while band < 15:
@@ -207,16 +211,19 @@ def _search(params, f_target, counted, running, band, level, slower, good=None):
             if not _probe_fast(params, band, level, f_target, counted, running):
                 return band
         return band
-    good = band if good is None else good
+    good = band
     while band > 0 and band - 1 >= fastest:
         band -= 1
-        if _probe_fast(params, band, level, f_target, counted, running):
+        fast, slow = _probe(params, band, level, f_target, counted, running)
+        if fast:
             return good
+        if not slow:
+            return band
         good = band
     return good
 
 
-def search_trim(params, n, band, level, counted_band, running):
+def search_trim(params, n, band, level, counted_band, calibrated, running):
     """Trim, psel and target voltage after a search ending on band at the held level, from the
     span of the band last counted at both ends scaled by the two bands' counts at that level.
     Of the codes the count phases give, the one furthest from the exact gain's is kept."""
@@ -243,10 +250,10 @@ def search_trim(params, n, band, level, counted_band, running):
     ideal = trim_current(n, span_hz / span_v)
     trim = max(codes, key=lambda code: abs(math.log(TRIM_ICP0_A * TRIM_RATIO ** (code / 31) / ideal)))
 
-    # release level from the target's place in the estimated reach
-    below = {1: 0.0, 2: span_hz}.get(level, span_hz / 2)
-    f_low = f_end - below
-    psel, v_target = _preset_for(f_target, f_low, f_low + span_hz)
+    # release level from the target's place in the reach estimated as in the probe rule
+    stored = {b: f_high - f_low for b, f_low, f_high in calibration_table(params, calibrated)}[band]
+    f_low = f_end - {1: 0.0, 2: stored}.get(level, stored / 2)
+    psel, v_target = _preset_for(f_target, f_low, f_low + stored)
     return trim, psel, v_target
 
 
@@ -280,7 +287,7 @@ def retune(params, n, calibrated="corner", running="corner"):
             level = _held_level(psel)
             slower = f_target < f_low + (f_high - f_low) / 16
             end = _search(params, f_target, counted, running, band, level, slower)
-            trim, psel, v_target = search_trim(params, n, end, level, band, running)
+            trim, psel, v_target = search_trim(params, n, end, level, band, calibrated, running)
             return end, trim, psel, v_target, "search"
     _, v_target = _preset_for(f_target, f_low, f_high)
     return band, counted_trim(n, f_low, f_high), psel, v_target, path

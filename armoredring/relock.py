@@ -14,6 +14,10 @@ PERIOD_PS = 20000
 PHASE_LIMIT_S = 20e-12
 PPM_LIMIT = 100.0
 N_VALUES = range(10, 21)
+SHORT_WINDOW = 40
+# fb held off by these factors while the loop is closed forces a lock time-out
+TIMEOUT_FACTORS = (1.03, 0.97)
+TIMEOUT_EVERY = 3
 
 # registers
 CONTROL, DIVIDE, STATUS, SETTING, COUNT = range(5)
@@ -67,6 +71,7 @@ class Plant:
         self.fb_source = None
         self.unknown = 0
         self.controls = {}
+        self.short_counts = 0
 
     def read(self):
         values = {}
@@ -79,6 +84,14 @@ class Plant:
                 values[name] = int(value)
         return values
 
+    def short_count_started(self):
+        """A band search probes with short counts, and nothing else uses them."""
+        sequencer = self.dut.sequencer
+        start, window = sequencer.count_start.value, sequencer.count_window.value
+        if not (start.is_resolvable and window.is_resolvable):
+            return 0
+        return int(start) == 1 and int(window) == SHORT_WINDOW
+
     async def run(self):
         from cocotb.triggers import Timer
 
@@ -90,6 +103,7 @@ class Plant:
             dut.ref_clk.value = 1
             await Timer(1, "ps")
             self.controls = self.read()
+            self.short_counts += self.short_count_started()
             loop = self.loop
             loop.band = self.controls["band"]
             loop.trim = self.controls["icp"]
@@ -122,6 +136,49 @@ class Plant:
                     dut.ref_clk.value = 0
             await Timer(PERIOD_PS - now, "ps")
             self.period += 1
+
+
+def misleading_table(params, band, pointed, slow=0.8, fast=1.3):
+    """The corner's own table with band slowed and the band pointed at sped up, as the
+    running table of a die calibrated on the corner's table."""
+    import copy
+
+    params = copy.deepcopy(params)
+    params["bands_other_temp"] = copy.deepcopy(params["bands"])
+    moves = [(band, slow)] + ([(pointed, fast)] if pointed not in (None, band) else [])
+    for moved, factor in moves:
+        entry = params["bands_other_temp"][moved]
+        entry["f_hz"] = [factor * f for f in entry["f_hz"]]
+    return params
+
+
+def reach_note(params, goal):
+    """Why a retune on the misleading table may end in cal_fail: the bands that hold N."""
+    from armoredring.model import TuningCurve
+
+    target = goal * params["ref_hz"]
+    low_v, high_v = params["window_v"]
+    holding = [entry["band"] for entry in params["bands_other_temp"]
+               if TuningCurve(entry).frequency(low_v) <= target <= TuningCurve(entry).frequency(high_v)]
+    return f"cal_fail; bands holding {target / 1e6:.0f} MHz on the running table: {holding or 'none'}"
+
+
+class SteadyTrain:
+    """Synthetic fb at a fixed frequency from a given period on, 1 ns high."""
+
+    def __init__(self, frequency_hz, start_period):
+        self.step = 1.0 / frequency_hz
+        self.next = start_period * PERIOD_PS * 1e-12
+
+    def __call__(self, period):
+        period_s = PERIOD_PS * 1e-12
+        start, end = period * period_s, (period + 1) * period_s
+        edges = []
+        while self.next < end:
+            if self.next >= start:
+                edges += [(self.next - start, 1), (self.next - start + 1e-9, 0)]
+            self.next += self.step
+        return edges
 
 
 # bus
@@ -269,6 +326,121 @@ async def cold_start(dut, plant, limit_us=600.0):
 try:
     import cocotb
 
+    async def walk_case(dut, params, calibrated, running):
+        plant = Plant(dut, params, table=calibrated)
+        task = cocotb.start_soon(plant.run())
+        await reset(dut)
+        if not await wait_for(dut, plant, lambda p: p.controls["locked"], 30000):
+            task.cancel()
+            return {"cold_lock": False}
+
+        # the oscillator moves to its running table at the first preset after calibration
+        def switch(p, table=running):
+            if p.controls["preset"]:
+                p.loop.table = table
+                p.watchers.remove(switch)
+
+        plant.watchers.append(switch)
+        meter = RelockMeter(plant)
+        gate = GateMeter(plant)
+        walk = every_pair()
+        times, picks, closed = {}, {}, []
+        for previous, goal in zip(walk, walk[1:]):
+            times[f"{previous}->{goal}"] = await relock(dut, plant, meter, goal, gate=gate)
+            c = plant.controls
+            picks.setdefault(str(goal), []).append([c["band"], c["icp"], c["psel"]])
+            if gate.written is not None:
+                closed.append(f"{previous}->{goal}")
+        task.cancel()
+        return {"cold_lock": True, "relock_us": times, "picks": picks,
+                "unknown_outputs": plant.unknown,
+                "gate_error_ppm": gate.worst_ppm, "gate_open_us": gate.open_us,
+                "gate_never_opened": closed}
+
+    async def search_case(dut, params):
+        """Per N, the band the table holds it in runs slow until its high end is 3 % below the
+        target, and the band that the rescaled choice then points at runs fast until its low
+        end is 3 % above, so the retune must end in a search."""
+        from armoredring.model import choice_at, choose, frequency_at
+
+        times, searches, refused, unknown = {}, {}, {}, 0
+        worst_ppm = 0.0
+        low_v, high_v = params["window_v"]
+        for goal in N_VALUES:
+            target = goal * params["ref_hz"]
+            band = choose(params, goal)[0]
+            slow = 0.97 * target / frequency_at(params["bands"][band], high_v)
+            pointed = choice_at(params, target / slow, "corner")
+            pointed = None if pointed is None else pointed[0]
+            fast = 1.0 if pointed is None else max(
+                1.0, 1.03 * target / frequency_at(params["bands"][pointed], low_v))
+            misled = misleading_table(params, band, pointed, slow, fast)
+            plant = Plant(dut, misled)
+            task = cocotb.start_soon(plant.run())
+            await reset(dut)
+            if not await wait_for(dut, plant, lambda p: p.controls["locked"], 30000):
+                task.cancel()
+                return {"cold_lock": False}
+            meter = RelockMeter(plant)
+            gate = GateMeter(plant)
+            start = 20
+            if goal == start:
+                start = 10
+                await relock(dut, plant, meter, start)
+            plant.watchers.append(lambda p: setattr(p.loop, "table", "other") if p.controls["preset"] else None)
+            before = plant.short_counts
+            time_us = await relock(dut, plant, meter, goal, gate=gate)
+            c = plant.controls
+            unknown += plant.unknown
+            searches[str(goal)] = plant.short_counts - before
+            if c["cal_fail"] or not math.isfinite(time_us):
+                refused[str(goal)] = reach_note(misled, goal)
+            else:
+                times[f"{start}->{goal}"] = time_us
+                worst_ppm = max(worst_ppm, gate.worst_ppm)
+            task.cancel()
+        return {"cold_lock": True, "relock_us": times, "short_counts": searches,
+                "cal_fail": refused, "unknown_outputs": unknown, "gate_error_ppm": worst_ppm,
+                "gate_open_us": [], "gate_never_opened": []}
+
+    async def timeout_case(dut, params):
+        """Every TIMEOUT_EVERY-th change of the walk has fb held off by a few percent from the
+        loop's closing until the sequencer gives up on it, which forces a lock time-out."""
+        plant = Plant(dut, params)
+        task = cocotb.start_soon(plant.run())
+        await reset(dut)
+        if not await wait_for(dut, plant, lambda p: p.controls["locked"], 30000):
+            task.cancel()
+            return {"cold_lock": False}
+        meter = RelockMeter(plant)
+        walk = every_pair()
+        times, searches, refused = {}, {}, {}
+        changes = list(zip(walk, walk[1:]))
+        for index, (previous, goal) in enumerate(changes[::TIMEOUT_EVERY]):
+            factor = TIMEOUT_FACTORS[index % len(TIMEOUT_FACTORS)]
+            await relock(dut, plant, meter, previous)
+            await bus_write(dut, DIVIDE, goal)
+            meter.arm(goal)
+            periods = int(40e-6 / (PERIOD_PS * 1e-12))
+            opened = await wait_for(dut, plant, lambda p: not p.controls["loop_en"], periods)
+            closed = opened and await wait_for(dut, plant, lambda p: p.controls["loop_en"], periods)
+            before = plant.short_counts
+            plant.fb_source = SteadyTrain(factor * params["ref_hz"], plant.period + 1)
+            timed_out = closed and await wait_for(dut, plant, lambda p: p.controls["preset"], periods)
+            plant.fb_source = None
+            locked = timed_out and await wait_for(dut, plant, lambda p: p.controls["locked"], periods)
+            await wait_for(dut, plant, lambda p: False, int(3e-6 / (PERIOD_PS * 1e-12)))
+            name = f"{previous}->{goal} x{factor}"
+            searches[name] = plant.short_counts - before
+            if plant.controls["cal_fail"]:
+                refused[name] = "cal_fail after the time-out"
+            times[name] = meter.microseconds() if locked else math.inf
+            meter.start = None
+        task.cancel()
+        return {"cold_lock": True, "relock_us": times, "short_counts": searches, "cal_fail": refused,
+                "unknown_outputs": plant.unknown, "gate_error_ppm": 0.0, "gate_open_us": [],
+                "gate_never_opened": []}
+
     @cocotb.test()
     async def relock_sweep(dut):
         from armoredring.params import load
@@ -277,36 +449,9 @@ try:
         results = {"cases": {}}
         for name, calibrated, running in (("corner", "corner", "corner"),
                                           ("stale", "other", "corner")):
-            plant = Plant(dut, params, table=calibrated)
-            task = cocotb.start_soon(plant.run())
-            await reset(dut)
-            if not await wait_for(dut, plant, lambda p: p.controls["locked"], 30000):
-                results["cases"][name] = {"cold_lock": False}
-                task.cancel()
-                continue
-
-            # the oscillator moves to its running table at the first preset after calibration
-            def switch(p, table=running):
-                if p.controls["preset"]:
-                    p.loop.table = table
-                    p.watchers.remove(switch)
-
-            plant.watchers.append(switch)
-            meter = RelockMeter(plant)
-            gate = GateMeter(plant)
-            walk = every_pair()
-            times, picks, closed = {}, {}, []
-            for previous, goal in zip(walk, walk[1:]):
-                times[f"{previous}->{goal}"] = await relock(dut, plant, meter, goal, gate=gate)
-                c = plant.controls
-                picks.setdefault(str(goal), []).append([c["band"], c["icp"], c["psel"]])
-                if gate.written is not None:
-                    closed.append(f"{previous}->{goal}")
-            results["cases"][name] = {"cold_lock": True, "relock_us": times, "picks": picks,
-                                      "unknown_outputs": plant.unknown,
-                                      "gate_error_ppm": gate.worst_ppm, "gate_open_us": gate.open_us,
-                                      "gate_never_opened": closed}
-            task.cancel()
+            results["cases"][name] = await walk_case(dut, params, calibrated, running)
+        results["cases"]["search"] = await search_case(dut, params)
+        results["cases"]["timeout"] = await timeout_case(dut, params)
         Path(os.environ["ARMOREDRING_RESULTS"]).write_text(json.dumps(results, indent=1))
 
 except ImportError:
@@ -349,14 +494,23 @@ def run(runner, workdir, module, env, paths=()):
     return tests, failed
 
 
+CASES = {
+    "corner": "every change of N on the corner's table",
+    "stale": "every change of N on the other temperature's table",
+    "search": "misleading rescale, the retune ends in a search",
+    "timeout": "fb held off while the loop is closed, a lock time-out",
+}
+
+
 def relock_max_us(params_path, workdir):
-    """Worst relock time over both cases, inf if a cold start never locked."""
+    """Worst relock time over every case, inf if a cold start never locked."""
     return relock_figures(params_path, workdir)["relock_max_us"]
 
 
 def relock_figures(params_path, workdir):
     """Worst relock time, largest frequency error with the gate open and latest gate opening
-    over both cases, from one run of the RTL around the model."""
+    over every case, from one run of the RTL around the model, with each case's worst relock
+    and notes on it in "cases" and "notes"."""
     from armoredring.params import load
 
     load(params_path)
@@ -371,18 +525,43 @@ def relock_figures(params_path, workdir):
     })
     if failed or not results_path.exists():
         raise RelockError(f"the relock run failed; see {workdir / 'sim.log'}")
-    results = json.loads(results_path.read_text())
+    return summary(json.loads(results_path.read_text()))
+
+
+def summary(results):
     figures = {"relock_max_us": 0.0, "gate_error_ppm": 0.0, "gate_open_max_us": 0.0}
-    for case in results["cases"].values():
+    worst, notes = {}, []
+    missing = sorted(set(CASES) - set(results["cases"]))
+    if missing:
+        raise RelockError(f"the relock run has no case {', '.join(missing)}")
+    for name, case in results["cases"].items():
         if not case["cold_lock"]:
-            return dict.fromkeys(figures, math.inf)
+            return {**dict.fromkeys(figures, math.inf), "cases": {}, "notes": [f"{name}: no cold lock"]}
         if case["unknown_outputs"]:
             raise RelockError("pll_ctrl drove unknown outputs during the relock run")
         if case["gate_never_opened"]:
             raise RelockError(f"the gate never opened after {', '.join(case['gate_never_opened'])}")
-        figures["relock_max_us"] = max([figures["relock_max_us"], *case["relock_us"].values()])
+        times = case["relock_us"]
+        if not times:
+            raise RelockError(f"the {name} case relocked on no change of N")
+        worst[name] = max(times.values())
+        figures["relock_max_us"] = max(figures["relock_max_us"], worst[name])
         figures["gate_error_ppm"] = max(figures["gate_error_ppm"], case["gate_error_ppm"])
         figures["gate_open_max_us"] = max([figures["gate_open_max_us"], *case["gate_open_us"]])
+        slowest = max(times, key=times.get)
+        notes.append(f"{name} ({CASES[name]}): worst relock {worst[name]:.3f} us at {slowest}, "
+                     f"{len(times)} changes")
+        for change, time_us in times.items():
+            if not math.isfinite(time_us):
+                notes.append(f"{name}: {change} never relocked")
+        if "short_counts" in case:
+            blind = [change for change, count in case["short_counts"].items() if not count]
+            if blind:
+                notes.append(f"{name}: no search at {', '.join(blind)}")
+        for change, reason in case.get("cal_fail", {}).items():
+            notes.append(f"{name}: {change} left out, {reason}")
+    figures["cases"] = worst
+    figures["notes"] = notes
     return figures
 
 
@@ -419,8 +598,10 @@ def main(argv=None):
     if not math.isfinite(figures["relock_max_us"]):
         print("relock: a cold start never locked", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+    for note in figures["notes"]:
+        print(f"# {note}")
+    for name in ("relock_max_us", "gate_error_ppm", "gate_open_max_us"):
+        print(f"{name} = {figures[name]:.3f}")
     return 0
 
 

@@ -569,6 +569,8 @@ def relock_figure(env, params, complete):
     if not math.isfinite(figures["relock_max_us"]):
         print("# relock_max_us and gate_error_ppm missing: cold calibration never locked in the relock run")
         return
+    for note in figures["notes"]:
+        print(f"# relock, {note}")
     print(f"relock_max_us = {figures['relock_max_us']:.6g}")
     print("# largest error of the tile clock over a reference period with the gate open, either table")
     print(f"gate_error_ppm = {figures['gate_error_ppm']:.6g}")

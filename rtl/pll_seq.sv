@@ -84,8 +84,8 @@ module pll_seq #(
     localparam int GUARD = 4;
 
     // A loop still slipping after SLIP_WAIT cycles of closed loop is timed out at its
-    // second slip, because a loop that pulls in from the preset has stopped slipping by then.
-    localparam int SLIP_WAIT = 128;
+    // second slip. A loop that pulls in from the preset stops slipping within about 20.
+    localparam int SLIP_WAIT = 64;
 
     typedef enum logic [3:0] {
         OFF, POWER, CAL_SETTLE, CAL_COUNT, IDLE, CHOOSE, GATE, END_SETTLE, END_COUNT, JUDGE,
@@ -110,6 +110,7 @@ module pll_seq #(
     logic        slower;
     logic [3:0]  good_band;
     logic [9:0]  good_count;
+    logic [8:0]  good_span;
     logic [1:0]  slips;
     logic        hold;
     logic        was_locked;
@@ -145,11 +146,10 @@ module pll_seq #(
     logic [9:0]  probe_count;
     logic [9:0]  level_offset;
     logic        probe_fast;
+    logic        probe_slow;
     logic        step_slower;
     logic [9:0]  level_sum;
     logic [9:0]  held_count;
-    logic [12:0] search_offset;
-    logic [1:0]  search_psel;
     logic        open_loop;
 
     assign goal_valid   = n_target >= 5'd10 && n_target <= 5'd20;
@@ -172,7 +172,10 @@ module pll_seq #(
 
     // A probe band is too fast when the low end of its reach, estimated from its short
     // count at the held level and its stored span, is not an eighth of the span below
-    // the target. The search ends on the fastest band that is not too fast. We take
+    // the target, and too slow when its high end is not an eighth above. Stepping
+    // slower the search ends on the first band that is not too fast, and stepping
+    // faster on the first that is not too slow, or on the one before if the next is
+    // too fast. We take
     // twice the check's margin because a stale table is off in gain as well as in
     // frequency, and the estimate scales the stored span. A band beyond the last
     // counted one is too fast without a look at its count, as the divider may drop
@@ -182,6 +185,7 @@ module pll_seq #(
                         : psel == PSEL_LOW  ? 10'd0 : {2'b0, stored_span[8:1]};
     assign probe_fast   = band < fastest_band
                        || probe_count + {4'b0, stored_span[8:3]} > goal_count + level_offset;
+    assign probe_slow   = probe_count + {1'b0, stored_span} < goal_count + level_offset + {4'b0, stored_span[8:3]};
     assign step_slower  = deciding ? probe_fast : slower;
 
     // The end band's span is the last two-end span times the ratio of the end band's
@@ -189,14 +193,6 @@ module pll_seq #(
     assign level_sum = psel == PSEL_HIGH ? {fresh_high, 1'b0}
                      : psel == PSEL_LOW  ? {fresh_low, 1'b0} : {1'b0, fresh_low} + {1'b0, fresh_high};
     assign held_count = psel == PSEL_HIGH ? {1'b0, fresh_high} : {1'b0, fresh_low};
-
-    // release level of a search, from the target's place in the estimated reach
-    assign search_offset = {1'b0, goal_count, 2'b00} - {1'b0, good_count, 2'b00}
-                         + (psel == PSEL_HIGH ? {2'b0, search_span, 2'b00}
-                         :  psel == PSEL_LOW  ? 13'd0 : {3'b0, search_span, 1'b0});
-    assign search_psel = $signed(search_offset) < $signed({4'b0, search_span}) ? PSEL_LOW
-                       : $signed(search_offset) > $signed({4'b0, search_span} + {3'b0, search_span, 1'b0}) ? PSEL_HIGH
-                       : PSEL_MID;
 
     assign open_loop = state == CHOOSE || state == GATE || state == END_SETTLE || state == END_COUNT
                     || state == JUDGE || state == RESCALE || state == SEARCH_SETTLE
@@ -226,6 +222,7 @@ module pll_seq #(
             slower       <= 1'b0;
             good_band    <= 4'd15;
             good_count   <= '0;
+            good_span    <= '0;
             slips        <= '0;
             probed_span  <= 1'b0;
             search_span  <= '0;
@@ -406,12 +403,7 @@ module pll_seq #(
                         if (probed_span) begin
                             trim_start <= 1'b1;
                             trimmed    <= 1'b0;
-                            final_psel <= search_psel;
-                            if (psel != search_psel) begin
-                                psel  <= search_psel;
-                                timer <= 13'(PRESET);
-                            end
-                            state <= TRIM;
+                            state      <= TRIM;
                         end else if (fresh_pass) begin
                             trim_start <= 1'b1;
                             trimmed    <= 1'b0;
@@ -452,9 +444,18 @@ module pll_seq #(
 
                     // after a time-out, the band again at its release level
                     SEARCH_SETTLE:
-                        if (timer == 0) begin
-                            timer <= 13'(GUARD);
-                            state <= SEARCH_COUNT;
+                        if (!waiting) begin
+                            gate_en    <= 1'b0;
+                            loop_en    <= 1'b0;
+                            preset     <= 1'b1;
+                            n          <= COUNT_DIVIDE;
+                            was_locked <= 1'b0;
+                            waiting    <= 1'b1;
+                            timer      <= 13'(PRESET);
+                        end else if (timer == 0) begin
+                            waiting <= 1'b0;
+                            timer   <= 13'(GUARD);
+                            state   <= SEARCH_COUNT;
                         end
 
                     // band by band at the held level, each a short count
@@ -469,16 +470,21 @@ module pll_seq #(
                             slower   <= step_slower;
                             if (step_slower) begin
                                 if (!probe_fast || band == 4'd15)
-                                    end_search(band, probe_count);
+                                    end_search(band, probe_count, stored_span);
                                 else
                                     probe(band + 4'd1);
                             end else if (!deciding && probe_fast)
-                                end_search(good_band, good_count);
+                                end_search(good_band, good_count, good_span);
+                            else if (!probe_slow && deciding)
+                                state <= TRIM;
+                            else if (!probe_slow)
+                                end_search(band, probe_count, stored_span);
                             else begin
                                 good_band  <= band;
                                 good_count <= probe_count;
+                                good_span  <= stored_span;
                                 if (band == 4'd0 || band - 4'd1 < fastest_band)
-                                    end_search(band, probe_count);
+                                    end_search(band, probe_count, stored_span);
                                 else
                                     probe(band - 4'd1);
                             end
@@ -613,8 +619,9 @@ module pll_seq #(
         slower     <= fresh_fast;
         good_band  <= band;
         good_count <= held_count;
+        good_span  <= fresh_span;
         if (band == 4'd15 && fresh_fast || (band == 4'd0 || band - 4'd1 < fastest_band) && !fresh_fast)
-            end_search(band, held_count);
+            end_search(band, held_count, fresh_span);
         else if (fresh_fast)
             probe(band + 4'd1);
         else
@@ -622,18 +629,13 @@ module pll_seq #(
     endtask
 
     // A time-out or a loss of lock presets vctrl to the release level, and the first
-    // probe of the band in use decides the direction.
+    // probe of the band in use decides the direction. A band that still holds the target
+    // is closed again at once with the trim and level it had.
     task automatic search_from_release();
-        gate_en    <= 1'b0;
-        loop_en    <= 1'b0;
-        preset     <= 1'b1;
-        n          <= COUNT_DIVIDE;
-        searched   <= 1'b1;
-        was_locked <= 1'b0;
-        deciding   <= 1'b1;
-        waiting    <= 1'b0;
-        timer      <= 13'(PRESET);
-        state      <= SEARCH_SETTLE;
+        searched <= 1'b1;
+        deciding <= 1'b1;
+        waiting  <= 1'b0;
+        state    <= SEARCH_SETTLE;
     endtask
 
     task automatic probe(input logic [3:0] next);
@@ -642,15 +644,39 @@ module pll_seq #(
         state <= SEARCH_COUNT;
     endtask
 
-    task automatic end_search(input logic [3:0] last, input logic [9:0] count);
+    // The release level is set while the span is divided out, from the target's place in
+    // the reach estimated as in the probe rule.
+    task automatic end_search(input logic [3:0] last, input logic [9:0] count, input logic [8:0] span);
+        logic [1:0] level;
+        level       = release_level(count, span);
         band        <= last;
-        good_count  <= count;
+        final_psel  <= level;
+        if (level != psel) begin
+            psel  <= level;
+            timer <= 13'(PRESET);
+        end
         divisor     <= level_sum;
         remainder   <= '0;
         quotient    <= {19'(fresh_span) * 19'(count), 1'b0};
         divide_step <= 5'd20;
         state       <= RESCALE;
     endtask
+
+    // 4 x (target - estimated low end) against the span, with levels at 0, 1/2 and 1 of it
+    function automatic logic [1:0] release_level(input logic [9:0] count, input logic [8:0] span);
+        logic signed [13:0] offset4, span1, span3;
+        offset4 = $signed({2'b0, goal_count, 2'b00}) - $signed({2'b0, count, 2'b00})
+                + (psel == PSEL_HIGH ? $signed({3'b0, span, 2'b00})
+                :  psel == PSEL_LOW  ? 14'sd0 : $signed({4'b0, span, 1'b0}));
+        span1 = $signed({5'b0, span});
+        span3 = span1 + $signed({4'b0, span, 1'b0});
+        if (offset4 < span1)
+            release_level = PSEL_LOW;
+        else if (offset4 > span3)
+            release_level = PSEL_HIGH;
+        else
+            release_level = PSEL_MID;
+    endfunction
 
     // The far end from the final level is counted first, so that vctrl ends nearest it.
     task automatic start_ends(input logic [1:0] level);

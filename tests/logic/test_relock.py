@@ -120,3 +120,46 @@ def test_picks_that_disagree_fail(tmp_path):
         relock.rtl_picks(tmp_path)
     with pytest.raises(OSError):
         relock.rtl_picks(tmp_path / "absent")
+
+
+# figures over every case
+
+def sweep_case(times, **extra):
+    return {"cold_lock": True, "relock_us": times, "unknown_outputs": 0, "gate_error_ppm": 0.5,
+            "gate_open_us": [], "gate_never_opened": [], **extra}
+
+
+def test_summary_takes_the_worst_of_every_case():
+    results = {"cases": {
+        "corner": sweep_case({"10->11": 7.0}),
+        "stale": sweep_case({"11->10": 9.0}),
+        "search": sweep_case({"20->12": 12.5}, short_counts={"12": 2, "13": 0},
+                             cal_fail={"13": "cal_fail; bands holding 650 MHz: none"}),
+        "timeout": sweep_case({"10->12 x1.03": 13.0}, short_counts={"10->12 x1.03": 3}),
+    }}
+    figures = relock.summary(results)
+    assert figures["relock_max_us"] == 13.0
+    assert figures["cases"] == {"corner": 7.0, "stale": 9.0, "search": 12.5, "timeout": 13.0}
+    notes = "\n".join(figures["notes"])
+    assert "search: no search at 13" in notes and "13 left out, cal_fail" in notes
+
+
+def test_summary_needs_every_case():
+    results = {"cases": {"corner": sweep_case({"10->11": 7.0}), "stale": sweep_case({"11->10": 9.0})}}
+    with pytest.raises(relock.RelockError, match="search"):
+        relock.summary(results)
+
+
+def test_misleading_table_slows_one_band_and_speeds_the_other(typical_params):
+    misled = relock.misleading_table(typical_params, 5, 3)
+    for band, factor in ((5, 0.8), (3, 1.3), (4, 1.0)):
+        assert misled["bands_other_temp"][band]["f_hz"][0] == pytest.approx(
+            factor * typical_params["bands"][band]["f_hz"][0])
+    assert misled["bands"] == typical_params["bands"]
+
+
+@pytest.fixture
+def typical_params():
+    from armoredring.params import load
+
+    return load(ROOT / "tests" / "cases" / "params_tt_025C_1v80.json")
