@@ -22,6 +22,8 @@ from armoredring.relock import (
 
 # pll_seq waits this long after pwr_en before its first count
 STARTUP_CYCLES = 5000
+# and times a closed loop out at its second slip after this many cycles
+SLIP_WAIT_CYCLES = 64
 
 PERIOD_S = PERIOD_PS * 1e-12
 RELOCK_LIMIT_US = 15.0
@@ -713,7 +715,7 @@ async def lock_timeout(dut, case, tasks):
     plant.watchers.append(history)
     timed_out = await wait_for(dut, plant, lambda p: p.controls["preset"], periods(10.0))
     plant.fb_source = None
-    case.check(timed_out and 128 <= plant.period - released <= 260,
+    case.check(timed_out and SLIP_WAIT_CYCLES <= plant.period - released <= 260,
                f"time-out {plant.period - released} periods after the loop closed")
     case.figures["timeout_periods"] = plant.period - released
     locked = await wait_for(dut, plant, lambda p: p.controls["locked"], periods(20.0))

@@ -12,7 +12,7 @@ Calibration walks upward in frequency, from band 15 (the slowest) towards band 0
 
 A retune picks the band whose stored reach holds the new target with the most margin, sets N, and counts that band again at both window ends. The loop closes only if the target lies inside this fresh reach, a sixteenth of its span from either end, and the pump trim comes from the fresh span, not the stored one. The table from power-up can be from the other end of the temperature range by the time N changes, and its gains were off by enough to put the crossover between 1.1 and 3.7 MHz (model on the parameter files of the clean-clone CI run of commit 6fa5e60). The logic bench's cases stale_table and calibrated_at_other_temperature check that the trim follows the fresh gain. A target that no band reaches, or an N outside 10 to 20, raises cal_fail and leaves the loop on its last good setting.
 
-When the target lies outside the fresh reach, the table is stale, and we do not repeat the full calibration, which takes 80 to 92 us and alone breaks the 15 us relock limit. The target is scaled by the band's stored over fresh centre and chosen again on the stored table, and the new band is counted at both ends. A retune that passes here never searches, and its timing is the same as before the search below was added.
+When the target lies outside the fresh reach, the table is stale, and we do not repeat the full calibration, which takes 80 to 92 us and alone breaks the 15 us relock limit. The target is scaled by the band's stored over fresh centre and chosen again on the stored table, and the new band is counted at both ends.
 
 A second miss, or a rescaled choice that names the band just counted, starts a search from that band. Its fresh ends tell which way the target lies, so the search steps one band at a time slower or faster, with a short count (40 cycles) on each band at the preset level that the last end count left vctrl at. No preset is moved for a probe. The probe rule estimates the band's reach from its count and its stored span, and asks for the target an eighth of the span inside it.
 
@@ -24,9 +24,9 @@ A second miss, or a rescaled choice that names the band just counted, starts a s
 | faster | neither too fast nor too slow | this band |
 | faster | too slow | nothing yet, the next faster band is probed |
 
-The band the search ends on is not counted at both ends again. Its span is estimated as the span of the band last counted at both ends, times the ratio of the two bands' counts at the held level (a 20-step division), because the ring's Kvco scales with its frequency from band to band. The trim comes from that span, and the release level from the target's place in the estimated reach. For example, a retune to N = 15 at tt_025C_1v80 whose band 5 runs 20 % slow and whose rescaled pick, band 3, runs 30 % fast probes band 4 (too fast) and band 5 and closes the loop about 4 us after the second count at both ends (logic bench case rescale_then_search).
+The band the search ends on is not counted at both ends again. Its span is estimated as the span of the band last counted at both ends, times the ratio of the two bands' counts at the held level (a 20-step division), because the ring's Kvco scales with its frequency from band to band. The trim comes from that span, and the release level from the target's place in the estimated reach. For example, a retune to N = 15 at tt_025C_1v80 whose band 5 runs 20 % slow and whose rescaled pick, band 3, runs 30 % fast ends in a search and relocks in 13.12 us (logic bench case rescale_then_search).
 
-A lock time-out or a loss of lock searches from the band in use. The loop is opened, vctrl is preset again to the level it was released from, and the band is counted there once. A band that still holds the target is closed again with the trim and level it had. Otherwise the count gives the direction and the search goes on as above. The time-out is 256 cycles (5.12 us) after the loop closes, and comes earlier at the second slip of the lock count once the loop has been closed for 64 cycles, because a loop that pulls in from its preset level has stopped slipping by then. A loop held 3 % off is timed out after about 100 cycles. A time-out after a search with no lock in between gives up with cal_fail.
+A lock time-out or a loss of lock searches from the band in use. The loop is opened, vctrl is preset again to the level it was released from, and the band is counted there once. A band that still holds the target is closed again with the trim and level it had. Otherwise the count gives the direction and the search goes on as above. The time-out is 256 cycles (5.12 us) after the loop closes, and comes earlier at the second slip of the lock count once the loop has been closed for 64 cycles, because a loop that pulls in from its preset level has stopped slipping by then. A loop held 3 % off is timed out 122 cycles after it closed, and relocks 11.82 us after the write of N (logic bench case lock_timeout). A time-out after a search with no lock in between gives up with cal_fail.
 
 The relock sweep in the model runs every change of N on the corner's own table and on the other temperature's table, retunes on a misleading table that must end in a search, and forced time-outs with fb held 3 % fast or slow while the loop is closed, at every corner. The relock limit holds on every path.
 

@@ -173,17 +173,17 @@ The fresh counts make the trim follow the band's gain as the die runs now. The t
 
 The pump trim is code = round(31 ln(Icp / 27.4 uA) / ln 3.037), clamped to 0 to 31, for Icp = 2 pi 2 MHz N / (0.93 x 14 kOhm x Kvco), with Kvco taken from the band's fresh counts over 0.65 V. The RTL compares 256 times the count span with N times a 31-entry threshold table in five successive-approximation steps.
 
-When the target lies outside the fresh reach, the table is taken as stale (for example after the die warmed since power-up). The controller scales the target by the ratio of the band's stored centre to its fresh centre (8N x (low + high) / (fresh low + fresh high), by an 18-step division), chooses again on the stored table with the scaled target, and counts the new band at both ends. A second miss, a choice of the same band, or no lock 256 cycles (5.12 us) after the loop was closed starts a search. The bands are then bisected at mid-window (psel 0) with four short counts. Each probe estimates the low end of the band's reach as twice its count less half the band's stored span, and the band is too fast when that estimate is not an eighth of the span below 8N. The search ends on the fastest band that is not too fast, whose ends are then counted for the trim. For example, with bands of 28 % tuning range 22 % apart and 500 MHz just below the low end of band 14 (500.2 MHz), the search ends on band 15, which spans 410 to 525 MHz.
+When the target lies outside the fresh reach, the table is taken as stale (for example after the die warmed since power-up). The controller scales the target by the ratio of the band's stored centre to its fresh centre (8N x (low + high) / (fresh low + fresh high), by an 18-step division), chooses again on the stored table with the scaled target, and counts the new band at both ends. A second miss or a choice of the same band starts a search from the band just counted, one band at a time in the direction its fresh ends show, with a short count (40 cycles) on each band at the preset level that the last end count left. Each probe estimates the low end of the band's reach from twice its count less the part of the band's stored span below the held level (none at the low end, half at mid-window, all of it at the high end), and the band is too fast when that estimate is not an eighth of the span below 8N, and too slow when the estimated high end is not an eighth above. Stepping slower, the search ends on the first band that is not too fast. Stepping faster, it ends on the first band that is not too slow, or on the band before it when the next one is too fast. The band found is not counted again. Its trim span is the last two-end span times the ratio of the two bands' counts at the held level (a 20-step division), and its release level comes from the target's place in the estimated reach. No lock 256 cycles (5.12 us) after the loop was closed, or a second slip of the lock count once it has been closed for 64 cycles, is a time-out. A time-out or a loss of lock presets vctrl to the release level again and counts the band in use once. A band that still holds the target is closed again with its trim, and otherwise the search goes on from it as above.
 
 A write of N during a calibration is stored and read back at once, and the retune to it starts when the calibration ends. A write while a retune has the loop open restarts the band choice with the new N, since the gate is already closed.
 
 ### Lock and loss of lock
 
-Lock is judged from the running difference between the fb count and a reference cycle count, which is never cleared, and from a window comparator on vctrl. Lock is declared once that difference has stayed the same for 128 cycles (2.56 us) with vctrl inside the window, and any change after that is a loss of lock. An oscillator off by 0.8 % or more slips a cycle within every 128, so it is never declared locked (2 % off slips every 50 cycles). A loop that can't reach its target pumps vctrl to a rail, and vctrl outside the window for four reference cycles in a row is also a loss of lock. A loop railed just outside its band is therefore lost long before its first slip (3.1 us after a drift to 400 ppm in the model, where the slip would take 2500 cycles). The comparator trips at 6/24 and 19/24 of vdd, which lie between 0.42 and 0.48 V and between 1.32 and 1.49 V over the corners and crossings (vwindow bench, schematic, after commit d63f06e), outside the 0.6 to 1.25 V in which every lock point lies. A slow frequency step that the loop tracks without slipping a cycle or railing is not a loss of lock. A loss of lock closes the gate and starts the bisection search above. After a loss seen by the window, the gate opens only once lock has held for 512 cycles (10.2 us), because a loop that still can't reach climbs from the preset level toward the rail and would be declared locked on its way.
+Lock is judged from the running difference between the fb count and a reference cycle count, which is never cleared, and from a window comparator on vctrl. Lock is declared once that difference has stayed the same for 128 cycles (2.56 us) with vctrl inside the window, and any change after that is a loss of lock. An oscillator off by 0.8 % or more slips a cycle within every 128, so it is never declared locked (2 % off slips every 50 cycles). A loop that can't reach its target pumps vctrl to a rail, and vctrl outside the window for four reference cycles in a row is also a loss of lock. A loop railed just outside its band is therefore lost long before its first slip (3.1 us after a drift to 400 ppm in the model, where the slip would take 2500 cycles). The comparator trips at 6/24 and 19/24 of vdd, which lie between 0.42 and 0.48 V and between 1.32 and 1.49 V over the corners and crossings (vwindow bench, schematic, after commit d63f06e), outside the 0.6 to 1.25 V in which every lock point lies. A slow frequency step that the loop tracks without slipping a cycle or railing is not a loss of lock. A loss of lock closes the gate and starts the search above. After a loss seen by the window, the gate opens only once lock has held for 512 cycles (10.2 us), because a loop that still can't reach climbs from the preset level toward the rail and would be declared locked on its way.
 
 ### Calibration failure
 
-cal_fail is raised at once, and the loop is left exactly as it was, when N is outside 10 to 20 or no counted band reaches it. Such an N is read back from DIVIDE but never becomes the goal, so a later search tunes to the last N that a band held. The search also gives up with cal_fail after a time-out that follows a bisection with no lock in between, and after a third loss of lock in a row that each came less than 16384 cycles (328 us) after lock was declared. The second case catches a loop whose band can't reach the target. The window loses it at once, the gate stays closed through the short locks that follow, and cal_fail comes 12 to 25 us after the drift in the model (logic bench case drift_outside_band). A lock that holds for 16384 cycles clears that count. After giving up, the loop is left running and the gate stays closed until the next write of N.
+cal_fail is raised at once, and the loop is left exactly as it was, when N is outside 10 to 20 or no counted band reaches it. Such an N is read back from DIVIDE but never becomes the goal, so a later search tunes to the last N that a band held. The search also gives up with cal_fail after a time-out that follows a search with no lock in between, and after a third loss of lock in a row that each came less than 16384 cycles (328 us) after lock was declared. The second case catches a loop whose band can't reach the target. The window loses it at once, the gate stays closed through the short locks that follow, and cal_fail comes 12 to 25 us after the drift in the model (logic bench case drift_outside_band). A lock that holds for 16384 cycles clears that count. After giving up, the loop is left running and the gate stays closed until the next write of N.
 
 ### Clock gate
 

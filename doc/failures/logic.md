@@ -72,3 +72,9 @@ With the fresh counts the band choice reads a target register (choose_target), w
 ## Clock gate opened at the first lock declaration
 
 The gate opened one cycle after lock was declared, and the logic bench accepted up to 2000 ppm at lock, so nothing held the tile clock to a settled loop. The gate now opens once lock has held for 64 cycles (1.28 us) after the declaration, and the logic bench checks in every case that the tile clock is within 100 ppm in every reference period with the gate open. Lock is declared only after 128 cycles without a slip, which bounds the error to about one cycle in 128, so the bound alone is not enough, and the wait covers a loop slower than the model's. In the relock sweeps the largest error with the gate open was 8.5 ppm at ss_125C_1v71 with the gate opening at the declaration (a copy of the RTL with the wait set to 0, build/dev14/open0) and 0.12 ppm with the 64-cycle wait (model with the RTL of commit dcbfe1d, on the parameter files of the clean-clone CI run of commit 6fa5e60). The gate opens 10 to 15.2 us after a write of N.
+
+## Relock through a search counted the band at both ends twice
+
+A retune that ended in a search counted a band at both window ends before the search and again after it, and bisected from band 7 at mid-window in between. rescale_then_search relocked in 21.6 us and lock_timeout in 22.7 us, and the relock sweep never took this path, because the rescale found a band for every N on both tables. The search now starts from the band just counted and steps one band at a time toward the target that its fresh ends show, with short counts at the preset level already held. The band it ends on is not counted again. Its trim span is the last two-end span times the ratio of the two bands' counts at that level, and the release level is set while that division runs. A lock time-out is also declared at the second slip once the loop has been closed for 64 cycles (the lock detector gives each change of its count as moved), and a time-out or a loss of lock counts the band in use once at its release level, closing it again with the same trim when it still holds the target. A retune that needs no search runs exactly as before (relock sweep at tt_025C_1v80, same figure and codes for all 220 changes).
+
+The relock sweep now runs two more cases at every corner. The search case slows the band that the corner's table gives for each N until its high end is 3 % below the target, and speeds the band that the rescale then points at until its low end is 3 % above, and it counts the sequencer's short counts to show that a search happened. The time-out case holds fb 3 % fast or slow while the loop is closed on every third change of the walk. With the model on tests/cases/params_tt_025C_1v80.json and the parameter files of the model bench runs at ss_125C_1v71 and ff_n40C_1v89, the worst relock on the search path is 14.32, 14.02 and 14.20 us and through a time-out 11.88, 12.70 and 11.58 us (`python3 -m armoredring.relock`, build/relock4_*). The rescale still finds a band without a search for some N (one at tt_025C_1v80, five at ss_125C_1v71, two at ff_n40C_1v89), and those retunes are in the figure as ordinary ones.
