@@ -175,11 +175,10 @@ module pll_seq #(
     // the target, and too slow when its high end is not an eighth above. Stepping
     // slower the search ends on the first band that is not too fast, and stepping
     // faster on the first that is not too slow, or on the one before if the next is
-    // too fast. We take
-    // twice the check's margin because a stale table is off in gain as well as in
-    // frequency, and the estimate scales the stored span. A band beyond the last
-    // counted one is too fast without a look at its count, as the divider may drop
-    // pulses there.
+    // too fast. We take twice the check's margin because a stale table is off in gain
+    // as well as in frequency, and the estimate scales the stored span. A band beyond
+    // the last counted one is too fast without a look at its count, as the divider may
+    // drop pulses there.
     assign probe_count  = {count_value, 1'b0};
     assign level_offset = psel == PSEL_HIGH ? {1'b0, stored_span}
                         : psel == PSEL_LOW  ? 10'd0 : {2'b0, stored_span[8:1]};
