@@ -366,3 +366,58 @@ below among others that are not mended yet.
      - A test that clones the committed tree and checks that ``make -n`` of each bench target
        draws the layout before ``signoff sim``; tests of layout/ring.py's and the model's
        command-line errors.
+
+Review of the retune, gate and settled ring
+-------------------------------------------
+
+A reading of the retune logic, the model's drift and gate rows, the ring bench's settled
+reads and the converter, with the model and the relock sweep run on the committed typical
+parameter file and the controller synthesised onto the kit's typical library, found the
+faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R5.1
+     - A retune that ends in a band search counted the band at both window ends before the
+       search and again after it, so the logic bench's cases relocked in 21.6 us
+       (rescale_then_search) and 22.7 us (lock_timeout). The relock sweep never took the
+       search path, because the rescale found every band on both tables, so the relock
+       figure left that path out.
+     - misses relock on the search path, and the row's figure left it out
+     - RELOCK_FIX
+     - RELOCK_COVER
+   * - R5.2
+     - The trim is set at a retune and held while locked. A die that retunes at one end of
+       the temperature range and stays locked while it crosses to the other leaves the
+       bandwidth window, because Kvco and the pump current both move with temperature.
+     - misses bandwidth rows in ordinary use
+     - Measured here, not mended yet. Holding Icp times Kvco over temperature at a fixed band
+       (a pump reference or converter gain with the matching temperature coefficient), or a
+       re-trim while locked from a gain measure that needs no open loop, would mend it.
+     - LOCKED_COVER
+   * - R5.3
+     - The controller was not in the power figure. Synthesised onto sky130_fd_sc_hd at
+       tt_025C_1v80 it had 733 flip-flops, 288 of them the band table, and drew about
+       1.5 mW at 50 MHz before its clock tree, which with the loop's 12.75 mW put the IP
+       over the specification's 14 mW.
+     - misses power
+     - POWER_FIX
+     - POWER_COVER
+   * - R5.4
+     - The bandwidth and margin rows took band and trim from the model's own rule, not from
+       the logic. At tt_025C_1v80 the logic settles N = 10 in band 11 with trim 8 where the
+       rule gives band 10 with trim 4, and the trims differed by one code at 8 of 11 values
+       of N.
+     - wrong figure
+     - Every bandwidth, margin, drift and jitter row is built from the band and trim that
+       the RTL around the model settles on at the corner, for every N and both tables, with
+       fine tuning curves measured for the picked bands, and every code that the end
+       counts' rounding allows.
+     - PICKS_COVER
