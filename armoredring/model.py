@@ -1015,7 +1015,7 @@ def figures(params, rows=None):
     """
     rows = loop_rows(params) if rows is None else rows
     worst = max(rows, key=lambda row: row["jitter_s"]["total"])
-    at_1ghz = next(row for row in rows if row["n"] == N_MAX)
+    at_1ghz = max((row for row in rows if row["n"] == N_MAX), key=lambda row: row["jitter_s"]["total"])
 
     result = loop_figures(rows)
     result["rj_rms_ps"] = at_1ghz["jitter_s"]["total"] * 1e12
@@ -1026,10 +1026,48 @@ def figures(params, rows=None):
     return result
 
 
-def write_noise_csv(params, path, n, points=301):
+def pick_rows(params, picks, jitter=True):
+    """One row for each (band, trim, psel) that the controller's logic settled on for an N,
+    picks as {n: set}, on the corner's curves."""
+    return [loop_row(params, point_for(params, n, band, trim, psel, path="logic"), jitter)
+            for n in sorted(picks) for band, trim, psel in sorted(picks[n])]
+
+
+def locked_rows(params, picks):
+    """Crossover and margin at this corner's lock voltage for a loop that keeps the band and
+    trim chosen at the other end of the temperature range, picks as {n: set}.
+
+    Returns the rows and the (n, band, trim) whose band no longer holds N inside the
+    control window here, which the window comparator answers with a retune.
+    """
+    low_v, high_v = params["window_v"]
+    rows, lost = [], []
+    for n in sorted(picks):
+        for band, trim, psel in sorted(picks[n]):
+            v_lock = TuningCurve(params["bands"][band]).vctrl_for(n * params["ref_hz"])
+            if v_lock is None or not low_v <= v_lock <= high_v:
+                lost.append((n, band, trim))
+                continue
+            point = point_for(params, n, band, trim, psel, path="locked")
+            f_c, margin = crossover(params, n, point["icp_a"], point["kvco_hz_v"])
+            rows.append({**point, "crossover_hz": f_c, "margin_deg": margin})
+    return rows, lost
+
+
+def locked_figures(rows):
+    """Least and greatest bandwidth and least margin at the lock voltage over the locked rows."""
+    if not rows:
+        raise ModelError("no band still holds its N, so there is no locked row")
+    return {"bw_locked_min_mhz": min(row["crossover_hz"] for row in rows) / 1e6,
+            "bw_locked_max_mhz": max(row["crossover_hz"] for row in rows) / 1e6,
+            "pm_locked_min_deg": min(row["margin_deg"] for row in rows)}
+
+
+def write_noise_csv(params, path, n, points=301, point=None):
     """Output phase noise estimate by source and in total, L(f) in dBc/Hz, for one N from
-    1 kHz to 25 MHz. Columns: offset_hz, one per source, total."""
-    point = operating_point(params, n)
+    1 kHz to 25 MHz, at the rule's operating point unless one is given. Columns: offset_hz,
+    one per source, total."""
+    point = operating_point(params, n) if point is None else point
     f = np.logspace(3, math.log10(JITTER_BAND_HZ[1]), points)
     noise = phase_noise(params, point, f)
     total = sum(noise.values())

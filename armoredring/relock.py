@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,9 @@ PERIOD_PS = 20000
 PHASE_LIMIT_S = 20e-12
 PPM_LIMIT = 100.0
 N_VALUES = range(10, 21)
+TRIM_RTL = ROOT / "rtl" / "bw_trim.sv"
+# pll_seq's preset levels for the two window-end counts
+LOW_LEVEL, HIGH_LEVEL = 1, 2
 
 # registers
 CONTROL, DIVIDE, STATUS, SETTING, COUNT = range(5)
@@ -404,6 +408,95 @@ def rtl_picks(workdir):
             raise RelockError(f"retunes to N = {goal} settled on different codes: {seen}")
         picks[int(goal)] = tuple(seen[0])
     return picks
+
+
+# codes that the RTL settles on, case by case
+
+def case_picks(workdir, case):
+    """Every (band, trim, psel) that the RTL settled on for each N in one case of the last
+    relock run in workdir, as {n: set}."""
+    results = json.loads((Path(workdir) / "relock.json").read_text())
+    found = results["cases"].get(case)
+    if found is None:
+        raise RelockError(f"the relock run in {workdir} has no case {case}")
+    if not found["cold_lock"]:
+        raise RelockError(f"case {case} of the relock run in {workdir}: cold calibration never locked")
+    return {int(goal): {tuple(pick) for pick in seen} for goal, seen in found["picks"].items()}
+
+
+def locked_picks(params_path, workdir):
+    """Every (band, trim, psel) that the RTL settles on for each N when it calibrates and
+    retunes with the oscillator of the other end of the temperature range, as {n: set}.
+
+    This is the sweep's corner case on the parameter file with its two tables exchanged
+    ("locked"). The pump, filter, detector and preset levels stay this corner's, which the
+    choice of band and trim never reads.
+    """
+    from armoredring.params import dump, load
+
+    params = load(params_path)
+    params["bands"], params["bands_other_temp"] = params["bands_other_temp"], params["bands"]
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    swapped = workdir / "params_locked.json"
+    dump(params, swapped)
+    results_path = workdir / "relock.json"
+    results_path.unlink(missing_ok=True)
+    runner = build(workdir)
+    _, failed = run(runner, workdir, "armoredring.relock", {
+        "ARMOREDRING_PARAMS": str(swapped),
+        "ARMOREDRING_RESULTS": str(results_path),
+    })
+    if failed or not results_path.exists():
+        raise RelockError(f"the relock run with the other temperature's oscillator failed; see {workdir / 'sim.log'}")
+    return case_picks(workdir, "corner")
+
+
+def trim_thresholds(path=TRIM_RTL):
+    """bw_trim's THRESHOLD[c] for c = 0 to 30, read from its case table."""
+    text = Path(path).read_text()
+    table = {int(c): int(value) for c, value in re.findall(r"5'd(\d+):\s*threshold\s*=\s*10'd(\d+);", text)}
+    last = re.findall(r"default:\s*threshold\s*=\s*10'd(\d+);", text)
+    if sorted(table) != list(range(30)) or len(last) != 1:
+        raise RelockError(f"{path}: the threshold table is not codes 0 to 29 and a default")
+    thresholds = [table[c] for c in range(30)] + [int(last[0])]
+    if any(a <= b for a, b in zip(thresholds, thresholds[1:])):
+        raise RelockError(f"{path}: the thresholds do not fall with the code")
+    return thresholds
+
+
+def trim_for_span(n, span, thresholds):
+    """The code that bw_trim settles on for a count span: the number of c with
+    256 span <= N THRESHOLD[c]."""
+    return sum(1 for threshold in thresholds if 256 * max(span, 0) <= n * threshold)
+
+
+def count_trims(params, n, band, table, thresholds=None):
+    """Every code that bw_trim can give N in a band whose two end counts, taken at the
+    preset's low and high levels on the running table, each read floor or ceil."""
+    from armoredring.model import COUNT_S, TuningCurve, band_table
+
+    thresholds = trim_thresholds() if thresholds is None else thresholds
+    curve = TuningCurve(band_table(params, table)[band])
+    ends = [curve.frequency(params["preset_levels_v"][level]) * COUNT_S for level in (LOW_LEVEL, HIGH_LEVEL)]
+    reads = [{math.floor(x + 1e-9), math.ceil(x - 1e-9)} for x in ends]
+    return {trim_for_span(n, high - low, thresholds) for low in reads[0] for high in reads[1]}
+
+
+def with_rounding(params, picks, table):
+    """picks, {n: set of (band, trim, psel)}, with every trim beside each that the rounding
+    of the band's end counts on the running table allows, and the picks whose own trim is
+    not among those codes, as a list."""
+    thresholds = trim_thresholds()
+    widened, apart = {}, []
+    for n, seen in picks.items():
+        widened[n] = set(seen)
+        for band, trim, psel in seen:
+            codes = count_trims(params, n, band, table, thresholds)
+            widened[n] |= {(band, code, psel) for code in codes}
+            if trim not in codes:
+                apart.append((n, band, trim, sorted(codes)))
+    return widened, sorted(apart)
 
 
 def main(argv=None):

@@ -646,6 +646,22 @@ def add_curves(oscillator, table, name, found, bands):
     return found
 
 
+def more_curves(env, data, bands, name):
+    """data with the inner curve points measured for more bands, {table: bands} with table
+    "corner" or "other", beside the points that it holds."""
+    corner = Corner(env)
+    oscillator = Oscillator(corner)
+    data = dict(data)
+    for table, key in (("corner", "bands"), ("other", "bands_other_temp")):
+        wanted = sorted(bands.get(table, ()))
+        if not wanted:
+            continue
+        found = {(row["band"], v): f for row in data[key] for v, f in zip(row["vctrl_v"], row["f_hz"])}
+        found = corner.timed("more curves", add_curves, oscillator, table, f"{name}_{table}", found, wanted)
+        data[key] = band_rows(found, BANDS, WINDOW)
+    return data, corner.seconds.get("more curves", 0.0)
+
+
 def bands_in_use(model, data, table):
     picks = {}
     for divide in DIVIDES:

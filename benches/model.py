@@ -493,20 +493,111 @@ def json_text(data):
 
 ROWS = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "rj_rms_ps")
 
+# relock cases whose codes the rows read, and the table that each one counts its band on
+PICK_CASES = (("corner", "corner"), ("stale", "corner"), ("locked", "other"))
+PICK_ROUNDS = 3
 
-def model_figures(env, params, complete):
+
+def coarse_bands(params, picks):
+    """Bands that the picks name whose tuning curve holds the window ends alone, as {table: set}.
+
+    Every case's rows read the corner's curves, and the locked case's retunes also ran on
+    the other temperature's.
+    """
+    named = {"corner": {band for case in picks.values() for seen in case.values() for band, _, _ in seen},
+             "other": {band for seen in picks["locked"].values() for band, _, _ in seen}}
+    keys = {"corner": "bands", "other": "bands_other_temp"}
+    coarse = {table: {band for band in bands if len(params[keys[table]][band]["vctrl_v"]) < blocks.CURVE_POINTS}
+              for table, bands in named.items()}
+    return {table: bands for table, bands in coarse.items() if bands}
+
+
+def read_picks(env):
+    """The codes of every case of the last relock runs, as {case: {n: set}}."""
+    workdir = env["dir"] / "relock"
+    picks = {case: relock.case_picks(workdir, case) for case, _ in PICK_CASES if case != "locked"}
+    picks["locked"] = relock.locked_picks(env["dir"] / "params.json", env["dir"] / "relock_locked")
+    return picks
+
+
+def logic_picks(env, params, complete):
+    """Relock figures and the band, trim and psel that the RTL around the model settles on in
+    each case, with fine tuning curves measured for every band that they name.
+
+    A new curve can move a pick, so the runs go again after each measurement, PICK_ROUNDS
+    times at most. Returns {"params", "relock" (figures or the reason they are missing),
+    "picks" ({case: {n: set}} with the rounding's codes, or None), "missing" (text)}.
+    """
+    picked = {"params": params, "relock": None, "picks": None, "missing": None}
     if not complete:
-        print("# model figures missing: the parameter file is incomplete")
+        picked["missing"] = "the parameter file is incomplete"
+        return picked
+    started = time.monotonic()
+    path = env["dir"] / "params.json"
+    for round_ in range(PICK_ROUNDS + 1):
+        try:
+            picked["relock"] = relock.relock_figures(path, env["dir"] / "relock")
+        except relock.RelockError as error:
+            picked["relock"] = str(error)
+        try:
+            picks = read_picks(env)
+        except (relock.RelockError, OSError, KeyError, ValueError) as error:
+            picked["missing"] = f"the logic's codes could not be read: {error}"
+            return picked
+        coarse = coarse_bands(params, picks)
+        if not coarse:
+            break
+        named = "; ".join(f"{', '.join(map(str, sorted(bands)))} on the {table} table" for table, bands in coarse.items())
+        if round_ == PICK_ROUNDS:
+            picked["missing"] = f"after {PICK_ROUNDS} rounds the logic's codes name bands without a fine curve: {named}"
+            return picked
+        print(f"# the logic's codes name bands without a fine tuning curve, measured now: {named}")
+        try:
+            data, seconds = blocks.more_curves(os.environ, params, coarse, f"picked{round_ + 1}")
+            params_module.dump(data, path)
+        except (blocks.BlocksError, params_module.ParamsError, OSError, ValueError) as error:
+            picked["missing"] = f"the picked bands' curves could not be measured: {error}"
+            return picked
+        params = params_module.load(path)
+        picked["params"] = params
+        print(f"# picked bands' curves, round {round_ + 1}: {seconds:.0f} s")
+    print(f"# model with the controller's logic: {time.monotonic() - started:.0f} s wall time, "
+          f"{round_ + 1} round{'s' if round_ else ''} of relock runs")
+
+    picked["picks"] = {}
+    for case, table in PICK_CASES:
+        widened, apart = relock.with_rounding(params, picks[case], table)
+        picked["picks"][case] = widened
+        for n, band, trim, codes in apart:
+            print(f"# {case}: N = {n} settled on trim {trim} in band {band}, which its end counts read "
+                  f"either way do not give ({codes})")
+        settled = ", ".join(f"{n}: " + " ".join(f"{band}/{trim}" for band, trim, _ in sorted(picks[case][n]))
+                            for n in sorted(picks[case]))
+        print(f"# the logic's band/trim, {case} case: {settled}")
+    return picked
+
+
+def model_figures(env, params, picked):
+    """Loop figures from the band and trim that the logic settled on at this corner, with every
+    trim that the end counts' rounding allows."""
+    if picked["picks"] is None:
+        print(f"# model figures missing: {picked['missing']}")
         return None
-    result = model.figures(params)
-    print("# model, from this corner's block measurements (rj figures are random-jitter estimates; "
-          "rj_rms_ps is N = 20, 1000 MHz)")
+    try:
+        rows = model.pick_rows(params, picked["picks"]["corner"])
+        result = model.figures(params, rows)
+    except (model.ModelError, params_module.ParamsError, ValueError) as error:
+        print(f"# model figures missing: {error}")
+        return None
+    print("# model, from this corner's block measurements and the logic's codes (rj figures are "
+          "random-jitter estimates; rj_rms_ps is the worst code at N = 20, 1000 MHz)")
     for name in ROWS:
         print(f"{name} = {result[name]:.6g}")
     for name, value in result.items():
         if name not in ROWS:
             print(f"# {name} = {value:.6g}")
-    model.write_noise_csv(params, env["dir"] / "phase_noise.csv", SETTLE_DIVIDES[0])
+    at_1ghz = max((row for row in rows if row["n"] == model.N_MAX), key=lambda row: row["jitter_s"]["total"])
+    model.write_noise_csv(params, env["dir"] / "phase_noise.csv", model.N_MAX, point=at_1ghz)
     return result
 
 
@@ -552,42 +643,48 @@ def loop_misses(result, window):
             for name in LOOP_FIGURES if not window[name][0] <= result[name] <= window[name][1]]
 
 
-def relock_figure(env, params, complete):
-    """Relock, the gate's opening and the loop after a stale-table retune, from the RTL around
-    the model. The drift rows cover the model's rule and every code that the RTL settled on."""
-    if not complete:
-        print("# relock_max_us, gate_error_ppm and the drift rows missing: the parameter file is incomplete")
+def relock_figure(env, params, picked):
+    """Relock, the gate's opening, the loop after a stale-table retune and the locked die that
+    crossed the temperature range, from the RTL around the model."""
+    figures = picked["relock"]
+    if figures is None:
+        print(f"# relock_max_us, gate_error_ppm, the drift and the locked rows missing: {picked['missing']}")
         return
-    started = time.monotonic()
-    workdir = env["dir"] / "relock"
-    try:
-        figures = relock.relock_figures(env["dir"] / "params.json", workdir)
-    except relock.RelockError as error:
-        print(f"# relock_max_us and gate_error_ppm missing: {error}")
-        return
-    print(f"# model with the controller's logic: {time.monotonic() - started:.0f} s wall time")
-    if not math.isfinite(figures["relock_max_us"]):
+    if isinstance(figures, str):
+        print(f"# relock_max_us and gate_error_ppm missing: {figures}")
+    elif not math.isfinite(figures["relock_max_us"]):
         print("# relock_max_us and gate_error_ppm missing: cold calibration never locked in the relock run")
+    else:
+        print(f"relock_max_us = {figures['relock_max_us']:.6g}")
+        print("# largest error of the tile clock over a reference period with the gate open, either table")
+        print(f"gate_error_ppm = {figures['gate_error_ppm']:.6g}")
+        print(f"# latest gate opening after a write of N: {figures['gate_open_max_us']:.3f} us")
+    if picked["picks"] is None:
+        print(f"# drift and locked rows missing: {picked['missing']}")
         return
-    print(f"relock_max_us = {figures['relock_max_us']:.6g}")
-    print("# largest error of the tile clock over a reference period with the gate open, either table")
-    print(f"gate_error_ppm = {figures['gate_error_ppm']:.6g}")
-    print(f"# latest gate opening after a write of N: {figures['gate_open_max_us']:.3f} us")
 
     try:
-        rows = model.loop_rows(params, jitter=False, table="other")
-        rule = {row["n"]: row for row in rows}
-        for n, picks in sorted(relock.stale_picks(workdir).items()):
-            for band, trim, psel in sorted(picks):
-                if (band, trim) != (rule[n]["band"], rule[n]["trim"]):
-                    print(f"# N = {n}: the RTL settled on band {band}, trim {trim}; the model's rule on "
-                          f"{rule[n]['band']}, {rule[n]['trim']}")
-                    rows.append(model.loop_row(params, model.point_for(params, n, band, trim, psel), jitter=False))
-    except (model.ModelError, params_module.ParamsError) as error:
+        drift = model.drift_figures(model.pick_rows(params, picked["picks"]["stale"], jitter=False))
+    except (model.ModelError, params_module.ParamsError, ValueError) as error:
         print(f"# drift rows missing: {error}")
+    else:
+        print("# model after a retune on the table of the other end of the temperature range, the logic's codes")
+        for name, value in drift.items():
+            print(f"{name} = {value:.6g}")
+
+    try:
+        rows, lost = model.locked_rows(params, picked["picks"]["locked"])
+        locked = model.locked_figures(rows)
+    except (model.ModelError, params_module.ParamsError, ValueError) as error:
+        print(f"# locked rows missing: {error}")
         return
-    print("# model after a retune on the table of the other end of the temperature range")
-    for name, value in model.drift_figures(rows).items():
+    for n, band, trim in lost:
+        print(f"# locked: N = {n} in band {band} (trim {trim}) no longer holds its target inside the control "
+              f"window here, where the tuning curves end, so no row; the window comparator starts a retune "
+              f"once vctrl passes its trip point")
+    print(f"# model locked at this corner with the logic's band and trim from a retune at "
+          f"{params['other_temp_c']:g} C, lock voltage only")
+    for name, value in locked.items():
         print(f"{name} = {value:.6g}")
 
 
@@ -869,8 +966,10 @@ def main(argv):
         early = EarlyLoopCheck(loop_window())
         params, complete = measure_parameters(env, loop_check=early)
         if not early.misses:
-            model_figures(env, params, complete)
-            relock_figure(env, params, complete)
+            picked = logic_picks(env, params, complete)
+            params = picked["params"]
+            model_figures(env, params, picked)
+            relock_figure(env, params, picked)
             failures = model_bench(env, params)
     print(f"# {env['corner']}: {time.monotonic() - started:.0f} s wall time")
     for failure in failures:
