@@ -348,3 +348,62 @@ def test_early_loop_check_sees_half_the_pump(capsys):
     full = model_bench.model.loop_figures(model_bench.model.loop_rows(partial_params(), jitter=False))
     halved = float(printed.split("bw_min_mhz = ")[1].split()[0])
     assert halved < 0.8 * full["bw_min_mhz"]
+
+
+# rows from the logic's own codes
+
+def write_case(folder, cases):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "relock.json").write_text(json.dumps(
+        {"cases": {name: {"cold_lock": True, "picks": picks} for name, picks in cases.items()}}))
+
+
+def interpolated_curves(requests):
+    def measure(environ, data, bands, name):
+        requests.append(bands)
+        data = dict(data)
+        for table, key in (("corner", "bands"), ("other", "bands_other_temp")):
+            rows = []
+            for row in data[key]:
+                if row["band"] in bands.get(table, ()):
+                    volts = model_bench.blocks.curve_voltages()
+                    row = {"band": row["band"], "vctrl_v": volts,
+                           "f_hz": [float(f) for f in np.interp(volts, row["vctrl_v"], row["f_hz"])]}
+                rows.append(row)
+            data[key] = rows
+        return data, 0.0
+    return measure
+
+
+def test_rows_take_the_logic_band_where_the_rule_picks_another(tmp_path, monkeypatch, capsys):
+    # At tt_025C_1v80 the logic settles N = 10 in band 11, whose curve holds the window ends
+    # alone, where the rule picks band 10.
+    params = model_bench.params_module.load(CASES / "params_tt_025C_1v80.json")
+    assert model_bench.model.retune(params, 10)[0] == 10
+    model_bench.params_module.dump(params, tmp_path / "params.json")
+    write_case(tmp_path / "relock", {"corner": {"10": [[11, 8, 0]], "20": [[3, 8, 0]]},
+                                     "stale": {"10": [[9, 4, 0]], "20": [[3, 5, 0]]}})
+    write_case(tmp_path / "relock_locked", {"corner": {"10": [[9, 13, 0]], "20": [[3, 14, 0]]}})
+    figures = {"relock_max_us": 7.0, "gate_error_ppm": 0.0, "gate_open_max_us": 10.0}
+    monkeypatch.setattr(model_bench.relock, "relock_figures", lambda path, workdir: figures)
+    monkeypatch.setattr(model_bench.relock, "locked_picks",
+                        lambda path, workdir: model_bench.relock.case_picks(workdir, "corner"))
+    requests = []
+    monkeypatch.setattr(model_bench.blocks, "more_curves", interpolated_curves(requests))
+
+    env = {"dir": tmp_path}
+    picked = model_bench.logic_picks(env, params, True)
+    assert requests == [{"corner": {11}}]
+    assert picked["missing"] is None
+    rows = model_bench.model.pick_rows(picked["params"], picked["picks"]["corner"])
+    assert {row["band"] for row in rows if row["n"] == 10} == {11}
+    assert 8 in {row["trim"] for row in rows if row["n"] == 10}
+
+    model_bench.model_figures(env, picked["params"], picked)
+    model_bench.relock_figure(env, picked["params"], picked)
+    printed = capsys.readouterr().out
+    for name in ("bw_min_mhz", "bw_drift_min_mhz", "bw_locked_min_mhz", "pm_locked_min_deg", "rj_rms_ps"):
+        assert f"\n{name} = " in printed
+    bw_min = float(printed.split("\nbw_min_mhz = ")[1].split()[0])
+    assert bw_min == pytest.approx(min(min(row["crossover_hz"], *row["window_crossover_hz"]) for row in rows) / 1e6,
+                                   rel=1e-5)

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from armoredring import relock
-from armoredring.params import ParamsError
+from armoredring.params import ParamsError, load
 from armoredring.relock import PERIOD_PS, RelockMeter, every_pair
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -120,3 +120,38 @@ def test_picks_that_disagree_fail(tmp_path):
         relock.rtl_picks(tmp_path)
     with pytest.raises(OSError):
         relock.rtl_picks(tmp_path / "absent")
+
+
+def test_case_picks_keep_every_code_by_case(tmp_path):
+    (tmp_path / "relock.json").write_text(json.dumps({"cases": {
+        "stale": {"cold_lock": True, "picks": {"12": [[7, 8, 0], [7, 9, 0], [7, 8, 0]]}},
+        "corner": {"cold_lock": False}}}))
+    assert relock.case_picks(tmp_path, "stale") == {12: {(7, 8, 0), (7, 9, 0)}}
+    with pytest.raises(relock.RelockError, match="never locked"):
+        relock.case_picks(tmp_path, "corner")
+    with pytest.raises(relock.RelockError, match="no case"):
+        relock.case_picks(tmp_path, "locked")
+
+
+# trim codes that the RTL gives for a count span
+
+def test_trim_for_span_follows_the_design_rule():
+    from armoredring import model
+
+    thresholds = relock.trim_thresholds()
+    assert len(thresholds) == 31
+    for n in (10, 15, 20):
+        for span in range(40, 140, 7):
+            kvco = span / model.COUNT_S / 0.65
+            assert abs(relock.trim_for_span(n, span, thresholds) - model.trim_code(n, kvco)) <= 1
+    assert relock.trim_for_span(20, 0, thresholds) == 31
+    assert relock.trim_for_span(10, 400, thresholds) == 0
+
+
+def test_count_trims_cover_both_readings_of_each_end():
+    params = load(ROOT / "tests" / "cases" / "params_tt_025C_1v80.json")
+    codes = relock.count_trims(params, 10, 11, "corner")
+    assert 8 in codes and 1 <= len(codes) <= 3
+    widened, apart = relock.with_rounding(params, {10: {(11, 8, 0)}, 20: {(3, 30, 0)}}, "corner")
+    assert widened[10] == {(11, code, 0) for code in codes}
+    assert [entry[:3] for entry in apart] == [(20, 3, 30)]
