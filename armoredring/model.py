@@ -654,14 +654,16 @@ def operating_point(params, n, table="corner"):
     return point_for(params, n, band, trim, psel, v_target, path)
 
 
-def point_for(params, n, band, trim, psel, v_target=math.nan, path="given"):
-    """The loop's operating point at N in a given band and trim, on the corner's curves."""
+def point_for(params, n, band, trim, psel, v_target=math.nan, path="given", limits=None):
+    """The loop's operating point at N in a given band and trim, on the corner's curves, with
+    the lock voltage inside limits (the control window unless given)."""
 
     entry = params["bands"][band]
     f0 = n * params["ref_hz"]
     v_lock = TuningCurve(entry).vctrl_for(f0)
     low_v, high_v = params["window_v"]
-    if v_lock is None or not low_v <= v_lock <= high_v:
+    least, most = params["window_v"] if limits is None else limits
+    if v_lock is None or not least <= v_lock <= most:
         raise ModelError(f"{params['corner']}: N = {n} can't lock inside the window in band {band}")
 
     used = sum(low_v - 1e-9 <= v <= high_v + 1e-9 for v in entry["vctrl_v"])
@@ -1033,22 +1035,54 @@ def pick_rows(params, picks, jitter=True):
             for n in sorted(picks) for band, trim, psel in sorted(picks[n])]
 
 
+def window_trips(params):
+    """vctrl at which the window comparator trips, low and high."""
+    return tuple(fraction * params["vdd_v"] for fraction in WINDOW_TRIP_FRACTIONS)
+
+
+def locked_reach(params, picks):
+    """Points that the locked rows still need beyond the control window, as {band: [vctrl]}:
+    a band whose target lies past its curve's end, where the curve stops short of the window
+    comparator's trip."""
+    low_v, high_v = params["window_v"]
+    trip_low, trip_high = window_trips(params)
+    wanted = {}
+    for n in sorted(picks):
+        f0 = n * params["ref_hz"]
+        for band, _, _ in picks[n]:
+            curve = TuningCurve(params["bands"][band])
+            if f0 > curve.f[-1] and curve.vctrl[-1] < trip_high - 1e-6:
+                wanted.setdefault(band, set()).update({round((high_v + trip_high) / 2, 6), round(trip_high, 6)})
+            elif f0 < curve.f[0] and curve.vctrl[0] > trip_low + 1e-6:
+                wanted.setdefault(band, set()).update({round(trip_low, 6), round((trip_low + low_v) / 2, 6)})
+    return {band: sorted(voltages) for band, voltages in wanted.items()}
+
+
 def locked_rows(params, picks):
     """Crossover and margin at this corner's lock voltage for a loop that keeps the band and
     trim chosen at the other end of the temperature range, picks as {n: set}.
 
-    Returns the rows and the (n, band, trim) whose band no longer holds N inside the
-    control window here, which the window comparator answers with a retune.
+    A lock voltage outside the control window still holds until the window comparator trips,
+    so those rows count too, on curve points measured out to the trip. Returns the rows and
+    the (n, band, trim) whose band no longer holds N short of the trip, which the comparator
+    answers with a retune. A band whose curve ends short of both is an error.
     """
-    low_v, high_v = params["window_v"]
+    trips = window_trips(params)
     rows, lost = [], []
     for n in sorted(picks):
         for band, trim, psel in sorted(picks[n]):
-            v_lock = TuningCurve(params["bands"][band]).vctrl_for(n * params["ref_hz"])
-            if v_lock is None or not low_v <= v_lock <= high_v:
+            curve = TuningCurve(params["bands"][band])
+            f0 = n * params["ref_hz"]
+            if not curve.f[0] <= f0 <= curve.f[-1]:
+                if locked_reach(params, {n: {(band, trim, psel)}}):
+                    raise ModelError(f"N = {n}: band {band}'s curve ends before the lock or the window comparator's trip")
                 lost.append((n, band, trim))
                 continue
-            point = point_for(params, n, band, trim, psel, path="locked")
+            v_lock = curve.vctrl_for(f0)
+            if not trips[0] < v_lock < trips[1]:
+                lost.append((n, band, trim))
+                continue
+            point = point_for(params, n, band, trim, psel, path="locked", limits=trips)
             f_c, margin = crossover(params, n, point["icp_a"], point["kvco_hz_v"])
             rows.append({**point, "crossover_hz": f_c, "margin_deg": margin})
     return rows, lost

@@ -646,12 +646,26 @@ def add_curves(oscillator, table, name, found, bands):
     return found
 
 
-def more_curves(env, data, bands, name):
+def more_curves(env, data, bands, name, beyond=None):
     """data with the inner curve points measured for more bands, {table: bands} with table
-    "corner" or "other", beside the points that it holds."""
+    "corner" or "other", and the corner's points beyond the window in beyond, {band: [vctrl]},
+    beside the points that it holds."""
     corner = Corner(env)
     oscillator = Oscillator(corner)
     data = dict(data)
+    if beyond:
+        found = {(row["band"], v): f for row in data["bands"] for v, f in zip(row["vctrl_v"], row["f_hz"])}
+        requests = [(band, v, 1.0, TABLE) for band in sorted(beyond) for v in beyond[band]]
+        guesses = {}
+        for band, v, _, _ in requests:
+            row = data["bands"][band]
+            end = -1 if v > row["vctrl_v"][-1] else 0
+            other = -2 if end == -1 else 1
+            slope = (row["f_hz"][end] - row["f_hz"][other]) / (row["vctrl_v"][end] - row["vctrl_v"][other])
+            guesses[band, v] = row["f_hz"][end] + slope * (v - row["vctrl_v"][end])
+        measured = corner.timed("more curves", oscillator.sweep, "corner", f"{name}_beyond", requests, guesses)
+        found.update({(band, v): f for (band, v, _), f in measured.items()})
+        data["bands"] = band_rows(found, BANDS, WINDOW)
     for table, key in (("corner", "bands"), ("other", "bands_other_temp")):
         wanted = sorted(bands.get(table, ()))
         if not wanted:

@@ -545,15 +545,19 @@ def logic_picks(env, params, complete):
             picked["missing"] = f"the logic's codes could not be read: {error}"
             return picked
         coarse = coarse_bands(params, picks)
-        if not coarse:
+        # a locked band's points past the window are measured once its curve is fine
+        beyond = {} if "corner" in coarse else model.locked_reach(params, picks["locked"])
+        if not coarse and not beyond:
             break
-        named = "; ".join(f"{', '.join(map(str, sorted(bands)))} on the {table} table" for table, bands in coarse.items())
+        named = "; ".join([f"{', '.join(map(str, sorted(bands)))} on the {table} table" for table, bands in coarse.items()]
+                          + [f"band {band} at {', '.join(f'{v:g}' for v in voltages)} V"
+                             for band, voltages in beyond.items()])
         if round_ == PICK_ROUNDS:
-            picked["missing"] = f"after {PICK_ROUNDS} rounds the logic's codes name bands without a fine curve: {named}"
+            picked["missing"] = f"after {PICK_ROUNDS} rounds the logic's codes name curves not yet measured: {named}"
             return picked
-        print(f"# the logic's codes name bands without a fine tuning curve, measured now: {named}")
+        print(f"# the logic's codes name curves not yet measured, measured now: {named}")
         try:
-            data, seconds = blocks.more_curves(os.environ, params, coarse, f"picked{round_ + 1}")
+            data, seconds = blocks.more_curves(os.environ, params, coarse, f"picked{round_ + 1}", beyond)
             params_module.dump(data, path)
         except (blocks.BlocksError, params_module.ParamsError, OSError, ValueError) as error:
             picked["missing"] = f"the picked bands' curves could not be measured: {error}"
@@ -679,9 +683,13 @@ def relock_figure(env, params, picked):
         print(f"# locked rows missing: {error}")
         return
     for n, band, trim in lost:
-        print(f"# locked: N = {n} in band {band} (trim {trim}) no longer holds its target inside the control "
-              f"window here, where the tuning curves end, so no row; the window comparator starts a retune "
-              f"once vctrl passes its trip point")
+        print(f"# locked: N = {n} in band {band} (trim {trim}) no longer holds its target short of the window "
+              f"comparator's trip here, so the comparator starts a retune; no row")
+    low_v, high_v = params["window_v"]
+    for row in rows:
+        if not low_v <= row["v_lock"] <= high_v:
+            print(f"# locked: N = {row['n']} in band {row['band']} (trim {row['trim']}) holds its target at "
+                  f"{row['v_lock']:.3f} V, outside the control window but short of the comparator's trip")
     print(f"# model locked at this corner with the logic's band and trim from a retune at "
           f"{params['other_temp_c']:g} C, lock voltage only")
     for name, value in locked.items():

@@ -805,3 +805,53 @@ def test_window_bits_follow_vctrl_against_the_taps(typical):
                         (low - 0.01, (1, 0)), (high + 0.01, (0, 1)), (0.0, (1, 0)), (typical["vdd_v"], (0, 1))):
         loop.vctrl_v = vctrl
         assert loop.window_bits() == bits
+
+
+# a loop that keeps its band and trim while the die crosses the temperature range
+
+def stretched(params, band, top_hz, points=()):
+    """params with band's curve scaled to top_hz at the window's top, and points beyond it on
+    the last slope."""
+    data = copy.deepcopy(params)
+    row = data["bands"][band]
+    scale = top_hz / row["f_hz"][-1]
+    row["f_hz"] = [f * scale for f in row["f_hz"]]
+    slope = (row["f_hz"][-1] - row["f_hz"][-2]) / (row["vctrl_v"][-1] - row["vctrl_v"][-2])
+    for v in points:
+        row["vctrl_v"].append(v)
+        row["f_hz"].append(row["f_hz"][-1] + slope * (v - row["vctrl_v"][-2]))
+    return data
+
+
+def test_locked_rows_past_the_window_hold_until_the_comparator_trips():
+    params = load(CASES / "params_tt_025C_1v80.json")
+    trip_high = model.window_trips(params)[1]
+    assert trip_high == pytest.approx(1.425)
+    picks = {16: {(5, 14, 0)}}
+
+    short = stretched(params, 5, 0.99 * 800e6)
+    assert model.locked_reach(short, picks) == {5: [1.3375, 1.425]}
+    with pytest.raises(ModelError):
+        model.locked_rows(short, picks)
+
+    held = stretched(params, 5, 0.99 * 800e6, points=(1.3375, 1.425))
+    assert model.locked_reach(held, picks) == {}
+    rows, lost = model.locked_rows(held, picks)
+    assert lost == [] and len(rows) == 1
+    assert 1.25 < rows[0]["v_lock"] < trip_high
+    assert model.locked_figures(rows)["bw_locked_min_mhz"] == pytest.approx(rows[0]["crossover_hz"] / 1e6)
+
+    tripped = stretched(params, 5, 0.8 * 800e6, points=(1.3375, 1.425))
+    rows, lost = model.locked_rows(tripped, picks)
+    assert rows == [] and lost == [(16, 5, 14)]
+    with pytest.raises(ModelError):
+        model.locked_figures(rows)
+
+
+def test_locked_rows_inside_the_window_read_this_corner_curve():
+    params = load(CASES / "params_tt_025C_1v80.json")
+    rows, lost = model.locked_rows(params, {14: {(5, 13, 0)}})
+    assert lost == []
+    point = model.point_for(params, 14, 5, 13, 0)
+    assert rows[0]["v_lock"] == pytest.approx(point["v_lock"])
+    assert rows[0]["crossover_hz"] == pytest.approx(model.crossover(params, 14, point["icp_a"], point["kvco_hz_v"])[0])

@@ -359,8 +359,8 @@ def write_case(folder, cases):
 
 
 def interpolated_curves(requests):
-    def measure(environ, data, bands, name):
-        requests.append(bands)
+    def measure(environ, data, bands, name, beyond=None):
+        requests.append((bands, beyond))
         data = dict(data)
         for table, key in (("corner", "bands"), ("other", "bands_other_temp")):
             rows = []
@@ -393,7 +393,7 @@ def test_rows_take_the_logic_band_where_the_rule_picks_another(tmp_path, monkeyp
 
     env = {"dir": tmp_path}
     picked = model_bench.logic_picks(env, params, True)
-    assert requests == [{"corner": {11}}]
+    assert requests == [({"corner": {11}}, {})]
     assert picked["missing"] is None
     rows = model_bench.model.pick_rows(picked["params"], picked["picks"]["corner"])
     assert {row["band"] for row in rows if row["n"] == 10} == {11}
