@@ -85,3 +85,25 @@ With the converter's cascode and the clock gate in, and the divider's clock inpu
 ### Cost
 
 The supply-ramp measurement is the bench's longest run. In the run above it took 37 minutes of wall time (7 to settle, 30 for the 130 ns fine run), against 29 minutes for the 10 MHz run, with three ngspice runs sharing two cores. It adds about a third to the bench's simulated time, and the bench no longer finishes inside its 45-minute limit on two cores. On three free cores it should stay inside, but that has not been run.
+
+## Loop rows from the rule instead of the logic
+
+The bandwidth, margin, drift and random-jitter rows took their band and trim from the model's own rule (choose, retune and counted_trim), while the chip takes them from the controller's logic. The two disagree. The logic counts the window ends at the measured preset levels, chooses from its own counts and trims through the threshold table of bw_trim. At tt_025C_1v80 on the committed parameter file it settles N = 10 in band 11 with trim 8, where the rule gives band 10 with trim 4, and the trims differ by one code at 8 of the 11 values of N, in both directions. The rows therefore described a loop that no die runs, even where both sets of codes stay inside the window.
+
+The model bench now runs the relock sweep before the loop figures and builds every row from the codes that the RTL around the model settled on. The corner case gives the loop rows and the random jitter, the stale case gives the drift rows, and a locked case (below) gives the locked rows. Beside each trim the RTL settled on, the rows also take every code that the rounding of the band's two end counts allows. Each end count reads floor or ceil of f x 160 ns, and the codes come from bw_trim's own thresholds, read from the RTL. A picked band whose curve holds the window ends alone gets its inner points measured (blocks.more_curves), and the sweep runs again, because a fine curve moves the mid-window count that a search reads. Three such rounds at most are allowed. The codes that the counts allow are estimated from the curve at the preset levels. Every trim that the RTL settled on lay among them, except one in the locked case at ss_125C_1v71 (N = 13, band 4, trim 3 against 1 or 2), which we have not traced. The RTL's own code is always a row.
+
+## Locked die crossing the temperature range
+
+The trim is set at a retune and then held. A die that retunes at one end of the temperature range and stays locked while it crosses to the other keeps a pump current chosen for the other end's gain. The crossover follows Icp x Kvco, and at a fixed band and lock frequency Kvco moves a long way with temperature. At the lock point it is 1.32 to 1.43 times larger at 25 C than at 125 C (tt), 0.59 to 0.62 times as large at 125 C as at -40 C (ss), and about 1.6 times larger at -40 C than at 125 C (ff). The pump's own current at a code also moves with the corner. The loop then leaves the bandwidth window with no retune to mend it.
+
+The model bench measures this in a locked case. The sweep's corner case is run on the parameter file with its two tables exchanged, so that calibration and every retune see the other temperature's oscillator. The band and trim that the logic settles on for each N are then evaluated with this corner's curve, pump and filter at the lock voltage. A lock voltage outside the control window still counts as long as it is short of the window comparator's trip, and the band's curve is then measured out to the trip. A target beyond the trip is printed and left out, because the comparator then starts a retune.
+
+| corner | retuned at | bw_locked (MHz) | pm_locked (deg) |
+|---|---|---|---|
+| tt_025C_1v80 | 125 C | 2.377 to 2.782 | 58.37 |
+| ss_125C_1v71 | -40 C | 1.162 to 1.295 | 59.54 |
+| ff_n40C_1v89 | 125 C | 3.113 to 3.574 | 57.63 |
+
+The tt figures are from `signoff sim` of the model bench at commit ff460e4 (build/model_tt). The ss and ff figures come from the same code run on the parameter files of model bench runs at commit 389b527, with the extra curve points measured on those runs' netlists.
+
+A fix must hold the loop gain while the trim stays put. One way is to give the pump reference a temperature coefficient that cancels the ring's Kvco change at a fixed band and lock frequency. The other is to re-trim while locked, in steps of one code that the loop can absorb without a slip, from a measure of the gain that needs no open loop, for example the lock voltage's movement within the band since the retune, read against the stored window-end counts.
