@@ -92,6 +92,14 @@ The bandwidth, margin, drift and random-jitter rows took their band and trim fro
 
 The model bench now runs the relock sweep before the loop figures and builds every row from the codes that the RTL around the model settled on. The corner case gives the loop rows and the random jitter, the stale case gives the drift rows, and a locked case (below) gives the locked rows. Beside each trim the RTL settled on, the rows also take every code that the rounding of the band's two end counts allows. Each end count reads floor or ceil of f x 160 ns, and the codes come from bw_trim's own thresholds, read from the RTL. A picked band whose curve holds the window ends alone gets its inner points measured (blocks.more_curves), and the sweep runs again, because a fine curve moves the mid-window count that a search reads. Three such rounds at most are allowed. The codes that the counts allow are estimated from the curve at the preset levels. Every trim that the RTL settled on lay among them, except one in the locked case at ss_125C_1v71 (N = 13, band 4, trim 3 against 1 or 2), which we have not traced. The RTL's own code is always a row.
 
+| corner | bandwidth, rule (MHz) | bandwidth, logic (MHz) | margin, rule (deg) | margin, logic (deg) | rj at N = 20, rule (ps) | rj at N = 20, logic (ps) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.727 to 2.178 | 1.779 to 2.197 | 59.55 | 59.65 | 20.88 | 21.33 |
+| ss_125C_1v71 | 1.621 to 2.042 | 1.621 to 2.058 | 59.40 | 59.34 | 19.04 | 19.79 |
+| ff_n40C_1v89 | 1.903 to 2.366 | 1.867 to 2.356 | 57.63 | 57.47 | 19.69 | 20.57 |
+
+The random jitter rises with the logic's codes because the rounding admits a lower trim at N = 20 (at tt, trim 8 beside the logic's and the rule's 9), and the smaller pump current leaves more of the ring's noise inside the loop.
+
 ## Locked die crossing the temperature range
 
 The trim is set at a retune and then held. A die that retunes at one end of the temperature range and stays locked while it crosses to the other keeps a pump current chosen for the other end's gain. The crossover follows Icp x Kvco, and at a fixed band and lock frequency Kvco moves a long way with temperature. At the lock point it is 1.32 to 1.43 times larger at 25 C than at 125 C (tt), 0.59 to 0.62 times as large at 125 C as at -40 C (ss), and about 1.6 times larger at -40 C than at 125 C (ff). The pump's own current at a code also moves with the corner. The loop then leaves the bandwidth window with no retune to mend it.
@@ -104,6 +112,6 @@ The model bench measures this in a locked case. The sweep's corner case is run o
 | ss_125C_1v71 | -40 C | 1.162 to 1.295 | 59.54 |
 | ff_n40C_1v89 | 125 C | 3.113 to 3.574 | 57.63 |
 
-The tt figures are from `signoff sim` of the model bench at commit ff460e4 (build/model_tt). The ss and ff figures come from the same code run on the parameter files of model bench runs at commit 389b527, with the extra curve points measured on those runs' netlists.
+The tt figures, in both tables, are from `signoff sim` of the model bench at commit ff460e4 (build/model_tt). The ss and ff figures come from the same code run on the parameter files of model bench runs at commit 389b527, with the extra curve points measured on those runs' netlists, and the rule's figures at ss and ff are those runs' own.
 
 A fix must hold the loop gain while the trim stays put. One way is to give the pump reference a temperature coefficient that cancels the ring's Kvco change at a fixed band and lock frequency. The other is to re-trim while locked, in steps of one code that the loop can absorb without a slip, from a measure of the gain that needs no open loop, for example the lock voltage's movement within the band since the retune, read against the stored window-end counts.
