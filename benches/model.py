@@ -534,7 +534,7 @@ def logic_picks(env, params, complete):
         return picked
     started = time.monotonic()
     path = env["dir"] / "params.json"
-    for round_ in range(PICK_ROUNDS + 1):
+    for measured in range(PICK_ROUNDS + 1):
         try:
             picked["relock"] = relock.relock_figures(path, env["dir"] / "relock")
         except relock.RelockError as error:
@@ -552,21 +552,21 @@ def logic_picks(env, params, complete):
         named = "; ".join([f"{', '.join(map(str, sorted(bands)))} on the {table} table" for table, bands in coarse.items()]
                           + [f"band {band} at {', '.join(f'{v:g}' for v in voltages)} V"
                              for band, voltages in beyond.items()])
-        if round_ == PICK_ROUNDS:
+        if measured == PICK_ROUNDS:
             picked["missing"] = f"after {PICK_ROUNDS} rounds the logic's codes name curves not yet measured: {named}"
             return picked
         print(f"# the logic's codes name curves not yet measured, measured now: {named}")
         try:
-            data, seconds = blocks.more_curves(os.environ, params, coarse, f"picked{round_ + 1}", beyond)
+            data, seconds = blocks.more_curves(os.environ, params, coarse, f"picked{measured + 1}", beyond)
             params_module.dump(data, path)
         except (blocks.BlocksError, params_module.ParamsError, OSError, ValueError) as error:
             picked["missing"] = f"the picked bands' curves could not be measured: {error}"
             return picked
         params = params_module.load(path)
         picked["params"] = params
-        print(f"# picked bands' curves, round {round_ + 1}: {seconds:.0f} s")
+        print(f"# picked bands' curves, round {measured + 1}: {seconds:.0f} s")
     print(f"# model with the controller's logic: {time.monotonic() - started:.0f} s wall time, "
-          f"{round_ + 1} round{'s' if round_ else ''} of relock runs")
+          f"{measured + 1} round{'s' if measured else ''} of relock runs")
 
     picked["picks"] = {}
     for case, table in PICK_CASES:
