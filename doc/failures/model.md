@@ -112,6 +112,6 @@ The model bench measures this in a locked case. The sweep's corner case is run o
 | ss_125C_1v71 | -40 C | 1.162 to 1.295 | 59.54 |
 | ff_n40C_1v89 | 125 C | 3.113 to 3.574 | 57.63 |
 
-The tt figures, in both tables, are from `signoff sim` of the model bench at commit ff460e4 (build/model_tt). The ss and ff figures come from the same code run on the parameter files of model bench runs at commit 389b527, with the extra curve points measured on those runs' netlists, and the rule's figures at ss and ff are those runs' own.
+The tt figures, in both tables, are from `signoff sim` of the model bench at commit ff460e4 (build/model_tt), and the ss figures from the same bench at commit 80b768e (build/model_ss). The ff figures come from the same code run on the parameter file of a model bench run at commit 389b527, with the extra curve points measured on that run's netlists. The model bench has not been run at ff with this change. The rule's figures at ss and ff are those of model bench runs at commit 389b527, whose block measurements are the same.
 
 A fix must hold the loop gain while the trim stays put. One way is to give the pump reference a temperature coefficient that cancels the ring's Kvco change at a fixed band and lock frequency. The other is to re-trim while locked, in steps of one code that the loop can absorb without a slip, from a measure of the gain that needs no open loop, for example the lock voltage's movement within the band since the retune, read against the stored window-end counts.
