@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ["fb_counter", "lock_detect", "bw_trim", "band_cal", "pll_seq", "pll_regs", "pll_ctrl"]
+RTL = ["clock_gate", "fb_counter", "lock_detect", "bw_trim", "band_cal", "pll_seq", "pll_regs", "pll_ctrl"]
 TOPLEVEL = "pll_ctrl"
 PERIOD_PS = 20000
 PHASE_LIMIT_S = 20e-12

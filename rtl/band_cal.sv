@@ -4,7 +4,9 @@
 // Gray counter. Calibration stores each band's count at the low and the high end
 // of the window (f x 160 ns with the divider at 10), and a choice scans the
 // counted bands for the one that holds the target count with the largest
-// margin min(target / low, high / target), with one shared multiplier.
+// margin min(target / low, high / target), with one shared multiplier. The count,
+// each table entry and the choice run on gated clocks, so that none of them is
+// clocked while the loop is locked.
 
 module band_cal #(
     parameter int WIDTH = 10
@@ -43,8 +45,15 @@ module band_cal #(
     logic [WIDTH-1:0] start_count;
     logic [6:0]       remaining;
     logic             counting;
+    logic             count_clk;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    clock_gate count_gate (
+        .clk       (clk),
+        .enable    (count_start || counting || count_done),
+        .gated_clk (count_clk)
+    );
+
+    always_ff @(posedge count_clk or negedge rst_n) begin
         if (!rst_n) begin
             start_count <= '0;
             remaining   <= '0;
@@ -69,21 +78,45 @@ module band_cal #(
     end
 
     // reach table
+    // Every entry has a gate of its own under one gate for all stores, so that an
+    // entry's flops take count_value with no hold multiplexer and the entry gates
+    // see no clock between stores.
     logic [8:0] low_table  [16];
     logic [8:0] high_table [16];
+    logic       table_clk;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int b = 0; b < 16; b++) begin
-                low_table[b]  <= '0;
+    clock_gate table_gate (
+        .clk       (clk),
+        .enable    (store_low || store_high),
+        .gated_clk (table_clk)
+    );
+
+    for (genvar b = 0; b < 16; b++) begin : entry
+        logic low_clk, high_clk;
+
+        clock_gate low_gate (
+            .clk       (table_clk),
+            .enable    (store_low && store_band == 4'(b)),
+            .gated_clk (low_clk)
+        );
+
+        clock_gate high_gate (
+            .clk       (table_clk),
+            .enable    (store_high && store_band == 4'(b)),
+            .gated_clk (high_clk)
+        );
+
+        always_ff @(posedge low_clk or negedge rst_n)
+            if (!rst_n)
+                low_table[b] <= '0;
+            else
+                low_table[b] <= count_value;
+
+        always_ff @(posedge high_clk or negedge rst_n)
+            if (!rst_n)
                 high_table[b] <= '0;
-            end
-        end else begin
-            if (store_low)
-                low_table[store_band] <= count_value;
-            if (store_high)
-                high_table[store_band] <= count_value;
-        end
+            else
+                high_table[b] <= count_value;
     end
 
     // choice
@@ -111,6 +144,14 @@ module band_cal #(
     assign query_high = scan_high;
     assign product    = factor_a * factor_b;
 
+    logic choose_clk;
+
+    clock_gate choose_gate (
+        .clk       (clk),
+        .enable    (choose_start || state != IDLE || choose_done),
+        .gated_clk (choose_clk)
+    );
+
     always_comb begin
         case (state)
             SQUARE:  begin factor_a = target;         factor_b = target;           end
@@ -120,7 +161,7 @@ module band_cal #(
         endcase
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge choose_clk or negedge rst_n) begin
         if (!rst_n) begin
             state            <= IDLE;
             index            <= 4'd15;

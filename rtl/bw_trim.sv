@@ -57,11 +57,18 @@ module bw_trim (
     logic [5:0]  trial;
     logic [14:0] product;
     logic        busy;
+    logic        trim_clk;
 
     assign trial   = {1'b0, code} + {1'b0, bit_mask};
     assign product = n * threshold(trial[4:0] - 5'd1);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    clock_gate gate (
+        .clk       (clk),
+        .enable    (start || busy || done),
+        .gated_clk (trim_clk)
+    );
+
+    always_ff @(posedge trim_clk or negedge rst_n) begin
         if (!rst_n) begin
             code     <= 5'd16;
             bit_mask <= 5'd0;

@@ -27,7 +27,16 @@ module pll_regs (
     localparam logic [2:0] CONTROL = 3'd0, DIVIDE = 3'd1, STATUS = 3'd2,
                            SETTING = 3'd3, COUNT = 3'd4;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // the control registers are clocked only for a write and the cycle after it
+    logic control_clk;
+
+    clock_gate control_gate (
+        .clk       (clk),
+        .enable    (we || n_write || recal),
+        .gated_clk (control_clk)
+    );
+
+    always_ff @(posedge control_clk or negedge rst_n) begin
         if (!rst_n) begin
             enable   <= 1'b1;
             n_target <= 5'd20;
