@@ -811,10 +811,33 @@ def whole_loop(env, params):
     print(f"freq_error_ppm = {error_ppm:.6g}")
     print("# whole transistor loop, supply power over the last microsecond")
     print(f"power_mw = {power:.6g}")
+    controller_power(env, power)
     print("# model against the whole transistor loop, phase per reference cycle from loop enable")
     print(f"step_error_pct = {step_error:.6g}")
     print("# whole transistor loop, time steps")
     print(f"steps = {run.steps}")
+
+
+def controller_power(env, power):
+    """The controller's locked-state power beside the transistors' own, for the IP's whole figure."""
+    from armoredring import ctrl_power
+
+    # The logic bench's plant: the model on the corner's committed parameter file.
+    plant = ROOT / "tests" / "cases" / f"params_{env['corner']}.json"
+    started = time.monotonic()
+    try:
+        if not plant.is_file():
+            raise ctrl_power.PowerError(f"no parameter file {plant.relative_to(ROOT)} for the plant")
+        report = ctrl_power.locked_power(plant, env["dir"] / "ctrl_power", env["corner"])
+    except (ctrl_power.PowerError, relock.RelockError, ValueError, OSError) as error:
+        print(f"# ctrl_power_mw and ip_power_mw missing: {error}")
+        return
+    print(f"# controller: {time.monotonic() - started:.0f} s wall time")
+    print("# controller, synthesised netlist on the corner's standard-cell library, over a locked "
+          "stretch of its own gate-level simulation from reset, activity read by OpenSTA")
+    ctrl_power.print_report(report)
+    print("# whole IP, the transistors' power_mw and the controller's ctrl_power_mw")
+    print(f"ip_power_mw = {power + report['total_mw']:.6g}")
 
 
 def model_bench(env, params):

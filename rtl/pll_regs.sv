@@ -56,18 +56,30 @@ module pll_regs (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Read data is clocked only when it changes, which in lock is almost never.
+    logic [15:0] read_value;
+    logic        read_clk;
+
+    always_comb
+        case (addr)
+            CONTROL: read_value = {15'd0, enable};
+            DIVIDE:  read_value = {11'd0, n_target};
+            STATUS:  read_value = {12'd0, gate_en, busy, cal_fail, locked};
+            SETTING: read_value = {n, icp, psel, band};
+            COUNT:   read_value = {7'd0, count_value};
+            default: read_value = '0;
+        endcase
+
+    clock_gate read_gate (
+        .clk       (clk),
+        .enable    (read_value != rdata),
+        .gated_clk (read_clk)
+    );
+
+    always_ff @(posedge read_clk or negedge rst_n)
         if (!rst_n)
             rdata <= '0;
         else
-            case (addr)
-                CONTROL: rdata <= {15'd0, enable};
-                DIVIDE:  rdata <= {11'd0, n_target};
-                STATUS:  rdata <= {12'd0, gate_en, busy, cal_fail, locked};
-                SETTING: rdata <= {n, icp, psel, band};
-                COUNT:   rdata <= {7'd0, count_value};
-                default: rdata <= '0;
-            endcase
-    end
+            rdata <= read_value;
 
 endmodule
