@@ -27,6 +27,10 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT    = 100
 
+# The clock gates split the reference's tree into many short ones, which CTS builds from
+# the two larger clock buffers alone.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+
 # floorplan
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1

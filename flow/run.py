@@ -15,6 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
 from gmid import kit_path  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from armoredring import ctrl_power, relock  # noqa: E402
+
 HERE = ROOT / "flow"
 SEED = 7
 CORES = 2
@@ -29,6 +32,10 @@ VIEWS = {
     "fast_hot": "ff_100C_1v95",
 }
 REPAIRED = ("slow", "fast")
+
+# the routed controller's locked-state power, with the logic bench's plant
+POWER_VIEW = "tt_025C_1v80"
+PLANT_PARAMS = ROOT / "tests" / "cases" / f"params_{POWER_VIEW}.json"
 
 
 class FlowError(RuntimeError):
@@ -85,6 +92,19 @@ def gray_skew(log, bits, view):
     if not 0 <= skew < 1e3:
         raise FlowError(f"{view}: Gray skew {skew} ns")
     return skew
+
+
+def gate_checks(log, view):
+    """Number of kit clock gates and the worst setup and hold slack in ns at their enables."""
+    gates = number(r"^gate count (\d+)$", log, f"clock gates at {view}")
+    if gates < 1:
+        raise FlowError(f"{view}: no kit clock gate in the routed controller")
+    setup = number(r"^gate setup (\S+)$", log, f"gate setup at {view}")
+    hold = number(r"^gate hold (\S+)$", log, f"gate hold at {view}")
+    for slack in (setup, hold):
+        if abs(slack) > 1e3:
+            raise FlowError(f"{view}: gate slack {slack} ns means an enable is not timed")
+    return int(gates), setup, hold
 
 
 def clock_mhz(report, name):
@@ -169,7 +189,9 @@ def main():
     reports = work / "reports/sky130hd/pll_ctrl/base"
     final = results / "6_final.odb"
     spef = results / "6_final.spef"
-    for path in (final, spef, reports / "6_finish.rpt"):  # the last report marks a finished flow
+    netlist = results / "6_final.v"
+    route_drc = reports / "5_route_drc.rpt"
+    for path in (final, spef, netlist, route_drc, reports / "6_finish.rpt"):  # the last report marks a finished flow
         if not path.is_file():
             raise FlowError(f"the flow left no {path.name}")
 
@@ -177,7 +199,11 @@ def main():
     env_check = dict(env, FLOW_ODB=str(final), FLOW_DRC=str(folder / "final_drc.rpt"))
     layout_log = run(["openroad", "-no_init", "-no_splash", "-exit", str(HERE / "layout.tcl")],
                      folder / "layout.log", env_check, folder)
-    violations = drc_count((folder / "final_drc.rpt").read_text()) + antenna_count(layout_log)
+    # the router's own last count and the recheck on the final layout
+    routed = drc_count(route_drc.read_text())
+    rechecked = drc_count((folder / "final_drc.rpt").read_text())
+    antennas = antenna_count(layout_log)
+    violations = routed + rechecked + antennas
     area = number(r"^die area (\S+)$", layout_log, "die area")
     cells = number(r"^cells (\d+)$", layout_log, "cell count")
 
@@ -185,6 +211,7 @@ def main():
     slack = {}
     skew = {}
     logs = {}
+    gates = {}
     for corner, view in VIEWS.items():
         env_view = dict(env, FLOW_ODB=str(final), FLOW_SPEF=str(spef),
                         FLOW_SDC=str(design / "pll_ctrl.sdc"), FLOW_LIB=str(libs[corner]))
@@ -192,21 +219,38 @@ def main():
                   folder / f"timing_{view}.log", env_view, folder)
         slack[corner] = worst_slacks(log, view)
         skew[corner] = gray_skew(log, bits, view)
+        gates[corner] = gate_checks(log, view)
         logs[corner] = log
+    if len({count for count, _, _ in gates.values()}) != 1:
+        raise FlowError("the views count different numbers of clock gates")
+
+    # power over the locked stretch of the routed netlist's own simulation
+    try:
+        power = ctrl_power.locked_power(PLANT_PARAMS, folder / "routed_power", POWER_VIEW,
+                                        netlist=netlist, spef=spef)
+    except (ctrl_power.PowerError, relock.RelockError, ValueError) as error:
+        raise FlowError(f"routed power: {error}") from None
 
     # the flow's own final report lists no clock periods
     fb_mhz = clock_mhz(logs["slow"], "fb")
 
     print(f"# flow took {minutes:.1f} minutes on {CORES} cores, seed {SEED}", file=sys.stderr)
+    print(f"# violations: {routed} from the router's last pass, {rechecked} in the final recheck, "
+          f"{antennas} antenna nets")
     print(f"route_violations = {violations}")
     for corner, (setup, hold) in slack.items():
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
         print(f"hold_slack_{corner}_ns = {hold:.4f}")
+    for corner, (count, setup, hold) in gates.items():
+        print(f"# {count} clock gates at {VIEWS[corner]}: enable setup {setup:.4f} ns, hold {hold:.4f} ns")
     for corner, value in skew.items():
         print(f"gray_skew_{corner}_ns = {value:.4f}")
     print(f"area_um2 = {area:.1f}")
     print(f"cell_count = {cells:.0f}")
     print(f"fb_clock_mhz = {fb_mhz:.3f}")
+    print(f"# routed controller at {POWER_VIEW} with its extracted parasitics, over "
+          f"{power['stretch']['periods']} locked reference periods of its own gate-level simulation")
+    print(f"routed_power_mw = {power['total_mw']:.6g}")
 
 
 if __name__ == "__main__":

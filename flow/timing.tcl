@@ -31,5 +31,30 @@ foreach pin $pins {
 puts "gray bits [llength $pins]"
 puts [format "gray skew %.4f" [expr {$latest - $earliest}]]
 
+# Clock gates: the enable's setup and hold at each kit gate, which the library times as a
+# check on GATE against the rising CLK.
+set gate_pins {}
+foreach inst [get_cells *] {
+  if {[string match sky130_fd_sc_hd__dlclkp_* [get_property $inst ref_name]]} {
+    foreach pin [get_pins -of_objects $inst] {
+      if {[get_property $pin lib_pin_name] eq "GATE"} {
+        lappend gate_pins $pin
+      }
+    }
+  }
+}
+set gates [llength $gate_pins]
+foreach {name delay} {setup max hold min} {
+  set worst 1e30
+  foreach pin $gate_pins {
+    foreach path [find_timing_paths -to $pin -path_delay $delay] {
+      set worst [expr {min($worst, [get_property $path slack])}]
+    }
+  }
+  # a path's slack property is in ns already
+  puts [format "gate %s %.4f" $name $worst]
+}
+puts "gate count $gates"
+
 report_checks -path_delay max -group_path_count 3 -digits 3
 report_checks -path_delay min -group_path_count 3 -digits 3
