@@ -64,10 +64,10 @@ def rtl_sources():
     return sources
 
 
-def call(command, log, cwd):
+def call(command, log, cwd, extra_env=None):
     with open(log, "w") as stream:
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=cwd,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+                                env=dict(os.environ, OMP_NUM_THREADS="1", **(extra_env or {})))
     text = Path(log).read_text(errors="replace")
     if result.returncode != 0:
         tail = "\n".join(text.splitlines()[-20:])
@@ -95,7 +95,7 @@ def synthesise(folder, lib):
         f"write_verilog -noattr -noexpr {netlist}",
         "",
     ]))
-    log = call(["yosys", "-q", "-l", str(folder / "synth.log"), str(script)], folder / "yosys.out", folder)
+    call(["yosys", "-q", "-l", str(folder / "synth.log"), str(script)], folder / "yosys.out", folder)
     log = (folder / "synth.log").read_text(errors="replace")
     if not netlist.is_file():
         raise PowerError("Yosys wrote no netlist")
@@ -184,8 +184,8 @@ def simulate(folder, netlist, params_path):
 def run_sta(folder, netlist, lib, vcd, spef=None, name="power"):
     env_names = {"CTRL_LIB": lib, "CTRL_NETLIST": netlist, "CTRL_VCD": vcd,
                  "CTRL_SCOPE": f"{BENCH_TOP}/dut", "CTRL_TOP": TOPLEVEL, "CTRL_SPEF": spef or ""}
-    os.environ.update({key: str(value) for key, value in env_names.items()})
-    return call(["sta", "-no_splash", "-exit", str(HERE / "ctrl_power.tcl")], folder / f"{name}.log", folder)
+    return call(["sta", "-no_splash", "-exit", str(HERE / "ctrl_power.tcl")], folder / f"{name}.log", folder,
+                {key: str(value) for key, value in env_names.items()})
 
 
 def parse_report(text):
