@@ -28,13 +28,16 @@ module fb_counter #(
 
     // In lock fb's edge sits on the rising reference edge, so we sample on the
     // falling one, half a period away, to keep the sign of a small error.
+    // The Gray code is decoded between the two sampling flops, which leaves the
+    // first about 16 ns to resolve at ss_100C_1v60 and takes the decoder out of the
+    // half-cycle paths to the rising-edge logic.
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             sample      <= '0;
             sample_sync <= '0;
         end else begin
             sample      <= gray;
-            sample_sync <= sample;
+            sample_sync <= gray_to_binary(sample);
         end
     end
 
@@ -46,6 +49,6 @@ module fb_counter #(
         return value;
     endfunction
 
-    assign count = gray_to_binary(sample_sync);
+    assign count = sample_sync;
 
 endmodule

@@ -21,3 +21,34 @@ Lock is judged from a running difference between the fb count and the reference 
 ## Clock gate
 
 The output buffer drives the divider and the tile's clock pin. During a preset, a band search or a calibration the output frequency can be well above 1000 MHz (band 0 reaches 2 GHz at the top of the window at ff_n40C_1v89), so the tile's clock is taken through a glitch-free gate after the divider tap. The gate is closed before any preset or band change and opens only once lock has held for 64 cycles after its declaration, so the clock stops during a retune and comes back from a settled loop. Opening at the declaration itself is not enough in principle: 128 cycles without a slip bound the mean error only to about one cycle in 128. The logic bench checks in every case that the tile clock is within 100 ppm in every reference period with the gate open. The gate enable comes from the controller, and the gate cell (spice/clkgate.spice) synchronises it to the clock and opens or closes only while the clock is low.
+
+## Clock gating and power
+
+Most of the controller's flip-flops only work during calibration and a retune, so they run on the reference through the kit's integrated clock gates (rtl/clock_gate.sv, sky130_fd_sc_hd__dlclkp_1 in synthesis, a latch and an AND gate in simulation). Each enable is latched while the reference is low and covers every cycle in which the block's registers can change, including the cycle that clears a one-cycle done flag. The behaviour is unchanged: the logic bench gives the same checks and relock figures on every case as before the gates.
+
+| gate | flip-flops | enable |
+|---|---|---|
+| band count (band_cal) | 28 | count_start, counting or count_done |
+| band table, one for all stores (band_cal) | none directly | store_low or store_high |
+| table entry, 32 of them (band_cal) | 9 each | its store flag and store_band equal to the entry |
+| band choice (band_cal) | 87 | choose_start, a choice under way, or choose_done |
+| pump trim (bw_trim) | 12 | start, busy or done |
+| control registers (pll_regs) | 8 | we, n_write or recal |
+| read data (pll_regs) | 16 | the next read value differs from rdata |
+
+The table's entry gates sit below the one gate for all stores, so that they see no clock between stores, and each entry takes count_value with no hold multiplexer (288 mux2 cells fewer). We kept the table as 288 flip-flops with reset. Latches (dlrtp_1 at 16.3 um2 against dfrtp_1 at 25.0 um2) would save about 2500 um2 but no power while locked, since the gated table already draws almost nothing then, and they would need the store pulse timed against count_value's hold on a path that the flow does not check as flop to flop. A smaller code is not available either: the counts of the calibration window reach 320, which needs all 9 bits.
+
+The locked-state power is computed by `python3 -m armoredring.ctrl_power PARAMS OUTDIR`. It synthesises pll_ctrl with Yosys onto the corner's sky130_fd_sc_hd library, one module a level, and simulates that netlist in Icarus around the model (the logic bench's plant) from reset through calibration and the first lock. Once the gate has been open for 2 us the VCD is recorded over 10 us (500 reference periods), and OpenSTA reads it and reports the power with both clocks at 50 MHz. The loop bench adds this figure to the transistors' power for the IP's whole, and the flow reports the same for its routed netlist with the extracted parasitics.
+
+| block | before the gates (mW) | with the gates (mW) |
+|---|---|---|
+| sequencer (pll_seq) | 0.448 | 0.448 |
+| fb counter | 0.096 | 0.096 |
+| lock detector | 0.093 | 0.093 |
+| top level (reset, window synchronisers, lock flag) | 0.021 | 0.021 |
+| band count, table and choice (band_cal) | 0.839 | 0.008 |
+| registers | 0.049 | 0.003 |
+| pump trim | 0.025 | 0.001 |
+| total | 1.570 | 0.669 |
+
+These figures are at tt_025C_1v80 before the clock tree, on the committed typical parameter file. The sequencer is now two thirds of the total. Its calibration registers (the fresh ends, the rescale divider, the probe codes and the choice target) are written only outside the locked state, so a gate on them is the next saving. The fb counter and the lock detector must run while locked.
