@@ -28,8 +28,11 @@ export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT    = 100
 
 # The clock gates split the reference's tree into many short ones, which CTS builds from
-# the two larger clock buffers alone.
+# the two larger clock buffers alone. Most of the routed controller's power while locked
+# is in the ungated part of the tree, so CTS adds no dummy loads and takes larger clusters.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                  -sink_clustering_size 30 -buf_list "$(CTS_BUF_LIST)"
 
 # floorplan
 export CORE_UTILIZATION  = 40
