@@ -31,3 +31,11 @@ Both netlists also gave the final DRC recheck one and two NS Metal violations on
 ## An li1 violation after the window inputs went in
 
 With the window comparator's inputs vlow and vhigh and their synchronisers in the RTL, the flow bench gave one NS Metal violation on li1 at the final DRC recheck, at the Q pin of the dfstp_1 that holds the sequencer's next_band[0], on the cell's edge beside its neighbour (`signoff sim signoff/armoredring.toml flow -j 2`, build/window/flow1, RTL not committed). The router's own last pass reported none. OR_SEED 11 in place of 7 gave the same layout and the same violation (build/window/flow2), so the seed does not reach this flow. The detailed placement now pads every cell by one site on each side (CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1 in flow/config.mk), and the RTL and flow of commit 05619e0 route with no violation (build/window/flow3). Its figures are setup 0.655 ns and hold 0.276 ns at ss_100C_1v60, setup 3.715 ns and hold 0.104 ns at ff_n40C_1v95, -2.085 ns of setup at the cold slow crossing (ss_n40C_1v60) and 3.705 ns at the hot fast one, 3,923 cells and a 99,559 um2 die.
+
+## Slow setup missed once the clock gates went in
+
+The first flow bench run with the clock gates (`signoff sim signoff/armoredring.toml flow`, build/flow1, commit dc553d5) routed with no violation but missed setup at ss_100C_1v60 by 0.076 ns. The worst paths were again the half-cycle ones from the falling-edge Gray sample through its decode into lock_detect (locked and still), now with 0.18 ns of clock skew against them, because the reference's tree had been split among the gates. The fb counter now decodes the Gray sample between its two sampling flops, so that the half-cycle paths start from binary. The first sampling flop keeps about 16 ns to resolve at that view, and the logic bench gives the same figures on every case. The next run (build/flow2, commit e67131f) met with 1.041 ns at ss_100C_1v60 and gave -2.537 ns at the cold crossing, where the band choice in band_cal is still the worst path.
+
+## Clock tree power of the routed controller
+
+The routed controller drew 1.442 mW while locked at tt_025C_1v80 in that first run, against 0.670 mW for the synthesised netlist before its clock tree. Of it, 0.746 mW was the clock tree: 177 clock buffers, 85 dummy loads that CTS adds to balance the short gated trees, and 13 delay buffers for their latency. Without the dummy loads and with clusters of up to 30 sinks (build/flow3, commit b1005b8) the tree fell to 142 buffers and 0.390 mW and the routed figure to 1.065 mW, with no routing violation, 1.121 ns of setup at ss_100C_1v60 and -2.355 ns at the cold crossing. The rest of the tree serves the ungated flip-flops, most of them in the sequencer.
