@@ -43,12 +43,12 @@ The locked-state power is computed by `python3 -m armoredring.ctrl_power PARAMS 
 | block | before the gates (mW) | with the gates (mW) |
 |---|---|---|
 | sequencer (pll_seq) | 0.448 | 0.448 |
-| fb counter | 0.096 | 0.096 |
+| fb counter | 0.096 | 0.097 |
 | lock detector | 0.093 | 0.093 |
 | top level (reset, window synchronisers, lock flag) | 0.021 | 0.021 |
 | band count, table and choice (band_cal) | 0.839 | 0.008 |
 | registers | 0.049 | 0.003 |
 | pump trim | 0.025 | 0.001 |
-| total | 1.570 | 0.669 |
+| total | 1.570 | 0.670 |
 
 These figures are at tt_025C_1v80 before the clock tree, on the committed typical parameter file, and the first column comes from the same script run on the RTL before the gates. The routed controller draws 1.07 mW with its clock tree and extracted parasitics (flow bench), of which 0.39 mW is the tree that still runs while locked. The sequencer is now two thirds of the total. Its calibration registers (the fresh ends, the rescale divider, the probe codes and the choice target) are written only outside the locked state, so a gate on them is the next saving. The fb counter and the lock detector must run while locked.
