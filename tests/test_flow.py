@@ -77,3 +77,19 @@ def test_gray_skew_needs_every_bit():
         run.gray_skew("gray bits 10\ngray skew -1e+30\n", 10, "view")
     with pytest.raises(run.FlowError):
         run.gray_skew("gray bits 10\n", 10, "view")
+
+
+def test_gate_checks():
+    log = "gate setup 11.7386\ngate hold 1.2059\ngate count 38\n"
+    assert run.gate_checks(log, "ss_100C_1v60") == (38, pytest.approx(11.7386), pytest.approx(1.2059))
+
+
+@pytest.mark.parametrize("log", [
+    "gate setup 11.7\ngate hold 1.2\ngate count 0\n",
+    "gate setup 1e30\ngate hold 1.2\ngate count 38\n",
+    "gate setup 11.7\ngate count 38\n",
+    "gate setup 11.7\ngate setup 11.7\ngate hold 1.2\ngate count 38\n",
+])
+def test_untimed_or_missing_gates_fail(log):
+    with pytest.raises(run.FlowError):
+        run.gate_checks(log, "ss_100C_1v60")
