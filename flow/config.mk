@@ -32,7 +32,7 @@ export TNS_END_PERCENT    = 100
 # is in the ungated part of the tree, so CTS adds no dummy loads and takes larger clusters.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
-                  -sink_clustering_size 40 -delay_buffer_derate 0.5 -buf_list "$(CTS_BUF_LIST)"
+                  -sink_clustering_size 30 -buf_list "$(CTS_BUF_LIST)"
 
 # floorplan
 export CORE_UTILIZATION  = 40

@@ -38,4 +38,4 @@ The first flow bench run with the clock gates (`signoff sim signoff/armoredring.
 
 ## Clock tree power of the routed controller
 
-The routed controller drew 1.442 mW while locked at tt_025C_1v80 in that first run, against 0.670 mW for the synthesised netlist before its clock tree. Of it, 0.746 mW was the clock tree: 177 clock buffers, 85 dummy loads that CTS adds to balance the short gated trees, and 13 delay buffers for their latency. Without the dummy loads and with clusters of up to 30 sinks (build/flow3, commit b1005b8) the tree fell to 142 buffers and 0.390 mW and the routed figure to 1.065 mW, with no routing violation, 1.121 ns of setup at ss_100C_1v60 and -2.355 ns at the cold crossing. The rest of the tree serves the ungated flip-flops, most of them in the sequencer.
+The routed controller drew 1.442 mW while locked at tt_025C_1v80 in that first run, against 0.670 mW for the synthesised netlist before its clock tree. Of it, 0.746 mW was the clock tree: 177 clock buffers, 85 dummy loads that CTS adds to balance the short gated trees, and 13 delay buffers for their latency. Without the dummy loads and with clusters of up to 30 sinks (build/flow3, commit b1005b8) the tree fell to 142 buffers and 0.390 mW and the routed figure to 1.065 mW, with no routing violation, 1.121 ns of setup at ss_100C_1v60 and -2.355 ns at the cold crossing. The rest of the tree serves the ungated flip-flops, most of them in the sequencer. Clusters of up to 40 sinks with half the delay buffers (build/flow4, commit 233c90c) gave 1.044 mW, but hold at ff_n40C_1v95 fell from 0.115 to 0.097 ns, so the clusters of 30 stay.
