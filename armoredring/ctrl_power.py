@@ -276,6 +276,32 @@ def print_report(report, analog_mw=None, prefix="ctrl"):
 
 # cocotb test that simulate() starts
 
+class _Unread:
+    """A signal that a flat netlist no longer has, which reads as unknown."""
+
+    @property
+    def value(self):
+        from cocotb.types import LogicArray
+
+        return LogicArray("X")
+
+
+class _Netlist:
+    """The bench's ports for the plant, with the sequencer looked up in the netlist, where
+    a flat netlist has none."""
+
+    def __init__(self, bench):
+        self._bench = bench
+
+    def __getattr__(self, name):
+        if name != "sequencer":
+            return getattr(self._bench, name)
+        try:
+            return self._bench.dut.sequencer
+        except AttributeError:
+            return type("Sequencer", (), {"count_start": _Unread(), "count_window": _Unread()})()
+
+
 try:
     import cocotb
 
@@ -286,8 +312,10 @@ try:
         from armoredring.params import load
 
         params = load(relock.params_path())
+        bench = dut
+        dut = _Netlist(bench)
         plant = relock.Plant(dut, params)
-        dut.record.value = 0
+        bench.record.value = 0
         result = {"locked": False, "opened": False, "lost": 0, "unknown": 0}
         path = Path(os.environ["CTRL_POWER_RESULTS"])
 
@@ -305,10 +333,10 @@ try:
 
             unknown = plant.unknown
             plant.watchers.append(watch)
-            dut.record.value = 1
+            bench.record.value = 1
             result["start_us"] = get_sim_time("us")
             await relock.wait_for(dut, plant, lambda p: False, STRETCH_PERIODS)
-            dut.record.value = 0
+            bench.record.value = 0
             result["periods"] = STRETCH_PERIODS
             result["unknown"] = plant.unknown - unknown
         path.write_text(json.dumps(result, indent=1))
