@@ -391,8 +391,17 @@ faults below.
        search path, because the rescale found every band on both tables, so the relock
        figure left that path out.
      - misses relock on the search path, and the row's figure left it out
-     - RELOCK_FIX
-     - RELOCK_COVER
+     - A second miss searches from the band just counted, one band at a time in the
+       direction its fresh ends show, with short counts at the level held, and the band
+       found takes its trim from the last two-end span scaled by the two bands' counts,
+       with no second two-end count. A lock time-out comes at the second slip once the loop
+       has been closed for 64 cycles, and a time-out or loss of lock counts the band in use
+       once before any search.
+     - Relock sweep at every corner with retunes on misleading tables that end in a
+       search and forced time-outs with fb held 3 % off: at worst 14.32, 14.02 and 14.20 us
+       at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89, the search the slowest path (relock
+       runs of the RTL at commit 0ef025f, model); logic bench cases rescale_then_search
+       (13.12 us) and lock_timeout (11.82 us) check 15 us.
    * - R5.2
      - The trim is set at a retune and held while locked. A die that retunes at one end of
        the temperature range and stays locked while it crosses to the other leaves the
@@ -401,15 +410,28 @@ faults below.
      - Measured here, not mended yet. Holding Icp times Kvco over temperature at a fixed band
        (a pump reference or converter gain with the matching temperature coefficient), or a
        re-trim while locked from a gain measure that needs no open loop, would mend it.
-     - LOCKED_COVER
+     - Rows bandwidth_low_locked_drift, bandwidth_high_locked_drift and
+       phase_margin_locked_drift on the model bench: 2.38 to 2.78 MHz at tt_025C_1v80,
+       1.16 to 1.30 MHz at ss_125C_1v71 and 3.11 to 3.57 MHz at ff_n40C_1v89, at least
+       57.6 degrees (model bench at commits ff460e4 and 80b768e, ff from the same code on
+       the parameter file of commit 389b527). The two bandwidth rows are missed and stand
+       in the pending list.
    * - R5.3
      - The controller was not in the power figure. Synthesised onto sky130_fd_sc_hd at
        tt_025C_1v80 it had 733 flip-flops, 288 of them the band table, and drew about
        1.5 mW at 50 MHz before its clock tree, which with the loop's 12.75 mW put the IP
        over the specification's 14 mW.
      - misses power
-     - POWER_FIX
-     - POWER_COVER
+     - The band table, the band count and choice, the pump trim and the registers are
+       clocked through the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1). The
+       controller draws 0.67 mW while locked (1.57 mW before the gates), two thirds of it
+       the sequencer.
+     - Row power_total on the loop bench: 13.42 mW at tt_025C_1v80, 12.75 mW on
+       transistors and 0.67 mW of controller from its synthesised netlist with the activity
+       of its own locked simulation (loop bench at commit e67131f); the flow bench routes
+       the gated controller with no violation, times the gates' enables and reports
+       1.07 mW routed; logic bench with the same checks and relock figures as before the
+       gates.
    * - R5.4
      - The bandwidth and margin rows took band and trim from the model's own rule, not from
        the logic. At tt_025C_1v80 the logic settles N = 10 in band 11 with trim 8 where the
@@ -420,4 +442,8 @@ faults below.
        the RTL around the model settles on at the corner, for every N and both tables, with
        fine tuning curves measured for the picked bands, and every code that the end
        counts' rounding allows.
-     - PICKS_COVER
+     - Bandwidth, margin, drift and random-jitter rows on the model bench at every
+       corner (1.62 to 2.36 MHz and at least 57.5 degrees with the corner's table, model
+       bench at commits ff460e4 and 80b768e, ff from the same code on the parameter file of
+       commit 389b527); a test where the rule picks band 10 for N = 10 and the logic band 11
+       checks that the rows carry band 11.

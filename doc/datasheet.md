@@ -201,7 +201,7 @@ The gate needs a rail-to-rail clock, which the output buffer gives.
 
 ## Power
 
-At 1000 MHz and tt_025C_1v80 the locked loop draws 12.75 mW from vdd (loop bench, whole loop on transistors, clean-clone CI run of commit 1aeea9c). The block benches give the parts at the same corner, each at its own operating point and from the run named beside it:
+At 1000 MHz and tt_025C_1v80 the locked loop draws 12.75 mW from vdd on transistors, and the controller beside it 0.67 mW, so the IP draws 13.42 mW against the specification's 14 mW (loop bench, `signoff sim` at commit e67131f, ring extracted, the controller synthesised). The loop bench computes both parts itself. The controller's share comes from its netlist, synthesised by Yosys onto the kit's sky130_fd_sc_hd library at tt_025C_1v80, simulated in Icarus around the model from reset through calibration and lock, and read by OpenSTA over 10 us of the locked state (Controller implementation). The block benches give the analog parts at the same corner, each at its own operating point and from the run named beside it:
 
 | block | power (mW) | bench, operating point and run |
 |---|---|---|
@@ -212,8 +212,11 @@ At 1000 MHz and tt_025C_1v80 the locked loop draws 12.75 mW from vdd (loop bench
 | bias | 0.35 | bias bench, clean-clone CI run of commit 1aeea9c |
 | window comparator | 0.01 | vwindow bench, clean-clone CI run of commit 1aeea9c |
 | detector, pump, filter and the rest | 0.15 | the whole loop less the rows above |
+| controller, locked | 0.67 | loop bench, synthesised netlist before its clock tree, activity of its own locked simulation, commit e67131f |
 
-The figures are from the schematics with the ring extracted. The converter and ring take two thirds of the power and the output buffer a fifth. A two-stage buffer of 1.07 mW held its own rows but not the ripple bench's model agreement at 300 MHz, where its delay swing nearly cancels the ring's, so it is not in the design (Output buffer: failures met during design).
+The analog figures are from the schematics with the ring extracted. The converter and ring take two thirds of the power and the output buffer a fifth. A two-stage buffer of 1.07 mW held its own rows but not the ripple bench's model agreement at 300 MHz, where its delay swing nearly cancels the ring's, so it is not in the design (Output buffer: failures met during design).
+
+Most of the controller's flip-flops work only during calibration and retunes, so the band table, the band count and choice, the pump trim and the registers are clocked through the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1). Before the gates the same method gave 1.57 mW. Of the 0.67 mW, the sequencer draws 0.45 mW, the fb counter and the lock detector 0.19 mW, and the gated blocks 0.01 mW. The routed controller draws 1.07 mW at its typical view with the same activity, its clock tree and extracted parasitics included (flow bench), so the IP with the routed controller would draw 13.82 mW.
 
 ## Results
 
@@ -271,13 +274,17 @@ The figures in this section come from the clean-clone CI run of commit 1aeea9c, 
 
 The whole transistor loop also ran once at ss_125C_1v71 with the extracted ring (`make loop-slow`, after commit ef4a8c1). It locked from the high preset in band 0, and over the last microsecond of its 3.24 us run the phase moved 3.02 ps peak to peak and the output was 3.96 ppm below 1000 MHz, with 12.05 mW from the supply. The model of that time, with the pump's DC current, was 44.0 % off that run, and the run was not repeated with the pulsed pump in the model.
 
-The model gives a crossover of 1.62 to 2.37 MHz over every N and corner, including the local gain across the window, and a phase margin of at least 57.6 degrees (clean-clone CI run of commit 1aeea9c). After a retune on a table taken at the other end of the temperature range, with the trim from the fresh counts, it gives 1.73 to 2.21 MHz and at least 59.6 degrees at tt_025C_1v80, 1.60 to 2.08 MHz and at least 59.3 degrees at ss_125C_1v71, and 1.88 to 2.33 MHz and at least 57.5 degrees at ff_n40C_1v89, over the bands and trims that the model's retune rule and the RTL settled on (model bench, clean-clone CI run of commit 2952046). With the controller's RTL closed around the model, the worst relock to 100 ppm and 20 ps is 7.38 us at tt_025C_1v80, 13.36 us at ss_125C_1v71, on the stale table where the rescaled choice is taken, and 7.10 us at ff_n40C_1v89. The largest error of the tile clock over a reference period with the gate open is 0.12 ppm, at ss_125C_1v71, against the specification's 100 ppm, and the gate opens 10.1 to 15.2 us after a write of N (the same run). The oscillator's lag behind vctrl is measured by the model bench at each corner from a 50 mV vctrl step: 5.79 ns at tt_025C_1v80, 6.71 ns at ss_125C_1v71 and 5.10 ns at ff_n40C_1v89.
+Every bandwidth, margin and jitter figure takes the band and trim that the controller's RTL settles on, closed around the model at the corner, for every N and both tables, and beside each trim every code that the rounding of the two end counts allows. A band that the RTL picks gets its own fine tuning curve in the model bench. With the corner's own table the model gives a crossover of 1.78 to 2.20 MHz at tt_025C_1v80, 1.62 to 2.06 MHz at ss_125C_1v71 and 1.87 to 2.36 MHz at ff_n40C_1v89, with a phase margin of at least 57.5 degrees. After a retune on a table taken at the other end of the temperature range, with the trim from the fresh counts, it gives 1.76 to 2.21, 1.60 to 2.08 and 1.88 to 2.33 MHz, with at least 57.5 degrees (model bench, `signoff sim` at commits ff460e4 for tt_025C_1v80 and 80b768e for ss_125C_1v71, and the same code on the parameter file of a model bench run at commit 389b527 for ff_n40C_1v89). At tt_025C_1v80 the RTL settles N = 10 in band 11 with trim 8, where the model's own rule would take band 10 with trim 4.
+
+The trim is set at a retune and held while the loop stays locked. A die that retunes at one end of the temperature range and stays locked while it crosses to the other keeps its band and trim, while the band's Kvco and the pump's current move with temperature. For such a die the model gives 2.38 to 2.78 MHz at tt_025C_1v80 (retuned at 125 C), 1.16 to 1.30 MHz at ss_125C_1v71 (retuned at -40 C) and 3.11 to 3.57 MHz at ff_n40C_1v89 (retuned at 125 C), with at least 57.6 degrees of margin (same runs). These miss the specification's 1.4 to 2.6 MHz and stand in the pending list. A write of N retunes and brings the crossover back inside the window. At ss_125C_1v71, N = 15 and N = 17 stay locked at 1.255 and 1.281 V, past the control window but below the window comparator's trip, and are counted in these figures.
+
+With the controller's RTL closed around the model, the worst relock to 100 ppm and 20 ps over every path is 14.32 us at tt_025C_1v80, 14.02 us at ss_125C_1v71 and 14.20 us at ff_n40C_1v89. The paths are every change of N on the corner's own table (at worst 7.26, 8.08 and 7.02 us), on the other temperature's table (7.34, 13.36 and 7.10 us), retunes on a misleading table that end in a search (14.32, 14.02 and 14.20 us) and forced lock time-outs with fb held 3 % off (11.88, 12.70 and 11.58 us) (relock runs of the RTL at commit 0ef025f on the same parameter files). The search is the slowest path at every corner, 0.7 to 1.0 us inside the limit. The largest error of the tile clock over a reference period with the gate open is 0.12 ppm, at ss_125C_1v71, against the specification's 100 ppm, and the gate opens 10.1 to 15.2 us after a write of N (model bench, clean-clone CI run of commit 2952046). The oscillator's lag behind vctrl is measured by the model bench at each corner from a 50 mV vctrl step: 5.79 ns at tt_025C_1v80, 6.71 ns at ss_125C_1v71 and 5.10 ns at ff_n40C_1v89.
 
 ## Phase noise and random jitter (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every phase-noise and random-jitter figure here is an estimate. The ring's phase noise comes from its impulse sensitivity function, taken from 32 small charge kicks into one output in a single transient against an unkicked run, and from the device noise that `.noise` gives at 16 bias points through the cycle, combined by Hajimiri and Lee's relation. The converter's and the bias's noise reaches all six tails at once through vtm and vtx, so it is taken from `.noise` on those lines and turned into frequency noise with the ring's measured gain on each line. The model carries each source (ring, pump, filter resistor, and stated floors for the reference, divider and buffer) through the corner's own error or noise transfer and integrates from 10 kHz to 25 MHz at the output.
 
-The random-jitter estimate misses the specification's 15 ps. At N = 20 (1000 MHz), which is the specification's row and what the model prints as rj_rms_ps, it reads 20.9 ps rms at tt_025C_1v80, 19.0 at ss_125C_1v71 and 19.7 at ff_n40C_1v89 (model bench, clean-clone CI run of commit 2952046, extracted ring; the run of commit 6fa5e60 gave the same figures under the name rj_n20_ps). The worst N reads 22.2 ps at tt_025C_1v80 (N = 10), 20.2 at ss_125C_1v71 (N = 14) and 20.9 at ff_n40C_1v89 (N = 16), printed as rj_worst_ps. Nearly all of it is the ring's. Most of it is the converter's own current noise, which every tail copies at once: 1/f noise in the control-path diodes (XMdx, XMdm, XMcx), shot noise of the sinks and the bias-line filter resistors. A converter whose diode branch is four times wider reached 15.3 to 16.7 ps for 1.2 mW more, which the power limit leaves too little room for, so it is not in the design. The attempts are recorded with the ring-noise notes in doc/failures.
+The random-jitter estimate misses the specification's 15 ps. At N = 20 (1000 MHz), which is the specification's row and what the model prints as rj_rms_ps, it reads 21.3 ps rms at tt_025C_1v80, 19.8 at ss_125C_1v71 and 20.6 at ff_n40C_1v89, with the worst of the codes that the RTL settles on and that its count rounding allows (model estimate, model bench at commits ff460e4 and 80b768e, and the same code on the parameter file of a model bench run at commit 389b527 for ff_n40C_1v89, extracted ring). The model's own rule gave 20.9, 19.0 and 19.7 ps on the same parameter files, because the rounding allows trim 8 beside the RTL's trim 9 at N = 20 at tt_025C_1v80. The worst N reads 21.7 ps at tt_025C_1v80 (N = 10), 20.5 at ss_125C_1v71 (N = 16) and 21.0 at ff_n40C_1v89 (N = 10), printed as rj_worst_ps. Nearly all of it is the ring's. Most of it is the converter's own current noise, which every tail copies at once: 1/f noise in the control-path diodes (XMdx, XMdm, XMcx), shot noise of the sinks and the bias-line filter resistors. A converter whose diode branch is four times wider reached 15.3 to 16.7 ps for 1.2 mW more, which the power limit leaves too little room for, so it is not in the design. The attempts are recorded with the ring-noise notes in doc/failures.
 
 ## Supply ripple
 
