@@ -234,7 +234,7 @@ The times are those of the clean-clone CI run of commit d791f49, with the other 
 
 ## Tools
 
-The project needs these on the machine: ngspice 45, the SKY130 kit (sky130A) under $PDK_ROOT, Icarus Verilog 13, Python 3.11 with the packages pinned in requirements.txt (cocotb 2.1.0 among them), GNU make and patch, Magic, Netgen and KLayout (which `signoff` runs for the drawn ring's DRC, LVS and extraction), OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME with its sky130hd platform (the controller's flow), and `signoff`, the sign-off command that judges every row at every corner (its verdict is described under Running).
+The project needs these on the machine: ngspice 45, the SKY130 kit (sky130A) under $PDK_ROOT, Icarus Verilog 13, Python 3.11 with the packages pinned in requirements.txt (cocotb 2.1.0 among them), GNU make and patch, Magic, Netgen and KLayout (which `signoff` runs for the drawn ring's DRC, LVS and extraction), OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME with its sky130hd platform (the controller's flow), OpenSTA (`sta`, which the loop bench runs for the controller's power), and `signoff`, the sign-off command that judges every row at every corner (its verdict is described under Running).
 
 ## Commands
 
