@@ -330,12 +330,19 @@ async def cold_start(dut, plant, limit_us=600.0):
 try:
     import cocotb
 
-    async def walk_case(dut, params, calibrated, running):
-        plant = Plant(dut, params, table=calibrated)
+    async def locked_plant(dut, params, table="corner"):
+        """A plant on params, reset, calibrated and locked at the N the register holds."""
+        plant = Plant(dut, params, table=table)
         task = cocotb.start_soon(plant.run())
         await reset(dut)
-        if not await wait_for(dut, plant, lambda p: p.controls["locked"], 30000):
+        locked = await wait_for(dut, plant, lambda p: p.controls["locked"], 30000)
+        if not locked:
             task.cancel()
+        return plant, task, locked
+
+    async def walk_case(dut, params, calibrated, running):
+        plant, task, locked = await locked_plant(dut, params, table=calibrated)
+        if not locked:
             return {"cold_lock": False}
 
         # the oscillator moves to its running table at the first preset after calibration
@@ -379,11 +386,8 @@ try:
             fast = 1.0 if pointed is None else max(
                 1.0, 1.03 * target / frequency_at(params["bands"][pointed], low_v))
             misled = misleading_table(params, band, pointed, slow, fast)
-            plant = Plant(dut, misled)
-            task = cocotb.start_soon(plant.run())
-            await reset(dut)
-            if not await wait_for(dut, plant, lambda p: p.controls["locked"], 30000):
-                task.cancel()
+            plant, task, locked = await locked_plant(dut, misled)
+            if not locked:
                 return {"cold_lock": False}
             meter = RelockMeter(plant)
             gate = GateMeter(plant)
@@ -410,11 +414,8 @@ try:
     async def timeout_case(dut, params):
         """Every TIMEOUT_EVERY-th change of the walk has fb held off by a few percent from the
         loop's closing until the sequencer gives up on it, which forces a lock time-out."""
-        plant = Plant(dut, params)
-        task = cocotb.start_soon(plant.run())
-        await reset(dut)
-        if not await wait_for(dut, plant, lambda p: p.controls["locked"], 30000):
-            task.cancel()
+        plant, task, locked = await locked_plant(dut, params)
+        if not locked:
             return {"cold_lock": False}
         meter = RelockMeter(plant)
         walk = every_pair()
