@@ -106,8 +106,8 @@ ref drives the detector and clocks pll_ctrl (ref_clk), so it has to suit both. E
 | parameter | requirement | based on |
 |---|---|---|
 | frequency | 50 MHz | the controller's counts and waits: a long window of 80 cycles reads 8N for N times the reference, and the power-up wait of 5000 cycles is 100 us |
-| accuracy | within 1 % | clk_out is exactly N times ref, so the tile's clock inherits the reference's error in ppm. The band choice, lock detector and pump trim work in reference cycles, and the crossover stays at 1/25 of the reference. The nearest limits lie about 7 % above 50 MHz: the controller's worst setup path (below) and band 0 at ss_125C_1v71, whose top leaves 1072 MHz as the highest target a sixteenth of its span inside (model bench parameter files of the clean-clone CI run of commit 6fa5e60, extracted ring). The lowest band at ff_n40C_1v89 sets the limit below, 17 % under 50 MHz. |
-| duty cycle | 47 to 53 % | the detector uses rising edges only, but the controller samples fb on the falling edge, and its worst setup path runs from a falling-edge flop to a rising-edge one with 0.65 ns to spare in its 10 ns half period at the ss_100C_1v60 view (flow bench, clean-clone CI run of commit 6fa5e60). The low phase must therefore last at least 9.35 ns. No bench or view runs another duty, so the lower limit is taken as the mirror of the upper. |
+| accuracy | within 1 % | clk_out is exactly N times ref, so the tile's clock inherits the reference's error in ppm. The band choice, lock detector and pump trim work in reference cycles, and the crossover stays at 1/25 of the reference. The nearest limits lie about 4 % above 50 MHz, where the controller's worst setup path at the ss_100C_1v60 view runs out of its 0.80 ns in 20 ns (flow bench at commit b8eb8ce), and about 7 % above, where band 0 at ss_125C_1v71, whose top leaves 1072 MHz as the highest target a sixteenth of its span inside (model bench parameter files of the clean-clone CI run of commit 6fa5e60, extracted ring). The lowest band at ff_n40C_1v89 sets the limit below, 17 % under 50 MHz. |
+| duty cycle | 47 to 53 % | the detector uses rising edges only, but the controller samples fb on the falling edge, and its worst path from a falling-edge flop to a rising-edge one (the sample into the lock detector) has 0.93 ns to spare in its 10 ns half period at the ss_100C_1v60 view (flow bench at commit b8eb8ce, the routed design timed again by OpenSTA for paths launched at ref's falling edge). The low phase must therefore last at least 9.07 ns. No bench or view runs another duty, so the lower limit is taken as the mirror of the upper. |
 | level | CMOS, 0 to vdd | the detector's static flops and the controller's clock tree |
 | rise and fall time | at most 150 ps (10 to 90 %) | the detector, spur and loop benches drive ref with 60 to 100 ps ramps through 200 ohm, and the controller's timing takes a 0.15 ns clock transition |
 | phase noise | white floor at most -145 dBc/Hz from 10 kHz to 25 MHz, about 1.3 ps rms over that band | the reference floor in the model, which adds 0.50 to 0.56 ps rms at clk_out to the random-jitter estimate against the ring's 20 to 22 ps (model estimate on the same parameter files) |
@@ -371,19 +371,23 @@ The extraction slows the ring by 13 to 20 % in band 0 and 5 to 11 % in band 15 a
 
 ## Controller implementation
 
-pll_ctrl goes through the kit's stock OpenROAD flow for sky130hd by one short script (flow/run.py, the flow bench, `make flow`). The flow repairs both corners at once (CORNERS = slow fast), with a hold margin and a 5 % derate in the constraints (flow/pll_ctrl.sdc). ref is a 50 MHz clock and fb a 200 MHz clock, asynchronous to it. The kit has no Liberty view at 1.71 V or 125 C, so the slow corner uses ss_100C_1v60 (slower than ss at 125 C and 1.71 V on every arc, by the kit's own voltage and temperature slopes) and the fast corner ff_n40C_1v95. The script times the routed design one view at a time, and also the two crossings.
+pll_ctrl goes through the kit's stock OpenROAD flow for sky130hd by one short script (flow/run.py, the flow bench, `make flow`). The flow repairs both corners at once (CORNERS = slow fast), with a hold margin and a 5 % derate in the constraints (flow/pll_ctrl.sdc). ref is a 50 MHz clock and fb a 200 MHz clock, asynchronous to it. The kit has no Liberty view at 1.71 V or 125 C, so the slow corner uses ss_100C_1v60 (slower than ss at 125 C and 1.71 V on every arc, by the kit's own voltage and temperature slopes) and the fast corner ff_n40C_1v95. The script times the routed design one view at a time, and also the two crossings. The clock tree is built from clkbuf_4 and clkbuf_8 with no dummy loads, and the kit's integrated clock gates (dlclkp_1) are timed as checks of their enable against the rising clock at every view.
 
 | figure | value |
 |---|---|
-| die | 117,010 um2 |
-| standard cells | 4,607 |
-| route and antenna violations | 0 |
-| setup and hold slack, ss_100C_1v60 | 0.372 ns and 0.278 ns |
-| setup and hold slack, ff_n40C_1v95 | 3.695 ns and 0.106 ns |
-| setup slack, cold crossing (ss_n40C_1v60) | -1.97 ns |
-| setup slack, hot crossing (ff_100C_1v95) | 3.69 ns |
+| die | 149,890 um2 |
+| standard cells | 6,467 |
+| clock gates | 38 |
+| route and antenna violations | 0 (router's last pass, final recheck and antenna nets) |
+| setup and hold slack, ss_100C_1v60 | 0.804 ns and 0.150 ns |
+| setup and hold slack, ff_n40C_1v95 | 3.698 ns and 0.101 ns |
+| clock gate enables, setup and hold, ss_100C_1v60 | 11.53 ns and 1.25 ns |
+| clock gate enables, setup and hold, ff_n40C_1v95 | 14.46 ns and 0.51 ns |
+| setup slack, cold crossing (ss_n40C_1v60) | -2.37 ns |
+| setup slack, hot crossing (ff_100C_1v95) | 3.68 ns |
+| power while locked, tt_025C_1v80, routed with its clock tree | 1.23 mW |
 
-The figures come from `signoff sim` of the flow bench on the RTL of commit dcbfe1d (build/dev14/flow, 6.8 minutes on 2 cores), routed with the flow's own RC extraction. Before them, after commit 05619e0, the die was 99,559 um2 with 3,923 cells and 0.655 ns of slow setup slack. The worst slow path is the half cycle from the fb count's falling-edge sample into the lock detector, and the cold crossing's is still the band choice. The RTL with the fix to the refused-N fallback (the commit after 04accd0) routed again with 0 violations, 0.226 and 0.268 ns of slow setup and hold slack, 3.718 and 0.097 ns fast, and -2.64 ns at the cold crossing (build/dev14/flow2), so the cold crossing moves by some 0.7 ns from one placement to the next. Detailed placement pads every cell by one site, because without it the final DRC recheck flow's own final DRC recheck found one spacing violation on li1 beside a flip-flop of the sequencer. The cold crossing misses setup in the band choice (table read, shared multiplier and comparison), at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
+The figures come from `signoff sim` of the flow bench on the RTL of commit b8eb8ce (14.3 minutes on 2 cores), routed with the flow's own RC extraction. The routed power takes the activity of the controller's own locked simulation, as the loop bench does, on the routed netlist with its extracted parasitics, and the clock tree that still runs while locked is about a third of it. The worst slow path and the cold crossing's are both in the band choice (from its state through the table read and the shared multiplier to the margin registers). Detailed placement pads every cell by one site, because without it the flow's own final DRC recheck found one spacing violation on li1 beside a flip-flop of the sequencer. The cold crossing misses setup at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It moves by some 0.7 ns from one placement to the next and is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
 
 ## What changed from the 0.6 um, 3 V design
 
