@@ -8,7 +8,8 @@
 // once more. A second miss searches band by band from the band just counted, in the
 // direction its fresh ends point, and a lock time-out or a loss of lock first counts
 // the band again at its release level. The clock gate opens only after lock has held
-// for OPEN cycles.
+// for OPEN cycles. The registers of calibration, retune and search run on a gated
+// clock, and the lock watch runs on the free one.
 
 module pll_seq #(
     // The converter's filtered bias lines take about 84 us to settle within 0.1 % at
@@ -197,55 +198,22 @@ module pll_seq #(
                     || state == JUDGE || state == RESCALE || state == SEARCH_SETTLE
                     || state == SEARCH_COUNT || state == TRIM;
 
+    // lock watch and loop controls, on the free clock
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= OFF;
             timer        <= '0;
             waiting      <= 1'b0;
-            high_end     <= 1'b0;
-            cal_band     <= 4'd15;
-            low_count    <= '0;
             pending_n    <= 1'b0;
             pending_cal  <= 1'b0;
-            goal         <= 5'd20;
-            request      <= 5'd20;
-            goal_known   <= 1'b0;
             was_locked   <= 1'b0;
             strikes      <= '0;
             doubted      <= 1'b0;
             held         <= '0;
-            next_band    <= 4'd15;
-            next_psel    <= PSEL_MID;
             searched     <= 1'b0;
             deciding     <= 1'b0;
-            slower       <= 1'b0;
-            good_band    <= 4'd15;
-            good_count   <= '0;
-            good_span    <= '0;
             slips        <= '0;
-            probed_span  <= 1'b0;
-            search_span  <= '0;
             hold         <= 1'b0;
-            fresh_low    <= '0;
-            fresh_high   <= '0;
-            second_end   <= 1'b0;
-            final_psel   <= PSEL_MID;
-            rescaled     <= 1'b0;
-            trimmed      <= 1'b0;
-            stale_sum    <= '0;
-            divisor      <= '0;
-            remainder    <= '0;
-            quotient     <= '0;
-            divide_step  <= '0;
-            choose_target <= 9'd160;
-            fastest_band <= 4'd0;
-            store_band   <= 4'd15;
-            count_start  <= 1'b0;
-            count_window <= LONG_WINDOW;
-            store_low    <= 1'b0;
-            store_high   <= 1'b0;
-            choose_start <= 1'b0;
-            trim_start   <= 1'b0;
             band         <= 4'd15;
             icp          <= 5'd16;
             loop_en      <= 1'b0;
@@ -258,17 +226,10 @@ module pll_seq #(
             cal_fail     <= 1'b0;
             busy         <= 1'b0;
         end else begin
-            count_start  <= 1'b0;
-            store_low    <= 1'b0;
-            store_high   <= 1'b0;
-            choose_start <= 1'b0;
-            trim_start   <= 1'b0;
             if (timer != 0)
                 timer <= timer - 1'b1;
-            if (trim_done) begin
-                icp     <= trim_code;
-                trimmed <= 1'b1;
-            end
+            if (trim_done)
+                icp <= trim_code;
 
             if (!enable) begin
                 state   <= OFF;
@@ -293,34 +254,23 @@ module pll_seq #(
 
                     // calibration, band by band from the slowest
                     CAL_SETTLE:
-                        if (timer == 0) begin
-                            count_window <= LONG_WINDOW;
-                            count_start  <= 1'b1;
-                            state        <= CAL_COUNT;
-                        end
+                        if (timer == 0)
+                            state <= CAL_COUNT;
                     CAL_COUNT:
                         if (count_done) begin
-                            store_band <= cal_band;
                             if (!high_end) begin
-                                store_low <= 1'b1;
-                                low_count <= count_value;
-                                high_end  <= 1'b1;
-                                psel      <= PSEL_HIGH;
-                                timer     <= 13'(PRESET);
-                                state     <= CAL_SETTLE;
+                                psel  <= PSEL_HIGH;
+                                timer <= 13'(PRESET);
+                                state <= CAL_SETTLE;
                             end else begin
-                                store_high <= 1'b1;
-                                high_end   <= 1'b0;
                                 if (low_count > TOP_COUNT || cal_band == 4'd0) begin
-                                    fastest_band <= cal_band;
-                                    pending_n    <= 1'b1;
-                                    state        <= IDLE;
+                                    pending_n <= 1'b1;
+                                    state     <= IDLE;
                                 end else begin
-                                    cal_band <= cal_band - 4'd1;
-                                    band     <= cal_band - 4'd1;
-                                    psel     <= PSEL_LOW;
-                                    timer    <= 13'(PRESET);
-                                    state    <= CAL_SETTLE;
+                                    band  <= cal_band - 4'd1;
+                                    psel  <= PSEL_LOW;
+                                    timer <= 13'(PRESET);
+                                    state <= CAL_SETTLE;
                                 end
                             end
                         end
@@ -331,42 +281,29 @@ module pll_seq #(
                             gate_en <= 1'b0;
                         if (choose_done && rescaled) begin
                             // the rescaled table's pick, or a search if it names the band just counted
-                            if (choose_found && choose_band != band) begin
-                                next_band <= choose_band;
-                                next_psel <= choose_psel;
-                                state     <= GATE;
-                            end else
+                            if (choose_found && choose_band != band)
+                                state <= GATE;
+                            else
                                 search_from_ends();
                         end else if (choose_done) begin
                             if (choose_found) begin
-                                goal       <= request;
-                                goal_known <= 1'b1;
-                                next_band  <= choose_band;
-                                next_psel  <= choose_psel;
-                                gate_en    <= 1'b0;
-                                state      <= GATE;
+                                gate_en <= 1'b0;
+                                state   <= GATE;
                             end else begin
                                 cal_fail <= 1'b1;
                                 if (loop_en)
                                     state <= LOOP;
-                                else if (goal_known && request != goal) begin
-                                    // the loop is open, so we go back to the last good N
-                                    request       <= goal;
-                                    choose_target <= {1'b0, goal, 3'b000};
-                                    choose_start  <= 1'b1;
-                                end else
+                                else if (!goal_known || request == goal)
                                     state <= IDLE;
                             end
                         end
                     end
                     GATE: begin
                         band       <= next_band;
-                        final_psel <= next_psel;
                         preset     <= 1'b1;
                         loop_en    <= 1'b0;
                         n          <= COUNT_DIVIDE;
                         searched   <= 1'b0;
-                        probed_span <= 1'b0;
                         hold       <= 1'b0;
                         was_locked <= 1'b0;
                         strikes    <= '0;
@@ -377,69 +314,35 @@ module pll_seq #(
 
                     // the band's gain, from counts at both window ends, the final level's last
                     END_SETTLE:
-                        if (timer == 0) begin
-                            count_window <= LONG_WINDOW;
-                            count_start  <= 1'b1;
-                            state        <= END_COUNT;
-                        end
+                        if (timer == 0)
+                            state <= END_COUNT;
                     END_COUNT:
                         if (count_done) begin
-                            if (psel == PSEL_HIGH)
-                                fresh_high <= count_value;
-                            else
-                                fresh_low <= count_value;
                             if (!second_end) begin
-                                second_end <= 1'b1;
-                                psel       <= psel == PSEL_HIGH ? PSEL_LOW : PSEL_HIGH;
-                                timer      <= 13'(SWING);
-                                state      <= END_SETTLE;
-                            end else begin
-                                stale_sum <= {1'b0, query_low} + {1'b0, query_high};
-                                state     <= JUDGE;
-                            end
+                                psel  <= psel == PSEL_HIGH ? PSEL_LOW : PSEL_HIGH;
+                                timer <= 13'(SWING);
+                                state <= END_SETTLE;
+                            end else
+                                state <= JUDGE;
                         end
                     JUDGE:
-                        if (probed_span) begin
-                            trim_start <= 1'b1;
-                            trimmed    <= 1'b0;
-                            state      <= TRIM;
-                        end else if (fresh_pass) begin
-                            trim_start <= 1'b1;
-                            trimmed    <= 1'b0;
+                        if (probed_span)
+                            state <= TRIM;
+                        else if (fresh_pass) begin
                             if (psel != final_psel) begin
                                 psel  <= final_psel;
                                 timer <= 13'(PRESET);
                             end
                             state <= TRIM;
-                        end else if (!rescaled && fresh_high > fresh_low) begin
-                            // target x stored / fresh centre, for a second choice on the stale table
-                            rescaled    <= 1'b1;
-                            divisor     <= {1'b0, fresh_low} + {1'b0, fresh_high};
-                            remainder   <= '0;
-                            quotient    <= {15'(stale_sum) * 15'(goal), 5'b00000};
-                            divide_step <= 5'd18;
-                            state       <= RESCALE;
-                        end else
+                        end else if (!rescaled && fresh_high > fresh_low)
+                            state <= RESCALE;
+                        else
                             search_from_ends();
                     RESCALE:
-                        if (divide_step != 0) begin
-                            if (trial_remainder >= {1'b0, divisor}) begin
-                                remainder <= 10'(trial_remainder - {1'b0, divisor});
-                                quotient  <= {quotient[18:0], 1'b1};
-                            end else begin
-                                remainder <= 10'(trial_remainder);
-                                quotient  <= {quotient[18:0], 1'b0};
-                            end
-                            divide_step <= divide_step - 5'd1;
-                        end else if (searched) begin
-                            search_span <= |quotient[19:9] ? 9'h1FF : quotient[8:0];
-                            probed_span <= 1'b1;
-                            state       <= JUDGE;
-                        end else begin
-                            choose_target <= |quotient[17:9] ? 9'h1FF : quotient[8:0];
-                            choose_start  <= 1'b1;
-                            state         <= CHOOSE;
-                        end
+                        if (divide_step == 0 && searched)
+                            state <= JUDGE;
+                        else if (divide_step == 0)
+                            state <= CHOOSE;
 
                     // after a time-out, the band again at its release level
                     SEARCH_SETTLE:
@@ -459,14 +362,11 @@ module pll_seq #(
 
                     // band by band at the held level, each a short count
                     SEARCH_COUNT:
-                        if (timer == 1 && !waiting) begin
-                            count_window <= SHORT_WINDOW;
-                            count_start  <= 1'b1;
-                            waiting      <= 1'b1;
-                        end else if (count_done) begin
+                        if (timer == 1 && !waiting)
+                            waiting <= 1'b1;
+                        else if (count_done) begin
                             waiting  <= 1'b0;
                             deciding <= 1'b0;
-                            slower   <= step_slower;
                             if (step_slower) begin
                                 if (!probe_fast || band == 4'd15)
                                     end_search(band, probe_count, stored_span);
@@ -478,15 +378,10 @@ module pll_seq #(
                                 state <= TRIM;
                             else if (!probe_slow)
                                 end_search(band, probe_count, stored_span);
-                            else begin
-                                good_band  <= band;
-                                good_count <= probe_count;
-                                good_span  <= stored_span;
-                                if (band == 4'd0 || band - 4'd1 < fastest_band)
-                                    end_search(band, probe_count, stored_span);
-                                else
-                                    probe(band - 4'd1);
-                            end
+                            else if (band == 4'd0 || band - 4'd1 < fastest_band)
+                                end_search(band, probe_count, stored_span);
+                            else
+                                probe(band - 4'd1);
                         end
                     TRIM:
                         if ((trimmed || trim_done) && timer == 0)
@@ -577,6 +472,218 @@ module pll_seq #(
         end
     end
 
+    // calibration, retune and search registers
+    // The gate is open in every state but LOOP and IDLE, in those two while a
+    // calibration or a retune is pending, and for a trim's done. The block follows
+    // the state machine above branch for branch, so a change to either must be made
+    // in both. Every start and store pulse leads to a state outside LOOP and IDLE,
+    // so the next gated edge always comes to clear it.
+    logic work_clk;
+
+    clock_gate work_gate (
+        .clk       (clk),
+        .enable    (state != LOOP && state != IDLE || pending_cal || pending_n || trim_done),
+        .gated_clk (work_clk)
+    );
+
+    always_ff @(posedge work_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            high_end      <= 1'b0;
+            cal_band      <= 4'd15;
+            low_count     <= '0;
+            goal          <= 5'd20;
+            request       <= 5'd20;
+            goal_known    <= 1'b0;
+            next_band     <= 4'd15;
+            next_psel     <= PSEL_MID;
+            slower        <= 1'b0;
+            good_band     <= 4'd15;
+            good_count    <= '0;
+            good_span     <= '0;
+            probed_span   <= 1'b0;
+            search_span   <= '0;
+            fresh_low     <= '0;
+            fresh_high    <= '0;
+            second_end    <= 1'b0;
+            final_psel    <= PSEL_MID;
+            rescaled      <= 1'b0;
+            stale_sum     <= '0;
+            divisor       <= '0;
+            remainder     <= '0;
+            quotient      <= '0;
+            divide_step   <= '0;
+            choose_target <= 9'd160;
+            fastest_band  <= 4'd0;
+            store_band    <= 4'd15;
+            count_window  <= LONG_WINDOW;
+            count_start   <= 1'b0;
+            store_low     <= 1'b0;
+            store_high    <= 1'b0;
+            choose_start  <= 1'b0;
+            trim_start    <= 1'b0;
+            trimmed       <= 1'b0;
+        end else begin
+            count_start  <= 1'b0;
+            store_low    <= 1'b0;
+            store_high   <= 1'b0;
+            choose_start <= 1'b0;
+            trim_start   <= 1'b0;
+            if (trim_done)
+                trimmed <= 1'b1;
+
+            if (enable) begin
+                case (state)
+                    POWER:
+                        if (timer == 0)
+                            prepare_calibration();
+
+                    // calibration
+                    CAL_SETTLE:
+                        if (timer == 0) begin
+                            count_window <= LONG_WINDOW;
+                            count_start  <= 1'b1;
+                        end
+                    CAL_COUNT:
+                        if (count_done) begin
+                            store_band <= cal_band;
+                            if (!high_end) begin
+                                store_low <= 1'b1;
+                                low_count <= count_value;
+                                high_end  <= 1'b1;
+                            end else begin
+                                store_high <= 1'b1;
+                                high_end   <= 1'b0;
+                                if (low_count > TOP_COUNT || cal_band == 4'd0)
+                                    fastest_band <= cal_band;
+                                else
+                                    cal_band <= cal_band - 4'd1;
+                            end
+                        end
+
+                    // retune
+                    CHOOSE:
+                        if (choose_done && rescaled) begin
+                            if (choose_found && choose_band != band) begin
+                                next_band <= choose_band;
+                                next_psel <= choose_psel;
+                            end else
+                                prepare_search();
+                        end else if (choose_done) begin
+                            if (choose_found) begin
+                                goal       <= request;
+                                goal_known <= 1'b1;
+                                next_band  <= choose_band;
+                                next_psel  <= choose_psel;
+                            end else if (!loop_en && goal_known && request != goal) begin
+                                // the loop is open, so we go back to the last good N
+                                request       <= goal;
+                                choose_target <= {1'b0, goal, 3'b000};
+                                choose_start  <= 1'b1;
+                            end
+                        end
+                    GATE: begin
+                        final_psel  <= next_psel;
+                        probed_span <= 1'b0;
+                        second_end  <= 1'b0;
+                    end
+
+                    // fresh ends
+                    END_SETTLE:
+                        if (timer == 0) begin
+                            count_window <= LONG_WINDOW;
+                            count_start  <= 1'b1;
+                        end
+                    END_COUNT:
+                        if (count_done) begin
+                            if (psel == PSEL_HIGH)
+                                fresh_high <= count_value;
+                            else
+                                fresh_low <= count_value;
+                            if (!second_end)
+                                second_end <= 1'b1;
+                            else
+                                stale_sum <= {1'b0, query_low} + {1'b0, query_high};
+                        end
+                    JUDGE:
+                        if (probed_span || fresh_pass) begin
+                            trim_start <= 1'b1;
+                            trimmed    <= 1'b0;
+                        end else begin
+                            if (!rescaled && fresh_high > fresh_low) begin
+                                // target x stored / fresh centre, for a second choice on the stale table
+                                rescaled    <= 1'b1;
+                                divisor     <= {1'b0, fresh_low} + {1'b0, fresh_high};
+                                remainder   <= '0;
+                                quotient    <= {15'(stale_sum) * 15'(goal), 5'b00000};
+                                divide_step <= 5'd18;
+                            end else
+                                prepare_search();
+                        end
+                    RESCALE:
+                        if (divide_step != 0) begin
+                            if (trial_remainder >= {1'b0, divisor}) begin
+                                remainder <= 10'(trial_remainder - {1'b0, divisor});
+                                quotient  <= {quotient[18:0], 1'b1};
+                            end else begin
+                                remainder <= 10'(trial_remainder);
+                                quotient  <= {quotient[18:0], 1'b0};
+                            end
+                            divide_step <= divide_step - 5'd1;
+                        end else if (searched) begin
+                            search_span <= |quotient[19:9] ? 9'h1FF : quotient[8:0];
+                            probed_span <= 1'b1;
+                        end else begin
+                            choose_target <= |quotient[17:9] ? 9'h1FF : quotient[8:0];
+                            choose_start  <= 1'b1;
+                        end
+
+                    // search
+                    SEARCH_COUNT:
+                        if (timer == 1 && !waiting) begin
+                            count_window <= SHORT_WINDOW;
+                            count_start  <= 1'b1;
+                        end else if (count_done) begin
+                            slower <= step_slower;
+                            if (step_slower) begin
+                                if (!probe_fast || band == 4'd15)
+                                    prepare_divide(probe_count, stored_span);
+                            end else if (!deciding && probe_fast)
+                                prepare_divide(good_count, good_span);
+                            else if (!probe_slow) begin
+                                if (!deciding)
+                                    prepare_divide(probe_count, stored_span);
+                            end else begin
+                                good_band  <= band;
+                                good_count <= probe_count;
+                                good_span  <= stored_span;
+                                if (band == 4'd0 || band - 4'd1 < fastest_band)
+                                    prepare_divide(probe_count, stored_span);
+                            end
+                        end
+
+                    LOOP:
+                        if (pending_cal) begin
+                            if (!gate_en)
+                                prepare_calibration();
+                        end else if (pending_n)
+                            prepare_retune();
+
+                    IDLE:
+                        if (pending_cal)
+                            prepare_calibration();
+                        else if (pending_n)
+                            prepare_retune();
+
+                    default: ;
+                endcase
+
+                if (open_loop && pending_n && !n_write)
+                    prepare_retune();
+            end
+        end
+    end
+
+    // free-clock halves of the tasks
     task automatic start_calibration();
         gate_en     <= 1'b0;
         loop_en     <= 1'b0;
@@ -584,9 +691,7 @@ module pll_seq #(
         psel        <= PSEL_LOW;
         n           <= COUNT_DIVIDE;
         div_rst     <= 1'b0;
-        cal_band    <= 4'd15;
         band        <= 4'd15;
-        high_end    <= 1'b0;
         pending_cal <= 1'b0;
         busy        <= 1'b1;
         timer       <= 13'(PRESET);
@@ -599,26 +704,18 @@ module pll_seq #(
         if (!goal_valid)
             cal_fail <= 1'b1;
         else begin
-            busy          <= 1'b1;
-            cal_fail      <= 1'b0;
-            request       <= n_target;
-            rescaled      <= 1'b0;
-            choose_target <= {1'b0, n_target, 3'b000};
-            choose_start  <= 1'b1;
-            state         <= CHOOSE;
+            busy     <= 1'b1;
+            cal_fail <= 1'b0;
+            state    <= CHOOSE;
         end
     endtask
 
     // The search steps away from the band just counted, toward the target that its
     // fresh ends show. A band too slow is kept as the end if the next one is too fast.
     task automatic search_from_ends();
-        searched   <= 1'b1;
-        waiting    <= 1'b0;
-        deciding   <= 1'b0;
-        slower     <= fresh_fast;
-        good_band  <= band;
-        good_count <= held_count;
-        good_span  <= fresh_span;
+        searched <= 1'b1;
+        waiting  <= 1'b0;
+        deciding <= 1'b0;
         if (band == 4'd15 && fresh_fast || (band == 4'd0 || band - 4'd1 < fastest_band) && !fresh_fast)
             end_search(band, held_count, fresh_span);
         else if (fresh_fast)
@@ -647,18 +744,53 @@ module pll_seq #(
     // the reach estimated as in the probe rule.
     task automatic end_search(input logic [3:0] last, input logic [9:0] count, input logic [8:0] span);
         logic [1:0] level;
-        level       = release_level(count, span);
-        band        <= last;
-        final_psel  <= level;
+        level = release_level(count, span);
+        band  <= last;
         if (level != psel) begin
             psel  <= level;
             timer <= 13'(PRESET);
         end
+        state <= RESCALE;
+    endtask
+
+    // The far end from the final level is counted first, so that vctrl ends nearest it.
+    task automatic start_ends(input logic [1:0] level);
+        psel   <= level == PSEL_LOW ? PSEL_HIGH : PSEL_LOW;
+        preset <= 1'b1;
+        timer  <= 13'(SWING);
+        state  <= END_SETTLE;
+    endtask
+
+    // gated-clock halves
+    task automatic prepare_calibration();
+        cal_band <= 4'd15;
+        high_end <= 1'b0;
+    endtask
+
+    task automatic prepare_retune();
+        if (goal_valid) begin
+            request       <= n_target;
+            rescaled      <= 1'b0;
+            choose_target <= {1'b0, n_target, 3'b000};
+            choose_start  <= 1'b1;
+        end
+    endtask
+
+    task automatic prepare_search();
+        slower     <= fresh_fast;
+        good_band  <= band;
+        good_count <= held_count;
+        good_span  <= fresh_span;
+        if (band == 4'd15 && fresh_fast || (band == 4'd0 || band - 4'd1 < fastest_band) && !fresh_fast)
+            prepare_divide(held_count, fresh_span);
+    endtask
+
+    task automatic prepare_divide(input logic [9:0] count, input logic [8:0] span);
+        final_psel  <= release_level(count, span);
         divisor     <= level_sum;
         remainder   <= '0;
         quotient    <= {19'(fresh_span) * 19'(count), 1'b0};
         divide_step <= 5'd20;
-        state       <= RESCALE;
     endtask
 
     // 4 x (target - estimated low end) against the span, with levels at 0, 1/2 and 1 of it
@@ -676,14 +808,5 @@ module pll_seq #(
         else
             release_level = PSEL_MID;
     endfunction
-
-    // The far end from the final level is counted first, so that vctrl ends nearest it.
-    task automatic start_ends(input logic [1:0] level);
-        psel       <= level == PSEL_LOW ? PSEL_HIGH : PSEL_LOW;
-        preset     <= 1'b1;
-        second_end <= 1'b0;
-        timer      <= 13'(SWING);
-        state      <= END_SETTLE;
-    endtask
 
 endmodule

@@ -51,20 +51,23 @@ Most of the controller's flip-flops only work during calibration and a retune, s
 | pump trim (bw_trim) | 12 | start, busy or done |
 | control registers (pll_regs) | 8 | we, n_write or recal |
 | read data (pll_regs) | 16 | the next read value differs from rdata |
+| calibration, retune and search registers (pll_seq) | 167 | a state other than LOOP and IDLE, a pending calibration or retune, or trim_done |
+
+The sequencer's gate takes the registers that only change while the loop is open: the calibration band and low count, the fresh ends, the rescale divider, the search's probe codes, the next band and level, the choice target, and the start and store pulses to band_cal and bw_trim. They live in an always_ff block of their own that follows the state machine branch for branch. The lock watch (state, timer, held, strikes, slips and the pending flags), gate_en and the analog controls stay on the free reference, because held and the timer work while locked. Every start and store pulse leads to a state outside LOOP and IDLE, so the gated edge that clears it one cycle later always comes. Both blocks keep the asynchronous reset, so a closed gate never holds off a reset.
 
 The table's entry gates sit below the one gate for all stores, so that they see no clock between stores, and each entry takes count_value with no hold multiplexer (288 mux2 cells fewer). We kept the table as 288 flip-flops with reset. Latches (dlrtp_1 at 16.3 um2 against dfrtp_1 at 25.0 um2) would save about 2500 um2 but no power while locked, since the gated table already draws almost nothing then, and they would need the store pulse timed against count_value's hold on a path that the flow does not check as flop to flop. A smaller code is not available either: the counts of the calibration window reach 320, which needs all 9 bits.
 
 The locked-state power is computed by `python3 -m armoredring.ctrl_power PARAMS OUTDIR`. It synthesises pll_ctrl with Yosys onto the corner's sky130_fd_sc_hd library, one module a level, and simulates that netlist in Icarus around the model (the logic bench's plant) from reset through calibration and the first lock. Once the gate has been open for 2 us the VCD is recorded over 10 us (500 reference periods), and OpenSTA reads it and reports the power with both clocks at 50 MHz. The loop bench adds this figure to the transistors' power for the IP's whole, and the flow reports the same for its routed netlist with the extracted parasitics.
 
-| block | before the gates (mW) | with the gates (mW) |
-|---|---|---|
-| sequencer (pll_seq) | 0.448 | 0.448 |
-| fb counter | 0.096 | 0.097 |
-| lock detector | 0.093 | 0.093 |
-| top level (reset, window synchronisers, lock flag) | 0.021 | 0.021 |
-| band count, table and choice (band_cal) | 0.839 | 0.008 |
-| registers | 0.049 | 0.003 |
-| pump trim | 0.025 | 0.001 |
-| total | 1.570 | 0.670 |
+| block | before the gates (mW) | gates outside the sequencer (mW) | sequencer gated too (mW) |
+|---|---|---|---|
+| sequencer (pll_seq) | 0.448 | 0.512 | 0.170 |
+| fb counter | 0.096 | 0.097 | 0.097 |
+| lock detector | 0.093 | 0.093 | 0.093 |
+| top level (reset, window synchronisers, lock flag) | 0.021 | 0.021 | 0.021 |
+| band count, table and choice (band_cal) | 0.839 | 0.008 | 0.008 |
+| registers | 0.049 | 0.003 | 0.003 |
+| pump trim | 0.025 | 0.001 | 0.001 |
+| total | 1.570 | 0.735 | 0.393 |
 
-These figures are at tt_025C_1v80 before the clock tree, on the committed typical parameter file, and the first column comes from the same script run on the RTL before the gates. The routed controller draws 1.07 mW with its clock tree and extracted parasitics (flow bench), of which 0.39 mW is the tree that still runs while locked. The sequencer is now two thirds of the total. Its calibration registers (the fresh ends, the rescale divider, the probe codes and the choice target) are written only outside the locked state, so a gate on them is the next saving. The fb counter and the lock detector must run while locked.
+These figures are at tt_025C_1v80 before the clock tree, on the committed typical parameter file. The first column comes from the same script run on the RTL before the gates, and the second from commit b8eb8ce, whose sequencer had grown since the first. With its own gate the sequencer's flip-flops on the free reference drop from 245 to 78, and the sequencer draws 0.170 mW, most of it in those 78 flip-flops and in held, which counts for 16384 cycles after every lock. The routed controller draws 0.744 mW with its clock tree and extracted parasitics (flow bench), of which 0.340 mW is the clock tree, against 1.234 mW and 0.484 mW without the sequencer's gate. The fb counter and the lock detector must run while locked.
