@@ -424,13 +424,13 @@ faults below.
      - misses power
      - The band table, the band count and choice, the pump trim and the registers are
        clocked through the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1). The
-       controller draws 0.67 mW while locked (1.57 mW before the gates), two thirds of it
-       the sequencer.
+       sequencer's calibration, retune and search registers are gated too. The controller
+       draws 0.39 mW while locked (1.57 mW before the gates).
      - Row power_total on the loop bench: 13.42 mW at tt_025C_1v80, 12.75 mW on
-       transistors and 0.67 mW of controller from its synthesised netlist with the activity
+       transistors and 0.67 mW of controller before the sequencer's gate from its synthesised netlist with the activity
        of its own locked simulation (loop bench at commit e67131f); the flow bench routes
        the gated controller with no violation, times the gates' enables and reports
-       1.07 mW routed; logic bench with the same checks and relock figures as before the
+       0.74 mW routed with the sequencer's gate (commit 325256a), whose script gives 0.39 mW; logic bench with the same checks and relock figures as before the
        gates.
    * - R5.4
      - The bandwidth and margin rows took band and trim from the model's own rule, not from

@@ -106,8 +106,8 @@ ref drives the detector and clocks pll_ctrl (ref_clk), so it has to suit both. E
 | parameter | requirement | based on |
 |---|---|---|
 | frequency | 50 MHz | the controller's counts and waits: a long window of 80 cycles reads 8N for N times the reference, and the power-up wait of 5000 cycles is 100 us |
-| accuracy | within 1 % | clk_out is exactly N times ref, so the tile's clock inherits the reference's error in ppm. The band choice, lock detector and pump trim work in reference cycles, and the crossover stays at 1/25 of the reference. The nearest limits lie about 4 % above 50 MHz, where the controller's worst setup path at the ss_100C_1v60 view runs out of its 0.80 ns in 20 ns (flow bench at commit b8eb8ce), and about 7 % above, where band 0 at ss_125C_1v71, whose top leaves 1072 MHz as the highest target a sixteenth of its span inside (model bench parameter files of the clean-clone CI run of commit 6fa5e60, extracted ring). The lowest band at ff_n40C_1v89 sets the limit below, 17 % under 50 MHz. |
-| duty cycle | 47 to 53 % | the detector uses rising edges only, but the controller samples fb on the falling edge, and its worst path from a falling-edge flop to a rising-edge one (the sample into the lock detector) has 0.93 ns to spare in its 10 ns half period at the ss_100C_1v60 view (flow bench at commit b8eb8ce, the routed design timed again by OpenSTA for paths launched at ref's falling edge). The low phase must therefore last at least 9.07 ns. No bench or view runs another duty, so the lower limit is taken as the mirror of the upper. |
+| accuracy | within 1 % | clk_out is exactly N times ref, so the tile's clock inherits the reference's error in ppm. The band choice, lock detector and pump trim work in reference cycles, and the crossover stays at 1/25 of the reference. The nearest limits lie about 4.5 % above 50 MHz, where the band choice's full-cycle path at the ss_100C_1v60 view runs out of its 0.88 ns in 20 ns (flow bench at commit 325256a), and about 7 % above, where band 0 at ss_125C_1v71, whose top leaves 1072 MHz as the highest target a sixteenth of its span inside (model bench parameter files of the clean-clone CI run of commit 6fa5e60, extracted ring). The lowest band at ff_n40C_1v89 sets the limit below, 17 % under 50 MHz. |
+| duty cycle | 47 to 53 % | the detector uses rising edges only, but the controller samples fb on the falling edge, and its worst path from a falling-edge flop to a rising-edge one (the fb count into the sequencer's slip counter) has 0.54 ns to spare in its 10 ns half period at the ss_100C_1v60 view, the worst setup path of that view (flow bench at commit 325256a). The low phase must therefore last at least 9.46 ns. No bench or view runs another duty, so the lower limit is taken as the mirror of the upper. |
 | level | CMOS, 0 to vdd | the detector's static flops and the controller's clock tree |
 | rise and fall time | at most 150 ps (10 to 90 %) | the detector, spur and loop benches drive ref with 60 to 100 ps ramps through 200 ohm, and the controller's timing takes a 0.15 ns clock transition |
 | phase noise | white floor at most -145 dBc/Hz from 10 kHz to 25 MHz, about 1.3 ps rms over that band | the reference floor in the model, which adds 0.50 to 0.56 ps rms at clk_out to the random-jitter estimate against the ring's 20 to 22 ps (model estimate on the same parameter files) |
@@ -201,7 +201,7 @@ The gate needs a rail-to-rail clock, which the output buffer gives.
 
 ## Power
 
-At 1000 MHz and tt_025C_1v80 the locked loop draws 12.75 mW from vdd on transistors, and the controller beside it 0.67 mW, so the IP draws 13.42 mW against the specification's 14 mW (loop bench, `signoff sim` at commit e67131f, ring extracted, the controller synthesised). The loop bench computes both parts itself. The controller's share comes from its netlist, synthesised by Yosys onto the kit's sky130_fd_sc_hd library at tt_025C_1v80, simulated in Icarus around the model from reset through calibration and lock, and read by OpenSTA over 10 us of the locked state (Controller implementation). The block benches give the analog parts at the same corner, each at its own operating point and from the run named beside it:
+At 1000 MHz and tt_025C_1v80 the locked loop draws 12.75 mW from vdd on transistors, and the controller beside it 0.39 mW, so the IP draws 13.14 mW against the specification's 14 mW (loop bench, `signoff sim` at commit e67131f for the transistors, ring extracted, and the loop bench's own controller power script, `python3 -m armoredring.ctrl_power`, at commit 325256a). The loop bench computes both parts itself. The controller's share comes from its netlist, synthesised by Yosys onto the kit's sky130_fd_sc_hd library at tt_025C_1v80, simulated in Icarus around the model from reset through calibration and lock, and read by OpenSTA over 10 us of the locked state (Controller implementation).
 
 | block | power (mW) | bench, operating point and run |
 |---|---|---|
@@ -212,11 +212,11 @@ At 1000 MHz and tt_025C_1v80 the locked loop draws 12.75 mW from vdd on transist
 | bias | 0.35 | bias bench, clean-clone CI run of commit 1aeea9c |
 | window comparator | 0.01 | vwindow bench, clean-clone CI run of commit 1aeea9c |
 | detector, pump, filter and the rest | 0.15 | the whole loop less the rows above |
-| controller, locked | 0.67 | loop bench, synthesised netlist before its clock tree, activity of its own locked simulation, commit e67131f |
+| controller, locked | 0.39 | the loop bench's controller power script, synthesised netlist before its clock tree, activity of its own locked simulation, commit 325256a |
 
 The analog figures are from the schematics with the ring extracted. The converter and ring take two thirds of the power and the output buffer a fifth. A two-stage buffer of 1.07 mW held its own rows but not the ripple bench's model agreement at 300 MHz, where its delay swing nearly cancels the ring's, so it is not in the design (Output buffer: failures met during design).
 
-Most of the controller's flip-flops work only during calibration and retunes, so the band table, the band count and choice, the pump trim and the registers are clocked through the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1). Before the gates the same method gave 1.57 mW. Of the 0.67 mW, the sequencer draws 0.45 mW, the fb counter and the lock detector 0.19 mW, and the gated blocks 0.01 mW. The routed controller draws 1.07 mW at its typical view with the same activity, its clock tree and extracted parasitics included (flow bench), so the IP with the routed controller would draw 13.82 mW.
+Most of the controller's flip-flops work only during calibration and retunes, so the band table, the band count and choice, the pump trim, the registers and the sequencer's calibration, retune and search registers are clocked through the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1). Before the gates the same method gave 1.57 mW. Of the 0.39 mW, the sequencer's lock watch draws 0.17 mW, the fb counter and the lock detector 0.19 mW, and the gated blocks 0.01 mW. The routed controller draws 0.74 mW at its typical view with the same activity, its clock tree and extracted parasitics included (flow bench), so the IP with the routed controller would draw 13.49 mW. The loop bench at commit e67131f, before the sequencer's gate, gave 0.67 mW of controller and 13.42 mW in all.
 
 ## Results
 
@@ -375,19 +375,19 @@ pll_ctrl goes through the kit's stock OpenROAD flow for sky130hd by one short sc
 
 | figure | value |
 |---|---|
-| die | 149,890 um2 |
-| standard cells | 6,467 |
-| clock gates | 38 |
+| die | 150,390 um2 |
+| standard cells | 6,395 |
+| clock gates | 39 |
 | route and antenna violations | 0 (router's last pass, final recheck and antenna nets) |
-| setup and hold slack, ss_100C_1v60 | 0.804 ns and 0.150 ns |
-| setup and hold slack, ff_n40C_1v95 | 3.698 ns and 0.101 ns |
-| clock gate enables, setup and hold, ss_100C_1v60 | 11.53 ns and 1.25 ns |
-| clock gate enables, setup and hold, ff_n40C_1v95 | 14.46 ns and 0.51 ns |
-| setup slack, cold crossing (ss_n40C_1v60) | -2.37 ns |
-| setup slack, hot crossing (ff_100C_1v95) | 3.68 ns |
-| power while locked, tt_025C_1v80, routed with its clock tree | 1.23 mW |
+| setup and hold slack, ss_100C_1v60 | 0.542 ns and 0.314 ns |
+| setup and hold slack, ff_n40C_1v95 | 3.705 ns and 0.114 ns |
+| clock gate enables, setup and hold, ss_100C_1v60 | 10.81 ns and 1.17 ns |
+| clock gate enables, setup and hold, ff_n40C_1v95 | 14.32 ns and 0.51 ns |
+| setup slack, cold crossing (ss_n40C_1v60) | -2.41 ns |
+| setup slack, hot crossing (ff_100C_1v95) | 3.69 ns |
+| power while locked, tt_025C_1v80, routed with its clock tree | 0.74 mW |
 
-The figures come from `signoff sim` of the flow bench on the RTL of commit b8eb8ce (14.3 minutes on 2 cores), routed with the flow's own RC extraction. The routed power takes the activity of the controller's own locked simulation, as the loop bench does, on the routed netlist with its extracted parasitics, and the clock tree that still runs while locked is about a third of it. The worst slow path and the cold crossing's are both in the band choice (from its state through the table read and the shared multiplier to the margin registers). Detailed placement pads every cell by one site, because without it the flow's own final DRC recheck found one spacing violation on li1 beside a flip-flop of the sequencer. The cold crossing misses setup at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It moves by some 0.7 ns from one placement to the next and is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
+The figures come from `signoff sim` of the flow bench on the RTL of commit 325256a (13.7 minutes on 2 cores), routed with the flow's own RC extraction. The routed power takes the activity of the controller's own locked simulation, as the loop bench does, on the routed netlist with its extracted parasitics, and the clock tree that still runs while locked is 0.34 mW of it. The worst slow path is the half cycle from the fb count's falling-edge sample into the sequencer's slip counter. The cold crossing's is in the band choice, from its state through the table read and the shared multiplier to the margin registers. Before the sequencer's own gate (RTL of commit b8eb8ce) the same flow gave 0.804 ns of slow setup slack, -2.37 ns at the cold crossing and 1.23 mW routed. Detailed placement pads every cell by one site, because without it the flow's own final DRC recheck found one spacing violation on li1 beside a flip-flop of the sequencer. The cold crossing misses setup at a view 0.11 V below the specification's lowest supply, which is the only cold ss view the kit has at or below 1.71 V. It moves by some 0.7 ns from one placement to the next and is listed with its attempts. No DRC or LVS is claimed for the controller's layout.
 
 ## What changed from the 0.6 um, 3 V design
 
