@@ -73,13 +73,17 @@ def worst(row, values):
 
 # figures that are not a plain simulation of the netlist named in values.csv
 RUNS = {
-    "model.bw_min_mhz": ("model", "model bench, model"),
-    "model.bw_max_mhz": ("model", "model bench, model"),
-    "model.pm_min_deg": ("model", "model bench, model"),
-    "model.rj_rms_ps": ("model estimate", "model bench, model"),
+    "model.bw_min_mhz": ("model", "model bench, model with the logic's codes"),
+    "model.bw_max_mhz": ("model", "model bench, model with the logic's codes"),
+    "model.pm_min_deg": ("model", "model bench, model with the logic's codes"),
+    "model.rj_rms_ps": ("model estimate", "model bench, model with the logic's codes"),
     "model.bw_drift_min_mhz": ("model", "model bench, model after a retune on the other temperature's table"),
     "model.bw_drift_max_mhz": ("model", "model bench, model after a retune on the other temperature's table"),
     "model.pm_drift_min_deg": ("model", "model bench, model after a retune on the other temperature's table"),
+    "model.bw_locked_min_mhz": ("model", "model bench, model locked since a retune at the other end of the range"),
+    "model.bw_locked_max_mhz": ("model", "model bench, model locked since a retune at the other end of the range"),
+    "model.pm_locked_min_deg": ("model", "model bench, model locked since a retune at the other end of the range"),
+    "loop.ip_power_mw": ("{netlist}, controller synthesised", "loop bench, with the controller's locked-state power"),
     "model.relock_max_us": ("model", "model bench, logic around the model"),
     "model.gate_error_ppm": ("model", "model bench, logic around the model"),
     "model.settle_wander_ps": ("{netlist} and behavioural", "model bench, settling run"),
