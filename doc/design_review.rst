@@ -398,9 +398,9 @@ faults below.
        has been closed for 64 cycles, and a time-out or loss of lock counts the band in use
        once before any search.
      - Relock sweep at every corner with retunes on misleading tables that end in a
-       search and forced time-outs with fb held 3 % off: at worst 14.32, 14.02 and 14.20 us
-       at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89, the search the slowest path (relock
-       runs of the RTL at commit 0ef025f, model); logic bench cases rescale_then_search
+       search and forced time-outs with fb held 3 % off: at worst 14.48, 14.02 and 14.20 us
+       at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89, the search the slowest path (model
+       bench, clean-clone CI run of commit 3e3df4f); logic bench cases rescale_then_search
        (13.12 us) and lock_timeout (11.82 us) check 15 us.
    * - R5.2
      - The trim is set at a retune and held while locked. A die that retunes at one end of
@@ -412,10 +412,9 @@ faults below.
        re-trim while locked from a gain measure that needs no open loop, would mend it.
      - Rows bandwidth_low_locked_drift, bandwidth_high_locked_drift and
        phase_margin_locked_drift on the model bench: 2.38 to 2.78 MHz at tt_025C_1v80,
-       1.16 to 1.30 MHz at ss_125C_1v71 and 3.11 to 3.57 MHz at ff_n40C_1v89, at least
-       57.6 degrees (model bench at commits ff460e4 and 80b768e, ff from the same code on
-       the parameter file of commit 389b527). The two bandwidth rows are missed and stand
-       in the pending list.
+       1.16 to 1.29 MHz at ss_125C_1v71 and 3.11 to 3.57 MHz at ff_n40C_1v89, at least
+       57.6 degrees (clean-clone CI run of commit 3e3df4f). The two bandwidth rows are
+       missed and stand in the pending list.
    * - R5.3
      - The controller was not in the power figure. Synthesised onto sky130_fd_sc_hd at
        tt_025C_1v80 it had 733 flip-flops, 288 of them the band table, and drew about
@@ -426,12 +425,12 @@ faults below.
        clocked through the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1). The
        sequencer's calibration, retune and search registers are gated too. The controller
        draws 0.39 mW while locked (1.57 mW before the gates).
-     - Row power_total on the loop bench: 13.42 mW at tt_025C_1v80, 12.75 mW on
-       transistors and 0.67 mW of controller before the sequencer's gate from its synthesised netlist with the activity
-       of its own locked simulation (loop bench at commit e67131f); the flow bench routes
-       the gated controller with no violation, times the gates' enables and reports
-       0.74 mW routed with the sequencer's gate (commit 325256a), whose script gives 0.39 mW; logic bench with the same checks and relock figures as before the
-       gates.
+     - Row power_total on the loop bench: 13.14 mW at tt_025C_1v80, 12.75 mW on
+       transistors and 0.39 mW of controller from its synthesised netlist with the activity
+       of its own locked simulation; the flow bench routes the gated controller with no
+       violation, times the gates' enables and reports 0.74 mW routed (clean-clone CI run
+       of commit 3e3df4f); logic bench with the same checks and relock figures as before
+       the gates.
    * - R5.4
      - The bandwidth and margin rows took band and trim from the model's own rule, not from
        the logic. At tt_025C_1v80 the logic settles N = 10 in band 11 with trim 8 where the
@@ -443,7 +442,6 @@ faults below.
        fine tuning curves measured for the picked bands, and every code that the end
        counts' rounding allows.
      - Bandwidth, margin, drift and random-jitter rows on the model bench at every
-       corner (1.62 to 2.36 MHz and at least 57.5 degrees with the corner's table, model
-       bench at commits ff460e4 and 80b768e, ff from the same code on the parameter file of
-       commit 389b527); a test where the rule picks band 10 for N = 10 and the logic band 11
-       checks that the rows carry band 11.
+       corner (1.62 to 2.36 MHz and at least 57.4 degrees with the corner's table,
+       clean-clone CI run of commit 3e3df4f); a test where the rule picks band 10 for N = 10
+       and the logic band 11 checks that the rows carry band 11.
