@@ -451,12 +451,19 @@ try:
         from armoredring.params import load
 
         params = load(params_path())
+        runs = {
+            "corner": lambda: walk_case(dut, params, "corner", "corner"),
+            "stale": lambda: walk_case(dut, params, "other", "corner"),
+            "search": lambda: search_case(dut, params),
+            "timeout": lambda: timeout_case(dut, params),
+        }
+        wanted = os.environ.get("ARMOREDRING_CASES", ",".join(runs)).split(",")
+        unknown = sorted(set(wanted) - set(runs))
+        if unknown:
+            raise RelockError(f"no relock case {', '.join(unknown)}")
         results = {"cases": {}}
-        for name, calibrated, running in (("corner", "corner", "corner"),
-                                          ("stale", "other", "corner")):
-            results["cases"][name] = await walk_case(dut, params, calibrated, running)
-        results["cases"]["search"] = await search_case(dut, params)
-        results["cases"]["timeout"] = await timeout_case(dut, params)
+        for name in wanted:
+            results["cases"][name] = await runs[name]()
         Path(os.environ["ARMOREDRING_RESULTS"]).write_text(json.dumps(results, indent=1))
 
 except ImportError:
@@ -623,9 +630,11 @@ def locked_picks(params_path, workdir):
     results_path = workdir / "relock.json"
     results_path.unlink(missing_ok=True)
     runner = build(workdir)
+    # only the corner case's codes are read, so the other cases are not run
     _, failed = run(runner, workdir, "armoredring.relock", {
         "ARMOREDRING_PARAMS": str(swapped),
         "ARMOREDRING_RESULTS": str(results_path),
+        "ARMOREDRING_CASES": "corner",
     })
     if failed or not results_path.exists():
         raise RelockError(f"the relock run with the other temperature's oscillator failed; see {workdir / 'sim.log'}")
